@@ -1,0 +1,30 @@
+# imsac: every flow step is one target. Outputs go under $(BUILD), which is
+# never committed; `make library` refreshes the committed views in lib/.
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+BUILD   ?= build
+CELLS   := $(shell tclsh flow/cells.tcl names)
+LOGIC   := $(shell tclsh flow/cells.tcl logic)
+CORNERS := $(shell tclsh tech/template.tcl corners)
+MAGIC   := flow/run_magic
+LAYOUT_LIB := flow/magic/cell.tcl flow/cells.tcl tech/template.tcl
+
+.PHONY: all gds pex
+
+all: gds
+
+# ---- layout: one GDS a cell, from its Tcl layout procedure ----------------
+gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
+
+$(BUILD)/gds/imsac__%.gds: cells/%/layout.tcl cells/%/cell.tcl $(LAYOUT_LIB) flow/magic/gds.tcl
+	CELL=$* OUT=$(BUILD)/gds $(MAGIC) flow/magic/gds.tcl $(BUILD)/gds/imsac__$*.log
+
+# ---- extraction with parasitic capacitance, coupling kept -----------------
+pex: $(foreach c,$(LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice)
+
+$(BUILD)/pex/imsac__%.pex.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl
+	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/pex/$*.work MODE=pex \
+	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/pex/imsac__$*.log
+	cp $(BUILD)/pex/$*.work/imsac__$*.pex.spice $@

@@ -1,0 +1,32 @@
+# imsac__inv_1: one nfet and one pfet on a shared gate, three sites wide.
+# Input A on li1 over a poly contact at the left track; output Y joins both
+# drains and reaches the right track.
+
+proc layout_inv_1 {} {
+    imsac::begin inv_1
+    imsac::wells
+    imsac::rails
+
+    # Gate column at x = 0.72; the nfet sits low, the pfet high in the nwell.
+    imsac::device XN sky130_fd_pr__nfet_01v8 0.72 0.72 0.64
+    imsac::device XP sky130_fd_pr__pfet_01v8 0.72 2.43 0.96
+    imsac::paint_rect poly 0.645 1.0 0.795 2.0
+
+    # Sources to the rails.
+    imsac::paint_rect li 0.415 0.0 0.585 0.72
+    imsac::paint_rect li 0.415 2.43 0.585 3.33
+
+    # A: poly contact on the left track, joined to the gate column.
+    imsac::poly_contact 0.24 1.545
+    imsac::paint_rect poly 0.24 1.46 0.72 1.63
+    imsac::paint_rect li 0.155 1.22 0.325 1.75
+    imsac::pin A li 0.155 1.22 0.325 1.75 input signal
+
+    # Y: both drains, and a pad over the right track.
+    imsac::paint_rect li 0.855 0.72 1.025 2.43
+    imsac::paint_rect li 1.025 1.22 1.285 1.75
+    imsac::pin Y li 1.115 1.22 1.285 1.75 output signal
+
+    imsac::logic_implants
+    imsac::finish
+}

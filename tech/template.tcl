@@ -1,0 +1,136 @@
+# imsac template: the one place that fixes the library's numbers.
+# Every layout procedure, flow step and check reads them from here:
+#   Tcl:   source tech/template.tcl; template::get row_height
+#   shell: tclsh tech/template.tcl row_height
+# Lengths are in um, times in ns, capacitances in pF, unless a name says otherwise.
+
+namespace eval template {
+    variable values [dict create]
+
+    proc set_values {args} {
+        variable values
+        foreach {key value} $args {
+            dict set values $key $value
+        }
+    }
+
+    proc get {key} {
+        variable values
+        if {![dict exists $values $key]} {
+            error "template: no value named '$key'"
+        }
+        return [dict get $values $key]
+    }
+
+    proc keys {} {
+        variable values
+        return [dict keys $values]
+    }
+}
+
+# Row and site (the specification, Requirements, item 1).
+template::set_values \
+    row_height      3.33 \
+    site_name       imsac_site \
+    site_width      0.48 \
+    grid            0.005
+
+# Routing grid. li1 carries the pins; a pin covers at least one li1 track
+# crossing (x_offset + i*x_pitch, y_offset + j*y_pitch).
+template::set_values \
+    li1_x_pitch     0.48 \
+    li1_x_offset    0.24 \
+    li1_y_pitch     0.37 \
+    li1_y_offset    0.185 \
+    met1_pitch      0.37 \
+    met1_offset     0.185
+
+# Power rails: VGND centred on y = 0, VPWR on y = row_height, full cell width,
+# on met1 with li1 under them (joined by mcon at every li1 x track).
+template::set_values \
+    rail_met1_width 0.48 \
+    rail_li1_width  0.34
+
+# Wells and implants at fixed y (pwell, which only carries the VNB label and
+# the nfet bodies, stops below the pfets' own nwell margins), so that any two cells abut and a row flipped
+# in Y shares a rail. Logic cells: nsdm from implant_low to implant_split,
+# psdm from implant_split to implant_high. Taps carry their own implant bands
+# (tap_*), placed so that a tap beside a logic cell keeps every implant
+# spacing: tap_psdm_top <= implant_split - 0.38 and
+# tap_nsdm_bottom >= implant_split + 0.38.
+template::set_values \
+    nwell_bottom        1.64 \
+    nwell_top           3.52 \
+    nwell_side_overhang 0.19 \
+    pwell_top           1.40 \
+    implant_low        -0.19 \
+    implant_split       1.64 \
+    implant_high        3.52 \
+    tap_nsdm_band_top   0.24 \
+    tap_psdm_bottom     0.24 \
+    tap_psdm_top        1.26 \
+    tap_nsdm_bottom     2.02 \
+    tap_nsdm_top        3.14 \
+    tap_psdm_band_bottom 3.14 \
+    stdcell_areaid      81/4
+
+# Devices (the specification, Requirements, item 1).
+template::set_values \
+    nfet_model      sky130_fd_pr__nfet_01v8 \
+    pfet_model      sky130_fd_pr__pfet_01v8 \
+    nfet_small_model sky130_fd_pr__special_nfet_01v8 \
+    device_length   0.15 \
+    nfet_min_width  0.36 \
+    pfet_min_width  0.42
+
+# Corners: name, model section of the kit's combined library, temperature
+# (C), supply (V). The RC corner each one is timed with in the block.
+template::set_values \
+    corners         {tt_025C_1v80 ss_100C_1v60} \
+    corner_tt_025C_1v80 {section tt temperature 25  supply 1.80 rc nom} \
+    corner_ss_100C_1v60 {section ss temperature 100 supply 1.60 rc max} \
+    rc_rules_nom    rules.openrcx.sky130A.nom.calibre \
+    rc_rules_max    rules.openrcx.sky130A.max.calibre
+
+# Characterization: NLDM index (input transition x output load), thresholds.
+template::set_values \
+    char_input_transitions {0.02 0.1 0.5} \
+    char_output_loads      {0.0005 0.003 0.012} \
+    char_delay_threshold   50 \
+    char_slew_low          20 \
+    char_slew_high         80 \
+    char_time_step         0.001 \
+    char_max_time          20
+
+# Sign-off values the block uses.
+template::set_values \
+    clock_name         vclk \
+    clock_period       5.0 \
+    io_delay           1.0 \
+    input_transition   0.1 \
+    output_load        0.005 \
+    derate_early       0.95 \
+    derate_late        1.05 \
+    max_transition     1.5 \
+    max_capacitance    0.1
+
+# Tolerances of the regeneration and re-simulation gates (the specification,
+# Continuous integration) and of the kit's netgen set-up (read, not set, here).
+template::set_values \
+    regen_rel       0.01 \
+    regen_abs_time  0.0005 \
+    resim_rel       0.05 \
+    resim_abs_time  0.002 \
+    netgen_wl_tolerance 0.01
+
+# Run from a shell: print one value.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh template.tcl KEY"
+        exit 2
+    }
+    if {[catch {puts [template::get [lindex $argv 0]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
