@@ -28,3 +28,11 @@ $(BUILD)/pex/imsac__%.pex.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tc
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/pex/$*.work MODE=pex \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/pex/imsac__$*.log
 	cp $(BUILD)/pex/$*.work/imsac__$*.pex.spice $@
+
+# Each further step keeps its rules in flow/mk/<step>.mk.
+include $(sort $(wildcard flow/mk/*.mk))
+
+# ---- tests: every gate on this tree, then the damaged copies ---------------
+.PHONY: test
+test:
+	tclsh tests/run.tcl

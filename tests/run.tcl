@@ -1,0 +1,230 @@
+# imsac test runner.
+# usage: tclsh tests/run.tcl ?-jobs N? ?GLOB?
+#
+# Every tests/*.test.tcl file declares cases with
+#   case NAME ?-expect pass|fail? ?-match REGEXP? ?-copy? ?-patch FILE? ?-miss REASON? COMMAND
+# -expect fail   the command must exit non-zero and its output match -match
+#                (the named gate's own message), so that a crash elsewhere
+#                does not count as a caught fault.
+# -copy          run in a fresh copy of the tracked tree, with its own build.
+# -patch FILE    apply tests/cases/FILE (a deliberate test bug) to that copy.
+# -miss REASON   a case known not to hold yet: when it does not hold it is
+#                listed as a miss with its reason and does not fail the run.
+# Cases in the tree itself run first, one after another, in the order the
+# files declare them; copies run afterwards, side by side.
+# The run ends by printing UNMET.md and a line "N passed, N failed".
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set jobs [exec nproc]
+set pattern *
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set arg [lindex $argv $i]
+    if {$arg eq "-jobs"} {
+        set jobs [lindex $argv [incr i]]
+    } else {
+        set pattern $arg
+    }
+}
+
+set cases {}
+proc case {name args} {
+    global cases
+    set options [dict create -expect pass -match {} -copy 0 -patch {} -miss {}]
+    while {[llength $args] > 1} {
+        set option [lindex $args 0]
+        switch -- $option {
+            -copy { dict set options -copy 1; set args [lrange $args 1 end] }
+            -expect - -match - -patch - -miss {
+                dict set options $option [lindex $args 1]
+                set args [lrange $args 2 end]
+            }
+            default { break }
+        }
+    }
+    if {[llength $args] != 1} {
+        error "case $name: expected one command after the options, got: $args"
+    }
+    if {[dict get $options -expect] ni {pass fail}} {
+        error "case $name: -expect must be pass or fail"
+    }
+    if {[dict get $options -expect] eq "fail" && [dict get $options -match] eq ""} {
+        error "case $name: a case that must fail names the message with -match"
+    }
+    dict set options command [lindex $args 0]
+    dict set options name $name
+    lappend cases $options
+}
+
+foreach file [lsort [glob -directory [file join $root tests] *.test.tcl]] {
+    source $file
+}
+
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+# A fresh copy of the tracked tree (what a clone holds), with a patch applied.
+proc make_copy {name patch} {
+    global root scratch
+    set dir [file join $scratch $name]
+    file mkdir $dir
+    exec git -C $root ls-files -z | tar -C $root --null -T - -cf - | tar -C $dir -xf -
+    if {$patch ne ""} {
+        set patch_file [file join $root tests cases $patch]
+        if {![file exists $patch_file]} {
+            error "patch $patch_file is missing"
+        }
+        exec patch -d $dir -p1 --forward --silent -i $patch_file
+    }
+    return $dir
+}
+
+set results {}
+set outputs [dict create]
+
+proc judge {case status output} {
+    global results outputs
+    set name [dict get $case name]
+    set expect [dict get $case -expect]
+    set match [dict get $case -match]
+    if {$expect eq "pass"} {
+        set held [expr {$status == 0}]
+        set why "exit status $status"
+    } else {
+        set held [expr {$status != 0 && [regexp -- $match $output]}]
+        if {$status == 0} {
+            set why "passed, but it must fail"
+        } else {
+            set why "failed without the message /$match/"
+        }
+    }
+    if {$held} {
+        set verdict passed
+    } elseif {[dict get $case -miss] ne ""} {
+        set verdict miss
+        set why "[dict get $case -miss] ($why)"
+    } else {
+        set verdict failed
+    }
+    lappend results [list $name $verdict $why]
+    dict set outputs $name $output
+    puts [format "%-7s %s%s" $verdict $name [expr {$verdict eq "passed" ? "" : " -- $why"}]]
+    flush stdout
+    set log [file join $::scratch $name.out]
+    set f [open $log w]
+    puts $f $output
+    close $f
+}
+
+proc run_in {dir command} {
+    set status [catch {exec bash -c "cd [list $dir] && ( $command ) 2>&1"} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list [lindex $code 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+set selected {}
+foreach case $cases {
+    if {[string match $pattern [dict get $case name]]} {
+        lappend selected $case
+    }
+}
+
+# In the tree, in order.
+foreach case $selected {
+    if {[dict get $case -copy]} continue
+    lassign [run_in $root [dict get $case command]] status output
+    judge $case $status $output
+}
+
+# Copies, side by side.
+set queue {}
+foreach case $selected {
+    if {[dict get $case -copy]} { lappend queue $case }
+}
+set running 0
+proc start_next {} {
+    global queue running jobs
+    while {$running < $jobs && [llength $queue] > 0} {
+        set case [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {[catch {make_copy [dict get $case name] [dict get $case -patch]} dir]} {
+            judge $case 1 "could not prepare the copy: $dir"
+            continue
+        }
+        set channel [open "|bash -c [list "cd [list $dir] && ( [dict get $case command] ) 2>&1"]" r]
+        fconfigure $channel -blocking 0
+        set ::buffer($channel) ""
+        fileevent $channel readable [list collect $channel $case]
+        incr running
+    }
+    if {$running == 0} { set ::done 1 }
+}
+proc collect {channel case} {
+    global running
+    append ::buffer($channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    judge $case $status $::buffer($channel)
+    unset ::buffer($channel)
+    incr running -1
+    start_next
+}
+if {[llength $queue] > 0} {
+    set done 0
+    start_next
+    if {!$done} { vwait done }
+}
+
+set passed 0
+set failed 0
+set misses {}
+foreach result $results {
+    lassign $result name verdict why
+    switch $verdict {
+        passed { incr passed }
+        failed { incr failed }
+        miss   { lappend misses "$name: $why" }
+    }
+}
+puts ""
+puts "Listed misses (cases that do not hold yet; they do not fail the run):"
+if {[llength $misses] == 0} {
+    puts "  none"
+}
+foreach miss $misses {
+    puts "  $miss"
+}
+if {$failed > 0} {
+    puts ""
+    puts "Failed cases:"
+    foreach result $results {
+        lassign $result name verdict why
+        if {$verdict eq "failed"} { puts "  $name -- $why (output in build/tests/$name.out)" }
+    }
+}
+puts ""
+puts "List of unmet figures (UNMET.md):"
+if {[file exists [file join $root UNMET.md]]} {
+    set f [open [file join $root UNMET.md]]
+    puts [read -nonewline $f]
+    close $f
+} else {
+    puts "UNMET.md is missing"
+    incr failed
+}
+puts ""
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]

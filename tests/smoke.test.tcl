@@ -1,0 +1,2 @@
+# Layout builds from source.
+case build.gds {make gds pex}
