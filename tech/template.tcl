@@ -35,6 +35,11 @@ template::set_values \
     site_width      0.48 \
     grid            0.005
 
+# LEF symmetry of the site (rows flip in Y) and of every cell.
+template::set_values \
+    site_symmetry   Y \
+    cell_symmetry   {X Y}
+
 # Routing grid. li1 carries the pins; a pin covers at least one li1 track
 # crossing (x_offset + i*x_pitch, y_offset + j*y_pitch).
 template::set_values \
@@ -113,6 +118,27 @@ template::set_values \
     derate_late        1.05 \
     max_transition     1.5 \
     max_capacitance    0.1
+
+# Verilog view: each specify delay is the Liberty's cell_rise / cell_fall
+# entry at this index point (input transition, output load), which must be
+# a point of the characterization index above.
+template::set_values \
+    verilog_delay_transition 0.1 \
+    verilog_delay_load       0.003
+
+# Functional simulation of the extracted cells: every input vector is held
+# for one period (inputs ramp in sim_input_transition), the output, loaded
+# with sim_output_load, is read sim_settle_time after the vector starts.
+# A high output must reach sim_high_fraction of the supply, a low one stay
+# at or below sim_low_fraction of it.
+template::set_values \
+    sim_vector_period    5.0 \
+    sim_settle_time      4.5 \
+    sim_input_transition 0.1 \
+    sim_output_load      0.005 \
+    sim_time_step        0.005 \
+    sim_high_fraction    0.9 \
+    sim_low_fraction     0.1
 
 # Tolerances of the regeneration and re-simulation gates (the specification,
 # Continuous integration) and of the kit's netgen set-up (read, not set, here).

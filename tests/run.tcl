@@ -61,14 +61,17 @@ foreach file [lsort [glob -directory [file join $root tests] *.test.tcl]] {
     source $file
 }
 
+# Outputs of the cases go to build/tests/<case>.out; copies live under a
+# folder of this run's own (other runs may share build/) and are removed
+# when their case ends, unless IMSAC_KEEP_COPIES is set.
 set scratch [file join $root build tests]
-file delete -force $scratch
-file mkdir $scratch
+set copies [file join $scratch copies.[pid]]
+file mkdir $copies
 
 # A fresh copy of the tracked tree (what a clone holds), with a patch applied.
 proc make_copy {name patch} {
-    global root scratch
-    set dir [file join $scratch $name]
+    global root copies
+    set dir [file join $copies $name]
     file mkdir $dir
     exec git -C $root ls-files -z | tar -C $root --null -T - -cf - | tar -C $dir -xf -
     if {$patch ne ""} {
@@ -179,6 +182,9 @@ proc collect {channel case} {
     }
     judge $case $status $::buffer($channel)
     unset ::buffer($channel)
+    if {![info exists ::env(IMSAC_KEEP_COPIES)]} {
+        file delete -force [file join $::copies [dict get $case name]]
+    }
     incr running -1
     start_next
 }
@@ -186,6 +192,10 @@ if {[llength $queue] > 0} {
     set done 0
     start_next
     if {!$done} { vwait done }
+}
+
+if {![info exists ::env(IMSAC_KEEP_COPIES)]} {
+    file delete -force $copies
 }
 
 set passed 0

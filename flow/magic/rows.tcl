@@ -1,0 +1,87 @@
+# Place cells in the two contexts every cell is signed off in, write their
+# GDS, and run Magic's full DRC on a flattened copy of each.
+#   <cell>__between_taps  tap | cell | tap
+#   <cell>__array         tap | cell | cell mirrored in X | cell | tap, and the
+#                         same row flipped in Y below it, sharing VGND
+# env: CELL (folder name), GDS_DIR (folder holding imsac__*.gds), OUT.
+source [file join [file dirname [info script]] .. .. tech template.tcl]
+
+set name imsac__$env(CELL)
+set out [file normalize $env(OUT)]
+set gds_dir [file normalize $env(GDS_DIR)]
+file mkdir $out
+cd $out
+# Read only what the GDS holds: no kit views from the search path.
+path search .
+# Keep each cell exactly as its GDS has it when the rows are written out.
+gds readonly true
+foreach gds [glob [file join $gds_dir imsac__*.gds]] {
+    gds read $gds
+}
+set site [template::get site_width]
+
+proc width_of {cell} {
+    load $cell
+    select top cell
+    return [expr {[lindex [property FIXED_BBOX] 2] * [template::get grid]}]
+}
+
+# Place cells left to right from x = 0; orientation per cell (N, FN, S, FS
+# in LEF terms: FN mirrors in X, S flips in Y about y = 0).
+proc place_row {cells} {
+    set x 0.0
+    foreach {cell orientation} $cells {
+        set width [width_of $cell]
+        switch $orientation {
+            N  { set ref [list ${x}um 0]; set transform {} }
+            FN { set ref [list [expr {$x + $width}]um 0]; set transform h }
+            S  { set ref [list ${x}um 0]; set transform v }
+            FS { set ref [list [expr {$x + $width}]um 0]; set transform 180 }
+        }
+        lappend placements $cell $ref $transform
+        set x [expr {$x + $width}]
+    }
+    return $placements
+}
+
+proc build {top rows} {
+    set placements {}
+    foreach row $rows {
+        lappend placements {*}[place_row $row]
+    }
+    load $top -silent
+    foreach {cell ref transform} $placements {
+        box 0 0 0 0
+        getcell $cell child 0 0 parent {*}$ref {*}$transform
+    }
+    select top cell
+    gds write $top.gds
+
+    # Full-style DRC on a flat copy: every rule sees the whole context,
+    # and no cell is judged alone (a lone cell lacks its taps).
+    flatten ${top}__flat
+    load ${top}__flat
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    set report [open $top.magic_drc.txt w]
+    puts $report "cell $top"
+    puts $report "style drc(full)"
+    puts $report "errors [expr {$count eq {} ? 0 : $count}]"
+    foreach {why boxes} [drc listall why] {
+        puts $report "rule [list $why] [llength $boxes]"
+    }
+    puts $report "end"
+    close $report
+}
+
+build ${name}__between_taps [list [list imsac__tap N $name N imsac__tap N]]
+build ${name}__array [list \
+    [list imsac__tap N $name N $name FN $name N imsac__tap N] \
+    [list imsac__tap S $name S $name FS $name S imsac__tap S]]
+
+puts "imsac: done"
+quit -noprompt

@@ -1,0 +1,23 @@
+# DRC: every cell between two taps and in an abutment array (rows.tcl),
+# Magic full style on a flat copy, and the kit's KLayout deck.
+ROW_KINDS := between_taps array
+ROWS      := $(foreach c,$(CELLS),$(foreach k,$(ROW_KINDS),imsac__$(c)__$(k)))
+KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
+
+.PHONY: drc drc-magic drc-klayout rows
+drc: drc-magic drc-klayout
+rows: $(foreach c,$(CELLS),$(BUILD)/rows/$(c).done)
+
+$(BUILD)/rows/%.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/magic/rows.tcl
+	CELL=$* GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/rows $(MAGIC) flow/magic/rows.tcl $(BUILD)/rows/$*.log
+	touch $@
+
+drc-magic: rows
+	tclsh flow/check/magic_drc.tcl $(foreach r,$(ROWS),$(BUILD)/rows/$(r).magic_drc.txt)
+
+$(BUILD)/rows/%.lyrdb: rows
+	timeout 900 klayout -b -r $(KLAYOUT_DRC) -rd input=$(abspath $(BUILD)/rows/$*.gds) -rd top_cell=$* \
+	    -rd report=$(abspath $@) -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 >$(BUILD)/rows/$*.klayout.log 2>&1
+
+drc-klayout: $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb)
+	tclsh flow/check/klayout_drc.tcl $(foreach r,$(ROWS),$(r) $(BUILD)/rows/$(r).lyrdb $(BUILD)/rows/$(r).klayout.log)

@@ -1,0 +1,28 @@
+# LEF view: Magic's `lef write` on each cell's GDS, joined into one library
+# LEF; `library-lef` copies it to lib/. Gates: regen-lef (the committed LEF
+# equals the regenerated one byte for byte) and lef-pins (every pin rect lies
+# on the layout's shape of its net, read from the GDS with KLayout).
+LEF_LIB := lib/imsac.lef
+
+.PHONY: lef library-lef regen-lef lef-pins
+lef: $(BUILD)/lef/imsac.lef
+
+$(BUILD)/lef/cells.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/lef/lef.tcl \
+        flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
+	rm -f $(BUILD)/lef/cells/*.lef
+	GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/lef/cells CELLS="$(CELLS)" \
+	    $(MAGIC) flow/lef/lef.tcl $(BUILD)/lef/lef.log
+	touch $@
+
+$(BUILD)/lef/imsac.lef: $(BUILD)/lef/cells.done flow/lef/merge.tcl
+	tclsh flow/lef/merge.tcl $@ $(foreach c,$(CELLS),$(BUILD)/lef/cells/imsac__$(c).lef)
+
+library-lef: $(BUILD)/lef/imsac.lef
+	mkdir -p lib
+	cp $< $(LEF_LIB)
+
+regen-lef: $(BUILD)/lef/imsac.lef
+	tclsh flow/lef/regen.tcl $(LEF_LIB) $<
+
+lef-pins: gds
+	$(PYTHON_EXE) flow/lef/pins.py $(LEF_LIB) $(BUILD)/gds "$(CELLS)"

@@ -1,0 +1,43 @@
+# LVS gate: Magic extraction against the hand-written CDL with the kit's
+# netgen set-up; each logic cell alone, by position, and between taps.
+set lvs tests/cases/lvs
+
+case gate.lvs {make lvs}
+
+# The only contact of a node removed.
+case fault.lvs.poly_contact_removed -copy -patch lvs/poly_contact_removed.patch \
+    -expect fail -match {FAIL lvs imsac__inv_1/cell: } {make lvs}
+# One device's W or L just past netgen's 1% tolerance, on each side; netgen
+# itself still reports a unique match.
+foreach {name kind} {nfet_w_above fail nfet_w_below fail pfet_l_above fail pfet_l_below fail
+                     nfet_w_inside_above pass nfet_w_inside_below pass
+                     pfet_l_inside_above pass pfet_l_inside_below pass} {
+    if {$kind eq "fail"} {
+        case fault.lvs.$name -copy -patch lvs/$name.patch \
+            -expect fail -match {FAIL lvs imsac__inv_1/cell: Property errors were found\.} {make lvs}
+    } else {
+        case limit.lvs.$name -copy -patch lvs/$name.patch {make lvs}
+    }
+}
+# Two ports swapped in the subcircuit line: only the positional compare sees it.
+case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
+    -expect fail -match {FAIL lvs imsac__inv_1/positional: .*Mismatch} {make lvs}
+# A tap that no longer ties the substrate to VGND.
+case fault.lvs.tap_tie_removed -copy -patch lvs/tap_tie_removed.patch \
+    -expect fail -match {FAIL lvs imsac__inv_1/between_taps: } {make lvs}
+
+# The checker on planted reports.
+case input.lvs.clean "tclsh flow/check/lvs.tcl planted $lvs/report_clean.txt"
+case input.lvs.no_final -expect fail -match {FAIL lvs planted: report has no Final result line} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_no_final.txt"
+case input.lvs.final_not_match -expect fail -match {FAIL lvs planted: final result: Netlists do not match} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_final_not_match.txt"
+case input.lvs.mismatch_line -expect fail -match {FAIL lvs planted: Mismatch} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_mismatch_line.txt"
+case input.lvs.missing -expect fail -match {FAIL lvs planted: report missing} \
+    "tclsh flow/check/lvs.tcl planted $lvs/no_such_report.txt"
+case input.lvs.one_of_two -expect fail -match {FAIL lvs: 1 of 2 missed} \
+    "tclsh flow/check/lvs.tcl good $lvs/report_clean.txt bad $lvs/report_final_not_match.txt"
+# The schematic removed from a copy: make finds no way to the report.
+case input.lvs.cdl_removed -copy -expect fail -match {No rule to make target 'build/lvs/inv_1/cell.report'} \
+    {rm cells/inv_1/imsac__inv_1.cdl && make lvs}
