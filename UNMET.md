@@ -1,0 +1,37 @@
+# List of unmet figures
+
+Every row, cell, fault and figure of the specification that is not yet built
+or not yet met, each with its reason. CI prints this file at the end of every
+run. No release is cut while it holds a row.
+
+## Cells not yet built (the specification, Requirements, items 2 and 3)
+- fa_mirror_1 (28-transistor mirror adder): not drawn yet; the template, tap and inv_1 come first (issue 2).
+- fa_tg_1 (transmission-gate adder): not drawn yet, same reason.
+- ha_1: not drawn yet, same reason.
+- fill_1, fill_2: not drawn yet; the routed block uses taps as filler meanwhile.
+- tie-high/tie-low cell: not drawn yet; the block is a structural netlist without synthesis meanwhile.
+- buf_2: not drawn yet; the block has no buffering or repair step meanwhile.
+- fa_xnor_1 (XOR/XNOR adder): not drawn yet.
+- maj3_1 and xor3_1 (split carry/sum pairs): not drawn yet.
+
+## Rows of the specification not yet built
+- Requirements, item 4: two legal variants per adder (device order or wiring): no adder exists yet.
+- Requirements, item 5: the sensitivity flow (coupling caps cut by 10% in a copy, S(n,m), single-net screen, pair perturbation, W buckets, Spearman rank correlation between variants, top-10 capture ratio): not built.
+- Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
+- Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
+- Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
+- Acceptance: an OpenROAD block that uses every cell: the block uses the two cells that exist (tap, inv_1), not the other ten.
+- Acceptance: planted patches: the inner carry-bar node of fa_mirror_1 cut; SUM and COUT swapped in the subcircuit line; W reordered so pair scores enter with the wrong sign: not built (no adder, no W table).
+- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): not built.
+- Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
+- Continuous integration: reduced-swing cells and their stated swing: none exists yet.
+- Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
+- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): not built.
+
+## Next release (the specification, Next release)
+- 4:2 compressor from the winning adder: not built.
+- Drive-2 versions: not built.
+- The remaining corners (only tt_025C_1v80 and ss_100C_1v60 are characterized): not built.
+
+## Findings in files this project cannot change
+- Tool notes for SKY130 cells on this machine, section KLayout: "The kit's hd GDS has no boundary layer" does not hold for most cells: reading sky130_fd_sc_hd.gds with KLayout finds 236/0 on 433 of its 446 cells; the 13 without it (taps, fills, probec_p_8) carry 81/4 only, and seven lpflow isowell cells carry a 2.72 um 236/0 under a 5.44 um 81/4.
