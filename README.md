@@ -1,0 +1,143 @@
+# imsac
+
+A standard-cell library and study for SKY130, written in Tcl: full adders in
+rival topologies, each cell signed off, characterized after extraction, and
+compared with the kit's own cells. The requirements are the imsac
+specification; what is not built or not met yet is in `UNMET.md`, which CI
+prints at the end of every run.
+
+Cells now: `imsac__tap` (well and substrate tap, a physical cell) and
+`imsac__inv_1`. Views in `lib/`: `imsac.lef`, `imsac__tt_025C_1v80.lib`,
+`imsac__ss_100C_1v60.lib`, `imsac.v`.
+
+## Commands
+
+Build the library (every cell from its Tcl layout procedure, extraction,
+characterization at both corners, and the views in `lib/`):
+
+    make library
+
+Run the tests (every gate on this tree, then the damaged copies; ends with
+the list of unmet figures and a line `N passed, N failed`):
+
+    make test
+
+`.ci/run` installs what the run uses (`apt-get update` first), checks that
+the machine's tools and the kit are present, and calls `make test`.
+
+Both need the machine's tools on PATH (Magic, Netgen, ngspice, KLayout,
+OpenROAD and OpenSTA, Yosys, Icarus Verilog, tclsh with tcllib) and the
+environment variables `PDK_ROOT`, `PDK` (sky130A), `FLOW_HOME` and
+`PYTHON_EXE` (a Python with the klayout module).
+
+## The template
+
+`tech/template.tcl` fixes every number; every other file reads it
+(`template::get KEY` in Tcl, `tclsh tech/template.tcl KEY` from a shell).
+The table below states it; a test compares each row with the file.
+
+<!-- template: begin -->
+| key | value |
+| --- | --- |
+| `row_height` | `3.33` |
+| `site_name` | `imsac_site` |
+| `site_width` | `0.48` |
+| `grid` | `0.005` |
+| `site_symmetry` | `Y` |
+| `cell_symmetry` | `X Y` |
+| `li1_x_pitch` | `0.48` |
+| `li1_x_offset` | `0.24` |
+| `li1_y_pitch` | `0.37` |
+| `li1_y_offset` | `0.185` |
+| `met1_pitch` | `0.37` |
+| `met1_offset` | `0.185` |
+| `rail_met1_width` | `0.48` |
+| `rail_li1_width` | `0.34` |
+| `nwell_bottom` | `1.64` |
+| `nwell_top` | `3.52` |
+| `nwell_side_overhang` | `0.19` |
+| `pwell_top` | `1.40` |
+| `implant_low` | `-0.19` |
+| `implant_split` | `1.64` |
+| `implant_high` | `3.52` |
+| `tap_nsdm_band_top` | `0.24` |
+| `tap_psdm_bottom` | `0.24` |
+| `tap_psdm_top` | `1.26` |
+| `tap_nsdm_bottom` | `2.02` |
+| `tap_nsdm_top` | `3.14` |
+| `tap_psdm_band_bottom` | `3.14` |
+| `stdcell_areaid` | `81/4` |
+| `nfet_model` | `sky130_fd_pr__nfet_01v8` |
+| `pfet_model` | `sky130_fd_pr__pfet_01v8` |
+| `nfet_small_model` | `sky130_fd_pr__special_nfet_01v8` |
+| `device_length` | `0.15` |
+| `nfet_min_width` | `0.36` |
+| `pfet_min_width` | `0.42` |
+| `corners` | `tt_025C_1v80 ss_100C_1v60` |
+| `corner_tt_025C_1v80` | `section tt temperature 25  supply 1.80 rc nom` |
+| `corner_ss_100C_1v60` | `section ss temperature 100 supply 1.60 rc max` |
+| `rc_rules_nom` | `rules.openrcx.sky130A.nom.calibre` |
+| `rc_rules_max` | `rules.openrcx.sky130A.max.calibre` |
+| `char_input_transitions` | `0.02 0.1 0.5` |
+| `char_output_loads` | `0.0005 0.003 0.012` |
+| `char_delay_threshold` | `50` |
+| `char_slew_low` | `20` |
+| `char_slew_high` | `80` |
+| `char_time_step` | `0.001` |
+| `char_max_time` | `20` |
+| `char_edge_times` | `1 10` |
+| `char_settled_fraction` | `0.01` |
+| `clock_name` | `vclk` |
+| `clock_period` | `5.0` |
+| `io_delay` | `1.0` |
+| `input_transition` | `0.1` |
+| `output_load` | `0.005` |
+| `derate_early` | `0.95` |
+| `derate_late` | `1.05` |
+| `max_transition` | `1.5` |
+| `max_capacitance` | `0.1` |
+| `verilog_delay_transition` | `0.1` |
+| `verilog_delay_load` | `0.003` |
+| `sim_vector_period` | `5.0` |
+| `sim_settle_time` | `4.5` |
+| `sim_input_transition` | `0.1` |
+| `sim_output_load` | `0.005` |
+| `sim_time_step` | `0.005` |
+| `sim_high_fraction` | `0.9` |
+| `sim_low_fraction` | `0.1` |
+| `block_chains` | `4` |
+| `block_chain_length` | `10` |
+| `block_die_size` | `70.0` |
+| `block_core_margin` | `5.0` |
+| `block_tap_distance` | `14.0` |
+| `block_strap_width` | `1.6` |
+| `block_strap_pitch` | `27.14` |
+| `block_strap_offset` | `13.57` |
+| `block_place_density` | `0.5` |
+| `block_route_bottom` | `met1` |
+| `block_route_top` | `met4` |
+| `regen_rel` | `0.01` |
+| `regen_abs_time` | `0.0005` |
+| `resim_rel` | `0.05` |
+| `resim_abs_time` | `0.002` |
+| `netgen_wl_tolerance` | `0.01` |
+<!-- template: end -->
+
+## Layout
+
+Each cell is a folder `cells/<name>/`: `cell.tcl` (ports in subcircuit
+order, inputs, outputs with their functions), `layout.tcl` (a Magic Tcl
+procedure: devices from Magic's gencell generators for sky130_fd_pr, then
+paint, labels and ports, through the procedures in `flow/magic/cell.tcl`)
+and `imsac__<name>.cdl` (the schematic, written for the library, never
+extracted from the layout). Flow steps are small scripts under `flow/`,
+one make target a step, each writing under `build/`, which is never
+committed.
+
+## Sign-off gates
+
+| target | what it checks |
+| --- | --- |
+| `make drc-magic` | Magic DRC, style drc(full), zero errors on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND) |
+| `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
+| `make lvs` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if its last "Final result" says the circuits match uniquely and it has no "Property errors were found." and no "Mismatch" |
