@@ -34,3 +34,8 @@ $(BUILD)/lvs/%/positional.report: $(BUILD)/lvs/%/schematics.done
 
 $(BUILD)/lvs/%/between_taps.report: $(BUILD)/lvs/%/between_taps.layout.spice $(BUILD)/lvs/%/schematics.done
 	$(call NETGEN_LVS,$<,imsac__$*__between_taps,$(BUILD)/lvs/$*/between_taps.schematic.spice,$@)
+
+# Devices: the template's models, length and minimum widths.
+.PHONY: devices
+devices: $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/layout.spice)
+	tclsh flow/check/devices.tcl $^
