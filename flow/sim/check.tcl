@@ -1,8 +1,8 @@
 # Judge the functional simulation of the extracted cells.
-# usage: tclsh flow/sim/check.tcl EXPECTED LOG_DIR
+# usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ...
 # EXPECTED: lines "CELL VECTOR OUTPUT 0|1" from flow/sim/expect.tcl (the
-# Verilog model run in Icarus). LOG_DIR: <corner>.log, ngspice's output for
-# every corner of the template (flow/sim/run.tcl).
+# Verilog model run in Icarus). One LOG, ngspice's output (flow/sim/run.tcl),
+# for every corner of the template.
 #
 # At each corner, every expected line needs one level "imsac_level CELL
 # VECTOR OUTPUT VOLTS" in the log: a 1 passes at sim_high_fraction x supply
@@ -83,7 +83,14 @@ proc read_levels {path corner supply} {
     return $levels
 }
 
-proc judge {expected_path log_dir} {
+proc volts {value} {
+    if {$value eq ""} {
+        return none
+    }
+    return [format "%.4f V" $value]
+}
+
+proc judge {expected_path logs} {
     set high_fraction [template::get sim_high_fraction]
     set low_fraction [template::get sim_low_fraction]
     if {[catch {read_expected $expected_path} expected]} {
@@ -97,7 +104,10 @@ proc judge {expected_path log_dir} {
         set supply [dict get [template::get corner_$corner] supply]
         set high_limit [expr {$high_fraction * $supply}]
         set low_limit [expr {$low_fraction * $supply}]
-        if {[catch {read_levels [file join $log_dir $corner.log] $corner $supply} levels]} {
+        if {![dict exists $logs $corner]} {
+            set levels "no ngspice output given for this corner"
+        }
+        if {![dict exists $logs $corner] || [catch {read_levels [dict get $logs $corner] $corner $supply} levels]} {
             puts "FAIL sim $corner: $levels"
             incr checks [llength $cells]
             incr failures [llength $cells]
@@ -142,14 +152,12 @@ proc judge {expected_path log_dir} {
                     }
                 }
             }
-            set figures [format "lowest high %s, highest low %s" \
-                [expr {$lowest_high eq "" ? "none" : [format %.4f $lowest_high]}] \
-                [expr {$highest_low eq "" ? "none" : [format %.4f $highest_low]}]]
+            set figures "lowest high [volts $lowest_high], highest low [volts $highest_low]"
             if {[llength $misses] > 0} {
                 incr failures
                 puts "FAIL sim $cell $corner: [join $misses {; }] ($figures)"
             } else {
-                puts [format "PASS sim %s %s: %d output levels as the Verilog model, %s V (limits %.4f, %.4f V)" \
+                puts [format "PASS sim %s %s: %d output levels as the Verilog model, %s (limits %.4f, %.4f V)" \
                     $cell $corner $vectors $figures $high_limit $low_limit]
             }
         }
@@ -158,14 +166,26 @@ proc judge {expected_path log_dir} {
         puts "FAIL sim: $failures of $checks cell-corner checks missed"
         return 0
     }
-    puts "PASS sim: [llength $cells] logic cells at [llength [template::get corners]] corners match the Verilog model at full swing"
+    puts "PASS sim: logic cells [join $cells {, }] match the Verilog model at full swing at [join [template::get corners] {, }]"
     return 1
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED LOG_DIR"
+    set logs [dict create]
+    foreach argument [lrange $argv 1 end] {
+        if {![regexp {^([^=]+)=(.+)$} $argument -> corner path]} {
+            puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ..."
+            exit 2
+        }
+        if {$corner ni [template::get corners]} {
+            puts "FAIL sim: $corner is not a corner of the template"
+            exit 1
+        }
+        dict set logs $corner $path
+    }
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ..."
         exit 2
     }
-    exit [expr {[judge {*}$argv] ? 0 : 1}]
+    exit [expr {[judge [lindex $argv 0] $logs] ? 0 : 1}]
 }

@@ -63,7 +63,6 @@ proc check {name ext} {
         }
     }
     set tap [expr {"WELLTAP" in [dict get $cell class]}]
-    set groups {power nwell ground pwell}
     set joined {}
     foreach a [dict get $cell ports] {
         foreach b [dict get $cell ports] {

@@ -100,18 +100,25 @@ proc deck {corner pex_dir} {
     return [join $lines "\n"]
 }
 
+proc shell_quote {text} {
+    return '[string map {' '\\''} $text]'
+}
+
 proc run {pex_dir out} {
     file mkdir $out
+    foreach corner [template::get corners] {
+        file delete [file join $out $corner.log]
+    }
     set channels {}
     foreach corner [template::get corners] {
         set deck [file join $out $corner.spice]
         set log [file join $out $corner.log]
-        file delete $log
         set f [open $deck w]
         puts $f [deck $corner $pex_dir]
         close $f
         # timeout only guards against a hung run; it counts as a failure
-        lappend channels $corner [open "|env OMP_NUM_THREADS=1 timeout 600 ngspice -b [list $deck] > [list $log] 2>@1" r]
+        set command "OMP_NUM_THREADS=1 exec timeout 600 ngspice -b [shell_quote $deck] > [shell_quote $log] 2>&1"
+        lappend channels $corner [open |[list bash -c $command] r]
     }
     set failed {}
     foreach {corner channel} $channels {

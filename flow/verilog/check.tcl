@@ -209,7 +209,7 @@ proc check::testbench {cells} {
                 foreach level {1 0} {
                     lappend body "    ${name}_$input = $level; start = \$realtime; #10;"
                     foreach output $outputs {
-                        lappend body "    if (${name}_${output}_time > start) \$display(\"imsac_delay $name $input $output %s %.6f\", ${name}_$output ? \"rise\" : \"fall\", ${name}_${output}_time - start);"
+                        lappend body "    if (${name}_${output}_time >= start) \$display(\"imsac_delay $name $input $output %s %.6f\", ${name}_$output ? \"rise\" : \"fall\", ${name}_${output}_time - start);"
                     }
                 }
             }
@@ -275,10 +275,10 @@ proc check::corner {verilog liberty_dir work corner defines cells} {
     if {$status || ![regexp -line {^imsac: done$} $output]} {
         error "the delay bench did not finish (log [file join $work bench_$corner.log])"
     }
-    if {![regexp {`timescale\s+1\s*ns\s*/\s*(1|10|100)\s*(ps|fs)} [read_text $verilog] -> step unit]} {
-        error "the view's `timescale is not 1ns / 1, 10 or 100 ps or fs"
+    if {![regexp {`timescale\s+\S+\s*/\s*(1|10|100)\s*(ns|ps|fs)} [read_text $verilog] -> step unit]} {
+        error "the view has no `timescale"
     }
-    set tolerance [expr {0.5 * $step * ($unit eq "ps" ? 1e-3 : 1e-6) + 1e-9}]
+    set tolerance [expr {0.5 * $step * [dict get {ns 1 ps 1e-3 fs 1e-6} $unit] + 1e-9}]
     set seen [dict create]
     foreach line [split $output "\n"] {
         if {![regexp {^imsac_delay (\S+) (\S+) (\S+) (rise|fall) (\S+)$} $line -> cell input output edge delay]} {

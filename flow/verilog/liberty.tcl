@@ -64,6 +64,9 @@ proc liberty::statements {tokens positionVar source} {
             incr i 2
             set arguments {}
             while {[lindex $tokens $i] ne ")"} {
+                if {$i >= [llength $tokens]} {
+                    error "liberty: $source: file ends inside '$name'"
+                }
                 set token [lindex $tokens $i]
                 if {![is_word $token]} {
                     error "liberty: $source: bad argument '$token' of '$name' at token $i"

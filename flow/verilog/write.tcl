@@ -59,8 +59,12 @@ proc verilog::arcs {library cell_name outputs point} {
             if {$sense ni {positive_unate negative_unate non_unate}} {
                 error "$context: unknown timing_sense '$sense'"
             }
-            set rise [liberty::entry $library [liberty::group $body cell_rise *] $point]
-            set fall [liberty::entry $library [liberty::group $body cell_fall *] $point]
+            if {[catch {
+                set rise [liberty::entry $library [liberty::group $body cell_rise *] $point]
+                set fall [liberty::entry $library [liberty::group $body cell_fall *] $point]
+            } message]} {
+                error "$context: $message"
+            }
             lappend arcs [list $input $output $sense $rise $fall]
         }
     }
@@ -179,7 +183,9 @@ proc verilog::write {liberty_dir out} {
         set outputs [dict get $cell outputs]
         set arcs_by_corner {}
         foreach corner $corners library $libraries {
-            set arcs [arcs $library [dict get $cell name] $outputs $point]
+            if {[catch {arcs $library [dict get $cell name] $outputs $point} arcs]} {
+                error "imsac__$corner.lib: $arcs"
+            }
             set related {}
             foreach arc $arcs {
                 lappend related [lindex $arc 0]->[lindex $arc 1]

@@ -1,0 +1,106 @@
+# Functional simulation after extraction: ngspice on each logic cell's
+# extracted netlist at every corner against the Verilog model (lib/imsac.v)
+# run in Icarus; the tap's extracted connectivity.
+# Limits (template): high >= 0.9 x supply, low <= 0.1 x supply, i.e.
+# 1.62 / 0.18 V at tt_025C_1v80 and 1.44 / 0.16 V at ss_100C_1v60.
+set s tests/cases/sim
+set tt tt_025C_1v80
+set ss ss_100C_1v60
+
+case gate.sim {make sim}
+
+# Layout faults, each in a damaged copy.
+case fault.sim.inv_1_output_cut -copy -patch sim/inv_1_output_cut.patch -expect fail \
+    -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 1 Y = \S+ V, expected low.*FAIL sim imsac__inv_1 ss_100C_1v60: vector 1 Y = \S+ V, expected low} \
+    {make sim}
+case fault.sim.tap_nwell_tie_removed -copy -patch sim/tap_nwell_tie_removed.patch -expect fail \
+    -match {FAIL sim imsac__tap: VPB and VPWR are apart, expected joined} {make sim}
+case fault.sim.tap_substrate_tie_removed -copy -patch sim/tap_substrate_tie_removed.patch -expect fail \
+    -match {FAIL sim imsac__tap: VGND and VNB are apart, expected joined} {make sim}
+case fault.sim.tap_rails_shorted -copy -patch sim/tap_rails_shorted.patch -expect fail \
+    -match {FAIL sim imsac__tap: VGND and VPB are joined, expected apart} {make sim}
+# A model that is not the netlist's logic (inv_1 written as a buffer).
+case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \
+    -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 0 Y = \S+ V, expected low.*vector 1 Y = \S+ V, expected high} \
+    {make sim}
+
+# The checker on planted ngspice outputs (inv_1 expected 1 at vector 0, 0 at 1).
+proc sim_check {expected tt_log ss_log} {
+    global s tt ss
+    return "tclsh flow/sim/check.tcl $s/$expected $tt=$s/$tt_log $ss=$s/$ss_log"
+}
+case input.sim.clean [sim_check expected_inv_1.txt clean_tt.log clean_ss.log]
+# Just past and just inside each limit, at each corner; the other corner clean.
+foreach {name log corner vector side volts} {
+    tt_high_below tt_high_below.log tt_025C_1v80 0 high 1.6199
+    tt_low_above  tt_low_above.log  tt_025C_1v80 1 low  0.1801
+    ss_high_below ss_high_below.log ss_100C_1v60 0 high 1.4399
+    ss_low_above  ss_low_above.log  ss_100C_1v60 1 low  0.1601
+} {
+    set other [expr {$corner eq $tt ? $ss : $tt}]
+    set logs [expr {$corner eq $tt ? [list $log clean_ss.log] : [list clean_tt.log $log]}]
+    case limit.sim.$name -expect fail \
+        -match "FAIL sim imsac__inv_1 $corner: vector $vector Y = $volts V, expected $side" \
+        [sim_check expected_inv_1.txt {*}$logs]
+    # The other corner still passes in the same run.
+    case limit.sim.$name.other_corner_passes \
+        "[sim_check expected_inv_1.txt {*}$logs] > build/tests/sim.$name.out;
+         grep -q 'PASS sim imsac__inv_1 $other:' build/tests/sim.$name.out"
+}
+foreach {name logs} {
+    tt_high_inside {tt_high_inside.log clean_ss.log}
+    tt_low_inside  {tt_low_inside.log clean_ss.log}
+    ss_high_inside {clean_tt.log ss_high_inside.log}
+    ss_low_inside  {clean_tt.log ss_low_inside.log}
+} {
+    case limit.sim.$name [sim_check expected_inv_1.txt {*}$logs]
+}
+
+# Lowest high and highest low over vectors, on a made-up two-input cell
+# (xor2: two high and two low vectors), the bad level first and second.
+foreach {name vector volts side} {
+    high_first_bad  01 1.5000 high
+    high_second_bad 10 1.5000 high
+    low_first_bad   00 0.3000 low
+    low_second_bad  11 0.3000 low
+} {
+    case order.sim.$name -expect fail \
+        -match "FAIL sim imsac__xor2 tt_025C_1v80: vector $vector Y = $volts V, expected $side" \
+        [sim_check expected_xor2.txt xor2_$name.log xor2_clean_ss.log]
+}
+foreach name {spread_a spread_b} {
+    case order.sim.$name \
+        "[sim_check expected_xor2.txt xor2_$name.log xor2_clean_ss.log] > build/tests/sim.$name.out;
+         grep -q 'PASS sim imsac__xor2 tt_025C_1v80: 4 output levels as the Verilog model, lowest high 1.6500 V, highest low 0.1000 V' build/tests/sim.$name.out"
+}
+
+# Damaged or missing results.
+foreach {name log message} {
+    level_garbled tt_level_garbled.log {level line not read}
+    cut_short     tt_cut_short.log     {ngspice did not reach the end of its deck}
+    error_line    tt_error_line.log    {ngspice: Error: measure}
+    level_extra   tt_level_extra.log   {a level for imsac__inv_1 1 Z, which nothing expects}
+    level_twice   tt_level_twice.log   {two levels for imsac__inv_1 1 Y}
+    wrong_supply  tt_wrong_supply.log  {is not the run at tt_025C_1v80, supply 1.80}
+    corners_swapped clean_ss.log       {is not the run at tt_025C_1v80}
+    log_missing   no_such.log          {no ngspice output tests/cases/sim/no_such.log}
+} {
+    case input.sim.$name -expect fail -match "FAIL sim tt_025C_1v80: .*$message" \
+        [sim_check expected_inv_1.txt $log clean_ss.log]
+}
+case input.sim.level_missing -expect fail -match {FAIL sim imsac__inv_1 tt_025C_1v80: no level for vector 1 Y} \
+    [sim_check expected_inv_1.txt tt_level_missing.log clean_ss.log]
+case input.sim.corner_not_given -expect fail -match {FAIL sim ss_100C_1v60: no ngspice output given} \
+    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt $tt=$s/clean_tt.log"
+case input.sim.expected_garbled -expect fail -match {FAIL sim: tests/cases/sim/expected_garbled.txt: line not read} \
+    [sim_check expected_garbled.txt clean_tt.log clean_ss.log]
+case input.sim.expected_missing -expect fail -match {FAIL sim: no expected outputs} \
+    [sim_check no_such_expected.txt clean_tt.log clean_ss.log]
+case input.sim.netlist_missing -expect fail -match {FAIL sim: no extracted netlist} \
+    "tclsh flow/sim/run.tcl build/tests/sim.no_pex build/tests/sim.netlist_missing"
+case input.sim.model_gives_x -expect fail -match {FAIL sim expected outputs: the model gives imsac__inv_1 Y = x} \
+    "tclsh flow/sim/expect.tcl $s/model_x.v build/tests/sim.x.txt build/tests/sim.model_gives_x"
+case input.sim.model_missing -expect fail -match {FAIL sim expected outputs: no Verilog model} \
+    "tclsh flow/sim/expect.tcl $s/no_such_model.v build/tests/sim.m.txt build/tests/sim.model_missing"
+case input.sim.tap_extraction_missing -expect fail -match {FAIL sim imsac__tap: no extraction} \
+    "tclsh flow/sim/physical.tcl tap build/tests/no_such.ext"

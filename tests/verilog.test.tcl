@@ -1,0 +1,78 @@
+# Verilog view: modules from the cell definitions, specify delays from the
+# Liberty files (cell_rise, cell_fall at the template's index point).
+# Made-up Liberty pairs in tests/cases/verilog: pair a has rise > fall and
+# ss slower than tt; pair b has rise < fall and ss faster than tt, so a
+# swap of edges or corners shows in both orders.
+set v tests/cases/verilog
+
+# The committed view equals the one regenerated from the characterization,
+# and agrees with the committed Liberty files.
+case gate.verilog.regen {make regen-verilog}
+case gate.verilog.committed "tclsh flow/verilog/check.tcl lib/imsac.v lib build/tests/verilog.committed"
+
+# The writer and its check on both made-up pairs.
+foreach pair {a b} {
+    case verilog.pair_$pair "make verilog LIBERTY_DIR=$v/$pair BUILD=build/tests/verilog.pair_$pair"
+}
+# A view checked against the other pair's Liberty, both ways.
+foreach {view liberty} {a b b a} {
+    case verilog.view_${view}_liberty_$liberty -expect fail \
+        -match {FAIL verilog tt_025C_1v80: imsac__inv_1 A Y rise: specify .*FAIL verilog ss_100C_1v60: imsac__inv_1 A Y rise: specify} \
+        "tclsh flow/verilog/write.tcl $v/$view build/tests/verilog.$view.v &&
+         tclsh flow/verilog/check.tcl build/tests/verilog.$view.v $v/$liberty build/tests/verilog.view_${view}_liberty_$liberty"
+}
+
+# Writer faults, each on both pairs.
+foreach pair {a b} {
+    case fault.verilog.rise_fall_swapped.$pair -copy -patch verilog/rise_fall_swapped.patch -expect fail \
+        -match {FAIL verilog tt_025C_1v80: imsac__inv_1 A Y rise: specify .*FAIL verilog ss_100C_1v60: imsac__inv_1 A Y rise: specify} \
+        "make verilog LIBERTY_DIR=$v/$pair"
+    case fault.verilog.corners_swapped.$pair -copy -patch verilog/corners_swapped.patch -expect fail \
+        -match {FAIL verilog tt_025C_1v80: imsac__inv_1 A Y rise: specify .*FAIL verilog ss_100C_1v60: imsac__inv_1 A Y rise: specify} \
+        "make verilog LIBERTY_DIR=$v/$pair"
+    foreach extreme {largest smallest} {
+        case fault.verilog.table_$extreme.$pair -copy -patch verilog/table_$extreme.patch -expect fail \
+            -match {FAIL verilog tt_025C_1v80: imsac__inv_1 A Y rise: specify .*FAIL verilog ss_100C_1v60: imsac__inv_1 A Y rise: specify} \
+            "make verilog LIBERTY_DIR=$v/$pair"
+    }
+    case fault.verilog.timescale_ps.$pair -copy -patch verilog/timescale_ps.patch -expect fail \
+        -match {FAIL verilog tt_025C_1v80: imsac__inv_1 A Y (rise|fall): Icarus delay .*FAIL verilog ss_100C_1v60: imsac__inv_1 A Y (rise|fall): Icarus delay} \
+        "make verilog LIBERTY_DIR=$v/$pair"
+}
+
+# Damaged or missing inputs.
+case input.verilog.liberty_garbled -expect fail -match {FAIL verilog: liberty: .*file ends inside 'values'} \
+    "make verilog LIBERTY_DIR=$v/garbled BUILD=build/tests/verilog.garbled"
+case input.verilog.index_point_off_grid -expect fail \
+    -match {FAIL verilog: imsac__tt_025C_1v80.lib: imsac__inv_1 A -> Y: liberty: input_net_transition 0.1 is not an index point} \
+    "make verilog LIBERTY_DIR=$v/offgrid BUILD=build/tests/verilog.offgrid"
+case input.verilog.arc_missing -expect fail \
+    -match {FAIL verilog: imsac__inv_1 at ss_100C_1v60: Liberty arcs \{\}, the function needs \{A->Y\}} \
+    "make verilog LIBERTY_DIR=$v/missing_arc BUILD=build/tests/verilog.missing_arc"
+case input.verilog.liberty_missing -expect fail \
+    -match {No rule to make target 'tests/cases/verilog/none/imsac__tt_025C_1v80.lib'} \
+    "make verilog LIBERTY_DIR=$v/none BUILD=build/tests/verilog.none"
+case input.verilog.view_missing -expect fail \
+    -match {FAIL verilog tt_025C_1v80: no view .*FAIL verilog ss_100C_1v60: no view} \
+    "tclsh flow/verilog/check.tcl build/tests/no_such_view.v $v/a build/tests/verilog.view_missing"
+case input.verilog.view_cut -expect fail -match {FAIL verilog tt_025C_1v80: iverilog .* does not compile} \
+    "tclsh flow/verilog/write.tcl $v/a build/tests/verilog.whole.v &&
+     head -n 40 build/tests/verilog.whole.v > build/tests/verilog.cut.v &&
+     tclsh flow/verilog/check.tcl build/tests/verilog.cut.v $v/a build/tests/verilog.view_cut"
+
+# The regeneration gate.
+case regen.verilog.same -copy "make library-verilog LIBERTY_DIR=$v/a && make regen-verilog LIBERTY_DIR=$v/a"
+case regen.verilog.other_liberty -copy -expect fail -match {FAIL regen-verilog: lib/imsac.v differs} \
+    "make regen-verilog LIBERTY_DIR=$v/a"
+case regen.verilog.one_digit -copy -expect fail -match {FAIL regen-verilog: lib/imsac.v differs} \
+    "make library-verilog LIBERTY_DIR=$v/a &&
+     sed -i 's/(0.0520, 0.0360)/(0.0521, 0.0360)/' lib/imsac.v && grep -q '(0.0521, 0.0360)' lib/imsac.v &&
+     make regen-verilog LIBERTY_DIR=$v/a"
+case regen.verilog.missing -copy -expect fail -match {FAIL regen-verilog: lib/imsac.v is missing} \
+    "rm -f lib/imsac.v && make regen-verilog LIBERTY_DIR=$v/a"
+
+# Liberty functions to Verilog expressions, against truth tables in Icarus.
+case verilog.functions "tclsh flow/verilog/truth.tcl $v/functions.txt build/tests/verilog.functions"
+case verilog.functions_one_wrong -expect fail \
+    -match {FAIL verilog functions: "A B \+ C'" gives 10101011, expected 10101010} \
+    "tclsh flow/verilog/truth.tcl $v/functions_one_wrong.txt build/tests/verilog.functions_one_wrong"
