@@ -29,16 +29,16 @@ proc sim_check {expected tt_log ss_log} {
     global s tt ss
     return "tclsh flow/sim/check.tcl $s/$expected $tt=$s/$tt_log $ss=$s/$ss_log"
 }
-case input.sim.clean [sim_check expected_inv_1.txt clean_tt.log clean_ss.log]
+case input.sim.clean [sim_check expected_inv_1.txt clean_tt.txt clean_ss.txt]
 # Just past and just inside each limit, at each corner; the other corner clean.
 foreach {name log corner vector side volts} {
-    tt_high_below tt_high_below.log tt_025C_1v80 0 high 1.6199
-    tt_low_above  tt_low_above.log  tt_025C_1v80 1 low  0.1801
-    ss_high_below ss_high_below.log ss_100C_1v60 0 high 1.4399
-    ss_low_above  ss_low_above.log  ss_100C_1v60 1 low  0.1601
+    tt_high_below tt_high_below.txt tt_025C_1v80 0 high 1.6199
+    tt_low_above  tt_low_above.txt  tt_025C_1v80 1 low  0.1801
+    ss_high_below ss_high_below.txt ss_100C_1v60 0 high 1.4399
+    ss_low_above  ss_low_above.txt  ss_100C_1v60 1 low  0.1601
 } {
     set other [expr {$corner eq $tt ? $ss : $tt}]
-    set logs [expr {$corner eq $tt ? [list $log clean_ss.log] : [list clean_tt.log $log]}]
+    set logs [expr {$corner eq $tt ? [list $log clean_ss.txt] : [list clean_tt.txt $log]}]
     case limit.sim.$name -expect fail \
         -match "FAIL sim imsac__inv_1 $corner: vector $vector Y = $volts V, expected $side" \
         [sim_check expected_inv_1.txt {*}$logs]
@@ -48,10 +48,10 @@ foreach {name log corner vector side volts} {
          grep -q 'PASS sim imsac__inv_1 $other:' build/tests/sim.$name.out"
 }
 foreach {name logs} {
-    tt_high_inside {tt_high_inside.log clean_ss.log}
-    tt_low_inside  {tt_low_inside.log clean_ss.log}
-    ss_high_inside {clean_tt.log ss_high_inside.log}
-    ss_low_inside  {clean_tt.log ss_low_inside.log}
+    tt_high_inside {tt_high_inside.txt clean_ss.txt}
+    tt_low_inside  {tt_low_inside.txt clean_ss.txt}
+    ss_high_inside {clean_tt.txt ss_high_inside.txt}
+    ss_low_inside  {clean_tt.txt ss_low_inside.txt}
 } {
     case limit.sim.$name [sim_check expected_inv_1.txt {*}$logs]
 }
@@ -66,36 +66,36 @@ foreach {name vector volts side} {
 } {
     case order.sim.$name -expect fail \
         -match "FAIL sim imsac__xor2 tt_025C_1v80: vector $vector Y = $volts V, expected $side" \
-        [sim_check expected_xor2.txt xor2_$name.log xor2_clean_ss.log]
+        [sim_check expected_xor2.txt xor2_$name.txt xor2_clean_ss.txt]
 }
 foreach name {spread_a spread_b} {
     case order.sim.$name \
-        "[sim_check expected_xor2.txt xor2_$name.log xor2_clean_ss.log] > build/tests/sim.$name.out;
+        "[sim_check expected_xor2.txt xor2_$name.txt xor2_clean_ss.txt] > build/tests/sim.$name.out;
          grep -q 'PASS sim imsac__xor2 tt_025C_1v80: 4 output levels as the Verilog model, lowest high 1.6500 V, highest low 0.1000 V' build/tests/sim.$name.out"
 }
 
 # Damaged or missing results.
 foreach {name log message} {
-    level_garbled tt_level_garbled.log {level line not read}
-    cut_short     tt_cut_short.log     {ngspice did not reach the end of its deck}
-    error_line    tt_error_line.log    {ngspice: Error: measure}
-    level_extra   tt_level_extra.log   {a level for imsac__inv_1 1 Z, which nothing expects}
-    level_twice   tt_level_twice.log   {two levels for imsac__inv_1 1 Y}
-    wrong_supply  tt_wrong_supply.log  {is not the run at tt_025C_1v80, supply 1.80}
-    corners_swapped clean_ss.log       {is not the run at tt_025C_1v80}
-    log_missing   no_such.log          {no ngspice output tests/cases/sim/no_such.log}
+    level_garbled tt_level_garbled.txt {level line not read}
+    cut_short     tt_cut_short.txt     {ngspice did not reach the end of its deck}
+    error_line    tt_error_line.txt    {ngspice: Error: measure}
+    level_extra   tt_level_extra.txt   {a level for imsac__inv_1 1 Z, which nothing expects}
+    level_twice   tt_level_twice.txt   {two levels for imsac__inv_1 1 Y}
+    wrong_supply  tt_wrong_supply.txt  {is not the run at tt_025C_1v80, supply 1.80}
+    corners_swapped clean_ss.txt       {is not the run at tt_025C_1v80}
+    log_missing   no_such.txt          {no ngspice output tests/cases/sim/no_such.txt}
 } {
     case input.sim.$name -expect fail -match "FAIL sim tt_025C_1v80: .*$message" \
-        [sim_check expected_inv_1.txt $log clean_ss.log]
+        [sim_check expected_inv_1.txt $log clean_ss.txt]
 }
 case input.sim.level_missing -expect fail -match {FAIL sim imsac__inv_1 tt_025C_1v80: no level for vector 1 Y} \
-    [sim_check expected_inv_1.txt tt_level_missing.log clean_ss.log]
+    [sim_check expected_inv_1.txt tt_level_missing.txt clean_ss.txt]
 case input.sim.corner_not_given -expect fail -match {FAIL sim ss_100C_1v60: no ngspice output given} \
-    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt $tt=$s/clean_tt.log"
+    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt $tt=$s/clean_tt.txt"
 case input.sim.expected_garbled -expect fail -match {FAIL sim: tests/cases/sim/expected_garbled.txt: line not read} \
-    [sim_check expected_garbled.txt clean_tt.log clean_ss.log]
+    [sim_check expected_garbled.txt clean_tt.txt clean_ss.txt]
 case input.sim.expected_missing -expect fail -match {FAIL sim: no expected outputs} \
-    [sim_check no_such_expected.txt clean_tt.log clean_ss.log]
+    [sim_check no_such_expected.txt clean_tt.txt clean_ss.txt]
 case input.sim.netlist_missing -expect fail -match {FAIL sim: no extracted netlist} \
     "tclsh flow/sim/run.tcl build/tests/sim.no_pex build/tests/sim.netlist_missing"
 case input.sim.model_gives_x -expect fail -match {FAIL sim expected outputs: the model gives imsac__inv_1 Y = x} \
