@@ -20,9 +20,9 @@ case limit.drc.magic.one_error -expect fail -match {FAIL drc-magic imsac__inv_1_
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_one_error.txt"
 case limit.drc.magic.clean "tclsh flow/check/magic_drc.tcl $drc/magic_report_clean.txt"
 case limit.drc.klayout.one_item -expect fail -match {FAIL drc-klayout imsac__inv_1__array: 1 KLayout DRC items} \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_one_item.lyrdb $drc/klayout_all_sections.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_one_item.lyrdb.xml $drc/klayout_all_sections.txt"
 case limit.drc.klayout.clean \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_clean.lyrdb $drc/klayout_all_sections.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_clean.lyrdb.xml $drc/klayout_all_sections.txt"
 # One row fails while the others pass.
 case limit.drc.magic.one_of_two -expect fail -match {FAIL drc-magic: 1 of 2 missed} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_clean.txt $drc/magic_report_one_error.txt"
@@ -39,13 +39,13 @@ case input.drc.magic.unparsed -expect fail -match {unparsed line} \
 case input.drc.magic.none -expect fail -match {FAIL drc-magic: nothing was judged} \
     "tclsh flow/check/magic_drc.tcl"
 case input.drc.klayout.no_feol -expect fail -match {no 'FEOL section': rules did not run} \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_clean.lyrdb $drc/klayout_no_feol.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_clean.lyrdb.xml $drc/klayout_no_feol.txt"
 case input.drc.klayout.cut -expect fail -match {report cut short} \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_cut.lyrdb $drc/klayout_all_sections.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_cut.lyrdb.xml $drc/klayout_all_sections.txt"
 case input.drc.klayout.other_top -expect fail -match {report is not for top cell} \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_other_top.lyrdb $drc/klayout_all_sections.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_other_top.lyrdb.xml $drc/klayout_all_sections.txt"
 case input.drc.klayout.missing -expect fail -match {report or log missing} \
-    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/no_such.lyrdb $drc/klayout_all_sections.log"
+    "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/no_such.lyrdb.xml $drc/klayout_all_sections.txt"
 # A cell GDS cut short: the rows cannot be built, so DRC cannot pass.
 case input.drc.gds_cut -copy -expect fail -match {run_magic: flow/magic/rows.tcl stopped before its end} \
     {make gds && head -c 2000 build/gds/imsac__inv_1.gds > cut && mv cut build/gds/imsac__inv_1.gds && make drc-magic}
