@@ -12,9 +12,13 @@ CORNERS := $(shell tclsh tech/template.tcl corners)
 MAGIC   := flow/run_magic
 LAYOUT_LIB := flow/magic/cell.tcl flow/cells.tcl tech/template.tcl
 
-.PHONY: all gds pex
+.PHONY: all gds pex library
 
 all: gds
+
+# The README's build command: every cell from source, extraction,
+# characterization, and the views copied into lib/.
+library: library-lib library-lef library-verilog
 
 # ---- layout: one GDS a cell, from its Tcl layout procedure ----------------
 gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
