@@ -107,6 +107,14 @@ template::set_values \
     char_time_step         0.001 \
     char_max_time          20
 
+# Characterization runs (char/characterize.tcl): the input ramp rises at the
+# first edge time and falls at the second (ns); each output must come within
+# char_settled_fraction of the supply to its rail before its window (up to
+# the next edge, or char_max_time) ends, or the run fails.
+template::set_values \
+    char_edge_times        {1 10} \
+    char_settled_fraction  0.01
+
 # Sign-off values the block uses.
 template::set_values \
     clock_name         vclk \

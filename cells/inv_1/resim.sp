@@ -1,0 +1,69 @@
+* imsac__inv_1 re-simulation bench: written by hand for the re-simulation
+* gate (make resim); it shares no code with the characterizer in char/.
+* The make rule prepends the corner's header: the kit's models (.lib),
+* .temp, .param supply, and .include of the extracted netlist.
+* arc: A -> Y
+*
+* Units are SI. Transitions are 20-80 % times, so a linear input ramp
+* takes tr/0.6 from rail to rail; delays are taken at half the supply.
+* Point 1, the middle of the 3x3 index, checks every entry type; point 2,
+* an off-diagonal corner of the index, checks delays and transitions once
+* more, so that a transposed table shows.
+.param tr1=0.1n cl1=3f tr2=0.5n cl2=0.5f
+.param half='supply/2' low='0.2*supply' high='0.8*supply'
+
+* Switching instances: input rises at 2 ns, falls at 12 ns.
+VDD1 vdd1 0 {supply}
+VA1 a1 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+X1 a1 0 0 vdd1 vdd1 y1 imsac__inv_1
+C1 y1 0 {cl1}
+
+VDD2 vdd2 0 {supply}
+VA2 a2 0 pwl(0 0 2n 0 {2n+tr2/0.6} {supply} 12n {supply} {12n+tr2/0.6} 0)
+X2 a2 0 0 vdd2 vdd2 y2 imsac__inv_1
+C2 y2 0 {cl2}
+
+* Static instances for leakage and the output level: A low, A high.
+VDD3 vdd3 0 {supply}
+X3 0 0 0 vdd3 vdd3 y3 imsac__inv_1
+VDD4 vdd4 0 {supply}
+X4 vdd4 0 0 vdd4 vdd4 y4 imsac__inv_1
+
+.tran 1p 24n 0 2p
+
+.meas tran point1_transition param='tr1'
+.meas tran point1_load param='cl1'
+.meas tran point2_transition param='tr2'
+.meas tran point2_load param='cl2'
+
+* A rises: Y falls.
+.meas tran cell_fall_1 trig v(a1) val=half rise=1 targ v(y1) val=half fall=1
+.meas tran fall_transition_1 trig v(y1) val=high fall=1 targ v(y1) val=low fall=1
+.meas tran cell_fall_2 trig v(a2) val=half rise=1 targ v(y2) val=half fall=1
+.meas tran fall_transition_2 trig v(y2) val=high fall=1 targ v(y2) val=low fall=1
+* A falls: Y rises.
+.meas tran cell_rise_1 trig v(a1) val=half fall=1 targ v(y1) val=half rise=1
+.meas tran rise_transition_1 trig v(y1) val=low rise=1 targ v(y1) val=high rise=1
+.meas tran cell_rise_2 trig v(a2) val=half fall=1 targ v(y2) val=half rise=1
+.meas tran rise_transition_2 trig v(y2) val=low rise=1 targ v(y2) val=high rise=1
+
+* Input capacitance: charge into A from rest to rest over each edge.
+.meas tran charge_a_rise integ i(VA1) from=1.5n to=11.5n
+.meas tran charge_a_fall integ i(VA1) from=11.5n to=24n
+.meas tran rise_capacitance param='-charge_a_rise/supply'
+.meas tran fall_capacitance param='charge_a_fall/supply'
+
+* Internal energy: energy from the supply over the output edge, less half
+* the load's C*V^2.
+.meas tran supply_charge_fall integ i(VDD1) from=1.5n to=11.5n
+.meas tran supply_charge_rise integ i(VDD1) from=11.5n to=24n
+.meas tran fall_power_1 param='-supply*supply_charge_fall - 0.5*cl1*supply*supply'
+.meas tran rise_power_1 param='-supply*supply_charge_rise - 0.5*cl1*supply*supply'
+
+* Leakage power and output level of the static instances.
+.meas tran leakage_when_not_A avg par('-supply*i(VDD3)') from=20n to=24n
+.meas tran leakage_when_A avg par('-supply*i(VDD4)') from=20n to=24n
+.meas tran output_when_input_low find v(y3) at=22n
+.meas tran output_when_input_high find v(y4) at=22n
+
+.end

@@ -1,0 +1,234 @@
+# Re-simulation gate: the measurements of each cell's hand-written bench
+# (cells/<cell>/resim.sp, run by ngspice at each corner) against the
+# committed Liberty's entries at the bench's index points.
+#
+# usage: tclsh char/resim.tcl CORNER LIBERTY CELL BENCH LOG ?CORNER LIBERTY CELL BENCH LOG ...?
+#
+# The bench names its arc in a comment "* arc: RELATED -> PIN" and reports,
+# in SI units, with .meas (ngspice prints the names in lower case):
+#   point1_transition, point1_load, point2_transition, point2_load
+#   cell_rise_N, cell_fall_N, rise_transition_N, fall_transition_N (N = 1, 2)
+#   rise_power_1, fall_power_1, rise_capacitance, fall_capacitance
+#   leakage_when_<state> for every input state (! -> not_, & -> _and_)
+#   output_when_input_low, output_when_input_high
+#
+# Tolerances (template keys), each entry judged against its table value:
+# - cell_rise, cell_fall, rise_transition, fall_transition:
+#   max(resim_rel x |table|, resim_abs_time), the specification's 5 % or
+#   2 ps, whichever is larger.
+# - capacitance, rise_capacitance, fall_capacitance, rise_power, fall_power,
+#   leakage_power per state, cell_leakage_power: resim_rel x |table|. The
+#   bench integrates the same physical charge and energy as the
+#   characterizer, so it agrees far inside 5 %; 5 % is tight enough to catch
+#   a factor of 2, a rise/fall swap (the inverter's rise and fall delays
+#   differ by about 40 %, its rise and fall energies in sign) and a leakage
+#   state swap or min/max in place of the mean (the states differ by more
+#   than a factor of 10).
+# - timing_sense: equal to the sense the bench's static instances show.
+# Each entry prints one line; a miss prints "FAIL resim CORNER CELL ENTRY".
+# Exits 1 if any entry misses or anything cannot be read.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tech template.tcl]
+source [file join $root char liberty.tcl]
+
+namespace eval resim {
+    variable failures 0
+}
+
+# Bench results from an ngspice log: dict name -> SI value. Any error,
+# warning or failed measurement is refused.
+proc resim::measurements {log} {
+    if {![file exists $log]} {
+        error "no ngspice log $log"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set problems [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed).*$} $text]
+    if {[llength $problems] > 0} {
+        error "ngspice reported in $log:\n[join [lrange $problems 0 9] \n]"
+    }
+    set values [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^([a-z_0-9]+)\s*=\s*(\S+)} $text] {
+        if {[string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc resim::measured {values name} {
+    if {![dict exists $values $name]} {
+        error "the bench gave no $name"
+    }
+    return [dict get $values $name]
+}
+
+# Seconds, farads, joules and watts per Liberty unit, from the header.
+proc resim::units {library} {
+    set scale [dict create "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    foreach {name symbol} {time_unit s voltage_unit V leakage_power_unit W} {
+        set text [liberty::attribute $library $name]
+        if {![regexp "^(\[0-9.\]+)(\[munpf\]?)$symbol\$" $text -> number prefix]} {
+            error "cannot read $name '$text'"
+        }
+        dict set units $name [expr {$number * [dict get $scale $prefix]}]
+    }
+    lassign [liberty::complex $library capacitive_load_unit] number suffix
+    if {![regexp {^([munpf]?)f$} [string tolower $suffix] -> prefix]} {
+        error "cannot read capacitive_load_unit '$number $suffix'"
+    }
+    dict set units capacitance [expr {$number * [dict get $scale $prefix]}]
+    dict set units energy [expr {[dict get $units capacitance] * [dict get $units voltage_unit] ** 2}]
+    return $units
+}
+
+proc resim::judge {corner cell entry table bench limit rule} {
+    variable failures
+    set difference [expr {abs($bench - $table)}]
+    set text [format "%s: table %.6g, bench %.6g, difference %.3g, limit %.3g (%s)" \
+        $entry $table $bench $difference $limit $rule]
+    if {$difference <= $limit} {
+        puts "  ok $text"
+    } else {
+        incr failures
+        puts "FAIL resim $corner $cell $text"
+    }
+}
+
+proc resim::check {corner liberty name bench log} {
+    variable failures
+    set rel [template::get resim_rel]
+    set abs_time [template::get resim_abs_time]
+    set supply [dict get [template::get corner_$corner] supply]
+    set values [measurements $log]
+    set f [open $bench]
+    set bench_text [read $f]
+    close $f
+    if {![regexp -line {^\*\s*arc:\s*(\S+)\s*->\s*(\S+)\s*$} $bench_text -> related pin]} {
+        error "$bench names no arc (* arc: RELATED -> PIN)"
+    }
+    set library [liberty::read $liberty]
+    set units [units $library]
+    set cells [liberty::groups $library cell $name]
+    if {[llength $cells] != 1} {
+        error "$liberty has no cell $name"
+    }
+    set cell [lindex $cells 0]
+    set out [lindex [liberty::groups $cell pin $pin] 0]
+    set in [lindex [liberty::groups $cell pin $related] 0]
+    if {$out eq "" || $in eq ""} {
+        error "$liberty: $name has no pin $pin or $related"
+    }
+    set timing {}
+    set power {}
+    foreach group [liberty::groups $out timing] {
+        if {[liberty::attribute $group related_pin] eq $related} { set timing $group }
+    }
+    foreach group [liberty::groups $out internal_power] {
+        if {[liberty::attribute $group related_pin] eq $related} { set power $group }
+    }
+    if {$timing eq "" || $power eq ""} {
+        error "$liberty: $name pin $pin has no timing or internal_power related to $related"
+    }
+    set time_unit [dict get $units time_unit]
+    set cap_unit [dict get $units capacitance]
+    set arc "$related->$pin"
+
+    # Sense from the static instances.
+    set low [measured $values output_when_input_low]
+    set high [measured $values output_when_input_high]
+    if {$low > $supply / 2 && $high < $supply / 2} {
+        set sense negative_unate
+    } elseif {$low < $supply / 2 && $high > $supply / 2} {
+        set sense positive_unate
+    } else {
+        error "the bench's output does not follow its input ($low V, $high V)"
+    }
+    set table_sense [liberty::attribute $timing timing_sense]
+    if {$table_sense eq $sense} {
+        puts "  ok timing_sense $arc: table $table_sense, bench $sense"
+    } else {
+        incr failures
+        puts "FAIL resim $corner $name timing_sense $arc: table $table_sense, bench $sense"
+    }
+
+    foreach point {1 2} {
+        set transition [expr {[measured $values point${point}_transition] / $time_unit}]
+        set load [expr {[measured $values point${point}_load] / $cap_unit}]
+        set where [format "%s at (%.4g, %.4g)" $arc $transition $load]
+        foreach entry {cell_rise cell_fall rise_transition fall_transition} {
+            set group [lindex [liberty::groups $timing $entry] 0]
+            if {$group eq ""} {
+                error "$liberty: $name $arc has no $entry"
+            }
+            set table [liberty::lookup [liberty::table $group] $transition $load]
+            set bench_value [expr {[measured $values ${entry}_$point] / $time_unit}]
+            judge $corner $name "$entry $where" $table $bench_value \
+                [expr {max($rel * abs($table), $abs_time)}] "max($rel x |table|, $abs_time)"
+        }
+        if {$point != 1} continue
+        foreach entry {rise_power fall_power} {
+            set group [lindex [liberty::groups $power $entry] 0]
+            if {$group eq ""} {
+                error "$liberty: $name $arc has no $entry"
+            }
+            set table [liberty::lookup [liberty::table $group] $transition $load]
+            set bench_value [expr {[measured $values ${entry}_$point] / [dict get $units energy]}]
+            judge $corner $name "$entry $where" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+        }
+    }
+
+    set rise [expr {[measured $values rise_capacitance] / $cap_unit}]
+    set fall [expr {[measured $values fall_capacitance] / $cap_unit}]
+    foreach entry {rise_capacitance fall_capacitance capacitance} bench_value [list $rise $fall [expr {($rise + $fall) / 2}]] {
+        set table [liberty::attribute $in $entry]
+        judge $corner $name "$entry $related" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+    }
+
+    set power_unit [dict get $units leakage_power_unit]
+    set sum 0.0
+    set count 0
+    foreach group [liberty::groups $cell leakage_power] {
+        set when [liberty::attribute $group when]
+        set key leakage_when_[string tolower [string map {! not_ & _and_} $when]]
+        set bench_value [expr {[measured $values $key] / $power_unit}]
+        set sum [expr {$sum + $bench_value}]
+        incr count
+        set table [liberty::attribute $group value]
+        judge $corner $name "leakage_power when $when" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+    }
+    set bench_states [llength [lsearch -all [dict keys $values] leakage_when_*]]
+    if {$count == 0 || $count != $bench_states} {
+        error "$liberty has $count leakage states for $name, the bench $bench_states"
+    }
+    set table [liberty::attribute $cell cell_leakage_power]
+    judge $corner $name "cell_leakage_power (mean of the states)" $table [expr {$sum / $count}] \
+        [expr {$rel * abs($table)}] "$rel x |table|"
+}
+
+proc resim::main {argv} {
+    variable failures
+    if {[llength $argv] == 0 || [llength $argv] % 5 != 0} {
+        puts stderr "usage: tclsh char/resim.tcl CORNER LIBERTY CELL BENCH LOG ?...?"
+        exit 2
+    }
+    set failed 0
+    foreach {corner liberty cell bench log} $argv {
+        set failures 0
+        puts "resim $corner $cell: bench $bench against $liberty"
+        if {[catch {check $corner $liberty $cell $bench $log} message]} {
+            puts "FAIL resim $corner $cell: $message"
+            set failed 1
+        } elseif {$failures > 0} {
+            puts "FAIL resim $corner $cell: $failures entries outside tolerance"
+            set failed 1
+        } else {
+            puts "PASS resim $corner $cell: every entry within tolerance"
+        }
+    }
+    exit $failed
+}
+
+resim::main $argv

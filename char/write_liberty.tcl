@@ -1,0 +1,257 @@
+# Liberty writer of the characterizer: one file per corner, in the layout of
+# the kit's sky130_fd_sc_hd Liberty (units, pg_pins, NLDM tables).
+#
+# liberty_writer::write PATH CORNER DATA, where DATA holds per logic cell:
+#   leakage {WHEN nW ...}
+#   pins    {PIN {rise_capacitance pF fall_capacitance pF}}
+#   arcs    {PIN {RELATED_PIN {sense S tables {cell_rise {...} ...}}}}
+# each table a flat list over input transitions (outer) x output loads.
+# Cells without transistors are written as physical cells (area, pg_pins,
+# dont_use, dont_touch).
+
+namespace eval liberty_writer {
+    variable lines {}
+    variable depth 0
+}
+
+proc liberty_writer::number {value} {
+    return [format %.6g $value]
+}
+
+proc liberty_writer::line {text} {
+    variable lines
+    variable depth
+    lappend lines "[string repeat {    } $depth]$text"
+}
+
+proc liberty_writer::open_group {text} {
+    variable depth
+    line "$text \{"
+    incr depth
+}
+
+proc liberty_writer::close_group {} {
+    variable depth
+    incr depth -1
+    line "\}"
+}
+
+proc liberty_writer::quoted_list {values} {
+    return "\"[join [lmap v $values {number $v}] {, }]\""
+}
+
+proc liberty_writer::table {group template values} {
+    set transitions [template::get char_input_transitions]
+    set loads [template::get char_output_loads]
+    open_group "$group (\"$template\")"
+    line "index_1 ([quoted_list $transitions]);"
+    line "index_2 ([quoted_list $loads]);"
+    set rows {}
+    for {set i 0} {$i < [llength $transitions]} {incr i} {
+        lappend rows [quoted_list [lrange $values [expr {$i * [llength $loads]}] [expr {($i + 1) * [llength $loads] - 1}]]]
+    }
+    line "values ([join $rows ", \\\n[string repeat {    } [expr {$liberty_writer::depth + 2}]]"]);"
+    close_group
+}
+
+# Liberty pg_type of each kind that cells::read gives a supply port.
+proc liberty_writer::pg_pins {cell} {
+    set supplies [dict get $cell supplies]
+    set kinds [dict create power primary_power ground primary_ground nwell nwell pwell pwell]
+    set bias_of [dict create]
+    dict for {pin kind} $supplies {
+        if {$kind eq "nwell"} { dict set bias_of power $pin }
+        if {$kind eq "pwell"} { dict set bias_of ground $pin }
+    }
+    foreach pin [lsort [dict keys $supplies]] {
+        set kind [dict get $supplies $pin]
+        open_group "pg_pin (\"$pin\")"
+        line "pg_type : \"[dict get $kinds $kind]\";"
+        if {$kind in {nwell pwell}} {
+            line "physical_connection : \"device_layer\";"
+        } elseif {[dict exists $bias_of $kind]} {
+            line "related_bias_pin : \"[dict get $bias_of $kind]\";"
+        }
+        line "voltage_name : \"$pin\";"
+        close_group
+    }
+}
+
+proc liberty_writer::supply_pin {cell kind} {
+    dict for {pin pin_kind} [dict get $cell supplies] {
+        if {$pin_kind eq $kind} { return $pin }
+    }
+    error "[dict get $cell name] has no $kind supply"
+}
+
+proc liberty_writer::header {corner} {
+    set conditions [template::get corner_$corner]
+    set supply [dict get $conditions supply]
+    set transitions [template::get char_input_transitions]
+    set loads [template::get char_output_loads]
+    set size "[llength $transitions]x[llength $loads]"
+    set delay [template::get char_delay_threshold]
+    set low [template::get char_slew_low]
+    set high [template::get char_slew_high]
+    lassign [template::get char_edge_times] edge1 edge2
+    line "/*"
+    line " * imsac standard cells, corner $corner: the kit's model section"
+    line " * [dict get $conditions section], [dict get $conditions temperature] C, supply [number $supply] V."
+    line " * Written by char/characterize.tcl (make char; make library copies it to"
+    line " * lib/) from ngspice runs on the Magic-extracted netlists (parasitic"
+    line " * capacitance, coupling kept). Not edited by hand."
+    line " *"
+    line " * NLDM index: $size, a small index for now: input transitions"
+    line " * [join $transitions {, }] ns x output loads [join $loads {, }] pF."
+    line " * Thresholds: delays from $delay % of the supply at the input to $delay % at"
+    line " * the output; transitions from $low % to $high % of the supply, with"
+    line " * slew_derate_from_library 1.0. Inputs are linear ramps whose $low-$high % time"
+    line " * is the index's input transition; a ramp rises at $edge1 ns and falls at"
+    line " * $edge2 ns, each output edge settling before the next window ends."
+    line " * Input capacitance: charge drawn from the input source over a whole input"
+    line " * edge (from rest to rest) divided by the supply, at the middle index point;"
+    line " * rise_ and fall_capacitance for the rising and falling input, capacitance"
+    line " * their mean."
+    line " * internal_power: energy drawn from VPWR and VPB over an output edge minus"
+    line " * half the load's C*V^2 (the share STA counts as switching energy), in pJ"
+    line " * (capacitive_load_unit x voltage_unit^2); so a falling output's value is"
+    line " * about minus half C*V^2, and rise plus fall is the energy of a cycle less C*V^2."
+    line " * leakage_power: power drawn from VPWR and VPB at the DC operating point per"
+    line " * input state; cell_leakage_power is their mean."
+    line " */"
+    open_group "library (\"imsac__$corner\")"
+    line "technology (\"cmos\");"
+    line "delay_model : \"table_lookup\";"
+    line "time_unit : \"1ns\";"
+    line "voltage_unit : \"1V\";"
+    line "current_unit : \"1mA\";"
+    line "leakage_power_unit : \"1nW\";"
+    line "pulling_resistance_unit : \"1kohm\";"
+    line "capacitive_load_unit (1, \"pf\");"
+    line "nom_process : 1;"
+    line "nom_temperature : [number [dict get $conditions temperature]];"
+    line "nom_voltage : [number $supply];"
+    open_group "operating_conditions (\"$corner\")"
+    line "process : 1;"
+    line "temperature : [number [dict get $conditions temperature]];"
+    line "voltage : [number $supply];"
+    close_group
+    line "default_operating_conditions : \"$corner\";"
+    line "voltage_map (\"VPWR\", [number $supply]);"
+    line "voltage_map (\"VPB\", [number $supply]);"
+    line "voltage_map (\"VGND\", 0);"
+    line "voltage_map (\"VNB\", 0);"
+    foreach edge {rise fall} {
+        line "input_threshold_pct_$edge : [number $delay];"
+        line "output_threshold_pct_$edge : [number $delay];"
+        line "slew_lower_threshold_pct_$edge : [number $low];"
+        line "slew_upper_threshold_pct_$edge : [number $high];"
+    }
+    line "slew_derate_from_library : 1;"
+    open_group "lu_table_template (\"delay_$size\")"
+    line "variable_1 : \"input_net_transition\";"
+    line "variable_2 : \"total_output_net_capacitance\";"
+    line "index_1 ([quoted_list $transitions]);"
+    line "index_2 ([quoted_list $loads]);"
+    close_group
+    open_group "power_lut_template (\"energy_$size\")"
+    line "variable_1 : \"input_transition_time\";"
+    line "variable_2 : \"total_output_net_capacitance\";"
+    line "index_1 ([quoted_list $transitions]);"
+    line "index_2 ([quoted_list $loads]);"
+    close_group
+    return $size
+}
+
+proc liberty_writer::cell {name size data} {
+    set cell [cells::read $name]
+    set area [expr {[dict get $cell sites] * [template::get site_width] * [template::get row_height]}]
+    set transitions [template::get char_input_transitions]
+    set loads [template::get char_output_loads]
+    open_group "cell (\"[dict get $cell name]\")"
+    line "area : [number $area];"
+    if {[llength [dict get $cell outputs]] == 0} {
+        # A physical cell (tap): no timing, never chosen by synthesis nor
+        # touched by optimisation.
+        line "dont_touch : true;"
+        line "dont_use : true;"
+        pg_pins $cell
+        close_group
+        return
+    }
+    if {![dict exists $data $name]} {
+        error "no characterization data for [dict get $cell name]"
+    }
+    set cell_data [dict get $data $name]
+    set leakages [dict get $cell_data leakage]
+    set sum 0.0
+    dict for {when value} $leakages {
+        set sum [expr {$sum + $value}]
+    }
+    line "cell_leakage_power : [number [expr {$sum / [dict size $leakages]}]];"
+    dict for {when value} $leakages {
+        open_group "leakage_power ()"
+        line "value : [number $value];"
+        line "when : \"$when\";"
+        close_group
+    }
+    pg_pins $cell
+    set power [supply_pin $cell power]
+    set ground [supply_pin $cell ground]
+    foreach pin [dict get $cell inputs] {
+        set caps [dict get $cell_data pins $pin]
+        set rise [dict get $caps rise_capacitance]
+        set fall [dict get $caps fall_capacitance]
+        open_group "pin (\"$pin\")"
+        line "direction : \"input\";"
+        line "capacitance : [number [expr {($rise + $fall) / 2.0}]];"
+        line "rise_capacitance : [number $rise];"
+        line "fall_capacitance : [number $fall];"
+        line "max_transition : [number [lindex $transitions end]];"
+        line "related_power_pin : \"$power\";"
+        line "related_ground_pin : \"$ground\";"
+        close_group
+    }
+    foreach {pin function} [dict get $cell outputs] {
+        open_group "pin (\"$pin\")"
+        line "direction : \"output\";"
+        line "function : \"($function)\";"
+        line "max_capacitance : [number [lindex $loads end]];"
+        line "power_down_function : \"(!$power + $ground)\";"
+        line "related_power_pin : \"$power\";"
+        line "related_ground_pin : \"$ground\";"
+        dict for {related arc} [dict get $cell_data arcs $pin] {
+            set tables [dict get $arc tables]
+            open_group "internal_power ()"
+            line "related_pin : \"$related\";"
+            table rise_power energy_$size [dict get $tables rise_power]
+            table fall_power energy_$size [dict get $tables fall_power]
+            close_group
+            open_group "timing ()"
+            line "related_pin : \"$related\";"
+            line "timing_sense : \"[dict get $arc sense]\";"
+            line "timing_type : \"combinational\";"
+            foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                table $group delay_$size [dict get $tables $group]
+            }
+            close_group
+        }
+        close_group
+    }
+    close_group
+}
+
+proc liberty_writer::write {path corner data} {
+    variable lines
+    variable depth
+    set lines {}
+    set depth 0
+    set size [header $corner]
+    foreach name [cells::names] {
+        cell $name $size $data
+    }
+    close_group
+    set f [open $path w]
+    puts $f [join $lines \n]
+    close $f
+}

@@ -1,0 +1,58 @@
+# ---- characterization and the Liberty gates (issue 2, items 6, 7, 10) -----
+# char         one Liberty file per corner in $(BUILD)/lib, from one ngspice
+#              run per corner (run side by side, one thread each)
+# library-lib  copy them to lib/ (the committed views)
+# regen-lib    each committed Liberty figure within tolerance of the regenerated one
+# resim        each cell's hand-written bench (cells/<c>/resim.sp) at each
+#              corner against the committed Liberty
+# lib-sta      OpenSTA reads both committed Liberty files
+# worst-arc    the worst arc delay of each committed Liberty file
+# COMMITTED_LIB names the folder of the Liberty files the gates judge.
+COMMITTED_LIB ?= lib
+CHAR_LIBS     := $(foreach k,$(CORNERS),$(BUILD)/lib/imsac__$(k).lib)
+CHAR_SOURCES  := char/characterize.tcl char/logic.tcl char/write_liberty.tcl \
+                 flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
+COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
+
+.PHONY: char library-lib regen-lib resim lib-sta worst-arc
+
+char: $(CHAR_LIBS)
+
+$(CHAR_LIBS) &: $(foreach c,$(LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
+	tclsh char/characterize.tcl $(BUILD)/pex $(BUILD)/char $(BUILD)/lib
+
+library-lib: char
+	mkdir -p lib
+	cp $(CHAR_LIBS) lib/
+
+regen-lib: char
+	tclsh char/regen.tcl $(foreach k,$(CORNERS),$(k) $(COMMITTED_LIB)/imsac__$(k).lib $(BUILD)/lib/imsac__$(k).lib)
+
+# One bench run per corner and logic cell: the corner's header, then the
+# bench (a missing bench is reported by resim_deck.tcl, not by make).
+define RESIM_RUN
+$(BUILD)/resim/$(1)/$(2).log: $(BUILD)/pex/imsac__$(2).pex.spice $(wildcard cells/$(2)/resim.sp) char/resim_deck.tcl tech/template.tcl
+	mkdir -p $(BUILD)/resim/$(1)
+	tclsh char/resim_deck.tcl $(1) $$< cells/$(2)/resim.sp $(BUILD)/resim/$(1)/$(2).sp
+	@echo "ngspice -b $(BUILD)/resim/$(1)/$(2).sp"
+	@timeout 900 ngspice -b $(BUILD)/resim/$(1)/$(2).sp >$$@.run 2>&1 \
+	    || { echo "FAIL resim $(1) imsac__$(2): ngspice failed (log $$@.run)"; exit 1; }
+	mv $$@.run $$@
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(LOGIC),$(eval $(call RESIM_RUN,$(k),$(c)))))
+
+resim: $(foreach k,$(CORNERS),$(foreach c,$(LOGIC),$(BUILD)/resim/$(k)/$(c).log))
+	tclsh char/resim.tcl $(foreach k,$(CORNERS),$(foreach c,$(LOGIC),\
+	    $(k) $(COMMITTED_LIB)/imsac__$(k).lib imsac__$(c) cells/$(c)/resim.sp $(BUILD)/resim/$(k)/$(c).log))
+
+lib-sta:
+	mkdir -p $(BUILD)/lib-sta
+	@LIBS="$(COMMITTED_LIBS)" CELLS="$(CELLS)" timeout 300 sta -no_init -no_splash -exit char/sta_read.tcl \
+	    >$(BUILD)/lib-sta/sta.log 2>&1; status=$$?; cat $(BUILD)/lib-sta/sta.log; \
+	if [ $$status -ne 0 ] || grep -qi 'warning\|error' $(BUILD)/lib-sta/sta.log \
+	    || ! grep -q '^imsac: done' $(BUILD)/lib-sta/sta.log; then \
+	    echo "FAIL lib-sta: OpenSTA did not read $(COMMITTED_LIBS) cleanly (log $(BUILD)/lib-sta/sta.log)"; exit 1; fi; \
+	echo "PASS lib-sta: OpenSTA read $(COMMITTED_LIBS)"
+
+worst-arc:
+	tclsh char/worst_arc.tcl $(COMMITTED_LIBS)

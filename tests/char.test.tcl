@@ -1,0 +1,155 @@
+# Characterization and the Liberty gates (char/, flow/mk/char.mk).
+# Synthetic inputs come from templates in tests/cases/char/ (filled by
+# fill.tcl) and are written under build/tests/char/.
+
+set char_cases tests/cases/char
+set char_scratch build/tests/char
+
+# A command that fills TEMPLATE into OUT with KEY=VALUE pairs.
+proc char_fill {template out args} {
+    return "tclsh $::char_cases/fill.tcl $::char_cases/$template $::char_scratch/$out $args"
+}
+
+# ---- the gates on the library itself ---------------------------------------
+case gate.char.regen {make regen-lib}
+case gate.char.resim {make -j2 resim}
+case gate.char.lib_sta {make lib-sta}
+case report.char.worst_arc {make worst-arc}
+
+# ---- regeneration tolerance: times within max(1 % of the regenerated value,
+# 0.5 ps), other figures within 1 %; the regenerated file holds 0.2 ns,
+# 0.01 ns and 0.002 pF --------------------------------------------------------
+proc regen_case {name expect committed_values match} {
+    set dir regen/$name
+    set command "[char_fill regen.lib.in $dir/regenerated.lib] && [char_fill regen.lib.in $dir/committed.lib {*}$committed_values]"
+    append command " && tclsh char/regen.tcl tt $::char_scratch/$dir/committed.lib $::char_scratch/$dir/regenerated.lib"
+    if {$expect eq "pass"} {
+        case char.regen.$name $command
+    } else {
+        case char.regen.$name -expect fail -match $match $command
+    }
+}
+set time_miss {FAIL regen-lib tt: .*values\[0\]: committed %s, regenerated %s, difference \S+ > limit %s \(time}
+regen_case time_rel_above fail {BIG=0.2021} [format $time_miss 0.2021 0.2 0.002]
+regen_case time_rel_below fail {BIG=0.1979} [format $time_miss 0.1979 0.2 0.002]
+regen_case time_rel_inside_above pass {BIG=0.2019} {}
+regen_case time_rel_inside_below pass {BIG=0.1981} {}
+regen_case time_abs_above fail {SMALL=0.01051} [format $time_miss 0.01051 0.01 0.0005]
+regen_case time_abs_below fail {SMALL=0.00949} [format $time_miss 0.00949 0.01 0.0005]
+regen_case time_abs_inside_above pass {SMALL=0.01049} {}
+regen_case time_abs_inside_below pass {SMALL=0.00951} {}
+set other_miss {FAIL regen-lib tt: .*pin\(A\)/capacitance: committed %s, regenerated 0.002, difference \S+ > limit 2e-05 \(0.01 x}
+regen_case other_rel_above fail {CAP=0.0020201} [format $other_miss 0.0020201]
+regen_case other_rel_below fail {CAP=0.0019799} [format $other_miss 0.0019799]
+regen_case other_rel_inside_above pass {CAP=0.0020199} {}
+regen_case other_rel_inside_below pass {CAP=0.0019801} {}
+regen_case index fail {LOAD2=0.013} {FAIL regen-lib tt: .*index_2\[1\]: index 0.013 in the committed file, 0.012 regenerated}
+
+# Structure: a table missing, a garbled line, a file removed.
+case char.regen.missing_table -expect fail -match {FAIL regen-lib tt: .*cell_fall\(delay_1x2\)/values: only in the regenerated file} \
+    "[char_fill regen.lib.in regen/missing/regenerated.lib] && sed '/cell_fall/,/}/d' $char_scratch/regen/missing/regenerated.lib > $char_scratch/regen/missing/committed.lib && tclsh char/regen.tcl tt $char_scratch/regen/missing/committed.lib $char_scratch/regen/missing/regenerated.lib"
+case char.regen.garbled -expect fail -match {FAIL regen-lib tt: cannot read the committed Liberty: \S+ line 7: cannot parse '= 4.7952;'} \
+    "[char_fill regen.lib.in regen/garbled/regenerated.lib] && sed 's/area : 4.7952;/area = 4.7952;/' $char_scratch/regen/garbled/regenerated.lib > $char_scratch/regen/garbled/committed.lib && tclsh char/regen.tcl tt $char_scratch/regen/garbled/committed.lib $char_scratch/regen/garbled/regenerated.lib"
+
+# One corner fails while the other passes, both ways.
+proc regen_corners {name tt_committed ss_committed match} {
+    set dir regen/$name
+    set command "[char_fill regen.lib.in $dir/regenerated.lib] && [char_fill regen.lib.in $dir/tt.lib {*}$tt_committed] && [char_fill regen.lib.in $dir/ss.lib {*}$ss_committed]"
+    append command " && tclsh char/regen.tcl tt_025C_1v80 $::char_scratch/$dir/tt.lib $::char_scratch/$dir/regenerated.lib ss_100C_1v60 $::char_scratch/$dir/ss.lib $::char_scratch/$dir/regenerated.lib"
+    case char.regen.$name -expect fail -match $match $command
+}
+regen_corners tt_fails_ss_passes {BIG=0.21} {} {FAIL regen-lib tt_025C_1v80: .*PASS regen-lib ss_100C_1v60:}
+regen_corners ss_fails_tt_passes {} {BIG=0.21} {PASS regen-lib tt_025C_1v80: .*FAIL regen-lib ss_100C_1v60:}
+
+# The real gate on a garbled and on a removed committed file.
+case char.regen.real_garbled -expect fail -match {FAIL regen-lib ss_100C_1v60: cannot read the committed Liberty: .* cannot parse} \
+    "rm -rf $char_scratch/garbled && mkdir -p $char_scratch/garbled && cp lib/*.lib $char_scratch/garbled/ && sed -i '40s/.*/    garbled line (/' $char_scratch/garbled/imsac__ss_100C_1v60.lib && make regen-lib COMMITTED_LIB=$char_scratch/garbled"
+case char.regen.real_removed -expect fail -match {PASS regen-lib tt_025C_1v80: .*FAIL regen-lib ss_100C_1v60: cannot read the committed Liberty: .*no such file} \
+    "rm -rf $char_scratch/removed && mkdir -p $char_scratch/removed && cp lib/imsac__tt_025C_1v80.lib $char_scratch/removed/ && make regen-lib COMMITTED_LIB=$char_scratch/removed"
+
+# ---- re-simulation tolerance: times within max(5 % of the table, 2 ps),
+# other entries within 5 %; the synthetic tables hold cell_rise 0.2 ns and
+# cell_fall 0.02 ns at point 1, rise_capacitance 0.002 pF -------------------
+proc resim_case {name expect bench_values match} {
+    set dir resim/$name
+    set command "[char_fill resim.lib.in $dir/table.lib] && [char_fill resim.log.in $dir/bench.log {*}$bench_values]"
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $::char_scratch/$dir/table.lib imsac__x $::char_scratch/$dir/bench.log $::char_scratch/$dir/bench.log"
+    if {$expect eq "pass"} {
+        case char.resim.$name $command
+    } else {
+        case char.resim.$name -expect fail -match $match $command
+    }
+}
+resim_case agrees pass {} {}
+resim_case time_rel_above fail {CR1=2.101e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y at \(0.1, 0.003\): table 0.2, bench 0.2101}
+resim_case time_rel_below fail {CR1=1.899e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y at \(0.1, 0.003\): table 0.2, bench 0.1899}
+resim_case time_rel_inside_above pass {CR1=2.099e-10} {}
+resim_case time_rel_inside_below pass {CR1=1.901e-10} {}
+resim_case time_abs_above fail {CF1=2.201e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y at \(0.1, 0.003\): table 0.02, bench 0.02201}
+resim_case time_abs_below fail {CF1=1.799e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y at \(0.1, 0.003\): table 0.02, bench 0.01799}
+resim_case time_abs_inside_above pass {CF1=2.199e-11} {}
+resim_case time_abs_inside_below pass {CF1=1.801e-11} {}
+resim_case other_rel_above fail {RC=2.101e-15} {FAIL resim tt_025C_1v80 imsac__x rise_capacitance A: table 0.002, bench 0.002101}
+resim_case other_rel_below fail {RC=1.899e-15} {FAIL resim tt_025C_1v80 imsac__x rise_capacitance A: table 0.002, bench 0.001899}
+resim_case other_rel_inside_above pass {RC=2.099e-15} {}
+resim_case other_rel_inside_below pass {RC=1.901e-15} {}
+resim_case sense_swapped fail {OLOW=0 OHIGH=1.8} {FAIL resim tt_025C_1v80 imsac__x timing_sense A->Y: table negative_unate, bench positive_unate}
+resim_case failed_measure fail {CR2=failed} {FAIL resim tt_025C_1v80 imsac__x: ngspice reported}
+case char.resim.missing_log -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: no ngspice log} \
+    "[char_fill resim.lib.in resim/nolog/table.lib] && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/nolog/table.lib imsac__x $char_cases/resim.log.in $char_scratch/resim/nolog/none.log"
+case char.resim.missing_lib -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: \S+none.lib: no such file} \
+    "[char_fill resim.log.in resim/nolib/bench.log] && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/nolib/none.lib imsac__x $char_scratch/resim/nolib/bench.log $char_scratch/resim/nolib/bench.log"
+
+# One corner fails while the other passes, both ways.
+proc resim_corners {name tt_values ss_values match} {
+    set dir resim/$name
+    set command "[char_fill resim.lib.in $dir/table.lib] && [char_fill resim.log.in $dir/tt.log {*}$tt_values] && [char_fill resim.log.in $dir/ss.log {*}$ss_values]"
+    set lib $::char_scratch/$dir/table.lib
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $lib imsac__x $::char_scratch/$dir/tt.log $::char_scratch/$dir/tt.log ss_100C_1v60 $lib imsac__x $::char_scratch/$dir/ss.log $::char_scratch/$dir/ss.log"
+    case char.resim.$name -expect fail -match $match $command
+}
+resim_corners tt_fails_ss_passes {CR1=3e-10} {} {FAIL resim tt_025C_1v80 imsac__x: 1 entries outside tolerance.*PASS resim ss_100C_1v60 imsac__x}
+resim_corners ss_fails_tt_passes {} {CR1=3e-10} {PASS resim tt_025C_1v80 imsac__x.*FAIL resim ss_100C_1v60 imsac__x: 1 entries outside tolerance}
+
+# ---- planted Liberty faults caught by the re-simulation gate ---------------
+case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \(0.1, 0.003\): table 0.0337} \
+    {make -j2 resim}
+# The same gate on patched copies of lib/ beside the tree, with the bench
+# runs of the tree.
+proc resim_fault {name patch match} {
+    set dir $::char_scratch/$name
+    case char.resim.$name -expect fail -match $match \
+        "rm -rf $dir && mkdir -p $dir && cp -r lib $dir/ && patch -d $dir -p1 --forward --silent -i [file normalize $::char_cases/$patch] && make resim COMMITTED_LIB=$dir/lib"
+}
+resim_fault swapped_edge swapped_edge.patch \
+    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \(0.1, 0.003\).*FAIL resim ss_100C_1v60 imsac__inv_1 cell_fall A->Y at \(0.1, 0.003\)}
+resim_fault swapped_sense swapped_sense.patch \
+    {FAIL resim tt_025C_1v80 imsac__inv_1 timing_sense A->Y: table positive_unate, bench negative_unate}
+resim_fault leakage_max leakage_max.patch \
+    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_leakage_power \(mean of the states\): table 2.59757}
+
+# ---- the characterizer's own checks ----------------------------------------
+case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__inv_1.pex.spice} \
+    "tclsh char/characterize.tcl $char_scratch/no_pex $char_scratch/no_pex/work $char_scratch/no_pex/lib"
+case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: ports 'VGND A VNB VPB VPWR Y' differ} \
+    "make pex && mkdir -p $char_scratch/ports && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
+case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
+    "make pex && mkdir -p $char_scratch/bad_model && sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__inv_1.pex.spice > $char_scratch/bad_model/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+case char.descending_index -copy -patch char/descending_index.patch -expect fail \
+    -match {FAIL char: template char_output_loads must ascend strictly} \
+    {tclsh char/characterize.tcl build/pex build/char build/lib}
+
+# ---- worst arc: the largest cell_rise/cell_fall at the largest index point,
+# on unequal inputs in both orders -------------------------------------------
+proc worst_case {name values expected} {
+    set file $::char_scratch/worst/$name.lib
+    case char.worst_arc.$name \
+        "[char_fill worst_arc.lib.in worst/$name.lib {*}$values] && tclsh char/worst_arc.tcl $file | grep -Fx 'worst arc imsac__synthetic: $expected ns at input transition 0.5 ns, load 0.012 pF'"
+}
+worst_case first_cell {A_RISE=0.3 B_RISE=0.2} {imsac__a A->Y cell_rise 0.3}
+worst_case second_cell {A_RISE=0.2 B_RISE=0.3} {imsac__b B->Z cell_rise 0.3}
+worst_case rise_over_fall {B_RISE=0.3 B_FALL=0.2} {imsac__b B->Z cell_rise 0.3}
+worst_case fall_over_rise {B_RISE=0.2 B_FALL=0.3} {imsac__b B->Z cell_fall 0.3}
+case char.worst_arc.garbled -expect fail -match {FAIL worst-arc: \S+ line 1: cannot parse} \
+    "mkdir -p $char_scratch/worst && echo 'library ( \[' > $char_scratch/worst/garbled.lib && tclsh char/worst_arc.tcl $char_scratch/worst/garbled.lib"
