@@ -148,6 +148,23 @@ template::set_values \
     sim_high_fraction    0.9 \
     sim_low_fraction     0.1
 
+# Routed block (flow/block): inverter chains on a square die, taps placed
+# by OpenROAD's tapcell, the power grid's met1 rails on the rows and met4
+# straps. Tap distance and strap width, pitch and offset as the sky130hs
+# platform's tapcell.tcl and pdn.tcl have them.
+template::set_values \
+    block_chains        4 \
+    block_chain_length  10 \
+    block_die_size      70.0 \
+    block_core_margin   5.0 \
+    block_tap_distance  14.0 \
+    block_strap_width   1.6 \
+    block_strap_pitch   27.14 \
+    block_strap_offset  13.57 \
+    block_place_density 0.5 \
+    block_route_bottom  met1 \
+    block_route_top     met4
+
 # Tolerances of the regeneration and re-simulation gates (the specification,
 # Continuous integration) and of the kit's netgen set-up (read, not set, here).
 template::set_values \

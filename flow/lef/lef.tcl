@@ -16,7 +16,12 @@ cd $out
 # Read only what the GDS holds: no kit views from the search path.
 path search .
 foreach folder $env(CELLS) {
-    gds read [file join $gds_dir imsac__$folder.gds]
+    set gds [file join $gds_dir imsac__$folder.gds]
+    # Magic reads a missing file without an error; check first.
+    if {![file exists $gds]} {
+        error "lef.tcl: $gds missing"
+    }
+    gds read $gds
 }
 
 # Direction and use of a port, from the cell's definition.
@@ -63,10 +68,13 @@ foreach folder $env(CELLS) {
     set index 0
     foreach port [pin_order $cell] {
         lassign [port_kind $cell $port] direction use
-        # Fails (and stops the script) when the GDS has no such port.
         port $port index [incr index]
         port $port class $direction
         port $port use $use
+        # Magic only warns about a port it cannot find; check it took.
+        if {[port $port index] != $index} {
+            error "lef.tcl: $name has no port $port in its GDS"
+        }
     }
     lef write [file join $out $name.lef]
 }
