@@ -18,7 +18,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
-source [file join $root char liberty.tcl]
+source [file join $root flow liberty.tcl]
 
 namespace eval regen {
     variable time_tables {cell_rise cell_fall rise_transition fall_transition}

@@ -30,7 +30,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
-source [file join $root char liberty.tcl]
+source [file join $root flow liberty.tcl]
 
 namespace eval resim {
     variable failures 0

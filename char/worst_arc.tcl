@@ -6,7 +6,7 @@
 # usage: tclsh char/worst_arc.tcl LIBERTY ?LIBERTY ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root char liberty.tcl]
+source [file join $root flow liberty.tcl]
 
 proc worst_arc {path} {
     set library [liberty::read $path]

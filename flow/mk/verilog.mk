@@ -4,7 +4,7 @@
 # and checks it against the Liberty files; `library-verilog` copies it to
 # lib/imsac.v; `regen-verilog` fails unless lib/imsac.v equals it.
 LIBERTY_DIR ?= $(BUILD)/lib
-VERILOG_SOURCES := flow/verilog/write.tcl flow/verilog/liberty.tcl \
+VERILOG_SOURCES := flow/verilog/write.tcl flow/liberty.tcl \
     flow/verilog/function.tcl flow/cells.tcl tech/template.tcl \
     $(wildcard cells/*/cell.tcl)
 

@@ -6,7 +6,7 @@
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
-source [file join $here liberty.tcl]
+source [file join $here .. liberty.tcl]
 source [file join $here function.tcl]
 
 namespace eval verilog {}
@@ -16,12 +16,8 @@ namespace eval verilog {}
 # unit of the template's verilog_delay_load).
 proc verilog::library {dir corner} {
     set path [file join $dir imsac__$corner.lib]
-    set top [liberty::read $path]
-    if {[llength $top] != 1} {
-        error "$path: expected one library group"
-    }
-    lassign [lindex $top 0] type name arguments library
-    if {$type ne "group" || $name ne "library" || [lindex $arguments 0] ne "imsac__$corner"} {
+    set library [liberty::read $path]
+    if {[lindex [dict get $library args] 0] ne "imsac__$corner"} {
         error "$path: the library is not named imsac__$corner"
     }
     set time_unit [liberty::attribute $library time_unit]
@@ -40,28 +36,27 @@ proc verilog::library {dir corner} {
 # rise and fall are cell_rise and cell_fall at the template's index point,
 # as written in the Liberty file.
 proc verilog::arcs {library cell_name outputs point} {
-    set cell [lindex [liberty::group $library cell $cell_name] 3]
+    set cell [liberty::group $library cell $cell_name]
     set arcs {}
     foreach {output function} $outputs {
-        set pin [lindex [liberty::group $cell pin $output] 3]
+        set pin [liberty::group $cell pin $output]
         foreach timing [liberty::groups $pin timing] {
-            set body [lindex $timing 3]
-            set input [liberty::attribute $body related_pin]
+            set input [liberty::attribute $timing related_pin]
             set context "$cell_name $input -> $output"
-            if {[liberty::attribute $body when ""] ne ""} {
+            if {[liberty::attribute $timing when ""] ne ""} {
                 error "$context: conditional arcs (when) are not written by this writer"
             }
-            set type [liberty::attribute $body timing_type combinational]
+            set type [liberty::attribute $timing timing_type combinational]
             if {$type ne "combinational"} {
                 error "$context: timing_type $type is not written by this writer"
             }
-            set sense [liberty::attribute $body timing_sense]
+            set sense [liberty::attribute $timing timing_sense]
             if {$sense ni {positive_unate negative_unate non_unate}} {
                 error "$context: unknown timing_sense '$sense'"
             }
             if {[catch {
-                set rise [liberty::entry $library [liberty::group $body cell_rise *] $point]
-                set fall [liberty::entry $library [liberty::group $body cell_fall *] $point]
+                set rise [liberty::entry $library [liberty::group $timing cell_rise *] $point]
+                set fall [liberty::entry $library [liberty::group $timing cell_fall *] $point]
             } message]} {
                 error "$context: $message"
             }

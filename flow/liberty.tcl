@@ -1,8 +1,9 @@
 # A small Liberty reader for the library's own files (used by the
-# regeneration gate, the re-simulation gate and worst-arc). It reads groups
-# `name (args) { ... }`, simple attributes `name : value ;`, complex
-# attributes `name (args) ;`, /* comments */ and backslash line
-# continuations, and fails with the line number on anything else.
+# regeneration gate, the re-simulation gate, worst-arc and the Verilog
+# writer). It reads groups `name (args) { ... }`, simple attributes
+# `name : value ;`, complex attributes `name (args) ;`, /* comments */ and
+# backslash line continuations, and fails with the line number on anything
+# else.
 #
 # liberty::read PATH -> the top group as a dict: name, args, line, and
 #   items: a list of statements in file order, each a dict with kind
@@ -198,51 +199,106 @@ proc liberty::groups {group name {arg *}} {
     return $found
 }
 
-# The value of a simple attribute of a group; error if it is missing.
-proc liberty::attribute {group name} {
+# The one group with the given name and first argument; error if there
+# is none or more than one.
+proc liberty::group {group name arg} {
+    set found [groups $group $name $arg]
+    if {[llength $found] != 1} {
+        error "[group_key $group] (line [dict get $group line]) has [llength $found] groups $name\($arg), expected one"
+    }
+    return [lindex $found 0]
+}
+
+# The first statement of a group with the given kind and name, or "".
+proc liberty::find {group kind name} {
     foreach item [dict get $group items] {
-        if {[dict get $item kind] eq "simple" && [dict get $item name] eq $name} {
-            return [dict get $item value]
+        if {[dict get $item kind] eq $kind && [dict get $item name] eq $name} {
+            return $item
         }
+    }
+    return ""
+}
+
+# The value of a simple attribute of a group, or the default if one is
+# given; error if it is missing.
+proc liberty::attribute {group name args} {
+    set item [find $group simple $name]
+    if {$item ne ""} {
+        return [dict get $item value]
+    }
+    if {[llength $args] == 1} {
+        return [lindex $args 0]
     }
     error "[group_key $group] (line [dict get $group line]) has no $name"
 }
 
 # Args of a complex attribute of a group, as words; error if missing.
 proc liberty::complex {group name} {
-    foreach item [dict get $group items] {
-        if {[dict get $item kind] eq "complex" && [dict get $item name] eq $name} {
-            return [words [dict get $item args]]
-        }
+    set item [find $group complex $name]
+    if {$item eq ""} {
+        error "[group_key $group] (line [dict get $group line]) has no $name"
     }
-    error "[group_key $group] (line [dict get $group line]) has no $name"
+    return [words [dict get $item args]]
 }
 
 # A table group as a dict: index_1, index_2, values (flat, index_1 outer).
-# Fails unless every word is a number and the sizes agree.
-proc liberty::table {group} {
+# An index the group does not write is taken from TEMPLATE (its
+# lu_table_template group), if given. Fails unless every word is a number
+# and values holds one row (string) per index_1 point, each with one entry
+# per index_2 point.
+proc liberty::table {group {template ""}} {
+    set where "[group_key $group] (line [dict get $group line])"
     set table [dict create]
     foreach name {index_1 index_2 values} {
-        set words [complex $group $name]
+        set source $group
+        if {$template ne "" && $name ne "values" && [find $group complex $name] eq ""} {
+            set source $template
+        }
+        set words [complex $source $name]
         foreach word $words {
             if {![string is double -strict $word]} {
-                error "[group_key $group] (line [dict get $group line]): $name holds '$word', not a number"
+                error "$where: $name holds '$word', not a number"
             }
         }
         dict set table $name $words
     }
-    if {[llength [dict get $table values]] != [llength [dict get $table index_1]] * [llength [dict get $table index_2]]} {
-        error "[group_key $group] (line [dict get $group line]): [llength [dict get $table values]] values for a [llength [dict get $table index_1]]x[llength [dict get $table index_2]] index"
+    set rows [dict get [find $group complex values] args]
+    set columns [llength [dict get $table index_2]]
+    if {[llength $rows] != [llength [dict get $table index_1]]} {
+        error "$where: [llength $rows] rows of values, index_1 has [llength [dict get $table index_1]]"
+    }
+    foreach row $rows {
+        set count [llength [words [list $row]]]
+        if {$count != $columns} {
+            error "$where: a row of $count values, index_2 has $columns"
+        }
     }
     return $table
 }
 
-# Value of a table at an index point that is in its index (no interpolation).
-proc liberty::lookup {table transition load} {
-    set i [index_position [dict get $table index_1] $transition]
-    set j [index_position [dict get $table index_2] $load]
+# The value of a table group (cell_rise, ...) of LIBRARY at the point where
+# each variable of its lu_table_template takes the value POINT gives it:
+#   liberty::entry $library $group {input_net_transition 0.1 total_output_net_capacitance 0.003}
+proc liberty::entry {library group point} {
+    set template [group $library lu_table_template [lindex [dict get $group args] 0]]
+    set coordinates {}
+    foreach n {1 2} {
+        set variable [attribute $template variable_$n]
+        if {![dict exists $point $variable]} {
+            error "[group_key $group] (line [dict get $group line]): variable_$n of its template is $variable, not one of: [dict keys $point]"
+        }
+        lappend coordinates [dict get $point $variable]
+    }
+    return [lookup [table $group $template] {*}$coordinates]
+}
+
+# Value of a table at the index point (AT_1 in index_1, AT_2 in index_2),
+# which must be in its index (no interpolation).
+proc liberty::lookup {table at_1 at_2} {
+    set i [index_position [dict get $table index_1] $at_1]
+    set j [index_position [dict get $table index_2] $at_2]
     if {$i < 0 || $j < 0} {
-        error "index point ($transition, $load) is not in the table's index ([dict get $table index_1]; [dict get $table index_2])"
+        error "index point ($at_1, $at_2) is not in the table's index ([dict get $table index_1]; [dict get $table index_2])"
     }
     return [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
 }
