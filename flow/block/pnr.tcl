@@ -64,6 +64,8 @@ detailed_placement
 check_placement -verbose
 filler_placement imsac__tap
 check_placement -verbose
+# The fillers' supply pins join the supply nets too.
+global_connect
 
 # Routing.
 set bottom [template::get block_route_bottom]

@@ -1,0 +1,42 @@
+# Magic DRC, full style, on the block's merged GDS (flattened, so that every
+# rule sees the whole context). Writes OUT/<top>.magic_drc.txt in the form
+# flow/check/magic_drc.tcl reads.
+# env: GDS (merged GDS), TOP (top cell), OUT (folder).
+set out [file normalize $env(OUT)]
+set gds [file normalize $env(GDS)]
+file mkdir $out
+cd $out
+# Read only what the GDS holds: no kit views from the search path.
+path search .
+gds readonly true
+# Magic reads a missing file, and loads a cell it does not hold, without an
+# error (the cell comes up empty and clean): check both.
+if {![file exists $gds]} {
+    error "magic_drc.tcl: $gds missing"
+}
+gds read $gds
+set top $env(TOP)
+if {[lsearch -exact [cellname list allcells] $top] < 0} {
+    error "magic_drc.tcl: $gds holds no cell $top"
+}
+load $top
+select top cell
+flatten ${top}__flat
+load ${top}__flat
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set count [drc list count total]
+set report [open $top.magic_drc.txt w]
+puts $report "cell $top"
+puts $report "style drc(full)"
+puts $report "errors [expr {$count eq {} ? 0 : $count}]"
+foreach {why boxes} [drc listall why] {
+    puts $report "rule [list $why] [llength $boxes]"
+}
+puts $report "end"
+close $report
+puts "imsac: done"
+quit -noprompt

@@ -1,0 +1,180 @@
+# Routed block: place and route, then every block gate on the real block.
+case block.route {make block-drt}
+case block.cells {make block-cells}
+case block.drc_magic {make block-drc-magic}
+case block.drc_klayout {make block-drc-klayout}
+case block.lvs {make block-lvs}
+case block.timing {make block-timing}
+case block.constraints {make block-constraints}
+
+# ---- detailed-routing violations: planted router logs and reports ----------
+set drt "tclsh flow/block/drt_check.tcl"
+set planted tests/cases/block
+case block.drt.one_violation -expect fail \
+    -match {FAIL block-drt imsac_block: 1 detailed-routing violations \(limit 0\)} \
+    "$drt $planted/drt_one_violation.router.txt $planted/drt_one_violation.rpt"
+case block.drt.zero_after_repair "$drt $planted/drt_clean.router.txt $planted/drt_clean.rpt"
+case block.drt.no_count -expect fail -match {FAIL block-drt .*no 'Number of violations' line} \
+    "$drt $planted/drt_no_count.router.txt $planted/drt_clean.rpt"
+case block.drt.unfinished -expect fail -match {FAIL block-drt .*the router did not finish} \
+    "$drt $planted/drt_unfinished.router.txt $planted/drt_clean.rpt"
+case block.drt.report_disagrees -expect fail \
+    -match {FAIL block-drt .*the report lists 1 violations, the log counts 0} \
+    "$drt $planted/drt_clean.router.txt $planted/drt_one_violation.rpt"
+case block.drt.log_missing -expect fail -match {FAIL block-drt .*router log missing} \
+    "$drt build/tests/no_such_pnr.log $planted/drt_clean.rpt"
+
+# ---- the block uses every cell ---------------------------------------------
+case block.cells.tap_missing -expect fail \
+    -match {FAIL block-cells imsac__tap: not used in the routed block} {
+    grep -v ' imsac__tap ' build/block/imsac_block.def >build/tests/block_no_tap.def
+    tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl names)"
+}
+case block.cells.def_missing -expect fail -match {FAIL block-cells .*routed DEF missing} {
+    tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl names)"
+}
+case block.tech_lef.platform_missing -expect fail \
+    -match {tech_lef.tcl: platform technology LEF nokit/sky130_fd_sc_hs.tlef missing} {
+    tclsh flow/block/tech_lef.tcl nokit/sky130_fd_sc_hs.tlef build/tests/nokit_tech.lef
+}
+
+# ---- DRC of the merged GDS: a met1 sliver below its width rule -------------
+case block.drc_magic.sliver -expect fail -match {FAIL drc-magic imsac_block: 1 Magic DRC errors} {
+    mkdir -p build/tests/block_sliver
+    $PYTHON_EXE tests/cases/block/add_sliver.py build/block/imsac_block.gds \
+        build/tests/block_sliver/imsac_block.gds imsac_block
+    GDS=$PWD/build/tests/block_sliver/imsac_block.gds TOP=imsac_block OUT=build/tests/block_sliver \
+        flow/run_magic flow/block/magic_drc.tcl build/tests/block_sliver/magic.log
+    tclsh flow/check/magic_drc.tcl build/tests/block_sliver/imsac_block.magic_drc.txt
+}
+case block.drc_klayout.sliver -expect fail -match {FAIL drc-klayout imsac_block: [0-9]+ KLayout DRC items .*m1\.1} {
+    mkdir -p build/tests/block_sliver_kl
+    $PYTHON_EXE tests/cases/block/add_sliver.py build/block/imsac_block.gds \
+        build/tests/block_sliver_kl/imsac_block.gds imsac_block
+    timeout 900 klayout -b -r $PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc \
+        -rd input=$PWD/build/tests/block_sliver_kl/imsac_block.gds -rd top_cell=imsac_block \
+        -rd report=$PWD/build/tests/block_sliver_kl/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
+        -rd thr=2 >build/tests/block_sliver_kl/klayout.log 2>&1
+    tclsh flow/check/klayout_drc.tcl imsac_block build/tests/block_sliver_kl/klayout.lyrdb \
+        build/tests/block_sliver_kl/klayout.log
+}
+case block.drc_magic.gds_missing -expect fail -match {FAIL drc-magic .*report missing} {
+    GDS=$PWD/build/tests/no_such_block.gds TOP=imsac_block OUT=build/tests/block_nogds \
+        flow/run_magic flow/block/magic_drc.tcl build/tests/block_nogds/magic.log
+    tclsh flow/check/magic_drc.tcl build/tests/block_nogds/imsac_block.magic_drc.txt
+}
+case block.drc_klayout.gds_missing -expect fail -match {FAIL drc-klayout imsac_block: } {
+    mkdir -p build/tests/block_nogds_kl
+    timeout 900 klayout -b -r $PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc \
+        -rd input=$PWD/build/tests/no_such_block.gds -rd top_cell=imsac_block \
+        -rd report=$PWD/build/tests/block_nogds_kl/klayout.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 \
+        -rd thr=2 >build/tests/block_nogds_kl/klayout.log 2>&1
+    tclsh flow/check/klayout_drc.tcl imsac_block build/tests/block_nogds_kl/klayout.lyrdb \
+        build/tests/block_nogds_kl/klayout.log
+}
+
+# ---- LVS: the routed netlist with one input moved to another net -----------
+case block.lvs.input_moved -expect fail -match {FAIL lvs imsac_block: } {
+    mkdir -p build/tests/block_lvs_moved
+    sed 's/\.A(n0_5)/.A(n0_6)/' build/block/imsac_block.lvs.v >build/tests/block_lvs_moved/imsac_block.lvs.v
+    ! cmp -s build/block/imsac_block.lvs.v build/tests/block_lvs_moved/imsac_block.lvs.v || exit 3
+    flow/block/lvs.sh build/block/lvs/imsac_block.spice build/tests/block_lvs_moved/imsac_block.lvs.v \
+        build/tests/block_lvs_moved/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_moved/lvs.report
+}
+case block.lvs.layout_missing -expect fail -match {FAIL lvs imsac_block: } {
+    flow/block/lvs.sh build/tests/no_such_layout.spice build/block/imsac_block.lvs.v \
+        build/tests/block_lvs_nolayout/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_nolayout/lvs.report
+}
+
+# ---- timing: planted read-backs, one value past its limit -----------------
+set plant "tclsh tests/cases/block/plant.tcl"
+set used build/block/timing/used.txt
+set timing_check "tclsh flow/block/timing_check.tcl"
+foreach corner [exec tclsh tech/template.tcl corners] {
+    foreach {kind what} {max setup min hold} {
+        set out build/tests/used_${corner}_${kind}
+        case block.timing.$corner.$kind.negative -expect fail \
+            -match "FAIL block-timing $corner: worst $what slack -0.0001 ns is negative" \
+            "$plant slack $used $out.txt $corner $kind -0.0001 && $timing_check $out.txt"
+        case block.timing.$corner.$kind.zero \
+            "$plant slack $used ${out}_zero.txt $corner $kind 0.0000 && $timing_check ${out}_zero.txt"
+        case block.timing.$corner.$kind.missing -expect fail \
+            -match "FAIL block-timing $corner: no worst $what slack" \
+            "$plant drop_line $used ${out}_none.txt '^slack $corner $kind ' && $timing_check ${out}_none.txt"
+    }
+    case block.timing.$corner.limit_violated -expect fail \
+        -match "FAIL block-timing $corner: 1 of the transition and capacitance limit checks violated" \
+        "$plant limits $used build/tests/used_${corner}_limits.txt $corner 1 &&
+         $timing_check build/tests/used_${corner}_limits.txt"
+}
+case block.timing.unparsed -expect fail -match {FAIL block-timing .*unparsed line: slack tt} \
+    "$plant add_line $used build/tests/used_unparsed.txt 'slack tt_025C_1v80 max' &&
+     $timing_check build/tests/used_unparsed.txt"
+case block.timing.missing -expect fail -match {FAIL block-timing .*timing read-back missing} \
+    "$timing_check build/tests/no_such_used.txt"
+
+# ---- constraints OpenSTA held against the template -------------------------
+set sdc build/block/timing/used.sdc
+set extractions [join [lmap rc {nom max} {
+    string cat "build/block/timing/rc_$rc.spef build/block/timing/rcx_$rc.log"
+}] " "]
+set compare "tclsh flow/block/compare.tcl"
+foreach {item message} {
+    clock_period     clock_period
+    io_delay_in      {input_delay in0}
+    io_delay_out     {output_delay out0}
+    input_transition {input_transition in0}
+    output_load      {output_load out0}
+    derate_early     derate_early
+    derate_late      derate_late
+    max_transition   max_transition
+    max_capacitance  max_capacitance
+} {
+    foreach {side delta} {above 0.000001 below -0.000001} {
+        set out build/tests/used_${item}_$side.sdc
+        case block.constraints.$item.$side -expect fail \
+            -match "FAIL block-constraints $message: " \
+            "$plant sdc $sdc $out $item $delta && $compare $out $used $extractions"
+    }
+}
+case block.constraints.clock_name -expect fail -match {FAIL block-constraints clock: named 'other'} \
+    "$plant clock_name $sdc build/tests/used_clock_name.sdc other &&
+     $compare build/tests/used_clock_name.sdc $used $extractions"
+case block.constraints.sdc_unparsed -expect fail \
+    -match {FAIL block-constraints .*unparsed line: set_false_path} \
+    "$plant add_line $sdc build/tests/used_extra.sdc 'set_false_path -from \[all_inputs\]' &&
+     $compare build/tests/used_extra.sdc $used $extractions"
+case block.constraints.sdc_missing -expect fail -match {FAIL block-constraints .*read-back missing} \
+    "$compare build/tests/no_such_used.sdc $used $extractions"
+case block.constraints.derate_missing -expect fail \
+    -match {FAIL block-constraints derate_late: OpenSTA holds 0 values} \
+    "$plant drop_line $sdc build/tests/used_no_derate.sdc '^set_timing_derate -late' &&
+     $compare build/tests/used_no_derate.sdc $used $extractions"
+case block.constraints.unit_missing -expect fail \
+    -match {FAIL block-constraints unit time: OpenSTA reports 'none'} \
+    "$plant drop_line $used build/tests/used_no_unit.txt '^units time' &&
+     $compare $sdc build/tests/used_no_unit.txt $extractions"
+# Corner-RC pairs: one corner timed with the other's parasitics, each way.
+case block.constraints.rc_tt_with_max -expect fail \
+    -match {FAIL block-constraints rc tt_025C_1v80: timed with build/block/timing/rc_max.spef} \
+    "$plant caps $used build/tests/used_tt_max.txt tt_025C_1v80 ss_100C_1v60 &&
+     $compare $sdc build/tests/used_tt_max.txt $extractions"
+case block.constraints.rc_ss_with_nom -expect fail \
+    -match {FAIL block-constraints rc ss_100C_1v60: timed with build/block/timing/rc_nom.spef} \
+    "$plant caps $used build/tests/used_ss_nom.txt ss_100C_1v60 tt_025C_1v80 &&
+     $compare $sdc build/tests/used_ss_nom.txt $extractions"
+case block.constraints.rc_cap_off -expect fail \
+    -match {FAIL block-constraints rc tt_025C_1v80: its wire capacitances match none} \
+    "$plant cap_shift $used build/tests/used_cap_off.txt tt_025C_1v80 n0_5 0.000002 &&
+     $compare $sdc build/tests/used_cap_off.txt $extractions"
+# Two extractions that agree: which one a corner was timed with is undecided.
+case block.constraints.rc_undecided -expect fail -match {FAIL block-constraints rc tt_025C_1v80: .*undecided} \
+    "cp build/block/timing/rc_nom.spef build/tests/rc_nom_again.spef &&
+     $compare $sdc $used build/block/timing/rc_nom.spef build/block/timing/rcx_nom.log \\
+     build/tests/rc_nom_again.spef build/block/timing/rcx_nom.log"
+case block.constraints.rcx_log_garbled -expect fail \
+    -match {FAIL block-constraints .*does not name exactly one rules file} \
+    "$compare $sdc $used build/block/timing/rc_nom.spef tests/cases/block/drt_clean.router.txt \\
+     build/block/timing/rc_max.spef build/block/timing/rcx_max.log"
