@@ -38,6 +38,33 @@ case block.tech_lef.platform_missing -expect fail \
     tclsh flow/block/tech_lef.tcl nokit/sky130_fd_sc_hs.tlef build/tests/nokit_tech.lef
 }
 
+# Place and route with a netlist naming a cell the library does not have.
+case block.pnr.unknown_cell -expect fail -match {ORD-2013\] instance u0_0 LEF master imsac__nokit_1 not found} {
+    mkdir -p build/tests/block_unknown_cell
+    sed 's/imsac__inv_1 u0_0 /imsac__nokit_1 u0_0 /' build/block/imsac_block.in.v \
+        >build/tests/block_unknown_cell/imsac_block.in.v
+    TECH_LEF=build/block/imsac_tech.lef LIB_LEF=build/lef/imsac.lef \
+        NETLIST=build/tests/block_unknown_cell/imsac_block.in.v OUT=build/tests/block_unknown_cell \
+        TRACKS=$FLOW_HOME/platforms/sky130hs/make_tracks.tcl \
+        timeout 600 openroad -no_init -no_splash -exit flow/block/pnr.tcl 2>&1
+}
+# The merge with a cell's GDS missing: that cell would come out empty.
+case block.merge.gds_missing -expect fail -match {merge_gds.py: ERROR cell imsac__tap has no GDS} {
+    $PYTHON_EXE flow/block/merge_gds.py $FLOW_HOME/platforms/sky130hd/sky130hd.lyt imsac_block \
+        build/block/imsac_block.def build/tests/block_no_tap.gds \
+        $PWD/build/block/imsac_tech.lef $PWD/build/lef/imsac.lef -- build/gds/imsac__inv_1.gds
+}
+# Timing with the tt corner's Liberty file missing.
+case block.timing.liberty_missing -expect fail \
+    -match {cannot read file build/tests/no_lib/imsac__tt_025C_1v80.lib} {
+    TECH_LEF=build/block/imsac_tech.lef LIB_LEF=build/lef/imsac.lef DEF=build/block/imsac_block.def \
+        SDC=build/block/imsac_block.sdc OUT=build/tests/block_no_lib \
+        LIB_tt_025C_1v80=build/tests/no_lib/imsac__tt_025C_1v80.lib \
+        LIB_ss_100C_1v60=build/lib/imsac__ss_100C_1v60.lib \
+        SPEF_tt_025C_1v80=build/block/timing/rc_nom.spef SPEF_ss_100C_1v60=build/block/timing/rc_max.spef \
+        timeout 600 openroad -no_init -no_splash -exit flow/block/timing.tcl 2>&1
+}
+
 # ---- DRC of the merged GDS: a met1 sliver below its width rule -------------
 case block.drc_magic.sliver -expect fail -match {FAIL drc-magic imsac_block: 1 Magic DRC errors} {
     mkdir -p build/tests/block_sliver
