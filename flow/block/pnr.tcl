@@ -5,7 +5,6 @@
 # Writes OUT/imsac_block.def, .odb, the routed netlist with and without
 # supplies, and the detailed router's violation report OUT/drt.rpt.
 source [file join [file dirname [info script]] .. .. tech template.tcl]
-source [file join [file dirname [info script]] .. cells.tcl]
 
 set out $env(OUT)
 file mkdir $out
