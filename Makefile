@@ -2,7 +2,7 @@
 # never committed; `make library` refreshes the committed views in lib/.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.SECONDARY:
+.NOTINTERMEDIATE:
 .SUFFIXES:
 
 BUILD   ?= build

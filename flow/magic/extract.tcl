@@ -10,6 +10,10 @@ path search .
 foreach gds $env(GDS) {
     gds read $gds
 }
+# A name the GDS does not hold would load as a new, empty cell.
+if {$env(TOP) ni [cellname list allcells]} {
+    error "extract.tcl: $env(TOP) is not in $env(GDS)"
+}
 load $env(TOP)
 select top cell
 switch $env(MODE) {

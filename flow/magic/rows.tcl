@@ -21,6 +21,10 @@ foreach gds [glob [file join $gds_dir imsac__*.gds]] {
 set site [template::get site_width]
 
 proc width_of {cell} {
+    # A name the GDS does not hold would load as a new, empty cell.
+    if {$cell ni [cellname list allcells]} {
+        error "rows.tcl: $cell is not in the cells' GDS"
+    }
     load $cell
     select top cell
     return [expr {[lindex [property FIXED_BBOX] 2] * [template::get grid]}]
