@@ -6,8 +6,8 @@
 #
 # The bench names its arc in a comment "* arc: RELATED -> PIN" and reports,
 # in SI units, with .meas (ngspice prints the names in lower case):
-#   point1_transition, point1_load, point2_transition, point2_load
-#   cell_rise_N, cell_fall_N, rise_transition_N, fall_transition_N (N = 1, 2)
+#   pointN_transition, pointN_load for each index point N = 1, 2, ...
+#   cell_rise_N, cell_fall_N, rise_transition_N, fall_transition_N
 #   rise_power_1, fall_power_1, rise_capacitance, fall_capacitance
 #   leakage_when_<state> for every input state (! -> not_, & -> _and_)
 #   output_when_input_low, output_when_input_high
@@ -154,7 +154,12 @@ proc resim::check {corner liberty name bench log} {
         puts "FAIL resim $corner $name timing_sense $arc: table $table_sense, bench $sense"
     }
 
-    foreach point {1 2} {
+    set points [lsort -integer [regsub -all {point(\d+)_transition} \
+        [lsearch -all -inline -regexp [dict keys $values] {^point\d+_transition$}] {\1}]]
+    if {[lindex $points 0] != 1} {
+        error "the bench gave no point1_transition"
+    }
+    foreach point $points {
         set transition [expr {[measured $values point${point}_transition] / $time_unit}]
         set load [expr {[measured $values point${point}_load] / $cap_unit}]
         set where [format "%s at (%.4g, %.4g)" $arc $transition $load]

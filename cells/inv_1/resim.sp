@@ -8,8 +8,9 @@
 * takes tr/0.6 from rail to rail; delays are taken at half the supply.
 * Point 1, the middle of the 3x3 index, checks every entry type; point 2,
 * an off-diagonal corner of the index, checks delays and transitions once
-* more, so that a transposed table shows.
-.param tr1=0.1n cl1=3f tr2=0.5n cl2=0.5f
+* more, so that a transposed table shows; point 3, the largest corner of
+* the index, is where the reported worst arc lies.
+.param tr1=0.1n cl1=3f tr2=0.5n cl2=0.5f tr3=0.5n cl3=12f
 .param half='supply/2' low='0.2*supply' high='0.8*supply'
 
 * Switching instances: input rises at 2 ns, falls at 12 ns.
@@ -23,6 +24,11 @@ VA2 a2 0 pwl(0 0 2n 0 {2n+tr2/0.6} {supply} 12n {supply} {12n+tr2/0.6} 0)
 X2 a2 0 0 vdd2 vdd2 y2 imsac__inv_1
 C2 y2 0 {cl2}
 
+VDD5 vdd5 0 {supply}
+VA5 a5 0 pwl(0 0 2n 0 {2n+tr3/0.6} {supply} 12n {supply} {12n+tr3/0.6} 0)
+X5 a5 0 0 vdd5 vdd5 y5 imsac__inv_1
+C5 y5 0 {cl3}
+
 * Static instances for leakage and the output level: A low, A high.
 VDD3 vdd3 0 {supply}
 X3 0 0 0 vdd3 vdd3 y3 imsac__inv_1
@@ -35,17 +41,23 @@ X4 vdd4 0 0 vdd4 vdd4 y4 imsac__inv_1
 .meas tran point1_load param='cl1'
 .meas tran point2_transition param='tr2'
 .meas tran point2_load param='cl2'
+.meas tran point3_transition param='tr3'
+.meas tran point3_load param='cl3'
 
 * A rises: Y falls.
 .meas tran cell_fall_1 trig v(a1) val=half rise=1 targ v(y1) val=half fall=1
 .meas tran fall_transition_1 trig v(y1) val=high fall=1 targ v(y1) val=low fall=1
 .meas tran cell_fall_2 trig v(a2) val=half rise=1 targ v(y2) val=half fall=1
 .meas tran fall_transition_2 trig v(y2) val=high fall=1 targ v(y2) val=low fall=1
+.meas tran cell_fall_3 trig v(a5) val=half rise=1 targ v(y5) val=half fall=1
+.meas tran fall_transition_3 trig v(y5) val=high fall=1 targ v(y5) val=low fall=1
 * A falls: Y rises.
 .meas tran cell_rise_1 trig v(a1) val=half fall=1 targ v(y1) val=half rise=1
 .meas tran rise_transition_1 trig v(y1) val=low rise=1 targ v(y1) val=high rise=1
 .meas tran cell_rise_2 trig v(a2) val=half fall=1 targ v(y2) val=half rise=1
 .meas tran rise_transition_2 trig v(y2) val=low rise=1 targ v(y2) val=high rise=1
+.meas tran cell_rise_3 trig v(a5) val=half fall=1 targ v(y5) val=half rise=1
+.meas tran rise_transition_3 trig v(y5) val=low rise=1 targ v(y5) val=high rise=1
 
 * Input capacitance: charge into A from rest to rest over each edge.
 .meas tran charge_a_rise integ i(VA1) from=1.5n to=11.5n

@@ -134,10 +134,48 @@ extracted from the layout). Flow steps are small scripts under `flow/`,
 one make target a step, each writing under `build/`, which is never
 committed.
 
+## Views
+
+| view | written by | notes |
+| --- | --- | --- |
+| `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
+| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 3x3 index (input transition 0.02, 0.1, 0.5 ns; load 0.0005, 0.003, 0.012 pF); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; the tap as a physical cell. The header states each method |
+| `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1 ns, 0.003 pF), tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
+
+`make library` regenerates all three into `lib/`; the tests compare the
+committed files with ones regenerated under `build/`.
+
 ## Sign-off gates
+
+Each gate is a make target that prints one line per item judged
+(`ok` or `FAIL <gate> <item>: <reason>`) and exits non-zero on a miss or
+when it could not judge anything. `make test` runs each one on this tree
+and then on damaged copies, each of which must be caught by its gate.
 
 | target | what it checks |
 | --- | --- |
 | `make drc-magic` | Magic DRC, style drc(full), zero errors on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND) |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
 | `make lvs` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if its last "Final result" says the circuits match uniquely and it has no "Property errors were found." and no "Mismatch" |
+| `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
+| `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus, at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
+| `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
+| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code with the characterizer, against the committed Liberty at both corners: delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense |
+| `make lib-sta` | OpenSTA reads both Liberty files without a warning |
+| `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
+| `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
+| `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
+| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler): 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist, timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+
+## Figures
+
+Measured at commit 5bb124f (the Liberty files unchanged since 173762d):
+
+| figure | value | command |
+| --- | --- | --- |
+| area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
+| area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
+| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 0.248197 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 0.292809 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
+| block | 70 x 70 um die, 40 imsac__inv_1 and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 2.5874 / 2.3530 ns; ss 2.4091 / 2.5005 ns | `make block-timing` |

@@ -28,6 +28,16 @@ run. No release is cut while it holds a row.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): not built.
 
+## Parts of the built gates that are not yet complete
+- Characterization: the NLDM index is 3x3 (transitions 0.02, 0.1, 0.5 ns; loads 0.0005, 0.003, 0.012 pF); a fuller index is not built.
+- Characterization: non-unate arcs (XOR, the adders' sum), conditional (`when`) arcs and sequential arcs are refused with an error; they are needed for the adders.
+- Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
+- Re-simulation: internal power, capacitance and leakage are compared at one index point; delays and transitions at three.
+- Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
+- The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
+- Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
+- Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
+
 ## Next release (the specification, Next release)
 - 4:2 compressor from the winning adder: not built.
 - Drive-2 versions: not built.
