@@ -5,3 +5,6 @@ case docs.readme_template_changed -copy -expect fail -match {FAIL readme-templat
     sed -i 's/| `row_height` | `3.33` |/| `row_height` | `3.34` |/' README.md &&
     tclsh flow/template_table.tcl -check README.md
 }
+# The template's narrowest nfet, 0.36 um under the standard-cell marker,
+# passes every layout gate.
+case limit.template.nfet_min_width -copy -patch template/nfet_min_width.patch {make drc lvs devices}

@@ -39,6 +39,9 @@ proc imsac::paint_rect {layer x1 y1 x2 y2} {
 
 # A device from the kit's generator, its gate centred on (x, y).
 # Source and drain contacts reach li1 only; this procedure wires nothing.
+# The device is flattened into the cell, under the cell's areaid.standardc,
+# so that Magic reads a narrow nfet back from GDS as the standard-cell
+# device (its 0.36 um minimum) rather than holding it to 0.42 um.
 proc imsac::device {name model x y w args} {
     variable cell
     set l [template::get device_length]
@@ -50,6 +53,7 @@ proc imsac::device {name model x y w args} {
     getcell $generated child 0 0 parent [um $x] [um $y]
     identify $name
     select clear
+    flatten -doinplace $name
     return $generated
 }
 
