@@ -38,8 +38,8 @@ case input.lvs.missing -expect fail -match {FAIL lvs planted: report missing} \
     "tclsh flow/check/lvs.tcl planted $lvs/no_such_report.txt"
 case input.lvs.one_of_two -expect fail -match {FAIL lvs: 1 of 2 missed} \
     "tclsh flow/check/lvs.tcl good $lvs/report_clean.txt bad $lvs/report_final_not_match.txt"
-# The schematic removed from a copy: make finds no way to the report.
-case input.lvs.cdl_removed -copy -expect fail -match {No rule to make target 'build/lvs/inv_1/cell.report'} \
+# The schematic removed from a copy.
+case input.lvs.cdl_removed -copy -expect fail -match {No rule to make target 'cells/inv_1/imsac__inv_1.cdl'} \
     {rm cells/inv_1/imsac__inv_1.cdl && make lvs}
 # Magic would load a cell the GDS does not hold as a new, empty cell.
 case input.extract.cell_not_in_gds -expect fail -match {extract.tcl: imsac__nokit_cell is not in} {
