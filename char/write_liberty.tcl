@@ -99,7 +99,7 @@ proc liberty_writer::header {corner} {
     line " * [dict get $conditions section], [dict get $conditions temperature] C, supply [number $supply] V."
     line " * Written by char/characterize.tcl (make char; make library copies it to"
     line " * lib/) from ngspice runs on the Magic-extracted netlists (parasitic"
-    line " * capacitance, coupling kept). Not edited by hand."
+    line " * capacitance, coupling kept); change the sources, not this file."
     line " *"
     line " * NLDM index: $size, a small index for now: input transitions"
     line " * [join $transitions {, }] ns x output loads [join $loads {, }] pF."

@@ -3,7 +3,7 @@
  * tt, 25 C, supply 1.8 V.
  * Written by char/characterize.tcl (make char; make library copies it to
  * lib/) from ngspice runs on the Magic-extracted netlists (parasitic
- * capacitance, coupling kept). Not edited by hand.
+ * capacitance, coupling kept); change the sources, not this file.
  *
  * NLDM index: 3x3, a small index for now: input transitions
  * 0.02, 0.1, 0.5 ns x output loads 0.0005, 0.003, 0.012 pF.
@@ -70,7 +70,7 @@ library ("imsac__tt_025C_1v80") {
         area : 4.7952;
         cell_leakage_power : 0.240859;
         leakage_power () {
-            value : 0.00343846;
+            value : 0.00343845;
             when : "!A";
         }
         leakage_power () {

@@ -1,4 +1,4 @@
-* imsac__inv_1 re-simulation bench: written by hand for the re-simulation
+* imsac__inv_1 re-simulation bench, hand-written for the re-simulation
 * gate (make resim); it shares no code with the characterizer in char/.
 * The make rule prepends the corner's header: the kit's models (.lib),
 * .temp, .param supply, and .include of the extracted netlist.

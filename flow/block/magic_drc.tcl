@@ -2,6 +2,7 @@
 # rule sees the whole context). Writes OUT/<top>.magic_drc.txt in the form
 # flow/check/magic_drc.tcl reads.
 # env: GDS (merged GDS), TOP (top cell), OUT (folder).
+source [file join [file dirname [info script]] .. magic drc_report.tcl]
 set out [file normalize $env(OUT)]
 set gds [file normalize $env(GDS)]
 file mkdir $out
@@ -21,22 +22,6 @@ if {[lsearch -exact [cellname list allcells] $top] < 0} {
 }
 load $top
 select top cell
-flatten ${top}__flat
-load ${top}__flat
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set count [drc list count total]
-set report [open $top.magic_drc.txt w]
-puts $report "cell $top"
-puts $report "style drc(full)"
-puts $report "errors [expr {$count eq {} ? 0 : $count}]"
-foreach {why boxes} [drc listall why] {
-    puts $report "rule [list $why] [llength $boxes]"
-}
-puts $report "end"
-close $report
+drc_report $top
 puts "imsac: done"
 quit -noprompt

@@ -5,6 +5,7 @@
 #                         same row flipped in Y below it, sharing VGND
 # env: CELL (folder name), GDS_DIR (folder holding imsac__*.gds), OUT.
 source [file join [file dirname [info script]] .. .. tech template.tcl]
+source [file join [file dirname [info script]] drc_report.tcl]
 
 set name imsac__$env(CELL)
 set out [file normalize $env(OUT)]
@@ -61,25 +62,8 @@ proc build {top rows} {
     select top cell
     gds write $top.gds
 
-    # Full-style DRC on a flat copy: every rule sees the whole context,
-    # and no cell is judged alone (a lone cell lacks its taps).
-    flatten ${top}__flat
-    load ${top}__flat
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set count [drc list count total]
-    set report [open $top.magic_drc.txt w]
-    puts $report "cell $top"
-    puts $report "style drc(full)"
-    puts $report "errors [expr {$count eq {} ? 0 : $count}]"
-    foreach {why boxes} [drc listall why] {
-        puts $report "rule [list $why] [llength $boxes]"
-    }
-    puts $report "end"
-    close $report
+    # No cell is judged alone: a lone cell lacks its taps.
+    drc_report $top
 }
 
 build ${name}__between_taps [list [list imsac__tap N $name N imsac__tap N]]

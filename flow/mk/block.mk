@@ -47,7 +47,7 @@ block-cells: $(BLOCK)/imsac_block.def
 	tclsh flow/block/cells_check.tcl $< "$(CELLS)"
 
 # ---- DRC of the merged GDS ---------------------------------------------------
-$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl
+$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl
 	GDS=$< TOP=imsac_block OUT=$(BLOCK)/drc $(MAGIC) flow/block/magic_drc.tcl $(BLOCK)/drc/magic.log
 
 block-drc-magic: $(BLOCK)/drc/imsac_block.magic_drc.txt
