@@ -36,6 +36,7 @@ run. No release is cut while it holds a row.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
 - Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
+- Routed block: the setup and hold slacks it reports are OpenSTA's, from the Liberty tables and OpenRCX parasitics; no independent ngspice run of a routed path is compared with them.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
 
 ## Next release (the specification, Next release)
