@@ -170,7 +170,8 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured at commit 5bb124f (the Liberty files unchanged since 173762d):
+Measured on a fresh clone at commit ae0ba9f by `.ci/run` (empty HOME), then
+the commands named, in that clone:
 
 | figure | value | command |
 | --- | --- | --- |
@@ -178,5 +179,6 @@ Measured at commit 5bb124f (the Liberty files unchanged since 173762d):
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 0.248197 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 0.292809 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
-| block | 70 x 70 um die, 40 imsac__inv_1 and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
+| block | 70 x 70 um die, 40 imsac__inv_1 (191.81 um2) and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 2.5874 / 2.3530 ns; ss 2.4091 / 2.5005 ns | `make block-timing` |
+| tests | 306 passed, 0 failed, 6 min 42 s wall on 8 cores | `.ci/run` |
