@@ -121,8 +121,14 @@ proc judge {case status output} {
     close $f
 }
 
+# A case that hangs is stopped and fails (timeout exits 124): a crash guard,
+# far above any case's run time, not a measure of it.
+proc guard {} {
+    return [list timeout --kill-after=30 2400]
+}
+
 proc run_in {dir command} {
-    set status [catch {exec bash -c "cd [list $dir] && ( $command ) 2>&1"} output options]
+    set status [catch {exec {*}[guard] bash -c "cd [list $dir] && ( $command ) 2>&1"} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -162,7 +168,7 @@ proc start_next {} {
             judge $case 1 "could not prepare the copy: $dir"
             continue
         }
-        set channel [open "|bash -c [list "cd [list $dir] && ( [dict get $case command] ) 2>&1"]" r]
+        set channel [open "|[guard] bash -c [list "cd [list $dir] && ( [dict get $case command] ) 2>&1"]" r]
         fconfigure $channel -blocking 0
         set ::buffer($channel) ""
         fileevent $channel readable [list collect $channel $case]
