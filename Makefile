@@ -29,7 +29,7 @@ $(BUILD)/gds/imsac__%.gds: cells/%/layout.tcl cells/%/cell.tcl $(LAYOUT_LIB) flo
 # ---- extraction with parasitic capacitance, coupling kept -----------------
 pex: $(foreach c,$(LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice)
 
-$(BUILD)/pex/imsac__%.pex.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl
+$(BUILD)/pex/imsac__%.pex.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/pex/$*.work MODE=pex \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/pex/imsac__$*.log
 	cp $(BUILD)/pex/$*.work/imsac__$*.pex.spice $@

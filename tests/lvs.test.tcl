@@ -42,7 +42,7 @@ case input.lvs.one_of_two -expect fail -match {FAIL lvs: 1 of 2 missed} \
 case input.lvs.cdl_removed -copy -expect fail -match {No rule to make target 'cells/inv_1/imsac__inv_1.cdl'} \
     {rm cells/inv_1/imsac__inv_1.cdl && make lvs}
 # Magic would load a cell the GDS does not hold as a new, empty cell.
-case input.extract.cell_not_in_gds -expect fail -match {extract.tcl: imsac__nokit_cell is not in} {
+case input.extract.cell_not_in_gds -expect fail -match {read_gds: imsac__nokit_cell is not in the GDS read} {
     make gds && GDS="$PWD/build/gds/imsac__inv_1.gds" TOP=imsac__nokit_cell OUT=build/tests/extract_missing MODE=lvs \
         flow/run_magic flow/magic/extract.tcl build/tests/extract_missing.log
 }

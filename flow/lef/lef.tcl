@@ -8,21 +8,17 @@
 # template, as imsac::finish sets them on the layout.
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] .. cells.tcl]
+source [file join [file dirname [info script]] .. magic read_gds.tcl]
 
 set out [file normalize $env(OUT)]
 set gds_dir [file normalize $env(GDS_DIR)]
 file mkdir $out
 cd $out
-# Read only what the GDS holds: no kit views from the search path.
-path search .
+set files {}
 foreach folder $env(CELLS) {
-    set gds [file join $gds_dir imsac__$folder.gds]
-    # Magic reads a missing file without an error; check first.
-    if {![file exists $gds]} {
-        error "lef.tcl: $gds missing"
-    }
-    gds read $gds
+    lappend files [file join $gds_dir imsac__$folder.gds]
 }
+read_gds $files
 
 # Direction and use of a port, from the cell's definition.
 proc port_kind {cell port} {

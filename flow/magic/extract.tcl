@@ -2,18 +2,16 @@
 # env: GDS (files, space-separated), TOP (cell), OUT (folder), MODE:
 #   lvs - devices only, hierarchical, for netgen;
 #   pex - flat, with parasitic capacitance to substrate and coupling kept.
+source [file join [file dirname [info script]] read_gds.tcl]
 set out [file normalize $env(OUT)]
+set files {}
+foreach gds $env(GDS) {
+    lappend files [file normalize $gds]
+}
 file mkdir $out
 cd $out
-# Read only what the GDS holds: no kit views from the search path.
-path search .
-foreach gds $env(GDS) {
-    gds read $gds
-}
-# A name the GDS does not hold would load as a new, empty cell.
-if {$env(TOP) ni [cellname list allcells]} {
-    error "extract.tcl: $env(TOP) is not in $env(GDS)"
-}
+read_gds $files
+require_cell $env(TOP)
 load $env(TOP)
 select top cell
 switch $env(MODE) {

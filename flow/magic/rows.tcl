@@ -6,26 +6,19 @@
 # env: CELL (folder name), GDS_DIR (folder holding imsac__*.gds), OUT.
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] drc_report.tcl]
+source [file join [file dirname [info script]] read_gds.tcl]
 
 set name imsac__$env(CELL)
 set out [file normalize $env(OUT)]
 set gds_dir [file normalize $env(GDS_DIR)]
 file mkdir $out
 cd $out
-# Read only what the GDS holds: no kit views from the search path.
-path search .
-# Keep each cell exactly as its GDS has it when the rows are written out.
-gds readonly true
-foreach gds [glob [file join $gds_dir imsac__*.gds]] {
-    gds read $gds
-}
+# Each cell is written out exactly as its GDS has it.
+read_gds [glob [file join $gds_dir imsac__*.gds]] true
 set site [template::get site_width]
 
 proc width_of {cell} {
-    # A name the GDS does not hold would load as a new, empty cell.
-    if {$cell ni [cellname list allcells]} {
-        error "rows.tcl: $cell is not in the cells' GDS"
-    }
+    require_cell $cell
     load $cell
     select top cell
     return [expr {[lindex [property FIXED_BBOX] 2] * [template::get grid]}]

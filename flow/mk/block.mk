@@ -47,7 +47,7 @@ block-cells: $(BLOCK)/imsac_block.def
 	tclsh flow/block/cells_check.tcl $< "$(CELLS)"
 
 # ---- DRC of the merged GDS ---------------------------------------------------
-$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl
+$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl
 	GDS=$< TOP=imsac_block OUT=$(BLOCK)/drc $(MAGIC) flow/block/magic_drc.tcl $(BLOCK)/drc/magic.log
 
 block-drc-magic: $(BLOCK)/drc/imsac_block.magic_drc.txt
@@ -63,7 +63,7 @@ block-drc-klayout: $(BLOCK)/drc/imsac_block.lyrdb
 	tclsh flow/check/klayout_drc.tcl imsac_block $< $(BLOCK)/drc/klayout.log
 
 # ---- LVS: Magic's extraction of the merged GDS against the routed netlist ----
-$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl
+$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac_block OUT=$(BLOCK)/lvs MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BLOCK)/lvs/extract.log
 

@@ -8,7 +8,7 @@ KLAYOUT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 drc: drc-magic drc-klayout
 rows: $(foreach c,$(CELLS),$(BUILD)/rows/$(c).done)
 
-$(BUILD)/rows/%.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/magic/rows.tcl flow/magic/drc_report.tcl
+$(BUILD)/rows/%.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/magic/rows.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl
 	CELL=$* GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/rows $(MAGIC) flow/magic/rows.tcl $(BUILD)/rows/$*.log
 	touch $@
 

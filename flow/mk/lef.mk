@@ -7,7 +7,7 @@ LEF_LIB := lib/imsac.lef
 .PHONY: lef library-lef regen-lef lef-pins
 lef: $(BUILD)/lef/imsac.lef
 
-$(BUILD)/lef/cells.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/lef/lef.tcl \
+$(BUILD)/lef/cells.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/lef/lef.tcl flow/magic/read_gds.tcl \
         flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
 	rm -f $(BUILD)/lef/cells/*.lef
 	GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/lef/cells CELLS="$(CELLS)" \

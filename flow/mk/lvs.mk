@@ -9,12 +9,12 @@ LVS_KINDS    := cell positional between_taps
 lvs: $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),$(BUILD)/lvs/$(c)/$(k).report))
 	tclsh flow/check/lvs.tcl $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),imsac__$(c)/$(k) $(BUILD)/lvs/$(c)/$(k).report))
 
-$(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl
+$(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/lvs/$*/extract MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract.log
 	cp $(BUILD)/lvs/$*/extract/imsac__$*.spice $@
 
-$(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/%.done flow/magic/extract.tcl
+$(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/%.done flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $(BUILD)/rows/imsac__$*__between_taps.gds) TOP=imsac__$*__between_taps \
 	    OUT=$(BUILD)/lvs/$*/extract_row MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract_row.log

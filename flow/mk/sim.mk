@@ -25,7 +25,7 @@ sim: $(BUILD)/sim/expected.txt $(foreach c,$(LOGIC),$(BUILD)/pex/imsac__$(c).pex
 $(BUILD)/sim/expected.txt: $(SIM_VERILOG) sim-always
 	tclsh flow/sim/expect.tcl $(SIM_VERILOG) $@ $(BUILD)/sim/expect
 
-$(BUILD)/sim/imsac__%.ext: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl
+$(BUILD)/sim/imsac__%.ext: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/sim/$*.work MODE=pex \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/sim/imsac__$*.log
 	cp $(BUILD)/sim/$*.work/imsac__$*.ext $@
