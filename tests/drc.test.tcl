@@ -46,6 +46,13 @@ case input.drc.klayout.other_top -expect fail -match {report is not for top cell
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_other_top.lyrdb.xml $drc/klayout_all_sections.txt"
 case input.drc.klayout.missing -expect fail -match {report or log missing} \
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/no_such.lyrdb.xml $drc/klayout_all_sections.txt"
-# A cell GDS cut short: the rows cannot be built, so DRC cannot pass.
-case input.drc.gds_cut -copy -expect fail -match {run_magic: flow/magic/rows.tcl stopped before its end} \
-    {make gds && head -c 2000 build/gds/imsac__inv_1.gds > cut && mv cut build/gds/imsac__inv_1.gds && make drc-magic}
+# A cell GDS cut short (Magic itself reads it with only "Unexpected EOF"):
+# read_gds refuses it. The whole file, cut at its own size, passes.
+foreach bytes {1600 2000 2550} {
+    case input.drc.gds_cut_$bytes -copy -expect fail \
+        -match "run_magic: flow/magic/rows.tcl stopped before its end.*read_gds: \\S+/imsac__inv_1.gds is cut short" \
+        "make gds && head -c $bytes build/gds/imsac__inv_1.gds > cut && mv cut build/gds/imsac__inv_1.gds && make drc-magic"
+}
+case input.drc.gds_whole -copy \
+    {make gds && head -c $(stat -c %s build/gds/imsac__inv_1.gds) build/gds/imsac__inv_1.gds > cut &&
+     mv cut build/gds/imsac__inv_1.gds && make drc-magic}

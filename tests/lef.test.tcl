@@ -22,9 +22,9 @@ case lef.pins.missing -copy -expect fail \
 case lef.regen.missing -copy -expect fail \
     -match {FAIL regen-lef lib/imsac.lef: committed LEF missing} \
     {rm lib/imsac.lef && make regen-lef}
-# A cell's GDS missing: Magic cannot write its LEF.
+# A cell's GDS missing: read_gds refuses it, so no LEF is written.
 case lef.build.gds_missing -expect fail \
-    -match {run_magic: flow/lef/lef.tcl stopped before its end} \
+    -match {run_magic: flow/lef/lef.tcl stopped before its end.*read_gds: \S+/build/tests/lef_gds/imsac__inv_1\.gds missing} \
     {mkdir -p build/tests/lef_gds && cp build/gds/imsac__tap.gds build/tests/lef_gds/ &&
      GDS_DIR=build/tests/lef_gds OUT=build/tests/lef_cells CELLS="inv_1 tap" \
      flow/run_magic flow/lef/lef.tcl build/tests/lef_cells.log}
