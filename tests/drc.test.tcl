@@ -19,7 +19,8 @@ case limit.drc.li_spacing_at_rule -copy -patch drc/li_spacing_at_rule.patch {mak
 case limit.drc.magic.one_error -expect fail -match {FAIL drc-magic imsac__inv_1__array: 1 Magic DRC errors} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_one_error.txt"
 case limit.drc.magic.clean "tclsh flow/check/magic_drc.tcl $drc/magic_report_clean.txt"
-case limit.drc.klayout.one_item -expect fail -match {FAIL drc-klayout imsac__inv_1__array: 1 KLayout DRC items} \
+# Each rule is named once.
+case limit.drc.klayout.one_item -expect fail -match {FAIL drc-klayout imsac__inv_1__array: 1 KLayout DRC items \(li\.3\)\n} \
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_one_item.lyrdb.xml $drc/klayout_all_sections.txt"
 case limit.drc.klayout.clean \
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_clean.lyrdb.xml $drc/klayout_all_sections.txt"

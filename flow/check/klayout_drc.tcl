@@ -35,7 +35,11 @@ foreach {top report log} $argv {
     }
     set count [regexp -all {<item>} $items]
     if {$count > 0} {
-        set rules [lsort -unique [regexp -all -inline {<category>'?([^<']*)'?</category>} $items]]
+        set rules {}
+        foreach {-> rule} [regexp -all -inline {<category>'?([^<']*)'?</category>} $items] {
+            lappend rules $rule
+        }
+        set rules [lsort -unique $rules]
         verdict::miss $top "$count KLayout DRC items ([join $rules { }])"
     } else {
         verdict::hold $top "0 KLayout DRC items"
