@@ -7,17 +7,30 @@ case gate.drc.klayout {make drc-klayout}
 
 # A spacing one grid step below li1 spacing: each gate alone must report it.
 case fault.drc.magic.li_spacing -copy -patch drc/li_spacing_below_rule.patch \
-    -expect fail -match {FAIL drc-magic imsac__inv_1__between_taps: \d+ Magic DRC errors: .*li\.3} \
+    -expect fail -match {FAIL drc-magic imsac__inv_1__between_taps: \d+ Magic DRC errors \(error tiles\), \d+ boxes: .*li\.3} \
     {make drc-magic}
 case fault.drc.klayout.li_spacing -copy -patch drc/li_spacing_below_rule.patch \
     -expect fail -match {FAIL drc-klayout imsac__inv_1__between_taps: \d+ KLayout DRC items \(.*li\.3} \
     {make drc-klayout}
 # The same edit at exactly the rule passes both.
 case limit.drc.li_spacing_at_rule -copy -patch drc/li_spacing_at_rule.patch {make drc}
+# Magic told a misspelt style keeps drc(fast): the style read back fails.
+case fault.drc.magic.style_misspelt -copy -patch drc/style_misspelt.patch -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__between_taps: DRC style read back from Magic is 'drc\(fast\)', not drc\(full\)} \
+    {make drc-magic}
 
 # The checkers on planted reports: one error is past the limit of zero.
-case limit.drc.magic.one_error -expect fail -match {FAIL drc-magic imsac__inv_1__array: 1 Magic DRC errors} \
+# Magic's two counts (error tiles, boxes listed) are each judged: one of
+# them at 1 with the other at 0 is a disagreement, itself a failure.
+case limit.drc.magic.one_error -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__array: 1 Magic DRC errors \(error tiles\), 1 boxes: rule \{Local} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_one_error.txt"
+case limit.drc.magic.boxes_without_tiles -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__array: Magic's counts disagree: 0 error tiles but 1 boxes listed} \
+    "tclsh flow/check/magic_drc.tcl $drc/magic_report_boxes_without_tiles.txt"
+case limit.drc.magic.tiles_without_boxes -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__array: Magic's counts disagree: 1 error tiles but 0 boxes listed} \
+    "tclsh flow/check/magic_drc.tcl $drc/magic_report_tiles_without_boxes.txt"
 case limit.drc.magic.clean "tclsh flow/check/magic_drc.tcl $drc/magic_report_clean.txt"
 # Each rule is named once.
 case limit.drc.klayout.one_item -expect fail -match {FAIL drc-klayout imsac__inv_1__array: 1 KLayout DRC items \(li\.3\)\n} \
@@ -33,10 +46,18 @@ case input.drc.magic.missing -expect fail -match {FAIL drc-magic \S+: report mis
     "tclsh flow/check/magic_drc.tcl $drc/no_such_report.txt"
 case input.drc.magic.cut -expect fail -match {report cut short} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_cut.txt"
-case input.drc.magic.fast_style -expect fail -match {not drc\(full\)} \
+case input.drc.magic.fast_style -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__array: DRC style read back from Magic is 'drc\(fast\)', not drc\(full\)} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_fast_style.txt"
 case input.drc.magic.unparsed -expect fail -match {unparsed line} \
     "tclsh flow/check/magic_drc.tcl $drc/magic_report_unparsed.txt"
+case input.drc.magic.empty_count -expect fail \
+    -match {FAIL drc-magic imsac__inv_1__array: Magic gave an empty errors count} \
+    "tclsh flow/check/magic_drc.tcl $drc/magic_report_empty_count.txt"
+case input.drc.magic.no_boxes -expect fail -match {FAIL drc-magic imsac__inv_1__array: no boxes count} \
+    "tclsh flow/check/magic_drc.tcl $drc/magic_report_no_boxes.txt"
+case input.drc.magic.no_cell -expect fail -match {FAIL drc-magic \S+magic_report_no_cell.txt: no cell line} \
+    "tclsh flow/check/magic_drc.tcl $drc/magic_report_no_cell.txt"
 case input.drc.magic.none -expect fail -match {FAIL drc-magic: nothing was judged} \
     "tclsh flow/check/magic_drc.tcl"
 case input.drc.klayout.no_feol -expect fail -match {no 'FEOL section': rules did not run} \

@@ -155,7 +155,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | target | what it checks |
 | --- | --- |
 | `make template-check` | each cell's GDS keeps the template: boundary and areaid.standardc exactly sites x site width by row height; met1 and li1 rails across the full width at their widths, centred on y = 0 and the row height; nwell and the nsdm/psdm bands (the logic cells' or the tap's) exactly at the template's edges; each signal pin's li1 pin shape covers a li1 track crossing (one on its edge counts) |
-| `make drc-magic` | Magic DRC, style drc(full), zero errors on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND) |
+| `make drc-magic` | Magic DRC, style drc(full) as read back from Magic (`drc list style`), on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND): zero error tiles (`drc list count total`, the count judged) and zero boxes listed by `drc listall why`; an empty count, or one count zero while the other is not, fails |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
 | `make lvs` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if its last "Final result" says the circuits match uniquely and it has no "Property errors were found." and no "Mismatch" |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
