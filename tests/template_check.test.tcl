@@ -14,12 +14,15 @@ case template_check.gate {make template-check}
 # Pin A's pad against the li1 track at x 0.24: one grid step off it on
 # either side fails; its edge on the track passes (a crossing on a pin
 # shape's edge counts as covered). inv_1 fails while the tap passes.
+# The on-track cases keep make's exit status (pipefail): the gate failing
+# on any other item fails them too.
 foreach side {left right} {
     case template_check.pin_a.${side}_off -copy -patch template_check/pin_a_${side}_off.patch -expect fail \
         -match {FAIL template imsac__inv_1 pin A: its pin shapes .* cover no li1 track crossing.*ok template imsac__tap boundary} \
         {make template-check}
     case template_check.pin_a.${side}_on_track -copy -patch template_check/pin_a_${side}_on_track.patch \
-        {make template-check | grep -F 'ok template imsac__inv_1 pin A: covers 2 li1 track crossings, first (0.24, 1.295)'}
+        {set -o pipefail && make template-check | tee template_check.out &&
+         grep -F 'ok template imsac__inv_1 pin A: covers 2 li1 track crossings, first (0.24, 1.295)' template_check.out}
 }
 
 # Output Y drawn without its pin label.
