@@ -1,9 +1,123 @@
-# Gate: netgen LVS. netgen's exit code is always 0 and it says "Circuits
-# match uniquely" even when W or L differ beyond its tolerance, so a report
-# holds only when its last "Final result" line says the circuits match
-# uniquely, and it has no "Property errors were found." and no "Mismatch".
+# Gate: netgen LVS. netgen's exit code is always 0, and its "Final result"
+# says "Circuits match uniquely." even when W or L differ beyond the set-up's
+# tolerance, in the top cell or in any cell below it, or when a cell below
+# the top matches only with port errors. netgen reports property errors in
+# three places, each judged on its own:
+#   - each circuit compared ("Subcircuit summary:") ends in a result line;
+#     anything but "Netlists match uniquely." fails, and "... with property
+#     errors." names the devices and values that follow it;
+#   - "Property errors were found." after the final result (the top cell);
+#   - "The following cells had property errors:" and a list of cells.
+# A report holds only if every circuit compared matches uniquely, every
+# cell pin list is equivalent, every "Final result" says "Circuits match
+# uniquely.", no line says "Mismatch" (in any case), and every line after the
+# final result is one of the lines above.
 # usage: tclsh lvs.tcl ITEM REPORT ...   (pairs)
 source [file join [file dirname [info script]] verdict.tcl]
+
+namespace eval lvs {}
+
+# The property-error lines that follow a circuit's result line, up to the
+# next blank line, joined into one.
+proc lvs::details {lines i} {
+    set found {}
+    for {incr i} {$i < [llength $lines]} {incr i} {
+        set line [string trim [lindex $lines $i]]
+        if {$line eq ""} break
+        lappend found [regsub -all {\s+} $line " "]
+    }
+    return [join $found " "]
+}
+
+# The reasons a report fails, in the order: property errors, other circuit
+# results, pin lists, final results, mismatches, lines not understood.
+proc lvs::judge {text} {
+    set lines [split $text \n]
+    set properties [dict create]    ;# cell -> details ("" when not given)
+    set circuits {}
+    set results {}
+    set pins {}
+    set finals {}
+    set tail {}
+    set circuit ""
+    set awaiting 0    ;# a summary was read and its result line not yet
+    set after_final 0
+    set listing ""    ;# the list after "The following ..." being read
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [string trimright [lindex $lines $i]]
+        if {$listing ne "" && [regexp {^ (\S+)$} $line -> cell]} {
+            if {$listing eq "property"} {
+                if {![dict exists $properties $cell]} { dict set properties $cell "" }
+            } else {
+                lappend tail "subcell failed to match: $cell"
+            }
+            continue
+        }
+        set listing ""
+        if {$line eq "Subcircuit summary:"} {
+            if {$awaiting} { lappend results "circuit $circuit: no result line" }
+            if {![regexp {^Circuit 1: (\S+)} [lindex $lines [incr i]] -> circuit]} {
+                set circuit "(unnamed)"
+            }
+            lappend circuits $circuit
+            set awaiting 1
+            continue
+        }
+        if {[string match "Netlists *" $line]} {
+            # A result line is judged even where no summary came before it.
+            set awaiting 0
+            if {$line eq "Netlists match uniquely with property errors."} {
+                dict set properties $circuit [details $lines $i]
+            } elseif {$line ne "Netlists match uniquely."} {
+                lappend results "circuit $circuit: $line"
+            }
+            continue
+        }
+        if {[regexp {^Cell pin lists (.*)$} $line -> verdict] && $verdict ne "are equivalent."} {
+            lappend pins "cell pin lists $verdict"
+            continue
+        }
+        if {[regexp {^Final result:\s*(.*)$} $line -> final]} {
+            if {$awaiting} { lappend results "circuit $circuit: no result line"; set awaiting 0 }
+            if {$final eq ""} {
+                # The log form puts the result on the next line.
+                set final [string trim [lindex $lines [incr i]]]
+            }
+            lappend finals $final
+            set after_final 1
+            continue
+        }
+        if {!$after_final || $line eq "" || $line eq "."} continue
+        switch -- $line {
+            "Property errors were found." {
+                set top [expr {[llength $circuits] > 0 ? [lindex $circuits end] : "the top cell"}]
+                if {![dict exists $properties $top]} { dict set properties $top "" }
+            }
+            "The following cells had property errors:" { set listing property }
+            "The following subcells failed to match:" { set listing subcell }
+            default { lappend tail "unparsed line after the final result: '$line'" }
+        }
+    }
+    if {$awaiting} { lappend results "circuit $circuit: no result line" }
+
+    set reasons {}
+    dict for {cell found} $properties {
+        lappend reasons "property errors in $cell[expr {$found eq "" ? "" : " ($found)"}]"
+    }
+    lappend reasons {*}$results {*}$pins
+    if {[llength $circuits] == 0} {
+        lappend reasons "no circuit was compared (no Subcircuit summary)"
+    }
+    foreach final $finals {
+        if {$final ne "Circuits match uniquely."} {
+            lappend reasons "final result: $final"
+        }
+    }
+    if {[regexp -nocase {mismatch} $text]} {
+        lappend reasons "Mismatch"
+    }
+    return [concat $reasons $tail]
+}
 
 verdict::start "lvs"
 foreach {item report} $argv {
@@ -12,26 +126,15 @@ foreach {item report} $argv {
         continue
     }
     set text [verdict::slurp $report]
-    set finals [regexp -all -inline -line {^Final result:.*$} $text]
-    if {[llength $finals] == 0} {
+    if {![regexp -line {^Final result:} $text]} {
         verdict::miss $item "report has no Final result line"
         continue
     }
-    set final [lindex $finals end]
-    set reasons {}
-    if {![string match "*Circuits match uniquely.*" $final]} {
-        lappend reasons "final result: [string range $final 14 end]"
-    }
-    if {[string first "Property errors were found." $text] >= 0} {
-        lappend reasons "Property errors were found."
-    }
-    if {[string first "Mismatch" $text] >= 0} {
-        lappend reasons "Mismatch"
-    }
+    set reasons [lvs::judge $text]
     if {[llength $reasons] > 0} {
         verdict::miss $item [join $reasons "; "]
     } else {
-        verdict::hold $item "circuits match uniquely, no property errors, no mismatch"
+        verdict::hold $item "every circuit matches uniquely, no property errors, no mismatch"
     }
 }
 verdict::finish
