@@ -18,7 +18,7 @@ all: gds
 
 # The README's build command: every cell from source, extraction,
 # characterization, and the views copied into lib/.
-library: library-lib library-lef library-verilog
+library: library-lib library-lef library-verilog library-cdl
 
 # ---- layout: one GDS a cell, from its Tcl layout procedure ----------------
 gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)

@@ -1,0 +1,19 @@
+# Library CDL: every cell's hand-written schematic in one file
+# (flow/cdl/write.tcl); `library-cdl` copies it to lib/. Gate: regen-cdl
+# (the committed CDL equals the regenerated one byte for byte). Block LVS
+# reads the committed lib/imsac.cdl.
+CDL_LIB := lib/imsac.cdl
+
+.PHONY: cdl library-cdl regen-cdl
+cdl: $(BUILD)/cdl/imsac.cdl
+
+$(BUILD)/cdl/imsac.cdl: $(foreach c,$(CELLS),cells/$(c)/imsac__$(c).cdl cells/$(c)/cell.tcl) \
+        flow/cdl/write.tcl flow/cells.tcl
+	tclsh flow/cdl/write.tcl $@
+
+library-cdl: $(BUILD)/cdl/imsac.cdl
+	mkdir -p lib
+	cp $< $(CDL_LIB)
+
+regen-cdl: $(BUILD)/cdl/imsac.cdl
+	tclsh flow/cdl/regen.tcl $(CDL_LIB) $<
