@@ -101,18 +101,46 @@ case block.drc_klayout.gds_missing -expect fail -match {FAIL drc-klayout imsac_b
 }
 
 # ---- LVS: the routed netlist with one input moved to another net -----------
-case block.lvs.input_moved -expect fail -match {FAIL lvs imsac_block: } {
+# The match is the gate's own refusal of a net mismatch; a crashed netgen or
+# a missing report prints "report missing" instead.
+case block.lvs.input_moved -expect fail -match {FAIL lvs imsac_block: circuit imsac_block: Netlists do not match\.} {
     mkdir -p build/tests/block_lvs_moved
     sed 's/\.A(n0_5)/.A(n0_6)/' build/block/imsac_block.lvs.v >build/tests/block_lvs_moved/imsac_block.lvs.v
     ! cmp -s build/block/imsac_block.lvs.v build/tests/block_lvs_moved/imsac_block.lvs.v || exit 3
     flow/block/lvs.sh build/block/lvs/imsac_block.spice build/tests/block_lvs_moved/imsac_block.lvs.v \
-        build/tests/block_lvs_moved/lvs.report
+        lib/imsac.cdl build/tests/block_lvs_moved/lvs.report
     tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_moved/lvs.report
 }
-case block.lvs.layout_missing -expect fail -match {FAIL lvs imsac_block: } {
+case block.lvs.layout_missing -expect fail \
+    -match {lvs.sh: input build/tests/no_such_layout.spice is missing\nFAIL lvs imsac_block: report missing} {
     flow/block/lvs.sh build/tests/no_such_layout.spice build/block/imsac_block.lvs.v \
-        build/tests/block_lvs_nolayout/lvs.report
+        lib/imsac.cdl build/tests/block_lvs_nolayout/lvs.report
     tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_nolayout/lvs.report
+}
+# A routed netlist cut short: netgen crashes and writes no report.
+case block.lvs.verilog_cut -expect fail \
+    -match {lvs.sh: netgen stopped with exit status [0-9]+ .*FAIL lvs imsac_block: report missing} {
+    mkdir -p build/tests/block_lvs_cut
+    head -c 3000 build/block/imsac_block.lvs.v >build/tests/block_lvs_cut/imsac_block.lvs.v
+    flow/block/lvs.sh build/block/lvs/imsac_block.spice build/tests/block_lvs_cut/imsac_block.lvs.v \
+        lib/imsac.cdl build/tests/block_lvs_cut/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_cut/lvs.report
+}
+# One device's W or L in a copy of lib/imsac.cdl just past netgen's
+# tolerance, on each side, against the tree's extracted block; the case
+# just inside must pass.
+foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
+              nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+    set dir build/tests/block_lvs_$name
+    set command "mkdir -p $dir &&
+        patch --silent -o $dir/imsac.cdl lib/imsac.cdl tests/cases/lvs/block_$name.patch &&
+        flow/block/lvs.sh build/block/lvs/imsac_block.spice build/block/imsac_block.lvs.v $dir/imsac.cdl $dir/lvs.report &&
+        tclsh flow/check/lvs.tcl imsac_block $dir/lvs.report"
+    if {[string match *_inside_* $name]} {
+        case block.lvs.$name $command
+    } else {
+        case block.lvs.$name -expect fail -match {FAIL lvs imsac_block: property errors in imsac__inv_1 } $command
+    }
 }
 
 # ---- timing: planted read-backs, one value past its limit -----------------

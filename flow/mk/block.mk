@@ -68,8 +68,8 @@ $(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl 
 	    $(MAGIC) flow/magic/extract.tcl $(BLOCK)/lvs/extract.log
 
 $(BLOCK)/lvs/lvs.report: $(BLOCK)/lvs/imsac_block.spice $(BLOCK)/imsac_block.def flow/block/lvs.sh \
-        $(foreach c,$(CELLS),cells/$(c)/imsac__$(c).cdl)
-	flow/block/lvs.sh $< $(BLOCK)/imsac_block.lvs.v $@
+        flow/block/lvs_netgen.tcl lib/imsac.cdl
+	flow/block/lvs.sh $< $(BLOCK)/imsac_block.lvs.v lib/imsac.cdl $@
 
 block-lvs: $(BLOCK)/lvs/lvs.report
 	tclsh flow/check/lvs.tcl imsac_block $<
