@@ -24,6 +24,46 @@ foreach {name kind} {nfet_w_above fail nfet_w_below fail pfet_l_above fail pfet_
         case limit.lvs.$name -copy -patch lvs/$name.patch {make lvs}
     }
 }
+# Each limit patch, of the cells and of the block, lies one step of its last
+# digit past (or inside) netgen's boundary for the template's tolerance.
+set limit_patches {}
+foreach prefix {"" block_} {
+    foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
+                  nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+        lappend limit_patches $lvs/$prefix$name.patch
+    }
+}
+case lvs.limits "tclsh $lvs/limits.tcl $limit_patches"
+case lvs.limits.past_too_far -expect fail \
+    -match {FAIL lvs-limits nfet_w_above: w 0.648 against 0.64, .*: more than one step from the boundary} \
+    "mkdir -p build/tests/lvs_limits && sed 's/w=0.647/w=0.648/' $lvs/nfet_w_above.patch >build/tests/lvs_limits/nfet_w_above.patch &&
+     tclsh $lvs/limits.tcl build/tests/lvs_limits/nfet_w_above.patch"
+case lvs.limits.inside_is_past -expect fail \
+    -match {FAIL lvs-limits pfet_l_inside_below: l 0.1485 against 0.15, .*: lies past the boundary, not inside} \
+    "mkdir -p build/tests/lvs_limits && sed 's/l=0.1486/l=0.1485/' $lvs/pfet_l_inside_below.patch >build/tests/lvs_limits/pfet_l_inside_below.patch &&
+     tclsh $lvs/limits.tcl build/tests/lvs_limits/pfet_l_inside_below.patch"
+
+# The W and L tolerance netgen holds after the kit's set-up, read back from
+# netgen, against the template's netgen_wl_tolerance.
+case gate.lvs.tolerance {make lvs-tolerance}
+case input.lvs.tolerance.one_changed -expect fail \
+    -match {ok   lvs-tolerance sky130_fd_pr__nfet_01v8/circuit1: .*FAIL lvs-tolerance sky130_fd_pr__pfet_01v8/circuit1: L tolerance 0.02 read back from netgen, template netgen_wl_tolerance 0.01\n.*FAIL lvs-tolerance: 1 of 6 missed} \
+    {mkdir -p build/tests/lvs_tolerance &&
+     { cat $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
+       echo 'property "-circuit1 sky130_fd_pr__pfet_01v8" tolerance {l 0.02}'; } >build/tests/lvs_tolerance/changed_setup.tcl &&
+     make lvs-tolerance NETGEN_SETUP=build/tests/lvs_tolerance/changed_setup.tcl BUILD=build/tests/lvs_tolerance/changed}
+case input.lvs.tolerance.garbled -expect fail \
+    -match {FAIL lvs-tolerance build/tests/lvs_tolerance/garbled_setup.tcl: netgen: 'Warning:  There were errors reading the setup file'} \
+    {mkdir -p build/tests/lvs_tolerance &&
+     head -n 100 $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl >build/tests/lvs_tolerance/garbled_setup.tcl &&
+     make lvs-tolerance NETGEN_SETUP=build/tests/lvs_tolerance/garbled_setup.tcl BUILD=build/tests/lvs_tolerance/garbled}
+case input.lvs.tolerance.setup_missing -expect fail \
+    -match {FAIL lvs-tolerance build/tests/no_such_setup.tcl: netgen set-up missing} \
+    {make lvs-tolerance NETGEN_SETUP=build/tests/no_such_setup.tcl BUILD=build/tests/lvs_tolerance/missing}
+case input.lvs.tolerance.template_changed -copy -expect fail \
+    -match {FAIL lvs-tolerance sky130_fd_pr__nfet_01v8/circuit1: W tolerance 0.01 read back from netgen, template netgen_wl_tolerance 0.02; L tolerance 0.01} \
+    {sed -i 's/netgen_wl_tolerance 0.01/netgen_wl_tolerance 0.02/' tech/template.tcl &&
+     [ "$(tclsh tech/template.tcl netgen_wl_tolerance)" = 0.02 ] && make lvs-tolerance}
 # Two ports swapped in the subcircuit line: only the positional compare sees it.
 case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
     -expect fail -match {FAIL lvs imsac__inv_1/positional: .*Mismatch} {make lvs}

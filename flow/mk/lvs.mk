@@ -35,6 +35,12 @@ $(BUILD)/lvs/%/positional.report: $(BUILD)/lvs/%/schematics.done
 $(BUILD)/lvs/%/between_taps.report: $(BUILD)/lvs/%/between_taps.layout.spice $(BUILD)/lvs/%/schematics.done
 	$(call NETGEN_LVS,$<,imsac__$*__between_taps,$(BUILD)/lvs/$*/between_taps.schematic.spice,$@)
 
+# The W and L tolerance netgen holds after the kit's set-up, read back from
+# netgen for the template's transistor models, against netgen_wl_tolerance.
+.PHONY: lvs-tolerance
+lvs-tolerance:
+	tclsh flow/lvs/tolerance.tcl $(NETGEN_SETUP) $(BUILD)/lvs/tolerance
+
 # Devices: the template's models, length and minimum widths.
 .PHONY: devices
 devices: $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/layout.spice)
