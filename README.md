@@ -141,8 +141,9 @@ committed.
 | `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
 | `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 3x3 index (input transition 0.02, 0.1, 0.5 ns; load 0.0005, 0.003, 0.012 pF); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; the tap as a physical cell. The header states each method |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1 ns, 0.003 pF), tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
+| `lib/imsac.cdl` | `flow/cdl/write.tcl` from each cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every cell's subcircuit in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
 
-`make library` regenerates all three into `lib/`; the tests compare the
+`make library` regenerates all of them into `lib/`; the tests compare the
 committed files with ones regenerated under `build/`.
 
 ## Sign-off gates
@@ -157,7 +158,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make template-check` | each cell's GDS keeps the template: boundary and areaid.standardc exactly sites x site width by row height; met1 and li1 rails across the full width at their widths, centred on y = 0 and the row height; nwell and the nsdm/psdm bands (the logic cells' or the tap's) exactly at the template's edges; each signal pin's li1 pin shape covers a li1 track crossing (one on its edge counts) |
 | `make drc-magic` | Magic DRC, style drc(full), zero errors on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND) |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
-| `make lvs` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if its last "Final result" says the circuits match uniquely and it has no "Property errors were found." and no "Mismatch" |
+| `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus, at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
@@ -165,8 +166,9 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
 | `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
+| `make regen-cdl` | the committed `lib/imsac.cdl` equals the one written from the cells' schematics byte for byte |
 | `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
-| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler): 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist, timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler): 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 
