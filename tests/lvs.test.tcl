@@ -4,21 +4,66 @@ set lvs tests/cases/lvs
 
 case gate.lvs {make lvs}
 
-# The only contact of a node removed.
+# The only contact of a node removed: the cell, positional and between-taps
+# compares each fail (between taps, only the inner cell's port errors show).
 case fault.lvs.poly_contact_removed -copy -patch lvs/poly_contact_removed.patch \
-    -expect fail -match {FAIL lvs imsac__inv_1/cell: } {make lvs}
-# One device's W or L just past netgen's 1% tolerance, on each side; netgen
-# itself still reports a unique match.
+    -expect fail -match {FAIL lvs imsac__inv_1/cell: circuit imsac__inv_1: Netlists match uniquely with port errors\..*FAIL lvs imsac__inv_1/positional: circuit imsac__inv_1: Netlists match uniquely with port errors\..*FAIL lvs imsac__inv_1/between_taps: circuit imsac__inv_1: Netlists match uniquely with port errors\.} \
+    {make lvs}
+# One device's W or L just past netgen's tolerance, on each side; netgen
+# itself still reports a unique match. Below the cell's own compare the
+# property error shows only in the inner cell's result, yet each of the
+# three compares must fail.
 foreach {name kind} {nfet_w_above fail nfet_w_below fail pfet_l_above fail pfet_l_below fail
                      nfet_w_inside_above pass nfet_w_inside_below pass
                      pfet_l_inside_above pass pfet_l_inside_below pass} {
     if {$kind eq "fail"} {
         case fault.lvs.$name -copy -patch lvs/$name.patch \
-            -expect fail -match {FAIL lvs imsac__inv_1/cell: Property errors were found\.} {make lvs}
+            -expect fail -match {FAIL lvs imsac__inv_1/cell: property errors in imsac__inv_1 .*FAIL lvs imsac__inv_1/positional: property errors in imsac__inv_1 .*FAIL lvs imsac__inv_1/between_taps: property errors in imsac__inv_1 } \
+            {make lvs}
     } else {
         case limit.lvs.$name -copy -patch lvs/$name.patch {make lvs}
     }
 }
+# Each limit patch, of the cells and of the block, lies one step of its last
+# digit past (or inside) netgen's boundary for the template's tolerance.
+set limit_patches {}
+foreach prefix {"" block_} {
+    foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
+                  nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+        lappend limit_patches $lvs/$prefix$name.patch
+    }
+}
+case lvs.limits "tclsh $lvs/limits.tcl $limit_patches"
+case lvs.limits.past_too_far -expect fail \
+    -match {FAIL lvs-limits nfet_w_above: w 0.648 against 0.64, .*: more than one step from the boundary} \
+    "mkdir -p build/tests/lvs_limits && sed 's/w=0.647/w=0.648/' $lvs/nfet_w_above.patch >build/tests/lvs_limits/nfet_w_above.patch &&
+     tclsh $lvs/limits.tcl build/tests/lvs_limits/nfet_w_above.patch"
+case lvs.limits.inside_is_past -expect fail \
+    -match {FAIL lvs-limits pfet_l_inside_below: l 0.1485 against 0.15, .*: lies past the boundary, not inside} \
+    "mkdir -p build/tests/lvs_limits && sed 's/l=0.1486/l=0.1485/' $lvs/pfet_l_inside_below.patch >build/tests/lvs_limits/pfet_l_inside_below.patch &&
+     tclsh $lvs/limits.tcl build/tests/lvs_limits/pfet_l_inside_below.patch"
+
+# The W and L tolerance netgen holds after the kit's set-up, read back from
+# netgen, against the template's netgen_wl_tolerance.
+case gate.lvs.tolerance {make lvs-tolerance}
+case input.lvs.tolerance.one_changed -expect fail \
+    -match {ok   lvs-tolerance sky130_fd_pr__nfet_01v8/circuit1: .*FAIL lvs-tolerance sky130_fd_pr__pfet_01v8/circuit1: L tolerance 0.02 read back from netgen, template netgen_wl_tolerance 0.01\n.*FAIL lvs-tolerance: 1 of 6 missed} \
+    {mkdir -p build/tests/lvs_tolerance &&
+     { cat $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
+       echo 'property "-circuit1 sky130_fd_pr__pfet_01v8" tolerance {l 0.02}'; } >build/tests/lvs_tolerance/changed_setup.tcl &&
+     make lvs-tolerance NETGEN_SETUP=build/tests/lvs_tolerance/changed_setup.tcl BUILD=build/tests/lvs_tolerance/changed}
+case input.lvs.tolerance.garbled -expect fail \
+    -match {FAIL lvs-tolerance build/tests/lvs_tolerance/garbled_setup.tcl: netgen: 'Warning:  There were errors reading the setup file'} \
+    {mkdir -p build/tests/lvs_tolerance &&
+     head -n 100 $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl >build/tests/lvs_tolerance/garbled_setup.tcl &&
+     make lvs-tolerance NETGEN_SETUP=build/tests/lvs_tolerance/garbled_setup.tcl BUILD=build/tests/lvs_tolerance/garbled}
+case input.lvs.tolerance.setup_missing -expect fail \
+    -match {FAIL lvs-tolerance build/tests/no_such_setup.tcl: netgen set-up missing} \
+    {make lvs-tolerance NETGEN_SETUP=build/tests/no_such_setup.tcl BUILD=build/tests/lvs_tolerance/missing}
+case input.lvs.tolerance.template_changed -copy -expect fail \
+    -match {FAIL lvs-tolerance sky130_fd_pr__nfet_01v8/circuit1: W tolerance 0.01 read back from netgen, template netgen_wl_tolerance 0.02; L tolerance 0.01} \
+    {sed -i 's/netgen_wl_tolerance 0.01/netgen_wl_tolerance 0.02/' tech/template.tcl &&
+     [ "$(tclsh tech/template.tcl netgen_wl_tolerance)" = 0.02 ] && make lvs-tolerance}
 # Two ports swapped in the subcircuit line: only the positional compare sees it.
 case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
     -expect fail -match {FAIL lvs imsac__inv_1/positional: .*Mismatch} {make lvs}
@@ -38,6 +83,32 @@ case input.lvs.missing -expect fail -match {FAIL lvs planted: report missing} \
     "tclsh flow/check/lvs.tcl planted $lvs/no_such_report.txt"
 case input.lvs.one_of_two -expect fail -match {FAIL lvs: 1 of 2 missed} \
     "tclsh flow/check/lvs.tcl good $lvs/report_clean.txt bad $lvs/report_final_not_match.txt"
+# netgen's report of a W just past tolerance in the inner cell of the
+# positional compare: the top cell matches, the inner cell has property errors.
+case input.lvs.subcell_property_errors -expect fail \
+    -match {FAIL lvs planted: property errors in imsac__inv_1 \(sky130_fd_pr__nfet_01v8:1 vs. sky130_fd_pr__nfet_01v8:N: w circuit1: 0.64 circuit2: 0.647 \(delta=1.09%, cutoff=1%\)\)} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_subcell_property_errors.txt"
+# Each of netgen's three wordings of a property error alone (the cell
+# compare's report, with the other two taken out).
+case input.lvs.property_circuit_only -expect fail \
+    -match {FAIL lvs planted: property errors in imsac__inv_1 \(sky130_fd_pr__nfet_01v8:1 vs} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_property_circuit_only.txt"
+case input.lvs.property_list_only -expect fail -match {FAIL lvs planted: property errors in imsac__inv_1\n} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_property_list_only.txt"
+case input.lvs.property_top_only -expect fail -match {FAIL lvs planted: property errors in imsac__inv_1\n} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_property_top_only.txt"
+# netgen's between-taps report with the inner cell's input contact removed:
+# the top cell matches, the inner cell has port errors.
+case input.lvs.subcell_port_errors -expect fail \
+    -match {FAIL lvs planted: circuit imsac__inv_1: Netlists match uniquely with port errors\.} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_subcell_port_errors.txt"
+case input.lvs.subcell_failed -expect fail -match {FAIL lvs planted: subcell failed to match: imsac__inv_1\(0\)} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_subcell_failed.txt"
+case input.lvs.no_circuit_result -expect fail -match {FAIL lvs planted: circuit imsac__inv_1: no result line} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_no_circuit_result.txt"
+case input.lvs.unparsed_tail -expect fail \
+    -match {FAIL lvs planted: unparsed line after the final result: 'Port matching may fail to disambiguate symmetries.'} \
+    "tclsh flow/check/lvs.tcl planted $lvs/report_unparsed_tail.txt"
 # The schematic removed from a copy.
 case input.lvs.cdl_removed -copy -expect fail -match {No rule to make target 'cells/inv_1/imsac__inv_1.cdl'} \
     {rm cells/inv_1/imsac__inv_1.cdl && make lvs}
