@@ -4,7 +4,10 @@
 # library-lib  copy them to lib/ (the committed views)
 # regen-lib    each committed Liberty figure within tolerance of the regenerated one
 # resim        each cell's hand-written bench (cells/<c>/resim.sp) at each
-#              corner against the committed Liberty
+#              corner, on the gate's own extraction and with the corner's
+#              conditions read from its name, against the committed Liberty
+#              (its header checked against that name too)
+# resim-extract  that extraction alone
 # lib-sta      OpenSTA reads both committed Liberty files
 # worst-arc    the worst arc delay of each committed Liberty file
 # COMMITTED_LIB names the folder of the Liberty files the gates judge.
@@ -14,7 +17,7 @@ CHAR_SOURCES  := char/characterize.tcl char/logic.tcl char/write_liberty.tcl \
                  flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
 COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
 
-.PHONY: char library-lib regen-lib resim lib-sta worst-arc
+.PHONY: char library-lib regen-lib resim resim-extract lib-sta worst-arc
 
 char: $(CHAR_LIBS)
 
@@ -28,10 +31,24 @@ library-lib: char
 regen-lib: char
 	tclsh char/regen.tcl $(foreach k,$(CORNERS),$(k) $(COMMITTED_LIB)/imsac__$(k).lib $(BUILD)/lib/imsac__$(k).lib)
 
+# The re-simulation's own extraction of each logic cell's GDS (not
+# $(BUILD)/pex, the characterizer's), read back by resim_extracted.tcl.
+RESIM_NETLISTS := $(foreach c,$(LOGIC),$(BUILD)/resim/extract/imsac__$(c).spice)
+resim-extract: $(RESIM_NETLISTS)
+
+$(BUILD)/resim/extract/imsac__%.spice: $(BUILD)/gds/imsac__%.gds char/resim_extract.tcl \
+        char/resim_extracted.tcl flow/magic/read_gds.tcl
+	rm -rf $(BUILD)/resim/extract/$*.work
+	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/resim/extract/$*.work \
+	    $(MAGIC) char/resim_extract.tcl $(BUILD)/resim/extract/imsac__$*.log
+	tclsh char/resim_extracted.tcl imsac__$* $(BUILD)/resim/extract/$*.work $@
+
 # One bench run per corner and logic cell: the corner's header, then the
-# bench (a missing bench is reported by resim_deck.tcl, not by make).
+# bench (a missing bench or a corner name that does not parse is reported
+# by resim_deck.tcl, not by make).
 define RESIM_RUN
-$(BUILD)/resim/$(1)/$(2).log: $(BUILD)/pex/imsac__$(2).pex.spice $(wildcard cells/$(2)/resim.sp) char/resim_deck.tcl tech/template.tcl
+$(BUILD)/resim/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice $(wildcard cells/$(2)/resim.sp) \
+        char/resim_deck.tcl char/corner_name.tcl
 	mkdir -p $(BUILD)/resim/$(1)
 	tclsh char/resim_deck.tcl $(1) $$< cells/$(2)/resim.sp $(BUILD)/resim/$(1)/$(2).sp
 	@echo "ngspice -b $(BUILD)/resim/$(1)/$(2).sp"
