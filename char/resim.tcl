@@ -1,8 +1,29 @@
 # Re-simulation gate: the measurements of each cell's hand-written bench
-# (cells/<cell>/resim.sp, run by ngspice at each corner) against the
-# committed Liberty's entries at the bench's index points.
+# (cells/<cell>/resim.sp, run by ngspice at each corner on the gate's own
+# extraction, char/resim_extract.tcl) against the committed Liberty's
+# entries at the bench's index points, and the Liberty's header against the
+# corner's name.
 #
 # usage: tclsh char/resim.tcl CORNER LIBERTY CELL BENCH LOG ?CORNER LIBERTY CELL BENCH LOG ...?
+#
+# The corner's process, temperature and supply come from its name, as the
+# kit names corners (char/corner_name.tcl), never from the template. The
+# header of each Liberty file is checked once, against that name:
+#   nom_process, and process in operating_conditions: 1. The kit's Liberty
+#     files write process 1 for every corner (ss, tt and ff alike in
+#     $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib), so process is no more
+#     than a fixed 1 there; the model section is checked through the
+#     delays, which the bench simulates with the section the name gives.
+#   nom_temperature, nom_voltage, and temperature and voltage in
+#     operating_conditions: the name's temperature and supply;
+#   operating_conditions: one group, named after the corner;
+#   default_operating_conditions: the corner's name;
+#   voltage_map: VPWR and VPB at the supply, VGND and VNB at 0.
+# Each must be equal (as numbers, where it is one); a miss prints
+# "FAIL resim CORNER header ENTRY".
+# The deck reads back from ngspice the temperature and supply it ran at
+# (deck_temperature, deck_supply; char/resim_deck.tcl): each must equal the
+# name's, or "FAIL resim CORNER CELL deck ..." is printed.
 #
 # The bench names its arc in a comment "* arc: RELATED -> PIN" and reports,
 # in SI units, with .meas (ngspice prints the names in lower case):
@@ -31,9 +52,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 source [file join $root flow liberty.tcl]
+source [file join $root char corner_name.tcl]
 
 namespace eval resim {
     variable failures 0
+    # Liberty file -> number of header entries that missed, for the files
+    # already checked.
+    variable headers [dict create]
 }
 
 # Bench results from an ngspice log: dict name -> SI value. Any error,
@@ -97,19 +122,121 @@ proc resim::judge {corner cell entry table bench limit rule} {
     }
 }
 
+# Equal as numbers when both are numbers, else as text.
+proc resim::same {held wanted} {
+    if {[string is double -strict $held] && [string is double -strict $wanted]} {
+        return [expr {$held == $wanted}]
+    }
+    return [expr {$held eq $wanted}]
+}
+
+# One header entry; SOURCE says where the wanted value comes from.
+proc resim::header_entry {corner entry held wanted {source "the corner's name gives"}} {
+    variable failures
+    if {[same $held $wanted]} {
+        puts "  ok header $entry: $held, $source $wanted"
+        return 0
+    }
+    incr failures
+    puts "FAIL resim $corner header $entry: the Liberty has $held, $source $wanted"
+    return 1
+}
+
+# A simple attribute that must be a number.
+proc resim::number {group name} {
+    set value [liberty::attribute $group $name]
+    if {![string is double -strict $value]} {
+        error "[liberty::group_key $group] (line [dict get $group line]): $name '$value' is not a number"
+    }
+    return $value
+}
+
+# The Liberty's header entries against the corner's name; returns how many
+# differ. Called once per Liberty file.
+proc resim::header {corner conditions library} {
+    set kit_process 1
+    set kit "the kit's Liberty files write for every corner"
+    set temperature [dict get $conditions temperature]
+    set supply [dict get $conditions supply]
+    set missed 0
+    incr missed [header_entry $corner nom_process [number $library nom_process] $kit_process $kit]
+    incr missed [header_entry $corner nom_temperature [number $library nom_temperature] $temperature]
+    incr missed [header_entry $corner nom_voltage [number $library nom_voltage] $supply]
+    set groups [liberty::groups $library operating_conditions]
+    if {[llength $groups] != 1} {
+        error "the Liberty has [llength $groups] operating_conditions groups, not one"
+    }
+    set conditions_group [lindex $groups 0]
+    incr missed [header_entry $corner "operating_conditions name" [lindex [dict get $conditions_group args] 0] $corner]
+    incr missed [header_entry $corner "operating_conditions process" [number $conditions_group process] $kit_process $kit]
+    incr missed [header_entry $corner "operating_conditions temperature" [number $conditions_group temperature] $temperature]
+    incr missed [header_entry $corner "operating_conditions voltage" [number $conditions_group voltage] $supply]
+    incr missed [header_entry $corner default_operating_conditions [liberty::attribute $library default_operating_conditions] $corner]
+    set maps [dict create]
+    foreach item [dict get $library items] {
+        if {[dict get $item kind] eq "complex" && [dict get $item name] eq "voltage_map"} {
+            set words [liberty::words [dict get $item args]]
+            if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
+                error "line [dict get $item line]: voltage_map '[join $words {, }]' is not a pin and a number"
+            }
+            dict set maps {*}$words
+        }
+    }
+    foreach {pin wanted} [list VPWR $supply VPB $supply VGND 0 VNB 0] {
+        if {![dict exists $maps $pin]} {
+            error "the Liberty has no voltage_map for $pin"
+        }
+        incr missed [header_entry $corner "voltage_map $pin" [dict get $maps $pin] $wanted]
+    }
+    return $missed
+}
+
+# The temperature and supply ngspice ran the deck at.
+proc resim::deck {corner name conditions values} {
+    variable failures
+    foreach {entry key} {temperature deck_temperature supply deck_supply} {
+        set held [measured $values $key]
+        set wanted [dict get $conditions $entry]
+        # Equal: ngspice prints 7 significant digits, the name's values have
+        # at most 3.
+        if {$held == $wanted} {
+            puts "  ok deck $entry: ngspice ran at [format %.7g $held], the corner's name gives $wanted"
+        } else {
+            incr failures
+            puts "FAIL resim $corner $name deck $entry: ngspice ran at [format %.7g $held], the corner's name gives $wanted"
+        }
+    }
+}
+
 proc resim::check {corner liberty name bench log} {
     variable failures
+    variable headers
     set rel [template::get resim_rel]
     set abs_time [template::get resim_abs_time]
-    set supply [dict get [template::get corner_$corner] supply]
+    set conditions [corner_name::parse $corner]
+    set supply [dict get $conditions supply]
+    set library [liberty::read $liberty]
+    set key [list $corner [file normalize $liberty]]
+    if {![dict exists $headers $key]} {
+        puts "resim $corner header of $liberty against the corner's name: [dict get $conditions process], [dict get $conditions temperature] C, [dict get $conditions supply] V"
+        if {[catch {header $corner $conditions $library} missed]} {
+            error "header of $liberty: $missed"
+        }
+        dict set headers $key $missed
+    } elseif {[dict get $headers $key] > 0} {
+        incr failures [dict get $headers $key]
+        puts "  header of $liberty: [dict get $headers $key] entries missed, above"
+    } else {
+        puts "  header of $liberty: agrees with the corner's name, above"
+    }
     set values [measurements $log]
+    deck $corner $name $conditions $values
     set f [open $bench]
     set bench_text [read $f]
     close $f
     if {![regexp -line {^\*\s*arc:\s*(\S+)\s*->\s*(\S+)\s*$} $bench_text -> related pin]} {
         error "$bench names no arc (* arc: RELATED -> PIN)"
     }
-    set library [liberty::read $liberty]
     set units [units $library]
     set cells [liberty::groups $library cell $name]
     if {[llength $cells] != 1} {

@@ -70,9 +70,9 @@ case char.regen.real_removed -expect fail -match {PASS regen-lib tt_025C_1v80: .
 # ---- re-simulation tolerance: times within max(5 % of the table, 2 ps),
 # other entries within 5 %; the synthetic tables hold cell_rise 0.2 ns and
 # cell_fall 0.02 ns at point 1, rise_capacitance 0.002 pF -------------------
-proc resim_case {name expect bench_values match} {
+proc resim_case {name expect bench_values match {lib_values {}}} {
     set dir resim/$name
-    set command "[char_fill resim.lib.in $dir/table.lib] && [char_fill resim.log.in $dir/bench.log {*}$bench_values]"
+    set command "[char_fill resim.lib.in $dir/table.lib {*}$lib_values] && [char_fill resim.log.in $dir/bench.log {*}$bench_values]"
     append command " && tclsh char/resim.tcl tt_025C_1v80 $::char_scratch/$dir/table.lib imsac__x $::char_scratch/$dir/bench.log $::char_scratch/$dir/bench.log"
     if {$expect eq "pass"} {
         case char.resim.$name $command
@@ -100,16 +100,93 @@ case char.resim.missing_log -expect fail -match {FAIL resim tt_025C_1v80 imsac__
 case char.resim.missing_lib -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: \S+none.lib: no such file} \
     "[char_fill resim.log.in resim/nolib/bench.log] && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/nolib/none.lib imsac__x $char_scratch/resim/nolib/bench.log $char_scratch/resim/nolib/bench.log"
 
-# One corner fails while the other passes, both ways.
-proc resim_corners {name tt_values ss_values match} {
+# One corner fails while the other passes, both ways. The ss files carry
+# the header and deck read-back of ss_100C_1v60 (ss_lib, ss_log).
+set ss_lib {NOM_TEMP=100 NOM_VOLT=1.6 OC_NAME=ss_100C_1v60 OC_TEMP=100 OC_VOLT=1.6 DEFAULT_OC=ss_100C_1v60 VPWR=1.6 VPB=1.6}
+set ss_log {DTEMP=1.000000e+02 DSUPPLY=1.600000e+00}
+proc resim_corners {name tt_lib tt_values ss_lib ss_values match} {
     set dir resim/$name
-    set command "[char_fill resim.lib.in $dir/table.lib] && [char_fill resim.log.in $dir/tt.log {*}$tt_values] && [char_fill resim.log.in $dir/ss.log {*}$ss_values]"
-    set lib $::char_scratch/$dir/table.lib
-    append command " && tclsh char/resim.tcl tt_025C_1v80 $lib imsac__x $::char_scratch/$dir/tt.log $::char_scratch/$dir/tt.log ss_100C_1v60 $lib imsac__x $::char_scratch/$dir/ss.log $::char_scratch/$dir/ss.log"
-    case char.resim.$name -expect fail -match $match $command
+    set command "[char_fill resim.lib.in $dir/tt.lib {*}$tt_lib] && [char_fill resim.lib.in $dir/ss.lib {*}$::ss_lib {*}$ss_lib]"
+    append command " && [char_fill resim.log.in $dir/tt.log {*}$tt_values] && [char_fill resim.log.in $dir/ss.log {*}$::ss_log {*}$ss_values]"
+    set scratch $::char_scratch/$dir
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $scratch/tt.lib imsac__x $scratch/tt.log $scratch/tt.log ss_100C_1v60 $scratch/ss.lib imsac__x $scratch/ss.log $scratch/ss.log"
+    if {$match eq ""} {
+        case char.resim.$name $command
+    } else {
+        case char.resim.$name -expect fail -match $match $command
+    }
 }
-resim_corners tt_fails_ss_passes {CR1=3e-10} {} {FAIL resim tt_025C_1v80 imsac__x: 1 entries outside tolerance.*PASS resim ss_100C_1v60 imsac__x}
-resim_corners ss_fails_tt_passes {} {CR1=3e-10} {PASS resim tt_025C_1v80 imsac__x.*FAIL resim ss_100C_1v60 imsac__x: 1 entries outside tolerance}
+resim_corners both_agree {} {} {} {} {}
+resim_corners tt_fails_ss_passes {} {CR1=3e-10} {} {} {FAIL resim tt_025C_1v80 imsac__x: 1 entries outside tolerance.*PASS resim ss_100C_1v60 imsac__x}
+resim_corners ss_fails_tt_passes {} {} {} {CR1=3e-10} {PASS resim tt_025C_1v80 imsac__x.*FAIL resim ss_100C_1v60 imsac__x: 1 entries outside tolerance}
+
+# ---- the Liberty header against the corner's name: one entry off each,
+# just past on each side where the entry is a number (every entry must be
+# equal); the synthetic header is tt_025C_1v80's ---------------------------
+proc resim_header {name lib_values match} {
+    resim_case header_$name fail {} $match $lib_values
+}
+proc header_miss {entry held wanted} {
+    return "FAIL resim tt_025C_1v80 header $entry: the Liberty has $held, the corner's name gives $wanted"
+}
+proc kit_process_miss {entry held} {
+    return "FAIL resim tt_025C_1v80 header $entry: the Liberty has $held, the kit's Liberty files write for every corner 1"
+}
+resim_header nom_process_above {NOM_PROCESS=1.001} [kit_process_miss nom_process 1.001]
+resim_header nom_process_below {NOM_PROCESS=0.999} [kit_process_miss nom_process 0.999]
+resim_header nom_temperature_above {NOM_TEMP=25.001} [header_miss nom_temperature 25.001 25]
+resim_header nom_temperature_below {NOM_TEMP=24.999} [header_miss nom_temperature 24.999 25]
+resim_header nom_voltage_above {NOM_VOLT=1.801} [header_miss nom_voltage 1.801 1.8]
+resim_header nom_voltage_below {NOM_VOLT=1.799} [header_miss nom_voltage 1.799 1.8]
+resim_header conditions_name {OC_NAME=ss_100C_1v60} [header_miss "operating_conditions name" ss_100C_1v60 tt_025C_1v80]
+resim_header conditions_process_above {OC_PROCESS=1.001} [kit_process_miss "operating_conditions process" 1.001]
+resim_header conditions_process_below {OC_PROCESS=0.999} [kit_process_miss "operating_conditions process" 0.999]
+resim_header conditions_temperature_above {OC_TEMP=25.001} [header_miss "operating_conditions temperature" 25.001 25]
+resim_header conditions_temperature_below {OC_TEMP=24.999} [header_miss "operating_conditions temperature" 24.999 25]
+resim_header conditions_voltage_above {OC_VOLT=1.801} [header_miss "operating_conditions voltage" 1.801 1.8]
+resim_header conditions_voltage_below {OC_VOLT=1.799} [header_miss "operating_conditions voltage" 1.799 1.8]
+resim_header default_conditions {DEFAULT_OC=ss_100C_1v60} [header_miss default_operating_conditions ss_100C_1v60 tt_025C_1v80]
+resim_header voltage_map_power_above {VPWR=1.801} [header_miss "voltage_map VPWR" 1.801 1.8]
+resim_header voltage_map_power_below {VPB=1.799} [header_miss "voltage_map VPB" 1.799 1.8]
+resim_header voltage_map_ground_above {VGND=0.001} [header_miss "voltage_map VGND" 0.001 0]
+resim_header voltage_map_ground_below {VNB=-0.001} [header_miss "voltage_map VNB" -0.001 0]
+resim_header garbled {NOM_TEMP=hot} {FAIL resim tt_025C_1v80 imsac__x: header of \S+table.lib: library\(imsac__synthetic\) \(line \d+\): nom_temperature 'hot' is not a number}
+case char.resim.header_missing -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__x: header of \S+table.lib: library\(imsac__synthetic\) \(line \d+\) has no nom_temperature} \
+    "[char_fill resim.lib.in resim/header_missing/full.lib] && [char_fill resim.log.in resim/header_missing/bench.log] && sed '/nom_temperature/d' $char_scratch/resim/header_missing/full.lib > $char_scratch/resim/header_missing/table.lib && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/header_missing/table.lib imsac__x $char_scratch/resim/header_missing/bench.log $char_scratch/resim/header_missing/bench.log"
+# One corner's header off while the other's is right, both ways.
+resim_corners header_tt_fails_ss_passes {NOM_TEMP=100} {} {} {} \
+    {FAIL resim tt_025C_1v80 header nom_temperature: the Liberty has 100, the corner's name gives 25.*FAIL resim tt_025C_1v80 imsac__x: 1 entries outside tolerance.*PASS resim ss_100C_1v60 imsac__x}
+resim_corners header_ss_fails_tt_passes {} {} {NOM_TEMP=25} {} \
+    {PASS resim tt_025C_1v80 imsac__x.*FAIL resim ss_100C_1v60 header nom_temperature: the Liberty has 25, the corner's name gives 100.*FAIL resim ss_100C_1v60 imsac__x: 1 entries outside tolerance}
+
+# ---- the corner's name: one that does not parse, one whose model section
+# the kit's combined library lacks; in the gate and in the deck writer -----
+set char_corner_args "tclsh char/resim.tcl %s $char_scratch/resim/corner/table.lib imsac__x $char_scratch/resim/corner/bench.log $char_scratch/resim/corner/bench.log"
+case char.resim.corner_unparsed -expect fail \
+    -match {FAIL resim nokit_corner imsac__x: corner name 'nokit_corner' does not parse as the kit names corners} \
+    "[char_fill resim.lib.in resim/corner/table.lib] && [char_fill resim.log.in resim/corner/bench.log] && [format $char_corner_args nokit_corner]"
+case char.resim.corner_no_section -expect fail \
+    -match {FAIL resim nokit_025C_1v80 imsac__x: corner nokit_025C_1v80: model section 'nokit' is not in the kit's combined library} \
+    "[char_fill resim.lib.in resim/corner/table.lib] && [char_fill resim.log.in resim/corner/bench.log] && [format $char_corner_args nokit_025C_1v80]"
+case char.resim.deck_corner_unparsed -expect fail \
+    -match {FAIL resim nokit_corner: corner name 'nokit_corner' does not parse as the kit names corners} \
+    {make resim CORNERS=nokit_corner}
+case char.resim.deck_corner_no_section -expect fail \
+    -match {FAIL resim nokit_025C_1v80: corner nokit_025C_1v80: model section 'nokit' is not in the kit's combined library} \
+    {make resim CORNERS=nokit_025C_1v80}
+
+# ---- the temperature and supply ngspice ran the deck at, read back; each
+# must equal the name's ------------------------------------------------------
+proc deck_miss {entry held wanted} {
+    return "FAIL resim tt_025C_1v80 imsac__x deck $entry: ngspice ran at $held, the corner's name gives $wanted"
+}
+resim_case deck_temperature_above fail {DTEMP=2.500100e+01} [deck_miss temperature 25.001 25]
+resim_case deck_temperature_below fail {DTEMP=2.499900e+01} [deck_miss temperature 24.999 25]
+resim_case deck_supply_above fail {DSUPPLY=1.801000e+00} [deck_miss supply 1.801 1.8]
+resim_case deck_supply_below fail {DSUPPLY=1.799000e+00} [deck_miss supply 1.799 1.8]
+case char.resim.deck_missing -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: the bench gave no deck_temperature} \
+    "[char_fill resim.lib.in resim/deck_missing/table.lib] && [char_fill resim.log.in resim/deck_missing/full.log] && sed '/^deck_temperature/d' $char_scratch/resim/deck_missing/full.log > $char_scratch/resim/deck_missing/bench.log && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/deck_missing/table.lib imsac__x $char_scratch/resim/deck_missing/bench.log $char_scratch/resim/deck_missing/bench.log"
 
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
@@ -128,6 +205,42 @@ resim_fault swapped_sense swapped_sense.patch \
     {FAIL resim tt_025C_1v80 imsac__inv_1 timing_sense A->Y: table positive_unate, bench negative_unate}
 resim_fault leakage_max leakage_max.patch \
     {FAIL resim ss_100C_1v60 imsac__inv_1 cell_leakage_power \(mean of the states\): table 2.59757}
+
+# ---- the two faults that passed the gate when it shared the characterizer's
+# extraction and corner entries: each applied to a copy, characterized
+# there, and re-simulated against the result --------------------------------
+# (a) the template's ss corner entry set to tt models at 25 C: the header
+# check names it; the tt corner still passes.
+case char.resim.ss_as_tt -copy -patch char/ss_as_tt.patch -expect fail \
+    -match {PASS resim tt_025C_1v80 imsac__inv_1: .*FAIL resim ss_100C_1v60 header nom_temperature: the Liberty has 25, the corner's name gives 100\n.*FAIL resim ss_100C_1v60 header operating_conditions temperature: the Liberty has 25, the corner's name gives 100\n} \
+    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+# (b) the characterizer's extraction without parasitic capacitance: the
+# delays at the small-load end and the input capacitance differ.
+case char.resim.pex_no_caps -copy -patch char/pex_no_caps.patch -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \([0-9.]+, 0.0005\): .*FAIL resim tt_025C_1v80 imsac__inv_1 rise_capacitance A: .*FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \([0-9.]+, 0.0005\): .*FAIL resim ss_100C_1v60 imsac__inv_1 rise_capacitance A: } \
+    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+
+# ---- the re-simulation's own extraction, read back from Magic's files ------
+case gate.char.resim_extract {make resim-extract}
+proc resim_extract_fault {name match} {
+    case char.resim.$name -copy -patch char/$name.patch -expect fail -match $match {make resim-extract}
+}
+resim_extract_fault resim_extract_no_caps \
+    {FAIL resim extract imsac__inv_1: the netlist \S+imsac__inv_1.spice holds no capacitors}
+resim_extract_fault resim_extract_no_coupling \
+    {FAIL resim extract imsac__inv_1: no coupling capacitance was extracted: 0 cap records}
+resim_extract_fault resim_extract_no_substrate \
+    {FAIL resim extract imsac__inv_1: no capacitance to substrate was extracted}
+resim_extract_fault resim_extract_style \
+    {FAIL resim extract imsac__inv_1: \S+imsac__inv_1.ext was extracted in style 'ngspice\(lrlc\)', not 'ngspice\(\)'}
+# Its input removed and garbled (copies of the tree's extraction).
+set extracted build/resim/extract/inv_1.work
+case char.resim.extract_missing -expect fail -match {FAIL resim extract imsac__inv_1: \S+/imsac__inv_1.ext is missing} \
+    "rm -rf $char_scratch/extract_missing && mkdir -p $char_scratch/extract_missing && tclsh char/resim_extracted.tcl imsac__inv_1 $char_scratch/extract_missing $char_scratch/extract_missing/out.spice"
+case char.resim.extract_no_style -expect fail -match {FAIL resim extract imsac__inv_1: \S+imsac__inv_1.ext names no extraction style} \
+    "make resim-extract && rm -rf $char_scratch/extract_garbled && mkdir -p $char_scratch/extract_garbled && cp $extracted/imsac__inv_1.spice $char_scratch/extract_garbled/ && sed '/^style /d' $extracted/imsac__inv_1.ext > $char_scratch/extract_garbled/imsac__inv_1.ext && tclsh char/resim_extracted.tcl imsac__inv_1 $char_scratch/extract_garbled $char_scratch/extract_garbled/out.spice"
+case char.resim.extract_garbled_node -expect fail -match {FAIL resim extract imsac__inv_1: \S+imsac__inv_1.ext: node Y has capacitance 'garbled', not a number} \
+    "make resim-extract && rm -rf $char_scratch/extract_node && mkdir -p $char_scratch/extract_node && cp $extracted/imsac__inv_1.spice $char_scratch/extract_node/ && sed 's/^node \"Y\" \\(\[0-9\]*\\) \[0-9.\]*/node \"Y\" \\1 garbled/' $extracted/imsac__inv_1.ext > $char_scratch/extract_node/imsac__inv_1.ext && tclsh char/resim_extracted.tcl imsac__inv_1 $char_scratch/extract_node $char_scratch/extract_node/out.spice"
 
 # ---- the characterizer's own checks ----------------------------------------
 case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__inv_1.pex.spice} \
