@@ -8,12 +8,13 @@
 #
 # The corner's process, temperature and supply come from its name, as the
 # kit names corners (char/corner_name.tcl), never from the template. The
-# header of each Liberty file is checked once, against that name:
+# header of each Liberty file is checked once per corner, against its name:
 #   nom_process, and process in operating_conditions: 1. The kit's Liberty
 #     files write process 1 for every corner (ss, tt and ff alike in
 #     $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib), so process is no more
 #     than a fixed 1 there; the model section is checked through the
-#     delays, which the bench simulates with the section the name gives.
+#     re-simulated values only, which the bench gets from the section the
+#     name gives.
 #   nom_temperature, nom_voltage, and temperature and voltage in
 #     operating_conditions: the name's temperature and supply;
 #   operating_conditions: one group, named after the corner;
@@ -56,8 +57,8 @@ source [file join $root char corner_name.tcl]
 
 namespace eval resim {
     variable failures 0
-    # Liberty file -> number of header entries that missed, for the files
-    # already checked.
+    # {corner, Liberty file} -> number of header entries that missed, for
+    # the pairs already checked.
     variable headers [dict create]
 }
 

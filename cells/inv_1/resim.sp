@@ -1,7 +1,7 @@
 * imsac__inv_1 re-simulation bench, hand-written for the re-simulation
 * gate (make resim); it shares no code with the characterizer in char/.
-* The make rule prepends the corner's header: the kit's models (.lib),
-* .temp, .param supply, and .include of the extracted netlist.
+* char/resim_deck.tcl prepends the header: .lib, .temp, .param supply from
+* the corner's name, .include of the gate's own extraction (resim_extract).
 * arc: A -> Y
 *
 * Units are SI. Transitions are 20-80 % times, so a linear input ramp

@@ -33,6 +33,8 @@ run. No release is cut while it holds a row.
 - Characterization: non-unate arcs (XOR, the adders' sum), conditional (`when`) arcs and sequential arcs are refused with an error; they are needed for the adders.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
 - Re-simulation: internal power, capacitance and leakage are compared at one index point; delays and transitions at three.
+- Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
+- Re-simulation: its extraction is its own script, but the same Magic and the kit's same extraction rules as the characterizer's; an error in those reaches both. No second extractor is run.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
 - Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
