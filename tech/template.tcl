@@ -50,6 +50,110 @@ template::set_values \
     met1_pitch      0.37 \
     met1_offset     0.185
 
+# Tracks above met1, the same in x and y: pitch and offset as the sky130hs
+# platform's make_tracks.tcl sets them (the block's track grid is the
+# platform's).
+template::set_values \
+    met2_pitch      0.48 \
+    met2_offset     0.24 \
+    met3_pitch      0.74 \
+    met3_offset     0.37 \
+    met4_pitch      0.96 \
+    met4_offset     0.48 \
+    met5_pitch      3.33 \
+    met5_offset     1.85
+
+# Technology LEF (lib/imsac.tlef, written by flow/lef/tlef.tcl): the layers
+# from li1 up, bottom first, the database units, and each layer's values.
+# Widths, spacings, areas and enclosures are the kit's design rules, each
+# named by its rule in the kit's KLayout deck (sky130A_mr.drc); directions,
+# thicknesses, resistances (ohm per square; ohm per cut) and capacitances
+# (pF/um2 to the substrate, pF/um of edge) are read from the kit's nominal
+# technology LEF (sky130_fd_sc_hd__nom.tlef). <layer>_wide_spacing is
+# {width spacing}: the spacing of a wire at least that wide.
+template::set_values \
+    tlef_layers     {li1 mcon met1 via met2 via2 met3 via3 met4 via4 met5} \
+    tlef_dbu_per_micron 1000
+template::set_values li1_direction        VERTICAL
+template::set_values li1_width            0.17       ;# li.1
+template::set_values li1_spacing          0.17       ;# li.3
+template::set_values li1_area             0.0561     ;# li.6
+template::set_values li1_thickness        0.1
+template::set_values li1_rpersq           12.8
+template::set_values li1_cpersqdist       36.9866E-6
+template::set_values li1_edge_capacitance 40.697E-6
+template::set_values mcon_width           0.17       ;# ct.1
+template::set_values mcon_spacing         0.19       ;# ct.2
+template::set_values mcon_enclosure_below {0 0}      ;# ct.4
+template::set_values mcon_enclosure_above {0.03 0.06} ;# m1.4, m1.5
+template::set_values mcon_resistance      9.30
+template::set_values met1_direction       HORIZONTAL
+template::set_values met1_width           0.14       ;# m1.1
+template::set_values met1_spacing         0.14       ;# m1.2
+template::set_values met1_wide_spacing    {3 0.28}   ;# m1.3ab
+template::set_values met1_area            0.083      ;# m1.6
+template::set_values met1_enclosed_area   0.14       ;# m1.7
+template::set_values met1_thickness       0.35
+template::set_values met1_rpersq          0.125
+template::set_values met1_cpersqdist      25.7784E-6
+template::set_values met1_edge_capacitance 40.567E-6
+template::set_values via_width            0.15       ;# via.1a
+template::set_values via_spacing          0.17       ;# via.2
+template::set_values via_enclosure_below  {0.055 0.085} ;# via.4a, via.5a
+template::set_values via_enclosure_above  {0.055 0.085} ;# m2.4, m2.5
+template::set_values via_resistance       4.50
+template::set_values met2_direction       VERTICAL
+template::set_values met2_width           0.14       ;# m2.1
+template::set_values met2_spacing         0.14       ;# m2.2
+template::set_values met2_wide_spacing    {3 0.28}   ;# m2.3ab
+template::set_values met2_area            0.0676     ;# m2.6
+template::set_values met2_enclosed_area   0.14       ;# m2.7
+template::set_values met2_thickness       0.35
+template::set_values met2_rpersq          0.125
+template::set_values met2_cpersqdist      16.9423E-6
+template::set_values met2_edge_capacitance 37.759E-6
+template::set_values via2_width           0.2        ;# via2.1a
+template::set_values via2_spacing         0.2        ;# via2.2
+template::set_values via2_enclosure_below {0.04 0.085} ;# via2.4, via2.5
+template::set_values via2_enclosure_above {0.065 0.065} ;# m3.4
+template::set_values via2_resistance      3.41
+template::set_values met3_direction       HORIZONTAL
+template::set_values met3_width           0.3        ;# m3.1
+template::set_values met3_spacing         0.3        ;# m3.2
+template::set_values met3_wide_spacing    {3 0.4}    ;# m3.3cd
+template::set_values met3_area            0.24       ;# m3.6
+template::set_values met3_thickness       0.8
+template::set_values met3_rpersq          0.047
+template::set_values met3_cpersqdist      12.3729E-6
+template::set_values met3_edge_capacitance 40.989E-6
+template::set_values via3_width           0.2        ;# via3.1
+template::set_values via3_spacing         0.2        ;# via3.2
+template::set_values via3_enclosure_below {0.06 0.09} ;# via3.4, via3.5
+template::set_values via3_enclosure_above {0.065 0.065} ;# m4.3
+template::set_values via3_resistance      3.41
+template::set_values met4_direction       VERTICAL
+template::set_values met4_width           0.3        ;# m4.1
+template::set_values met4_spacing         0.3        ;# m4.2
+template::set_values met4_wide_spacing    {3 0.4}    ;# m4.5ab
+template::set_values met4_area            0.24       ;# m4.4a
+template::set_values met4_thickness       0.8
+template::set_values met4_rpersq          0.047
+template::set_values met4_cpersqdist      8.41537E-6
+template::set_values met4_edge_capacitance 36.676E-6
+template::set_values via4_width           0.8        ;# via4.1
+template::set_values via4_spacing         0.8        ;# via4.2
+template::set_values via4_enclosure_below {0.19 0.19} ;# via4.4
+template::set_values via4_enclosure_above {0.31 0.31} ;# m5.3
+template::set_values via4_resistance      0.38
+template::set_values met5_direction       HORIZONTAL
+template::set_values met5_width           1.6        ;# m5.1
+template::set_values met5_spacing         1.6        ;# m5.2
+template::set_values met5_area            4.0        ;# m5.4
+template::set_values met5_thickness       1.2
+template::set_values met5_rpersq          0.0285
+template::set_values met5_cpersqdist      6.32063E-6
+template::set_values met5_edge_capacitance 38.851E-6
+
 # Power rails: VGND centred on y = 0, VPWR on y = row_height, full cell width,
 # on met1 with li1 under them (joined by mcon at every li1 x track).
 template::set_values \

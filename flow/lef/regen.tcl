@@ -1,10 +1,12 @@
 # Gate regen-lef: the committed LEF equals the one regenerated from the
-# layout, byte for byte (Magic's LEF writer is reproducible).
-# usage: tclsh regen.tcl COMMITTED REGENERATED
+# layout, byte for byte (Magic's LEF writer is reproducible). Given a GATE
+# name, the same for another committed view (regen-tlef: the technology LEF;
+# regen-blackbox: the blackbox Verilog).
+# usage: tclsh regen.tcl COMMITTED REGENERATED ?GATE?
 source [file join [file dirname [info script]] .. check verdict.tcl]
 
-lassign $argv committed regenerated
-verdict::start "regen-lef"
+lassign $argv committed regenerated gate
+verdict::start [expr {$gate eq "" ? "regen-lef" : $gate}]
 proc bytes {path} {
     set f [open $path rb]
     set data [read $f]
@@ -12,9 +14,9 @@ proc bytes {path} {
     return $data
 }
 if {![file exists $committed]} {
-    verdict::miss $committed "committed LEF missing"
+    verdict::miss $committed "committed file missing"
 } elseif {![file exists $regenerated] || [file size $regenerated] == 0} {
-    verdict::miss $regenerated "regenerated LEF missing or empty"
+    verdict::miss $regenerated "regenerated file missing or empty"
 } else {
     set old [bytes $committed]
     set new [bytes $regenerated]

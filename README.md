@@ -51,6 +51,95 @@ The table below states it; a test compares each row with the file.
 | `li1_y_offset` | `0.185` |
 | `met1_pitch` | `0.37` |
 | `met1_offset` | `0.185` |
+| `met2_pitch` | `0.48` |
+| `met2_offset` | `0.24` |
+| `met3_pitch` | `0.74` |
+| `met3_offset` | `0.37` |
+| `met4_pitch` | `0.96` |
+| `met4_offset` | `0.48` |
+| `met5_pitch` | `3.33` |
+| `met5_offset` | `1.85` |
+| `tlef_layers` | `li1 mcon met1 via met2 via2 met3 via3 met4 via4 met5` |
+| `tlef_dbu_per_micron` | `1000` |
+| `li1_direction` | `VERTICAL` |
+| `li1_width` | `0.17` |
+| `li1_spacing` | `0.17` |
+| `li1_area` | `0.0561` |
+| `li1_thickness` | `0.1` |
+| `li1_rpersq` | `12.8` |
+| `li1_cpersqdist` | `36.9866E-6` |
+| `li1_edge_capacitance` | `40.697E-6` |
+| `mcon_width` | `0.17` |
+| `mcon_spacing` | `0.19` |
+| `mcon_enclosure_below` | `0 0` |
+| `mcon_enclosure_above` | `0.03 0.06` |
+| `mcon_resistance` | `9.30` |
+| `met1_direction` | `HORIZONTAL` |
+| `met1_width` | `0.14` |
+| `met1_spacing` | `0.14` |
+| `met1_wide_spacing` | `3 0.28` |
+| `met1_area` | `0.083` |
+| `met1_enclosed_area` | `0.14` |
+| `met1_thickness` | `0.35` |
+| `met1_rpersq` | `0.125` |
+| `met1_cpersqdist` | `25.7784E-6` |
+| `met1_edge_capacitance` | `40.567E-6` |
+| `via_width` | `0.15` |
+| `via_spacing` | `0.17` |
+| `via_enclosure_below` | `0.055 0.085` |
+| `via_enclosure_above` | `0.055 0.085` |
+| `via_resistance` | `4.50` |
+| `met2_direction` | `VERTICAL` |
+| `met2_width` | `0.14` |
+| `met2_spacing` | `0.14` |
+| `met2_wide_spacing` | `3 0.28` |
+| `met2_area` | `0.0676` |
+| `met2_enclosed_area` | `0.14` |
+| `met2_thickness` | `0.35` |
+| `met2_rpersq` | `0.125` |
+| `met2_cpersqdist` | `16.9423E-6` |
+| `met2_edge_capacitance` | `37.759E-6` |
+| `via2_width` | `0.2` |
+| `via2_spacing` | `0.2` |
+| `via2_enclosure_below` | `0.04 0.085` |
+| `via2_enclosure_above` | `0.065 0.065` |
+| `via2_resistance` | `3.41` |
+| `met3_direction` | `HORIZONTAL` |
+| `met3_width` | `0.3` |
+| `met3_spacing` | `0.3` |
+| `met3_wide_spacing` | `3 0.4` |
+| `met3_area` | `0.24` |
+| `met3_thickness` | `0.8` |
+| `met3_rpersq` | `0.047` |
+| `met3_cpersqdist` | `12.3729E-6` |
+| `met3_edge_capacitance` | `40.989E-6` |
+| `via3_width` | `0.2` |
+| `via3_spacing` | `0.2` |
+| `via3_enclosure_below` | `0.06 0.09` |
+| `via3_enclosure_above` | `0.065 0.065` |
+| `via3_resistance` | `3.41` |
+| `met4_direction` | `VERTICAL` |
+| `met4_width` | `0.3` |
+| `met4_spacing` | `0.3` |
+| `met4_wide_spacing` | `3 0.4` |
+| `met4_area` | `0.24` |
+| `met4_thickness` | `0.8` |
+| `met4_rpersq` | `0.047` |
+| `met4_cpersqdist` | `8.41537E-6` |
+| `met4_edge_capacitance` | `36.676E-6` |
+| `via4_width` | `0.8` |
+| `via4_spacing` | `0.8` |
+| `via4_enclosure_below` | `0.19 0.19` |
+| `via4_enclosure_above` | `0.31 0.31` |
+| `via4_resistance` | `0.38` |
+| `met5_direction` | `HORIZONTAL` |
+| `met5_width` | `1.6` |
+| `met5_spacing` | `1.6` |
+| `met5_area` | `4.0` |
+| `met5_thickness` | `1.2` |
+| `met5_rpersq` | `0.0285` |
+| `met5_cpersqdist` | `6.32063E-6` |
+| `met5_edge_capacitance` | `38.851E-6` |
 | `rail_met1_width` | `0.48` |
 | `rail_li1_width` | `0.34` |
 | `nwell_bottom` | `1.64` |
