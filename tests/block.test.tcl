@@ -33,31 +33,38 @@ case block.cells.tap_missing -expect fail \
 case block.cells.def_missing -expect fail -match {FAIL block-cells .*routed DEF missing} {
     tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl names)"
 }
-case block.tech_lef.platform_missing -expect fail \
-    -match {tech_lef.tcl: platform technology LEF nokit/sky130_fd_sc_hs.tlef missing} {
-    tclsh flow/block/tech_lef.tcl nokit/sky130_fd_sc_hs.tlef build/tests/nokit_tech.lef
-}
 
 # Place and route with a netlist naming a cell the library does not have.
 case block.pnr.unknown_cell -expect fail -match {ORD-2013\] instance u0_0 LEF master imsac__nokit_1 not found} {
     mkdir -p build/tests/block_unknown_cell
     sed 's/imsac__inv_1 u0_0 /imsac__nokit_1 u0_0 /' build/block/imsac_block.in.v \
         >build/tests/block_unknown_cell/imsac_block.in.v
-    TECH_LEF=build/block/imsac_tech.lef LIB_LEF=build/lef/imsac.lef \
+    TECH_LEF=lib/imsac__nom.tlef LIB_LEF=lib/imsac.lef \
         NETLIST=build/tests/block_unknown_cell/imsac_block.in.v OUT=build/tests/block_unknown_cell \
-        TRACKS=$FLOW_HOME/platforms/sky130hs/make_tracks.tcl \
+        timeout 600 openroad -no_init -no_splash -exit flow/block/pnr.tcl 2>&1
+}
+# Place and route on a technology LEF whose met2 offset is off the template:
+# the tracks read back after make_tracks must be refused.
+case block.pnr.tracks_off -expect fail \
+    -match {pnr.tcl: the tracks made differ from the template: met2 x: tracks from 0.245 every 0.48} {
+    mkdir -p build/tests/block_tracks_off
+    sed '/^LAYER met2$/,/^END met2$/ s/^  OFFSET 0.24 0.24 ;$/  OFFSET 0.245 0.24 ;/' lib/imsac__nom.tlef \
+        >build/tests/block_tracks_off/imsac__nom.tlef
+    ! cmp -s lib/imsac__nom.tlef build/tests/block_tracks_off/imsac__nom.tlef || exit 3
+    TECH_LEF=build/tests/block_tracks_off/imsac__nom.tlef LIB_LEF=lib/imsac.lef \
+        NETLIST=build/block/imsac_block.in.v OUT=build/tests/block_tracks_off \
         timeout 600 openroad -no_init -no_splash -exit flow/block/pnr.tcl 2>&1
 }
 # The merge with a cell's GDS missing: that cell would come out empty.
 case block.merge.gds_missing -expect fail -match {merge_gds.py: ERROR cell imsac__tap has no GDS} {
     $PYTHON_EXE flow/block/merge_gds.py $FLOW_HOME/platforms/sky130hd/sky130hd.lyt imsac_block \
         build/block/imsac_block.def build/tests/block_no_tap.gds \
-        $PWD/build/block/imsac_tech.lef $PWD/build/lef/imsac.lef -- build/gds/imsac__inv_1.gds
+        $PWD/lib/imsac__nom.tlef $PWD/lib/imsac.lef -- build/gds/imsac__inv_1.gds
 }
 # Timing with the tt corner's Liberty file missing.
 case block.timing.liberty_missing -expect fail \
     -match {cannot read file build/tests/no_lib/imsac__tt_025C_1v80.lib} {
-    TECH_LEF=build/block/imsac_tech.lef LIB_LEF=build/lef/imsac.lef DEF=build/block/imsac_block.def \
+    TECH_LEF=lib/imsac__nom.tlef LIB_LEF=lib/imsac.lef DEF=build/block/imsac_block.def \
         SDC=build/block/imsac_block.sdc OUT=build/tests/block_no_lib \
         LIB_tt_025C_1v80=build/tests/no_lib/imsac__tt_025C_1v80.lib \
         LIB_ss_100C_1v60=build/lib/imsac__ss_100C_1v60.lib \

@@ -1,10 +1,11 @@
 # Place and route the block with OpenROAD (not the flow's Makefile: the
 # library has no buffer or tie cell for synthesis and repair).
-# env: TECH_LEF, LIB_LEF, NETLIST, OUT (folder), TRACKS (the sky130hs
-# platform's make_tracks.tcl, read for the layers above met1).
+# env: TECH_LEF (the library's technology LEF), LIB_LEF (its cells' LEF),
+# NETLIST, OUT (folder).
 # Writes OUT/imsac_block.def, .odb, the routed netlist with and without
 # supplies, and the detailed router's violation report OUT/drt.rpt.
 source [file join [file dirname [info script]] .. .. tech template.tcl]
+source [file join [file dirname [info script]] .. lef tracks.tcl]
 
 set out $env(OUT)
 file mkdir $out
@@ -20,23 +21,12 @@ initialize_floorplan -site [template::get site_name] \
     -die_area [list 0 0 $die $die] \
     -core_area [list $margin $margin [expr {$die - $margin}] [expr {$die - $margin}]]
 
-# Tracks: li1 and met1 from the template; the layers above as the sky130hs
-# platform sets them.
-make_tracks li1 -x_offset [template::get li1_x_offset] -x_pitch [template::get li1_x_pitch] \
-    -y_offset [template::get li1_y_offset] -y_pitch [template::get li1_y_pitch]
-make_tracks met1 -x_offset [template::get met1_offset] -x_pitch [template::get met1_pitch] \
-    -y_offset [template::get met1_offset] -y_pitch [template::get met1_pitch]
-set f [open $env(TRACKS)]
-set upper 0
-foreach line [split [read $f] \n] {
-    if {[regexp {^make_tracks (met[2-5]) } $line -> layer]} {
-        eval $line
-        incr upper
-    }
-}
-close $f
-if {$upper != 4} {
-    error "pnr.tcl: $env(TRACKS) gave tracks for $upper of the layers met2..met5"
+# Tracks: each routing layer's pitch and offset from the technology LEF
+# (the template's, the sky130hs platform's grid), read back.
+make_tracks
+set wrong [tracks::differences [tracks::read_back]]
+if {[llength $wrong] > 0} {
+    error "pnr.tcl: the tracks made differ from the template: [join $wrong {; }]"
 }
 
 place_pins -hor_layers met3 -ver_layers met2

@@ -1,13 +1,15 @@
 # Routed block: a structural netlist of every cell, placed and routed by an
-# OpenROAD script on the library's LEF, merged with the cells' GDS, then
+# OpenROAD script on the library's two LEF views in lib/ (technology and
+# cells) and nothing else, merged with the cells' GDS, then
 # signed off: detailed-routing violations, Magic and KLayout DRC, LVS,
 # timing at every corner, and the constraints OpenSTA held against the
 # template. `make block` runs every block gate.
 BLOCK        := $(BUILD)/block
-PLATFORM_HS  := $(FLOW_HOME)/platforms/sky130hs
 OPENROAD     := timeout 1800 openroad -no_init -no_splash -threads 2 -exit
 LIB_DIR      ?= $(BUILD)/lib
-BLOCK_LEF    := $(BLOCK)/imsac_tech.lef $(BUILD)/lef/imsac.lef
+BLOCK_TLEF   := lib/imsac__nom.tlef
+BLOCK_CELL_LEF := lib/imsac.lef
+BLOCK_LEF    := $(BLOCK_TLEF) $(BLOCK_CELL_LEF)
 BLOCK_GDS_IN := $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
 KLAYOUT_DECK := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 # RC corner of each corner, and the kit's OpenRCX rules of each RC corner.
@@ -20,9 +22,6 @@ rules_of      = $(PDK_ROOT)/$(PDK)/libs.tech/openlane/$(shell tclsh tech/templat
 block: block-drt block-cells block-drc-magic block-drc-klayout block-lvs block-timing \
        block-constraints
 
-$(BLOCK)/imsac_tech.lef: flow/block/tech_lef.tcl tech/template.tcl
-	tclsh flow/block/tech_lef.tcl $(PLATFORM_HS)/lef/sky130_fd_sc_hs.tlef $@
-
 $(BLOCK)/imsac_block.in.v: flow/block/netlist.tcl tech/template.tcl
 	tclsh flow/block/netlist.tcl $@
 
@@ -30,9 +29,10 @@ $(BLOCK)/imsac_block.sdc: flow/block/sdc.tcl tech/template.tcl
 	tclsh flow/block/sdc.tcl $@
 
 # Place and route; writes the DEF, the routed netlists and drt.rpt.
-$(BLOCK)/imsac_block.def: $(BLOCK_LEF) $(BLOCK)/imsac_block.in.v flow/block/pnr.tcl tech/template.tcl
-	TECH_LEF=$(BLOCK)/imsac_tech.lef LIB_LEF=$(BUILD)/lef/imsac.lef NETLIST=$(BLOCK)/imsac_block.in.v \
-	    OUT=$(BLOCK) TRACKS=$(PLATFORM_HS)/make_tracks.tcl \
+$(BLOCK)/imsac_block.def: $(BLOCK_LEF) $(BLOCK)/imsac_block.in.v flow/block/pnr.tcl flow/lef/tracks.tcl \
+        tech/template.tcl
+	mkdir -p $(BLOCK)
+	TECH_LEF=$(BLOCK_TLEF) LIB_LEF=$(BLOCK_CELL_LEF) NETLIST=$(BLOCK)/imsac_block.in.v OUT=$(BLOCK) \
 	    $(OPENROAD) flow/block/pnr.tcl >$(BLOCK)/pnr.log 2>&1 || \
 	    { tail -20 $(BLOCK)/pnr.log; echo "block: place and route failed (log $(BLOCK)/pnr.log)"; exit 1; }
 
@@ -77,13 +77,13 @@ block-lvs: $(BLOCK)/lvs/lvs.report
 # ---- timing: parasitics per RC corner, OpenSTA at every corner ----------------
 $(BLOCK)/timing/rc_%.spef: $(BLOCK)/imsac_block.def flow/block/rcx.tcl tech/template.tcl
 	mkdir -p $(BLOCK)/timing
-	TECH_LEF=$(BLOCK)/imsac_tech.lef LIB_LEF=$(BUILD)/lef/imsac.lef DEF=$< RULES=$(call rules_of,$*) \
+	TECH_LEF=$(BLOCK_TLEF) LIB_LEF=$(BLOCK_CELL_LEF) DEF=$< RULES=$(call rules_of,$*) \
 	    SPEF=$@ $(OPENROAD) flow/block/rcx.tcl >$(BLOCK)/timing/rcx_$*.log 2>&1
 
 $(BLOCK)/timing/used.txt: $(BLOCK)/imsac_block.def $(BLOCK)/imsac_block.sdc flow/block/timing.tcl \
         $(foreach r,$(BLOCK_RCS),$(BLOCK)/timing/rc_$(r).spef) \
         $(foreach c,$(CORNERS),$(LIB_DIR)/imsac__$(c).lib)
-	TECH_LEF=$(BLOCK)/imsac_tech.lef LIB_LEF=$(BUILD)/lef/imsac.lef DEF=$< SDC=$(BLOCK)/imsac_block.sdc \
+	TECH_LEF=$(BLOCK_TLEF) LIB_LEF=$(BLOCK_CELL_LEF) DEF=$< SDC=$(BLOCK)/imsac_block.sdc \
 	    OUT=$(BLOCK)/timing \
 	    $(foreach c,$(CORNERS),LIB_$(c)=$(LIB_DIR)/imsac__$(c).lib SPEF_$(c)=$(BLOCK)/timing/rc_$(call rc_of,$(c)).spef) \
 	    $(OPENROAD) flow/block/timing.tcl >$(BLOCK)/timing/timing.log 2>&1 || \
