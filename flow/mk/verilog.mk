@@ -31,3 +31,21 @@ regen-verilog: verilog
 	    diff lib/imsac.v $(BUILD)/verilog/imsac.v | head -20; \
 	    echo "FAIL regen-verilog: lib/imsac.v differs from the regenerated $(BUILD)/verilog/imsac.v"; exit 1; \
 	fi
+
+# ---- blackbox Verilog: the cells' ports only, from the cell definitions ------
+# `library-blackbox` copies it to lib/; `regen-blackbox` fails unless the
+# committed lib/imsac__blackbox.v equals the regenerated one.
+BLACKBOX_LIB := lib/imsac__blackbox.v
+.PHONY: blackbox library-blackbox regen-blackbox
+library: library-blackbox
+blackbox: $(BUILD)/verilog/imsac__blackbox.v
+
+$(BUILD)/verilog/imsac__blackbox.v: flow/verilog/blackbox.tcl flow/cells.tcl $(wildcard cells/*/cell.tcl)
+	tclsh flow/verilog/blackbox.tcl $@
+
+library-blackbox: $(BUILD)/verilog/imsac__blackbox.v
+	mkdir -p lib
+	cp $< $(BLACKBOX_LIB)
+
+regen-blackbox: $(BUILD)/verilog/imsac__blackbox.v
+	tclsh flow/lef/regen.tcl $(BLACKBOX_LIB) $< regen-blackbox

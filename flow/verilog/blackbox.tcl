@@ -1,0 +1,73 @@
+# Write the library's blackbox Verilog: one empty module a cell, marked
+# (* blackbox *), with the cell's ports in the order of its subcircuit line
+# (supply and well pins only under USE_POWER_PINS, as in lib/imsac.v), for
+# tools that need the cells' interfaces only. Unlike the kit's blackbox
+# file it declares no supply0/supply1 nets, which read_slang refuses.
+# usage: tclsh flow/verilog/blackbox.tcl OUT
+set here [file dirname [info script]]
+source [file join $here .. cells.tcl]
+
+namespace eval blackbox {}
+
+proc blackbox::module {cell} {
+    set name [dict get $cell name]
+    set supplies [dict get $cell supplies]
+    set ports [dict get $cell ports]
+    set signals [lmap port $ports {expr {[dict exists $supplies $port] ? [continue] : $port}}]
+    set lines [list "(* blackbox *)" "module $name (" "`ifdef USE_POWER_PINS" \
+        "    [join $ports {, }]" "`else"]
+    if {[llength $signals] > 0} {
+        lappend lines "    [join $signals {, }]"
+    }
+    lappend lines "`endif" ");"
+    foreach port $signals {
+        if {$port in [dict get $cell inputs]} {
+            lappend lines "    input wire $port;"
+        } elseif {[dict exists [dict get $cell outputs] $port]} {
+            lappend lines "    output wire $port;"
+        } else {
+            error "$name: port $port is neither input, output nor supply"
+        }
+    }
+    lappend lines "`ifdef USE_POWER_PINS"
+    foreach port $ports {
+        if {[dict exists $supplies $port]} {
+            lappend lines "    input wire $port;"
+        }
+    }
+    lappend lines "`endif" "endmodule"
+    return [join $lines \n]
+}
+
+proc blackbox::write {out} {
+    set text [list \
+        "// imsac: blackbox modules of the imsac cells (ports only, no logic)." \
+        "// Written by flow/verilog/blackbox.tcl from the cell definitions." \
+        "// Ports follow each cell's subcircuit line; the supply and well pins" \
+        "// are ports only when USE_POWER_PINS is defined. The behavioural" \
+        "// models with specify delays are in imsac.v." \
+        "" \
+        "`default_nettype none"]
+    foreach name [cells::names] {
+        lappend text "" [module [cells::read $name]]
+    }
+    lappend text "" "`default_nettype wire"
+    file mkdir [file dirname $out]
+    set f [open $out.tmp w]
+    fconfigure $f -translation lf
+    puts $f [join $text \n]
+    close $f
+    file rename -force $out.tmp $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh flow/verilog/blackbox.tcl OUT"
+        exit 2
+    }
+    if {[catch {blackbox::write [lindex $argv 0]} message]} {
+        puts stderr "FAIL blackbox: $message"
+        exit 1
+    }
+    puts "PASS blackbox: wrote [lindex $argv 0]"
+}

@@ -1,0 +1,42 @@
+// imsac: blackbox modules of the imsac cells (ports only, no logic).
+// Written by flow/verilog/blackbox.tcl from the cell definitions.
+// Ports follow each cell's subcircuit line; the supply and well pins
+// are ports only when USE_POWER_PINS is defined. The behavioural
+// models with specify delays are in imsac.v.
+
+`default_nettype none
+
+(* blackbox *)
+module imsac__inv_1 (
+`ifdef USE_POWER_PINS
+    A, VGND, VNB, VPB, VPWR, Y
+`else
+    A, Y
+`endif
+);
+    input wire A;
+    output wire Y;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module imsac__tap (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`else
+`endif
+);
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`endif
+endmodule
+
+`default_nettype wire
