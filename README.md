@@ -230,9 +230,27 @@ committed.
 | `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
 | `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 3x3 index (input transition 0.02, 0.1, 0.5 ns; load 0.0005, 0.003, 0.012 pF); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; the tap as a physical cell. The header states each method |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1 ns, 0.003 pF), tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
+| `lib/imsac__nom.tlef` | `flow/lef/tlef.tcl` from the template (`make tlef`) | the technology LEF: SITE `imsac_site` (0.48 x 3.33 um, SYMMETRY Y); nwell and pwell as MASTERSLICE layers; li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5 under the kit's names, with the kit's widths, spacings, areas and enclosures (the template names each rule) and the resistances and capacitances of the kit's nominal technology LEF; vias and via rules between each pair of routing layers. The track grid (each layer's PITCH and OFFSET, which OpenROAD's `make_tracks` takes) is the sky130hs platform's: li1 0.48 x 0.37 um, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5 3.33. Not written: licon, antenna and current-density values. Not named `imsac.tlef`: OpenROAD names a LEF's library after its file name less the extension and does not read a second library `imsac` (ODB-0229) |
+| `lib/imsac__blackbox.v` | `flow/verilog/blackbox.tcl` from the cell definitions (`make blackbox`) | `(* blackbox *)` modules with each cell's ports, the supply and well pins under `USE_POWER_PINS`; no supply0/supply1 nets (read_slang refuses them) |
 
-`make library` regenerates all three into `lib/`; the tests compare the
+`make library` regenerates them all into `lib/`; the tests compare the
 committed files with ones regenerated under `build/`.
+
+Read outside the project's scripts (the views tests do each):
+
+    # OpenROAD: the two LEF files, nothing else
+    read_lef lib/imsac__nom.tlef
+    read_lef lib/imsac.lef
+    read_verilog my_block.v
+    link_design my_block
+    initialize_floorplan -site imsac_site -die_area {0 0 70 70} -core_area {5 5 65 65}
+    make_tracks
+    tapcell -distance 14 -tapcell_master imsac__tap
+
+    # Yosys: the models need -specify; read_slang takes the blackbox file
+    yosys -p "read_verilog -lib -specify lib/imsac.v"
+    yosys -p "read_verilog -lib lib/imsac__blackbox.v"
+    yosys -p "read_slang lib/imsac__blackbox.v"
 
 ## Sign-off gates
 
@@ -255,7 +273,11 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
 | `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
 | `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
-| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler): 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist, timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make regen-tlef`, `make tlef-hs`, `make tlef-kit` | the committed technology LEF equals the one written from the template; each of its values equals the sky130hs platform's technology LEF (pitches and offsets: its make_tracks.tcl) and the kit's nominal technology LEF (li1's sheet resistance differs from the platform's: a listed miss) |
+| `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
+| `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
+| `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
+| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist, timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 

@@ -46,3 +46,4 @@ run. No release is cut while it holds a row.
 
 ## Findings in files this project cannot change
 - Tool notes for SKY130 cells on this machine, section KLayout: "The kit's hd GDS has no boundary layer" does not hold for most cells: reading sky130_fd_sc_hd.gds with KLayout finds 236/0 on 433 of its 446 cells; the 13 without it (taps, fills, probec_p_8) carry 81/4 only, and seven lpflow isowell cells carry a 2.72 um 236/0 under a 5.44 um 81/4.
+- The sky130hs platform's technology LEF (sky130_fd_sc_hs.tlef) gives li1 RESISTANCE RPERSQ 12.2 ohm; the kit's nominal technology LEF (sky130_fd_sc_hd__nom.tlef) gives 12.8. The library's technology LEF keeps the kit's value, so the comparison of that one value with the platform (test case tlef.hs.li1.resistance) is a listed miss.
