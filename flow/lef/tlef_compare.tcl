@@ -13,6 +13,7 @@
 set here [file dirname [info script]]
 source [file join $here .. check verdict.tcl]
 source [file join $here lefparse.tcl]
+source [file join $here .. .. tech template.tcl]
 
 lassign $argv reference ours
 set items [lrange $argv 2 end]
@@ -182,7 +183,6 @@ proc compare_site {} {
     }
 }
 
-source [file join $here .. .. tech template.tcl]
 foreach item $items {
     if {$item eq "site"} {
         if {$reference ne "hs"} {
