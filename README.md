@@ -7,8 +7,9 @@ specification; what is not built or not met yet is in `UNMET.md`, which CI
 prints at the end of every run.
 
 Cells now: `imsac__tap` (well and substrate tap, a physical cell) and
-`imsac__inv_1`. Views in `lib/`: `imsac.lef`, `imsac__tt_025C_1v80.lib`,
-`imsac__ss_100C_1v60.lib`, `imsac.v`.
+`imsac__inv_1`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
+`imsac.lef`, `imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`,
+`imsac.v` (behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
 
 ## Commands
 
@@ -51,6 +52,95 @@ The table below states it; a test compares each row with the file.
 | `li1_y_offset` | `0.185` |
 | `met1_pitch` | `0.37` |
 | `met1_offset` | `0.185` |
+| `met2_pitch` | `0.48` |
+| `met2_offset` | `0.24` |
+| `met3_pitch` | `0.74` |
+| `met3_offset` | `0.37` |
+| `met4_pitch` | `0.96` |
+| `met4_offset` | `0.48` |
+| `met5_pitch` | `3.33` |
+| `met5_offset` | `1.85` |
+| `tlef_layers` | `li1 mcon met1 via met2 via2 met3 via3 met4 via4 met5` |
+| `tlef_dbu_per_micron` | `1000` |
+| `li1_direction` | `VERTICAL` |
+| `li1_width` | `0.17` |
+| `li1_spacing` | `0.17` |
+| `li1_area` | `0.0561` |
+| `li1_thickness` | `0.1` |
+| `li1_rpersq` | `12.8` |
+| `li1_cpersqdist` | `36.9866E-6` |
+| `li1_edge_capacitance` | `40.697E-6` |
+| `mcon_width` | `0.17` |
+| `mcon_spacing` | `0.19` |
+| `mcon_enclosure_below` | `0 0` |
+| `mcon_enclosure_above` | `0.03 0.06` |
+| `mcon_resistance` | `9.30` |
+| `met1_direction` | `HORIZONTAL` |
+| `met1_width` | `0.14` |
+| `met1_spacing` | `0.14` |
+| `met1_wide_spacing` | `3 0.28` |
+| `met1_area` | `0.083` |
+| `met1_enclosed_area` | `0.14` |
+| `met1_thickness` | `0.35` |
+| `met1_rpersq` | `0.125` |
+| `met1_cpersqdist` | `25.7784E-6` |
+| `met1_edge_capacitance` | `40.567E-6` |
+| `via_width` | `0.15` |
+| `via_spacing` | `0.17` |
+| `via_enclosure_below` | `0.055 0.085` |
+| `via_enclosure_above` | `0.055 0.085` |
+| `via_resistance` | `4.50` |
+| `met2_direction` | `VERTICAL` |
+| `met2_width` | `0.14` |
+| `met2_spacing` | `0.14` |
+| `met2_wide_spacing` | `3 0.28` |
+| `met2_area` | `0.0676` |
+| `met2_enclosed_area` | `0.14` |
+| `met2_thickness` | `0.35` |
+| `met2_rpersq` | `0.125` |
+| `met2_cpersqdist` | `16.9423E-6` |
+| `met2_edge_capacitance` | `37.759E-6` |
+| `via2_width` | `0.2` |
+| `via2_spacing` | `0.2` |
+| `via2_enclosure_below` | `0.04 0.085` |
+| `via2_enclosure_above` | `0.065 0.065` |
+| `via2_resistance` | `3.41` |
+| `met3_direction` | `HORIZONTAL` |
+| `met3_width` | `0.3` |
+| `met3_spacing` | `0.3` |
+| `met3_wide_spacing` | `3 0.4` |
+| `met3_area` | `0.24` |
+| `met3_thickness` | `0.8` |
+| `met3_rpersq` | `0.047` |
+| `met3_cpersqdist` | `12.3729E-6` |
+| `met3_edge_capacitance` | `40.989E-6` |
+| `via3_width` | `0.2` |
+| `via3_spacing` | `0.2` |
+| `via3_enclosure_below` | `0.06 0.09` |
+| `via3_enclosure_above` | `0.065 0.065` |
+| `via3_resistance` | `3.41` |
+| `met4_direction` | `VERTICAL` |
+| `met4_width` | `0.3` |
+| `met4_spacing` | `0.3` |
+| `met4_wide_spacing` | `3 0.4` |
+| `met4_area` | `0.24` |
+| `met4_thickness` | `0.8` |
+| `met4_rpersq` | `0.047` |
+| `met4_cpersqdist` | `8.41537E-6` |
+| `met4_edge_capacitance` | `36.676E-6` |
+| `via4_width` | `0.8` |
+| `via4_spacing` | `0.8` |
+| `via4_enclosure_below` | `0.19 0.19` |
+| `via4_enclosure_above` | `0.31 0.31` |
+| `via4_resistance` | `0.38` |
+| `met5_direction` | `HORIZONTAL` |
+| `met5_width` | `1.6` |
+| `met5_spacing` | `1.6` |
+| `met5_area` | `4.0` |
+| `met5_thickness` | `1.2` |
+| `met5_rpersq` | `0.0285` |
+| `met5_cpersqdist` | `6.32063E-6` |
+| `met5_edge_capacitance` | `38.851E-6` |
 | `rail_met1_width` | `0.48` |
 | `rail_li1_width` | `0.34` |
 | `nwell_bottom` | `1.64` |
@@ -142,9 +232,27 @@ committed.
 | `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 3x3 index (input transition 0.02, 0.1, 0.5 ns; load 0.0005, 0.003, 0.012 pF); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; the tap as a physical cell. The header states each method |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1 ns, 0.003 pF), tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
 | `lib/imsac.cdl` | `flow/cdl/write.tcl` from each cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every cell's subcircuit in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
+| `lib/imsac__nom.tlef` | `flow/lef/tlef.tcl` from the template (`make tlef`) | the technology LEF: SITE `imsac_site` (0.48 x 3.33 um, SYMMETRY Y); nwell and pwell as MASTERSLICE layers; li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5 under the kit's names, with the kit's widths, spacings, areas and enclosures (the template names each rule) and the resistances and capacitances of the kit's nominal technology LEF; vias and via rules between each pair of routing layers. The track grid (each layer's PITCH and OFFSET, which OpenROAD's `make_tracks` takes) is the sky130hs platform's: li1 0.48 x 0.37 um, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5 3.33. Not written: licon, antenna and current-density values. Not named `imsac.tlef`: OpenROAD names a LEF's library after its file name less the extension and does not read a second library `imsac` (ODB-0229) |
+| `lib/imsac__blackbox.v` | `flow/verilog/blackbox.tcl` from the cell definitions (`make blackbox`) | `(* blackbox *)` modules with each cell's ports, the supply and well pins under `USE_POWER_PINS`; no supply0/supply1 nets (read_slang refuses them) |
 
-`make library` regenerates all of them into `lib/`; the tests compare the
+`make library` regenerates them all into `lib/`; the tests compare the
 committed files with ones regenerated under `build/`.
+
+Read outside the project's scripts (the views tests do each):
+
+    # OpenROAD: the two LEF files, nothing else
+    read_lef lib/imsac__nom.tlef
+    read_lef lib/imsac.lef
+    read_verilog my_block.v
+    link_design my_block
+    initialize_floorplan -site imsac_site -die_area {0 0 70 70} -core_area {5 5 65 65}
+    make_tracks
+    tapcell -distance 14 -tapcell_master imsac__tap
+
+    # Yosys: the models need -specify; read_slang takes the blackbox file
+    yosys -p "read_verilog -lib -specify lib/imsac.v"
+    yosys -p "read_verilog -lib lib/imsac__blackbox.v"
+    yosys -p "read_slang lib/imsac__blackbox.v"
 
 ## Sign-off gates
 
@@ -168,7 +276,11 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
 | `make regen-cdl` | the committed `lib/imsac.cdl` equals the one written from the cells' schematics byte for byte |
 | `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
-| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler): 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make regen-tlef`, `make tlef-hs`, `make tlef-kit` | the committed technology LEF equals the one written from the template; each of its values equals the sky130hs platform's technology LEF (pitches and offsets: its make_tracks.tcl) and the kit's nominal technology LEF (li1's sheet resistance differs from the platform's: a listed miss) |
+| `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
+| `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
+| `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
+| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 
