@@ -72,6 +72,15 @@ proc char::deck {corner cells pex_dir} {
     set t1 [si [expr {$edge1 * 1e-9}]]
     set t2 [si [expr {$edge2 * 1e-9}]]
     set tstop [si [expr {$stop * 1e-9}]]
+    # The largest time step: the largest power of two seconds not above
+    # char_time_step (2^-40 s = 0.909 ps for 1 ps). ngspice sums its time
+    # steps; a power of two adds to the time without a rounding error
+    # (except once where the time passes a power of two), so a run of steps
+    # reaches an edge or the stop time to a rounding unit. With 1e-12 s the
+    # errors added up: the sum fell 3.4e-22 s short of 10 ns after the ramp
+    # of some input transitions (0.2823 and 0.6507 ns), and ngspice, left to
+    # step those 3.4e-22 s, stopped with "Timestep too small".
+    set max_step [expr {2.0 ** floor(log($step * 1e-9) / log(2.0))}]
     # The last point read for settling, just inside each window.
     set end1 [si [expr {($edge2 - $step) * 1e-9}]]
     set end2 [si [expr {($stop - $step) * 1e-9}]]
@@ -156,7 +165,7 @@ proc char::deck {corner cells pex_dir} {
             lappend lines "alterparam slew=[si [expr {[lindex $transitions $i] * 1e-9}]]"
             lappend lines "alterparam load=[si [expr {[lindex $loads $j] * 1e-12}]]"
             lappend lines "reset"
-            lappend lines "tran [si [expr {$step * 1e-9}]] $tstop 0 [si [expr {$step * 1e-9}]]"
+            lappend lines "tran [format %.17g $max_step] $tstop 0 [format %.17g $max_step]"
             foreach arc $arcs {
                 set n [dict get $arc n]
                 # Output direction at the first edge (input rising).
@@ -214,9 +223,11 @@ proc char::check_ports {name netlist} {
 }
 
 # Start ngspice on a deck, its output copied to the log as it comes; when
-# it ends, char::finished holds its exit status (0 or an error message).
+# it ends, char::finished holds its exit status (0 or an error message) and
+# char::seconds its wall time.
 proc char::start {corner deck log} {
     variable ngspice_timeout
+    set ::char::started($corner) [clock milliseconds]
     set channel [open "|timeout $ngspice_timeout ngspice -b [list $deck] 2>@1" r]
     set out [open $log w]
     fconfigure $channel -blocking 0
@@ -227,6 +238,7 @@ proc char::copy {corner channel out} {
     puts -nonewline $out [read $channel]
     if {![eof $channel]} return
     close $out
+    set ::char::seconds($corner) [expr {([clock milliseconds] - $::char::started($corner)) / 1000.0}]
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         set char::finished($corner) $message
@@ -235,13 +247,14 @@ proc char::copy {corner channel out} {
     }
 }
 
-# The first ten lines of an ngspice log that tell of an error, a warning or
-# a failed measurement.
+# The first ten lines of an ngspice log that tell of an error, a warning, a
+# failed measurement or an aborted run ("Timestep too small", after which
+# the measurements before the stop still print).
 proc char::problems {log} {
     set f [open $log]
     set text [read $f]
     close $f
-    return [lrange [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed).*$} $text] 0 9]
+    return [lrange [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted).*$} $text] 0 9]
 }
 
 # The values an ngspice log reports: dict of "CHAR ..." keys to numbers.
@@ -375,6 +388,12 @@ proc char::main {argv} {
             fail "$corner: ngspice ended with an error or was stopped by the crash guard ($char::finished($corner); log $log):\n[join [problems $log] \n]"
         }
     }
+    foreach corner [dict keys $runs] {
+        puts [format "char: %s: ngspice ran %.1f s (wall) on %d index points of %s" \
+            $corner $::char::seconds($corner) \
+            [expr {[llength [template::get char_input_transitions]] * [llength [template::get char_output_loads]]}] \
+            [join [lmap name $cells {string cat imsac__$name}] {, }]]
+    }
     file mkdir $lib_dir
     dict for {corner run} $runs {
         set values [read_log $corner [dict get $run log]]
@@ -385,4 +404,6 @@ proc char::main {argv} {
     }
 }
 
-char::main $argv
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    char::main $argv
+}
