@@ -37,6 +37,7 @@ source [file join $root tech template.tcl]
 source [file join $root flow cells.tcl]
 source [file join $root char logic.tcl]
 source [file join $root char write_liberty.tcl]
+source [file join $root char index.tcl]
 
 namespace eval char {
     # Crash guard only: a run that has not ended by then has hung.
@@ -354,12 +355,9 @@ proc char::main {argv} {
     if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} {
         fail "PDK_ROOT and PDK must be set"
     }
-    # A Liberty index ascends; the writer takes the last entry as the largest.
-    foreach key {char_input_transitions char_output_loads} {
-        set index [template::get $key]
-        if {$index ne [lsort -real -increasing -unique $index]} {
-            fail "template $key must ascend strictly (a Liberty index): $index"
-        }
+    set problems [index::problems]
+    if {[llength $problems] > 0} {
+        fail [join $problems "\n"]
     }
     set ::env(OMP_NUM_THREADS) 1
     set cells [cells::logic]

@@ -98,9 +98,14 @@ template::set_values \
     rc_rules_max    rules.openrcx.sky130A.max.calibre
 
 # Characterization: NLDM index (input transition x output load), thresholds.
+# Each index is a geometric series of 7 points, spaced as the kit's
+# sky130_fd_sc_hd Liberty spaces its own, from the kit's smallest point to
+# the sign-off limit below (max_transition, max_capacitance), each point
+# rounded to 4 significant digits: transitions 0.01 x 150^(k/6) ns, loads
+# 0.0005 x 200^(k/6) pF, k = 0..6 (char/index.tcl checks it).
 template::set_values \
-    char_input_transitions {0.02 0.1 0.5} \
-    char_output_loads      {0.0005 0.003 0.012} \
+    char_input_transitions {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5} \
+    char_output_loads      {0.0005 0.001209 0.002924 0.007071 0.0171 0.04135 0.1} \
     char_delay_threshold   50 \
     char_slew_low          20 \
     char_slew_high         80 \
@@ -129,10 +134,11 @@ template::set_values \
 
 # Verilog view: each specify delay is the Liberty's cell_rise / cell_fall
 # entry at this index point (input transition, output load), which must be
-# a point of the characterization index above.
+# a point of the characterization index above: the points nearest 0.1 ns
+# and 0.003 pF.
 template::set_values \
-    verilog_delay_transition 0.1 \
-    verilog_delay_load       0.003
+    verilog_delay_transition 0.1225 \
+    verilog_delay_load       0.002924
 
 # Functional simulation of the extracted cells: every input vector is held
 # for one period (inputs ramp in sim_input_transition), the output, loaded
