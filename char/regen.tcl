@@ -7,11 +7,11 @@
 # tolerance of the regenerated one (the specification, Continuous
 # integration):
 # - times (every value of cell_rise, cell_fall, rise_transition,
-#   fall_transition, and max_transition): within
+#   fall_transition, max_transition and default_max_transition): within
 #   max(regen_rel x |regenerated|, regen_abs_time);
-# - every other number (capacitance, leakage, internal energy, area,
-#   voltages, temperatures): within regen_rel x |regenerated|;
-# - table indexes, names and every other word: equal.
+# - every other number (capacitance, max_capacitance, leakage, internal
+#   energy, area, voltages, temperatures): within regen_rel x |regenerated|;
+# - table indexes, names and every other word (cell_footprint): equal.
 # The structure must match: a group or attribute found in only one file,
 # a different number of values, or a line the reader cannot parse fails.
 # Prints one verdict line per label; exits 1 if any label fails.
@@ -22,7 +22,7 @@ source [file join $root flow liberty.tcl]
 
 namespace eval regen {
     variable time_tables {cell_rise cell_fall rise_transition fall_transition}
-    variable time_attributes {max_transition}
+    variable time_attributes {max_transition default_max_transition}
 }
 
 # Kind of the numbers at a flattened path: index, time or other.

@@ -12,6 +12,30 @@
 namespace eval liberty_writer {
     variable lines {}
     variable depth 0
+    # The library attributes of the kit's sky130_fd_sc_hd Liberty (tt) that
+    # this writer leaves out, by name, each with the reason; the header
+    # comment lists them, and char/kit_header.tcl checks the list against
+    # the kit's file and ours.
+    variable left_out {
+        {define}
+            "declares the kit's own attributes (def_sim_opt, sim_opt, ...), none of which is written here"
+        {default_arc_mode default_constraint_arc_mode driver_model min_pulse_width_mode switching_power_split_model}
+            "attributes the kit declares with define for its own tools; OpenSTA does not read them"
+        {bus_naming_style}
+            "no cell has a bus pin"
+        {revision}
+            "the revision is the git commit of the sources"
+        {simulation library_features}
+            "switches of other tools (report_delay_calculation); OpenSTA does not read them"
+        {default_cell_leakage_power default_input_pin_cap default_output_pin_cap default_inout_pin_cap}
+            "every logic cell writes its leakage and every input pin its capacitance; no pin is inout; output pin capacitance is not characterized (STA takes 0, the kit's default)"
+        {default_fanout_load default_leakage_power_density}
+            "no fanout load or leakage density is characterized"
+        {wire_load default_wire_load default_wire_load_mode}
+            "wire-load models estimate wires before layout; the block is timed with extracted parasitics, and the kit's models are its own (so is operating_conditions' tree_type, left out too)"
+        {normalized_driver_waveform}
+            "the kit's waveform is a linear ramp, which STA assumes without one; the inputs here are linear ramps too (so is the kit's driver_waveform_template, left out too)"
+    }
 }
 
 proc liberty_writer::number {value} {
@@ -38,6 +62,30 @@ proc liberty_writer::close_group {} {
 
 proc liberty_writer::quoted_list {values} {
     return "\"[join [lmap v $values {number $v}] {, }]\""
+}
+
+# Comment text in lines of at most 78 characters: the first starts with
+# FIRST, the others with REST.
+proc liberty_writer::wrap {first rest text} {
+    set prefix $first
+    set current ""
+    foreach word [split $text " "] {
+        if {$current ne "" && [string length "$prefix$current $word"] > 78} {
+            line "$prefix$current"
+            set prefix " *$rest"
+            set current $word
+        } elseif {$current eq ""} {
+            set current $word
+        } else {
+            append current " $word"
+        }
+    }
+    line "$prefix$current"
+}
+
+# The footprint of a cell: its name less the drive suffix (inv_1 -> inv).
+proc liberty_writer::footprint {name} {
+    return [regsub {_[0-9]+$} $name {}]
 }
 
 proc liberty_writer::table {group template values} {
@@ -101,8 +149,11 @@ proc liberty_writer::header {corner} {
     line " * lib/) from ngspice runs on the Magic-extracted netlists (parasitic"
     line " * capacitance, coupling kept); change the sources, not this file."
     line " *"
-    line " * NLDM index: $size, a small index for now: input transitions"
-    line " * [join $transitions {, }] ns x output loads [join $loads {, }] pF."
+    line " * NLDM index: $size, each axis a geometric series (spaced as the kit's"
+    line " * sky130_fd_sc_hd Liberty spaces its own) up to the sign-off limits"
+    line " * max_transition and max_capacitance: input transitions"
+    line " * [join $transitions {, }] ns x output loads"
+    line " * [join $loads {, }] pF."
     line " * Thresholds: delays from $delay % of the supply at the input to $delay % at"
     line " * the output; transitions from $low % to $high % of the supply, with"
     line " * slew_derate_from_library 1.0. Inputs are linear ramps whose $low-$high % time"
@@ -118,6 +169,16 @@ proc liberty_writer::header {corner} {
     line " * about minus half C*V^2, and rise plus fall is the energy of a cycle less C*V^2."
     line " * leakage_power: power drawn from VPWR and VPB at the DC operating point per"
     line " * input state; cell_leakage_power is their mean."
+    line " * Limits: max_transition (default_max_transition, every signal pin) and"
+    line " * max_capacitance (every output pin) are the template's sign-off limits, the"
+    line " * index's largest points. cell_footprint: the cell's name less its drive"
+    line " * suffix (_1, _2, ...), so cells that differ only in drive share one."
+    line " *"
+    line " * Library attributes of the kit's sky130_fd_sc_hd Liberty left out here:"
+    variable left_out
+    foreach {names reason} $left_out {
+        wrap " * - " "   " "[join $names {, }]: $reason."
+    }
     line " */"
     open_group "library (\"imsac__$corner\")"
     line "technology (\"cmos\");"
@@ -148,6 +209,8 @@ proc liberty_writer::header {corner} {
         line "slew_upper_threshold_pct_$edge : [number $high];"
     }
     line "slew_derate_from_library : 1;"
+    line "default_max_transition : [number [template::get max_transition]];"
+    line "in_place_swap_mode : \"match_footprint\";"
     open_group "lu_table_template (\"delay_$size\")"
     line "variable_1 : \"input_net_transition\";"
     line "variable_2 : \"total_output_net_capacitance\";"
@@ -166,10 +229,9 @@ proc liberty_writer::header {corner} {
 proc liberty_writer::cell {name size data} {
     set cell [cells::read $name]
     set area [expr {[dict get $cell sites] * [template::get site_width] * [template::get row_height]}]
-    set transitions [template::get char_input_transitions]
-    set loads [template::get char_output_loads]
     open_group "cell (\"[dict get $cell name]\")"
     line "area : [number $area];"
+    line "cell_footprint : \"[footprint $name]\";"
     if {[llength [dict get $cell outputs]] == 0} {
         # A physical cell (tap): no timing, never chosen by synthesis nor
         # touched by optimisation.
@@ -207,7 +269,7 @@ proc liberty_writer::cell {name size data} {
         line "capacitance : [number [expr {($rise + $fall) / 2.0}]];"
         line "rise_capacitance : [number $rise];"
         line "fall_capacitance : [number $fall];"
-        line "max_transition : [number [lindex $transitions end]];"
+        line "max_transition : [number [template::get max_transition]];"
         line "related_power_pin : \"$power\";"
         line "related_ground_pin : \"$ground\";"
         close_group
@@ -216,7 +278,8 @@ proc liberty_writer::cell {name size data} {
         open_group "pin (\"$pin\")"
         line "direction : \"output\";"
         line "function : \"($function)\";"
-        line "max_capacitance : [number [lindex $loads end]];"
+        line "max_capacitance : [number [template::get max_capacitance]];"
+        line "max_transition : [number [template::get max_transition]];"
         line "power_down_function : \"(!$power + $ground)\";"
         line "related_power_pin : \"$power\";"
         line "related_ground_pin : \"$ground\";"

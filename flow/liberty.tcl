@@ -5,7 +5,8 @@
 # backslash line continuations, and fails with the line number on anything
 # else.
 #
-# liberty::read PATH -> the top group as a dict: name, args, line, and
+# liberty::read PATH (liberty::parse PATH TEXT) -> the top group as a dict:
+#   name, args, line, and
 #   items: a list of statements in file order, each a dict with kind
 #   (group|simple|complex), name, line, and args (group, complex),
 #   value (simple) or items (group).
@@ -21,6 +22,11 @@ proc liberty::read {path} {
     set f [open $path]
     set text [::read $f]
     close $f
+    return [parse $path $text]
+}
+
+# The same from TEXT; PATH names it in messages.
+proc liberty::parse {path text} {
     set tokens [tokenize $path $text]
     set position 0
     set top [statement $path $tokens position]

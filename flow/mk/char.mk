@@ -56,3 +56,10 @@ lib-sta:
 
 worst-arc:
 	tclsh char/worst_arc.tcl $(COMMITTED_LIBS)
+
+# kit-header   each committed Liberty file's library attributes against the
+#              kit's sky130_fd_sc_hd tt Liberty: written, or left out with a
+#              reason (char/write_liberty.tcl)
+.PHONY: kit-header
+kit-header:
+	tclsh char/kit_header.tcl $(COMMITTED_LIBS)
