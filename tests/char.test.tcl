@@ -15,6 +15,7 @@ case gate.char.regen {make regen-lib}
 case gate.char.resim {make -j2 resim}
 case gate.char.lib_sta {make lib-sta}
 case report.char.worst_arc {make worst-arc}
+case gate.char.kit_header {make kit-header}
 
 # ---- regeneration tolerance: times within max(1 % of the regenerated value,
 # 0.5 ps), other figures within 1 %; the regenerated file holds 0.2 ns,
@@ -43,12 +44,52 @@ regen_case other_rel_above fail {CAP=0.0020201} [format $other_miss 0.0020201]
 regen_case other_rel_below fail {CAP=0.0019799} [format $other_miss 0.0019799]
 regen_case other_rel_inside_above pass {CAP=0.0020199} {}
 regen_case other_rel_inside_below pass {CAP=0.0019801} {}
-regen_case index fail {LOAD2=0.013} {FAIL regen-lib tt: .*index_2\[1\]: index 0.013 in the committed file, 0.012 regenerated}
+regen_case index fail {LOAD2=0.1001} {FAIL regen-lib tt: .*index_2\[1\]: index 0.1001 in the committed file, 0.1 regenerated}
+
+# The limits and the footprint: max_capacitance within 1 %, max_transition
+# and default_max_transition as times, cell_footprint equal; the
+# regenerated file holds 0.1 pF, 1.5 ns and "x".
+set limit_miss {FAIL regen-lib tt: .*%s: committed %s, regenerated %s, difference \S+ > limit %s \(%s}
+foreach {key mark regenerated limit kind} {
+    pin(Y)/max_capacitance MAXCAP 0.1 0.001 0.01
+    pin(A)/max_transition MAXSLEW 1.5 0.015 time
+    default_max_transition DEFSLEW 1.5 0.015 time
+} {
+    set name [string map {( _ ) {} / _} $key]
+    foreach {side past inside} [list above [expr {$regenerated + 1.01 * $limit}] [expr {$regenerated + 0.99 * $limit}] \
+            below [expr {$regenerated - 1.01 * $limit}] [expr {$regenerated - 0.99 * $limit}]] {
+        set past [format %.6g $past]
+        set inside [format %.6g $inside]
+        regen_case ${name}_$side fail [list $mark=$past] [format $limit_miss [string map {( \\( ) \\)} $key] $past $regenerated $limit $kind]
+        regen_case ${name}_inside_$side pass [list $mark=$inside] {}
+    }
+}
+regen_case footprint fail {FOOTPRINT=y} {FAIL regen-lib tt: .*cell\(imsac__x\)/cell_footprint: committed 'y', regenerated 'x'}
+# The kind of each limit: with 0.01 regenerated, a time passes within
+# 0.5 ps and a capacitance fails past 1 %.
+proc regen_kind_case {name mark committed expect match} {
+    set dir regen/$name
+    set command "[char_fill regen.lib.in $dir/regenerated.lib $mark=0.01] && [char_fill regen.lib.in $dir/committed.lib $mark=$committed]"
+    append command " && tclsh char/regen.tcl tt $::char_scratch/$dir/committed.lib $::char_scratch/$dir/regenerated.lib"
+    if {$expect eq "pass"} {
+        case char.regen.$name $command
+    } else {
+        case char.regen.$name -expect fail -match $match $command
+    }
+}
+regen_kind_case max_transition_time_floor MAXSLEW 0.01049 pass {}
+regen_kind_case max_transition_time_floor_past MAXSLEW 0.01051 fail \
+    {FAIL regen-lib tt: .*pin\(A\)/max_transition: committed 0.01051, regenerated 0.01, difference \S+ > limit 0.0005 \(time}
+regen_kind_case default_max_transition_time_floor DEFSLEW 0.01049 pass {}
+regen_kind_case default_max_transition_time_floor_past DEFSLEW 0.01051 fail \
+    {FAIL regen-lib tt: .*library/default_max_transition: committed 0.01051, regenerated 0.01, difference \S+ > limit 0.0005 \(time}
+regen_kind_case max_capacitance_not_time MAXCAP 0.01049 fail \
+    {FAIL regen-lib tt: .*pin\(Y\)/max_capacitance: committed 0.01049, regenerated 0.01, difference \S+ > limit 0.0001 \(0.01 x}
 
 # Structure: a table missing, a garbled line, a file removed.
 case char.regen.missing_table -expect fail -match {FAIL regen-lib tt: .*cell_fall\(delay_1x2\)/values: only in the regenerated file} \
     "[char_fill regen.lib.in regen/missing/regenerated.lib] && sed '/cell_fall/,/}/d' $char_scratch/regen/missing/regenerated.lib > $char_scratch/regen/missing/committed.lib && tclsh char/regen.tcl tt $char_scratch/regen/missing/committed.lib $char_scratch/regen/missing/regenerated.lib"
-case char.regen.garbled -expect fail -match {FAIL regen-lib tt: cannot read the committed Liberty: \S+ line 7: cannot parse '= 4.7952;'} \
+case char.regen.garbled -expect fail -match {FAIL regen-lib tt: cannot read the committed Liberty: \S+ line 8: cannot parse '= 4.7952;'} \
     "[char_fill regen.lib.in regen/garbled/regenerated.lib] && sed 's/area : 4.7952;/area = 4.7952;/' $char_scratch/regen/garbled/regenerated.lib > $char_scratch/regen/garbled/committed.lib && tclsh char/regen.tcl tt $char_scratch/regen/garbled/committed.lib $char_scratch/regen/garbled/regenerated.lib"
 
 # One corner fails while the other passes, both ways.
@@ -63,7 +104,7 @@ regen_corners ss_fails_tt_passes {} {BIG=0.21} {PASS regen-lib tt_025C_1v80: .*F
 
 # The real gate on a garbled and on a removed committed file.
 case char.regen.real_garbled -expect fail -match {FAIL regen-lib ss_100C_1v60: cannot read the committed Liberty: .* cannot parse} \
-    "rm -rf $char_scratch/garbled && mkdir -p $char_scratch/garbled && cp lib/*.lib $char_scratch/garbled/ && sed -i '40s/.*/    garbled line (/' $char_scratch/garbled/imsac__ss_100C_1v60.lib && make regen-lib COMMITTED_LIB=$char_scratch/garbled"
+    "rm -rf $char_scratch/garbled && mkdir -p $char_scratch/garbled && cp lib/*.lib $char_scratch/garbled/ && sed -i 's/^    delay_model : .*/    garbled line (/' $char_scratch/garbled/imsac__ss_100C_1v60.lib && grep -q '^    garbled line' $char_scratch/garbled/imsac__ss_100C_1v60.lib && make regen-lib COMMITTED_LIB=$char_scratch/garbled"
 case char.regen.real_removed -expect fail -match {PASS regen-lib tt_025C_1v80: .*FAIL regen-lib ss_100C_1v60: cannot read the committed Liberty: .*no such file} \
     "rm -rf $char_scratch/removed && mkdir -p $char_scratch/removed && cp lib/imsac__tt_025C_1v80.lib $char_scratch/removed/ && make regen-lib COMMITTED_LIB=$char_scratch/removed"
 
@@ -113,7 +154,7 @@ resim_corners ss_fails_tt_passes {} {CR1=3e-10} {PASS resim tt_025C_1v80 imsac__
 
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
-    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \(0.1, 0.003\): table 0.0337} \
+    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \(0.1225, 0.007071\): table 0.051071} \
     {make -j2 resim}
 # The same gate on patched copies of lib/ beside the tree, with the bench
 # runs of the tree.
@@ -123,7 +164,7 @@ proc resim_fault {name patch match} {
         "rm -rf $dir && mkdir -p $dir && cp -r lib $dir/ && patch -d $dir -p1 --forward --silent -i [file normalize $::char_cases/$patch] && make resim COMMITTED_LIB=$dir/lib"
 }
 resim_fault swapped_edge swapped_edge.patch \
-    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \(0.1, 0.003\).*FAIL resim ss_100C_1v60 imsac__inv_1 cell_fall A->Y at \(0.1, 0.003\)}
+    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \(0.1225, 0.007071\).*FAIL resim ss_100C_1v60 imsac__inv_1 cell_fall A->Y at \(0.1225, 0.007071\)}
 resim_fault swapped_sense swapped_sense.patch \
     {FAIL resim tt_025C_1v80 imsac__inv_1 timing_sense A->Y: table positive_unate, bench negative_unate}
 resim_fault leakage_max leakage_max.patch \
@@ -136,16 +177,79 @@ case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: 
     "make pex && mkdir -p $char_scratch/ports && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
 case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
     "make pex && mkdir -p $char_scratch/bad_model && sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__inv_1.pex.spice > $char_scratch/bad_model/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+# An ngspice run aborted at its stop time ("Timestep too small") still
+# prints the measurements before it; the characterizer refuses its log.
+case char.read_log.complete \
+    "mkdir -p $char_scratch/read_log && sed '/Timestep too small/d; /aborted/d' $char_cases/aborted_run.txt > $char_scratch/read_log/complete.txt && tclsh $char_cases/read_log.tcl tt_025C_1v80 $char_scratch/read_log/complete.txt"
+case char.read_log.aborted -expect fail \
+    -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+aborted_run.txt\):\ndoAnalyses: TRAN:  Timestep too small; time = 1e-08\S*\s.*\ntran simulation\(s\) aborted} \
+    "tclsh $char_cases/read_log.tcl tt_025C_1v80 $char_cases/aborted_run.txt"
 case char.descending_index -copy -patch char/descending_index.patch -expect fail \
     -match {FAIL char: template char_output_loads must ascend strictly} \
     {tclsh char/characterize.tcl build/pex build/char build/lib}
+
+# ---- the characterization index (char/index.tcl): each axis ascends, has at
+# least the kit's 7 points, ends exactly at its sign-off limit, is a
+# geometric series within 4-digit rounding and holds the Verilog delay point.
+# Each fault is written into a copy's template (tests/cases/char/
+# template_value.tcl).
+case char.index {tclsh char/index.tcl}
+proc index_case {name key value match} {
+    set command "tclsh $::char_cases/template_value.tcl $key '$value' && tclsh char/index.tcl"
+    if {$match eq ""} {
+        case char.index.$name -copy $command
+    } else {
+        case char.index.$name -copy -expect fail -match $match $command
+    }
+}
+set transitions {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5}
+set loads {0.0005 0.001209 0.002924 0.007071 0.0171 0.04135 0.1}
+index_case transitions_six_points char_input_transitions {0.01 0.02724 0.07421 0.2021 0.5506 1.5} \
+    {FAIL index char_input_transitions: template char_input_transitions has 6 points, fewer than the kit's 7}
+index_case loads_six_points char_output_loads {0.0005 0.001443 0.004163 0.01201 0.03466 0.1} \
+    {FAIL index char_output_loads: template char_output_loads has 6 points, fewer than the kit's 7}
+foreach {name key index limit_key past_end inside_end} [list \
+        transitions char_input_transitions $transitions max_transition 1.501 1.499 \
+        loads char_output_loads $loads max_capacitance 0.1001 0.0999] {
+    set limit [lindex $index end]
+    foreach side {above below} end [list $past_end $inside_end] {
+        index_case ${name}_end_$side $key [lreplace $index end end $end] \
+            "FAIL index $key: template $key ends at $end, not at $limit_key $limit"
+    }
+}
+index_case transitions_descending char_input_transitions [lreverse $transitions] \
+    {FAIL index char_input_transitions: template char_input_transitions must ascend strictly}
+# A point moved off the series by 6e-4 of its value fails; by 4e-4 passes.
+index_case loads_off_series char_output_loads [lreplace $loads 4 4 0.01711] \
+    {FAIL index char_output_loads: template char_output_loads point 4 is 0.01711, not the geometric series' 0.0170998}
+index_case loads_near_series char_output_loads [lreplace $loads 4 4 0.017107] {}
+index_case transitions_off_series char_input_transitions [lreplace $transitions 4 4 0.2825] \
+    {FAIL index char_input_transitions: template char_input_transitions point 4 is 0.2825, not the geometric series' 0.282311}
+index_case delay_transition_off_index verilog_delay_transition 0.1 \
+    {FAIL index char_input_transitions: template verilog_delay_transition 0.1 is not a point of char_input_transitions}
+index_case delay_load_off_index verilog_delay_load 0.003 \
+    {FAIL index char_output_loads: template verilog_delay_load 0.003 is not a point of char_output_loads}
+
+# ---- the header against the kit's (char/kit_header.tcl) --------------------
+case char.kit_header.not_listed -copy -patch char/kit_header_not_listed.patch -expect fail \
+    -match {FAIL kit-header lib/imsac__tt_025C_1v80.lib: the kit's library attribute revision is neither written nor listed as left out} \
+    {make kit-header}
+case char.kit_header.listed_but_written -copy -patch char/kit_header_listed_but_written.patch -expect fail \
+    -match {FAIL kit-header lib/imsac__tt_025C_1v80.lib: default_max_transition is listed as left out but written} \
+    {make kit-header}
+case char.kit_header.no_kit -expect fail \
+    -match {FAIL kit-header: cannot read the kit's Liberty header: no kit Liberty \S+/nokit/libs.ref/} \
+    {make kit-header PDK=nokit}
+case char.kit_header.garbled -expect fail \
+    -match {FAIL kit-header \S+/imsac__tt_025C_1v80.lib: \S+ line \d+: cannot parse '= line;'} \
+    "mkdir -p $char_scratch/kit_header && sed 's/^    delay_model : .*/    garbled = line;/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_header/imsac__tt_025C_1v80.lib && grep -q '^    garbled' $char_scratch/kit_header/imsac__tt_025C_1v80.lib && tclsh char/kit_header.tcl $char_scratch/kit_header/imsac__tt_025C_1v80.lib"
 
 # ---- worst arc: the largest cell_rise/cell_fall at the largest index point,
 # on unequal inputs in both orders -------------------------------------------
 proc worst_case {name values expected} {
     set file $::char_scratch/worst/$name.lib
     case char.worst_arc.$name \
-        "[char_fill worst_arc.lib.in worst/$name.lib {*}$values] && tclsh char/worst_arc.tcl $file | grep -Fx 'worst arc imsac__synthetic: $expected ns at input transition 0.5 ns, load 0.012 pF'"
+        "[char_fill worst_arc.lib.in worst/$name.lib {*}$values] && tclsh char/worst_arc.tcl $file | grep -Fx 'worst arc imsac__synthetic: $expected ns at input transition 1.5 ns, load 0.1 pF'"
 }
 worst_case first_cell {A_RISE=0.3 B_RISE=0.2} {imsac__a A->Y cell_rise 0.3}
 worst_case second_cell {A_RISE=0.2 B_RISE=0.3} {imsac__b B->Z cell_rise 0.3}

@@ -45,7 +45,7 @@ case input.verilog.liberty_garbled -expect fail \
     -match {FAIL verilog: \S+/garbled/imsac__tt_025C_1v80.lib line 62: file ends where} \
     "make verilog LIBERTY_DIR=$v/garbled BUILD=build/tests/verilog.garbled"
 case input.verilog.index_point_off_grid -expect fail \
-    -match {FAIL verilog: imsac__tt_025C_1v80.lib: imsac__inv_1 A -> Y: index point \(0.1, 0.003\) is not in the table's index \(0.0200000000 0.1200000000 } \
+    -match {FAIL verilog: imsac__tt_025C_1v80.lib: imsac__inv_1 A -> Y: index point \(0.1225, 0.002924\) is not in the table's index \(0.0100000000 0.1200000000 } \
     "make verilog LIBERTY_DIR=$v/offgrid BUILD=build/tests/verilog.offgrid"
 case input.verilog.arc_missing -expect fail \
     -match {FAIL verilog: imsac__inv_1 at ss_100C_1v60: Liberty arcs \{\}, the function needs \{A->Y\}} \

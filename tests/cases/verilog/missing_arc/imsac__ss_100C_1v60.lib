@@ -24,8 +24,8 @@ library ("imsac__ss_100C_1v60") {
     lu_table_template ("del_3_3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.0200000000, 0.1000000000, 0.5000000000");
-        index_2("0.0005000000, 0.0030000000, 0.0120000000");
+        index_1("0.0100000000, 0.1225000000, 1.5000000000");
+        index_2("0.0005000000, 0.0029240000, 0.1000000000");
     }
     cell ("imsac__tap") {
         area : 1.5984000000;
