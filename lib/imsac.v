@@ -5,8 +5,8 @@
 // ports only when USE_POWER_PINS is defined, supply nets otherwise; the
 // logic does not depend on them.
 // Specify delays: (input => output) = (rise, fall), the Liberty's
-// cell_rise and cell_fall at input transition 0.1 ns and output
-// load 0.003 pF, at one corner: tt_025C_1v80 unless one of
+// cell_rise and cell_fall at input transition 0.1225 ns and output
+// load 0.002924 pF, at one corner: tt_025C_1v80 unless one of
 // IMSAC_CORNER_ss_100C_1v60 is defined.
 // Icarus applies them with -gspecify.
 
@@ -38,9 +38,9 @@ module imsac__inv_1 (
     specify
         // (input => output) = (cell_rise, cell_fall) of the corner
 `ifdef IMSAC_CORNER_ss_100C_1v60
-        (A -=> Y) = (0.0803853, 0.0687596);
+        (A -=> Y) = (0.0876221, 0.0752919);
 `else  // tt_025C_1v80
-        (A -=> Y) = (0.0675345, 0.0485714);
+        (A -=> Y) = (0.0733229, 0.0520206);
 `endif
     endspecify
 endmodule
