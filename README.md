@@ -78,8 +78,8 @@ The table below states it; a test compares each row with the file.
 | `corner_ss_100C_1v60` | `section ss temperature 100 supply 1.60 rc max` |
 | `rc_rules_nom` | `rules.openrcx.sky130A.nom.calibre` |
 | `rc_rules_max` | `rules.openrcx.sky130A.max.calibre` |
-| `char_input_transitions` | `0.02 0.1 0.5` |
-| `char_output_loads` | `0.0005 0.003 0.012` |
+| `char_input_transitions` | `0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5` |
+| `char_output_loads` | `0.0005 0.001209 0.002924 0.007071 0.0171 0.04135 0.1` |
 | `char_delay_threshold` | `50` |
 | `char_slew_low` | `20` |
 | `char_slew_high` | `80` |
@@ -96,8 +96,8 @@ The table below states it; a test compares each row with the file.
 | `derate_late` | `1.05` |
 | `max_transition` | `1.5` |
 | `max_capacitance` | `0.1` |
-| `verilog_delay_transition` | `0.1` |
-| `verilog_delay_load` | `0.003` |
+| `verilog_delay_transition` | `0.1225` |
+| `verilog_delay_load` | `0.002924` |
 | `sim_vector_period` | `5.0` |
 | `sim_settle_time` | `4.5` |
 | `sim_input_transition` | `0.1` |
@@ -139,11 +139,56 @@ committed.
 | view | written by | notes |
 | --- | --- | --- |
 | `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
-| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 3x3 index (input transition 0.02, 0.1, 0.5 ns; load 0.0005, 0.003, 0.012 pF); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; the tap as a physical cell. The header states each method |
-| `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1 ns, 0.003 pF), tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
+| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
+| `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1225 ns, 0.002924 pF), the index points nearest 0.1 ns and 0.003 pF, tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
 
 `make library` regenerates all three into `lib/`; the tests compare the
 committed files with ones regenerated under `build/`.
+
+The Liberty header against the kit's: `make kit-header` compares the library
+attributes of each file with those of the kit's
+`sky130_fd_sc_hd__tt_025C_1v80.lib`, name by name. Of the kit's 47 names, 27
+are written; these 20 are left out (the list is the writer's, in
+`char/write_liberty.tcl`, and each header comment prints it):
+
+| left out | why |
+| --- | --- |
+| `define` | declares the kit's own attributes (def_sim_opt, sim_opt, ...), none of which is written |
+| `default_arc_mode`, `default_constraint_arc_mode`, `driver_model`, `min_pulse_width_mode`, `switching_power_split_model` | attributes the kit declares with `define` for its own tools; OpenSTA does not read them |
+| `bus_naming_style` | no cell has a bus pin |
+| `revision` | the revision is the git commit of the sources |
+| `simulation`, `library_features` | switches of other tools (report_delay_calculation); OpenSTA does not read them |
+| `default_cell_leakage_power`, `default_input_pin_cap`, `default_output_pin_cap`, `default_inout_pin_cap` | every logic cell writes its leakage and every input pin its capacitance; no pin is inout; output pin capacitance is not characterized (STA takes 0, the kit's default) |
+| `default_fanout_load`, `default_leakage_power_density` | no fanout load or leakage density is characterized |
+| `wire_load`, `default_wire_load`, `default_wire_load_mode` | wire-load models estimate wires before layout; the block is timed with extracted parasitics, and the kit's models are its own (operating_conditions' `tree_type` is left out for the same reason) |
+| `normalized_driver_waveform` | the kit's waveform is a linear ramp, which STA assumes without one; the inputs here are linear ramps too (the kit's `driver_waveform_template` is left out with it) |
+
+Within the attributes both write, the kit has more: voltage_map for VSS,
+KAPWR, LOWLVPWR and VPWRIN (supplies of its special cells; these cells have
+VPWR, VPB, VGND and VNB only), and lu_table_template groups for setup and
+hold (no sequential cell) and power_lut_template for input-pin power (not
+characterized). `in_place_swap_mode : "match_footprint"` and
+`default_max_transition` are written as the kit writes them.
+
+The limits as a user meets them (`tests/liberty_limits.test.tcl`):
+
+    sta -no_init -no_splash
+    read_liberty lib/imsac__tt_025C_1v80.lib
+    read_verilog tests/cases/liberty/fanout5.v
+    link_design fanout5
+    set_input_transition 0.1 [all_inputs]
+    report_check_types -max_capacitance -max_slew -violators
+    report_check_types -max_capacitance -max_slew -verbose
+
+One inv_1 driving five inv_1 inputs gives no violator and, with -verbose,
+`max capacitance 0.1000`, `capacitance 0.0126`, slack 0.0874 (MET) on
+driver/Y, and `max slew 1.50` on driver/Y. A load of 0.1001 pF on
+`tests/cases/liberty/one_inv.v` is one max_capacitance violation on
+driver/Y, an input transition of 1.501 ns one max_slew violation on
+driver/A. OpenSTA 3.1.0 leaves a load less than about 1 fF past
+max_capacitance out of the `-violators` list (0.10095 pF on the 0.1 pF limit
+gave none, 0.101 pF one) while `-verbose` calls it VIOLATED: the test counts
+both.
 
 ## Sign-off gates
 
@@ -163,6 +208,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
 | `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code with the characterizer, against the committed Liberty at both corners: delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
+| `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
 | `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
 | `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
@@ -172,13 +218,18 @@ and then on damaged copies, each of which must be caught by its gate.
 
 Measured on a fresh clone at commit ae0ba9f by `.ci/run` (empty HOME), then
 the commands named, in that clone:
+Rows marked "the merge of branch char-index" were measured with the named
+command in that branch's working tree, not a fresh clone, and hold from its
+merge commit.
 
 | figure | value | command |
 | --- | --- | --- |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 0.248197 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
-| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 0.292809 ns at (0.5 ns, 0.012 pF) | `make worst-arc` |
+| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 1.18869 ns at (1.5 ns, 0.1 pF) | `make worst-arc` (the merge of branch char-index) |
+| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 1.3772 ns at (1.5 ns, 0.1 pF) | `make worst-arc` (the merge of branch char-index) |
+| characterization time, 7x7 index | ngspice 40.4 s wall at tt_025C_1v80 and 40.5 s at ss_100C_1v60, run side by side, for the one logic cell (inv_1), 38.5 to 46.5 s over three runs; of each, about 5.5 s loads the kit's models (the same deck with the operating point only), so a cell costs about 35 s a corner (98 transient runs of 20 ns); `make char` 40.6 s wall (the 3x3 index took 14.7 s) | `make char` from an empty build/char and build/lib, timed with `/usr/bin/time`; the per-corner times are the characterizer's own line `char: <corner>: ngspice ran ...` (start to end of each ngspice process); 8 cores shared with other runs, load average 1.3 to 1.7 (the merge of branch char-index) |
+| characterization gates | 55.3 s wall, 4 passed | `time tclsh tests/run.tcl -jobs 2 'gate.char*'` from an empty build/ (layout, extraction, characterization, re-simulation, lib-sta, kit-header) (the merge of branch char-index) |
 | block | 70 x 70 um die, 40 imsac__inv_1 (191.81 um2) and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 2.5874 / 2.3530 ns; ss 2.4091 / 2.5005 ns | `make block-timing` |
+| block slack, setup / hold | tt 2.5846 / 2.3561 ns; ss 2.4139 / 2.4976 ns | `make block-timing` (the merge of branch char-index: its 7x7 Liberty) |
 | tests | 306 passed, 0 failed, 6 min 42 s wall on 8 cores | `.ci/run` |

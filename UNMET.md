@@ -29,10 +29,10 @@ run. No release is cut while it holds a row.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): not built.
 
 ## Parts of the built gates that are not yet complete
-- Characterization: the NLDM index is 3x3 (transitions 0.02, 0.1, 0.5 ns; loads 0.0005, 0.003, 0.012 pF); a fuller index is not built.
 - Characterization: non-unate arcs (XOR, the adders' sum), conditional (`when`) arcs and sequential arcs are refused with an error; they are needed for the adders.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
-- Re-simulation: internal power, capacitance and leakage are compared at one index point; delays and transitions at three.
+- Re-simulation: internal power, capacitance and leakage are compared at one index point (the middle of the 7x7 index); delays and transitions at five (the middle and the four corners).
+- Liberty header: `make kit-header` compares the library attributes with the kit's by name only; the kit's further voltage_map supplies and template groups are stated in the README, not checked.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
 - Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
