@@ -63,7 +63,8 @@ namespace eval resim {
 }
 
 # Bench results from an ngspice log: dict name -> SI value. Any error,
-# warning or failed measurement is refused.
+# warning, failed measurement or aborted run is refused (after "Timestep too
+# small" ngspice still prints the measurements taken before it stopped).
 proc resim::measurements {log} {
     if {![file exists $log]} {
         error "no ngspice log $log"
@@ -71,7 +72,7 @@ proc resim::measurements {log} {
     set f [open $log]
     set text [read $f]
     close $f
-    set problems [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed).*$} $text]
+    set problems [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted).*$} $text]
     if {[llength $problems] > 0} {
         error "ngspice reported in $log:\n[join [lrange $problems 0 9] \n]"
     }

@@ -136,6 +136,10 @@ resim_case other_rel_inside_above pass {RC=2.099e-15} {}
 resim_case other_rel_inside_below pass {RC=1.901e-15} {}
 resim_case sense_swapped fail {OLOW=0 OHIGH=1.8} {FAIL resim tt_025C_1v80 imsac__x timing_sense A->Y: table negative_unate, bench positive_unate}
 resim_case failed_measure fail {CR2=failed} {FAIL resim tt_025C_1v80 imsac__x: ngspice reported}
+# A bench run that stopped early still prints the measurements it took.
+case char.resim.aborted_run -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__x: ngspice reported in \S+bench.log:\ndoAnalyses: TRAN:  Timestep too small} \
+    "[char_fill resim.lib.in resim/aborted/table.lib] && [char_fill resim.log.in resim/aborted/bench.log] && printf 'doAnalyses: TRAN:  Timestep too small; time = 1e-08\ntran simulation(s) aborted\n' >> $char_scratch/resim/aborted/bench.log && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/aborted/table.lib imsac__x $char_scratch/resim/aborted/bench.log $char_scratch/resim/aborted/bench.log"
 case char.resim.missing_log -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: no ngspice log} \
     "[char_fill resim.lib.in resim/nolog/table.lib] && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/nolog/table.lib imsac__x $char_cases/resim.log.in $char_scratch/resim/nolog/none.log"
 case char.resim.missing_lib -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: \S+none.lib: no such file} \
