@@ -16,4 +16,4 @@ library-cdl: $(BUILD)/cdl/imsac.cdl
 	cp $< $(CDL_LIB)
 
 regen-cdl: $(BUILD)/cdl/imsac.cdl
-	tclsh flow/cdl/regen.tcl $(CDL_LIB) $<
+	tclsh flow/check/same_file.tcl regen-cdl $(CDL_LIB) $<

@@ -28,7 +28,7 @@ library-lef: $(BUILD)/lef/imsac.lef
 	cp $< $(LEF_LIB)
 
 regen-lef: $(BUILD)/lef/imsac.lef
-	tclsh flow/lef/regen.tcl $(LEF_LIB) $<
+	tclsh flow/check/same_file.tcl regen-lef $(LEF_LIB) $<
 
 lef-pins: gds
 	$(PYTHON_EXE) flow/lef/pins.py $(LEF_LIB) $(BUILD)/gds "$(CELLS)"
@@ -44,7 +44,7 @@ library-tlef: $(BUILD)/lef/imsac__nom.tlef
 	cp $< $(TLEF_LIB)
 
 regen-tlef: $(BUILD)/lef/imsac__nom.tlef
-	tclsh flow/lef/regen.tcl $(TLEF_LIB) $< regen-tlef
+	tclsh flow/check/same_file.tcl regen-tlef $(TLEF_LIB) $<
 
 tlef-hs:
 	tclsh flow/lef/tlef_compare.tcl hs $(TLEF_LIB) site $(TLEF_LAYERS)

@@ -47,4 +47,4 @@ library-blackbox: $(BUILD)/verilog/imsac__blackbox.v
 	cp $< $(BLACKBOX_LIB)
 
 regen-blackbox: $(BUILD)/verilog/imsac__blackbox.v
-	tclsh flow/lef/regen.tcl $(BLACKBOX_LIB) $< regen-blackbox
+	tclsh flow/check/same_file.tcl regen-blackbox $(BLACKBOX_LIB) $<

@@ -1,10 +1,16 @@
-# Gate regen-cdl: the committed library CDL equals the one written from the
-# cells' schematics, byte for byte.
-# usage: tclsh regen.tcl COMMITTED REGENERATED
-source [file join [file dirname [info script]] .. check verdict.tcl]
+# The regeneration gates of the views written byte for byte (regen-lef,
+# regen-tlef, regen-blackbox, regen-cdl): the committed file equals the one
+# regenerated from the sources (Magic's LEF writer and the project's own
+# writers are reproducible).
+# usage: tclsh same_file.tcl GATE COMMITTED REGENERATED
+source [file join [file dirname [info script]] verdict.tcl]
 
-lassign $argv committed regenerated
-verdict::start "regen-cdl"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh same_file.tcl GATE COMMITTED REGENERATED"
+    exit 2
+}
+lassign $argv gate committed regenerated
+verdict::start $gate
 proc bytes {path} {
     set f [open $path rb]
     set data [read $f]
@@ -12,9 +18,9 @@ proc bytes {path} {
     return $data
 }
 if {![file exists $committed]} {
-    verdict::miss $committed "committed CDL missing"
+    verdict::miss $committed "committed file missing"
 } elseif {![file exists $regenerated] || [file size $regenerated] == 0} {
-    verdict::miss $regenerated "regenerated CDL missing or empty"
+    verdict::miss $regenerated "regenerated file missing or empty"
 } else {
     set old [bytes $committed]
     set new [bytes $regenerated]
