@@ -4,7 +4,7 @@
 # and checks it against the Liberty files; `library-verilog` copies it to
 # lib/imsac.v; `regen-verilog` fails unless lib/imsac.v equals it.
 LIBERTY_DIR ?= $(BUILD)/lib
-VERILOG_SOURCES := flow/verilog/write.tcl flow/liberty.tcl \
+VERILOG_SOURCES := flow/verilog/write.tcl flow/verilog/ports.tcl flow/liberty.tcl \
     flow/verilog/function.tcl flow/cells.tcl tech/template.tcl \
     $(wildcard cells/*/cell.tcl)
 
@@ -39,7 +39,7 @@ BLACKBOX_LIB := lib/imsac__blackbox.v
 .PHONY: blackbox library-blackbox regen-blackbox
 blackbox: $(BUILD)/verilog/imsac__blackbox.v
 
-$(BUILD)/verilog/imsac__blackbox.v: flow/verilog/blackbox.tcl flow/cells.tcl $(wildcard cells/*/cell.tcl)
+$(BUILD)/verilog/imsac__blackbox.v: flow/verilog/blackbox.tcl flow/verilog/ports.tcl flow/cells.tcl $(wildcard cells/*/cell.tcl)
 	tclsh flow/verilog/blackbox.tcl $@
 
 library-blackbox: $(BUILD)/verilog/imsac__blackbox.v

@@ -6,37 +6,12 @@
 # usage: tclsh flow/verilog/blackbox.tcl OUT
 set here [file dirname [info script]]
 source [file join $here .. cells.tcl]
+source [file join $here ports.tcl]
 
 namespace eval blackbox {}
 
 proc blackbox::module {cell} {
-    set name [dict get $cell name]
-    set supplies [dict get $cell supplies]
-    set ports [dict get $cell ports]
-    set signals [lmap port $ports {expr {[dict exists $supplies $port] ? [continue] : $port}}]
-    set lines [list "(* blackbox *)" "module $name (" "`ifdef USE_POWER_PINS" \
-        "    [join $ports {, }]" "`else"]
-    if {[llength $signals] > 0} {
-        lappend lines "    [join $signals {, }]"
-    }
-    lappend lines "`endif" ");"
-    foreach port $signals {
-        if {$port in [dict get $cell inputs]} {
-            lappend lines "    input wire $port;"
-        } elseif {[dict exists [dict get $cell outputs] $port]} {
-            lappend lines "    output wire $port;"
-        } else {
-            error "$name: port $port is neither input, output nor supply"
-        }
-    }
-    lappend lines "`ifdef USE_POWER_PINS"
-    foreach port $ports {
-        if {[dict exists $supplies $port]} {
-            lappend lines "    input wire $port;"
-        }
-    }
-    lappend lines "`endif" "endmodule"
-    return [join $lines \n]
+    return [join [list "(* blackbox *)" {*}[ports::module_head $cell] "`endif" "endmodule"] \n]
 }
 
 proc blackbox::write {out} {

@@ -8,6 +8,7 @@ source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
 source [file join $here .. liberty.tcl]
 source [file join $here function.tcl]
+source [file join $here ports.tcl]
 
 namespace eval verilog {}
 
@@ -71,41 +72,7 @@ proc verilog::arcs {library cell_name outputs point} {
 proc verilog::module {cell arcs_by_corner corners} {
     set name [dict get $cell name]
     set supplies [dict get $cell supplies]
-    set signals {}
-    foreach port [dict get $cell ports] {
-        if {![dict exists $supplies $port]} {
-            lappend signals $port
-        }
-    }
-    set lines {}
-    lappend lines "`celldefine"
-    lappend lines "module $name ("
-    lappend lines "`ifdef USE_POWER_PINS"
-    lappend lines "    [join [dict get $cell ports] {, }]"
-    lappend lines "`else"
-    if {[llength $signals] > 0} {
-        lappend lines "    [join $signals {, }]"
-    }
-    lappend lines "`endif"
-    lappend lines ");"
-    foreach port [dict get $cell ports] {
-        if {[dict exists $supplies $port]} {
-            continue
-        }
-        if {$port in [dict get $cell inputs]} {
-            lappend lines "    input wire $port;"
-        } elseif {[dict exists [dict get $cell outputs] $port]} {
-            lappend lines "    output wire $port;"
-        } else {
-            error "$name: port $port is neither input, output nor supply"
-        }
-    }
-    lappend lines "`ifdef USE_POWER_PINS"
-    foreach port [dict get $cell ports] {
-        if {[dict exists $supplies $port]} {
-            lappend lines "    input wire $port;"
-        }
-    }
+    set lines [list "`celldefine" {*}[ports::module_head $cell]]
     lappend lines "`else"
     foreach port [dict get $cell ports] {
         if {[dict exists $supplies $port]} {
