@@ -330,20 +330,16 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit ae0ba9f by `.ci/run` (empty HOME), then
+Measured on a fresh clone at commit d23635b by `.ci/run` (empty HOME), then
 the commands named, in that clone:
-Rows marked "the merge of branch char-index" were measured with the named
-command in that branch's working tree, not a fresh clone, and hold from its
-merge commit.
 
 | figure | value | command |
 | --- | --- | --- |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 1.18869 ns at (1.5 ns, 0.1 pF) | `make worst-arc` (the merge of branch char-index) |
-| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 1.3772 ns at (1.5 ns, 0.1 pF) | `make worst-arc` (the merge of branch char-index) |
-| characterization time, 7x7 index | ngspice 40.4 s wall at tt_025C_1v80 and 40.5 s at ss_100C_1v60, run side by side, for the one logic cell (inv_1), 38.5 to 46.5 s over three runs; of each, about 5.5 s loads the kit's models (the same deck with the operating point only), so a cell costs about 35 s a corner (98 transient runs of 20 ns); `make char` 40.6 s wall (the 3x3 index took 14.7 s) | `make char` from an empty build/char and build/lib, timed with `/usr/bin/time`; the per-corner times are the characterizer's own line `char: <corner>: ngspice ran ...` (start to end of each ngspice process); 8 cores shared with other runs, load average 1.3 to 1.7 (the merge of branch char-index) |
-| characterization gates | 55.3 s wall, 4 passed | `time tclsh tests/run.tcl -jobs 2 'gate.char*'` from an empty build/ (layout, extraction, characterization, re-simulation, lib-sta, kit-header) (the merge of branch char-index) |
+| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 1.18869 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 1.3772 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| characterization time, 7x7 index | ngspice 36.9 s wall at tt_025C_1v80 and 36.4 s at ss_100C_1v60, run side by side, for the one logic cell (imsac__inv_1): 49 index points, 98 transient runs of 20 ns a corner; about 5.5 s of each run loads the kit's models (measured once in a working tree with the operating point only) | the characterizer's own line `char: <corner>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die, 40 imsac__inv_1 (191.81 um2) and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 2.5846 / 2.3561 ns; ss 2.4139 / 2.4976 ns | `make block-timing` (the merge of branch char-index: its 7x7 Liberty) |
-| tests | 306 passed, 0 failed, 6 min 42 s wall on 8 cores | `.ci/run` |
+| block slack, setup / hold | tt 2.5847 / 2.3561 ns; ss 2.4141 / 2.4975 ns | `make block-timing` |
+| tests | 533 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 4 min 29 s wall on 8 cores, 6 min 54 s on 2 (under `taskset -c 0,1`) | `.ci/run` |
