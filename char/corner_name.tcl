@@ -11,6 +11,7 @@
 #   named PROCESS.
 # corner_name::models -> the path of that library.
 
+package require fileutil
 namespace eval corner_name {}
 
 proc corner_name::models {} {
@@ -29,9 +30,7 @@ proc corner_name::sections {} {
     if {![file exists $path]} {
         error "the kit's combined model library $path is missing"
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [fileutil::cat $path]
     set sections {}
     foreach {-> section} [regexp -all -inline -line {^\s*\.lib\s+(\S+)\s*$} $text] {
         lappend sections [string tolower $section]

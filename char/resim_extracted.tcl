@@ -13,6 +13,7 @@
 #
 # usage: tclsh char/resim_extracted.tcl CELL FOLDER OUT
 
+package require fileutil
 namespace eval resim_extracted {
     # The kit's nominal extraction style (Magic's sky130A tech, section
     # extract); the Magic script sets it and this file checks it.
@@ -23,10 +24,7 @@ proc resim_extracted::text {path} {
     if {![file exists $path]} {
         error "$path is missing"
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
+    return [fileutil::cat $path]
 }
 
 proc resim_extracted::check {cell folder out} {

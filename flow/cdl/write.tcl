@@ -5,16 +5,10 @@
 # with a comment line: netgen's lvs command, which guesses a file's format,
 # refuses a .cdl file whose first line is `.subckt`.
 # usage: tclsh write.tcl OUT
+package require fileutil
 source [file join [file dirname [info script]] .. cells.tcl]
 
 lassign $argv out
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 # Pin directions as the kit's merged CDL writes them: I for inputs and for
 # the supplies and wells, O for outputs.
@@ -40,7 +34,7 @@ foreach folder [cells::names] {
     if {![file exists $path]} {
         error "cdl: schematic $path missing"
     }
-    set lines [split [string trimright [slurp $path] \n] \n]
+    set lines [split [string trimright [fileutil::cat $path] \n] \n]
     set subckts [lsearch -all -regexp $lines {^\.subckt\s}]
     if {[llength $subckts] != 1} {
         error "cdl: $path holds [llength $subckts] .subckt lines, not one"
@@ -58,7 +52,4 @@ foreach folder [cells::names] {
 }
 
 file mkdir [file dirname $out]
-set f [open $out.tmp w]
-puts -nonewline $f $text
-close $f
-file rename -force $out.tmp $out
+fileutil::writeFile -translation lf $out $text

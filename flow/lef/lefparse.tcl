@@ -14,6 +14,7 @@
 # or a file without END LIBRARY is an error. Otherwise (a reference file)
 # other statements are skipped; a value stated twice must agree.
 
+package require fileutil
 namespace eval lefparse {}
 
 proc lefparse::number {path context word} {
@@ -191,9 +192,7 @@ proc lefparse::load {path strict} {
     if {![file exists $path]} {
         error "$path: file missing"
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [fileutil::cat $path]
     set result [dict create sites {} layers {}]
     set lines [split $text \n]
     set ended 0

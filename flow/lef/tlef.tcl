@@ -4,6 +4,7 @@
 # layers under the kit's names, and the vias and via rules the router and
 # the power grid generator need between each pair of routing layers.
 # usage: tclsh flow/lef/tlef.tcl OUT
+package require fileutil
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 
 namespace eval tlef {}
@@ -151,11 +152,7 @@ proc tlef::write {out} {
     }
     lappend blocks "END LIBRARY"
     file mkdir [file dirname $out]
-    set f [open $out.tmp w]
-    fconfigure $f -translation lf
-    puts $f [join $blocks \n\n]
-    close $f
-    file rename -force $out.tmp $out
+    fileutil::writeFile -translation lf $out "[join $blocks \n\n]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -11,6 +11,7 @@
 #   ITEM: site, a layer (every kind of value it has), or LAYER/KIND.
 # Prints one line per value compared; exits 1 if any differs or none was.
 set here [file dirname [info script]]
+package require fileutil
 source [file join $here .. check verdict.tcl]
 source [file join $here lefparse.tcl]
 source [file join $here .. .. tech template.tcl]
@@ -59,9 +60,7 @@ proc read_tracks {path} {
     if {![file exists $path]} {
         error "$path: file missing"
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [fileutil::cat $path]
     set tracks {}
     foreach line [split $text \n] {
         if {[string trim $line] eq "" || [string match #* [string trim $line]]} {

@@ -5,6 +5,7 @@
 # file it declares no supply0/supply1 nets, which read_slang refuses.
 # usage: tclsh flow/verilog/blackbox.tcl OUT
 set here [file dirname [info script]]
+package require fileutil
 source [file join $here .. cells.tcl]
 source [file join $here ports.tcl]
 
@@ -28,11 +29,7 @@ proc blackbox::write {out} {
     }
     lappend text "" "`default_nettype wire"
     file mkdir [file dirname $out]
-    set f [open $out.tmp w]
-    fconfigure $f -translation lf
-    puts $f [join $text \n]
-    close $f
-    file rename -force $out.tmp $out
+    fileutil::writeFile -translation lf $out "[join $text \n]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,6 +5,7 @@
 #   LIBERTY_DIR holds imsac__<corner>.lib for every corner of the template.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
+package require fileutil
 source [file join $here .. cells.tcl]
 source [file join $here .. liberty.tcl]
 source [file join $here function.tcl]
@@ -175,10 +176,7 @@ proc verilog::write {liberty_dir out} {
     lappend text ""
     lappend text "`default_nettype wire"
     file mkdir [file dirname $out]
-    set f [open $out.tmp w]
-    puts $f [join $text "\n"]
-    close $f
-    file rename -force $out.tmp $out
+    fileutil::writeFile -translation lf $out "[join $text \n]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
