@@ -10,6 +10,9 @@ CELLS   := $(shell tclsh flow/cells.tcl names)
 LOGIC   := $(shell tclsh flow/cells.tcl logic)
 CORNERS := $(shell tclsh tech/template.tcl corners)
 MAGIC   := flow/run_magic
+LIBRARY := $(shell tclsh flow/cells.tcl library)
+LIBRARY_LOGIC := $(shell tclsh flow/cells.tcl library_logic)
+VARIANTS := $(shell tclsh flow/cells.tcl variants)
 LAYOUT_LIB := flow/magic/cell.tcl flow/cells.tcl tech/template.tcl
 
 .PHONY: all gds pex library
@@ -23,7 +26,10 @@ library: library-lib library-lef library-tlef library-verilog library-blackbox l
 # ---- layout: one GDS a cell, from its Tcl layout procedure ----------------
 gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
 
-$(BUILD)/gds/imsac__%.gds: cells/%/layout.tcl cells/%/cell.tcl $(LAYOUT_LIB) flow/magic/gds.tcl
+# A library cell drawn as one of its variants reads that variant's layout.tcl.
+.SECONDEXPANSION:
+$(BUILD)/gds/imsac__%.gds: cells/$$(shell tclsh flow/cells.tcl layout $$*)/layout.tcl cells/%/cell.tcl \
+        $(LAYOUT_LIB) flow/magic/gds.tcl
 	CELL=$* OUT=$(BUILD)/gds $(MAGIC) flow/magic/gds.tcl $(BUILD)/gds/imsac__$*.log
 
 # ---- extraction with parasitic capacitance, coupling kept -----------------

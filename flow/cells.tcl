@@ -18,8 +18,39 @@ proc cells::names {} {
 }
 
 # The definition of one cell as a dict: name, sites, class, ports, inputs,
-# outputs (pin -> function in Liberty syntax), supplies.
+# outputs (pin -> function in Liberty syntax), supplies, schematic (the
+# folder whose CDL the layout is compared with) and layout (the folder whose
+# layout procedure draws it).
+# A variant (cells/<base>_v<n>/cell.tcl) holds `variant_of <base>` and its
+# own `sites`; ports, logic and schematic are the base cell's. A library cell
+# drawn as one of its variants names it in `layout`.
 proc cells::read {name} {
+    variable root
+    set cell [definition $name]
+    if {[dict exists $cell variant_of]} {
+        set base [definition [dict get $cell variant_of]]
+        foreach key {class ports inputs outputs} {
+            dict set cell $key [dict get $base $key]
+        }
+        dict set cell schematic [dict get $cell variant_of]
+    } else {
+        dict set cell schematic $name
+    }
+    foreach key {sites class ports inputs outputs} {
+        if {![dict exists $cell $key]} {
+            error "cells: [file join $root cells $name cell.tcl] has no '$key'"
+        }
+    }
+    if {![dict exists $cell layout]} {
+        dict set cell layout $name
+    }
+    dict set cell name imsac__$name
+    dict set cell supplies {VGND ground VNB pwell VPB nwell VPWR power}
+    return $cell
+}
+
+# The dict that cells/<name>/cell.tcl sets, read in a safe interpreter.
+proc cells::definition {name} {
     variable root
     set path [file join $root cells $name cell.tcl]
     if {![file exists $path]} {
@@ -29,32 +60,50 @@ proc cells::read {name} {
     $reader invokehidden source $path
     set cell [$reader eval {set cell}]
     interp delete $reader
-    foreach key {sites class ports inputs outputs} {
-        if {![dict exists $cell $key]} {
-            error "cells: $path has no '$key'"
-        }
-    }
-    dict set cell name imsac__$name
-    dict set cell supplies {VGND ground VNB pwell VPB nwell VPWR power}
     return $cell
 }
 
 # Cells with transistors (every cell but the physical ones: taps, fills).
 proc cells::logic {} {
-    set names {}
-    foreach name [names] {
-        if {[llength [dict get [read $name] outputs]] > 0} {
-            lappend names $name
-        }
-    }
-    return $names
+    return [lmap name [names] {
+        expr {[llength [dict get [read $name] outputs]] > 0 ? $name : [continue]}
+    }]
 }
 
-# Run from a shell: tclsh flow/cells.tcl names|logic
+# Cells of the library's views (lib/): every cell but the variants.
+proc cells::library {} {
+    return [lmap name [names] {
+        expr {[dict exists [definition $name] variant_of] ? [continue] : $name}
+    }]
+}
+
+# Logic cells of the library's views.
+proc cells::library_logic {} {
+    return [lmap name [logic] {
+        expr {$name in [library] ? $name : [continue]}
+    }]
+}
+
+# Layout variants, each a complete cell under its own name.
+proc cells::variants {} {
+    return [lmap name [names] {
+        expr {[dict exists [definition $name] variant_of] ? $name : [continue]}
+    }]
+}
+
+# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
-        names { puts [cells::names] }
-        logic { puts [cells::logic] }
-        default { puts stderr "usage: tclsh cells.tcl names|logic"; exit 2 }
+        names         { puts [cells::names] }
+        logic         { puts [cells::logic] }
+        library       { puts [cells::library] }
+        library_logic { puts [cells::library_logic] }
+        variants      { puts [cells::variants] }
+        schematic     { puts [dict get [cells::read [lindex $argv 1]] schematic] }
+        layout        { puts [dict get [cells::read [lindex $argv 1]] layout] }
+        default {
+            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL"
+            exit 2
+        }
     }
 }

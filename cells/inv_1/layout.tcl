@@ -2,8 +2,8 @@
 # Input A on li1 over a poly contact at the left track; output Y joins both
 # drains and reaches the right track.
 
-proc layout_inv_1 {} {
-    imsac::begin inv_1
+proc layout_inv_1 {folder} {
+    imsac::begin $folder
     imsac::wells
     imsac::rails
 

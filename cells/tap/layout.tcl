@@ -1,8 +1,8 @@
 # imsac__tap: one site that ties the substrate to VGND and the nwell to VPWR.
 # No transistors, so no gencell: diffusion, contacts and li1 are painted.
 
-proc layout_tap {} {
-    imsac::begin tap
+proc layout_tap {folder} {
+    imsac::begin $folder
     imsac::wells
     imsac::rails
 
