@@ -13,7 +13,7 @@ MAGIC   := flow/run_magic
 LIBRARY := $(shell tclsh flow/cells.tcl library)
 LIBRARY_LOGIC := $(shell tclsh flow/cells.tcl library_logic)
 VARIANTS := $(shell tclsh flow/cells.tcl variants)
-LAYOUT_LIB := flow/magic/cell.tcl flow/cells.tcl tech/template.tcl
+LAYOUT_LIB := flow/magic/cell.tcl flow/magic/strip.tcl flow/cells.tcl tech/template.tcl
 
 .PHONY: all gds pex library
 

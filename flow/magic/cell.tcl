@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] .. cells.tcl]
+source [file join [file dirname [info script]] strip.tcl]
 
 namespace eval imsac {
     variable cell ""
