@@ -192,6 +192,16 @@ template::set_values \
     nfet_min_width  0.36 \
     pfet_min_width  0.42
 
+# Front-end rules that set the least width of a row of gate columns, as
+# Magic's drc(full) style holds them (the kit's rule named beside each);
+# flow/study/bound.tcl reads them for the area-optimal site count.
+template::set_values poly_width           0.15       ;# poly.1a
+template::set_values poly_spacing         0.21       ;# poly.2
+template::set_values licon_width          0.17       ;# licon.1
+template::set_values licon_gate_spacing   0.05       ;# licon.11, standard-cell gate
+template::set_values diff_licon_enclosure 0.04       ;# licon.5a
+template::set_values diff_spacing         0.27       ;# difftap.3
+
 # Corners: name, model section of the kit's combined library, temperature
 # (C), supply (V). The RC corner each one is timed with in the block.
 template::set_values \
@@ -243,6 +253,13 @@ template::set_values \
 template::set_values \
     verilog_delay_transition 0.1225 \
     verilog_delay_load       0.002924
+
+# Study table (make study): each variant's worst arc delay (D_cell), after
+# extraction, at this input transition (ns) and these two output loads (pF),
+# all points of the characterization index.
+template::set_values \
+    study_input_transition 0.1225 \
+    study_output_loads     {0.002924 0.0171}
 
 # Functional simulation of the extracted cells: every input vector is held
 # for one period (inputs ramp in sim_input_transition), the output, loaded

@@ -1,0 +1,204 @@
+# The study table: one row per layout variant, with its sites and area, the
+# area-optimal site count (flow/study/bound.tcl) and whether it meets it, and
+# its worst arc delay after extraction (D_cell) at each corner and each of
+# the template's study loads, at the study's input transition, with the arc
+# that sets it. D_cell is the largest cell_rise or cell_fall entry over every
+# timing group of the cell in the study's Liberty file of that corner.
+# Then the library cell's pick: of the variants of one base, the fewest
+# sites; among equal sites the lower D_cell at the first corner and the
+# larger study load. The base's `layout` must name it.
+#
+# usage: tclsh flow/study/table.tcl OUT CORNER=LIBERTY ... -- VARIANT ...
+#   prints the table and writes it to OUT (Markdown); a variant over its
+#   bound prints a MISS line and stays in the table; exits 1 on a FAIL.
+set here [file dirname [info script]]
+source [file join $here .. .. tech template.tcl]
+source [file join $here .. cells.tcl]
+source [file join $here .. liberty.tcl]
+source [file join $here bound.tcl]
+
+namespace eval study {}
+
+proc study::fail {message} {
+    puts "FAIL study: $message"
+    exit 1
+}
+
+# Largest of a list of {value what} pairs; ties keep the first.
+proc study::worst {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no values to take the worst of"
+    }
+    set best [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        if {[lindex $pair 0] > [lindex $best 0]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+# D_cell of a cell in a Liberty file at (transition, load), both index
+# points of every table: {value arc}.
+proc study::dcell {library cell_name transition load} {
+    set cell [liberty::group $library cell $cell_name]
+    set pairs {}
+    foreach pin [liberty::groups $cell pin] {
+        foreach timing [liberty::groups $pin timing] {
+            set related [liberty::attribute $timing related_pin]
+            set sense [liberty::attribute $timing timing_sense]
+            foreach name {cell_rise cell_fall} {
+                foreach group [liberty::groups $timing $name] {
+                    set table [liberty::table $group]
+                    set i [index_of [dict get $table index_1] $transition "$cell_name $related->[lindex [dict get $pin args] 0] $name index_1"]
+                    set j [index_of [dict get $table index_2] $load "$cell_name $related->[lindex [dict get $pin args] 0] $name index_2"]
+                    set value [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
+                    lappend pairs [list $value "$related->[lindex [dict get $pin args] 0] $sense $name"]
+                }
+            }
+        }
+    }
+    if {[llength $pairs] == 0} {
+        error "$cell_name has no cell_rise or cell_fall table"
+    }
+    return [worst $pairs]
+}
+
+# Position of a value in an index (to 1e-6 relative), or an error.
+proc study::index_of {index value what} {
+    set k 0
+    foreach point $index {
+        if {abs($point - $value) <= 1e-6 * abs($value)} {
+            return $k
+        }
+        incr k
+    }
+    error "$what has no point $value (index $index)"
+}
+
+# The pick among the rows of one base: fewest sites, then lower D_cell at the
+# first corner and the last study load.
+proc study::pick {rows corner load} {
+    set best {}
+    foreach row $rows {
+        set key [list [dict get $row sites] [lindex [dict get $row dcell $corner $load] 0]]
+        if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
+                || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+            set best $row
+            set best_key $key
+        }
+    }
+    return $best
+}
+
+proc study::main {argv} {
+    set split [lsearch -exact $argv --]
+    if {[llength $argv] < 3 || $split < 1} {
+        puts stderr "usage: tclsh flow/study/table.tcl OUT CORNER=LIBERTY ... -- VARIANT ..."
+        exit 2
+    }
+    set out [lindex $argv 0]
+    set libraries [dict create]
+    foreach arg [lrange $argv 1 [expr {$split - 1}]] {
+        if {![regexp {^([^=]+)=(.+)$} $arg -> corner path]} {
+            fail "argument '$arg' is not CORNER=LIBERTY"
+        }
+        if {$corner ni [template::get corners]} {
+            fail "corner $corner is not one of the template's ([template::get corners])"
+        }
+        if {[catch {liberty::read $path} library]} {
+            fail "$corner: $library"
+        }
+        dict set libraries $corner $library
+    }
+    foreach corner [template::get corners] {
+        if {![dict exists $libraries $corner]} {
+            fail "no Liberty file for corner $corner"
+        }
+    }
+    set variants [lrange $argv [expr {$split + 1}] end]
+    if {[llength $variants] == 0} {
+        fail "no variant to tabulate"
+    }
+    set transition [template::get study_input_transition]
+    set loads [template::get study_output_loads]
+    set rows {}
+    set misses 0
+    foreach folder $variants {
+        set cell [cells::read $folder]
+        if {![dict exists [cells::definition $folder] variant_of]} {
+            fail "$folder is not a variant"
+        }
+        if {[catch {bound::of $folder} bound]} {
+            fail "$folder: $bound"
+        }
+        set row [dict create folder $folder name [dict get $cell name] base [dict get [cells::definition $folder] variant_of] \
+            sites [dict get $cell sites] bound [dict get $bound sites] \
+            area [expr {[dict get $cell sites] * [template::get site_width] * [template::get row_height]}]]
+        if {[dict get $row sites] < [dict get $row bound]} {
+            fail "[dict get $row name] has [dict get $row sites] sites, fewer than its area-optimal bound [dict get $row bound]: the bound's derivation is wrong"
+        }
+        foreach corner [template::get corners] {
+            foreach load $loads {
+                if {[catch {dcell [dict get $libraries $corner] [dict get $cell name] $transition $load} d]} {
+                    fail "$corner: $d"
+                }
+                dict set row dcell $corner $load $d
+            }
+        }
+        lappend rows $row
+    }
+
+    set header "| variant | sites | area um2 | area-optimal sites | meets it |"
+    set rule "| --- | ---: | ---: | ---: | --- |"
+    foreach corner [template::get corners] {
+        foreach load $loads {
+            append header " D_cell $corner, $load pF (ns) | arc |"
+            append rule " ---: | --- |"
+        }
+    }
+    set lines [list "D_cell: worst arc delay after extraction, input transition $transition ns." "" $header $rule]
+    foreach row $rows {
+        set meets [expr {[dict get $row sites] <= [dict get $row bound] ? "yes" : "no: [expr {[dict get $row sites] - [dict get $row bound]}] over"}]
+        set line [format "| %s | %d | %.4f | %d | %s |" [dict get $row name] [dict get $row sites] [dict get $row area] [dict get $row bound] $meets]
+        foreach corner [template::get corners] {
+            foreach load $loads {
+                lassign [dict get $row dcell $corner $load] value arc
+                append line [format " %.4f | %s |" $value $arc]
+            }
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+    foreach row $rows {
+        if {[dict get $row sites] > [dict get $row bound]} {
+            lappend lines "MISS study [dict get $row name]: [dict get $row sites] sites, the area-optimal site count is [dict get $row bound]"
+            incr misses
+        }
+    }
+    set failed 0
+    foreach base [lsort -unique [lmap row $rows {dict get $row base}]] {
+        set group [lmap row $rows {expr {[dict get $row base] eq $base ? $row : [continue]}}]
+        set chosen [pick $group [lindex [template::get corners] 0] [lindex $loads end]]
+        set named [dict get [cells::read $base] layout]
+        set reason "fewest sites ([dict get $chosen sites]), then lower D_cell at [lindex [template::get corners] 0] and [lindex $loads end] pF"
+        if {$named eq [dict get $chosen folder]} {
+            lappend lines "pick imsac__$base: [dict get $chosen name] ($reason); cells/$base/cell.tcl names it"
+        } else {
+            lappend lines "FAIL study: imsac__$base is drawn as $named, but the pick is [dict get $chosen folder] ($reason)"
+            set failed 1
+        }
+    }
+    set text [join $lines \n]\n
+    puts -nonewline $text
+    file mkdir [file dirname $out]
+    set f [open $out w]
+    puts -nonewline $f $text
+    close $f
+    if {$failed} { exit 1 }
+    puts "PASS study: [llength $rows] variants tabulated, $misses over their area-optimal site count (listed)"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    study::main $argv
+}

@@ -1,0 +1,10 @@
+# Test helper: the study's printed output (FILE) must hold TEXT as a fixed string.
+# usage: tclsh expect.tcl FILE TEXT
+lassign $argv path text
+set f [open $path]
+set output [read $f]
+close $f
+if {[string first $text $output] < 0} {
+    puts "FAIL study-check: the table lacks '$text'"
+    exit 1
+}

@@ -1,0 +1,69 @@
+# The study table (flow/study/table.tcl) and the area-optimal site count
+# (flow/study/bound.tcl). Synthetic Liberty files come from
+# tests/cases/study/study.lib.in (filled by tests/cases/char/fill.tcl) and
+# are written under build/tests/study/; both corners read the same file.
+
+set study_scratch build/tests/study
+
+# Run the table on the synthetic Liberty filled with VALUES; when EXPECTED
+# (a fixed string) is given, the printed table must hold it.
+proc study_run {name values {expected ""}} {
+    set lib $::study_scratch/$name.lib
+    set command "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $lib $values"
+    append command " && tclsh flow/study/table.tcl $::study_scratch/$name.md tt_025C_1v80=$lib ss_100C_1v60=$lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+    append command " > $::study_scratch/$name.out; status=\$?; cat $::study_scratch/$name.out; test \$status -eq 0 || exit \$status"
+    if {$expected ne ""} {
+        append command " && tclsh tests/cases/study/expect.tcl $::study_scratch/$name.out '$expected'"
+    }
+    return $command
+}
+
+# ---- the real table ----------------------------------------------------------
+case report.study {make study}
+
+# ---- D_cell: the largest delay over arcs, the arc named, both orders ---------
+case study.dcell.first_larger [study_run first_larger {V1A=0.30 V1B=0.20} {| 0.3000 | A->SUM positive_unate cell_rise |}]
+case study.dcell.second_larger [study_run second_larger {V1A=0.20 V1B=0.30} {| 0.3000 | B->SUM negative_unate cell_rise |}]
+case fault.study.worst_min.first_larger -copy -patch study/worst_min.patch -expect fail \
+    -match {FAIL study-check: the table lacks '\| 0.3000 \| A->SUM} \
+    [study_run first_larger {V1A=0.30 V1B=0.20} {| 0.3000 | A->SUM positive_unate cell_rise |}]
+case fault.study.worst_min.second_larger -copy -patch study/worst_min.patch -expect fail \
+    -match {FAIL study-check: the table lacks '\| 0.3000 \| B->SUM} \
+    [study_run second_larger {V1A=0.20 V1B=0.30} {| 0.3000 | B->SUM negative_unate cell_rise |}]
+
+# ---- the pick: fewest sites, then the lower D_cell at tt and the larger load --
+case study.pick.v1_faster [study_run v1_faster {V1A=0.30 V2A=0.40} {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1}]
+case study.pick.v2_faster -expect fail \
+    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2} \
+    [study_run v2_faster {V1A=0.30 V2A=0.29}]
+case study.pick.v2_fewer_sites -copy -patch study/v2_16_sites.patch -expect fail \
+    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(16\)} \
+    [study_run v2_fewer_sites {V1A=0.30 V2A=0.40}]
+
+# ---- the area-optimal site count: at, one over, one under ----------------------
+case study.bound.at -copy -patch study/v1_15_sites.patch \
+    [study_run at {} {| imsac__fa_mirror_1_v1 | 15 | 23.9760 | 15 | yes |}]
+case study.bound.one_over -copy -patch study/v1_16_sites.patch \
+    [study_run one_over {} {MISS study imsac__fa_mirror_1_v1: 16 sites, the area-optimal site count is 15}]
+case study.bound.one_under -copy -patch study/v1_14_sites.patch -expect fail \
+    -match {FAIL study: imsac__fa_mirror_1_v1 has 14 sites, fewer than its area-optimal bound 15} \
+    [study_run one_under {}]
+case bound.fa_mirror_1 {tclsh flow/study/bound.tcl fa_mirror_1 | tee /dev/stderr | grep -qx 'bound imsac__fa_mirror_1 15'}
+case bound.inv_1 {tclsh flow/study/bound.tcl inv_1 | tee /dev/stderr | grep -qx 'bound imsac__inv_1 2'}
+case bound.unbalanced -copy -patch study/cdl_pfet_removed.patch -expect fail \
+    -match {FAIL bound fa_mirror_1: bound: \S+ holds 14 nfets and 13 pfets} \
+    {tclsh flow/study/bound.tcl fa_mirror_1}
+case bound.no_cell -expect fail -match {FAIL bound nokit_cell: cells: no definition} \
+    {tclsh flow/study/bound.tcl nokit_cell}
+
+# ---- inputs missing or garbled --------------------------------------------------
+case input.study.corner_missing -expect fail -match {FAIL study: no Liberty file for corner ss_100C_1v60} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/one.lib && tclsh flow/study/table.tcl $study_scratch/one.md tt_025C_1v80=$study_scratch/one.lib -- fa_mirror_1_v1"
+case input.study.garbled -expect fail -match {FAIL study: tt_025C_1v80: \S+ line 1: cannot parse} \
+    "mkdir -p $study_scratch && echo 'library ( \[' > $study_scratch/garbled.lib && tclsh flow/study/table.tcl $study_scratch/g.md tt_025C_1v80=$study_scratch/garbled.lib ss_100C_1v60=$study_scratch/garbled.lib -- fa_mirror_1_v1"
+case input.study.cell_missing -expect fail -match {FAIL study: tt_025C_1v80: .*has 0 groups cell\(imsac__fa_mirror_1_v2\)} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nov2.lib && sed -i 's/imsac__fa_mirror_1_v2/imsac__other/' $study_scratch/nov2.lib && tclsh flow/study/table.tcl $study_scratch/nov2.md tt_025C_1v80=$study_scratch/nov2.lib ss_100C_1v60=$study_scratch/nov2.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+case input.study.load_missing -expect fail -match {FAIL study: tt_025C_1v80: imsac__fa_mirror_1_v1 A->SUM cell_rise index_2 has no point 0.0171} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/load.lib && sed -i 's/0.002924, 0.0171/0.002924, 0.0172/' $study_scratch/load.lib && tclsh flow/study/table.tcl $study_scratch/load.md tt_025C_1v80=$study_scratch/load.lib ss_100C_1v60=$study_scratch/load.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+case input.study.not_a_variant -expect fail -match {FAIL study: inv_1 is not a variant} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nv.lib && tclsh flow/study/table.tcl $study_scratch/nv.md tt_025C_1v80=$study_scratch/nv.lib ss_100C_1v60=$study_scratch/nv.lib -- inv_1"

@@ -163,6 +163,12 @@ The table below states it; a test compares each row with the file.
 | `device_length` | `0.15` |
 | `nfet_min_width` | `0.36` |
 | `pfet_min_width` | `0.42` |
+| `poly_width` | `0.15` |
+| `poly_spacing` | `0.21` |
+| `licon_width` | `0.17` |
+| `licon_gate_spacing` | `0.05` |
+| `diff_licon_enclosure` | `0.04` |
+| `diff_spacing` | `0.27` |
 | `corners` | `tt_025C_1v80 ss_100C_1v60` |
 | `corner_tt_025C_1v80` | `section tt temperature 25  supply 1.80 rc nom` |
 | `corner_ss_100C_1v60` | `section ss temperature 100 supply 1.60 rc max` |
@@ -188,6 +194,8 @@ The table below states it; a test compares each row with the file.
 | `max_capacitance` | `0.1` |
 | `verilog_delay_transition` | `0.1225` |
 | `verilog_delay_load` | `0.002924` |
+| `study_input_transition` | `0.1225` |
+| `study_output_loads` | `0.002924 0.0171` |
 | `sim_vector_period` | `5.0` |
 | `sim_settle_time` | `4.5` |
 | `sim_input_transition` | `0.1` |

@@ -1,0 +1,82 @@
+# Area-optimal site counts
+
+The least number of sites any layout of a cell can take when its devices
+stand in one row of gate columns, each column one nfet under one pfet on a
+common poly line. `tclsh flow/study/bound.tcl CELL` derives it from the
+cell's hand-written CDL and the template's front-end rules; `make study`
+prints it beside each variant, and each variant over it is a miss on
+UNMET.md.
+
+## The reasoning
+
+1. **Gate columns.** One column per nfet. The CDL must hold as many pfets,
+   since each column holds one of each.
+2. **Diffusion strips.** Each strip is one unbroken diffusion, so the nfets
+   of a strip follow an Euler trail of the nfet source/drain graph (nodes
+   are nets, each device an edge). A connected part of that graph with k
+   nodes of odd degree needs max(1, k/2) trails. No ordering does with
+   fewer strips. Each break between two strips costs the diffusion spacing.
+3. **Contacts between gates.** A node inside a strip needs a contact unless
+   it is an internal series node. Such a node has degree 2, is not a port
+   and is no device's gate. There two gates may stand at poly spacing; every
+   other node between two gates takes a contact at
+   `2 x licon_gate_spacing + licon_width`. A column holds an nfet and a
+   pfet, so only positions where both networks have such nodes may go
+   uncontacted. The bound counts the smaller of the two networks' numbers.
+4. **Strip ends and cell edges.** Each strip end is a contact: it reaches
+   `licon_gate_spacing + licon_width + diff_licon_enclosure` past its gate.
+   Each side edge keeps half the diffusion spacing, so that any two cells
+   abut.
+5. **Pins.** Each signal pin covers one li1 track crossing. A column of
+   x tracks holds one crossing for each y track between the rails (7), so
+   pins bind only when a cell has more than 7 per column of sites.
+
+Width = columns x poly_width + contacted x (2 licon_gate_spacing +
+licon_width) + uncontacted x poly_spacing + 2 strips x end + (strips - 1 +
+1) x diff_spacing. The bound is that width over the site width, rounded up.
+
+The rule values are the template's (`poly_width` 0.15 poly.1a,
+`poly_spacing` 0.21 poly.2, `licon_width` 0.17 licon.1,
+`licon_gate_spacing` 0.05 licon.11 at a standard-cell gate,
+`diff_licon_enclosure` 0.04 licon.5a, `diff_spacing` 0.27 difftap.3). They
+are the values of the kit's design rules as Magic's drc(full) style holds
+them.
+
+## imsac__fa_mirror_1: 15 sites
+
+Output of `tclsh flow/study/bound.tcl fa_mirror_1`:
+
+```
+imsac__fa_mirror_1: 14 gate columns, 2 diffusion strips
+  series nodes that need no contact: nfet {nc1 ns1 ns2}, pfet {pc1 ps1 ps2}: 3
+  contacted nodes between gates: 9 (14 gates - 2 strips - 3)
+  width 6.740 um = 14 x 0.15 gates + 9 x 0.27 contacts + 3 x 0.21 spaces + 4 x 0.260 strip ends + 1 breaks and 2 half edges x 0.27
+  pins: 5 signal pins, 7 li1 y tracks between the rails: 1 x track(s)
+bound imsac__fa_mirror_1 15
+```
+
+- The nfet graph is one connected part with four odd nodes:
+  - VGND, degree 9;
+  - nc2, degree 3;
+  - COUT and SUM, degree 1 each.
+
+  So the nfets need two strips and one break.
+- cbar and sbar have degree 2, but each is a gate (of the sum stage's cbar
+  nfet and of the inverters), so they take contacts.
+- The width is 6.74 um, 14.04 sites, so the bound is **15 sites**. The
+  pins do not bind: 5 pins, one column of tracks.
+
+### The variants against it
+
+Both variants take 17 sites, 2 over the bound (`make study`). The 1.03 um
+between their 7.77 um of drawn extent and the bound's 6.74 um comes from
+four places:
+
+| cause | um |
+| --- | ---: |
+| Magic's gencell draws each source/drain contact 0.06 from its gate where the standard-cell rule (licon.11) allows 0.05: a shared contact pitch of 0.44, not 0.42, over 12 nodes | 0.24 |
+| gencell draws a contact at every source and drain, so the three series nodes nc1, ns1, ns2 stand at 0.44, not at poly spacing (0.36) | 0.24 |
+| cbar and sbar each need an li1 line from the nfet contact to the pfet contact; each line keeps li.3 (0.17) from the stubs of the two gates beside it, which widens each column by 0.24 | 0.48 |
+| each strip end draws its diffusion 0.145 past the contact centre where 0.125 would do; SUM's li1 line stands 0.01 beyond the diffusion's edge margin | 0.07 |
+
+These misses stay on UNMET.md.
