@@ -74,9 +74,9 @@ four places:
 
 | cause | um |
 | --- | ---: |
-| Magic's gencell draws each source/drain contact 0.06 from its gate where the standard-cell rule (licon.11) allows 0.05: a shared contact pitch of 0.44, not 0.42, over 12 nodes | 0.24 |
+| Magic's gencell draws each source/drain contact 0.06 from its gate, where the standard-cell rule (licon.11) allows 0.05: gates stand 0.44 apart across a contact, not 0.42, at the 9 contacted nodes | 0.18 |
 | gencell draws a contact at every source and drain, so the three series nodes nc1, ns1, ns2 stand at 0.44, not at poly spacing (0.36) | 0.24 |
 | cbar and sbar each need an li1 line from the nfet contact to the pfet contact; each line keeps li.3 (0.17) from the stubs of the two gates beside it, which widens each column by 0.24 | 0.48 |
-| each strip end draws its diffusion 0.145 past the contact centre where 0.125 would do; SUM's li1 line stands 0.01 beyond the diffusion's edge margin | 0.07 |
+| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26 (0.05 + 0.17 + 0.04), at 4 ends; SUM's li1 line needs 0.01 more edge margin than the diffusion | 0.13 |
 
 These misses stay on UNMET.md.
