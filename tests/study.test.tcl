@@ -67,3 +67,50 @@ case input.study.load_missing -expect fail -match {FAIL study: tt_025C_1v80: ims
     "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/load.lib && sed -i 's/0.002924, 0.0171/0.002924, 0.0172/' $study_scratch/load.lib && tclsh flow/study/table.tcl $study_scratch/load.md tt_025C_1v80=$study_scratch/load.lib ss_100C_1v60=$study_scratch/load.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
 case input.study.not_a_variant -expect fail -match {FAIL study: inv_1 is not a variant} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nv.lib && tclsh flow/study/table.tcl $study_scratch/nv.md tt_025C_1v80=$study_scratch/nv.lib ss_100C_1v60=$study_scratch/nv.lib -- inv_1"
+
+# ---- study-check: each D_cell within max(5 %, 2 ps) of the bench --------------
+case gate.study.check {make study-check}
+
+# A table and the two corners' bench outputs filled with the given values;
+# the bench gives 0.4 and 0.5 ns at tt, 0.6 and 0.7 ns at ss unless told.
+proc study_check_case {name expect match table_values {tt_values {}} {ss_values {}}} {
+    set dir $::study_scratch/check/$name
+    set command "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $dir/table.md $table_values"
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/tt.txt $tt_values"
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/ss.txt TEMP=100 SUPPLY=1.6 D1=6.0e-10 D2=7.0e-10 $ss_values"
+    append command " && tclsh flow/study/check.tcl $dir/table.md tt_025C_1v80 fa_mirror_1_v1 $dir/tt.txt ss_100C_1v60 fa_mirror_1_v1 $dir/ss.txt"
+    if {$expect eq "pass"} {
+        case study.check.$name $command
+    } else {
+        case study.check.$name -expect fail -match $match $command
+    }
+}
+# Limit at tt, 0.0171 pF: max(0.05 x 0.5, 0.002) = 0.025 ns; one value past it
+# on each side while the other three hold.
+set over {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table %s ns, bench 0.5000 ns, difference 0.02\d+ > limit 0.0250}
+study_check_case equal pass {} {}
+study_check_case rel_above fail [format $over 0.5252] {TT2=0.5252}
+study_check_case rel_below fail [format $over 0.4748] {TT2=0.4748}
+study_check_case rel_inside_above pass {} {TT2=0.5248}
+study_check_case rel_inside_below pass {} {TT2=0.4752}
+# Limit 2 ps where 5 % is less: a bench value of 0.03 ns at ss, 0.002924 pF.
+set abs_over {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: table %s ns, bench 0.0300 ns, difference 0.002\d+ > limit 0.0020}
+study_check_case abs_above fail [format $abs_over 0.0321] {SS1=0.0321} {} {D1=3.0e-11}
+study_check_case abs_below fail [format $abs_over 0.0279] {SS1=0.0279} {} {D1=3.0e-11}
+study_check_case abs_inside pass {} {SS1=0.0319} {} {D1=3.0e-11}
+# A table that took the least arc, or half the delay, at one point.
+study_check_case min_for_max fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: table 0.1600 ns} {TT1=0.1600}
+study_check_case halved fail {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0.3500 ns} {SS2=0.3500}
+# The bench's run read back: a tt corner run at ss conditions, fewer delays,
+# a missing D_cell line, an ngspice error.
+study_check_case ran_at_ss fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice ran at deck_temperature 100, the corner's name gives 25} {} {TEMP=100 SUPPLY=1.6}
+study_check_case fewer_delays fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: the bench printed no D_cell over 36 delays at load 0.002924 pF} {} {COUNT=35}
+case study.check.log_missing -expect fail -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice log \S+ is missing} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/lm/table.md && tclsh flow/study/check.tcl $study_scratch/check/lm/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/lm/none.txt"
+case study.check.ngspice_error -expect fail -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice reported: Error: measure sr1} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ne/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ne/tt.txt && echo 'Error: measure sr1 failed' >> $study_scratch/check/ne/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/ne/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/ne/tt.txt"
+case study.check.table_garbled -expect fail -match {FAIL study-check table: \S+: 'x0.4' in column 'D_cell tt_025C_1v80, 0.002924 pF \(ns\)'} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/tg/table.md TT1=x0.4 && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/tg/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/tg/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/tg/tt.txt"
+case study.check.bench_load_changed -copy -patch study/dcell_bench_load.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench \S+ holds transition 0.1225 ns and loads 0.002924 0.0172 pF, the template's study points are 0.1225 ns and 0.002924 0.0171 pF} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bl/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bl/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bl/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bl/tt.txt"

@@ -1,0 +1,225 @@
+* D_cell bench for the study table: every arc of a full adder (ports A B
+* CIN VGND VNB VPB VPWR COUT SUM), hand-written for the study's check
+* (make study-check); it shares no code with the characterizer or the
+* study table. The study substitutes the variant's name for @CELL@;
+* char/resim_deck.tcl prepends the corner's header (.lib, .temp, .param
+* supply from the corner's name, .include of the re-simulation's own
+* extraction).
+*
+* D_cell is the largest delay of any output edge that any input edge causes,
+* at input transition 0.1225 ns (a 20-80 % time, so the ramp takes
+* tr/0.6) and at each of the study's two loads, 2.924 fF and 17.1 fF: the
+* template's study_input_transition and study_output_loads, written here
+* again so that a wrong template value cannot reach both. Each input in
+* turn rises at 2 ns and falls at 12 ns with the two others held in each of
+* their four states; SUM switches on every edge, COUT where the two held
+* inputs differ. ngspice's vecmax takes the largest of the delays.
+.param tr=0.1225n cl1=2.924f cl2=17.1f
+VDD vdd 0 {supply}
+
+* instance 1: A switches, B=0 CIN=0, load cl1
+V1 in1 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X1 in1 0 0 0 0 vdd vdd cout1 sum1 @CELL@
+CC1 cout1 0 {cl1}
+CS1 sum1 0 {cl1}
+* instance 2: A switches, B=0 CIN=1, load cl1
+V2 in2 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X2 in2 0 vdd 0 0 vdd vdd cout2 sum2 @CELL@
+CC2 cout2 0 {cl1}
+CS2 sum2 0 {cl1}
+* instance 3: A switches, B=1 CIN=0, load cl1
+V3 in3 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X3 in3 vdd 0 0 0 vdd vdd cout3 sum3 @CELL@
+CC3 cout3 0 {cl1}
+CS3 sum3 0 {cl1}
+* instance 4: A switches, B=1 CIN=1, load cl1
+V4 in4 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X4 in4 vdd vdd 0 0 vdd vdd cout4 sum4 @CELL@
+CC4 cout4 0 {cl1}
+CS4 sum4 0 {cl1}
+* instance 5: B switches, A=0 CIN=0, load cl1
+V5 in5 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X5 0 in5 0 0 0 vdd vdd cout5 sum5 @CELL@
+CC5 cout5 0 {cl1}
+CS5 sum5 0 {cl1}
+* instance 6: B switches, A=0 CIN=1, load cl1
+V6 in6 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X6 0 in6 vdd 0 0 vdd vdd cout6 sum6 @CELL@
+CC6 cout6 0 {cl1}
+CS6 sum6 0 {cl1}
+* instance 7: B switches, A=1 CIN=0, load cl1
+V7 in7 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X7 vdd in7 0 0 0 vdd vdd cout7 sum7 @CELL@
+CC7 cout7 0 {cl1}
+CS7 sum7 0 {cl1}
+* instance 8: B switches, A=1 CIN=1, load cl1
+V8 in8 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X8 vdd in8 vdd 0 0 vdd vdd cout8 sum8 @CELL@
+CC8 cout8 0 {cl1}
+CS8 sum8 0 {cl1}
+* instance 9: CIN switches, A=0 B=0, load cl1
+V9 in9 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X9 0 0 in9 0 0 vdd vdd cout9 sum9 @CELL@
+CC9 cout9 0 {cl1}
+CS9 sum9 0 {cl1}
+* instance 10: CIN switches, A=0 B=1, load cl1
+V10 in10 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X10 0 vdd in10 0 0 vdd vdd cout10 sum10 @CELL@
+CC10 cout10 0 {cl1}
+CS10 sum10 0 {cl1}
+* instance 11: CIN switches, A=1 B=0, load cl1
+V11 in11 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X11 vdd 0 in11 0 0 vdd vdd cout11 sum11 @CELL@
+CC11 cout11 0 {cl1}
+CS11 sum11 0 {cl1}
+* instance 12: CIN switches, A=1 B=1, load cl1
+V12 in12 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X12 vdd vdd in12 0 0 vdd vdd cout12 sum12 @CELL@
+CC12 cout12 0 {cl1}
+CS12 sum12 0 {cl1}
+* instance 13: A switches, B=0 CIN=0, load cl2
+V13 in13 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X13 in13 0 0 0 0 vdd vdd cout13 sum13 @CELL@
+CC13 cout13 0 {cl2}
+CS13 sum13 0 {cl2}
+* instance 14: A switches, B=0 CIN=1, load cl2
+V14 in14 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X14 in14 0 vdd 0 0 vdd vdd cout14 sum14 @CELL@
+CC14 cout14 0 {cl2}
+CS14 sum14 0 {cl2}
+* instance 15: A switches, B=1 CIN=0, load cl2
+V15 in15 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X15 in15 vdd 0 0 0 vdd vdd cout15 sum15 @CELL@
+CC15 cout15 0 {cl2}
+CS15 sum15 0 {cl2}
+* instance 16: A switches, B=1 CIN=1, load cl2
+V16 in16 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X16 in16 vdd vdd 0 0 vdd vdd cout16 sum16 @CELL@
+CC16 cout16 0 {cl2}
+CS16 sum16 0 {cl2}
+* instance 17: B switches, A=0 CIN=0, load cl2
+V17 in17 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X17 0 in17 0 0 0 vdd vdd cout17 sum17 @CELL@
+CC17 cout17 0 {cl2}
+CS17 sum17 0 {cl2}
+* instance 18: B switches, A=0 CIN=1, load cl2
+V18 in18 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X18 0 in18 vdd 0 0 vdd vdd cout18 sum18 @CELL@
+CC18 cout18 0 {cl2}
+CS18 sum18 0 {cl2}
+* instance 19: B switches, A=1 CIN=0, load cl2
+V19 in19 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X19 vdd in19 0 0 0 vdd vdd cout19 sum19 @CELL@
+CC19 cout19 0 {cl2}
+CS19 sum19 0 {cl2}
+* instance 20: B switches, A=1 CIN=1, load cl2
+V20 in20 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X20 vdd in20 vdd 0 0 vdd vdd cout20 sum20 @CELL@
+CC20 cout20 0 {cl2}
+CS20 sum20 0 {cl2}
+* instance 21: CIN switches, A=0 B=0, load cl2
+V21 in21 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X21 0 0 in21 0 0 vdd vdd cout21 sum21 @CELL@
+CC21 cout21 0 {cl2}
+CS21 sum21 0 {cl2}
+* instance 22: CIN switches, A=0 B=1, load cl2
+V22 in22 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X22 0 vdd in22 0 0 vdd vdd cout22 sum22 @CELL@
+CC22 cout22 0 {cl2}
+CS22 sum22 0 {cl2}
+* instance 23: CIN switches, A=1 B=0, load cl2
+V23 in23 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X23 vdd 0 in23 0 0 vdd vdd cout23 sum23 @CELL@
+CC23 cout23 0 {cl2}
+CS23 sum23 0 {cl2}
+* instance 24: CIN switches, A=1 B=1, load cl2
+V24 in24 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X24 vdd vdd in24 0 0 vdd vdd cout24 sum24 @CELL@
+CC24 cout24 0 {cl2}
+CS24 sum24 0 {cl2}
+
+.control
+set num_threads=1
+tran 1p 24n 0 2p
+* Delays are taken at half the supply, read back from the run.
+let half = v(deck_supply)[0] / 2
+meas tran sr1 trig v(in1) val=$&half rise=1 targ v(sum1) val=$&half cross=1
+meas tran sf1 trig v(in1) val=$&half fall=1 targ v(sum1) val=$&half cross=2
+meas tran sr2 trig v(in2) val=$&half rise=1 targ v(sum2) val=$&half cross=1
+meas tran cr2 trig v(in2) val=$&half rise=1 targ v(cout2) val=$&half cross=1
+meas tran sf2 trig v(in2) val=$&half fall=1 targ v(sum2) val=$&half cross=2
+meas tran cf2 trig v(in2) val=$&half fall=1 targ v(cout2) val=$&half cross=2
+meas tran sr3 trig v(in3) val=$&half rise=1 targ v(sum3) val=$&half cross=1
+meas tran cr3 trig v(in3) val=$&half rise=1 targ v(cout3) val=$&half cross=1
+meas tran sf3 trig v(in3) val=$&half fall=1 targ v(sum3) val=$&half cross=2
+meas tran cf3 trig v(in3) val=$&half fall=1 targ v(cout3) val=$&half cross=2
+meas tran sr4 trig v(in4) val=$&half rise=1 targ v(sum4) val=$&half cross=1
+meas tran sf4 trig v(in4) val=$&half fall=1 targ v(sum4) val=$&half cross=2
+meas tran sr5 trig v(in5) val=$&half rise=1 targ v(sum5) val=$&half cross=1
+meas tran sf5 trig v(in5) val=$&half fall=1 targ v(sum5) val=$&half cross=2
+meas tran sr6 trig v(in6) val=$&half rise=1 targ v(sum6) val=$&half cross=1
+meas tran cr6 trig v(in6) val=$&half rise=1 targ v(cout6) val=$&half cross=1
+meas tran sf6 trig v(in6) val=$&half fall=1 targ v(sum6) val=$&half cross=2
+meas tran cf6 trig v(in6) val=$&half fall=1 targ v(cout6) val=$&half cross=2
+meas tran sr7 trig v(in7) val=$&half rise=1 targ v(sum7) val=$&half cross=1
+meas tran cr7 trig v(in7) val=$&half rise=1 targ v(cout7) val=$&half cross=1
+meas tran sf7 trig v(in7) val=$&half fall=1 targ v(sum7) val=$&half cross=2
+meas tran cf7 trig v(in7) val=$&half fall=1 targ v(cout7) val=$&half cross=2
+meas tran sr8 trig v(in8) val=$&half rise=1 targ v(sum8) val=$&half cross=1
+meas tran sf8 trig v(in8) val=$&half fall=1 targ v(sum8) val=$&half cross=2
+meas tran sr9 trig v(in9) val=$&half rise=1 targ v(sum9) val=$&half cross=1
+meas tran sf9 trig v(in9) val=$&half fall=1 targ v(sum9) val=$&half cross=2
+meas tran sr10 trig v(in10) val=$&half rise=1 targ v(sum10) val=$&half cross=1
+meas tran cr10 trig v(in10) val=$&half rise=1 targ v(cout10) val=$&half cross=1
+meas tran sf10 trig v(in10) val=$&half fall=1 targ v(sum10) val=$&half cross=2
+meas tran cf10 trig v(in10) val=$&half fall=1 targ v(cout10) val=$&half cross=2
+meas tran sr11 trig v(in11) val=$&half rise=1 targ v(sum11) val=$&half cross=1
+meas tran cr11 trig v(in11) val=$&half rise=1 targ v(cout11) val=$&half cross=1
+meas tran sf11 trig v(in11) val=$&half fall=1 targ v(sum11) val=$&half cross=2
+meas tran cf11 trig v(in11) val=$&half fall=1 targ v(cout11) val=$&half cross=2
+meas tran sr12 trig v(in12) val=$&half rise=1 targ v(sum12) val=$&half cross=1
+meas tran sf12 trig v(in12) val=$&half fall=1 targ v(sum12) val=$&half cross=2
+compose delays1 values $&sr1 $&sf1 $&sr2 $&cr2 $&sf2 $&cf2 $&sr3 $&cr3 $&sf3 $&cf3 $&sr4 $&sf4 $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&cr7 $&sf7 $&cf7 $&sr8 $&sf8 $&sr9 $&sf9 $&sr10 $&cr10 $&sf10 $&cf10 $&sr11 $&cr11 $&sf11 $&cf11 $&sr12 $&sf12
+let dcell1 = vecmax(delays1)
+echo "DCELL cl1 $&dcell1 of 36 delays"
+meas tran sr13 trig v(in13) val=$&half rise=1 targ v(sum13) val=$&half cross=1
+meas tran sf13 trig v(in13) val=$&half fall=1 targ v(sum13) val=$&half cross=2
+meas tran sr14 trig v(in14) val=$&half rise=1 targ v(sum14) val=$&half cross=1
+meas tran cr14 trig v(in14) val=$&half rise=1 targ v(cout14) val=$&half cross=1
+meas tran sf14 trig v(in14) val=$&half fall=1 targ v(sum14) val=$&half cross=2
+meas tran cf14 trig v(in14) val=$&half fall=1 targ v(cout14) val=$&half cross=2
+meas tran sr15 trig v(in15) val=$&half rise=1 targ v(sum15) val=$&half cross=1
+meas tran cr15 trig v(in15) val=$&half rise=1 targ v(cout15) val=$&half cross=1
+meas tran sf15 trig v(in15) val=$&half fall=1 targ v(sum15) val=$&half cross=2
+meas tran cf15 trig v(in15) val=$&half fall=1 targ v(cout15) val=$&half cross=2
+meas tran sr16 trig v(in16) val=$&half rise=1 targ v(sum16) val=$&half cross=1
+meas tran sf16 trig v(in16) val=$&half fall=1 targ v(sum16) val=$&half cross=2
+meas tran sr17 trig v(in17) val=$&half rise=1 targ v(sum17) val=$&half cross=1
+meas tran sf17 trig v(in17) val=$&half fall=1 targ v(sum17) val=$&half cross=2
+meas tran sr18 trig v(in18) val=$&half rise=1 targ v(sum18) val=$&half cross=1
+meas tran cr18 trig v(in18) val=$&half rise=1 targ v(cout18) val=$&half cross=1
+meas tran sf18 trig v(in18) val=$&half fall=1 targ v(sum18) val=$&half cross=2
+meas tran cf18 trig v(in18) val=$&half fall=1 targ v(cout18) val=$&half cross=2
+meas tran sr19 trig v(in19) val=$&half rise=1 targ v(sum19) val=$&half cross=1
+meas tran cr19 trig v(in19) val=$&half rise=1 targ v(cout19) val=$&half cross=1
+meas tran sf19 trig v(in19) val=$&half fall=1 targ v(sum19) val=$&half cross=2
+meas tran cf19 trig v(in19) val=$&half fall=1 targ v(cout19) val=$&half cross=2
+meas tran sr20 trig v(in20) val=$&half rise=1 targ v(sum20) val=$&half cross=1
+meas tran sf20 trig v(in20) val=$&half fall=1 targ v(sum20) val=$&half cross=2
+meas tran sr21 trig v(in21) val=$&half rise=1 targ v(sum21) val=$&half cross=1
+meas tran sf21 trig v(in21) val=$&half fall=1 targ v(sum21) val=$&half cross=2
+meas tran sr22 trig v(in22) val=$&half rise=1 targ v(sum22) val=$&half cross=1
+meas tran cr22 trig v(in22) val=$&half rise=1 targ v(cout22) val=$&half cross=1
+meas tran sf22 trig v(in22) val=$&half fall=1 targ v(sum22) val=$&half cross=2
+meas tran cf22 trig v(in22) val=$&half fall=1 targ v(cout22) val=$&half cross=2
+meas tran sr23 trig v(in23) val=$&half rise=1 targ v(sum23) val=$&half cross=1
+meas tran cr23 trig v(in23) val=$&half rise=1 targ v(cout23) val=$&half cross=1
+meas tran sf23 trig v(in23) val=$&half fall=1 targ v(sum23) val=$&half cross=2
+meas tran cf23 trig v(in23) val=$&half fall=1 targ v(cout23) val=$&half cross=2
+meas tran sr24 trig v(in24) val=$&half rise=1 targ v(sum24) val=$&half cross=1
+meas tran sf24 trig v(in24) val=$&half fall=1 targ v(sum24) val=$&half cross=2
+compose delays2 values $&sr13 $&sf13 $&sr14 $&cr14 $&sf14 $&cf14 $&sr15 $&cr15 $&sf15 $&cf15 $&sr16 $&sf16 $&sr17 $&sf17 $&sr18 $&cr18 $&sf18 $&cf18 $&sr19 $&cr19 $&sf19 $&cf19 $&sr20 $&sf20 $&sr21 $&sf21 $&sr22 $&cr22 $&sf22 $&cf22 $&sr23 $&cr23 $&sf23 $&cf23 $&sr24 $&sf24
+let dcell2 = vecmax(delays2)
+echo "DCELL cl2 $&dcell2 of 36 delays"
+.endc
+.end

@@ -1,0 +1,42 @@
+# ---- the study table (issue 6, item 7) -------------------------------------
+# study   each variant's sites, area, area-optimal site count and D_cell at each
+#         corner, from the variants' extraction characterized at the study's
+#         input transition and loads (the template's study_* keys)
+# bound   the area-optimal site count of each adder with variants
+STUDY_LIBS := $(foreach k,$(CORNERS),$(BUILD)/study/lib/imsac__$(k).lib)
+STUDY_BASES = $(sort $(foreach v,$(VARIANTS),$(shell tclsh flow/cells.tcl schematic $(v))))
+
+.PHONY: study bound
+
+$(STUDY_LIBS) &: $(foreach c,$(VARIANTS),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
+	tclsh char/characterize.tcl -cells "$(VARIANTS)" \
+	    -transitions "$(shell tclsh tech/template.tcl study_input_transition)" \
+	    -loads "$(shell tclsh tech/template.tcl study_output_loads)" \
+	    $(BUILD)/pex $(BUILD)/study/char $(BUILD)/study/lib
+
+study: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
+	tclsh flow/study/table.tcl $(BUILD)/study/table.md \
+	    $(foreach k,$(CORNERS),$(k)=$(BUILD)/study/lib/imsac__$(k).lib) -- $(VARIANTS)
+
+bound:
+	@for c in $(STUDY_BASES); do tclsh flow/study/bound.tcl $$c || exit 1; done
+
+# study-check  each D_cell of the table against the hand-written D_cell bench
+#              of the variant's base (cells/<base>/dcell.sp), run on the
+#              re-simulation's own extraction at each corner
+define STUDY_CHECK_RUN
+$(BUILD)/study/check/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice cells/$(shell tclsh flow/cells.tcl schematic $(2))/dcell.sp \
+        char/resim_deck.tcl char/corner_name.tcl
+	mkdir -p $(BUILD)/study/check/$(1)
+	sed 's/@CELL@/imsac__$(2)/' cells/$(shell tclsh flow/cells.tcl schematic $(2))/dcell.sp > $(BUILD)/study/check/$(1)/$(2).bench.sp
+	tclsh char/resim_deck.tcl $(1) $$< $(BUILD)/study/check/$(1)/$(2).bench.sp $(BUILD)/study/check/$(1)/$(2).sp
+	@timeout 900 ngspice -b $(BUILD)/study/check/$(1)/$(2).sp >$$@.run 2>&1 \
+	    || { echo "FAIL study-check $(1) imsac__$(2): ngspice failed (log $$@.run)"; exit 1; }
+	mv $$@.run $$@
+endef
+$(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(eval $(call STUDY_CHECK_RUN,$(k),$(v)))))
+
+.PHONY: study-check
+study-check: study $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(BUILD)/study/check/$(k)/$(v).log))
+	tclsh flow/study/check.tcl $(BUILD)/study/table.md \
+	    $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(k) $(v) $(BUILD)/study/check/$(k)/$(v).log))
