@@ -5,8 +5,7 @@ or not yet met, each with its reason. CI prints this file at the end of every
 run. No release is cut while it holds a row.
 
 ## Cells not yet built (the specification, Requirements, items 2 and 3)
-- fa_mirror_1 (28-transistor mirror adder): not drawn yet; the template, tap and inv_1 come first (issue 2).
-- fa_tg_1 (transmission-gate adder): not drawn yet, same reason.
+- fa_tg_1 (transmission-gate adder): not drawn yet; fa_mirror_1 came first (issue 6), fa_tg_1 is issue 7.
 - ha_1: not drawn yet, same reason.
 - fill_1, fill_2: not drawn yet; the routed block uses taps as filler meanwhile.
 - tie-high/tie-low cell: not drawn yet; the block is a structural netlist without synthesis meanwhile.
@@ -14,15 +13,20 @@ run. No release is cut while it holds a row.
 - fa_xnor_1 (XOR/XNOR adder): not drawn yet.
 - maj3_1 and xor3_1 (split carry/sum pairs): not drawn yet.
 
+## Misses of the area-optimal site count (reports/bounds.md, `make study`)
+- imsac__fa_mirror_1_v1: 17 sites; the area-optimal site count of the 28-transistor mirror adder is 15. The 1.03 um over the bound's 6.74 um: Magic's gencell draws every source/drain contact 0.06 from its gate, where licon.11 allows 0.05 at a standard-cell gate (0.18 um); it draws a contact at the series nodes nc1, ns1, ns2 too, which the rules would let stand at poly spacing (0.24 um); cbar and sbar each need an li1 line from the nfet to the pfet contact, which widens their columns by 0.24 um each (0.48 um); strip ends and SUM's li1 line (0.13 um).
+- imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
+- imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
+
 ## Rows of the specification not yet built
-- Requirements, item 4: two legal variants per adder (device order or wiring): no adder exists yet.
+- Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1 has two (imsac__fa_mirror_1_v1, _v2); fa_tg_1 and fa_xnor_1 are not drawn.
 - Requirements, item 5: the sensitivity flow (coupling caps cut by 10% in a copy, S(n,m), single-net screen, pair perturbation, W buckets, Spearman rank correlation between variants, top-10 capture ratio): not built.
 - Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
 - Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
 - Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
 - Acceptance: an OpenROAD block that uses every cell: the block uses the two cells that exist (tap, inv_1), not the other ten.
 - Acceptance: planted patches: the inner carry-bar node of fa_mirror_1 cut; SUM and COUT swapped in the subcircuit line; W reordered so pair scores enter with the wrong sign: not built (no adder, no W table).
-- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): not built.
+- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for fa_mirror_1's two variants (`make study`, reports/study.md); the variants of fa_tg_1 and fa_xnor_1 are not drawn.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
