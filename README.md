@@ -232,6 +232,34 @@ extracted from the layout). Flow steps are small scripts under `flow/`,
 one make target a step, each writing under `build/`, which is never
 committed.
 
+### The adders' row of gate columns
+
+`flow/magic/strip.tcl` draws a cell whose devices stand in one row of gate
+columns, one nfet under one pfet on a common poly line, as the mirror adder
+needs. A variant's `layout.tcl` gives:
+
+- its diffusion strips, each a list that alternates nodes and gates from
+  left to right (nfet names; each pfet node mirrors one);
+- where each gate's poly contact sits in the gap between the nfets and the
+  pfets;
+- the met1 line each input net runs on across the gap;
+- the li1 jogs;
+- the gate that carries each input pin.
+
+Gencell devices share a contact at 0.44 um pitch. Output nodes get li1 lines
+from the nfet to the pfet contact: inside a strip in a column widened by
+0.24 um, at a strip end just outside the contact. Internal nodes carry
+labels with the schematic's names, so that extracted nets match across
+variants.
+
+`tclsh flow/study/bound.tcl CELL` (`make bound`) derives the area-optimal
+site count from the cell's CDL and the template's front-end rules. The
+reasoning is in `reports/bounds.md`. `make study` prints the study table:
+each variant's sites, area, that bound, and D_cell at tt and ss at the
+template's study input transition and two loads, with the arc that sets it.
+`make study-check` compares each D_cell with a hand-written bench of every
+adder arc (`cells/<base>/dcell.sp`) on the re-simulation's own extraction.
+
 ## Views
 
 | view | written by | notes |
