@@ -12,7 +12,11 @@
 # cell pin list is equivalent, every "Final result" says "Circuits match
 # uniquely.", no line says "Mismatch" (in any case), and every line after the
 # final result is one of the lines above.
-# usage: tclsh lvs.tcl ITEM REPORT ...   (pairs)
+# With -circuit, the report must also hold a circuit compared with the
+# layout cell LAYOUT on one side and SCHEMATIC on the other: netgen flattens
+# a subcell that has no partner of its name, and a variant is compared with
+# its base's subcircuit under another name (flow/lvs/schematics.tcl).
+# usage: tclsh lvs.tcl ?-circuit LAYOUT SCHEMATIC? ITEM REPORT ...
 source [file join [file dirname [info script]] verdict.tcl]
 
 namespace eval lvs {}
@@ -32,6 +36,7 @@ proc lvs::details {lines i} {
 # The reasons a report fails, in the order: property errors, other circuit
 # results, pin lists, final results, mismatches, lines not understood.
 proc lvs::judge {text} {
+    variable pairs {}
     set lines [split $text \n]
     set properties [dict create]    ;# cell -> details ("" when not given)
     set circuits {}
@@ -56,10 +61,12 @@ proc lvs::judge {text} {
         set listing ""
         if {$line eq "Subcircuit summary:"} {
             if {$awaiting} { lappend results "circuit $circuit: no result line" }
-            if {![regexp {^Circuit 1: (\S+)} [lindex $lines [incr i]] -> circuit]} {
+            if {![regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)} [lindex $lines [incr i]] -> circuit other]} {
                 set circuit "(unnamed)"
+                set other "(unnamed)"
             }
             lappend circuits $circuit
+            lappend pairs [list $circuit $other]
             set awaiting 1
             continue
         }
@@ -119,8 +126,22 @@ proc lvs::judge {text} {
     return [concat $reasons $tail]
 }
 
+# netgen's report cuts a circuit's name at this many characters.
+set lvs::name_width 32
+
 verdict::start "lvs"
-foreach {item report} $argv {
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set circuit {}
+    if {[lindex $arguments 0] eq "-circuit"} {
+        set arguments [lassign $arguments - layout schematic]
+        set circuit [list $layout $schematic]
+    }
+    set arguments [lassign $arguments item report]
+    if {$report eq ""} {
+        verdict::miss $item "no report named"
+        continue
+    }
     if {![file exists $report]} {
         verdict::miss $item "report missing"
         continue
@@ -131,10 +152,19 @@ foreach {item report} $argv {
         continue
     }
     set reasons [lvs::judge $text]
+    if {[llength $circuit] > 0} {
+        lassign $circuit layout schematic
+        if {max([string length $layout], [string length $schematic]) > $lvs::name_width} {
+            lappend reasons "cannot find circuit $layout against $schematic: netgen's report cuts names at $lvs::name_width characters"
+        } elseif {$circuit ni $lvs::pairs} {
+            lappend reasons "circuit $layout was not compared with $schematic (netgen flattens a subcell it cannot pair)"
+        }
+    }
     if {[llength $reasons] > 0} {
         verdict::miss $item [join $reasons "; "]
     } else {
-        verdict::hold $item "every circuit matches uniquely, no property errors, no mismatch"
+        set against [expr {[llength $circuit] > 0 ? ", [lindex $circuit 0] against [lindex $circuit 1]" : ""}]
+        verdict::hold $item "every circuit matches uniquely, no property errors, no mismatch$against"
     }
 }
 verdict::finish

@@ -1,13 +1,19 @@
 # LVS: Magic extraction against the hand-written CDL, with the kit's netgen
 # set-up: each logic cell alone, by position in a wrapper, and between taps
-# (the only place the tap's ties can be compared: it has no devices).
+# (the only place the tap's ties can be compared: it has no devices). A
+# variant's layout (imsac__<base>_v<n>) is compared with its base's
+# subcircuit, named on the schematic side; the set-up that schematics.tcl
+# writes equates the two, and the gate requires that pair in each report.
 .SECONDEXPANSION:
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 LVS_KINDS    := cell positional between_taps
+# The schematic folder of a cell: itself, or a variant's base.
+schematic_of  = $(shell tclsh flow/cells.tcl schematic $(1))
 
 .PHONY: lvs
 lvs: $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),$(BUILD)/lvs/$(c)/$(k).report))
-	tclsh flow/check/lvs.tcl $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),imsac__$(c)/$(k) $(BUILD)/lvs/$(c)/$(k).report))
+	tclsh flow/check/lvs.tcl $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),\
+	    -circuit imsac__$(c) imsac__$(call schematic_of,$(c)) imsac__$(c)/$(k) $(BUILD)/lvs/$(c)/$(k).report))
 
 $(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/lvs/$*/extract MODE=lvs \
@@ -20,20 +26,24 @@ $(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/%.done flow/magic/extrac
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract_row.log
 	cp $(BUILD)/lvs/$*/extract_row/imsac__$*__between_taps.spice $@
 
-$(BUILD)/lvs/%/schematics.done: $(BUILD)/lvs/%/layout.spice cells/$$*/imsac__$$*.cdl cells/tap/imsac__tap.cdl flow/lvs/schematics.tcl
-	tclsh flow/lvs/schematics.tcl $* $< $(BUILD)/lvs/$*
+$(BUILD)/lvs/%/schematics.done: $(BUILD)/lvs/%/layout.spice \
+        cells/$$(call schematic_of,$$*)/imsac__$$(call schematic_of,$$*).cdl cells/tap/imsac__tap.cdl \
+        flow/lvs/schematics.tcl flow/cells.tcl
+	tclsh flow/lvs/schematics.tcl $* $< $(BUILD)/lvs/$* $(NETGEN_SETUP)
 	touch $@
 
-NETGEN_LVS = timeout 600 netgen -batch lvs "$(1) $(2)" "$(3) $(2)" $(NETGEN_SETUP) $(4) >$(4:.report=.log) 2>&1
+# netgen on (layout file, layout cell) and (schematic file, schematic cell),
+# with the cell's own set-up; the report in $(5).
+NETGEN_LVS = timeout 600 netgen -batch lvs "$(1) $(2)" "$(3) $(4)" $(dir $(5))setup.tcl $(5) >$(5:.report=.log) 2>&1
 
-$(BUILD)/lvs/%/cell.report: $(BUILD)/lvs/%/layout.spice cells/$$*/imsac__$$*.cdl
-	$(call NETGEN_LVS,$<,imsac__$*,cells/$*/imsac__$*.cdl,$@)
+$(BUILD)/lvs/%/cell.report: $(BUILD)/lvs/%/schematics.done
+	$(call NETGEN_LVS,$(BUILD)/lvs/$*/layout.spice,imsac__$*,cells/$(call schematic_of,$*)/imsac__$(call schematic_of,$*).cdl,imsac__$(call schematic_of,$*),$@)
 
 $(BUILD)/lvs/%/positional.report: $(BUILD)/lvs/%/schematics.done
-	$(call NETGEN_LVS,$(BUILD)/lvs/$*/positional.layout.spice,imsac__$*__positional,$(BUILD)/lvs/$*/positional.schematic.spice,$@)
+	$(call NETGEN_LVS,$(BUILD)/lvs/$*/positional.layout.spice,imsac__$*__positional,$(BUILD)/lvs/$*/positional.schematic.spice,imsac__$*__positional,$@)
 
 $(BUILD)/lvs/%/between_taps.report: $(BUILD)/lvs/%/between_taps.layout.spice $(BUILD)/lvs/%/schematics.done
-	$(call NETGEN_LVS,$<,imsac__$*__between_taps,$(BUILD)/lvs/$*/between_taps.schematic.spice,$@)
+	$(call NETGEN_LVS,$<,imsac__$*__between_taps,$(BUILD)/lvs/$*/between_taps.schematic.spice,imsac__$*__between_taps,$@)
 
 # The W and L tolerance netgen holds after the kit's set-up, read back from
 # netgen for the template's transistor models, against netgen_wl_tolerance.
