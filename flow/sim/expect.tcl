@@ -3,7 +3,9 @@
 # usage: tclsh flow/sim/expect.tcl VERILOG OUT WORK
 # OUT gets one line a cell, vector and output: "CELL VECTOR OUTPUT 0|1".
 # The model is compiled with USE_POWER_PINS, supplies tied to 1 and 0; an
-# output of x or z, a missing line or a failed run is an error.
+# output of x or z, a missing line or a failed run is an error. A variant
+# (imsac__<base>_v<n>) has no module of its own: it is judged against its
+# base's, the module of its schematic.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
@@ -14,6 +16,7 @@ proc bench {cells} {
     set body {}
     foreach cell $cells {
         set name [dict get $cell name]
+        set module imsac__[dict get $cell schematic]
         set inputs [dict get $cell inputs]
         set outputs [dict keys [dict get $cell outputs]]
         set supplies [dict get $cell supplies]
@@ -30,7 +33,7 @@ proc bench {cells} {
                 lappend connections ".$port\(${name}_$port\)"
             }
         }
-        lappend lines "  $name u_$name ([join $connections {, }]);"
+        lappend lines "  $module u_$name ([join $connections {, }]);"
         foreach bits [vectors::all [llength $inputs]] {
             foreach input $inputs bit [split $bits ""] {
                 lappend body "    ${name}_$input = 1'b$bit;"
