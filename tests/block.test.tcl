@@ -28,10 +28,10 @@ case block.drt.log_missing -expect fail -match {FAIL block-drt .*router log miss
 case block.cells.tap_missing -expect fail \
     -match {FAIL block-cells imsac__tap: not used in the routed block} {
     grep -v ' imsac__tap ' build/block/imsac_block.def >build/tests/block_no_tap.def
-    tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl names)"
+    tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl library)"
 }
 case block.cells.def_missing -expect fail -match {FAIL block-cells .*routed DEF missing} {
-    tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl names)"
+    tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl library)"
 }
 
 # Place and route with a netlist naming a cell the library does not have.

@@ -2,7 +2,7 @@
 # lib/imsac.cdl and read by block LVS.
 case gate.cdl.regen {make regen-cdl}
 case cdl.regen.damaged -copy -patch lvs/block_nfet_w_above.patch -expect fail \
-    -match {FAIL regen-cdl lib/imsac.cdl: differs from build/cdl/imsac.cdl at line 9: committed 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.647 l=0.15', regenerated 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15'} \
+    -match {FAIL regen-cdl lib/imsac.cdl: differs from build/cdl/imsac.cdl at line 66: committed 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.647 l=0.15', regenerated 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15'} \
     {make regen-cdl}
 case cdl.regen.missing -copy -expect fail -match {FAIL regen-cdl lib/imsac.cdl: committed file missing} \
     {rm lib/imsac.cdl && make regen-cdl}

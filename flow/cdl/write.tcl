@@ -1,4 +1,4 @@
-# Write the library CDL: every cell's hand-written schematic
+# Write the library CDL: every library cell's hand-written schematic
 # (cells/<name>/imsac__<name>.cdl) in one file, in cell-name order, each
 # subcircuit line followed by a *.PININFO line of pin directions from
 # cells/<name>/cell.tcl, as the kit's merged CDL has one. The file begins
@@ -24,10 +24,10 @@ proc pininfo {cell ports} {
     return "*.PININFO [join $pins]"
 }
 
-set text "* imsac: the hand-written schematic of every cell, cells/<name>/imsac__<name>.cdl,\n"
+set text "* imsac: the hand-written schematic of every library cell, cells/<name>/imsac__<name>.cdl,\n"
 append text "* one after another, written by flow/cdl/write.tcl; none is extracted from layout.\n"
 append text "* *.PININFO gives each pin's direction: I input (supplies and wells too), O output.\n"
-foreach folder [cells::names] {
+foreach folder [cells::library] {
     set cell [cells::read $folder]
     set name [dict get $cell name]
     set path [file join $cells::root cells $folder $name.cdl]

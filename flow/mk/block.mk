@@ -10,7 +10,7 @@ LIB_DIR      ?= $(BUILD)/lib
 BLOCK_TLEF   := lib/imsac__nom.tlef
 BLOCK_CELL_LEF := lib/imsac.lef
 BLOCK_LEF    := $(BLOCK_TLEF) $(BLOCK_CELL_LEF)
-BLOCK_GDS_IN := $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
+BLOCK_GDS_IN := $(foreach c,$(LIBRARY),$(BUILD)/gds/imsac__$(c).gds)
 KLAYOUT_DECK := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 # RC corner of each corner, and the kit's OpenRCX rules of each RC corner.
 rc_of         = $(shell echo 'source tech/template.tcl; puts [dict get [template::get corner_$(1)] rc]' | tclsh)
@@ -44,7 +44,7 @@ block-drt: $(BLOCK)/imsac_block.def
 	tclsh flow/block/drt_check.tcl $(BLOCK)/pnr.log $(BLOCK)/drt.rpt
 
 block-cells: $(BLOCK)/imsac_block.def
-	tclsh flow/block/cells_check.tcl $< "$(CELLS)"
+	tclsh flow/block/cells_check.tcl $< "$(LIBRARY)"
 
 # ---- DRC of the merged GDS ---------------------------------------------------
 $(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl

@@ -1,5 +1,6 @@
-# Library CDL: every cell's hand-written schematic in one file
-# (flow/cdl/write.tcl); `library-cdl` copies it to lib/. Gate: regen-cdl
+# Library CDL: every library cell's hand-written schematic in one file
+# (flow/cdl/write.tcl); `library-cdl` copies it to lib/. Variants are not
+# library cells: they share their base's schematic. Gate: regen-cdl
 # (the committed CDL equals the regenerated one byte for byte). Block LVS
 # reads the committed lib/imsac.cdl.
 CDL_LIB := lib/imsac.cdl
@@ -7,7 +8,7 @@ CDL_LIB := lib/imsac.cdl
 .PHONY: cdl library-cdl regen-cdl
 cdl: $(BUILD)/cdl/imsac.cdl
 
-$(BUILD)/cdl/imsac.cdl: $(foreach c,$(CELLS),cells/$(c)/imsac__$(c).cdl cells/$(c)/cell.tcl) \
+$(BUILD)/cdl/imsac.cdl: $(foreach c,$(LIBRARY),cells/$(c)/imsac__$(c).cdl cells/$(c)/cell.tcl) \
         flow/cdl/write.tcl flow/cells.tcl
 	tclsh flow/cdl/write.tcl $@
 

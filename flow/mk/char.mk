@@ -64,7 +64,7 @@ resim: $(foreach k,$(CORNERS),$(foreach c,$(LOGIC),$(BUILD)/resim/$(k)/$(c).log)
 
 lib-sta:
 	mkdir -p $(BUILD)/lib-sta
-	@LIBS="$(COMMITTED_LIBS)" CELLS="$(CELLS)" timeout 300 sta -no_init -no_splash -exit char/sta_read.tcl \
+	@LIBS="$(COMMITTED_LIBS)" CELLS="$(LIBRARY)" timeout 300 sta -no_init -no_splash -exit char/sta_read.tcl \
 	    >$(BUILD)/lib-sta/sta.log 2>&1; status=$$?; cat $(BUILD)/lib-sta/sta.log; \
 	if [ $$status -ne 0 ] || grep -qi 'warning\|error' $(BUILD)/lib-sta/sta.log \
 	    || ! grep -q '^imsac: done' $(BUILD)/lib-sta/sta.log; then \

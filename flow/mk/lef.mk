@@ -1,5 +1,6 @@
-# LEF view: Magic's `lef write` on each cell's GDS, joined into one library
-# LEF; `library-lef` copies it to lib/. Gates: regen-lef (the committed LEF
+# LEF view: Magic's `lef write` on each library cell's GDS (variants are
+# not library cells), joined into one library LEF; `library-lef` copies it
+# to lib/. Gates: regen-lef (the committed LEF
 # equals the regenerated one byte for byte) and lef-pins (every pin rect lies
 # on the layout's shape of its net, read from the GDS with KLayout).
 # Technology LEF: written from the template (`tlef`), copied to lib/ by
@@ -13,15 +14,15 @@ TLEF_LAYERS := $(shell tclsh tech/template.tcl tlef_layers)
 .PHONY: lef library-lef regen-lef lef-pins tlef library-tlef regen-tlef tlef-hs tlef-kit
 lef: $(BUILD)/lef/imsac.lef
 
-$(BUILD)/lef/cells.done: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds) flow/lef/lef.tcl flow/magic/read_gds.tcl \
-        flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
+$(BUILD)/lef/cells.done: $(foreach c,$(LIBRARY),$(BUILD)/gds/imsac__$(c).gds) flow/lef/lef.tcl flow/magic/read_gds.tcl \
+        flow/cells.tcl tech/template.tcl $(foreach c,$(LIBRARY),cells/$(c)/cell.tcl)
 	rm -f $(BUILD)/lef/cells/*.lef
-	GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/lef/cells CELLS="$(CELLS)" \
+	GDS_DIR=$(BUILD)/gds OUT=$(BUILD)/lef/cells CELLS="$(LIBRARY)" \
 	    $(MAGIC) flow/lef/lef.tcl $(BUILD)/lef/lef.log
 	touch $@
 
 $(BUILD)/lef/imsac.lef: $(BUILD)/lef/cells.done flow/lef/merge.tcl
-	tclsh flow/lef/merge.tcl $@ $(foreach c,$(CELLS),$(BUILD)/lef/cells/imsac__$(c).lef)
+	tclsh flow/lef/merge.tcl $@ $(foreach c,$(LIBRARY),$(BUILD)/lef/cells/imsac__$(c).lef)
 
 library-lef: $(BUILD)/lef/imsac.lef
 	mkdir -p lib
@@ -31,7 +32,7 @@ regen-lef: $(BUILD)/lef/imsac.lef
 	tclsh flow/check/same_file.tcl regen-lef $(LEF_LIB) $<
 
 lef-pins: gds
-	$(PYTHON_EXE) flow/lef/pins.py $(LEF_LIB) $(BUILD)/gds "$(CELLS)"
+	$(PYTHON_EXE) flow/lef/pins.py $(LEF_LIB) $(BUILD)/gds "$(LIBRARY)"
 
 # ---- technology LEF ----------------------------------------------------------
 tlef: $(BUILD)/lef/imsac__nom.tlef

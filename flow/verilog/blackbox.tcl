@@ -1,4 +1,4 @@
-# Write the library's blackbox Verilog: one empty module a cell, marked
+# Write the library's blackbox Verilog: one empty module a library cell, marked
 # (* blackbox *), with the cell's ports in the order of its subcircuit line
 # (supply and well pins only under USE_POWER_PINS, as in lib/imsac.v), for
 # tools that need the cells' interfaces only. Unlike the kit's blackbox
@@ -24,7 +24,7 @@ proc blackbox::write {out} {
         "// models with specify delays are in imsac.v." \
         "" \
         "`default_nettype none"]
-    foreach name [cells::names] {
+    foreach name [cells::library] {
         lappend text "" [module [cells::read $name]]
     }
     lappend text "" "`default_nettype wire"

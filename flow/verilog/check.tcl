@@ -44,7 +44,7 @@ proc check::write_file {path text} {
 
 proc check::logic_cells {} {
     set result {}
-    foreach name [cells::logic] {
+    foreach name [cells::library_logic] {
         lappend result [cells::read $name]
     }
     return $result

@@ -1,4 +1,5 @@
-# Write the library's Verilog models: one module a cell, ports in the order
+# Write the library's Verilog models: one module a library cell (variants
+# have none: a variant is judged against its base's module), ports in the order
 # of the cell's subcircuit line, the logic from the cell definition, and a
 # specify block with the Liberty's delays at every corner of the template.
 # usage: tclsh flow/verilog/write.tcl LIBERTY_DIR OUT
@@ -141,7 +142,7 @@ proc verilog::write {liberty_dir out} {
     lappend text ""
     lappend text "`timescale 1ns / 1ps"
     lappend text "`default_nettype none"
-    foreach name [cells::names] {
+    foreach name [cells::library] {
         set cell [cells::read $name]
         set outputs [dict get $cell outputs]
         set arcs_by_corner {}

@@ -69,7 +69,7 @@ proc run {tag command path power} {
     set modules [dict get $netlist modules]
     set missed 0
     set names {}
-    foreach name [cells::names] {
+    foreach name [cells::library] {
         set cell [cells::read $name]
         set module [dict get $cell name]
         lappend names $module
