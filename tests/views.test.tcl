@@ -94,7 +94,7 @@ case views.yosys.module_missing -expect fail \
      $yosys_check lib/imsac.v build/tests/imsac__blackbox_no_tap.v build/tests/views_yosys_no_tap"
 case views.yosys.port_renamed -expect fail \
     -match {FAIL views-yosys read_verilog -lib build/tests/imsac__blackbox_port.v: module imsac__inv_1 has ports \{B input Y output\}, the cell \{A input Y output\}} \
-    "mkdir -p build/tests && sed 's/\\<A\\>/B/g' lib/imsac__blackbox.v >build/tests/imsac__blackbox_port.v &&
+    "mkdir -p build/tests && sed '/^module imsac__inv_1 /,/^endmodule\$/ s/\\<A\\>/B/g' lib/imsac__blackbox.v >build/tests/imsac__blackbox_port.v &&
      ! cmp -s lib/imsac__blackbox.v build/tests/imsac__blackbox_port.v &&
      $yosys_check lib/imsac.v build/tests/imsac__blackbox_port.v build/tests/views_yosys_port"
 # Supply nets as the kit's blackbox file declares them: read_slang refuses them.

@@ -9,12 +9,15 @@
 #  3. The specify lines Icarus's preprocessor keeps for the corner
 #     (iverilog -E) must hold the same arcs, with (rise, fall) equal to
 #     OpenSTA's output-rise and output-fall delays (to OpenSTA's float
-#     precision, 1e-6 relative).
+#     precision, 1e-6 relative). An arc is an input edge and an output edge:
+#     a path +=> gives the output's rise after the input's, -=> after its
+#     fall, => after either; state-dependent paths (`if`) of one arc must
+#     agree.
 #  4. Icarus simulates the view with -gspecify, toggling each input over every
 #     value of the other inputs; each output edge it sees must come after
-#     OpenSTA's delay for that arc and edge, to half the `timescale precision
-#     (Icarus rounds delays to it),
-#     and every arc and edge OpenSTA reports must be seen.
+#     OpenSTA's delay for that arc, to half the `timescale precision
+#     (Icarus rounds delays to it) and OpenSTA's float precision, and every
+#     arc OpenSTA reports must be seen.
 # One verdict line a corner, "PASS verilog CORNER: ..." or "FAIL verilog
 # CORNER: ..."; the exit status is non-zero when any corner fails.
 set here [file dirname [info script]]
@@ -76,8 +79,8 @@ proc check::netlist {cells} {
     return [join [concat $lines $body [list endmodule]] "\n"]
 }
 
-# OpenSTA's delays: dict {cell input output edge} -> delay (ns); edge is the
-# output's, rise or fall.
+# OpenSTA's delays: dict {cell input input_edge output output_edge} -> delay
+# (ns); each edge rise or fall.
 proc check::sta_delays {corner liberty netlist work cells} {
     set script [file join $work sta_$corner.tcl]
     set lines [list \
@@ -115,14 +118,15 @@ proc check::sta_delays {corner liberty netlist work cells} {
             if {[list $from $to] ne [lrange $key 1 2]} {
                 error "OpenSTA reported $line under [lrange $key 1 2]"
             }
-            set edge [expr {$to_edge eq "^" ? "rise" : "fall"}]
+            set edge [list [edge $from_edge] [edge $to_edge]]
         } elseif {[regexp {^Delay = (\S+)$} $line -> delay]} {
             if {$edge eq ""} {
                 error "OpenSTA: a delay without an arc line"
             }
-            set arc [concat $key $edge]
+            lassign $key cell input output
+            set arc [list $cell $input [lindex $edge 0] $output [lindex $edge 1]]
             if {[dict exists $delays $arc] && ![same [dict get $delays $arc] $delay]} {
-                error "OpenSTA: two delays for $arc: [dict get $delays $arc] and $delay"
+                error "OpenSTA: two delays for [arc_text $arc]: [dict get $delays $arc] and $delay"
             }
             dict set delays $arc $delay
             set edge {}
@@ -131,12 +135,22 @@ proc check::sta_delays {corner liberty netlist work cells} {
     return $delays
 }
 
+proc check::edge {mark} {
+    return [expr {$mark eq "^" ? "rise" : "fall"}]
+}
+
+# An arc as the messages name it: "imsac__inv_1 A fall -> Y rise".
+proc check::arc_text {arc} {
+    lassign $arc cell input input_edge output output_edge
+    return "$cell $input $input_edge -> $output $output_edge"
+}
+
 proc check::same {a b} {
     return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b)) + 1e-12}]
 }
 
 # Specify lines of the view as Icarus's preprocessor leaves them for DEFINES:
-# dict {cell input output} -> {rise fall}.
+# dict {cell input input_edge output output_edge} -> delay.
 proc check::specify_delays {verilog defines work corner} {
     set out [file join $work preprocessed_$corner.v]
     lassign [run iverilog -E {*}$defines -o $out $verilog] status output
@@ -159,7 +173,7 @@ proc check::specify_delays {verilog defines work corner} {
         } elseif {$line eq "endspecify"} {
             set in_specify 0
         } elseif {$in_specify && $line ne "" && ![string match //* $line]} {
-            if {![regexp {^\((\S+)\s+[+-]?=>\s+(\S+)\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^,\s)]+)\s*\);$} $line -> input output rise fall]} {
+            if {![regexp {^(?:if\s*\((.+)\)\s*)?\((\S+)\s+([+-]?)=>\s+(\S+)\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^,\s)]+)\s*\);$} $line -> condition input polarity output rise fall]} {
                 error "$module: specify line not read: $line"
             }
             foreach value [list $rise $fall] {
@@ -167,7 +181,17 @@ proc check::specify_delays {verilog defines work corner} {
                     error "$module: specify delay '$value' is not a number"
                 }
             }
-            dict set delays [list $module $input $output] [list $rise $fall]
+            # The input edges after which the output rises (falls).
+            set after [dict get {+ {rise fall} - {fall rise} {} {{rise fall} {rise fall}}} $polarity]
+            foreach output_edge {rise fall} value [list $rise $fall] input_edges $after {
+                foreach input_edge $input_edges {
+                    set arc [list $module $input $input_edge $output $output_edge]
+                    if {[dict exists $delays $arc] && [dict get $delays $arc] != $value} {
+                        error "specify gives [arc_text $arc] two delays, [dict get $delays $arc] and $value"
+                    }
+                    dict set delays $arc $value
+                }
+            }
         }
     }
     return $delays
@@ -206,10 +230,10 @@ proc check::testbench {cells} {
                 }
                 # settle with the input low, then raise and lower it
                 lappend body "    ${name}_$input = 0; #10;"
-                foreach level {1 0} {
+                foreach level {1 0} edge {rise fall} {
                     lappend body "    ${name}_$input = $level; start = \$realtime; #10;"
                     foreach output $outputs {
-                        lappend body "    if (${name}_${output}_time >= start) \$display(\"imsac_delay $name $input $output %s %.6f\", ${name}_$output ? \"rise\" : \"fall\", ${name}_${output}_time - start);"
+                        lappend body "    if (${name}_${output}_time >= start) \$display(\"imsac_delay $name $input $edge $output %s %.6f\", ${name}_$output ? \"rise\" : \"fall\", ${name}_${output}_time - start);"
                     }
                 }
             }
@@ -243,22 +267,19 @@ proc check::corner {verilog liberty_dir work corner defines cells} {
 
     # Specify text against OpenSTA, both ways.
     set compared 0
-    dict for {arc pair} $specify {
-        lassign $pair rise fall
-        foreach edge {rise fall} value [list $rise $fall] {
-            if {![dict exists $sta [concat $arc $edge]]} {
-                error "specify has [join $arc { }] $edge, the Liberty has no such arc"
-            }
-            set expected [dict get $sta [concat $arc $edge]]
-            if {![same $value $expected]} {
-                error "[join $arc { }] $edge: specify $value, Liberty $expected"
-            }
-            incr compared
+    dict for {arc value} $specify {
+        if {![dict exists $sta $arc]} {
+            error "specify has [arc_text $arc], the Liberty has no such arc"
         }
+        set expected [dict get $sta $arc]
+        if {![same $value $expected]} {
+            error "[arc_text $arc]: specify $value, Liberty $expected"
+        }
+        incr compared
     }
     foreach arc [dict keys $sta] {
-        if {![dict exists $specify [lrange $arc 0 2]]} {
-            error "the Liberty has arc [join $arc { }], the specify block has not"
+        if {![dict exists $specify $arc]} {
+            error "the Liberty has arc [arc_text $arc], the specify block has not"
         }
     }
 
@@ -278,24 +299,27 @@ proc check::corner {verilog liberty_dir work corner defines cells} {
     if {![regexp {`timescale\s+\S+\s*/\s*(1|10|100)\s*(ns|ps|fs)} [read_text $verilog] -> step unit]} {
         error "the view has no `timescale"
     }
-    set tolerance [expr {0.5 * $step * [dict get {ns 1 ps 1e-3 fs 1e-6} $unit] + 1e-9}]
+    # Half the precision, plus OpenSTA's float precision (a delay of 0.0435
+    # ns reads back as 0.0434999987, and Icarus rounds it to 0.044).
+    set half_step [expr {0.5 * $step * [dict get {ns 1 ps 1e-3 fs 1e-6} $unit]}]
     set seen [dict create]
     foreach line [split $output "\n"] {
-        if {![regexp {^imsac_delay (\S+) (\S+) (\S+) (rise|fall) (\S+)$} $line -> cell input output edge delay]} {
+        if {![regexp {^imsac_delay (\S+) (\S+) (rise|fall) (\S+) (rise|fall) (\S+)$} $line -> cell input input_edge output output_edge delay]} {
             continue
         }
-        set arc [list $cell $input $output $edge]
+        set arc [list $cell $input $input_edge $output $output_edge]
         if {![dict exists $sta $arc]} {
-            error "Icarus shows [join $arc { }], the Liberty has no such arc"
+            error "Icarus shows [arc_text $arc], the Liberty has no such arc"
         }
-        if {abs($delay - [dict get $sta $arc]) > $tolerance} {
-            error "[join $arc { }]: Icarus delay $delay ns, Liberty [dict get $sta $arc] ns"
+        set expected [dict get $sta $arc]
+        if {abs($delay - $expected) > $half_step + 1e-6 * abs($expected) + 1e-9} {
+            error "[arc_text $arc]: Icarus delay $delay ns, Liberty [dict get $sta $arc] ns"
         }
         dict set seen $arc 1
     }
     foreach arc [dict keys $sta] {
         if {![dict exists $seen $arc]} {
-            error "Icarus never shows [join $arc { }]"
+            error "Icarus never shows [arc_text $arc]"
         }
     }
     return "$compared specify delays equal the Liberty's at [template::get verilog_delay_transition] ns, [template::get verilog_delay_load] pF; Icarus's delays equal them to half the `timescale precision"

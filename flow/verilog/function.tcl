@@ -133,3 +133,32 @@ proc function::combine {terms operator} {
     }
     return "([join $terms " $operator "])"
 }
+
+# The value, 0 or 1, of a function at one input vector (values: a dict of
+# each input to 0 or 1), from its Verilog expression evaluated by Tcl's expr:
+# ~ & | ^ act on bit 0 there as in Verilog.
+proc function::value {text inputs values} {
+    set expression [string map {1'b0 0 1'b1 1} [verilog $text $inputs]]
+    set bound [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]
+    return [expr "($bound) & 1"]
+}
+
+# The sense of a function's output in one input at each state of the other
+# inputs: a list of {state sense}, the states in the order of
+# flow/sim/vectors.tcl over the other inputs (a dict of each to 0 or 1), the
+# sense positive, negative or none (the output does not follow the input).
+proc function::senses {text inputs input} {
+    set others [lsearch -all -inline -not -exact $inputs $input]
+    set result {}
+    for {set value 0} {$value < (1 << [llength $others])} {incr value} {
+        set state [dict create]
+        foreach other $others k [lsearch -all $others *] {
+            dict set state $other [expr {($value >> ([llength $others] - 1 - $k)) & 1}]
+        }
+        set low [value $text $inputs [dict merge $state [dict create $input 0]]]
+        set high [value $text $inputs [dict merge $state [dict create $input 1]]]
+        set sense [expr {$low == $high ? "none" : ($high ? "positive" : "negative")}]
+        lappend result $state $sense
+    }
+    return $result
+}
