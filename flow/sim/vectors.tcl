@@ -15,7 +15,11 @@ proc vectors::all {count} {
     return $result
 }
 
-# A vector as written in result files: its bits, or "-" for a cell without inputs.
+# A vector as written in result files: its bits, or "-" for a cell without
+# inputs. (Not through expr, which reads "010" as the octal number 8.)
 proc vectors::name {bits} {
-    return [expr {$bits eq "" ? "-" : $bits}]
+    if {$bits eq ""} {
+        return "-"
+    }
+    return $bits
 }
