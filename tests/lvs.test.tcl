@@ -24,12 +24,30 @@ foreach {name kind} {nfet_w_above fail nfet_w_below fail pfet_l_above fail pfet_
         case limit.lvs.$name -copy -patch lvs/$name.patch {make lvs}
     }
 }
+# The adder: XNC3's W just past netgen's tolerance on each side, in the one
+# schematic that the library cell and both variants are compared with: each
+# of the three fails at every level. Just inside, all pass.
+set fa_cells {imsac__fa_mirror_1 imsac__fa_mirror_1_v1 imsac__fa_mirror_1_v2}
+foreach {name kind} {nfet_w_above fail nfet_w_below fail nfet_w_inside_above pass nfet_w_inside_below pass} {
+    if {$kind eq "fail"} {
+        set match {}
+        foreach cell $fa_cells {
+            foreach level {cell positional between_taps} {
+                lappend match "FAIL lvs $cell/$level: property errors in $cell \\(sky130_fd_pr__nfet_01v8:\\d+ vs. sky130_fd_pr__nfet_01v8:NC3: w "
+            }
+        }
+        case fault.lvs.fa_$name -copy -patch lvs/fa_$name.patch -expect fail -match [join $match .*] {make lvs}
+    } else {
+        case limit.lvs.fa_$name -copy -patch lvs/fa_$name.patch {make lvs}
+    }
+}
 # Each limit patch, of the cells and of the block, lies one step of its last
 # digit past (or inside) netgen's boundary for the template's tolerance.
 set limit_patches {}
 foreach prefix {"" block_} {
     foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
-                  nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+                  nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below
+                  fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below} {
         lappend limit_patches $lvs/$prefix$name.patch
     }
 }
@@ -67,6 +85,36 @@ case input.lvs.tolerance.template_changed -copy -expect fail \
 # Two ports swapped in the subcircuit line: only the positional compare sees it.
 case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
     -expect fail -match {FAIL lvs imsac__inv_1/positional: .*Mismatch} {make lvs}
+# COUT and SUM swapped in the adder's subcircuit line: the positional
+# compare of the library cell and of each variant fails, and nothing else.
+case fault.lvs.fa_ports_swapped -copy -patch lvs/fa_ports_swapped.patch -expect fail \
+    -match {FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\nFAIL lvs: 3 of 12 missed} \
+    {make lvs}
+# The inner carry-bar node cut in each layout procedure (v1's draws the
+# library cell too): every compare of the cells it draws fails.
+foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac__fa_mirror_1_v2}} {
+    set match {}
+    foreach cell $cells {
+        foreach level {cell positional between_taps} {
+            lappend match "FAIL lvs $cell/$level: circuit $cell: Netlists do not match\\."
+        }
+    }
+    case fault.lvs.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
+        -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of 12 missed" {make lvs}
+}
+# A variant compared with its base without the cell's own set-up (the kit's
+# alone): netgen flattens the two as unmatched subcells, and the gate
+# refuses the report for want of the pair.
+case input.lvs.variant_not_paired -expect fail \
+    -match {FAIL lvs imsac__fa_mirror_1_v1/positional: circuit imsac__fa_mirror_1_v1 was not compared with imsac__fa_mirror_1 \(netgen flattens a subcell it cannot pair\)} \
+    {make build/lvs/fa_mirror_1_v1/schematics.done && mkdir -p build/tests/lvs_not_paired &&
+     netgen -batch lvs "build/lvs/fa_mirror_1_v1/positional.layout.spice imsac__fa_mirror_1_v1__positional" \
+         "build/lvs/fa_mirror_1_v1/positional.schematic.spice imsac__fa_mirror_1_v1__positional" \
+         $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl build/tests/lvs_not_paired/positional.report \
+         >build/tests/lvs_not_paired/positional.log 2>&1
+     grep -q 'Flattening unmatched subcell imsac__fa_mirror_1_v1 ' build/tests/lvs_not_paired/positional.report &&
+     tclsh flow/check/lvs.tcl -circuit imsac__fa_mirror_1_v1 imsac__fa_mirror_1 \
+         imsac__fa_mirror_1_v1/positional build/tests/lvs_not_paired/positional.report}
 # A tap that no longer ties the substrate to VGND.
 case fault.lvs.tap_tie_removed -copy -patch lvs/tap_tie_removed.patch \
     -expect fail -match {FAIL lvs imsac__inv_1/between_taps: } {make lvs}

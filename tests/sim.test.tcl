@@ -19,6 +19,19 @@ case fault.sim.tap_substrate_tie_removed -copy -patch sim/tap_substrate_tie_remo
     -match {FAIL sim imsac__tap: VGND and VNB are apart, expected joined} {make sim}
 case fault.sim.tap_rails_shorted -copy -patch sim/tap_rails_shorted.patch -expect fail \
     -match {FAIL sim imsac__tap: VGND and VPB are joined, expected apart} {make sim}
+# The adder's inner carry-bar node cut in each layout procedure (v1's draws
+# the library cell too): the sum stage's cbar gates float, and SUM misses at
+# vector 001 (A=0 B=0 CIN=1) in each cell drawn so, at both corners.
+foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac__fa_mirror_1_v2}} {
+    set match {}
+    foreach corner [list $tt $ss] {
+        foreach cell $cells {
+            lappend match "FAIL sim $cell $corner: vector 001 SUM = \\S+ V, expected high"
+        }
+    }
+    case fault.sim.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
+        -match [join $match .*] {make sim}
+}
 # A model that is not the netlist's logic (inv_1 written as a buffer).
 case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \
     -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 0 Y = \S+ V, expected low.*vector 1 Y = \S+ V, expected high} \
