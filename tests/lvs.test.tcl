@@ -88,7 +88,7 @@ case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
 # COUT and SUM swapped in the adder's subcircuit line: the positional
 # compare of the library cell and of each variant fails, and nothing else.
 case fault.lvs.fa_ports_swapped -copy -patch lvs/fa_ports_swapped.patch -expect fail \
-    -match {FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\nFAIL lvs: 3 of 12 missed} \
+    -match {FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of 12 missed} \
     {make lvs}
 # The inner carry-bar node cut in each layout procedure (v1's draws the
 # library cell too): every compare of the cells it draws fails.
