@@ -258,13 +258,15 @@ template::set_values \
     sim_high_fraction    0.9 \
     sim_low_fraction     0.1
 
-# Routed block (flow/block): inverter chains on a square die, taps placed
+# Routed block (flow/block): inverter chains and a ripple-carry adder of
+# block_adder_bits imsac__fa_mirror_1 on a square die, taps placed
 # by OpenROAD's tapcell, the power grid's met1 rails on the rows and met4
 # straps. Tap distance and strap width, pitch and offset as the sky130hs
 # platform's tapcell.tcl and pdn.tcl have them.
 template::set_values \
     block_chains        4 \
     block_chain_length  10 \
+    block_adder_bits    4 \
     block_die_size      70.0 \
     block_core_margin   5.0 \
     block_tap_distance  14.0 \

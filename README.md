@@ -197,6 +197,7 @@ The table below states it; a test compares each row with the file.
 | `sim_low_fraction` | `0.1` |
 | `block_chains` | `4` |
 | `block_chain_length` | `10` |
+| `block_adder_bits` | `4` |
 | `block_die_size` | `70.0` |
 | `block_core_margin` | `5.0` |
 | `block_tap_distance` | `14.0` |
