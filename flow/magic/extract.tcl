@@ -2,7 +2,55 @@
 # env: GDS (files, space-separated), TOP (cell), OUT (folder), MODE:
 #   lvs - devices only, hierarchical, for netgen;
 #   pex - flat, with parasitic capacitance to substrate and coupling kept.
+# Optional env CELL_PORTS (cell folders): the ports of each of these cells
+# are set from its definition, in the order of its subcircuit line, and its
+# other labels are made plain labels again. Magic reads a label as a port
+# unless the label's own shape follows its text in the file, as Magic writes
+# them; KLayout's merge of the block writes all texts of a layer apart from
+# its shapes, so every label of a cell read from the block's GDS, the
+# internal nets' names too, would become a port.
 source [file join [file dirname [info script]] read_gds.tcl]
+source [file join [file dirname [info script]] .. cells.tcl]
+
+# The names of the current cell's ports, by index.
+proc port_names {} {
+    set names {}
+    for {set i [port first]} {$i >= 0} {set i [port $i next]} {
+        lappend names [port $i name]
+        if {$i == [port last]} break
+    }
+    return $names
+}
+
+# Set the ports of cell FOLDER from its definition.
+proc set_ports {folder} {
+    set cell [cells::read $folder]
+    set name [dict get $cell name]
+    set ports [dict get $cell ports]
+    require_cell $name
+    load $name
+    select top cell
+    # `port NAME remove` unmakes one label of that name at a time.
+    set others [lmap port [port_names] {expr {$port in $ports ? [continue] : $port}}]
+    while {[llength $others] > 0} {
+        foreach port $others {
+            port $port remove
+        }
+        set left [lmap port [port_names] {expr {$port in $ports ? [continue] : $port}}]
+        if {$left eq $others} {
+            error "extract.tcl: $name: labels {$left} stay ports"
+        }
+        set others $left
+    }
+    set index 0
+    foreach port $ports {
+        port $port index [incr index]
+        # Magic only warns about a port it cannot find; check it took.
+        if {[port $port index] != $index} {
+            error "extract.tcl: $name has no port $port in its GDS"
+        }
+    }
+}
 set out [file normalize $env(OUT)]
 set files {}
 foreach gds $env(GDS) {
@@ -11,6 +59,11 @@ foreach gds $env(GDS) {
 file mkdir $out
 cd $out
 read_gds $files
+if {[info exists env(CELL_PORTS)]} {
+    foreach folder $env(CELL_PORTS) {
+        set_ports $folder
+    }
+}
 require_cell $env(TOP)
 load $env(TOP)
 select top cell

@@ -63,8 +63,10 @@ block-drc-klayout: $(BLOCK)/drc/imsac_block.lyrdb
 	tclsh flow/check/klayout_drc.tcl imsac_block $< $(BLOCK)/drc/klayout.log
 
 # ---- LVS: Magic's extraction of the merged GDS against the routed netlist ----
-$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
-	GDS=$(abspath $<) TOP=imsac_block OUT=$(BLOCK)/lvs MODE=lvs \
+# The library cells' ports are set from their definitions (extract.tcl).
+$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl flow/magic/read_gds.tcl \
+        flow/cells.tcl $(foreach c,$(LIBRARY),cells/$(c)/cell.tcl)
+	GDS=$(abspath $<) TOP=imsac_block OUT=$(BLOCK)/lvs MODE=lvs CELL_PORTS="$(LIBRARY)" \
 	    $(MAGIC) flow/magic/extract.tcl $(BLOCK)/lvs/extract.log
 
 $(BLOCK)/lvs/lvs.report: $(BLOCK)/lvs/imsac_block.spice $(BLOCK)/imsac_block.def flow/block/lvs.sh \
