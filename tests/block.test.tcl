@@ -135,19 +135,56 @@ case block.lvs.verilog_cut -expect fail \
 }
 # One device's W or L in a copy of lib/imsac.cdl just past netgen's
 # tolerance, on each side, against the tree's extracted block; the case
-# just inside must pass.
+# just inside must pass. inv_1's nfet W and pfet L, the adder's XNC3 W.
 foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
-              nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+              nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below
+              fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below} {
     set dir build/tests/block_lvs_$name
     set command "mkdir -p $dir &&
         patch --silent -o $dir/imsac.cdl lib/imsac.cdl tests/cases/lvs/block_$name.patch &&
         flow/block/lvs.sh build/block/lvs/imsac_block.spice build/block/imsac_block.lvs.v $dir/imsac.cdl $dir/lvs.report &&
         tclsh flow/check/lvs.tcl imsac_block $dir/lvs.report"
+    set cell [expr {[string match fa_* $name] ? "imsac__fa_mirror_1" : "imsac__inv_1"}]
     if {[string match *_inside_* $name]} {
         case block.lvs.$name $command
     } else {
-        case block.lvs.$name -expect fail -match {FAIL lvs imsac_block: property errors in imsac__inv_1 } $command
+        case block.lvs.$name -expect fail -match "FAIL lvs imsac_block: property errors in $cell " $command
     }
+}
+# The merged GDS extracted without the library cells' ports set from their
+# definitions: Magic reads the adder's internal net names as ports, and the
+# compare fails on them.
+case block.lvs.ports_not_set -expect fail \
+    -match {FAIL lvs imsac_block: circuit imsac__fa_mirror_1: Netlists match uniquely with port errors\.} {
+    GDS=$PWD/build/block/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_ports MODE=lvs \
+        flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_ports/extract.log
+    grep -q '^port "cbar" ' build/tests/block_lvs_ports/imsac__fa_mirror_1.ext || exit 3
+    flow/block/lvs.sh build/tests/block_lvs_ports/imsac_block.spice build/block/imsac_block.lvs.v \
+        lib/imsac.cdl build/tests/block_lvs_ports/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_ports/lvs.report
+}
+# A cell of the merged GDS without the label of one of its ports (inv_1's Y):
+# setting the ports from the definition refuses it.
+case block.lvs.port_label_missing -expect fail \
+    -match {run_magic: flow/magic/extract.tcl stopped before its end.*extract.tcl: imsac__inv_1 has no port Y in its GDS} {
+    mkdir -p build/tests/block_lvs_no_y
+    $PYTHON_EXE -c "
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell('imsac__inv_1')
+texts = [(index, shape) for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text() and shape.text.string == 'Y']
+if not texts:
+    sys.exit('no label Y in imsac__inv_1')
+for index, shape in texts:
+    cell.shapes(index).erase(shape)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(sys.argv[2], options)
+" build/block/imsac_block.gds build/tests/block_lvs_no_y/imsac_block.gds
+    GDS=$PWD/build/tests/block_lvs_no_y/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_no_y \
+        MODE=lvs CELL_PORTS="$(tclsh flow/cells.tcl library)" \
+        flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_no_y/extract.log
 }
 
 # ---- timing: planted read-backs, one value past its limit -----------------
