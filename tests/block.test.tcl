@@ -222,10 +222,10 @@ set extractions [join [lmap rc {nom max} {
 set compare "tclsh flow/block/compare.tcl"
 foreach {item message} {
     clock_period     clock_period
-    io_delay_in      {input_delay in0}
-    io_delay_out     {output_delay out0}
-    input_transition {input_transition in0}
-    output_load      {output_load out0}
+    io_delay_in      {input_delay a0}
+    io_delay_out     {output_delay co}
+    input_transition {input_transition a0}
+    output_load      {output_load co}
     derate_early     derate_early
     derate_late      derate_late
     max_transition   max_transition
@@ -238,6 +238,11 @@ foreach {item message} {
             "$plant sdc $sdc $out $item $delta && $compare $out $used $extractions"
     }
 }
+# One port of the adder left without its output delay, the others kept.
+case block.constraints.output_delay_one_port -expect fail \
+    -match {FAIL block-constraints output_delay: set on ports \{out0 out1 out2 out3 s0 s1 s2 s3\}, expected every output port \{co out0 out1 out2 out3 s0 s1 s2 s3\} once} \
+    "$plant drop_line $sdc build/tests/used_no_co_delay.sdc {^set_output_delay .*get_ports \\{co\\}} &&
+     $compare build/tests/used_no_co_delay.sdc $used $extractions"
 case block.constraints.clock_name -expect fail -match {FAIL block-constraints clock: named 'other'} \
     "$plant clock_name $sdc build/tests/used_clock_name.sdc other &&
      $compare build/tests/used_clock_name.sdc $used $extractions"

@@ -12,6 +12,7 @@
 # usage: tclsh compare.tcl USED_SDC USED_TXT SPEF RCX_LOG ?SPEF RCX_LOG ...?
 source [file join [file dirname [info script]] .. check verdict.tcl]
 source [file join [file dirname [info script]] .. .. tech template.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 set used_sdc [lindex $argv 0]
 set used_txt [lindex $argv 1]
@@ -80,17 +81,17 @@ if {[llength $clocks] != 1} {
     judge clock_period $period [template::get clock_period]
 }
 
-# Every input and every output port of the block, once each.
-set chains [template::get block_chains]
-foreach {key prefix template_key} {
-    input_delay in io_delay  output_delay out io_delay
-    input_transition in input_transition  output_load out output_load
+# Every input and every output port of the block (netlist.tcl's), once each.
+lassign [block::ports] inputs outputs
+foreach {key direction template_key} {
+    input_delay input io_delay  output_delay output io_delay
+    input_transition input input_transition  output_load output output_load
 } {
     set entries [expr {[dict exists $found $key] ? [dict get $found $key] : {}}]
     set ports [lsort [lmap entry $entries {lindex $entry 0}]]
-    set expected_ports [lsort [lmap i [lrange [lsearch -all [lrepeat $chains x] x] 0 end] {string cat $prefix $i}]]
+    set expected_ports [lsort [expr {$direction eq "input" ? $inputs : $outputs}]]
     if {$ports ne $expected_ports} {
-        verdict::miss $key "set on ports {$ports}, expected every $prefix port {$expected_ports} once"
+        verdict::miss $key "set on ports {$ports}, expected every $direction port {$expected_ports} once"
     }
     foreach entry $entries {
         lassign $entry p value clock
