@@ -6,10 +6,23 @@ compared with the kit's own cells. The requirements are the imsac
 specification; what is not built or not met yet is in `UNMET.md`, which CI
 prints at the end of every run.
 
-Cells now: `imsac__tap` (well and substrate tap, a physical cell) and
-`imsac__inv_1`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
+Cells now: `imsac__tap` (well and substrate tap, a physical cell),
+`imsac__inv_1` and `imsac__fa_mirror_1` (the 28-transistor mirror full
+adder), with the layout variants `imsac__fa_mirror_1_v1` and
+`imsac__fa_mirror_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
 `imsac.lef`, `imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`,
 `imsac.v` (behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
+
+Layout variants. A variant of the cell `<base>` is the cell
+`imsac__<base>_v<n>`, one folder `cells/<base>_v<n>/` each: its `cell.tcl`
+holds `variant_of <base>` and its own `sites`, and takes its ports, logic and
+schematic from the base; its `layout.tcl` defines `layout_<base>_v<n>`. The
+library cell `imsac__<base>` names the variant it is drawn as with
+`layout <base>_v<n>` in its `cell.tcl`: its GDS is that variant's procedure
+drawn under the library cell's name. Every cell gate runs on every cell,
+variants included: a variant is compared in LVS with its base's subcircuit
+and simulated against its base's Verilog module. The views in `lib/` hold
+the library cells only (`tclsh flow/cells.tcl library`), not the variants.
 
 ## Commands
 
@@ -229,10 +242,10 @@ committed.
 
 | view | written by | notes |
 | --- | --- | --- |
-| `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
+| `lib/imsac.lef` | Magic `lef write` on each library cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
 | `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1225 ns, 0.002924 pF), the index points nearest 0.1 ns and 0.003 pF, tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
-| `lib/imsac.cdl` | `flow/cdl/write.tcl` from each cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every cell's subcircuit in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
+| `lib/imsac.cdl` | `flow/cdl/write.tcl` from each library cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every library cell's subcircuit (a variant has its base's) in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
 | `lib/imsac__nom.tlef` | `flow/lef/tlef.tcl` from the template (`make tlef`) | the technology LEF: SITE `imsac_site` (0.48 x 3.33 um, SYMMETRY Y); nwell and pwell as MASTERSLICE layers; li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5 under the kit's names, with the kit's widths, spacings, areas and enclosures (the template names each rule) and the resistances and capacitances of the kit's nominal technology LEF; vias and via rules between each pair of routing layers. The track grid (each layer's PITCH and OFFSET, which OpenROAD's `make_tracks` takes) is the sky130hs platform's: li1 0.48 x 0.37 um, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5 3.33. Not written: licon, antenna and current-density values. Not named `imsac.tlef`: OpenROAD names a LEF's library after its file name less the extension and does not read a second library `imsac` (ODB-0229) |
 | `lib/imsac__blackbox.v` | `flow/verilog/blackbox.tcl` from the cell definitions (`make blackbox`) | `(* blackbox *)` modules with each cell's ports, the supply and well pins under `USE_POWER_PINS`; no supply0/supply1 nets (read_slang refuses them) |
 
@@ -312,22 +325,22 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make template-check` | each cell's GDS keeps the template: boundary and areaid.standardc exactly sites x site width by row height; met1 and li1 rails across the full width at their widths, centred on y = 0 and the row height; nwell and the nsdm/psdm bands (the logic cells' or the tap's) exactly at the template's edges; each signal pin's li1 pin shape covers a li1 track crossing (one on its edge counts) |
 | `make drc-magic` | Magic DRC, style drc(full) as read back from Magic (`drc list style`), on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND): zero error tiles (`drc list count total`, the count judged) and zero boxes listed by `drc listall why`; an empty count, or one count zero while the other is not, fails |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
-| `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it |
+| `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell (a variant against its base's subcircuit, the two equated in the cell's own copy of the set-up, and the pair required in each report) alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
-| `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus, at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
+| `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
 | `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
-| `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run); the committed Verilog equals the regenerated one |
+| `make verilog`, `make regen-verilog` | the specify delays equal the Liberty's (through OpenSTA and an Icarus run), arc by arc (input edge and output edge); an output whose sense depends on the other inputs (SUM) gets one state-dependent path for each state in which it follows the input, with the delays of the Liberty's timing group of that sense (as the kit's fa_1 Verilog writes it); the committed Verilog equals the regenerated one |
 | `make regen-cdl` | the committed `lib/imsac.cdl` equals the one written from the cells' schematics byte for byte |
 | `make xor` | a KLayout XOR of diff, poly, li1 and met1 finds no cell equal to a kit cell of the same size (sky130_fd_sc_hd, the sky130hs platform), in any mirror |
 | `make regen-tlef`, `make tlef-hs`, `make tlef-kit` | the committed technology LEF equals the one written from the template; each of its values equals the sky130hs platform's technology LEF (pitches and offsets: its make_tracks.tcl) and the kit's nominal technology LEF (li1's sheet resistance differs from the platform's: a listed miss) |
 | `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
-| `make block` | an OpenROAD place and route of a structural netlist of every cell (taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and a 4-bit ripple-carry chain of `imsac__fa_mirror_1` fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 

@@ -20,7 +20,7 @@ run. No release is cut while it holds a row.
 - Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
 - Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
 - Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
-- Acceptance: an OpenROAD block that uses every cell: the block uses the two cells that exist (tap, inv_1), not the other ten.
+- Acceptance: an OpenROAD block that uses every cell: the block uses the three library cells that exist (tap, inv_1, and fa_mirror_1 in a 4-bit ripple-carry chain), not the other nine.
 - Acceptance: planted patches: the inner carry-bar node of fa_mirror_1 cut; SUM and COUT swapped in the subcircuit line; W reordered so pair scores enter with the wrong sign: not built (no adder, no W table).
 - Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): not built.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
