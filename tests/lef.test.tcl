@@ -8,10 +8,10 @@ case lef.pins.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
     -match {FAIL lef-pins imsac__inv_1/A: RECT 0.635 1.220 0.805 1.750 on li1 lies off} \
     {make lef-pins}
 case lef.regen.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
-    -match {FAIL regen-lef lib/imsac.lef: differs from build/lef/imsac.lef at line 18} \
+    -match {FAIL regen-lef lib/imsac.lef: differs from build/lef/imsac.lef at line 215} \
     {make regen-lef}
 case lef.pins.garbled -copy -patch lef/rect_garbled.patch -expect fail \
-    -match {FAIL lef-pins lib/imsac.lef: unparsed line 18} \
+    -match {FAIL lef-pins lib/imsac.lef: unparsed line 215} \
     {make lef-pins}
 case lef.pins.cut_short -copy -patch lef/cut_short.patch -expect fail \
     -match {FAIL lef-pins lib/imsac.lef: no END LIBRARY line} \

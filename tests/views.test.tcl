@@ -71,7 +71,7 @@ case views.yosys {make views-yosys}
 set yosys_check "tclsh flow/views/yosys_check.tcl"
 # A garbled copy of each file: the reader that reads it must stop.
 case views.yosys.model_garbled -expect fail \
-    -match {FAIL views-yosys read_verilog -lib -specify build/tests/imsac_garbled.v: yosys stopped: \S+:25: ERROR: syntax error} \
+    -match {FAIL views-yosys read_verilog -lib -specify build/tests/imsac_garbled.v: yosys stopped: \S+:28: ERROR: syntax error} \
     "mkdir -p build/tests && sed 's/^    input wire A;\$/    input wire A/' lib/imsac.v >build/tests/imsac_garbled.v &&
      ! cmp -s lib/imsac.v build/tests/imsac_garbled.v &&
      $yosys_check build/tests/imsac_garbled.v lib/imsac__blackbox.v build/tests/views_yosys_model_garbled"
