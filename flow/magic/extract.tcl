@@ -4,11 +4,11 @@
 #   pex - flat, with parasitic capacitance to substrate and coupling kept.
 # Optional env CELL_PORTS (cell folders): the ports of each of these cells
 # are set from its definition, in the order of its subcircuit line, and its
-# other labels are made plain labels again. Magic reads a label as a port
-# unless the label's own shape follows its text in the file, as Magic writes
-# them; KLayout's merge of the block writes all texts of a layer apart from
-# its shapes, so every label of a cell read from the block's GDS, the
-# internal nets' names too, would become a port.
+# other labels are made plain labels again. From the GDS Magic wrote (each
+# text followed by its label's shape, 67/5 for a label, 67/16 for a port),
+# Magic reads only the ports as ports; from KLayout's rewrite of it, as in
+# the block's merged GDS (all texts of a layer written apart from its
+# shapes), it read every label as a port, the internal nets' names too.
 source [file join [file dirname [info script]] read_gds.tcl]
 source [file join [file dirname [info script]] .. cells.tcl]
 
