@@ -28,10 +28,10 @@ case block.drt.log_missing -expect fail -match {FAIL block-drt .*router log miss
 case block.cells.tap_missing -expect fail \
     -match {FAIL block-cells imsac__tap: not used in the routed block} {
     grep -v ' imsac__tap ' build/block/imsac_block.def >build/tests/block_no_tap.def
-    tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl names)"
+    tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl library)"
 }
 case block.cells.def_missing -expect fail -match {FAIL block-cells .*routed DEF missing} {
-    tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl names)"
+    tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl library)"
 }
 
 # Place and route with a netlist naming a cell the library does not have.
@@ -135,19 +135,56 @@ case block.lvs.verilog_cut -expect fail \
 }
 # One device's W or L in a copy of lib/imsac.cdl just past netgen's
 # tolerance, on each side, against the tree's extracted block; the case
-# just inside must pass.
+# just inside must pass. inv_1's nfet W and pfet L, the adder's XNC3 W.
 foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
-              nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below} {
+              nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below
+              fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below} {
     set dir build/tests/block_lvs_$name
     set command "mkdir -p $dir &&
         patch --silent -o $dir/imsac.cdl lib/imsac.cdl tests/cases/lvs/block_$name.patch &&
         flow/block/lvs.sh build/block/lvs/imsac_block.spice build/block/imsac_block.lvs.v $dir/imsac.cdl $dir/lvs.report &&
         tclsh flow/check/lvs.tcl imsac_block $dir/lvs.report"
+    set cell [expr {[string match fa_* $name] ? "imsac__fa_mirror_1" : "imsac__inv_1"}]
     if {[string match *_inside_* $name]} {
         case block.lvs.$name $command
     } else {
-        case block.lvs.$name -expect fail -match {FAIL lvs imsac_block: property errors in imsac__inv_1 } $command
+        case block.lvs.$name -expect fail -match "FAIL lvs imsac_block: property errors in $cell " $command
     }
+}
+# The merged GDS extracted without the library cells' ports set from their
+# definitions: Magic reads the adder's internal net names as ports, and the
+# compare fails on them.
+case block.lvs.ports_not_set -expect fail \
+    -match {FAIL lvs imsac_block: circuit imsac__fa_mirror_1: Netlists match uniquely with port errors\.} {
+    GDS=$PWD/build/block/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_ports MODE=lvs \
+        flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_ports/extract.log
+    grep -q '^port "cbar" ' build/tests/block_lvs_ports/imsac__fa_mirror_1.ext || exit 3
+    flow/block/lvs.sh build/tests/block_lvs_ports/imsac_block.spice build/block/imsac_block.lvs.v \
+        lib/imsac.cdl build/tests/block_lvs_ports/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_ports/lvs.report
+}
+# A cell of the merged GDS without the label of one of its ports (inv_1's Y):
+# setting the ports from the definition refuses it.
+case block.lvs.port_label_missing -expect fail \
+    -match {run_magic: flow/magic/extract.tcl stopped before its end.*extract.tcl: imsac__inv_1 has no port Y in its GDS} {
+    mkdir -p build/tests/block_lvs_no_y
+    $PYTHON_EXE -c "
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell('imsac__inv_1')
+texts = [(index, shape) for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text() and shape.text.string == 'Y']
+if not texts:
+    sys.exit('no label Y in imsac__inv_1')
+for index, shape in texts:
+    cell.shapes(index).erase(shape)
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(sys.argv[2], options)
+" build/block/imsac_block.gds build/tests/block_lvs_no_y/imsac_block.gds
+    GDS=$PWD/build/tests/block_lvs_no_y/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_no_y \
+        MODE=lvs CELL_PORTS="$(tclsh flow/cells.tcl library)" \
+        flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_no_y/extract.log
 }
 
 # ---- timing: planted read-backs, one value past its limit -----------------
@@ -185,10 +222,10 @@ set extractions [join [lmap rc {nom max} {
 set compare "tclsh flow/block/compare.tcl"
 foreach {item message} {
     clock_period     clock_period
-    io_delay_in      {input_delay in0}
-    io_delay_out     {output_delay out0}
-    input_transition {input_transition in0}
-    output_load      {output_load out0}
+    io_delay_in      {input_delay a0}
+    io_delay_out     {output_delay co}
+    input_transition {input_transition a0}
+    output_load      {output_load co}
     derate_early     derate_early
     derate_late      derate_late
     max_transition   max_transition
@@ -201,6 +238,11 @@ foreach {item message} {
             "$plant sdc $sdc $out $item $delta && $compare $out $used $extractions"
     }
 }
+# One port of the adder left without its output delay, the others kept.
+case block.constraints.output_delay_one_port -expect fail \
+    -match {FAIL block-constraints output_delay: set on ports \{out0 out1 out2 out3 s0 s1 s2 s3\}, expected every output port \{co out0 out1 out2 out3 s0 s1 s2 s3\} once} \
+    "$plant drop_line $sdc build/tests/used_no_co_delay.sdc '^set_output_delay .*get_ports \\{co\\}' &&
+     $compare build/tests/used_no_co_delay.sdc $used $extractions"
 case block.constraints.clock_name -expect fail -match {FAIL block-constraints clock: named 'other'} \
     "$plant clock_name $sdc build/tests/used_clock_name.sdc other &&
      $compare build/tests/used_clock_name.sdc $used $extractions"

@@ -10,7 +10,7 @@ LIB_DIR      ?= $(BUILD)/lib
 BLOCK_TLEF   := lib/imsac__nom.tlef
 BLOCK_CELL_LEF := lib/imsac.lef
 BLOCK_LEF    := $(BLOCK_TLEF) $(BLOCK_CELL_LEF)
-BLOCK_GDS_IN := $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
+BLOCK_GDS_IN := $(foreach c,$(LIBRARY),$(BUILD)/gds/imsac__$(c).gds)
 KLAYOUT_DECK := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 # RC corner of each corner, and the kit's OpenRCX rules of each RC corner.
 rc_of         = $(shell echo 'source tech/template.tcl; puts [dict get [template::get corner_$(1)] rc]' | tclsh)
@@ -44,7 +44,7 @@ block-drt: $(BLOCK)/imsac_block.def
 	tclsh flow/block/drt_check.tcl $(BLOCK)/pnr.log $(BLOCK)/drt.rpt
 
 block-cells: $(BLOCK)/imsac_block.def
-	tclsh flow/block/cells_check.tcl $< "$(CELLS)"
+	tclsh flow/block/cells_check.tcl $< "$(LIBRARY)"
 
 # ---- DRC of the merged GDS ---------------------------------------------------
 $(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl
@@ -63,8 +63,10 @@ block-drc-klayout: $(BLOCK)/drc/imsac_block.lyrdb
 	tclsh flow/check/klayout_drc.tcl imsac_block $< $(BLOCK)/drc/klayout.log
 
 # ---- LVS: Magic's extraction of the merged GDS against the routed netlist ----
-$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
-	GDS=$(abspath $<) TOP=imsac_block OUT=$(BLOCK)/lvs MODE=lvs \
+# The library cells' ports are set from their definitions (extract.tcl).
+$(BLOCK)/lvs/imsac_block.spice: $(BLOCK)/imsac_block.gds flow/magic/extract.tcl flow/magic/read_gds.tcl \
+        flow/cells.tcl $(foreach c,$(LIBRARY),cells/$(c)/cell.tcl)
+	GDS=$(abspath $<) TOP=imsac_block OUT=$(BLOCK)/lvs MODE=lvs CELL_PORTS="$(LIBRARY)" \
 	    $(MAGIC) flow/magic/extract.tcl $(BLOCK)/lvs/extract.log
 
 $(BLOCK)/lvs/lvs.report: $(BLOCK)/lvs/imsac_block.spice $(BLOCK)/imsac_block.def flow/block/lvs.sh \
