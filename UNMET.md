@@ -25,7 +25,7 @@ run. No release is cut while it holds a row.
 - Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
 - Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
 - Acceptance: an OpenROAD block that uses every cell: the block uses the three library cells that exist (tap, inv_1, and fa_mirror_1 in a 4-bit ripple-carry chain), not the other nine.
-- Acceptance: planted patches: the inner carry-bar node of fa_mirror_1 cut; SUM and COUT swapped in the subcircuit line; W reordered so pair scores enter with the wrong sign: not built (no adder, no W table).
+- Acceptance: planted patches: W reordered so that pair scores enter with the wrong sign: not built (no W table; the sensitivity flow is issue 8). The inner carry-bar node of fa_mirror_1 cut (in each layout procedure) and SUM and COUT swapped in the subcircuit line are planted (tests/lvs.test.tcl, tests/sim.test.tcl).
 - Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for fa_mirror_1's two variants (`make study`, reports/study.md); the variants of fa_tg_1 and fa_xnor_1 are not drawn.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
