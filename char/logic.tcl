@@ -57,34 +57,75 @@ proc logic::when {values} {
     return [join $terms &]
 }
 
-# The timing arcs of a cell (a dict from cells::read): a list of dicts
-# related_pin, pin, sense (negative_unate|positive_unate), side (dict of the
-# other inputs' values that let related_pin switch the output: the first
-# such assignment in the order of logic::assignments). An arc whose sense
-# depends on the other inputs (non-unate) is refused for now.
+# The timing arcs of a cell (a dict from cells::read), one per related
+# pin, output and side state: a list of dicts related_pin, pin, side (a
+# dict of the other inputs' values, in the order of logic::assignments)
+# and sense (positive_unate or negative_unate: whether the output follows
+# the related pin or its inverse in that state). Every side state in which
+# the related pin switches the output is listed, so an output whose sense
+# depends on the side inputs (non-unate, the adders' sum) has arcs of both
+# senses.
 proc logic::arcs {cell} {
     set inputs [dict get $cell inputs]
     set arcs {}
-    foreach {pin function} [dict get $cell outputs] {
-        set expr [to_expr $function $inputs]
-        foreach related $inputs {
-            set others [lsearch -all -inline -exact -not $inputs $related]
-            set senses {}
-            set first_side {}
-            foreach side [assignments $others] {
+    foreach related $inputs {
+        set others [lsearch -all -inline -exact -not $inputs $related]
+        foreach side [assignments $others] {
+            foreach {pin function} [dict get $cell outputs] {
+                set expr [to_expr $function $inputs]
                 set low [evaluate $expr [dict merge $side [dict create $related 0]]]
                 set high [evaluate $expr [dict merge $side [dict create $related 1]]]
                 if {$low == $high} continue
-                lappend senses [expr {$high > $low ? "positive_unate" : "negative_unate"}]
-                if {[llength $senses] == 1} { set first_side $side }
+                lappend arcs [dict create related_pin $related pin $pin side $side \
+                    sense [expr {$high > $low ? "positive_unate" : "negative_unate"}]]
             }
-            if {[llength $senses] == 0} continue
-            if {[llength [lsort -unique $senses]] > 1} {
-                error "[dict get $cell name]: arc $related -> $pin is non-unate; not characterized yet"
-            }
-            lappend arcs [dict create related_pin $related pin $pin \
-                sense [lindex $senses 0] side $first_side]
         }
     }
     return $arcs
+}
+
+# The arc groups of a cell: one per related pin, output and sense, a list
+# of dicts related_pin, pin, sense, sides (the side states of its arcs, in
+# the order of logic::assignments). Related pins in the order of the
+# cell's inputs, outputs in the order of its definition, positive_unate
+# before negative_unate. Each group is one Liberty timing group.
+proc logic::groups {cell} {
+    set groups {}
+    foreach related [dict get $cell inputs] {
+        foreach {pin function} [dict get $cell outputs] {
+            foreach sense {positive_unate negative_unate} {
+                set sides {}
+                foreach arc [arcs $cell] {
+                    if {[dict get $arc related_pin] eq $related && [dict get $arc pin] eq $pin
+                            && [dict get $arc sense] eq $sense} {
+                        lappend sides [dict get $arc side]
+                    }
+                }
+                if {[llength $sides] > 0} {
+                    lappend groups [dict create related_pin $related pin $pin sense $sense sides $sides]
+                }
+            }
+        }
+    }
+    return $groups
+}
+
+# The switching states of a cell: one per related pin and side state in
+# which the related pin switches at least one output, a list of dicts
+# related_pin, side and outputs (output -> sense, for every output it
+# switches there), related pins in the order of the cell's inputs.
+proc logic::states {cell} {
+    set states {}
+    foreach arc [arcs $cell] {
+        set key [list [dict get $arc related_pin] [dict get $arc side]]
+        dict set outputs $key [dict get $arc pin] [dict get $arc sense]
+    }
+    if {![info exists outputs]} {
+        return {}
+    }
+    dict for {key switched} $outputs {
+        lassign $key related side
+        lappend states [dict create related_pin $related side $side outputs $switched]
+    }
+    return $states
 }

@@ -3,8 +3,11 @@
 #
 # liberty_writer::write PATH CORNER DATA, where DATA holds per logic cell:
 #   leakage {WHEN nW ...}
-#   pins    {PIN {rise_capacitance pF fall_capacitance pF}}
-#   arcs    {PIN {RELATED_PIN {sense S tables {cell_rise {...} ...}}}}
+#   pins    {PIN {rise_capacitance pF fall_capacitance pF
+#                 rise_capacitance_when STATE fall_capacitance_when STATE}}
+#   timing  {{related_pin R pin P sense S tables {cell_rise {...} ...}} ...}
+#           one timing group each, in the order written
+#   power   {PIN {RELATED_PIN {rise_power {...} fall_power {...}}}}
 # each table a flat list over input transitions (outer) x output loads.
 # Cells without transistors are written as physical cells (area, pg_pins,
 # dont_use, dont_touch).
@@ -159,14 +162,28 @@ proc liberty_writer::header {corner} {
     line " * slew_derate_from_library 1.0. Inputs are linear ramps whose $low-$high % time"
     line " * is the index's input transition; a ramp rises at $edge1 ns and falls at"
     line " * $edge2 ns, each output edge settling before the next window ends."
+    line " * Side states: each related pin is run in every state of the other inputs"
+    line " * in which it switches an output, one instance per state measuring every"
+    line " * output that switches there, every output loaded with the index point's"
+    line " * load. Each timing group (related pin, output, sense) is, entry by entry,"
+    line " * the worst (largest) value over the side states that give that sense,"
+    line " * separately for cell_rise, cell_fall, rise_transition and fall_transition;"
+    line " * an output whose sense depends on the side state (an adder's SUM) has one"
+    line " * positive_unate and one negative_unate group per related pin, without"
+    line " * when, as the kit's sky130_fd_sc_hd__fa_1."
     line " * Input capacitance: charge drawn from the input source over a whole input"
     line " * edge (from rest to rest) divided by the supply, at the middle index point;"
-    line " * rise_ and fall_capacitance for the rising and falling input, capacitance"
-    line " * their mean."
+    line " * rise_ and fall_capacitance for the rising and falling input, each the"
+    line " * largest over the side states in which the pin switches an output (named"
+    line " * in a comment in the pin group), capacitance their mean."
     line " * internal_power: energy drawn from VPWR and VPB over an output edge minus"
-    line " * half the load's C*V^2 (the share STA counts as switching energy), in pJ"
-    line " * (capacitive_load_unit x voltage_unit^2); so a falling output's value is"
-    line " * about minus half C*V^2, and rise plus fall is the energy of a cycle less C*V^2."
+    line " * half of each switching output's load C*V^2 (the share STA counts as"
+    line " * switching energy), split evenly among the outputs that switch on that"
+    line " * edge, in pJ (capacitive_load_unit x voltage_unit^2); so where one output"
+    line " * switches, its falling edge's value is about minus half C*V^2. One group"
+    line " * per related pin and output:"
+    line " * the mean over the side states in which the pin switches the output (both"
+    line " * senses), the energy an edge costs when the states are equally likely."
     line " * leakage_power: power drawn from VPWR and VPB at the DC operating point per"
     line " * input state; cell_leakage_power is their mean."
     line " * Limits: max_transition (default_max_transition, every signal pin) and"
@@ -265,6 +282,9 @@ proc liberty_writer::cell {name size data} {
         set rise [dict get $caps rise_capacitance]
         set fall [dict get $caps fall_capacitance]
         open_group "pin (\"$pin\")"
+        if {[dict get $caps rise_capacitance_when] ne ""} {
+            line "/* rise_capacitance with [dict get $caps rise_capacitance_when], fall_capacitance with [dict get $caps fall_capacitance_when] */"
+        }
         line "direction : \"input\";"
         line "capacitance : [number [expr {($rise + $fall) / 2.0}]];"
         line "rise_capacitance : [number $rise];"
@@ -283,21 +303,26 @@ proc liberty_writer::cell {name size data} {
         line "power_down_function : \"(!$power + $ground)\";"
         line "related_power_pin : \"$power\";"
         line "related_ground_pin : \"$ground\";"
-        dict for {related arc} [dict get $cell_data arcs $pin] {
-            set tables [dict get $arc tables]
+        foreach related [dict get $cell inputs] {
+            if {![dict exists $cell_data power $pin $related]} continue
+            set energy [dict get $cell_data power $pin $related]
             open_group "internal_power ()"
             line "related_pin : \"$related\";"
-            table rise_power energy_$size [dict get $tables rise_power]
-            table fall_power energy_$size [dict get $tables fall_power]
+            table rise_power energy_$size [dict get $energy rise_power]
+            table fall_power energy_$size [dict get $energy fall_power]
             close_group
-            open_group "timing ()"
-            line "related_pin : \"$related\";"
-            line "timing_sense : \"[dict get $arc sense]\";"
-            line "timing_type : \"combinational\";"
-            foreach group {cell_rise rise_transition cell_fall fall_transition} {
-                table $group delay_$size [dict get $tables $group]
+            foreach timing [dict get $cell_data timing] {
+                if {[dict get $timing pin] ne $pin || [dict get $timing related_pin] ne $related} continue
+                set tables [dict get $timing tables]
+                open_group "timing ()"
+                line "related_pin : \"$related\";"
+                line "timing_sense : \"[dict get $timing sense]\";"
+                line "timing_type : \"combinational\";"
+                foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                    table $group delay_$size [dict get $tables $group]
+                }
+                close_group
             }
-            close_group
         }
         close_group
     }
@@ -310,7 +335,7 @@ proc liberty_writer::write {path corner data} {
     set lines {}
     set depth 0
     set size [header $corner]
-    foreach name [cells::names] {
+    foreach name [cells::library] {
         cell $name $size $data
     }
     close_group

@@ -119,17 +119,22 @@ proc liberty::statement {path tokens positionVar} {
 }
 
 # Key of a group among its siblings: name(args); a group without arguments
-# (timing, internal_power, leakage_power) is told apart by its related_pin
-# or when attribute.
+# (timing, internal_power, leakage_power) is told apart by its related_pin,
+# timing_sense and when attributes (a non-unate output has two timing
+# groups per related pin, one of each sense).
 proc liberty::group_key {group} {
     set args [dict get $group args]
     if {[llength $args] > 0} {
         return "[dict get $group name]([join $args ,])"
     }
+    set marks {}
     foreach item [dict get $group items] {
-        if {[dict get $item kind] eq "simple" && [dict get $item name] in {related_pin when}} {
-            return "[dict get $group name]\[[dict get $item name]=[dict get $item value]\]"
+        if {[dict get $item kind] eq "simple" && [dict get $item name] in {related_pin timing_sense when}} {
+            lappend marks "[dict get $item name]=[dict get $item value]"
         }
+    }
+    if {[llength $marks] > 0} {
+        return "[dict get $group name]\[[join $marks ,]\]"
     }
     return "[dict get $group name]()"
 }

@@ -207,13 +207,19 @@ template::set_values \
 # the sign-off limit below (max_transition, max_capacitance), each point
 # rounded to 4 significant digits: transitions 0.01 x 150^(k/6) ns, loads
 # 0.0005 x 200^(k/6) pF, k = 0..6 (char/index.tcl checks it).
+# char_time_step (ns) bounds the characterizer's time step; it steps by the
+# largest power of two seconds not above it, 2^-37 s (7.28 ps). On the
+# adder's schematic, against the hand-written bench's 5 ps: 2^-36 s
+# (14.55 ps) lengthened 17-20 ps output transitions (smallest load) by 3 to
+# 4 ps, past the re-simulation gate's 2 ps; 2^-37 s by at most 0.8 ps (and
+# delays by under 0.5 ps), in twice the run time of 2^-36 s.
 template::set_values \
     char_input_transitions {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5} \
     char_output_loads      {0.0005 0.001209 0.002924 0.007071 0.0171 0.04135 0.1} \
     char_delay_threshold   50 \
     char_slew_low          20 \
     char_slew_high         80 \
-    char_time_step         0.001 \
+    char_time_step         0.0075 \
     char_max_time          20
 
 # Characterization runs (char/characterize.tcl): the input ramp rises at the

@@ -21,7 +21,7 @@ COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
 
 char: $(CHAR_LIBS)
 
-$(CHAR_LIBS) &: $(foreach c,$(LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
+$(CHAR_LIBS) &: $(foreach c,$(LIBRARY_LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
 	tclsh char/characterize.tcl $(BUILD)/pex $(BUILD)/char $(BUILD)/lib
 
 library-lib: char
@@ -31,9 +31,9 @@ library-lib: char
 regen-lib: char
 	tclsh char/regen.tcl $(foreach k,$(CORNERS),$(k) $(COMMITTED_LIB)/imsac__$(k).lib $(BUILD)/lib/imsac__$(k).lib)
 
-# The re-simulation's own extraction of each logic cell's GDS (not
+# The re-simulation's own extraction of each library logic cell's GDS (not
 # $(BUILD)/pex, the characterizer's), read back by resim_extracted.tcl.
-RESIM_NETLISTS := $(foreach c,$(LOGIC),$(BUILD)/resim/extract/imsac__$(c).spice)
+RESIM_NETLISTS := $(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/extract/imsac__$(c).spice)
 resim-extract: $(RESIM_NETLISTS)
 
 $(BUILD)/resim/extract/imsac__%.spice: $(BUILD)/gds/imsac__%.gds char/resim_extract.tcl \
@@ -43,7 +43,7 @@ $(BUILD)/resim/extract/imsac__%.spice: $(BUILD)/gds/imsac__%.gds char/resim_extr
 	    $(MAGIC) char/resim_extract.tcl $(BUILD)/resim/extract/imsac__$*.log
 	tclsh char/resim_extracted.tcl imsac__$* $(BUILD)/resim/extract/$*.work $@
 
-# One bench run per corner and logic cell: the corner's header, then the
+# One bench run per corner and library logic cell: the corner's header, then the
 # bench (a missing bench or a corner name that does not parse is reported
 # by resim_deck.tcl, not by make).
 define RESIM_RUN
@@ -51,20 +51,20 @@ $(BUILD)/resim/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice $(wildcar
         char/resim_deck.tcl char/corner_name.tcl
 	mkdir -p $(BUILD)/resim/$(1)
 	tclsh char/resim_deck.tcl $(1) $$< cells/$(2)/resim.sp $(BUILD)/resim/$(1)/$(2).sp
-	@echo "ngspice -b $(BUILD)/resim/$(1)/$(2).sp"
-	@timeout 900 ngspice -b $(BUILD)/resim/$(1)/$(2).sp >$$@.run 2>&1 \
+	@echo "ngspice -b $(BUILD)/resim/$(1)/$(2).sp (in its folder, where BSIM4 writes bsim4v5.out)"
+	@(cd $(BUILD)/resim/$(1) && timeout 900 ngspice -b $(2).sp) >$$@.run 2>&1 \
 	    || { echo "FAIL resim $(1) imsac__$(2): ngspice failed (log $$@.run)"; exit 1; }
 	mv $$@.run $$@
 endef
-$(foreach k,$(CORNERS),$(foreach c,$(LOGIC),$(eval $(call RESIM_RUN,$(k),$(c)))))
+$(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(eval $(call RESIM_RUN,$(k),$(c)))))
 
-resim: $(foreach k,$(CORNERS),$(foreach c,$(LOGIC),$(BUILD)/resim/$(k)/$(c).log))
-	tclsh char/resim.tcl $(foreach k,$(CORNERS),$(foreach c,$(LOGIC),\
+resim: $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log))
+	tclsh char/resim.tcl $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),\
 	    $(k) $(COMMITTED_LIB)/imsac__$(k).lib imsac__$(c) cells/$(c)/resim.sp $(BUILD)/resim/$(k)/$(c).log))
 
 lib-sta:
 	mkdir -p $(BUILD)/lib-sta
-	@LIBS="$(COMMITTED_LIBS)" CELLS="$(CELLS)" timeout 300 sta -no_init -no_splash -exit char/sta_read.tcl \
+	@LIBS="$(COMMITTED_LIBS)" CELLS="$(LIBRARY)" timeout 300 sta -no_init -no_splash -exit char/sta_read.tcl \
 	    >$(BUILD)/lib-sta/sta.log 2>&1; status=$$?; cat $(BUILD)/lib-sta/sta.log; \
 	if [ $$status -ne 0 ] || grep -qi 'warning\|error' $(BUILD)/lib-sta/sta.log \
 	    || ! grep -q '^imsac: done' $(BUILD)/lib-sta/sta.log; then \

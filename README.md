@@ -173,7 +173,7 @@ The table below states it; a test compares each row with the file.
 | `char_delay_threshold` | `50` |
 | `char_slew_low` | `20` |
 | `char_slew_high` | `80` |
-| `char_time_step` | `0.001` |
+| `char_time_step` | `0.0075` |
 | `char_max_time` | `20` |
 | `char_edge_times` | `1 10` |
 | `char_settled_fraction` | `0.01` |
@@ -229,7 +229,7 @@ committed.
 | view | written by | notes |
 | --- | --- | --- |
 | `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
-| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps, one process a corner side by side (`make char`) | NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
+| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps (`make char`): one process per corner, cell and related pin, at most one a core, side by side, each holding one instance per side state (values of the other inputs) in which the pin switches an output; leakage from an operating-point run per corner | each timing group (related pin, output, sense) the worst value over the side states of its sense, entry by entry; a non-unate output (the adder's SUM) has one positive_unate and one negative_unate group per related pin, as the kit's sky130_fd_sc_hd__fa_1; internal power one group per related pin and output, the mean over its side states; input capacitance the largest over the side states (named in a comment in the pin group); NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1225 ns, 0.002924 pF), the index points nearest 0.1 ns and 0.003 pF, tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
 | `lib/imsac.cdl` | `flow/cdl/write.tcl` from each cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every cell's subcircuit in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
 | `lib/imsac__nom.tlef` | `flow/lef/tlef.tcl` from the template (`make tlef`) | the technology LEF: SITE `imsac_site` (0.48 x 3.33 um, SYMMETRY Y); nwell and pwell as MASTERSLICE layers; li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5 under the kit's names, with the kit's widths, spacings, areas and enclosures (the template names each rule) and the resistances and capacitances of the kit's nominal technology LEF; vias and via rules between each pair of routing layers. The track grid (each layer's PITCH and OFFSET, which OpenROAD's `make_tracks` takes) is the sky130hs platform's: li1 0.48 x 0.37 um, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5 3.33. Not written: licon, antenna and current-density values. Not named `imsac.tlef`: OpenROAD names a LEF's library after its file name less the extension and does not read a second library `imsac` (ODB-0229) |
@@ -315,7 +315,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus, at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
-| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense |
+| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. fa_mirror_1's bench runs A -> SUM in both senses and A -> COUT |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |

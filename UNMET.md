@@ -29,7 +29,8 @@ run. No release is cut while it holds a row.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): not built.
 
 ## Parts of the built gates that are not yet complete
-- Characterization: non-unate arcs (XOR, the adders' sum), conditional (`when`) arcs and sequential arcs are refused with an error; they are needed for the adders.
+- Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
+- Re-simulation of fa_mirror_1: its bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; the arcs and capacitances of B and CIN are compared with no independent simulation.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
 - Re-simulation: internal power, capacitance and leakage are compared at one index point (the middle of the 7x7 index); delays and transitions at five (the middle and the four corners).
 - Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
@@ -47,5 +48,6 @@ run. No release is cut while it holds a row.
 - The remaining corners (only tt_025C_1v80 and ss_100C_1v60 are characterized): not built.
 
 ## Findings in files this project cannot change
+- The kit's ss model section gives nshort_model.48 (nfet_01v8, W 0.42-0.55 um, L 0.15-0.18 um) a negative Eta0: ngspice's BSIM4 parameter check prints "Warning: Eta0 = -0.0286127 is negative." for every such device at ss. The characterizer and the re-simulation gate, which fail on any other ngspice warning, do not count this one (only right after the check line of nshort_model.48); the model is used as the kit gives it.
 - Tool notes for SKY130 cells on this machine, section KLayout: "The kit's hd GDS has no boundary layer" does not hold for most cells: reading sky130_fd_sc_hd.gds with KLayout finds 236/0 on 433 of its 446 cells; the 13 without it (taps, fills, probec_p_8) carry 81/4 only, and seven lpflow isowell cells carry a 2.72 um 236/0 under a 5.44 um 81/4.
 - The sky130hs platform's technology LEF (sky130_fd_sc_hs.tlef) gives li1 RESISTANCE RPERSQ 12.2 ohm; the kit's nominal technology LEF (sky130_fd_sc_hd__nom.tlef) gives 12.8. The library's technology LEF keeps the kit's value, so the comparison of that one value with the platform (test case tlef.hs.li1.resistance) is a listed miss.
