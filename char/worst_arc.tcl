@@ -1,8 +1,9 @@
 # The worst arc of each Liberty file: the largest cell_rise or cell_fall
 # value at the largest index point (the last input transition and the last
-# output load, the index being ascending) over every timing arc of every
-# cell. Prints one line per file:
-#   worst arc LIBRARY: CELL RELATED->PIN TABLE VALUE ns at input transition T ns, load C pF
+# output load, the index being ascending) over every timing group of every
+# cell, both groups (senses) of a non-unate output included. Prints one
+# line per file:
+#   worst arc LIBRARY: CELL RELATED->PIN SENSE TABLE VALUE ns at input transition T ns, load C pF
 # usage: tclsh char/worst_arc.tcl LIBERTY ?LIBERTY ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -15,6 +16,7 @@ proc worst_arc {path} {
         foreach pin [liberty::groups $cell pin] {
             foreach timing [liberty::groups $pin timing] {
                 set related [liberty::attribute $timing related_pin]
+                set sense [liberty::attribute $timing timing_sense]
                 foreach name {cell_rise cell_fall} {
                     foreach group [liberty::groups $timing $name] {
                         set table [liberty::table $group]
@@ -28,7 +30,7 @@ proc worst_arc {path} {
                         if {$worst eq "" || $value > [dict get $worst value]} {
                             set worst [dict create value $value \
                                 cell [lindex [dict get $cell args] 0] \
-                                arc "$related->[lindex [dict get $pin args] 0]" table $name \
+                                arc "$related->[lindex [dict get $pin args] 0]" sense $sense table $name \
                                 transition [lindex [dict get $table index_1] end] \
                                 load [lindex [dict get $table index_2] end]]
                         }
@@ -41,7 +43,7 @@ proc worst_arc {path} {
         error "$path has no cell_rise or cell_fall table"
     }
     dict with worst {
-        return "worst arc [lindex [dict get $library args] 0]: $cell $arc $table $value ns at input transition $transition ns, load $load pF"
+        return "worst arc [lindex [dict get $library args] 0]: $cell $arc $sense $table $value ns at input transition $transition ns, load $load pF"
     }
 }
 
