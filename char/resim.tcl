@@ -26,13 +26,26 @@
 # (deck_temperature, deck_supply; char/resim_deck.tcl): each must equal the
 # name's, or "FAIL resim CORNER CELL deck ..." is printed.
 #
-# The bench names its arc in a comment "* arc: RELATED -> PIN" and reports,
-# in SI units, with .meas (ngspice prints the names in lower case):
+# The bench names its arcs in comments "* arc K: RELATED -> PIN", followed,
+# for a cell of more than one input, by ", side states S1, S2, ..." (each a
+# Liberty `when` over the other inputs), and reports, in SI units, with
+# .meas (ngspice prints the names in lower case):
 #   pointN_transition, pointN_load for each index point N = 1, 2, ...
-#   cell_rise_N, cell_fall_N, rise_transition_N, fall_transition_N
-#   rise_power_1, fall_power_1, rise_capacitance, fall_capacitance
-#   leakage_when_<state> for every input state (! -> not_, & -> _and_)
-#   output_when_input_low, output_when_input_high
+#   arcK_cell_rise_N, arcK_cell_fall_N, arcK_rise_transition_N,
+#     arcK_fall_transition_N: the largest over the arc's side states (the
+#     rule of the Liberty's timing groups), so that the bench compares with
+#     the table whichever state the table took
+#   rise_power_RELATED_PIN_1, fall_power_RELATED_PIN_1 for each related
+#     pin and output of its arcs: the internal energy at point 1 as the
+#     Liberty header defines it (mean over the side states that switch PIN)
+#   rise_capacitance_RELATED, fall_capacitance_RELATED: the largest over
+#     the side states, at point 1
+#   leakage_when_STATE for every input state (! -> not_, & -> _and_)
+#   PIN_when_STATE: the level of every output in every input state.
+# The sense of an arc comes from those levels: the side states the bench
+# runs must be exactly those in which PIN follows RELATED with one sense
+# (else the bench is refused), and the Liberty must hold a timing group of
+# that sense for RELATED on PIN.
 #
 # Tolerances (template keys), each entry judged against its table value:
 # - cell_rise, cell_fall, rise_transition, fall_transition:
@@ -46,7 +59,8 @@
 #   differ by about 40 %, its rise and fall energies in sign) and a leakage
 #   state swap or min/max in place of the mean (the states differ by more
 #   than a factor of 10).
-# - timing_sense: equal to the sense the bench's static instances show.
+# - timing_sense: a timing group of the sense the bench's static instances
+#   show.
 # Each entry prints one line; a miss prints "FAIL resim CORNER CELL ENTRY".
 # Exits 1 if any entry misses or anything cannot be read.
 
@@ -64,7 +78,11 @@ namespace eval resim {
 
 # Bench results from an ngspice log: dict name -> SI value. Any error,
 # warning, failed measurement or aborted run is refused (after "Timestep too
-# small" ngspice still prints the measurements taken before it stopped).
+# small" ngspice still prints the measurements taken before it stopped),
+# but for one warning of the kit's models: BSIM4's parameter check of the
+# ss section, "Warning: Eta0 = -0.0286127 is negative.", right after
+# "Checking parameters for BSIM 4.5 model INSTANCE:nshort_model.48" (the
+# nfet_01v8 bin of W 0.42-0.55 um, L 0.15-0.18 um).
 proc resim::measurements {log} {
     if {![file exists $log]} {
         error "no ngspice log $log"
@@ -72,7 +90,18 @@ proc resim::measurements {log} {
     set f [open $log]
     set text [read $f]
     close $f
-    set problems [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted).*$} $text]
+    set problems {}
+    set previous ""
+    foreach line [split $text \n] {
+        if {[regexp {(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted)} $line]
+                && !([regexp {^Warning: Eta0 = -[0-9.e+-]+ is negative\.$} $line]
+                     && [regexp {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.48$} $previous])} {
+            lappend problems $line
+        }
+        if {[string trim $line] ne ""} {
+            set previous $line
+        }
+    }
     if {[llength $problems] > 0} {
         error "ngspice reported in $log:\n[join [lrange $problems 0 9] \n]"
     }
@@ -236,89 +265,106 @@ proc resim::check {corner liberty name bench log} {
     set f [open $bench]
     set bench_text [read $f]
     close $f
-    if {![regexp -line {^\*\s*arc:\s*(\S+)\s*->\s*(\S+)\s*$} $bench_text -> related pin]} {
-        error "$bench names no arc (* arc: RELATED -> PIN)"
-    }
+    set arcs [bench_arcs $bench $bench_text]
     set units [units $library]
     set cells [liberty::groups $library cell $name]
     if {[llength $cells] != 1} {
         error "$liberty has no cell $name"
     }
     set cell [lindex $cells 0]
-    set out [lindex [liberty::groups $cell pin $pin] 0]
-    set in [lindex [liberty::groups $cell pin $related] 0]
-    if {$out eq "" || $in eq ""} {
-        error "$liberty: $name has no pin $pin or $related"
-    }
-    set timing {}
-    set power {}
-    foreach group [liberty::groups $out timing] {
-        if {[liberty::attribute $group related_pin] eq $related} { set timing $group }
-    }
-    foreach group [liberty::groups $out internal_power] {
-        if {[liberty::attribute $group related_pin] eq $related} { set power $group }
-    }
-    if {$timing eq "" || $power eq ""} {
-        error "$liberty: $name pin $pin has no timing or internal_power related to $related"
-    }
+    set inputs [lmap group [liberty::groups $cell pin] {
+        expr {[liberty::attribute $group direction ""] eq "input" ? [lindex [dict get $group args] 0] : [continue]}
+    }]
     set time_unit [dict get $units time_unit]
     set cap_unit [dict get $units capacitance]
-    set arc "$related->$pin"
-
-    # Sense from the static instances.
-    set low [measured $values output_when_input_low]
-    set high [measured $values output_when_input_high]
-    if {$low > $supply / 2 && $high < $supply / 2} {
-        set sense negative_unate
-    } elseif {$low < $supply / 2 && $high > $supply / 2} {
-        set sense positive_unate
-    } else {
-        error "the bench's output does not follow its input ($low V, $high V)"
-    }
-    set table_sense [liberty::attribute $timing timing_sense]
-    if {$table_sense eq $sense} {
-        puts "  ok timing_sense $arc: table $table_sense, bench $sense"
-    } else {
-        incr failures
-        puts "FAIL resim $corner $name timing_sense $arc: table $table_sense, bench $sense"
-    }
 
     set points [lsort -integer [regsub -all {point(\d+)_transition} \
         [lsearch -all -inline -regexp [dict keys $values] {^point\d+_transition$}] {\1}]]
     if {[lindex $points 0] != 1} {
         error "the bench gave no point1_transition"
     }
-    foreach point $points {
-        set transition [expr {[measured $values point${point}_transition] / $time_unit}]
-        set load [expr {[measured $values point${point}_load] / $cap_unit}]
-        set where [format "%s at (%.4g, %.4g)" $arc $transition $load]
-        foreach entry {cell_rise cell_fall rise_transition fall_transition} {
-            set group [lindex [liberty::groups $timing $entry] 0]
-            if {$group eq ""} {
-                error "$liberty: $name $arc has no $entry"
+    set energies {}
+    foreach arc $arcs {
+        lassign $arc k related pin sides
+        foreach port [list $related $pin] {
+            if {[llength [liberty::groups $cell pin $port]] != 1} {
+                error "$liberty: $name has no pin $port"
             }
-            set table [liberty::lookup [liberty::table $group] $transition $load]
-            set bench_value [expr {[measured $values ${entry}_$point] / $time_unit}]
-            judge $corner $name "$entry $where" $table $bench_value \
-                [expr {max($rel * abs($table), $abs_time)}] "max($rel x |table|, $abs_time)"
         }
-        if {$point != 1} continue
-        foreach entry {rise_power fall_power} {
-            set group [lindex [liberty::groups $power $entry] 0]
-            if {$group eq ""} {
-                error "$liberty: $name $arc has no $entry"
+        if {$related ni $inputs} {
+            error "$liberty: pin $related of $name is not an input"
+        }
+        set arc_name "$related->$pin"
+        set sense [arc_sense $values $supply $inputs $k $related $pin $sides]
+        set out [liberty::group $cell pin $pin]
+        set timing {}
+        set table_senses {}
+        foreach group [liberty::groups $out timing] {
+            if {[liberty::attribute $group related_pin] ne $related} continue
+            lappend table_senses [liberty::attribute $group timing_sense]
+            if {[lindex $table_senses end] eq $sense} { set timing $group }
+        }
+        if {$timing eq ""} {
+            incr failures
+            puts "FAIL resim $corner $name timing_sense $arc_name: table [join $table_senses { and }], bench $sense"
+            continue
+        }
+        puts "  ok timing_sense $arc_name: table [join $table_senses { and }], bench $sense"
+        foreach point $points {
+            set transition [expr {[measured $values point${point}_transition] / $time_unit}]
+            set load [expr {[measured $values point${point}_load] / $cap_unit}]
+            set where [format "%s %s at (%.4g, %.4g)" $arc_name $sense $transition $load]
+            foreach entry {cell_rise cell_fall rise_transition fall_transition} {
+                set group [lindex [liberty::groups $timing $entry] 0]
+                if {$group eq ""} {
+                    error "$liberty: $name $arc_name $sense has no $entry"
+                }
+                set table [liberty::lookup [liberty::table $group] $transition $load]
+                set bench_value [expr {[measured $values arc${k}_${entry}_$point] / $time_unit}]
+                judge $corner $name "$entry $where" $table $bench_value \
+                    [expr {max($rel * abs($table), $abs_time)}] "max($rel x |table|, $abs_time)"
             }
-            set table [liberty::lookup [liberty::table $group] $transition $load]
-            set bench_value [expr {[measured $values ${entry}_$point] / [dict get $units energy]}]
-            judge $corner $name "$entry $where" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+        }
+        if {[list $related $pin] ni $energies} {
+            lappend energies [list $related $pin]
         }
     }
 
-    set rise [expr {[measured $values rise_capacitance] / $cap_unit}]
-    set fall [expr {[measured $values fall_capacitance] / $cap_unit}]
-    foreach entry {rise_capacitance fall_capacitance capacitance} bench_value [list $rise $fall [expr {($rise + $fall) / 2}]] {
-        set table [liberty::attribute $in $entry]
-        judge $corner $name "$entry $related" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+    # Internal energy per related pin and output, at point 1.
+    set transition [expr {[measured $values point1_transition] / $time_unit}]
+    set load [expr {[measured $values point1_load] / $cap_unit}]
+    foreach pair $energies {
+        lassign $pair related pin
+        set power {}
+        foreach group [liberty::groups [liberty::group $cell pin $pin] internal_power] {
+            if {[liberty::attribute $group related_pin] eq $related} { set power $group }
+        }
+        if {$power eq ""} {
+            error "$liberty: $name pin $pin has no internal_power related to $related"
+        }
+        foreach entry {rise_power fall_power} {
+            set group [lindex [liberty::groups $power $entry] 0]
+            if {$group eq ""} {
+                error "$liberty: $name $related->$pin has no $entry"
+            }
+            set table [liberty::lookup [liberty::table $group] $transition $load]
+            set key [string tolower ${entry}_${related}_${pin}_1]
+            set bench_value [expr {[measured $values $key] / [dict get $units energy]}]
+            judge $corner $name [format "%s %s->%s at (%.4g, %.4g)" $entry $related $pin $transition $load] \
+                $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+        }
+    }
+
+    # Input capacitance of each related pin.
+    foreach related [lsort -unique [lmap arc $arcs {lindex $arc 1}]] {
+        set in [liberty::group $cell pin $related]
+        set key [string tolower $related]
+        set rise [expr {[measured $values rise_capacitance_$key] / $cap_unit}]
+        set fall [expr {[measured $values fall_capacitance_$key] / $cap_unit}]
+        foreach entry {rise_capacitance fall_capacitance capacitance} bench_value [list $rise $fall [expr {($rise + $fall) / 2}]] {
+            set table [liberty::attribute $in $entry]
+            judge $corner $name "$entry $related" $table $bench_value [expr {$rel * abs($table)}] "$rel x |table|"
+        }
     }
 
     set power_unit [dict get $units leakage_power_unit]
@@ -340,6 +386,79 @@ proc resim::check {corner liberty name bench log} {
     set table [liberty::attribute $cell cell_leakage_power]
     judge $corner $name "cell_leakage_power (mean of the states)" $table [expr {$sum / $count}] \
         [expr {$rel * abs($table)}] "$rel x |table|"
+}
+
+# The arcs a bench names, in lines "* arc K: RELATED -> PIN" and, for a cell
+# with more than one input, ", side states S1, S2, ..." (each a Liberty
+# `when` over the other inputs, e.g. !B&CIN): a list of {K RELATED PIN SIDES},
+# SIDES a list of dicts input -> 0/1 (one empty dict for a one-input cell).
+proc resim::bench_arcs {bench text} {
+    set arcs {}
+    foreach {-> k related pin sides} [regexp -all -inline -line \
+            {^\*\s*arc\s+(\d+):\s*(\S+)\s*->\s*([^\s,]+)\s*(?:,\s*side states\s+(.*?))?\s*$} $text] {
+        set states {}
+        if {$sides eq ""} {
+            lappend states {}
+        }
+        foreach side [split $sides ,] {
+            set state [dict create]
+            foreach term [split [string trim $side] &] {
+                if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> not input]} {
+                    error "$bench: arc $k: cannot read side state '[string trim $side]'"
+                }
+                dict set state $input [expr {$not eq "!" ? 0 : 1}]
+            }
+            lappend states $state
+        }
+        lappend arcs [list $k $related $pin $states]
+    }
+    if {[llength $arcs] == 0} {
+        error "$bench names no arc (* arc K: RELATED -> PIN, side states ...)"
+    }
+    return $arcs
+}
+
+# The `when` of a state (dict input -> 0/1) with the inputs in pin order.
+proc resim::when {inputs state} {
+    return [join [lmap input $inputs {
+        expr {![dict exists $state $input] ? [continue] : [dict get $state $input] ? $input : "!$input"}
+    }] &]
+}
+
+# The sense of a bench's arc from its static instances: the output PIN's
+# level (measurement PIN_when_STATE) with RELATED low and high in every side
+# state. The side states that the bench runs must be all those, and only
+# those, in which the output follows RELATED with one sense (the states the
+# Liberty's timing group of that sense is the worst over).
+proc resim::arc_sense {values supply inputs k related pin sides} {
+    set others [lsearch -all -inline -exact -not $inputs $related]
+    set by_sense [dict create positive_unate {} negative_unate {}]
+    set n [llength $others]
+    for {set code 0} {$code < (1 << $n)} {incr code} {
+        set side [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            dict set side [lindex $others $i] [expr {($code >> ($n - 1 - $i)) & 1}]
+        }
+        set levels {}
+        foreach level {0 1} {
+            set state [dict merge $side [dict create $related $level]]
+            set key [string tolower "${pin}_when_[string map {! not_ & _and_} [when $inputs $state]]"]
+            lappend levels [measured $values $key]
+        }
+        lassign $levels low high
+        if {$low < $supply / 2 && $high > $supply / 2} {
+            dict lappend by_sense positive_unate [when $inputs $side]
+        } elseif {$low > $supply / 2 && $high < $supply / 2} {
+            dict lappend by_sense negative_unate [when $inputs $side]
+        }
+    }
+    set ran [lsort [lmap side $sides {when $inputs $side}]]
+    dict for {sense states} $by_sense {
+        if {[lsort $states] eq $ran} {
+            return $sense
+        }
+    }
+    error "the bench's arc $k ($related->$pin) runs the side states {[join $ran {, }]}; its static instances show positive_unate in {[join [dict get $by_sense positive_unate] {, }]} and negative_unate in {[join [dict get $by_sense negative_unate] {, }]}"
 }
 
 proc resim::main {argv} {

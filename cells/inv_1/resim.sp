@@ -2,7 +2,7 @@
 * gate (make resim); it shares no code with the characterizer in char/.
 * char/resim_deck.tcl prepends the header: .lib, .temp, .param supply from
 * the corner's name, .include of the gate's own extraction (resim_extract).
-* arc: A -> Y
+* arc 1: A -> Y
 *
 * Units are SI. Transitions are 20-80 % times, so a linear input ramp
 * takes tr/0.6 from rail to rail; delays are taken at half the supply.
@@ -65,45 +65,45 @@ XH vddh 0 0 vddh vddh yh imsac__inv_1
 .meas tran point5_load param='cl5'
 
 * A rises: Y falls.
-.meas tran cell_fall_1 trig v(a1) val=half rise=1 targ v(y1) val=half fall=1
-.meas tran fall_transition_1 trig v(y1) val=high fall=1 targ v(y1) val=low fall=1
-.meas tran cell_fall_2 trig v(a2) val=half rise=1 targ v(y2) val=half fall=1
-.meas tran fall_transition_2 trig v(y2) val=high fall=1 targ v(y2) val=low fall=1
-.meas tran cell_fall_3 trig v(a3) val=half rise=1 targ v(y3) val=half fall=1
-.meas tran fall_transition_3 trig v(y3) val=high fall=1 targ v(y3) val=low fall=1
-.meas tran cell_fall_4 trig v(a4) val=half rise=1 targ v(y4) val=half fall=1
-.meas tran fall_transition_4 trig v(y4) val=high fall=1 targ v(y4) val=low fall=1
-.meas tran cell_fall_5 trig v(a5) val=half rise=1 targ v(y5) val=half fall=1
-.meas tran fall_transition_5 trig v(y5) val=high fall=1 targ v(y5) val=low fall=1
+.meas tran arc1_cell_fall_1 trig v(a1) val=half rise=1 targ v(y1) val=half fall=1
+.meas tran arc1_fall_transition_1 trig v(y1) val=high fall=1 targ v(y1) val=low fall=1
+.meas tran arc1_cell_fall_2 trig v(a2) val=half rise=1 targ v(y2) val=half fall=1
+.meas tran arc1_fall_transition_2 trig v(y2) val=high fall=1 targ v(y2) val=low fall=1
+.meas tran arc1_cell_fall_3 trig v(a3) val=half rise=1 targ v(y3) val=half fall=1
+.meas tran arc1_fall_transition_3 trig v(y3) val=high fall=1 targ v(y3) val=low fall=1
+.meas tran arc1_cell_fall_4 trig v(a4) val=half rise=1 targ v(y4) val=half fall=1
+.meas tran arc1_fall_transition_4 trig v(y4) val=high fall=1 targ v(y4) val=low fall=1
+.meas tran arc1_cell_fall_5 trig v(a5) val=half rise=1 targ v(y5) val=half fall=1
+.meas tran arc1_fall_transition_5 trig v(y5) val=high fall=1 targ v(y5) val=low fall=1
 * A falls: Y rises.
-.meas tran cell_rise_1 trig v(a1) val=half fall=1 targ v(y1) val=half rise=1
-.meas tran rise_transition_1 trig v(y1) val=low rise=1 targ v(y1) val=high rise=1
-.meas tran cell_rise_2 trig v(a2) val=half fall=1 targ v(y2) val=half rise=1
-.meas tran rise_transition_2 trig v(y2) val=low rise=1 targ v(y2) val=high rise=1
-.meas tran cell_rise_3 trig v(a3) val=half fall=1 targ v(y3) val=half rise=1
-.meas tran rise_transition_3 trig v(y3) val=low rise=1 targ v(y3) val=high rise=1
-.meas tran cell_rise_4 trig v(a4) val=half fall=1 targ v(y4) val=half rise=1
-.meas tran rise_transition_4 trig v(y4) val=low rise=1 targ v(y4) val=high rise=1
-.meas tran cell_rise_5 trig v(a5) val=half fall=1 targ v(y5) val=half rise=1
-.meas tran rise_transition_5 trig v(y5) val=low rise=1 targ v(y5) val=high rise=1
+.meas tran arc1_cell_rise_1 trig v(a1) val=half fall=1 targ v(y1) val=half rise=1
+.meas tran arc1_rise_transition_1 trig v(y1) val=low rise=1 targ v(y1) val=high rise=1
+.meas tran arc1_cell_rise_2 trig v(a2) val=half fall=1 targ v(y2) val=half rise=1
+.meas tran arc1_rise_transition_2 trig v(y2) val=low rise=1 targ v(y2) val=high rise=1
+.meas tran arc1_cell_rise_3 trig v(a3) val=half fall=1 targ v(y3) val=half rise=1
+.meas tran arc1_rise_transition_3 trig v(y3) val=low rise=1 targ v(y3) val=high rise=1
+.meas tran arc1_cell_rise_4 trig v(a4) val=half fall=1 targ v(y4) val=half rise=1
+.meas tran arc1_rise_transition_4 trig v(y4) val=low rise=1 targ v(y4) val=high rise=1
+.meas tran arc1_cell_rise_5 trig v(a5) val=half fall=1 targ v(y5) val=half rise=1
+.meas tran arc1_rise_transition_5 trig v(y5) val=low rise=1 targ v(y5) val=high rise=1
 
 * Input capacitance: charge into A from rest to rest over each edge.
 .meas tran charge_a_rise integ i(VA1) from=1.5n to=11.5n
 .meas tran charge_a_fall integ i(VA1) from=11.5n to=24n
-.meas tran rise_capacitance param='-charge_a_rise/supply'
-.meas tran fall_capacitance param='charge_a_fall/supply'
+.meas tran rise_capacitance_a param='-charge_a_rise/supply'
+.meas tran fall_capacitance_a param='charge_a_fall/supply'
 
 * Internal energy: energy from the supply over the output edge, less half
 * the load's C*V^2.
 .meas tran supply_charge_fall integ i(VDD1) from=1.5n to=11.5n
 .meas tran supply_charge_rise integ i(VDD1) from=11.5n to=24n
-.meas tran fall_power_1 param='-supply*supply_charge_fall - 0.5*cl1*supply*supply'
-.meas tran rise_power_1 param='-supply*supply_charge_rise - 0.5*cl1*supply*supply'
+.meas tran fall_power_a_y_1 param='-supply*supply_charge_fall - 0.5*cl1*supply*supply'
+.meas tran rise_power_a_y_1 param='-supply*supply_charge_rise - 0.5*cl1*supply*supply'
 
 * Leakage power and output level of the static instances.
 .meas tran leakage_when_not_A avg par('-supply*i(VDDL)') from=20n to=24n
 .meas tran leakage_when_A avg par('-supply*i(VDDH)') from=20n to=24n
-.meas tran output_when_input_low find v(yl) at=22n
-.meas tran output_when_input_high find v(yh) at=22n
+.meas tran y_when_not_a find v(yl) at=22n
+.meas tran y_when_a find v(yh) at=22n
 
 .end
