@@ -122,12 +122,12 @@ proc resim_case {name expect bench_values match {lib_values {}}} {
     }
 }
 resim_case agrees pass {} {}
-resim_case time_rel_above fail {CR1=2.101e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y at \(0.1, 0.003\): table 0.2, bench 0.2101}
-resim_case time_rel_below fail {CR1=1.899e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y at \(0.1, 0.003\): table 0.2, bench 0.1899}
+resim_case time_rel_above fail {CR1=2.101e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y negative_unate at \(0.1, 0.003\): table 0.2, bench 0.2101}
+resim_case time_rel_below fail {CR1=1.899e-10} {FAIL resim tt_025C_1v80 imsac__x cell_rise A->Y negative_unate at \(0.1, 0.003\): table 0.2, bench 0.1899}
 resim_case time_rel_inside_above pass {CR1=2.099e-10} {}
 resim_case time_rel_inside_below pass {CR1=1.901e-10} {}
-resim_case time_abs_above fail {CF1=2.201e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y at \(0.1, 0.003\): table 0.02, bench 0.02201}
-resim_case time_abs_below fail {CF1=1.799e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y at \(0.1, 0.003\): table 0.02, bench 0.01799}
+resim_case time_abs_above fail {CF1=2.201e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y negative_unate at \(0.1, 0.003\): table 0.02, bench 0.02201}
+resim_case time_abs_below fail {CF1=1.799e-11} {FAIL resim tt_025C_1v80 imsac__x cell_fall A->Y negative_unate at \(0.1, 0.003\): table 0.02, bench 0.01799}
 resim_case time_abs_inside_above pass {CF1=2.199e-11} {}
 resim_case time_abs_inside_below pass {CF1=1.801e-11} {}
 resim_case other_rel_above fail {RC=2.101e-15} {FAIL resim tt_025C_1v80 imsac__x rise_capacitance A: table 0.002, bench 0.002101}
@@ -233,9 +233,80 @@ resim_case deck_supply_below fail {DSUPPLY=1.799000e+00} [deck_miss supply 1.799
 case char.resim.deck_missing -expect fail -match {FAIL resim tt_025C_1v80 imsac__x: the bench gave no deck_temperature} \
     "[char_fill resim.lib.in resim/deck_missing/table.lib] && [char_fill resim.log.in resim/deck_missing/full.log] && sed '/^deck_temperature/d' $char_scratch/resim/deck_missing/full.log > $char_scratch/resim/deck_missing/bench.log && tclsh char/resim.tcl tt_025C_1v80 $char_scratch/resim/deck_missing/table.lib imsac__x $char_scratch/resim/deck_missing/bench.log $char_scratch/resim/deck_missing/bench.log"
 
+# ---- a non-unate arc: a synthetic XOR (imsac__x2, Y = A^B), whose A->Y has
+# one timing group per sense (positive_unate 0.2 ns, negative_unate 0.3 ns
+# cell_rise at point 1); the bench takes each arc's side states ------------
+proc xor_case {name expect bench_values match {lib_values {}}} {
+    set dir resim/xor_$name
+    set command "[char_fill resim_xor.lib.in $dir/table.lib {*}$lib_values] && [char_fill resim_xor.log.in $dir/bench.log {*}$bench_values]"
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $::char_scratch/$dir/table.lib imsac__x2 $::char_scratch/$dir/bench.log $::char_scratch/$dir/bench.log"
+    if {$expect eq "pass"} {
+        case char.resim.xor_$name $command
+    } else {
+        case char.resim.xor_$name -expect fail -match $match $command
+    }
+}
+proc xor_miss {sense table bench} {
+    return "FAIL resim tt_025C_1v80 imsac__x2 cell_rise A->Y $sense at \\(0.1, 0.003\\): table $table, bench $bench"
+}
+xor_case agrees pass {} {}
+# The two senses' tables swapped: each group fails.
+xor_case senses_swapped fail {} "[xor_miss positive_unate 0.3 0.2].*[xor_miss negative_unate 0.2 0.3]" \
+    {PSENSE=negative_unate NSENSE=positive_unate}
+# One sense just past the limit on each side while the other passes, and
+# just inside (limits 0.01 ns positive, 0.015 ns negative).
+xor_case positive_above fail {P1=2.101e-10} [xor_miss positive_unate 0.2 0.2101]
+xor_case positive_below fail {P1=1.899e-10} [xor_miss positive_unate 0.2 0.1899]
+xor_case positive_inside_above pass {P1=2.099e-10} {}
+xor_case positive_inside_below pass {P1=1.901e-10} {}
+xor_case negative_above fail {N1=3.151e-10} [xor_miss negative_unate 0.3 0.3151]
+xor_case negative_below fail {N1=2.849e-10} [xor_miss negative_unate 0.3 0.2849]
+xor_case negative_inside_above pass {N1=3.149e-10} {}
+xor_case negative_inside_below pass {N1=2.851e-10} {}
+# A Liberty without a group of the bench's sense.
+xor_case sense_missing fail {} {FAIL resim tt_025C_1v80 imsac__x2 timing_sense A->Y: table positive_unate and positive_unate, bench negative_unate} \
+    {NSENSE=positive_unate}
+# A bench whose side states are not those of its arc's sense (Y stuck low
+# with B high: no state inverts A).
+xor_case wrong_states fail {Y01=0} \
+    {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) runs the side states \{B\}; its static instances show positive_unate in \{!B\} and negative_unate in \{\}}
+# The regeneration gate tells the two groups apart (by related pin and sense).
+case char.regen.senses_swapped -expect fail \
+    -match {FAIL regen-lib tt: .*timing\[related_pin=A,timing_sense=positive_unate\]/cell_rise\(delay_2x2\)/values\[1\]: committed 0.3, regenerated 0.2} \
+    "[char_fill resim_xor.lib.in regen/xor/regenerated.lib] && [char_fill resim_xor.lib.in regen/xor/committed.lib PSENSE=negative_unate NSENSE=positive_unate] && tclsh char/regen.tcl tt $char_scratch/regen/xor/committed.lib $char_scratch/regen/xor/regenerated.lib"
+
+# ---- fa_mirror_1's timing and internal_power groups as the kit's fa_1 has
+# them (SUM one group per sense and related pin, COUT positive_unate, no
+# when), in both committed files; a copy with one sense changed, one with a
+# when added --------------------------------------------------------------
+case char.kit_fa_arcs "tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__tt_025C_1v80.lib && tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__ss_100C_1v60.lib"
+case char.kit_fa_arcs.one_sense -expect fail \
+    -match {FAIL kit-fa-arcs \S+one_sense.lib: SUM timing groups \{.*\}, the kit's fa_1 } \
+    "mkdir -p $char_scratch/kit_fa_arcs && sed '0,/timing_sense : \"negative_unate\"/s//timing_sense : \"positive_unate\"/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/one_sense.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/one_sense.lib"
+case char.kit_fa_arcs.when -expect fail \
+    -match {FAIL kit-fa-arcs \S+when.lib: COUT timing groups \{.*\}, the kit's fa_1 } \
+    "mkdir -p $char_scratch/kit_fa_arcs && sed '0,/timing_sense : \"positive_unate\";/s//&\\n                when : \"B\";/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/when.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/when.lib"
+case char.kit_fa_arcs.no_cell -expect fail \
+    -match {FAIL kit-fa-arcs \S+no_cell.lib: .* has 0 groups cell\(imsac__fa_mirror_1\)} \
+    "mkdir -p $char_scratch/kit_fa_arcs && sed 's/cell (\"imsac__fa_mirror_1\")/cell (\"imsac__other\")/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/no_cell.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/no_cell.lib"
+
+# ---- the worst side state (char::worst_over_states) on unequal tables in
+# both orders of the states; min for max planted in the characterizer -------
+foreach order {ab ba} {
+    case char.worst_over_states.$order "tclsh $char_cases/worst_over_states.tcl $order"
+    case char.worst_over_states.best_state_$order -copy -patch char/best_state.patch -expect fail \
+        -match "FAIL char worst_over_states: states in order $order give \\{0.1 0.4 0.3 0.7\\}, not the largest entries" \
+        "tclsh $char_cases/worst_over_states.tcl $order"
+}
+# The same bug through the characterizer, caught by the re-simulation gate
+# (its bench takes the worst side state itself).
+case char.resim.best_state -copy -patch char/best_state.patch -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\): } \
+    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
-    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \(0.1225, 0.007071\): table 0.051071} \
+    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \(0.1225, 0.007071\): table } \
     {make -j2 resim}
 # The same gate on patched copies of lib/ beside the tree, with the bench
 # runs of the tree.
@@ -245,11 +316,16 @@ proc resim_fault {name patch match} {
         "rm -rf $dir && mkdir -p $dir && cp -r lib $dir/ && patch -d $dir -p1 --forward --silent -i [file normalize $::char_cases/$patch] && make resim COMMITTED_LIB=$dir/lib"
 }
 resim_fault swapped_edge swapped_edge.patch \
-    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \(0.1225, 0.007071\).*FAIL resim ss_100C_1v60 imsac__inv_1 cell_fall A->Y at \(0.1225, 0.007071\)}
+    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y negative_unate at \(0.1225, 0.007071\).*FAIL resim ss_100C_1v60 imsac__inv_1 cell_fall A->Y negative_unate at \(0.1225, 0.007071\)}
 resim_fault swapped_sense swapped_sense.patch \
     {FAIL resim tt_025C_1v80 imsac__inv_1 timing_sense A->Y: table positive_unate, bench negative_unate}
 resim_fault leakage_max leakage_max.patch \
-    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_leakage_power \(mean of the states\): table 2.59757}
+    {FAIL resim ss_100C_1v60 imsac__inv_1 cell_leakage_power \(mean of the states\): table }
+# fa_mirror_1: SUM's two senses swap their tables at tt; a delay halved at ss.
+resim_fault fa_swapped_senses fa_swapped_senses.patch \
+    {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM negative_unate at \(0.1225, 0.007071\)}
+resim_fault fa_halved_delay fa_halved_delay.patch \
+    {FAIL resim ss_100C_1v60 imsac__fa_mirror_1 cell_rise A->SUM negative_unate at \(0.1225, 0.007071\): table }
 
 # ---- the two faults that passed the gate when it shared the characterizer's
 # extraction and corner entries: each applied to a copy, characterized
@@ -262,7 +338,7 @@ case char.resim.ss_as_tt -copy -patch char/ss_as_tt.patch -expect fail \
 # (b) the characterizer's extraction without parasitic capacitance: the
 # delays at the small-load end and the input capacitance differ.
 case char.resim.pex_no_caps -copy -patch char/pex_no_caps.patch -expect fail \
-    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y at \([0-9.]+, 0.0005\): .*FAIL resim tt_025C_1v80 imsac__inv_1 rise_capacitance A: .*FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y at \([0-9.]+, 0.0005\): .*FAIL resim ss_100C_1v60 imsac__inv_1 rise_capacitance A: } \
+    -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim tt_025C_1v80 imsac__inv_1 rise_capacitance A: .*FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim ss_100C_1v60 imsac__inv_1 rise_capacitance A: } \
     {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
 
 # ---- the re-simulation's own extraction, read back from Magic's files ------
@@ -288,12 +364,14 @@ case char.resim.extract_garbled_node -expect fail -match {FAIL resim extract ims
     "make resim-extract && rm -rf $char_scratch/extract_node && mkdir -p $char_scratch/extract_node && cp $extracted/imsac__inv_1.spice $char_scratch/extract_node/ && sed 's/^node \"Y\" \\(\[0-9\]*\\) \[0-9.\]*/node \"Y\" \\1 garbled/' $extracted/imsac__inv_1.ext > $char_scratch/extract_node/imsac__inv_1.ext && tclsh char/resim_extracted.tcl imsac__inv_1 $char_scratch/extract_node $char_scratch/extract_node/out.spice"
 
 # ---- the characterizer's own checks ----------------------------------------
-case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__inv_1.pex.spice} \
+# The library's logic cells' extractions (fa_mirror_1 is read first).
+set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__inv_1.pex.spice"
+case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__fa_mirror_1.pex.spice} \
     "tclsh char/characterize.tcl $char_scratch/no_pex $char_scratch/no_pex/work $char_scratch/no_pex/lib"
 case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: ports 'VGND A VNB VPB VPWR Y' differ} \
-    "make pex && mkdir -p $char_scratch/ports && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
+    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
 case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
-    "make pex && mkdir -p $char_scratch/bad_model && sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__inv_1.pex.spice > $char_scratch/bad_model/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
 # An ngspice run aborted at its stop time ("Timestep too small") still
 # prints the measurements before it; the characterizer refuses its log.
 case char.read_log.complete \
@@ -301,6 +379,19 @@ case char.read_log.complete \
 case char.read_log.aborted -expect fail \
     -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+aborted_run.txt\):\ndoAnalyses: TRAN:  Timestep too small; time = 1e-08\S*\s.*\ntran simulation\(s\) aborted} \
     "tclsh $char_cases/read_log.tcl tt_025C_1v80 $char_cases/aborted_run.txt"
+# One warning of the kit's models is not counted: BSIM4's "Eta0 is
+# negative" right after the parameter check of nshort_model.48 (the ss
+# section); from any other model, or alone, it counts.
+proc read_log_case {name inserted args} {
+    set log $::char_scratch/read_log/$name.txt
+    case char.read_log.$name {*}$args \
+        "mkdir -p $::char_scratch/read_log && sed '/Timestep too small/d; /aborted/d' $::char_cases/aborted_run.txt > $log && printf '$inserted' >> $log && tclsh $::char_cases/read_log.tcl tt_025C_1v80 $log"
+}
+read_log_case kit_eta0 {\nChecking parameters for BSIM 4.5 model x1.xnc1:nshort_model.48\nWarning: Eta0 = -0.0286127 is negative.\n}
+read_log_case eta0_other_model {\nChecking parameters for BSIM 4.5 model x1.xpc1:pshort_model.48\nWarning: Eta0 = -0.0286127 is negative.\n} \
+    -expect fail -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+eta0_other_model.txt\):\nWarning: Eta0 = -0.0286127 is negative.}
+read_log_case eta0_alone {\nWarning: Eta0 = -0.0286127 is negative.\n} \
+    -expect fail -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+eta0_alone.txt\):\nWarning: Eta0 = -0.0286127 is negative.}
 case char.descending_index -copy -patch char/descending_index.patch -expect fail \
     -match {FAIL char: template char_output_loads must ascend strictly} \
     {tclsh char/characterize.tcl build/pex build/char build/lib}
@@ -368,9 +459,13 @@ proc worst_case {name values expected} {
     case char.worst_arc.$name \
         "[char_fill worst_arc.lib.in worst/$name.lib {*}$values] && tclsh char/worst_arc.tcl $file | grep -Fx 'worst arc imsac__synthetic: $expected ns at input transition 1.5 ns, load 0.1 pF'"
 }
-worst_case first_cell {A_RISE=0.3 B_RISE=0.2} {imsac__a A->Y cell_rise 0.3}
-worst_case second_cell {A_RISE=0.2 B_RISE=0.3} {imsac__b B->Z cell_rise 0.3}
-worst_case rise_over_fall {B_RISE=0.3 B_FALL=0.2} {imsac__b B->Z cell_rise 0.3}
-worst_case fall_over_rise {B_RISE=0.2 B_FALL=0.3} {imsac__b B->Z cell_fall 0.3}
+worst_case first_cell {A_RISE=0.3 B_RISE=0.2} {imsac__a A->Y negative_unate cell_rise 0.3}
+worst_case second_cell {A_RISE=0.2 B_RISE=0.3} {imsac__b B->Z positive_unate cell_rise 0.3}
+worst_case rise_over_fall {B_RISE=0.3 B_FALL=0.2} {imsac__b B->Z positive_unate cell_rise 0.3}
+worst_case fall_over_rise {B_RISE=0.2 B_FALL=0.3} {imsac__b B->Z positive_unate cell_fall 0.3}
+# The two senses of a non-unate output, in both orders of the groups.
+worst_case positive_over_negative {B_RISE=0.3 N_RISE=0.2} {imsac__b B->Z positive_unate cell_rise 0.3}
+worst_case negative_over_positive {B_RISE=0.2 N_RISE=0.3} {imsac__b B->Z negative_unate cell_rise 0.3}
+worst_case negative_fall {B_FALL=0.2 N_FALL=0.3} {imsac__b B->Z negative_unate cell_fall 0.3}
 case char.worst_arc.garbled -expect fail -match {FAIL worst-arc: \S+ line 1: cannot parse} \
     "mkdir -p $char_scratch/worst && echo 'library ( \[' > $char_scratch/worst/garbled.lib && tclsh char/worst_arc.tcl $char_scratch/worst/garbled.lib"
