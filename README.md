@@ -339,7 +339,7 @@ the commands named, in that clone:
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 1.18869 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 1.3772 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| characterization time, 7x7 index | ngspice 36.9 s wall at tt_025C_1v80 and 36.4 s at ss_100C_1v60, run side by side, for the one logic cell (imsac__inv_1): 49 index points, 98 transient runs of 20 ns a corner; about 5.5 s of each run loads the kit's models (measured once in a working tree with the operating point only) | the characterizer's own line `char: <corner>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
+| characterization time, 7x7 index | ngspice 36.9 s wall at tt_025C_1v80 and 36.4 s at ss_100C_1v60, run side by side, for the one logic cell (imsac__inv_1): 49 index points, 98 transient runs of 20 ns a corner; about 5.5 s of each run loads the kit's models (measured once in a working tree with the operating point only) | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` (one a run; `<corner> leakage` for the operating-point run) in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die, 40 imsac__inv_1 (191.81 um2) and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 2.5847 / 2.3561 ns; ss 2.4141 / 2.4975 ns | `make block-timing` |
 | tests | 533 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 4 min 29 s wall on 8 cores, 6 min 54 s on 2 (under `taskset -c 0,1`) | `.ci/run` |
