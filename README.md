@@ -163,6 +163,12 @@ The table below states it; a test compares each row with the file.
 | `device_length` | `0.15` |
 | `nfet_min_width` | `0.36` |
 | `pfet_min_width` | `0.42` |
+| `poly_width` | `0.15` |
+| `poly_spacing` | `0.21` |
+| `licon_width` | `0.17` |
+| `licon_gate_spacing` | `0.05` |
+| `diff_licon_enclosure` | `0.04` |
+| `diff_spacing` | `0.27` |
 | `corners` | `tt_025C_1v80 ss_100C_1v60` |
 | `corner_tt_025C_1v80` | `section tt temperature 25  supply 1.80 rc nom` |
 | `corner_ss_100C_1v60` | `section ss temperature 100 supply 1.60 rc max` |
@@ -188,6 +194,8 @@ The table below states it; a test compares each row with the file.
 | `max_capacitance` | `0.1` |
 | `verilog_delay_transition` | `0.1225` |
 | `verilog_delay_load` | `0.002924` |
+| `study_input_transition` | `0.1225` |
+| `study_output_loads` | `0.002924 0.0171` |
 | `sim_vector_period` | `5.0` |
 | `sim_settle_time` | `4.5` |
 | `sim_input_transition` | `0.1` |
@@ -223,6 +231,34 @@ and `imsac__<name>.cdl` (the schematic, written for the library, never
 extracted from the layout). Flow steps are small scripts under `flow/`,
 one make target a step, each writing under `build/`, which is never
 committed.
+
+### The adders' row of gate columns
+
+`flow/magic/strip.tcl` draws a cell whose devices stand in one row of gate
+columns, one nfet under one pfet on a common poly line, as the mirror adder
+needs. A variant's `layout.tcl` gives:
+
+- its diffusion strips, each a list that alternates nodes and gates from
+  left to right (nfet names; each pfet node mirrors one);
+- where each gate's poly contact sits in the gap between the nfets and the
+  pfets;
+- the met1 line each input net runs on across the gap;
+- the li1 jogs;
+- the gate that carries each input pin.
+
+Gencell devices share a contact at 0.44 um pitch. Output nodes get li1 lines
+from the nfet to the pfet contact: inside a strip in a column widened by
+0.24 um, at a strip end just outside the contact. Internal nodes carry
+labels with the schematic's names, so that extracted nets match across
+variants.
+
+`tclsh flow/study/bound.tcl CELL` (`make bound`) derives the area-optimal
+site count from the cell's CDL and the template's front-end rules. The
+reasoning is in `reports/bounds.md`. `make study` prints the study table:
+each variant's sites, area, that bound, and D_cell at tt and ss at the
+template's study input transition and two loads, with the arc that sets it.
+`make study-check` compares each D_cell with a hand-written bench of every
+adder arc (`cells/<base>/dcell.sp`) on the re-simulation's own extraction.
 
 ## Views
 
