@@ -2,11 +2,18 @@
 # library's logic cells, side by side (one thread each, at most one run per
 # core), then one Liberty file per corner.
 #
-# usage: tclsh char/characterize.tcl PEX_DIR WORK_DIR LIB_DIR
+# usage: tclsh char/characterize.tcl ?-cells CELLS? ?-transitions NS? ?-loads PF?
+#            PEX_DIR WORK_DIR LIB_DIR
 #   PEX_DIR   holds imsac__<cell>.pex.spice (make pex)
 #   WORK_DIR  gets <corner>/<cell>_<pin>.sp and .log (one run per related
 #             pin), <corner>/leakage.sp and .log
 #   LIB_DIR   gets imsac__<corner>.lib
+#   -cells    the cells to characterize and write (default: the library's
+#             cells, its logic cells characterized; the study gives the
+#             layout variants)
+#   -transitions, -loads  an index of some of the template's index points
+#             instead of the whole (the study's); each must be a point of
+#             char_input_transitions or char_output_loads
 #
 # What is measured (the Liberty header repeats it):
 # - One run per corner, cell and related pin. It holds one instance per
@@ -520,9 +527,41 @@ proc char::results {corner instances states values} {
     return $data
 }
 
+# Use some points of the template's index (KEY char_input_transitions or
+# char_output_loads) as the index of this run: every part of the
+# characterizer and the Liberty writer reads the index from the template.
+proc char::sub_index {key points option} {
+    set index [template::get $key]
+    if {[llength $points] == 0} {
+        fail "$option names no point"
+    }
+    foreach point $points {
+        if {![string is double -strict $point]
+                || [lsearch -exact [lmap p $index {expr {abs($p - $point) <= 1e-9 * abs($p)}}] 1] < 0} {
+            fail "$option $point is not a point of the template's $key ($index)"
+        }
+    }
+    if {$points ne [lsort -real -increasing -unique $points]} {
+        fail "$option ($points) must ascend strictly"
+    }
+    template::set_values $key $points
+    set liberty_writer::partial_index 1
+}
+
 proc char::main {argv} {
+    set usage "usage: tclsh char/characterize.tcl ?-cells CELLS? ?-transitions NS? ?-loads PF? PEX_DIR WORK_DIR LIB_DIR"
+    set options [dict create]
+    while {[string match -* [lindex $argv 0]]} {
+        set option [lindex $argv 0]
+        if {$option ni {-cells -transitions -loads} || [llength $argv] < 2} {
+            puts stderr $usage
+            exit 2
+        }
+        dict set options $option [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh char/characterize.tcl PEX_DIR WORK_DIR LIB_DIR"
+        puts stderr $usage
         exit 2
     }
     lassign $argv pex_dir work_dir lib_dir
@@ -533,11 +572,27 @@ proc char::main {argv} {
     if {[llength $problems] > 0} {
         fail [join $problems "\n"]
     }
+    if {[dict exists $options -transitions]} {
+        sub_index char_input_transitions [dict get $options -transitions] -transitions
+    }
+    if {[dict exists $options -loads]} {
+        sub_index char_output_loads [dict get $options -loads] -loads
+    }
     # One run per core; nproc is asked before OMP_NUM_THREADS is set, since
     # nproc prints that variable's value when it is set.
     set jobs [exec nproc]
     set ::env(OMP_NUM_THREADS) 1
-    set names [cells::library_logic]
+    if {[dict exists $options -cells]} {
+        set written [dict get $options -cells]
+        foreach name $written {
+            if {[catch {cells::read $name} message]} {
+                fail $message
+            }
+        }
+    } else {
+        set written [cells::library]
+    }
+    set names [lmap name $written {expr {$name in [cells::logic] ? $name : [continue]}}]
     if {[llength $names] == 0} {
         fail "no logic cell to characterize"
     }
@@ -610,7 +665,7 @@ proc char::main {argv} {
         }
         set data [results $corner [dict get $run instances] [dict get $run states] $values]
         set path [file join $lib_dir imsac__$corner.lib]
-        liberty_writer::write $path $corner $data
+        liberty_writer::write $path $corner $data $written
         puts "char: wrote $path"
     }
 }

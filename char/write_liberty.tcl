@@ -1,7 +1,8 @@
 # Liberty writer of the characterizer: one file per corner, in the layout of
 # the kit's sky130_fd_sc_hd Liberty (units, pg_pins, NLDM tables).
 #
-# liberty_writer::write PATH CORNER DATA, where DATA holds per logic cell:
+# liberty_writer::write PATH CORNER DATA NAMES, where NAMES are the cells to
+# write and DATA holds per logic cell:
 #   leakage {WHEN nW ...}
 #   pins    {PIN {rise_capacitance pF fall_capacitance pF
 #                 rise_capacitance_when STATE fall_capacitance_when STATE}}
@@ -15,6 +16,8 @@
 namespace eval liberty_writer {
     variable lines {}
     variable depth 0
+    # Set when the index is some points of the template's (the study's).
+    variable partial_index 0
     # The library attributes of the kit's sky130_fd_sc_hd Liberty (tt) that
     # this writer leaves out, by name, each with the reason; the header
     # comment lists them, and char/kit_header.tcl checks the list against
@@ -152,11 +155,18 @@ proc liberty_writer::header {corner} {
     line " * lib/) from ngspice runs on the Magic-extracted netlists (parasitic"
     line " * capacitance, coupling kept); change the sources, not this file."
     line " *"
-    line " * NLDM index: $size, each axis a geometric series (spaced as the kit's"
-    line " * sky130_fd_sc_hd Liberty spaces its own) up to the sign-off limits"
-    line " * max_transition and max_capacitance: input transitions"
-    line " * [join $transitions {, }] ns x output loads"
-    line " * [join $loads {, }] pF."
+    variable partial_index
+    if {$partial_index} {
+        line " * NLDM index: $size, points of the characterization index (the"
+        line " * template's char_input_transitions and char_output_loads): input"
+        line " * transitions [join $transitions {, }] ns x output loads [join $loads {, }] pF."
+    } else {
+        line " * NLDM index: $size, each axis a geometric series (spaced as the kit's"
+        line " * sky130_fd_sc_hd Liberty spaces its own) up to the sign-off limits"
+        line " * max_transition and max_capacitance: input transitions"
+        line " * [join $transitions {, }] ns x output loads"
+        line " * [join $loads {, }] pF."
+    }
     line " * Thresholds: delays from $delay % of the supply at the input to $delay % at"
     line " * the output; transitions from $low % to $high % of the supply, with"
     line " * slew_derate_from_library 1.0. Inputs are linear ramps whose $low-$high % time"
@@ -329,13 +339,14 @@ proc liberty_writer::cell {name size data} {
     close_group
 }
 
-proc liberty_writer::write {path corner data} {
+# The Liberty file of one corner, holding the cells NAMES.
+proc liberty_writer::write {path corner data names} {
     variable lines
     variable depth
     set lines {}
     set depth 0
     set size [header $corner]
-    foreach name [cells::library] {
+    foreach name $names {
         cell $name $size $data
     }
     close_group

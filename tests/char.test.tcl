@@ -379,6 +379,15 @@ case char.read_log.complete \
 case char.read_log.aborted -expect fail \
     -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+aborted_run.txt\):\ndoAnalyses: TRAN:  Timestep too small; time = 1e-08\S*\s.*\ntran simulation\(s\) aborted} \
     "tclsh $char_cases/read_log.tcl tt_025C_1v80 $char_cases/aborted_run.txt"
+# The study's options: an index of some of the template's points, other cells.
+case char.study_index.off_index -expect fail \
+    -match {FAIL char: -transitions 0.1 is not a point of the template's char_input_transitions} \
+    "tclsh char/characterize.tcl -transitions 0.1 -loads 0.0171 $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
+case char.study_index.descending -expect fail \
+    -match {FAIL char: -loads \(0.0171 0.002924\) must ascend strictly} \
+    "tclsh char/characterize.tcl -loads '0.0171 0.002924' $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
+case char.study_cells.unknown -expect fail -match {FAIL char: cells: no definition \S+/cells/nokit_cell/cell.tcl} \
+    "tclsh char/characterize.tcl -cells nokit_cell $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
 # One warning of the kit's models is not counted: BSIM4's "Eta0 is
 # negative" right after the parameter check of nshort_model.48 (the ss
 # section); from any other model, or alone, it counts.
