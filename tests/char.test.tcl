@@ -343,17 +343,18 @@ case char.resim.pex_no_caps -copy -patch char/pex_no_caps.patch -expect fail \
 
 # ---- the re-simulation's own extraction, read back from Magic's files ------
 case gate.char.resim_extract {make resim-extract}
+# (make builds the library's logic cells in order: fa_mirror_1 first.)
 proc resim_extract_fault {name match} {
     case char.resim.$name -copy -patch char/$name.patch -expect fail -match $match {make resim-extract}
 }
 resim_extract_fault resim_extract_no_caps \
-    {FAIL resim extract imsac__inv_1: the netlist \S+imsac__inv_1.spice holds no capacitors}
+    {FAIL resim extract imsac__fa_mirror_1: the netlist \S+imsac__fa_mirror_1.spice holds no capacitors}
 resim_extract_fault resim_extract_no_coupling \
-    {FAIL resim extract imsac__inv_1: no coupling capacitance was extracted: 0 cap records}
+    {FAIL resim extract imsac__fa_mirror_1: no coupling capacitance was extracted: 0 cap records}
 resim_extract_fault resim_extract_no_substrate \
-    {FAIL resim extract imsac__inv_1: no capacitance to substrate was extracted}
+    {FAIL resim extract imsac__fa_mirror_1: no capacitance to substrate was extracted}
 resim_extract_fault resim_extract_style \
-    {FAIL resim extract imsac__inv_1: \S+imsac__inv_1.ext was extracted in style 'ngspice\(lrlc\)', not 'ngspice\(\)'}
+    {FAIL resim extract imsac__fa_mirror_1: \S+imsac__fa_mirror_1.ext was extracted in style 'ngspice\(lrlc\)', not 'ngspice\(\)'}
 # Its input removed and garbled (copies of the tree's extraction).
 set extracted build/resim/extract/inv_1.work
 case char.resim.extract_missing -expect fail -match {FAIL resim extract imsac__inv_1: \S+/imsac__inv_1.ext is missing} \
