@@ -67,6 +67,7 @@ source [file join $root flow cells.tcl]
 source [file join $root char logic.tcl]
 source [file join $root char write_liberty.tcl]
 source [file join $root char index.tcl]
+source [file join $root flow check ngspice_log.tcl]
 
 namespace eval char {
     # Crash guard only: a run that has not ended by then has hung.
@@ -354,32 +355,13 @@ proc char::copy {label channel out jobs} {
     set char::finished($label) $result
 }
 
-# The first ten lines of an ngspice log that tell of an error, a warning, a
-# failed measurement or an aborted run ("Timestep too small", after which
-# the measurements before the stop still print). One warning is the kit's
-# and is not counted: BSIM4's parameter check of the kit's ss section finds
-# Eta0 negative in nshort_model.48 (nfet_01v8 bin of W 0.42-0.55 um, L 0.15-
-# 0.18 um), "Warning: Eta0 = -0.0286127 is negative.", right after the line
-# "Checking parameters for BSIM 4.5 model INSTANCE:nshort_model.48"; the
-# model is used as the kit gives it. The same warning from any other model
-# counts.
+# The first ten lines of an ngspice log that tell of a problem
+# (flow/check/ngspice_log.tcl says which).
 proc char::problems {log} {
     set f [open $log]
-    set lines [split [read $f] \n]
+    set text [read $f]
     close $f
-    set problems {}
-    set previous ""
-    foreach line $lines {
-        if {[regexp {(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted)} $line]
-                && !([regexp {^Warning: Eta0 = -[0-9.e+-]+ is negative\.$} $line]
-                     && [regexp {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.48$} $previous])} {
-            lappend problems $line
-        }
-        if {[string trim $line] ne ""} {
-            set previous $line
-        }
-    }
-    return [lrange $problems 0 9]
+    return [lrange [ngspice_log::problems $text] 0 9]
 }
 
 # The values an ngspice log reports: dict of "CHAR ..." keys to numbers.

@@ -68,6 +68,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 source [file join $root flow liberty.tcl]
 source [file join $root char corner_name.tcl]
+source [file join $root flow check ngspice_log.tcl]
 
 namespace eval resim {
     variable failures 0
@@ -77,12 +78,8 @@ namespace eval resim {
 }
 
 # Bench results from an ngspice log: dict name -> SI value. Any error,
-# warning, failed measurement or aborted run is refused (after "Timestep too
-# small" ngspice still prints the measurements taken before it stopped),
-# but for one warning of the kit's models: BSIM4's parameter check of the
-# ss section, "Warning: Eta0 = -0.0286127 is negative.", right after
-# "Checking parameters for BSIM 4.5 model INSTANCE:nshort_model.48" (the
-# nfet_01v8 bin of W 0.42-0.55 um, L 0.15-0.18 um).
+# warning, failed measurement or aborted run is refused, but for the kit's
+# one warning that flow/check/ngspice_log.tcl names.
 proc resim::measurements {log} {
     if {![file exists $log]} {
         error "no ngspice log $log"
@@ -90,18 +87,7 @@ proc resim::measurements {log} {
     set f [open $log]
     set text [read $f]
     close $f
-    set problems {}
-    set previous ""
-    foreach line [split $text \n] {
-        if {[regexp {(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted)} $line]
-                && !([regexp {^Warning: Eta0 = -[0-9.e+-]+ is negative\.$} $line]
-                     && [regexp {^Checking parameters for BSIM 4\.5 model \S+:nshort_model\.48$} $previous])} {
-            lappend problems $line
-        }
-        if {[string trim $line] ne ""} {
-            set previous $line
-        }
-    }
+    set problems [ngspice_log::problems $text]
     if {[llength $problems] > 0} {
         error "ngspice reported in $log:\n[join [lrange $problems 0 9] \n]"
     }

@@ -13,7 +13,7 @@
 # COMMITTED_LIB names the folder of the Liberty files the gates judge.
 COMMITTED_LIB ?= lib
 CHAR_LIBS     := $(foreach k,$(CORNERS),$(BUILD)/lib/imsac__$(k).lib)
-CHAR_SOURCES  := char/characterize.tcl char/logic.tcl char/write_liberty.tcl \
+CHAR_SOURCES  := char/characterize.tcl flow/check/ngspice_log.tcl char/logic.tcl char/write_liberty.tcl \
                  flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
 COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
 

@@ -30,13 +30,14 @@ $(BUILD)/study/check/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice cel
 	mkdir -p $(BUILD)/study/check/$(1)
 	sed 's/@CELL@/imsac__$(2)/' cells/$(shell tclsh flow/cells.tcl schematic $(2))/dcell.sp > $(BUILD)/study/check/$(1)/$(2).bench.sp
 	tclsh char/resim_deck.tcl $(1) $$< $(BUILD)/study/check/$(1)/$(2).bench.sp $(BUILD)/study/check/$(1)/$(2).sp
-	@timeout 900 ngspice -b $(BUILD)/study/check/$(1)/$(2).sp >$$@.run 2>&1 \
+	@echo "ngspice -b $(BUILD)/study/check/$(1)/$(2).sp"
+	@(cd $(BUILD)/study/check/$(1) && timeout 900 ngspice -b $(2).sp) >$$@.run 2>&1 \
 	    || { echo "FAIL study-check $(1) imsac__$(2): ngspice failed (log $$@.run)"; exit 1; }
 	mv $$@.run $$@
 endef
 $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(eval $(call STUDY_CHECK_RUN,$(k),$(v)))))
 
 .PHONY: study-check
-study-check: study $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(BUILD)/study/check/$(k)/$(v).log))
+study-check: study flow/study/check.tcl flow/check/ngspice_log.tcl $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(BUILD)/study/check/$(k)/$(v).log))
 	tclsh flow/study/check.tcl $(BUILD)/study/table.md \
 	    $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(k) $(v) $(BUILD)/study/check/$(k)/$(v).log))

@@ -11,6 +11,7 @@
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
+source [file join $here .. check ngspice_log.tcl]
 source [file join $here .. .. char corner_name.tcl]
 package require fileutil
 
@@ -100,7 +101,7 @@ proc study_check::main {argv} {
             continue
         }
         set text [fileutil::cat $log]
-        set problems [regexp -all -inline -line {^.*(?:[Ee]rror|[Ww]arning|failed|[Tt]imestep too small|aborted).*$} $text]
+        set problems [ngspice_log::problems $text]
         if {[llength $problems] > 0} {
             fail "$where: ngspice reported: [lindex $problems 0]"
             continue
