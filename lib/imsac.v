@@ -8,10 +8,78 @@
 // cell_rise and cell_fall at input transition 0.1225 ns and output
 // load 0.002924 pF, at one corner: tt_025C_1v80 unless one of
 // IMSAC_CORNER_ss_100C_1v60 is defined.
+// An output whose sense depends on the other inputs has one path for
+// each state of them in which it follows the input, `if (state)`, with
+// the delays of the Liberty's timing group of the sense it has there.
 // Icarus applies them with -gspecify.
 
 `timescale 1ns / 1ps
 `default_nettype none
+
+`celldefine
+module imsac__fa_mirror_1 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    input wire CIN;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign COUT = ((A & B) | (A & CIN) | (B & CIN));
+    assign SUM = (A ^ B ^ CIN);
+    specify
+        // (input => output) = (cell_rise, cell_fall) of the corner
+`ifdef IMSAC_CORNER_ss_100C_1v60
+        (A +=> COUT) = (0.327801, 0.414527);
+        (B +=> COUT) = (0.331621, 0.433162);
+        (CIN +=> COUT) = (0.303918, 0.38142);
+        if (!B & !CIN) (A +=> SUM) = (0.338473, 0.434947);
+        if (!B & CIN) (A -=> SUM) = (0.58818, 0.534122);
+        if (B & !CIN) (A -=> SUM) = (0.58818, 0.534122);
+        if (B & CIN) (A +=> SUM) = (0.338473, 0.434947);
+        if (!A & !CIN) (B +=> SUM) = (0.330331, 0.444117);
+        if (!A & CIN) (B -=> SUM) = (0.620162, 0.537585);
+        if (A & !CIN) (B -=> SUM) = (0.620162, 0.537585);
+        if (A & CIN) (B +=> SUM) = (0.330331, 0.444117);
+        if (!A & !B) (CIN +=> SUM) = (0.336833, 0.460198);
+        if (!A & B) (CIN -=> SUM) = (0.550188, 0.48269);
+        if (A & !B) (CIN -=> SUM) = (0.550188, 0.48269);
+        if (A & B) (CIN +=> SUM) = (0.336833, 0.460198);
+`else  // tt_025C_1v80
+        (A +=> COUT) = (0.206607, 0.286168);
+        (B +=> COUT) = (0.204721, 0.296678);
+        (CIN +=> COUT) = (0.194027, 0.263233);
+        if (!B & !CIN) (A +=> SUM) = (0.20626, 0.296809);
+        if (!B & CIN) (A -=> SUM) = (0.394268, 0.336483);
+        if (B & !CIN) (A -=> SUM) = (0.394268, 0.336483);
+        if (B & CIN) (A +=> SUM) = (0.20626, 0.296809);
+        if (!A & !CIN) (B +=> SUM) = (0.198453, 0.304535);
+        if (!A & CIN) (B -=> SUM) = (0.412758, 0.334086);
+        if (A & !CIN) (B -=> SUM) = (0.412758, 0.334086);
+        if (A & CIN) (B +=> SUM) = (0.198453, 0.304535);
+        if (!A & !B) (CIN +=> SUM) = (0.197999, 0.314342);
+        if (!A & B) (CIN -=> SUM) = (0.362811, 0.30298);
+        if (A & !B) (CIN -=> SUM) = (0.362811, 0.30298);
+        if (A & B) (CIN +=> SUM) = (0.197999, 0.314342);
+`endif
+    endspecify
+endmodule
+`endcelldefine
 
 `celldefine
 module imsac__inv_1 (
@@ -38,9 +106,9 @@ module imsac__inv_1 (
     specify
         // (input => output) = (cell_rise, cell_fall) of the corner
 `ifdef IMSAC_CORNER_ss_100C_1v60
-        (A -=> Y) = (0.0876221, 0.0752919);
+        (A -=> Y) = (0.0875772, 0.0752301);
 `else  // tt_025C_1v80
-        (A -=> Y) = (0.0733229, 0.0520206);
+        (A -=> Y) = (0.0732746, 0.0519166);
 `endif
     endspecify
 endmodule
