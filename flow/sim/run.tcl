@@ -116,8 +116,9 @@ proc run {pex_dir out} {
         set f [open $deck w]
         puts $f [deck $corner $pex_dir]
         close $f
-        # timeout only guards against a hung run; it counts as a failure
-        set command "OMP_NUM_THREADS=1 exec timeout 600 ngspice -b [shell_quote $deck] > [shell_quote $log] 2>&1"
+        # timeout only guards against a hung run; it counts as a failure.
+        # ngspice runs in OUT: BSIM4 writes bsim4v5.out where it runs.
+        set command "cd [shell_quote [file normalize $out]] && OMP_NUM_THREADS=1 exec timeout 600 ngspice -b [shell_quote [file normalize $deck]] > [shell_quote [file normalize $log]] 2>&1"
         lappend channels $corner [open |[list bash -c $command] r]
     }
     set failed {}
