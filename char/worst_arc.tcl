@@ -13,28 +13,21 @@ proc worst_arc {path} {
     set library [liberty::read $path]
     set worst {}
     foreach cell [liberty::groups $library cell] {
-        foreach pin [liberty::groups $cell pin] {
-            foreach timing [liberty::groups $pin timing] {
-                set related [liberty::attribute $timing related_pin]
-                set sense [liberty::attribute $timing timing_sense]
-                foreach name {cell_rise cell_fall} {
-                    foreach group [liberty::groups $timing $name] {
-                        set table [liberty::table $group]
-                        foreach index {index_1 index_2} {
-                            set values [dict get $table $index]
-                            if {$values ne [lsort -real -increasing -unique $values]} {
-                                error "$path line [dict get $group line]: $index is not ascending"
-                            }
-                        }
-                        set value [lindex [dict get $table values] end]
-                        if {$worst eq "" || $value > [dict get $worst value]} {
-                            set worst [dict create value $value \
-                                cell [lindex [dict get $cell args] 0] \
-                                arc "$related->[lindex [dict get $pin args] 0]" sense $sense table $name \
-                                transition [lindex [dict get $table index_1] end] \
-                                load [lindex [dict get $table index_2] end]]
-                        }
+        foreach delay [liberty::delay_tables $cell] {
+            dict with delay {
+                foreach index {index_1 index_2} {
+                    set values [dict get $table $index]
+                    if {$values ne [lsort -real -increasing -unique $values]} {
+                        error "$path line [dict get $group line]: $index is not ascending"
                     }
+                }
+                set value [lindex [dict get $table values] end]
+                if {$worst eq "" || $value > [dict get $worst value]} {
+                    set worst [dict create value $value \
+                        cell [lindex [dict get $cell args] 0] \
+                        arc "$related->$pin" sense $sense table $name \
+                        transition [lindex [dict get $table index_1] end] \
+                        load [lindex [dict get $table index_2] end]]
                 }
             }
         }

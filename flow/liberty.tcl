@@ -210,6 +210,26 @@ proc liberty::groups {group name {arg *}} {
     return $found
 }
 
+# Every cell_rise and cell_fall table of a cell group, as dicts: pin,
+# related (related_pin), sense (timing_sense), name (cell_rise|cell_fall),
+# group (the table group) and table (liberty::table of it).
+proc liberty::delay_tables {cell} {
+    set tables {}
+    foreach pin [groups $cell pin] {
+        foreach timing [groups $pin timing] {
+            set related [attribute $timing related_pin]
+            set sense [attribute $timing timing_sense]
+            foreach name {cell_rise cell_fall} {
+                foreach group [groups $timing $name] {
+                    lappend tables [dict create pin [lindex [dict get $pin args] 0] related $related \
+                        sense $sense name $name group $group table [table $group]]
+                }
+            }
+        }
+    }
+    return $tables
+}
+
 # The one group with the given name and first argument; error if there
 # is none or more than one.
 proc liberty::group {group name arg} {

@@ -15,19 +15,10 @@
 # inverter's gate by an li1 jog at the top of the gap.
 
 proc layout_fa_mirror_1_v1 {folder} {
-    imsac::begin $folder
-    imsac::wells
-    imsac::rails
-
     set strips {
         {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND cbar COUT>}
         {VGND B ns3 CIN VGND CIN ns2 B ns1 A sbar* cbar ns3 A VGND sbar SUM>}
     }
-    # First contact at 0.55 and the break at its least (0.56: diff.3 between
-    # the diffusion ends) put COUT's and SUM's li1 on the tracks x = 3.60
-    # and 7.92.
-    set items [strip::place $strips 0.55 {0.56}]
-    strip::fits $items
     set lines {cbar 1.055 B 1.38 A 1.705 CIN 2.03}
     # Pads alternate low and high along each strip, 0.85 apart; the two
     # gates under sbar's jog (cbar, A) and the SUM inverter keep theirs low
@@ -35,8 +26,8 @@ proc layout_fa_mirror_1_v1 {folder} {
     set pads {1.135 1.985 1.135 1.985 1.135 1.985  1.135 1.985 1.135 1.985 1.135 1.135 1.59 1.135}
     set jogs {{sbar 2.065}}
     set pins {B 1 A 2 CIN 3}
-    strip::draw $items $lines $pads $jogs $pins
-
-    imsac::logic_implants
-    imsac::finish
+    # First contact at 0.55 and the break at its least (0.56: diff.3 between
+    # the diffusion ends) put COUT's and SUM's li1 on the tracks x = 3.60
+    # and 7.92.
+    strip::cell $folder $strips 0.55 {0.56} $lines $pads $jogs $pins
 }

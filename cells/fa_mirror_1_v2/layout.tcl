@@ -10,24 +10,15 @@
 # an output. Lines, pads and jogs follow v1's rules (see its layout.tcl).
 
 proc layout_fa_mirror_1_v2 {folder} {
-    imsac::begin $folder
-    imsac::wells
-    imsac::rails
-
     set strips {
         {SUM< sbar VGND A ns3 cbar sbar* A ns1 B ns2 CIN VGND CIN ns3 B VGND}
         {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND cbar COUT>}
     }
-    # First contact at 0.35 and the break 0.25 over its least (0.56) put
-    # SUM's and COUT's li1 on the tracks x = 0.24 and 7.92.
-    set items [strip::place $strips 0.35 {0.81}]
-    strip::fits $items
     set lines {cbar 1.055 B 1.38 A 1.705 CIN 2.03}
     set pads {1.135 1.59 1.135 1.985 1.135 1.985 1.135 1.985  1.135 1.985 1.135 1.985 1.135 1.985}
     set jogs {{sbar 2.065}}
     set pins {A 4 B 5 CIN 11}
-    strip::draw $items $lines $pads $jogs $pins
-
-    imsac::logic_implants
-    imsac::finish
+    # First contact at 0.35 and the break 0.25 over its least (0.56) put
+    # SUM's and COUT's li1 on the tracks x = 0.24 and 7.92.
+    strip::cell $folder $strips 0.35 {0.81} $lines $pads $jogs $pins
 }

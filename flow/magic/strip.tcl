@@ -280,3 +280,17 @@ proc strip::fits {items} {
         error "strip: the strips span $left..$right, the cell 0..$width"
     }
 }
+
+# A whole cell of gate columns: frame, wells and rails, the strips placed
+# from `start` with `gaps` between them and checked to fit, drawn (see
+# draw), implants and the LEF properties.
+proc strip::cell {folder strips start gaps lines pads jogs pins} {
+    imsac::begin $folder
+    imsac::wells
+    imsac::rails
+    set items [place $strips $start $gaps]
+    fits $items
+    draw $items $lines $pads $jogs $pins
+    imsac::logic_implants
+    imsac::finish
+}

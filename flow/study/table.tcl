@@ -43,19 +43,13 @@ proc study::worst {pairs} {
 proc study::dcell {library cell_name transition load} {
     set cell [liberty::group $library cell $cell_name]
     set pairs {}
-    foreach pin [liberty::groups $cell pin] {
-        foreach timing [liberty::groups $pin timing] {
-            set related [liberty::attribute $timing related_pin]
-            set sense [liberty::attribute $timing timing_sense]
-            foreach name {cell_rise cell_fall} {
-                foreach group [liberty::groups $timing $name] {
-                    set table [liberty::table $group]
-                    set i [index_of [dict get $table index_1] $transition "$cell_name $related->[lindex [dict get $pin args] 0] $name index_1"]
-                    set j [index_of [dict get $table index_2] $load "$cell_name $related->[lindex [dict get $pin args] 0] $name index_2"]
-                    set value [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
-                    lappend pairs [list $value "$related->[lindex [dict get $pin args] 0] $sense $name"]
-                }
-            }
+    foreach delay [liberty::delay_tables $cell] {
+        dict with delay {
+            set arc "$related->$pin"
+            set i [index_of [dict get $table index_1] $transition "$cell_name $arc $name index_1"]
+            set j [index_of [dict get $table index_2] $load "$cell_name $arc $name index_2"]
+            set value [lindex [dict get $table values] [expr {$i * [llength [dict get $table index_2]] + $j}]]
+            lappend pairs [list $value "$arc $sense $name"]
         }
     }
     if {[llength $pairs] == 0} {
