@@ -380,16 +380,19 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit d23635b by `.ci/run` (empty HOME), then
-the commands named, in that clone:
+Measured on a fresh clone at commit d2b463d by `.ci/run` (empty HOME), then
+the commands named, in that clone. The layouts, `lib/` and the flow's
+figures did not change after it; the tests row is from the run named in it.
 
 | figure | value | command |
 | --- | --- | --- |
+| area, imsac__fa_mirror_1 (17 sites; the area-optimal count is 15) | 27.1728 um2 | 17 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | inv_1 A->Y cell_rise 1.18869 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| worst arc, ss_100C_1v60 | inv_1 A->Y cell_rise 1.3772 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| characterization time, 7x7 index | ngspice 36.9 s wall at tt_025C_1v80 and 36.4 s at ss_100C_1v60, run side by side, for the one logic cell (imsac__inv_1): 49 index points, 98 transient runs of 20 ns a corner; about 5.5 s of each run loads the kit's models (measured once in a working tree with the operating point only) | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` (one a run; `<corner> leakage` for the operating-point run) in the CI run (case block.timing, the first to need the Liberty files) |
-| block | 70 x 70 um die, 40 imsac__inv_1 (191.81 um2) and 1988 imsac__tap, 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 2.5847 / 2.3561 ns; ss 2.4141 / 2.4975 ns | `make block-timing` |
-| tests | 533 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 4 min 29 s wall on 8 cores, 6 min 54 s on 2 (under `taskset -c 0,1`) | `.ci/run` |
+| worst arc, tt_025C_1v80 | fa_mirror_1 A->SUM negative_unate cell_rise 1.57801 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | fa_mirror_1 A->SUM negative_unate cell_rise 2.10226 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at d8df13b; the layouts are the same at d2b463d) | `make study`, `make study-check` |
+| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 96.4 to 104.7 s wall a pin (four side states, 49 index points, 20 ns each), imsac__inv_1 5.5 s, the leakage operating points 4.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 (a 4-bit ripple-carry chain), 54 imsac__inv_1 and 1878 imsac__tap; 367.63 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 1.5333 / 2.3167 ns; ss 0.7431 / 2.4966 ns | `make block-timing` |
+| tests | at d2b463d: 622 passed, 4 failed, 1 listed miss (tlef.hs.li1.resistance), 17 min 50 s wall on 8 cores; the 4 were the planted cbar cuts, whose patches no longer applied to the layout procedures after these moved to strip::cell (rewritten since) | `.ci/run` |
