@@ -395,4 +395,4 @@ figures did not change after it; the tests row is from the run named in it.
 | characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 96.4 to 104.7 s wall a pin (four side states, 49 index points, 20 ns each), imsac__inv_1 5.5 s, the leakage operating points 4.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 (a 4-bit ripple-carry chain), 54 imsac__inv_1 and 1878 imsac__tap; 367.63 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.5333 / 2.3167 ns; ss 0.7431 / 2.4966 ns | `make block-timing` |
-| tests | at d2b463d: 622 passed, 4 failed, 1 listed miss (tlef.hs.li1.resistance), 17 min 50 s wall on 8 cores; the 4 were the planted cbar cuts, whose patches no longer applied to the layout procedures after these moved to strip::cell (rewritten since) | `.ci/run` |
+| tests | at 447ee33: 626 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 43 s wall on 8 cores | `.ci/run` |
