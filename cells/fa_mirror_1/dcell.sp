@@ -221,5 +221,68 @@ meas tran sf24 trig v(in24) val=$&half fall=1 targ v(sum24) val=$&half cross=2
 compose delays2 values $&sr13 $&sf13 $&sr14 $&cr14 $&sf14 $&cf14 $&sr15 $&cr15 $&sf15 $&cf15 $&sr16 $&sf16 $&sr17 $&sf17 $&sr18 $&cr18 $&sf18 $&cf18 $&sr19 $&cr19 $&sf19 $&cf19 $&sr20 $&sf20 $&sr21 $&sf21 $&sr22 $&cr22 $&sf22 $&cf22 $&sr23 $&cr23 $&sf23 $&cf23 $&sr24 $&sf24
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 36 delays"
+* For the comparison with the kit (make compare), which substitutes for
+* @CELL@ a wrapper that connects the cell's ports by name:
+* ENERGY: the energy drawn from VDD (every instance's VPWR, and the held
+* inputs, whose charge returns within the cycle) from 1.5 ns to 24 ns, over
+* the 72 output transitions of the 24 instances (36 at each load);
+* CIN: the largest charge drawn from an input source over its rising edge
+* (1.5 to 11.5 ns, every input, side state and load), divided by the supply
+* (each taken positive before compose, which reads a minus sign between
+* two values as a subtraction).
+meas tran qdd integ i(VDD) from=1.5n to=24n
+let energy = -v(deck_supply)[0] * qdd / 72
+echo "ENERGY $&energy per output transition over 72"
+meas tran q1 integ i(V1) from=1.5n to=11.5n
+let c1 = -q1 / v(deck_supply)[0]
+meas tran q2 integ i(V2) from=1.5n to=11.5n
+let c2 = -q2 / v(deck_supply)[0]
+meas tran q3 integ i(V3) from=1.5n to=11.5n
+let c3 = -q3 / v(deck_supply)[0]
+meas tran q4 integ i(V4) from=1.5n to=11.5n
+let c4 = -q4 / v(deck_supply)[0]
+meas tran q5 integ i(V5) from=1.5n to=11.5n
+let c5 = -q5 / v(deck_supply)[0]
+meas tran q6 integ i(V6) from=1.5n to=11.5n
+let c6 = -q6 / v(deck_supply)[0]
+meas tran q7 integ i(V7) from=1.5n to=11.5n
+let c7 = -q7 / v(deck_supply)[0]
+meas tran q8 integ i(V8) from=1.5n to=11.5n
+let c8 = -q8 / v(deck_supply)[0]
+meas tran q9 integ i(V9) from=1.5n to=11.5n
+let c9 = -q9 / v(deck_supply)[0]
+meas tran q10 integ i(V10) from=1.5n to=11.5n
+let c10 = -q10 / v(deck_supply)[0]
+meas tran q11 integ i(V11) from=1.5n to=11.5n
+let c11 = -q11 / v(deck_supply)[0]
+meas tran q12 integ i(V12) from=1.5n to=11.5n
+let c12 = -q12 / v(deck_supply)[0]
+meas tran q13 integ i(V13) from=1.5n to=11.5n
+let c13 = -q13 / v(deck_supply)[0]
+meas tran q14 integ i(V14) from=1.5n to=11.5n
+let c14 = -q14 / v(deck_supply)[0]
+meas tran q15 integ i(V15) from=1.5n to=11.5n
+let c15 = -q15 / v(deck_supply)[0]
+meas tran q16 integ i(V16) from=1.5n to=11.5n
+let c16 = -q16 / v(deck_supply)[0]
+meas tran q17 integ i(V17) from=1.5n to=11.5n
+let c17 = -q17 / v(deck_supply)[0]
+meas tran q18 integ i(V18) from=1.5n to=11.5n
+let c18 = -q18 / v(deck_supply)[0]
+meas tran q19 integ i(V19) from=1.5n to=11.5n
+let c19 = -q19 / v(deck_supply)[0]
+meas tran q20 integ i(V20) from=1.5n to=11.5n
+let c20 = -q20 / v(deck_supply)[0]
+meas tran q21 integ i(V21) from=1.5n to=11.5n
+let c21 = -q21 / v(deck_supply)[0]
+meas tran q22 integ i(V22) from=1.5n to=11.5n
+let c22 = -q22 / v(deck_supply)[0]
+meas tran q23 integ i(V23) from=1.5n to=11.5n
+let c23 = -q23 / v(deck_supply)[0]
+meas tran q24 integ i(V24) from=1.5n to=11.5n
+let c24 = -q24 / v(deck_supply)[0]
+compose capacitances values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&c8 $&c9 $&c10 $&c11 $&c12 $&c13 $&c14 $&c15 $&c16 $&c17 $&c18 $&c19 $&c20 $&c21 $&c22 $&c23 $&c24
+let cin = vecmax(capacitances)
+echo "CIN $&cin of 24 rising edges"
 .endc
 .end

@@ -1,0 +1,56 @@
+* D_cell bench of an inverter (ports A VGND VNB VPB VPWR Y), hand-written
+* for the comparison with the kit (make compare); it shares no code with
+* the characterizer or the comparison's check. make compare substitutes for
+* @CELL@ a wrapper that connects the cell's ports by name;
+* char/resim_deck.tcl prepends the corner's header (.lib, .temp, .param
+* supply from the corner's name, .include of the extraction).
+*
+* D_cell is the larger delay of Y's two edges, at input transition
+* 0.1225 ns (a 20-80 % time, so the ramp takes tr/0.6) and at each of the
+* study's two loads, 2.924 fF and 17.1 fF (the template's
+* study_input_transition and study_output_loads, written here again so
+* that a wrong template value cannot reach both). A rises at 2 ns and
+* falls at 12 ns.
+* ENERGY: the energy drawn from VDD (every instance's VPWR) from 1.5 ns to
+* 24 ns, over the 4 output transitions of the two instances.
+* CIN: the larger charge drawn from an input source over its rising edge
+* (1.5 to 11.5 ns), divided by the supply (each taken positive before
+* compose, which reads a minus sign between two values as a subtraction).
+.param tr=0.1225n cl1=2.924f cl2=17.1f
+VDD vdd 0 {supply}
+
+* instance 1: load cl1
+V1 in1 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X1 in1 0 0 vdd vdd y1 @CELL@
+CY1 y1 0 {cl1}
+* instance 2: load cl2
+V2 in2 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
+X2 in2 0 0 vdd vdd y2 @CELL@
+CY2 y2 0 {cl2}
+
+.control
+set num_threads=1
+tran 1p 24n 0 2p
+let half = v(deck_supply)[0] / 2
+meas tran yf1 trig v(in1) val=$&half rise=1 targ v(y1) val=$&half fall=1
+meas tran yr1 trig v(in1) val=$&half fall=1 targ v(y1) val=$&half rise=1
+compose delays1 values $&yf1 $&yr1
+let dcell1 = vecmax(delays1)
+echo "DCELL cl1 $&dcell1 of 2 delays"
+meas tran yf2 trig v(in2) val=$&half rise=1 targ v(y2) val=$&half fall=1
+meas tran yr2 trig v(in2) val=$&half fall=1 targ v(y2) val=$&half rise=1
+compose delays2 values $&yf2 $&yr2
+let dcell2 = vecmax(delays2)
+echo "DCELL cl2 $&dcell2 of 2 delays"
+meas tran qdd integ i(VDD) from=1.5n to=24n
+let energy = -v(deck_supply)[0] * qdd / 4
+echo "ENERGY $&energy per output transition over 4"
+meas tran q1 integ i(V1) from=1.5n to=11.5n
+let c1 = -q1 / v(deck_supply)[0]
+meas tran q2 integ i(V2) from=1.5n to=11.5n
+let c2 = -q2 / v(deck_supply)[0]
+compose capacitances values $&c1 $&c2
+let cin = vecmax(capacitances)
+echo "CIN $&cin of 2 rising edges"
+.endc
+.end
