@@ -274,6 +274,21 @@ template's study input transition and two loads, with the arc that sets it.
 `make study-check` compares each D_cell with a hand-written bench of every
 adder arc (`cells/<base>/dcell.sp`) on the re-simulation's own extraction.
 
+`make compare` prints one table per imsac cell with kit counterparts
+(`flow/compare/kit.tcl` names them: inv_1 against sky130_fd_sc_hd__inv_1
+and sky130_fd_sc_hs__inv_1, fa_mirror_1's variants against the two fa_1),
+each figure followed by its ratio to the sky130hs cell: area, D_cell at tt
+and ss at the study's input transition and two loads, energy drawn from
+VPWR per output transition, the largest input capacitance, and each
+extracted netlist's device models. The kit's cells are extracted from the
+kit's and the platform's GDS where they lie, by the re-simulation's Magic
+extraction (coupling kept), and every cell runs its base's D_cell bench
+(`cells/<base>/dcell.sp`), whose ports `flow/compare/deck.tcl` connects by
+name. `make compare-check` checks each figure and ratio against a bench
+written from the cell's logic (`flow/compare/check_bench.tcl`, one VPWR
+source per instance) and each area against the cell's GDS boundary
+(areaid.standardc, KLayout). The last run is in `reports/compare.md`.
+
 ## Views
 
 | view | written by | notes |

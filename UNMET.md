@@ -30,9 +30,11 @@ run. No release is cut while it holds a row.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
-- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): not built.
+- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and fa_mirror_1's two variants (`make compare`, `make compare-check`, reports/compare.md); the rows of ha_1 (sky130_fd_sc_hd__ha_1, sky130_fd_sc_hs__ha_1) and fa_tg_1 are missing because those cells are not drawn yet.
+- Issue 7, item 6: the study table does not carry the comparison columns; each variant's ratios to the kit's cells are in the comparison table (reports/compare.md) only.
 
 ## Parts of the built gates that are not yet complete
+- Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
 - Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
 - Re-simulation of fa_mirror_1: its bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; the arcs and capacitances of B and CIN are compared with no independent simulation.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
