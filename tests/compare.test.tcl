@@ -137,3 +137,32 @@ case compare.deck.ports_differ -expect fail \
 case compare.deck.by_name "mkdir -p $compare_scratch/deck && printf '.subckt sky130_fd_sc_hs__inv_1 VNB VPB VPWR VGND Y A\\n.ends\\n' > $compare_scratch/deck/inv2.spice && tclsh flow/compare/deck.tcl sky130_fd_sc_hs__inv_1 $compare_scratch/deck/inv2.spice $compare_scratch/deck/inv2.sp && grep -qx 'Xcell VNB VPB VPWR VGND Y A sky130_fd_sc_hs__inv_1' $compare_scratch/deck/inv2.sp && grep -qx '.subckt compare_sky130_fd_sc_hs__inv_1 A VGND VNB VPB VPWR Y' $compare_scratch/deck/inv2.sp"
 case compare.kit.nokit -expect fail -match {compare: nokit_cell is no counterpart in flow/compare/kit.tcl} \
     {tclsh flow/compare/kit.tcl base nokit_cell}
+
+# ---- the study table's comparison columns (make study-compare) ------------------
+# The synthetic Liberty of tests/study.test.tcl and a made-up comparison table.
+proc study_compare_run {name overrides expected {edit ""}} {
+    set dir $::compare_scratch/study/$name
+    set command "rm -rf $dir && tclsh tests/cases/compare/inputs.tcl $dir $overrides && tclsh flow/compare/table.tcl $dir $dir/table.md > /dev/null"
+    if {$edit ne ""} {
+        append command " && [string map [list DIR $dir] $edit]"
+    }
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $dir/study.lib"
+    append command " && tclsh flow/study/table.tcl -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_mirror_1_v1 fa_mirror_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
+    if {$expected ne ""} {
+        append command " && tclsh tests/cases/study/expect.tcl $dir/out.txt '$expected'"
+    }
+    return $command
+}
+case report.study.compare {make -j8 study-compare}
+# Area over hd (27.1728 / 20.0192) and over hs (27.1728 / 28.7712); then the
+# energy at tt over hs, the variant's twice the hs cell's and the other way round.
+case study.compare.columns [study_compare_run columns {} {| 1.357 | 1.000 | 1.000 | 1.000 | 1.000 | 0.944 | 1.000 |}]
+case study.compare.energy_over [study_compare_run energy_over \
+    "table:imsac__fa_mirror_1_v2:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 2.000 | 1.000 |}]
+case study.compare.energy_under [study_compare_run energy_under \
+    "table:sky130_fd_sc_hs__fa_1:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 0.500 | 1.000 |}]
+case study.compare.table_missing -expect fail -match {FAIL study: comparison: \S+/table.md is missing} \
+    "mkdir -p $compare_scratch/study/tm && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $compare_scratch/study/tm/study.lib && tclsh flow/study/table.tcl -compare $compare_scratch/study/tm/table.md $compare_scratch/study/tm/study.md tt_025C_1v80=$compare_scratch/study/tm/study.lib ss_100C_1v60=$compare_scratch/study/tm/study.lib -- fa_mirror_1_v1"
+case study.compare.column_missing -expect fail \
+    -match {FAIL study: comparison: \S+ has no 'energy ss_100C_1v60 \(fJ\)' of imsac__fa_mirror_1_v1} \
+    [study_compare_run column_missing {} {} {sed -i 's/| energy ss_100C_1v60 (fJ) |/| energy ss_other (fJ) |/' DIR/table.md}]

@@ -103,6 +103,33 @@ proc compare_table::bench {log corner} {
     return $figures
 }
 
+# A comparison table as written here: dict cell -> column -> {value ratio}
+# (models: its text). For readers of the table (the study table).
+proc compare_table::read_table {path} {
+    set columns {}
+    set rows [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {![string match "|*" $line]} {
+            continue
+        }
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 0] eq "cell"} {
+            set columns $cells
+        } elseif {$columns ne "" && ![string match ---* [lindex $cells 0]]} {
+            foreach cell [lrange $cells 1 end] column [lrange $columns 1 end] {
+                if {$column eq "models"} {
+                    dict set rows [lindex $cells 0] models $cell
+                } elseif {[regexp {^(\S+) \((\S+)\)$} $cell -> value ratio] && [string is double -strict $value]} {
+                    dict set rows [lindex $cells 0] $column [list $value $ratio]
+                } else {
+                    error "$path: '$cell' in column '$column' of [lindex $cells 0] is not 'VALUE (RATIO)'"
+                }
+            }
+        }
+    }
+    return $rows
+}
+
 proc compare_table::cell_text {value reference format} {
     return [format "$format (%.3f)" $value [expr {$value / $reference}]]
 }

@@ -41,3 +41,11 @@ $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(eval $(call STUDY_CHECK_RUN,$(k
 study-check: study flow/study/check.tcl flow/check/ngspice_log.tcl $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(BUILD)/study/check/$(k)/$(v).log))
 	tclsh flow/study/check.tcl $(BUILD)/study/table.md \
 	    $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(k) $(v) $(BUILD)/study/check/$(k)/$(v).log))
+
+# study-compare  the study table with the comparison columns (issue 7, item
+#                6): each variant's figures over its kit counterparts', from
+#                the comparison table (make compare)
+.PHONY: study-compare
+study-compare: compare $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
+	tclsh flow/study/table.tcl -compare $(BUILD)/compare/table.md $(BUILD)/study/table_compare.md \
+	    $(foreach k,$(CORNERS),$(k)=$(BUILD)/study/lib/imsac__$(k).lib) -- $(VARIANTS)

@@ -8,7 +8,12 @@
 # sites; among equal sites the lower D_cell at the first corner and the
 # larger study load. The base's `layout` must name it.
 #
-# usage: tclsh flow/study/table.tcl OUT CORNER=LIBERTY ... -- VARIANT ...
+# With -compare TABLE (make study-compare), each row also gets the
+# comparison columns: the variant's area, D_cell at each corner and the
+# larger load, and energy per output transition, each over its kit
+# counterparts' (issue 7, item 6), read from the comparison table.
+#
+# usage: tclsh flow/study/table.tcl ?-compare TABLE? OUT CORNER=LIBERTY ... -- VARIANT ...
 #   prints the table and writes it to OUT (Markdown); a variant over its
 #   bound prints a MISS line and stays in the table; exits 1 on a FAIL.
 set here [file dirname [info script]]
@@ -16,6 +21,7 @@ source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
 source [file join $here .. liberty.tcl]
 source [file join $here bound.tcl]
+source [file join $here .. compare table.tcl]
 
 namespace eval study {}
 
@@ -85,10 +91,56 @@ proc study::pick {rows corner load} {
     return $best
 }
 
+# The comparison columns of a row: each variant's area, D_cell at each
+# corner and the larger study load, and energy at each corner, over the
+# same figure of each kit counterpart, read from the comparison table
+# (make compare, flow/compare/table.tcl). Returns {header rule cells}.
+proc study::comparison {path variants} {
+    if {[catch {compare_table::read_table $path} table]} {
+        fail "comparison: $table"
+    }
+    set load [lindex [template::get study_output_loads] end]
+    set figures [list "area um2"]
+    foreach corner [template::get corners] { lappend figures "D_cell $corner, $load pF (ns)" }
+    foreach corner [template::get corners] { lappend figures "energy $corner (fJ)" }
+    set header ""
+    set rule ""
+    set cells [dict create]
+    foreach folder $variants {
+        set base [dict get [cells::definition $folder] variant_of]
+        if {[catch {lrange [compare_kit::rows $base] end-[expr {[llength $compare_kit::libraries] - 1}] end} kit]} {
+            fail "comparison: $kit"
+        }
+        set text ""
+        set header ""
+        set rule ""
+        foreach counterpart $kit library $compare_kit::libraries {
+            foreach figure $figures {
+                foreach cell [list imsac__$folder $counterpart] {
+                    if {![dict exists $table $cell $figure]} {
+                        fail "comparison: $path has no '$figure' of $cell"
+                    }
+                }
+                set ratio [expr {[lindex [dict get $table imsac__$folder $figure] 0] / [lindex [dict get $table $counterpart $figure] 0]}]
+                append header " [regsub { \((ns|fJ)\)$|( um2)$} $figure {}] / $library |"
+                append rule " ---: |"
+                append text [format " %.3f |" $ratio]
+            }
+        }
+        dict set cells $folder $text
+    }
+    return [list $header $rule $cells]
+}
+
 proc study::main {argv} {
+    set comparison ""
+    if {[lindex $argv 0] eq "-compare"} {
+        set comparison [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     set split [lsearch -exact $argv --]
     if {[llength $argv] < 3 || $split < 1} {
-        puts stderr "usage: tclsh flow/study/table.tcl OUT CORNER=LIBERTY ... -- VARIANT ..."
+        puts stderr "usage: tclsh flow/study/table.tcl ?-compare TABLE? OUT CORNER=LIBERTY ... -- VARIANT ..."
         exit 2
     }
     set out [lindex $argv 0]
@@ -151,7 +203,14 @@ proc study::main {argv} {
             append rule " ---: | --- |"
         }
     }
-    set lines [list "D_cell: worst arc delay after extraction, input transition $transition ns." "" $header $rule]
+    set notes [list "D_cell: worst arc delay after extraction, input transition $transition ns."]
+    if {$comparison ne ""} {
+        lassign [comparison $comparison $variants] compare_header compare_rule compare_cells
+        append header $compare_header
+        append rule $compare_rule
+        lappend notes "Comparison columns: each figure over the kit counterpart's (hd sky130_fd_sc_hd, hs sky130hs), from the comparison table $comparison (make compare): area, D_cell at the larger load, energy drawn from VPWR per output transition."
+    }
+    set lines [concat $notes [list "" $header $rule]]
     foreach row $rows {
         set meets [expr {[dict get $row sites] <= [dict get $row bound] ? "yes" : "no: [expr {[dict get $row sites] - [dict get $row bound]}] over"}]
         set line [format "| %s | %d | %.4f | %d | %s |" [dict get $row name] [dict get $row sites] [dict get $row area] [dict get $row bound] $meets]
@@ -160,6 +219,9 @@ proc study::main {argv} {
                 lassign [dict get $row dcell $corner $load] value arc
                 append line [format " %.4f | %s |" $value $arc]
             }
+        }
+        if {$comparison ne ""} {
+            append line [dict get $compare_cells [dict get $row folder]]
         }
         lappend lines $line
     }
