@@ -288,6 +288,9 @@ name. `make compare-check` checks each figure and ratio against a bench
 written from the cell's logic (`flow/compare/check_bench.tcl`, one VPWR
 source per instance) and each area against the cell's GDS boundary
 (areaid.standardc, KLayout). The last run is in `reports/compare.md`.
+`make study-compare` prints the study table with the comparison columns:
+each variant's area, D_cell at the larger load and energy at each corner
+over its hd and hs counterparts', read from the comparison table.
 
 ## Views
 

@@ -31,7 +31,7 @@ run. No release is cut while it holds a row.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and fa_mirror_1's two variants (`make compare`, `make compare-check`, reports/compare.md); the rows of ha_1 (sky130_fd_sc_hd__ha_1, sky130_fd_sc_hs__ha_1) and fa_tg_1 are missing because those cells are not drawn yet.
-- Issue 7, item 6: the study table does not carry the comparison columns; each variant's ratios to the kit's cells are in the comparison table (reports/compare.md) only.
+- Issue 7, item 6: the study table's comparison columns (`make study-compare`) are ratios of figures of the comparison table, which `make compare-check` checks; the ratios themselves are not compared with a second simulation. reports/study.md is not rerun with them.
 
 ## Parts of the built gates that are not yet complete
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
