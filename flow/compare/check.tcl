@@ -7,7 +7,7 @@
 #       ngspice at each corner; this script takes the largest delay at each
 #       load, the energy of all instances over their output transitions and
 #       the largest input charge over the supply;
-#   area  the cell's boundary in its GDS (flow/compare/boundary.rb,
+#   area  the cell's boundary in its GDS (flow/compare/boundary.py,
 #       KLayout), width x height;
 #   models  the devices in the cell's extracted netlist;
 #   ratios  each ratio the table prints against its own figure over the

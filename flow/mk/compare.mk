@@ -56,9 +56,9 @@ endef
 $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(eval $(call COMPARE_CHECK_RUN,$(k),$(c)))))
 
 define COMPARE_BOUNDARY
-$(BUILD)/compare/check/boundary/$(1).txt: $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds) flow/compare/boundary.rb
+$(BUILD)/compare/check/boundary/$(1).txt: $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds) flow/compare/boundary.py
 	mkdir -p $(BUILD)/compare/check/boundary
-	klayout -b -r flow/compare/boundary.rb -rd gds=$(call compare_gds,$(1)) -rd cell=$(1) >$$@.run 2>&1 \
+	$(PYTHON_EXE) flow/compare/boundary.py $(call compare_gds,$(1)) $(1) >$$@.run 2>&1 \
 	    || { cat $$@.run; exit 1; }
 	mv $$@.run $$@
 endef
