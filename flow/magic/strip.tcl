@@ -1,15 +1,23 @@
 # One row of gate columns over two diffusion strips, nfets below and pfets
-# above, as the mirror adder needs: every gate column holds one nfet and one
+# above: every gate column holds one nfet and one
 # pfet on one poly line. Sourced inside Magic after cell.tcl; lengths in um.
 #
 # A strip is a list that alternates diffusion nodes and gates, left to right:
 #   {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND cbar COUT>}
 # Nodes are named as on the nfet side; the pfet side's node takes the name
-# from `mirror` (VGND -> VPWR, nc1 -> pc1, ...). A node marked * is an output
+# from `mirror` (VGND -> VPWR, nc1 -> pc1, ...), as the mirror adder's
+# self-dual stages need. A strip may instead be a pair {entries pfet_nodes}
+# whose second list names the pfet side's nodes explicitly, one for each
+# node of the entries, in the same order (a NAND2's series nfets stand
+# under parallel pfets, so its two sides' nodes differ):
+#   {{nab* A n1 B VGND A nor>} {nab VPWR p1 nor}}
+# A marked node must carry the same name on both sides. A node marked * is an output
 # node inside the strip: its column is widened so that an li1 line can run
 # from the nfet contact to the pfet contact between the neighbouring gates'
 # li1. A node marked > (right end) or < (left end) is an output node at the
-# end of a strip: its li1 line runs just outside the contact.
+# end of a strip: its li1 line runs just outside the contact; it is a pin
+# when the node is one of the cell's ports, and it meets the net's met1 line
+# (see below) when the net has one.
 #
 # Gates: a gate column's poly contact sits in the gap between the strips at
 # the level its pad entry gives; an li1 stub over the column joins it to the
@@ -53,8 +61,27 @@ proc strip::mirror {node} {
     return $node
 }
 
+# A strip's entries and its pfet side's node names: explicit, or mirrored.
+proc strip::sides {strip} {
+    if {[llength $strip] == 2} {
+        lassign $strip entries pfet_nodes
+        set count [expr {([llength $entries] + 1) / 2}]
+        if {[llength $pfet_nodes] != $count} {
+            error "strip: [llength $pfet_nodes] pfet nodes for $count nodes in {$entries}"
+        }
+        return [list $entries $pfet_nodes]
+    }
+    set pfet_nodes {}
+    foreach {entry gate} $strip {
+        regexp {^(.*?)[*<>]?$} $entry -> name
+        lappend pfet_nodes [mirror $name]
+    }
+    return [list $strip $pfet_nodes]
+}
+
 # Positions of every node and gate: a list of dicts with kind (node|gate),
-# name, mark (* > < or ""), x (centre of the contact or gate), strip index.
+# name, pname (a node's name on the pfet side), mark (* > < or ""), x
+# (centre of the contact or gate), strip index.
 # Strips start at `start` (centre of the first contact); each later strip
 # starts `gaps` (contact centre to contact centre) after the previous one.
 proc strip::place {strips start gaps} {
@@ -63,25 +90,31 @@ proc strip::place {strips start gaps} {
     variable widening
     set items {}
     set x $start
-    foreach entries $strips gap [concat 0 $gaps] {
+    foreach strip $strips gap [concat 0 $gaps] {
         set x [expr {$x + $gap}]
-        set index [lsearch -exact $strips $entries]
+        set index [lsearch -exact $strips $strip]
+        lassign [sides $strip] entries pfet_nodes
         set position 0
         foreach entry $entries {
             set mark ""
             regexp {^(.*?)([*<>]?)$} $entry -> name mark
             if {$position % 2 == 0} {
+                set pname [lindex $pfet_nodes [expr {$position / 2}]]
+                if {$mark ne "" && $pname ne $name} {
+                    error "strip: node $entry is $pname on the pfet side; a marked node has one name"
+                }
                 if {$mark eq "*"} {
                     # The two neighbours' contacts stand widening apart.
-                    lappend items [dict create kind node name $name mark $mark \
+                    lappend items [dict create kind node name $name pname $pname mark $mark \
                         x [expr {$x + $widening / 2.0}] left $x right [expr {$x + $widening}] strip $index]
                     set x [expr {$x + $widening}]
                 } else {
-                    lappend items [dict create kind node name $name mark $mark x $x left $x right $x strip $index]
+                    lappend items [dict create kind node name $name pname $pname mark $mark \
+                        x $x left $x right $x strip $index]
                 }
             } else {
                 set x [expr {$x + $contact_offset}]
-                lappend items [dict create kind gate name $name mark "" x $x strip $index]
+                lappend items [dict create kind gate name $name pname $name mark "" x $x strip $index]
                 set x [expr {$x + $contact_offset}]
             }
             incr position
@@ -199,20 +232,28 @@ proc strip::draw {items lines pads jogs pins} {
         if {$name eq "VGND"} {
             imsac::paint_rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [lindex $nfet_li 1]
         } else {
-            dict lappend join_contacts $name $x
+            dict lappend join_contacts [list nfet $name] $x
             label_node $name $x $nfet_y
         }
-        set pname [mirror $name]
+        set pname [dict get $node pname]
         if {$pname eq "VPWR"} {
             imsac::paint_rect li [expr {$x - 0.085}] [lindex $pfet_li 0] [expr {$x + 0.085}] $height
         } elseif {$pname ne $name} {
-            dict lappend join_contacts $pname $x
+            dict lappend join_contacts [list pfet $pname] $x
             label_node $pname $x $pfet_y
         }
-        if {[dict get $node mark] eq "*" && [dict exists $lines $name]} {
+        if {[dict exists $lines $name]} {
             set y [dict get $lines $name]
-            imsac::mcon $x $y
-            dict lappend line_contacts $name $x
+            switch -- [dict get $node mark] {
+                * { set line_x $x }
+                > { set line_x [expr {$x + ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
+                < { set line_x [expr {$x - ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
+                default { set line_x "" }
+            }
+            if {$line_x ne ""} {
+                imsac::mcon $line_x $y
+                dict lappend line_contacts $name $line_x
+            }
         }
     }
 
@@ -220,9 +261,9 @@ proc strip::draw {items lines pads jogs pins} {
     dict for {net xs} $line_contacts {
         met1_line $xs [dict get $lines $net]
     }
-    dict for {net xs} $join_contacts {
+    dict for {side_net xs} $join_contacts {
         if {[llength $xs] < 2} continue
-        set y [expr {[string match p* $net] ? $pfet_join_y : $nfet_join_y}]
+        set y [expr {[lindex $side_net 0] eq "pfet" ? $pfet_join_y : $nfet_join_y}]
         foreach x $xs {
             imsac::mcon $x $y
         }
@@ -247,7 +288,9 @@ proc strip::draw {items lines pads jogs pins} {
         imsac::pin $net li {*}[dict get $stubs $n] input signal
     }
     dict for {net rect} $outputs {
-        imsac::pin $net li {*}$rect output signal
+        if {$net in $imsac::port_order} {
+            imsac::pin $net li {*}$rect output signal
+        }
     }
 }
 
