@@ -1,0 +1,6 @@
+# imsac__ha_1_v1: layout variant 1 of imsac__ha_1 (its ports, logic and
+# schematic); cells/ha_1_v1/layout.tcl says how it differs.
+set cell {
+    variant_of ha_1
+    sites      11
+}
