@@ -14,11 +14,11 @@
 # Three strips are the fewest: no two-strip order of these columns puts
 # each of nab, nor, COUT and SUM on one column on both sides, with COUT and
 # SUM at strip ends. nab's and nor's contacts on the other strip are joined
-# over the strips in met1. The met1 lines across the gap: nab 1.055, nor
-# 1.38, B 1.705, A 2.03 (A's line is not next to nab's or nor's, whose end
-# contacts stand 0.34 from an A gate); COUT reaches its gate in the SUM
-# strip by an li1 jog at the top of the gap, over gates whose stubs stay
-# low.
+# over the strips in met1. The met1 lines across the gap: B 1.055, nab
+# 1.38, nor 1.705. A's two gates and COUT's end contact and gate are joined
+# by li1 jogs at the top of the gap, each over gates whose stubs stay low.
+# A's and B's pads sit where their stubs keep bare li1 (neither contact nor
+# mcon) on an li1 track crossing, which the pin needs.
 
 proc layout_ha_1_v1 {folder} {
     set strips {
@@ -26,9 +26,9 @@ proc layout_ha_1_v1 {folder} {
         {{COUT< nab VGND B nor} {COUT VPWR nab}}
         {{SUM nor VGND COUT SUM>} {VPWR p2 SUM}}
     }
-    set lines {nab 1.055 nor 1.38 B 1.705 A 2.03}
-    set pads {1.985 1.135 1.985 1.135 1.59 1.135 1.985}
-    set jogs {{COUT 2.065}}
+    set lines {B 1.055 nab 1.38 nor 1.705}
+    set pads {1.135 1.59 1.135 1.135 1.59 1.135 1.985}
+    set jogs {{A 2.065} {COUT 2.065}}
     set pins {A 1 B 2}
     # First contact at 0.46, the first break at its least (0.58: li.3
     # between nor's and COUT's end lines) and the second 0.16 over its least
