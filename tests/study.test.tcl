@@ -49,6 +49,7 @@ case study.bound.one_under -copy -patch study/v1_14_sites.patch -expect fail \
     -match {FAIL study: imsac__fa_mirror_1_v1 has 14 sites, fewer than its area-optimal bound 15} \
     [study_run one_under {}]
 case bound.fa_mirror_1 {tclsh flow/study/bound.tcl fa_mirror_1 | tee /dev/stderr | grep -qx 'bound imsac__fa_mirror_1 15'}
+case bound.ha_1 {tclsh flow/study/bound.tcl ha_1 | tee /dev/stderr | grep -qx 'bound imsac__ha_1 9'}
 case bound.inv_1 {tclsh flow/study/bound.tcl inv_1 | tee /dev/stderr | grep -qx 'bound imsac__inv_1 2'}
 case bound.unbalanced -copy -patch study/cdl_pfet_removed.patch -expect fail \
     -match {FAIL bound fa_mirror_1: bound: \S+ holds 14 nfets and 13 pfets} \
@@ -114,3 +115,15 @@ case study.check.table_garbled -expect fail -match {FAIL study-check table: \S+:
 case study.check.bench_load_changed -copy -patch study/dcell_bench_load.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench \S+ holds transition 0.1225 ns and loads 0.002924 0.0172 pF, the template's study points are 0.1225 ns and 0.002924 0.0171 pF} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bl/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bl/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bl/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bl/tt.txt"
+# The bench's own delay count: a bench that gathers one delay fewer than
+# its echo line states is refused before its log is read.
+case study.check.bench_count_changed -copy -patch study/dcell_bench_count.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench: \S+dcell.sp composes 35 delays at cl1 and states 36} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bc/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bc/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bc/tt.txt"
+# The half adder's bench gathers 12 delays a load: a log over the full
+# adder's 36 is not its bench's.
+case study.check.ha_count_of_fa -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__ha_1_v1: the bench printed no D_cell over 12 delays at load 0.002924 pF} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/hc/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/hc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/hc/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/hc/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/hc/tt.txt"
+case study.check.ha_count_own \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ho/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/ho/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ho/tt.txt COUNT=12 && tclsh flow/study/check.tcl $study_scratch/check/ho/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/ho/tt.txt"

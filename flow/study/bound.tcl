@@ -4,10 +4,11 @@
 # template's front-end rules (reports/bounds.md gives the reasoning).
 #
 # - Gate columns: one per nfet (the CDL must hold as many pfets).
-# - Diffusion strips: an Euler trail covers each connected part of the nfet
-#   source/drain graph; a part with k nodes of odd degree needs max(1, k/2)
-#   trails, and each trail is one unbroken strip. Each break between strips
-#   costs diff_spacing.
+# - Diffusion strips: an Euler trail covers each connected part of a
+#   network's source/drain graph; a part with k nodes of odd degree needs
+#   max(1, k/2) trails, and each trail is one unbroken strip. The row takes
+#   the larger count of the nfet and the pfet network (a break in either
+#   parts the row's columns). Each break between strips costs diff_spacing.
 # - Inside a strip, a node between two gates needs a contact unless it is an
 #   internal series node: degree 2, not a port and no device's gate. Such a
 #   node may go uncontacted (gate spacing poly_spacing); every other one
@@ -117,7 +118,8 @@ proc bound::of {folder} {
     set n [network $nfets $ports $gates]
     set p [network $pfets $ports $gates]
     set columns [llength $nfets]
-    set strips [dict get $n strips]
+    # A break in either network's diffusion is a break of the row.
+    set strips [expr {max([dict get $n strips], [dict get $p strips])}]
     set uncontacted [expr {min([llength [dict get $n uncontacted]], [llength [dict get $p uncontacted]])}]
     set contacted [expr {$columns - $strips - $uncontacted}]
     set end [expr {[template::get licon_gate_spacing] + [template::get licon_width] + [template::get diff_licon_enclosure]}]
@@ -134,6 +136,7 @@ proc bound::of {folder} {
     set pin_columns [expr {int(ceil(double($signal_pins) / $y_tracks))}]
     set sites [expr {max(int(ceil($width / [template::get site_width] - 1e-9)), $pin_columns)}]
     return [dict create cell [dict get $cell name] columns $columns strips $strips \
+        nfet_strips [dict get $n strips] pfet_strips [dict get $p strips] \
         uncontacted $uncontacted \
         uncontacted_nfet_nodes [dict get $n uncontacted] uncontacted_pfet_nodes [dict get $p uncontacted] \
         contacted $contacted end $end contact_gap $contact_gap width $width \
@@ -150,7 +153,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     dict with b {
-        puts "$cell: $columns gate columns, $strips diffusion strips"
+        puts "$cell: $columns gate columns, $strips diffusion strips (nfet $nfet_strips, pfet $pfet_strips)"
         puts "  series nodes that need no contact: nfet {$uncontacted_nfet_nodes}, pfet {$uncontacted_pfet_nodes}: $uncontacted"
         puts "  contacted nodes between gates: $contacted ($columns gates - $strips strips - $uncontacted)"
         puts [format "  width %.3f um = %d x %.2f gates + %d x %.2f contacts + %d x %.2f spaces + %d x %.3f strip ends + %d breaks and 2 half edges x %.2f" \

@@ -5,7 +5,9 @@
 # Each D_cell of the table must lie within the re-simulation tolerance
 # (the larger of resim_rel of the bench's value and resim_abs_time) of it.
 # The bench's input transition and loads must be the template's study
-# points, and ngspice's temperature and supply those of the corner's name.
+# points, and ngspice's temperature and supply those of the corner's name;
+# the log must give D_cell over as many delays as the bench gathers at each
+# load (its own count: 36 for a full adder, 12 for a half adder).
 #
 # usage: tclsh flow/study/check.tcl TABLE CORNER VARIANT LOG ?CORNER VARIANT LOG ...?
 set here [file dirname [info script]]
@@ -62,6 +64,28 @@ proc study_check::bench_points {path} {
     return [list $tr [expr {$cl1 / 1000.0}] [expr {$cl2 / 1000.0}]]
 }
 
+# The bench's delay count at each load: the measurements its `compose
+# delaysK values ...` line gathers, which its echo line must state, so that
+# the log's "DCELL clK ... of N delays" shows that all of them were taken.
+proc study_check::bench_delays {path} {
+    set text [fileutil::cat $path]
+    set counts {}
+    foreach k {1 2} {
+        if {![regexp -line "^compose delays$k values (.+)$" $text -> values]} {
+            error "$path has no line 'compose delays$k values ...'"
+        }
+        set count [llength $values]
+        if {![regexp -line "^echo \"DCELL cl$k \\$&dcell$k of (\\d+) delays\"\\s*$" $text -> stated]} {
+            error "$path has no line 'echo \"DCELL cl$k \$&dcell$k of N delays\"'"
+        }
+        if {$stated != $count} {
+            error "$path composes $count delays at cl$k and states $stated"
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
 proc study_check::main {argv} {
     variable failed
     if {[llength $argv] < 4 || ([llength $argv] - 1) % 3 != 0} {
@@ -87,6 +111,10 @@ proc study_check::main {argv} {
             continue
         }
         lassign $points tr cl1 cl2
+        if {[catch {bench_delays $bench} counts]} {
+            fail "$where: bench: $counts"
+            continue
+        }
         if {abs($tr - [template::get study_input_transition]) > 1e-9
                 || [llength $loads] != 2 || abs($cl1 - [lindex $loads 0]) > 1e-9 || abs($cl2 - [lindex $loads 1]) > 1e-9} {
             fail "$where: bench $bench holds transition $tr ns and loads $cl1 $cl2 pF, the template's study points are [template::get study_input_transition] ns and $loads pF"
@@ -116,9 +144,9 @@ proc study_check::main {argv} {
             fail "$where: the table has no D_cell of imsac__$variant at $corner"
             continue
         }
-        foreach k {1 2} load $loads {
-            if {![regexp -line "^DCELL cl$k (\\S+) of 36 delays\\s*$" $text -> seconds] || ![string is double -strict $seconds]} {
-                fail "$where: the bench printed no D_cell over 36 delays at load $load pF"
+        foreach k {1 2} load $loads count $counts {
+            if {![regexp -line "^DCELL cl$k (\\S+) of $count delays\\s*$" $text -> seconds] || ![string is double -strict $seconds]} {
+                fail "$where: the bench printed no D_cell over $count delays at load $load pF"
                 continue
             }
             set bench_value [expr {$seconds * 1e9}]

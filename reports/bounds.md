@@ -13,9 +13,11 @@ UNMET.md.
    since each column holds one of each.
 2. **Diffusion strips.** Each strip is one unbroken diffusion, so the nfets
    of a strip follow an Euler trail of the nfet source/drain graph (nodes
-   are nets, each device an edge). A connected part of that graph with k
-   nodes of odd degree needs max(1, k/2) trails. No ordering does with
-   fewer strips. Each break between two strips costs the diffusion spacing.
+   are nets, each device an edge), and the pfets one of the pfet graph. A
+   connected part of a graph with k nodes of odd degree needs max(1, k/2)
+   trails. No ordering does with fewer strips. A break in either network's
+   diffusion parts the row, so the row has the larger of the two counts.
+   Each break between two strips costs the diffusion spacing.
 3. **Contacts between gates.** A node inside a strip needs a contact unless
    it is an internal series node. Such a node has degree 2, is not a port
    and is no device's gate. There two gates may stand at poly spacing; every
@@ -47,7 +49,7 @@ them.
 Output of `tclsh flow/study/bound.tcl fa_mirror_1`:
 
 ```
-imsac__fa_mirror_1: 14 gate columns, 2 diffusion strips
+imsac__fa_mirror_1: 14 gate columns, 2 diffusion strips (nfet 2, pfet 2)
   series nodes that need no contact: nfet {nc1 ns1 ns2}, pfet {pc1 ps1 ps2}: 3
   contacted nodes between gates: 9 (14 gates - 2 strips - 3)
   width 6.740 um = 14 x 0.15 gates + 9 x 0.27 contacts + 3 x 0.21 spaces + 4 x 0.260 strip ends + 1 breaks and 2 half edges x 0.27
@@ -78,5 +80,46 @@ four places:
 | gencell draws a contact at every source and drain, so the three series nodes nc1, ns1, ns2 stand at 0.44, not at poly spacing (0.36) | 0.24 |
 | cbar and sbar each need an li1 line from the nfet contact to the pfet contact; each line keeps li.3 (0.17) from the stubs of the two gates beside it, which widens each column by 0.24 | 0.48 |
 | gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26 (0.05 + 0.17 + 0.04), at 4 ends; SUM's li1 line needs 0.01 more edge margin than the diffusion | 0.13 |
+
+These misses stay on UNMET.md.
+
+## imsac__ha_1: 9 sites
+
+Output of `tclsh flow/study/bound.tcl ha_1`:
+
+```
+imsac__ha_1: 7 gate columns, 2 diffusion strips (nfet 1, pfet 2)
+  series nodes that need no contact: nfet {n1}, pfet {p1 p2}: 1
+  contacted nodes between gates: 4 (7 gates - 2 strips - 1)
+  width 3.920 um = 7 x 0.15 gates + 4 x 0.27 contacts + 1 x 0.21 spaces + 4 x 0.260 strip ends + 1 breaks and 2 half edges x 0.27
+  pins: 4 signal pins, 7 li1 y tracks between the rails: 1 x track(s)
+bound imsac__ha_1 9
+```
+
+- The nfet graph is one connected part with two odd nodes, nab and COUT
+  (degree 1 each; VGND has degree 6): one strip would do.
+- The pfet graph is one connected part with four odd nodes: VPWR (degree
+  5), COUT, nor and SUM (degree 1 each). The NOR2s' series pfets end at
+  nor and SUM, which the parallel nfets do not. So the pfets need two
+  strips, and the row one break.
+- n1 (nfet) and p1, p2 (pfet) are series nodes; only one position may go
+  uncontacted, since each column holds an nfet and a pfet.
+- The width is 3.92 um, 8.17 sites, so the bound is **9 sites**. The pins
+  do not bind: 4 pins, one column of tracks.
+
+### The variants against it
+
+Both variants take 11 sites, 2 over the bound (`make study`). Their drawn
+extents (v1 4.79 um, v2 4.91 um) and the 0.27 um of half spacings at the
+two edges make 5.06 and 5.18 um against the bound's 3.92 um:
+
+| cause | v1 um | v2 um |
+| --- | ---: | ---: |
+| a third strip: flow/magic/strip.tcl joins an output's nfet and pfet contacts by one li1 line on one column and takes COUT and SUM at strip ends; no order of the seven columns in two strips meets that (a search over every pairing and order of the columns found none). Two more strip ends (2 x 0.26) and a break (0.27), less the uncontacted node it leaves out (0.21) | 0.58 | 0.58 |
+| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 4 contacted nodes | 0.08 | 0.08 |
+| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 6 ends | 0.18 | 0.18 |
+| the li1 lines of end nodes at the cell's sides reach 0.06 past the diffusion (v1: nab and SUM; v2: SUM) | 0.12 | 0.06 |
+| breaks over their least diffusion spacing: two end lines in a break keep li.3 apart (v1 0.02, v2 0.225), and the rest puts the pins on li1 track crossings | 0.18 | 0.36 |
+| total | 1.14 | 1.26 |
 
 These misses stay on UNMET.md.
