@@ -1,6 +1,8 @@
 # LVS gate: Magic extraction against the hand-written CDL with the kit's
 # netgen set-up; each logic cell alone, by position, and between taps.
 set lvs tests/cases/lvs
+# Compares in a full run: three for each logic cell.
+set lvs_compares [expr {3 * [llength [exec tclsh flow/cells.tcl logic]]}]
 
 case gate.lvs {make lvs}
 
@@ -88,7 +90,7 @@ case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
 # COUT and SUM swapped in the adder's subcircuit line: the positional
 # compare of the library cell and of each variant fails, and nothing else.
 case fault.lvs.fa_ports_swapped -copy -patch lvs/fa_ports_swapped.patch -expect fail \
-    -match {FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of 12 missed} \
+    -match "FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of $lvs_compares missed" \
     {make lvs}
 # The inner carry-bar node cut in each layout procedure (v1's draws the
 # library cell too): every compare of the cells it draws fails.
@@ -100,7 +102,19 @@ foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac
         }
     }
     case fault.lvs.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
-        -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of 12 missed" {make lvs}
+        -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
+}
+# The half adder's inner node xn cut in each layout procedure (v1's draws
+# the library cell too): every compare of the cells it draws fails.
+foreach {variant cells} {v1 {imsac__ha_1 imsac__ha_1_v1} v2 {imsac__ha_1_v2}} {
+    set match {}
+    foreach cell $cells {
+        foreach level {cell positional between_taps} {
+            lappend match "FAIL lvs $cell/$level: circuit $cell: Netlists do not match\\."
+        }
+    }
+    case fault.lvs.ha_${variant}_xn_cut -copy -patch lvs/ha_${variant}_xn_cut.patch -expect fail \
+        -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
 }
 # A variant compared with its base without the cell's own set-up (the kit's
 # alone): netgen flattens the two as unmatched subcells, and the gate

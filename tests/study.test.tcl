@@ -49,7 +49,7 @@ case study.bound.one_under -copy -patch study/v1_14_sites.patch -expect fail \
     -match {FAIL study: imsac__fa_mirror_1_v1 has 14 sites, fewer than its area-optimal bound 15} \
     [study_run one_under {}]
 case bound.fa_mirror_1 {tclsh flow/study/bound.tcl fa_mirror_1 | tee /dev/stderr | grep -qx 'bound imsac__fa_mirror_1 15'}
-case bound.ha_1 {tclsh flow/study/bound.tcl ha_1 | tee /dev/stderr | grep -qx 'bound imsac__ha_1 9'}
+case bound.ha_1 {tclsh flow/study/bound.tcl ha_1 | tee /dev/stderr | grep -qx 'bound imsac__ha_1 10'}
 case bound.inv_1 {tclsh flow/study/bound.tcl inv_1 | tee /dev/stderr | grep -qx 'bound imsac__inv_1 2'}
 case bound.unbalanced -copy -patch study/cdl_pfet_removed.patch -expect fail \
     -match {FAIL bound fa_mirror_1: bound: \S+ holds 14 nfets and 13 pfets} \

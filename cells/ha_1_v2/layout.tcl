@@ -1,34 +1,37 @@
-# imsac__ha_1_v2: the half adder as three strips of gate columns, the COUT
-# inverter on the left, NAND2 and NOR2 of A and B in the middle, the SUM
-# NOR2 on the right, 11 sites.
+# imsac__ha_1_v2: the half adder as three strips of gate columns, the two
+# output inverters on the left, the OAI21 in the middle, the NAND2 on the
+# right, 11 sites.
 #
 # Gate columns, left to right (flow/magic/strip.tcl reads the strips; the
 # pfet side's nodes are given, since no stage is self-dual):
-# - strip 1, gates B nab: nfets nor -B- VGND -nab- COUT, pfets nab -B- VPWR
-#   -nab- COUT, COUT's li1 line in the first diffusion break;
-# - strip 2, gates A B A: nfets nab -A- n1 -B- VGND -A- nor, pfets nab -A-
-#   VPWR -B- p1 -A- nor, as in imsac__ha_1_v1;
-# - strip 3, gates nor COUT: as in imsac__ha_1_v1.
-# Other wiring than v1's: COUT runs on a met1 line from the left edge to its
-# gate at the right, A's two gates are joined by an li1 jog at the top of
-# the gap over the B gate between them, and nor reaches its gate on a met1
-# line. The met1 lines across the gap: nab 1.055, B 1.38, nor 1.705,
-# COUT 2.03 (nab's and COUT's end contacts stand 0.34 from each other's
-# gates, so their lines are not next to each other).
+# - strip 1, gates xn nab: nfets SUM -xn- VGND -nab- COUT, pfets SUM -xn-
+#   VPWR -nab- COUT (the output inverters), the shared VGND/VPWR column
+#   widened so that SUM's and COUT's li1 lines both fall on li1 tracks;
+#   COUT's line runs in the first diffusion break;
+# - strip 2, gates A B nab: nfets n2 -A- VGND -B- n2 -nab- xn, pfets xn -A-
+#   p1 -B- VPWR -nab- xn (the OAI21, v1's strip read from right to left);
+# - strip 3, gates B A: nfets VGND -B- n1 -A- nab, pfets nab -B- VPWR -A-
+#   nab (the NAND2, read from right to left), nab's line at the right edge.
+# Other wiring than v1's: nab's met1 line runs from the cell's right edge
+# back to the COUT inverter, xn's from the OAI21's right end to the SUM
+# inverter at the left edge. The met1 lines across the gap: xn 1.055,
+# A 1.38, B 1.705, nab 2.03 (xn's and nab's end contacts stand 0.34 from a
+# nab gate and from an A gate, so those lines are not next to each other).
+# A's and B's pads sit where their pin stubs keep bare li1 on an li1 track
+# crossing.
 
 proc layout_ha_1_v2 {folder} {
     set strips {
-        {{nor B VGND nab COUT>} {nab VPWR COUT}}
-        {{nab< A n1 B VGND A nor>} {nab VPWR p1 nor}}
-        {{SUM nor VGND COUT SUM>} {VPWR p2 SUM}}
+        {{SUM< xn VGND+ nab COUT>} {SUM VPWR COUT}}
+        {{n2 A VGND B n2 nab xn>} {xn p1 VPWR xn}}
+        {{VGND B n1 A nab>} {nab VPWR nab}}
     }
-    set lines {nab 1.055 B 1.38 nor 1.705 COUT 2.03}
+    set lines {xn 1.055 A 1.38 B 1.705 nab 2.03}
     set pads {1.135 1.985 1.985 1.135 1.985 1.135 1.985}
-    set jogs {{A 2.065}}
-    set pins {A 3 B 4}
-    # First contact at 0.28 (its diffusion 0.135 from the edge) and the
-    # breaks 0.205 and 0.135 over their least (0.58 and 0.56) put the pins
-    # on li1 tracks: COUT's line on x = 1.20, A's and B's stubs on 2.16 and
-    # 2.64, SUM's line on 5.04.
-    strip::cell $folder $strips 0.28 {0.785 0.695} $lines $pads $jogs $pins
+    set jogs {}
+    set pins {B 6 A 7}
+    # First contact at 0.37 and both breaks at their least (0.56: diff.3
+    # between the diffusion ends) put the pins on li1 tracks: SUM's line on
+    # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
+    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins
 }

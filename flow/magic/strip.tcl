@@ -11,7 +11,9 @@
 # node of the entries, in the same order (a NAND2's series nfets stand
 # under parallel pfets, so its two sides' nodes differ):
 #   {{nab* A n1 B VGND A nor>} {nab VPWR p1 nor}}
-# A marked node must carry the same name on both sides. A node marked * is an output
+# A node marked * > or < must carry the same name on both sides. A node
+# marked + is widened as a * node is, without the li1 line: it sets the
+# distance of the output lines at the ends of its strip. A node marked * is an output
 # node inside the strip: its column is widened so that an li1 line can run
 # from the nfet contact to the pfet contact between the neighbouring gates'
 # li1. A node marked > (right end) or < (left end) is an output node at the
@@ -73,7 +75,7 @@ proc strip::sides {strip} {
     }
     set pfet_nodes {}
     foreach {entry gate} $strip {
-        regexp {^(.*?)[*<>]?$} $entry -> name
+        regexp {^(.*?)[*<>+]?$} $entry -> name
         lappend pfet_nodes [mirror $name]
     }
     return [list $strip $pfet_nodes]
@@ -97,13 +99,13 @@ proc strip::place {strips start gaps} {
         set position 0
         foreach entry $entries {
             set mark ""
-            regexp {^(.*?)([*<>]?)$} $entry -> name mark
+            regexp {^(.*?)([*<>+]?)$} $entry -> name mark
             if {$position % 2 == 0} {
                 set pname [lindex $pfet_nodes [expr {$position / 2}]]
-                if {$mark ne "" && $pname ne $name} {
-                    error "strip: node $entry is $pname on the pfet side; a marked node has one name"
+                if {$mark in {* < >} && $pname ne $name} {
+                    error "strip: node $entry is $pname on the pfet side; an output node has one name"
                 }
-                if {$mark eq "*"} {
+                if {$mark in {* +}} {
                     # The two neighbours' contacts stand widening apart.
                     lappend items [dict create kind node name $name pname $pname mark $mark \
                         x [expr {$x + $widening / 2.0}] left $x right [expr {$x + $widening}] strip $index]

@@ -83,43 +83,47 @@ four places:
 
 These misses stay on UNMET.md.
 
-## imsac__ha_1: 9 sites
+## imsac__ha_1: 10 sites
 
 Output of `tclsh flow/study/bound.tcl ha_1`:
 
 ```
-imsac__ha_1: 7 gate columns, 2 diffusion strips (nfet 1, pfet 2)
-  series nodes that need no contact: nfet {n1}, pfet {p1 p2}: 1
-  contacted nodes between gates: 4 (7 gates - 2 strips - 1)
-  width 3.920 um = 7 x 0.15 gates + 4 x 0.27 contacts + 1 x 0.21 spaces + 4 x 0.260 strip ends + 1 breaks and 2 half edges x 0.27
+imsac__ha_1: 7 gate columns, 3 diffusion strips (nfet 3, pfet 1)
+  series nodes that need no contact: nfet {n1}, pfet {p1}: 1
+  contacted nodes between gates: 3 (7 gates - 3 strips - 1)
+  width 4.440 um = 7 x 0.15 gates + 3 x 0.27 contacts + 1 x 0.21 spaces + 6 x 0.260 strip ends + 2 breaks and 2 half edges x 0.27
   pins: 4 signal pins, 7 li1 y tracks between the rails: 1 x track(s)
-bound imsac__ha_1 9
+bound imsac__ha_1 10
 ```
 
-- The nfet graph is one connected part with two odd nodes, nab and COUT
-  (degree 1 each; VGND has degree 6): one strip would do.
-- The pfet graph is one connected part with four odd nodes: VPWR (degree
-  5), COUT, nor and SUM (degree 1 each). The NOR2s' series pfets end at
-  nor and SUM, which the parallel nfets do not. So the pfets need two
-  strips, and the row one break.
-- n1 (nfet) and p1, p2 (pfet) are series nodes; only one position may go
+- The nfet graph is one connected part with six odd nodes:
+  - VGND, degree 5;
+  - n2 (the OAI21's inner node), degree 3;
+  - nab, COUT, xn and SUM, degree 1 each.
+
+  So the nfets need three strips and two breaks. The pfet graph (two odd
+  nodes, COUT and SUM) would do with one.
+- n1 (nfet) and p1 (pfet) are series nodes; only one position may go
   uncontacted, since each column holds an nfet and a pfet.
-- The width is 3.92 um, 8.17 sites, so the bound is **9 sites**. The pins
+- nab and xn have degree 1 in the nfet graph but are gates, so they take
+  contacts at their strips' ends.
+- The width is 4.44 um, 9.25 sites, so the bound is **10 sites**. The pins
   do not bind: 4 pins, one column of tracks.
 
 ### The variants against it
 
-Both variants take 11 sites, 2 over the bound (`make study`). Their drawn
-extents (v1 4.79 um, v2 4.91 um) and the 0.27 um of half spacings at the
-two edges make 5.06 and 5.18 um against the bound's 3.92 um:
+Both variants take 11 sites, 1 over the bound (`make study`), in three
+strips, the bound's count. Each one's drawn extent, 4.85 um, and the 0.27
+um of half spacings at the two edges make 5.12 um against the bound's
+4.44 um. The 0.68 um come from:
 
-| cause | v1 um | v2 um |
-| --- | ---: | ---: |
-| a third strip: flow/magic/strip.tcl joins an output's nfet and pfet contacts by one li1 line on one column and takes COUT and SUM at strip ends; no order of the seven columns in two strips meets that (a search over every pairing and order of the columns found none). Two more strip ends (2 x 0.26) and a break (0.27), less the uncontacted node it leaves out (0.21) | 0.58 | 0.58 |
-| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 4 contacted nodes | 0.08 | 0.08 |
-| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 6 ends | 0.18 | 0.18 |
-| the li1 lines of end nodes at the cell's sides reach 0.06 past the diffusion (v1: nab and SUM; v2: SUM) | 0.12 | 0.06 |
-| breaks over their least diffusion spacing: two end lines in a break keep li.3 apart (v1 0.02, v2 0.225), and the rest puts the pins on li1 track crossings | 0.18 | 0.36 |
-| total | 1.14 | 1.26 |
+| cause | um |
+| --- | ---: |
+| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 3 contacted nodes | 0.06 |
+| n1 and p1 stand in columns whose other side needs a contact (VPWR, VGND), so no column goes uncontacted: 0.44, not 0.36 | 0.08 |
+| the inverters' shared VGND/VPWR column is widened by 0.24 so that COUT's and SUM's li1 lines, at the ends of that strip, both cover li1 tracks (unwidened they stand 1.12 apart, 0.16 off the track pitch) | 0.24 |
+| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 6 ends | 0.18 |
+| the li1 lines of the end nodes at the cell's two sides (v1: nab and SUM; v2: SUM and nab) reach 0.06 past the diffusion | 0.12 |
 
-These misses stay on UNMET.md.
+Both breaks stand at their least (0.56 from contact to contact: the
+diffusion spacing). These misses stay on UNMET.md.
