@@ -59,6 +59,50 @@ XNO2 SUM sbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 .ends
 
+* imsac__ha_1: the 14-transistor static CMOS half adder (NAND2, OAI21 and
+* two inverters), schematic written for the library, not extracted from
+* layout. Every variant's layout (cells/ha_1_v*) is compared with this one
+* netlist. Ports in the order of cells/ha_1/cell.tcl, the kit's ha order.
+*
+* nab  = !(A&B)          NAND2
+* COUT = !nab = A&B      inverter
+* xn   = !((A|B)&nab)    OAI21: low when A|B and not A&B, i.e. !(A^B)
+* SUM  = !xn = A^B       inverter
+* Each output is an inverter, so each drives a load through one pfet and
+* one nfet. The gates are not self-dual: each pull-up is its pull-down's
+* dual (series nfets under parallel pfets, and the reverse), so its inner
+* nodes differ from the pull-down's (n1, n2 below, p1 above).
+*
+* Widths (L 0.15 um throughout), those of imsac__fa_mirror_1, since the cell
+* is drawn in the same row of gate columns (flow/magic/strip.tcl):
+* - every nfet 0.42 um: one diffusion height for every column, the kit
+*   generator's smallest nfet without the standard-cell marker's exception;
+* - every pfet 0.63 um, 1.5 times the nfet: the most the row holds above the
+*   met1 lines that cross the cell between the two strips. The OAI21's
+*   series pfets are not widened: the row has one pfet height, and they
+*   drive only the SUM inverter's gate.
+.subckt imsac__ha_1 A B VGND VNB VPB VPWR COUT SUM
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
+* NAND2: nfets in series, pfets in parallel
+XNA1 nab A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPA1 nab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XPA2 nab B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+* inverter: COUT
+XNC1 COUT nab VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPC1 COUT nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+* OAI21: nab over (A | B) below, (A, B in series) beside nab above
+XNX1 xn nab n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNX2 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNX3 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPX1 xn A p1 VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XPX2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XPX3 xn nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+* inverter: SUM
+XNS1 SUM xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPS1 SUM xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+.ends
+
 * imsac__inv_1: schematic written for the library, not extracted from layout.
 * Ports in the order of cells/inv_1/cell.tcl.
 .subckt imsac__inv_1 A VGND VNB VPB VPWR Y

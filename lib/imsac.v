@@ -82,6 +82,52 @@ endmodule
 `endcelldefine
 
 `celldefine
+module imsac__ha_1 (
+`ifdef USE_POWER_PINS
+    A, B, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign COUT = (A & B);
+    assign SUM = (A ^ B);
+    specify
+        // (input => output) = (cell_rise, cell_fall) of the corner
+`ifdef IMSAC_CORNER_ss_100C_1v60
+        (A +=> COUT) = (0.264161, 0.219801);
+        (B +=> COUT) = (0.274201, 0.232578);
+        if (!B) (A +=> SUM) = (0.242176, 0.303723);
+        if (B) (A -=> SUM) = (0.363908, 0.346964);
+        if (!A) (B +=> SUM) = (0.258319, 0.318378);
+        if (A) (B -=> SUM) = (0.363534, 0.357174);
+`else  // tt_025C_1v80
+        (A +=> COUT) = (0.172109, 0.159591);
+        (B +=> COUT) = (0.172889, 0.169208);
+        if (!B) (A +=> SUM) = (0.153321, 0.213545);
+        if (B) (A -=> SUM) = (0.248623, 0.219236);
+        if (!A) (B +=> SUM) = (0.162524, 0.221816);
+        if (A) (B -=> SUM) = (0.251172, 0.220273);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module imsac__inv_1 (
 `ifdef USE_POWER_PINS
     A, VGND, VNB, VPB, VPWR, Y

@@ -28,6 +28,26 @@ module imsac__fa_mirror_1 (
 endmodule
 
 (* blackbox *)
+module imsac__ha_1 (
+`ifdef USE_POWER_PINS
+    A, B, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module imsac__inv_1 (
 `ifdef USE_POWER_PINS
     A, VGND, VNB, VPB, VPWR, Y

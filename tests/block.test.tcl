@@ -240,7 +240,7 @@ foreach {item message} {
 }
 # One port of the adder left without its output delay, the others kept.
 case block.constraints.output_delay_one_port -expect fail \
-    -match {FAIL block-constraints output_delay: set on ports \{out0 out1 out2 out3 s0 s1 s2 s3\}, expected every output port \{co out0 out1 out2 out3 s0 s1 s2 s3\} once} \
+    -match {FAIL block-constraints output_delay: set on ports \{hs out0 out1 out2 out3 s0 s1 s2 s3\}, expected every output port \{co hs out0 out1 out2 out3 s0 s1 s2 s3\} once} \
     "$plant drop_line $sdc build/tests/used_no_co_delay.sdc '^set_output_delay .*get_ports \\{co\\}' &&
      $compare build/tests/used_no_co_delay.sdc $used $extractions"
 case block.constraints.clock_name -expect fail -match {FAIL block-constraints clock: named 'other'} \

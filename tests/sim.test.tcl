@@ -32,6 +32,19 @@ foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac
     case fault.sim.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
         -match [join $match .*] {make sim}
 }
+# The half adder's inner node xn cut in each layout procedure (v1's draws
+# the library cell too): the SUM inverter's gate floats, and SUM misses at
+# vector 01 (A=0 B=1) in each cell drawn so, at both corners.
+foreach {variant cells} {v1 {imsac__ha_1 imsac__ha_1_v1} v2 {imsac__ha_1_v2}} {
+    set match {}
+    foreach corner [list $tt $ss] {
+        foreach cell $cells {
+            lappend match "FAIL sim $cell $corner: .*vector 01 SUM = \\S+ V, expected high"
+        }
+    }
+    case fault.sim.ha_${variant}_xn_cut -copy -patch lvs/ha_${variant}_xn_cut.patch -expect fail \
+        -match [join $match .*] {make sim}
+}
 # A model that is not the netlist's logic (inv_1 written as a buffer).
 case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \
     -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 0 Y = \S+ V, expected low.*vector 1 Y = \S+ V, expected high} \

@@ -3,8 +3,11 @@
 #   output out<i>;
 # - a ripple-carry adder of block_adder_bits imsac__fa_mirror_1, each carry
 #   out to the next carry in, fed and observed through imsac__inv_1: a<i>,
-#   b<i> and ci each drive one inverter into the adders' A, B and the first
-#   CIN; each SUM and the last COUT drive one inverter to s<i> and co.
+#   b<i> each drive one inverter into the adders' A and B; each SUM and the
+#   last COUT drive one inverter to s<i> and co;
+# - an imsac__ha_1 that feeds the first CIN: ci and cj each drive one
+#   inverter into its A and B, its COUT is the first CIN, and its SUM drives
+#   one inverter to hs.
 # Taps are not in the netlist: OpenROAD's tapcell places them, and they fill
 # the rows' gaps (the library has no fill cell yet).
 # usage: tclsh netlist.tcl OUT
@@ -25,8 +28,8 @@ proc block::ports {} {
         lappend inputs a$i b$i
         lappend outputs s$i
     }
-    lappend inputs ci
-    lappend outputs co
+    lappend inputs ci cj
+    lappend outputs co hs
     return [list $inputs $outputs]
 }
 
@@ -48,15 +51,19 @@ proc block::netlist {} {
             lappend instances "imsac__inv_1 u${c}_$i (.A($a), .Y($y));"
         }
     }
+    # The half adder into the first carry in.
+    lappend wires nci ncj hc nhs nco
+    lappend instances "imsac__inv_1 u_ci (.A(ci), .Y(nci));" \
+        "imsac__inv_1 u_cj (.A(cj), .Y(ncj));" \
+        "imsac__ha_1 u_ha (.A(nci), .B(ncj), .COUT(hc), .SUM(nhs));" \
+        "imsac__inv_1 u_hs (.A(nhs), .Y(hs));"
     # The adder: inverted operands in, each stage's carry to the next.
-    lappend wires nci nco
-    lappend instances "imsac__inv_1 u_ci (.A(ci), .Y(nci));"
     for {set i 0} {$i < $bits} {incr i} {
         lappend wires na$i nb$i ns$i
         if {$i > 0} {
             lappend wires c$i
         }
-        set cin [expr {$i == 0 ? "nci" : "c$i"}]
+        set cin [expr {$i == 0 ? "hc" : "c$i"}]
         set cout [expr {$i == $bits - 1 ? "nco" : "c[expr {$i + 1}]"}]
         lappend instances "imsac__inv_1 u_a$i (.A(a$i), .Y(na$i));" \
             "imsac__inv_1 u_b$i (.A(b$i), .Y(nb$i));" \

@@ -9,7 +9,9 @@ prints at the end of every run.
 Cells now: `imsac__tap` (well and substrate tap, a physical cell),
 `imsac__inv_1` and `imsac__fa_mirror_1` (the 28-transistor mirror full
 adder), with the layout variants `imsac__fa_mirror_1_v1` and
-`imsac__fa_mirror_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
+`imsac__fa_mirror_1_v2`; `imsac__ha_1` (the 14-transistor half adder: NAND2,
+OAI21 and two output inverters), with the layout variants `imsac__ha_1_v1`
+and `imsac__ha_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
 `imsac.lef`, `imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`,
 `imsac.v` (behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
 
@@ -253,7 +255,9 @@ columns, one nfet under one pfet on a common poly line, as the mirror adder
 needs. A variant's `layout.tcl` gives:
 
 - its diffusion strips, each a list that alternates nodes and gates from
-  left to right (nfet names; each pfet node mirrors one);
+  left to right (nfet names; each pfet node mirrors one, or, for a gate
+  that is not self-dual such as the half adder's NAND2 and OAI21, the pfet
+  side's nodes are listed beside the strip);
 - where each gate's poly contact sits in the gap between the nfets and the
   pfets;
 - the met1 line each input net runs on across the gap;
@@ -262,7 +266,10 @@ needs. A variant's `layout.tcl` gives:
 
 Gencell devices share a contact at 0.44 um pitch. Output nodes get li1 lines
 from the nfet to the pfet contact: inside a strip in a column widened by
-0.24 um, at a strip end just outside the contact. Internal nodes carry
+0.24 um, at a strip end just outside the contact (a column marked `+` is
+widened without a line, to set the distance of the end lines beside it).
+A node whose nfet and pfet contacts stand in different columns is joined
+over its strip in met1 on each side. Internal nodes carry
 labels with the schematic's names, so that extracted nets match across
 variants.
 
@@ -365,7 +372,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
-| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. fa_mirror_1's bench runs A -> SUM in both senses and A -> COUT |
+| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. fa_mirror_1's bench runs A -> SUM in both senses and A -> COUT; ha_1's runs A -> SUM in both senses (side states !B and B) and A -> COUT |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
@@ -376,7 +383,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
-| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and a 4-bit ripple-carry chain of `imsac__fa_mirror_1` fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and a 4-bit ripple-carry chain of `imsac__fa_mirror_1` whose carry in comes from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 

@@ -6,7 +6,6 @@ run. No release is cut while it holds a row.
 
 ## Cells not yet built (the specification, Requirements, items 2 and 3)
 - fa_tg_1 (transmission-gate adder): not drawn yet; fa_mirror_1 came first (issue 6), fa_tg_1 is issue 7.
-- ha_1: not drawn yet, same reason.
 - fill_1, fill_2: not drawn yet; the routed block uses taps as filler meanwhile.
 - tie-high/tie-low cell: not drawn yet; the block is a structural netlist without synthesis meanwhile.
 - buf_2: not drawn yet; the block has no buffering or repair step meanwhile.
@@ -16,6 +15,8 @@ run. No release is cut while it holds a row.
 ## Misses of the area-optimal site count (reports/bounds.md, `make study`)
 - imsac__fa_mirror_1_v1: 17 sites; the area-optimal site count of the 28-transistor mirror adder is 15. The 1.03 um over the bound's 6.74 um: Magic's gencell draws every source/drain contact 0.06 from its gate, where licon.11 allows 0.05 at a standard-cell gate (0.18 um); it draws a contact at the series nodes nc1, ns1, ns2 too, which the rules would let stand at poly spacing (0.24 um); cbar and sbar each need an li1 line from the nfet to the pfet contact, which widens their columns by 0.24 um each (0.48 um); strip ends and SUM's li1 line (0.13 um).
 - imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
+- imsac__ha_1_v1: 11 sites; the area-optimal site count of the 14-transistor half adder is 10 (reports/bounds.md). The 0.68 um over the bound's 4.44 um: gencell's contacts 0.06 from the gate at the 3 contacted nodes (0.06 um); the series nodes n1 and p1 stand in columns whose other side needs a contact (0.08 um); the inverters' shared column widened so that COUT's and SUM's li1 lines both cover li1 tracks (0.24 um); gencell's strip ends (0.18 um); the end li1 lines at the two sides (0.12 um).
+- imsac__ha_1_v2: 11 sites against 10, for the same reasons.
 - imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
