@@ -366,13 +366,13 @@ case char.resim.extract_garbled_node -expect fail -match {FAIL resim extract ims
 
 # ---- the characterizer's own checks ----------------------------------------
 # The library's logic cells' extractions (fa_mirror_1 is read first).
-set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__inv_1.pex.spice"
+set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__ha_1.pex.spice build/pex/imsac__inv_1.pex.spice"
 case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__fa_mirror_1.pex.spice} \
     "tclsh char/characterize.tcl $char_scratch/no_pex $char_scratch/no_pex/work $char_scratch/no_pex/lib"
 case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: ports 'VGND A VNB VPB VPWR Y' differ} \
-    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
+    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__ha_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
 case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
-    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 ha_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
 # An ngspice run aborted at its stop time ("Timestep too small") still
 # prints the measurements before it; the characterizer refuses its log.
 case char.read_log.complete \

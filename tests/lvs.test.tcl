@@ -104,9 +104,9 @@ foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac
     case fault.lvs.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
         -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
 }
-# The half adder's inner node xn cut in each layout procedure (v1's draws
+# The half adder's inner node xn cut in each layout procedure (v2's draws
 # the library cell too): every compare of the cells it draws fails.
-foreach {variant cells} {v1 {imsac__ha_1 imsac__ha_1_v1} v2 {imsac__ha_1_v2}} {
+foreach {variant cells} {v1 {imsac__ha_1_v1} v2 {imsac__ha_1 imsac__ha_1_v2}} {
     set match {}
     foreach cell $cells {
         foreach level {cell positional between_taps} {

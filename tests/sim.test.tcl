@@ -32,10 +32,10 @@ foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac
     case fault.sim.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
         -match [join $match .*] {make sim}
 }
-# The half adder's inner node xn cut in each layout procedure (v1's draws
+# The half adder's inner node xn cut in each layout procedure (v2's draws
 # the library cell too): the SUM inverter's gate floats, and SUM misses at
 # vector 01 (A=0 B=1) in each cell drawn so, at both corners.
-foreach {variant cells} {v1 {imsac__ha_1 imsac__ha_1_v1} v2 {imsac__ha_1_v2}} {
+foreach {variant cells} {v1 {imsac__ha_1_v1} v2 {imsac__ha_1 imsac__ha_1_v2}} {
     set match {}
     foreach corner [list $tt $ss] {
         foreach cell $cells {

@@ -17,6 +17,7 @@ run. No release is cut while it holds a row.
 - imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
 - imsac__ha_1_v1: 11 sites; the area-optimal site count of the 14-transistor half adder is 10 (reports/bounds.md). The 0.68 um over the bound's 4.44 um: gencell's contacts 0.06 from the gate at the 3 contacted nodes (0.06 um); the series nodes n1 and p1 stand in columns whose other side needs a contact (0.08 um); the inverters' shared column widened so that COUT's and SUM's li1 lines both cover li1 tracks (0.24 um); gencell's strip ends (0.18 um); the end li1 lines at the two sides (0.12 um).
 - imsac__ha_1_v2: 11 sites against 10, for the same reasons.
+- imsac__ha_1 is drawn as imsac__ha_1_v2: both variants take 11 sites, and v2 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as fa_mirror_1's: it waits on the sensitivity flow's W (issue 8).
 - imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
