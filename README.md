@@ -394,6 +394,7 @@ figures did not change after it; the tests row is from the run named in it.
 | figure | value | command |
 | --- | --- | --- |
 | area, imsac__fa_mirror_1 (17 sites; the area-optimal count is 15) | 27.1728 um2 | 17 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
+| area, imsac__ha_1 (11 sites; the area-optimal count is 10) | 17.5824 um2 | 11 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | fa_mirror_1 A->SUM negative_unate cell_rise 1.57801 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
