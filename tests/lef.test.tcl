@@ -4,14 +4,17 @@ case lef.regen {make regen-lef}
 case lef.pins {make lef-pins}
 
 # The committed LEF damaged in a copy: each must be caught by its gate.
+# The damaged line is imsac__inv_1's pin A shape; its line number is read
+# from the committed LEF, where the patch finds it.
+set inv_a_line [lindex [split [exec grep -n -F {RECT 0.155 1.220 0.325 1.750 ;} lib/imsac.lef] :] 0]
 case lef.pins.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
     -match {FAIL lef-pins imsac__inv_1/A: RECT 0.635 1.220 0.805 1.750 on li1 lies off} \
     {make lef-pins}
 case lef.regen.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
-    -match {FAIL regen-lef lib/imsac.lef: differs from build/lef/imsac.lef at line 215} \
+    -match "FAIL regen-lef lib/imsac.lef: differs from build/lef/imsac.lef at line $inv_a_line" \
     {make regen-lef}
 case lef.pins.garbled -copy -patch lef/rect_garbled.patch -expect fail \
-    -match {FAIL lef-pins lib/imsac.lef: unparsed line 215} \
+    -match "FAIL lef-pins lib/imsac.lef: unparsed line $inv_a_line" \
     {make lef-pins}
 case lef.pins.cut_short -copy -patch lef/cut_short.patch -expect fail \
     -match {FAIL lef-pins lib/imsac.lef: no END LIBRARY line} \
