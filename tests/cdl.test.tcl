@@ -1,8 +1,11 @@
 # Library CDL: every cell's hand-written schematic in one file, committed as
 # lib/imsac.cdl and read by block LVS.
 case gate.cdl.regen {make regen-cdl}
+# The patch changes imsac__inv_1's nfet line, whose number is read from the
+# committed CDL, where the patch finds it.
+set inv_nfet_line [lindex [split [exec grep -n -F {XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15} lib/imsac.cdl] :] 0]
 case cdl.regen.damaged -copy -patch lvs/block_nfet_w_above.patch -expect fail \
-    -match {FAIL regen-cdl lib/imsac.cdl: differs from build/cdl/imsac.cdl at line 66: committed 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.647 l=0.15', regenerated 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15'} \
+    -match "FAIL regen-cdl lib/imsac.cdl: differs from build/cdl/imsac.cdl at line $inv_nfet_line: committed 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.647 l=0.15', regenerated 'XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15'" \
     {make regen-cdl}
 case cdl.regen.missing -copy -expect fail -match {FAIL regen-cdl lib/imsac.cdl: committed file missing} \
     {rm lib/imsac.cdl && make regen-cdl}
