@@ -82,6 +82,52 @@ endmodule
 `endcelldefine
 
 `celldefine
+module imsac__ha_1 (
+`ifdef USE_POWER_PINS
+    A, B, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign COUT = (A & B);
+    assign SUM = (A ^ B);
+    specify
+        // (input => output) = (cell_rise, cell_fall) of the corner
+`ifdef IMSAC_CORNER_ss_100C_1v60
+        (A +=> COUT) = (0.263047, 0.218969);
+        (B +=> COUT) = (0.273073, 0.23189);
+        if (!B) (A +=> SUM) = (0.240108, 0.301012);
+        if (B) (A -=> SUM) = (0.363328, 0.347072);
+        if (!A) (B +=> SUM) = (0.256357, 0.31578);
+        if (A) (B -=> SUM) = (0.363017, 0.357256);
+`else  // tt_025C_1v80
+        (A +=> COUT) = (0.171464, 0.159035);
+        (B +=> COUT) = (0.172251, 0.168757);
+        if (!B) (A +=> SUM) = (0.1521, 0.211389);
+        if (B) (A -=> SUM) = (0.248265, 0.219381);
+        if (!A) (B +=> SUM) = (0.161381, 0.219719);
+        if (A) (B -=> SUM) = (0.25088, 0.220413);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module imsac__inv_1 (
 `ifdef USE_POWER_PINS
     A, VGND, VNB, VPB, VPWR, Y

@@ -13,9 +13,11 @@ UNMET.md.
    since each column holds one of each.
 2. **Diffusion strips.** Each strip is one unbroken diffusion, so the nfets
    of a strip follow an Euler trail of the nfet source/drain graph (nodes
-   are nets, each device an edge). A connected part of that graph with k
-   nodes of odd degree needs max(1, k/2) trails. No ordering does with
-   fewer strips. Each break between two strips costs the diffusion spacing.
+   are nets, each device an edge), and the pfets one of the pfet graph. A
+   connected part of a graph with k nodes of odd degree needs max(1, k/2)
+   trails. No ordering does with fewer strips. A break in either network's
+   diffusion parts the row, so the row has the larger of the two counts.
+   Each break between two strips costs the diffusion spacing.
 3. **Contacts between gates.** A node inside a strip needs a contact unless
    it is an internal series node. Such a node has degree 2, is not a port
    and is no device's gate. There two gates may stand at poly spacing; every
@@ -47,7 +49,7 @@ them.
 Output of `tclsh flow/study/bound.tcl fa_mirror_1`:
 
 ```
-imsac__fa_mirror_1: 14 gate columns, 2 diffusion strips
+imsac__fa_mirror_1: 14 gate columns, 2 diffusion strips (nfet 2, pfet 2)
   series nodes that need no contact: nfet {nc1 ns1 ns2}, pfet {pc1 ps1 ps2}: 3
   contacted nodes between gates: 9 (14 gates - 2 strips - 3)
   width 6.740 um = 14 x 0.15 gates + 9 x 0.27 contacts + 3 x 0.21 spaces + 4 x 0.260 strip ends + 1 breaks and 2 half edges x 0.27
@@ -80,3 +82,48 @@ four places:
 | gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26 (0.05 + 0.17 + 0.04), at 4 ends; SUM's li1 line needs 0.01 more edge margin than the diffusion | 0.13 |
 
 These misses stay on UNMET.md.
+
+## imsac__ha_1: 10 sites
+
+Output of `tclsh flow/study/bound.tcl ha_1`:
+
+```
+imsac__ha_1: 7 gate columns, 3 diffusion strips (nfet 3, pfet 1)
+  series nodes that need no contact: nfet {n1}, pfet {p1}: 1
+  contacted nodes between gates: 3 (7 gates - 3 strips - 1)
+  width 4.440 um = 7 x 0.15 gates + 3 x 0.27 contacts + 1 x 0.21 spaces + 6 x 0.260 strip ends + 2 breaks and 2 half edges x 0.27
+  pins: 4 signal pins, 7 li1 y tracks between the rails: 1 x track(s)
+bound imsac__ha_1 10
+```
+
+- The nfet graph is one connected part with six odd nodes:
+  - VGND, degree 5;
+  - n2 (the OAI21's inner node), degree 3;
+  - nab, COUT, xn and SUM, degree 1 each.
+
+  So the nfets need three strips and two breaks. The pfet graph (two odd
+  nodes, COUT and SUM) would do with one.
+- n1 (nfet) and p1 (pfet) are series nodes; only one position may go
+  uncontacted, since each column holds an nfet and a pfet.
+- nab and xn have degree 1 in the nfet graph but are gates, so they take
+  contacts at their strips' ends.
+- The width is 4.44 um, 9.25 sites, so the bound is **10 sites**. The pins
+  do not bind: 4 pins, one column of tracks.
+
+### The variants against it
+
+Both variants take 11 sites, 1 over the bound (`make study`), in three
+strips, the bound's count. Each one's drawn extent, 4.85 um, and the 0.27
+um of half spacings at the two edges make 5.12 um against the bound's
+4.44 um. The 0.68 um come from:
+
+| cause | um |
+| --- | ---: |
+| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 3 contacted nodes | 0.06 |
+| n1 and p1 stand in columns whose other side needs a contact (VPWR, VGND), so no column goes uncontacted: 0.44, not 0.36 | 0.08 |
+| the inverters' shared VGND/VPWR column is widened by 0.24 so that COUT's and SUM's li1 lines, at the ends of that strip, both cover li1 tracks (unwidened they stand 1.12 apart, 0.16 off the track pitch) | 0.24 |
+| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 6 ends | 0.18 |
+| the li1 lines of the end nodes at the cell's two sides (v1: nab and SUM; v2: SUM and nab) reach 0.06 past the diffusion | 0.12 |
+
+Both breaks stand at their least (0.56 from contact to contact: the
+diffusion spacing). These misses stay on UNMET.md.
