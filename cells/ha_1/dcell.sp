@@ -93,5 +93,36 @@ meas tran cf8 trig v(in8) val=$&half fall=1 targ v(cout8) val=$&half cross=2
 compose delays2 values $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&sf7 $&sr8 $&cr8 $&sf8 $&cf8
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 12 delays"
+* For the comparison with the kit (make compare), which substitutes for
+* @CELL@ a wrapper that connects the cell's ports by name:
+* ENERGY: the energy drawn from VDD (every instance's VPWR, and the held
+* inputs, whose charge returns within the cycle) from 1.5 ns to 24 ns, over
+* the 24 output transitions of the 8 instances (12 at each load);
+* CIN: the largest charge drawn from an input source over its rising edge
+* (1.5 to 11.5 ns, every input, side state and load), divided by the supply
+* (each taken positive before compose, which reads a minus sign between
+* two values as a subtraction).
+meas tran qdd integ i(VDD) from=1.5n to=24n
+let energy = -v(deck_supply)[0] * qdd / 24
+echo "ENERGY $&energy per output transition over 24"
+meas tran q1 integ i(V1) from=1.5n to=11.5n
+let c1 = -q1 / v(deck_supply)[0]
+meas tran q2 integ i(V2) from=1.5n to=11.5n
+let c2 = -q2 / v(deck_supply)[0]
+meas tran q3 integ i(V3) from=1.5n to=11.5n
+let c3 = -q3 / v(deck_supply)[0]
+meas tran q4 integ i(V4) from=1.5n to=11.5n
+let c4 = -q4 / v(deck_supply)[0]
+meas tran q5 integ i(V5) from=1.5n to=11.5n
+let c5 = -q5 / v(deck_supply)[0]
+meas tran q6 integ i(V6) from=1.5n to=11.5n
+let c6 = -q6 / v(deck_supply)[0]
+meas tran q7 integ i(V7) from=1.5n to=11.5n
+let c7 = -q7 / v(deck_supply)[0]
+meas tran q8 integ i(V8) from=1.5n to=11.5n
+let c8 = -q8 / v(deck_supply)[0]
+compose capacitances values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&c8
+let cin = vecmax(capacitances)
+echo "CIN $&cin of 8 rising edges"
 .endc
 .end

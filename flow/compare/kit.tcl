@@ -11,10 +11,10 @@
 namespace eval compare_kit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # imsac base cell -> library -> the library's cell of the same function
-    # and drive strength. ha_1 (sky130_fd_sc_hd__ha_1, sky130_fd_sc_hs__ha_1)
-    # and fa_tg_1 (the fa_1 cells) join when those cells exist.
+    # and drive strength. fa_tg_1 (the fa_1 cells) joins when it exists.
     variable counterparts {
         inv_1       {hd sky130_fd_sc_hd__inv_1 hs sky130_fd_sc_hs__inv_1}
+        ha_1        {hd sky130_fd_sc_hd__ha_1  hs sky130_fd_sc_hs__ha_1}
         fa_mirror_1 {hd sky130_fd_sc_hd__fa_1  hs sky130_fd_sc_hs__fa_1}
     }
     # The libraries' order in each table; every ratio is to the last one.
