@@ -5,7 +5,7 @@ or not yet met, each with its reason. CI prints this file at the end of every
 run. No release is cut while it holds a row.
 
 ## Cells not yet built (the specification, Requirements, items 2 and 3)
-- fa_tg_1 (transmission-gate adder): not drawn yet; fa_mirror_1 came first (issue 6), fa_tg_1 is issue 7.
+- fa_tg_1 (transmission-gate adder): not drawn yet (issue 7). Its hand-written 24-transistor CDL (transmission-gate XOR and multiplexers, input and output inverters; truth table and full swing checked in ngspice at tt) waits on branch tg7; nearly every diffusion net of it lies in both rows at different columns, which flow/magic/strip.tcl does not route yet.
 - fill_1, fill_2: not drawn yet; the routed block uses taps as filler meanwhile.
 - tie-high/tie-low cell: not drawn yet; the block is a structural netlist without synthesis meanwhile.
 - buf_2: not drawn yet; the block has no buffering or repair step meanwhile.
@@ -21,18 +21,18 @@ run. No release is cut while it holds a row.
 - imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
-- Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1 has two (imsac__fa_mirror_1_v1, _v2); fa_tg_1 and fa_xnor_1 are not drawn.
+- Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1 and ha_1 have two each (imsac__fa_mirror_1_v1, _v2; imsac__ha_1_v1, _v2); fa_tg_1 and fa_xnor_1 are not drawn.
 - Requirements, item 5: the sensitivity flow (coupling caps cut by 10% in a copy, S(n,m), single-net screen, pair perturbation, W buckets, Spearman rank correlation between variants, top-10 capture ratio): not built.
 - Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
 - Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
 - Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
 - Acceptance: an OpenROAD block that uses every cell: the block uses the three library cells that exist (tap, inv_1, and fa_mirror_1 in a 4-bit ripple-carry chain), not the other nine.
 - Acceptance: planted patches: W reordered so that pair scores enter with the wrong sign: not built (no W table; the sensitivity flow is issue 8). The inner carry-bar node of fa_mirror_1 cut (in each layout procedure) and SUM and COUT swapped in the subcircuit line are planted (tests/lvs.test.tcl, tests/sim.test.tcl).
-- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for fa_mirror_1's two variants (`make study`, reports/study.md); the variants of fa_tg_1 and fa_xnor_1 are not drawn.
+- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for the variants of fa_mirror_1 and ha_1 (`make study`, reports/study.md); the variants of fa_tg_1 and fa_xnor_1 are not drawn.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
-- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and fa_mirror_1's two variants (`make compare`, `make compare-check`, reports/compare.md); the rows of ha_1 (sky130_fd_sc_hd__ha_1, sky130_fd_sc_hs__ha_1) and fa_tg_1 are missing because those cells are not drawn yet.
+- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1 and fa_mirror_1 (`make compare`, `make compare-check`, reports/compare.md); fa_tg_1's rows are missing because it is not drawn yet.
 - Issue 7, item 6: the study table's comparison columns (`make study-compare`) are ratios of figures of the comparison table, which `make compare-check` checks; the ratios themselves are not compared with a second simulation. reports/study.md is not rerun with them.
 
 ## Parts of the built gates that are not yet complete

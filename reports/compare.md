@@ -1,12 +1,10 @@
 # Comparison with the kit's cells
 
-Run: `make -j2 compare-check` (which makes `compare` first) at commit 678cc19,
-on this machine (8 cores shared, two ngspice runs at a time, one thread
-each): 9 min 8 s wall, 17 min 46 s CPU, from the extraction of the kit's four
-cells to the check; the longest single ngspice run took 75 s. `make compare`
-wrote the tables below (`build/compare/table.md`); `make compare-check`
-printed "PASS compare-check: 126 figures and ratios of the table within
-their limits". Every area matched the GDS boundary and every D_cell the check's
+Run: `make -j8 compare-check` (which makes `compare` first) at commit caf357a,
+on this machine (8 cores): 3 min 11 s wall, from the extraction of the kit's six
+cells to the check. `make compare` wrote the tables below (`build/compare/table.md`);
+`make compare-check` printed "PASS compare-check: 198 figures and ratios of the
+table within their limits". Every area matched the GDS boundary and every D_cell the check's
 bench to 0.1 ps; the energy differed by at most 0.06 % and the input capacitance by at most 0.02 %.
 
 What each figure is (printed by `flow/compare/table.tcl`):
@@ -25,6 +23,15 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 | sky130_fd_sc_hd__inv_1 | nfet_01v8, pfet_01v8_hvt | 3.7536 (0.783) | 0.0940 (1.341) | 0.2001 (1.378) | 0.1143 (1.379) | 0.2602 (1.487) | 19.164 (0.973) | 15.340 (0.981) | 2.423 (0.832) | 2.372 (0.825) |
 | sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.7952 (1.000) | 0.0701 (1.000) | 0.1452 (1.000) | 0.0829 (1.000) | 0.1750 (1.000) | 19.687 (1.000) | 15.636 (1.000) | 2.913 (1.000) | 2.873 (1.000) |
 
+### ha_1
+
+| cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| imsac__ha_1_v1 | nfet_01v8, pfet_01v8 | 17.5824 (1.100) | 0.2511 (1.328) | 0.3750 (1.444) | 0.3639 (1.416) | 0.5336 (1.530) | 27.939 (0.917) | 22.378 (0.915) | 4.267 (0.893) | 4.210 (0.894) |
+| imsac__ha_1_v2 | nfet_01v8, pfet_01v8 | 17.5824 (1.100) | 0.2508 (1.327) | 0.3746 (1.442) | 0.3633 (1.414) | 0.5329 (1.528) | 27.890 (0.915) | 22.339 (0.914) | 4.270 (0.894) | 4.212 (0.894) |
+| sky130_fd_sc_hd__ha_1 | nfet_01v8, pfet_01v8_hvt | 12.5120 (0.783) | 0.3222 (1.705) | 0.4252 (1.637) | 0.5165 (2.011) | 0.6523 (1.870) | 27.379 (0.899) | 21.800 (0.892) | 3.389 (0.709) | 3.301 (0.701) |
+| sky130_fd_sc_hs__ha_1 | nfet_01v8_lvt, pfet_01v8 | 15.9840 (1.000) | 0.1890 (1.000) | 0.2597 (1.000) | 0.2569 (1.000) | 0.3488 (1.000) | 30.470 (1.000) | 24.449 (1.000) | 4.777 (1.000) | 4.711 (1.000) |
+
 ### fa_mirror_1
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
@@ -37,7 +44,7 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 - Every cell was extracted by `char/resim_extract.tcl` (Magic, coupling kept),
   the kit's hd cells from the kit's GDS and the hs cells from the sky130hs
   platform's GDS, read where they lie. All ran the same bench of their base
-  (`cells/inv_1/dcell.sp`, `cells/fa_mirror_1/dcell.sp`), ports connected by
+  (`cells/inv_1/dcell.sp`, `cells/ha_1/dcell.sp`, `cells/fa_mirror_1/dcell.sp`), ports connected by
   name: the kit's fa_1 subcircuits list their ports as
   `VPB VNB VGND VPWR B COUT A CIN SUM` (hd) and `VNB VPB VPWR CIN VGND A B COUT SUM` (hs).
 - fa_mirror_1 (v1, the library cell's layout): 0.94 of the hs fa_1's area and 1.36
@@ -46,17 +53,22 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
   input capacitance than the hs cell.
 - inv_1: the hs inv_1's area (3 sites); D_cell 1.05 to 1.11 times the hs cell's,
   0.75 to 0.80 times the hd cell's.
-- Not yet compared: ha_1 and fa_tg_1, which are not drawn yet (UNMET.md).
+- ha_1 (v2, the library cell's layout): 1.10 times the hs ha_1's area and 1.41 times
+  the hd ha_1's; D_cell 1.33 to 1.53 times the hs cell's and 0.78 to 0.88 times the
+  hd cell's; 9 % less energy per output transition and 11 % less input capacitance
+  than the hs cell.
+- Not yet compared: fa_tg_1, which is not drawn yet (UNMET.md).
 
 ## The study table with the comparison columns
 
-Run: `OMP_NUM_THREADS=2 make -j2 study-compare` at commit 0855e4a (the
-characterizer takes its run count from nproc, which reads OMP_NUM_THREADS),
-56 s wall on top of the comparison above. Each ratio is the variant's figure
-in the comparison table over the counterpart's; D_cell in the study's own
-columns comes from the characterized Liberty files.
+Run: `make -j8 study-compare` at commit caf357a, after the comparison above.
+Each ratio is the variant's figure in the comparison table over the
+counterpart's; D_cell in the study's own columns comes from the characterized
+Liberty files.
 
 | variant | sites | area um2 | area-optimal sites | meets it | D_cell tt_025C_1v80, 0.002924 pF (ns) | arc | D_cell tt_025C_1v80, 0.0171 pF (ns) | arc | D_cell ss_100C_1v60, 0.002924 pF (ns) | arc | D_cell ss_100C_1v60, 0.0171 pF (ns) | arc | area / hd | D_cell tt_025C_1v80, 0.0171 pF / hd | D_cell ss_100C_1v60, 0.0171 pF / hd | energy tt_025C_1v80 / hd | energy ss_100C_1v60 / hd | area / hs | D_cell tt_025C_1v80, 0.0171 pF / hs | D_cell ss_100C_1v60, 0.0171 pF / hs | energy tt_025C_1v80 / hs | energy ss_100C_1v60 / hs |
 | --- | ---: | ---: | ---: | --- | ---: | --- | ---: | --- | ---: | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | imsac__fa_mirror_1_v1 | 17 | 27.1728 | 15 | no: 2 over | 0.4128 | B->SUM negative_unate cell_rise | 0.5351 | B->SUM negative_unate cell_rise | 0.6202 | B->SUM negative_unate cell_rise | 0.7881 | B->SUM negative_unate cell_rise | 1.357 | 0.753 | 0.663 | 1.005 | 1.014 | 0.944 | 1.472 | 1.560 | 0.880 | 0.876 |
 | imsac__fa_mirror_1_v2 | 17 | 27.1728 | 15 | no: 2 over | 0.4151 | B->SUM negative_unate cell_rise | 0.5377 | B->SUM negative_unate cell_rise | 0.6242 | B->SUM negative_unate cell_rise | 0.7924 | B->SUM negative_unate cell_rise | 1.357 | 0.756 | 0.666 | 1.005 | 1.014 | 0.944 | 1.479 | 1.568 | 0.880 | 0.876 |
+| imsac__ha_1_v1 | 11 | 17.5824 | 10 | no: 1 over | 0.2512 | B->SUM negative_unate cell_rise | 0.3750 | B->SUM negative_unate cell_rise | 0.3639 | A->SUM negative_unate cell_rise | 0.5336 | A->SUM negative_unate cell_rise | 1.405 | 0.882 | 0.818 | 1.020 | 1.027 | 1.100 | 1.444 | 1.530 | 0.917 | 0.915 |
+| imsac__ha_1_v2 | 11 | 17.5824 | 10 | no: 1 over | 0.2509 | B->SUM negative_unate cell_rise | 0.3746 | B->SUM negative_unate cell_rise | 0.3633 | A->SUM negative_unate cell_rise | 0.5329 | A->SUM negative_unate cell_rise | 1.405 | 0.881 | 0.817 | 1.019 | 1.025 | 1.100 | 1.442 | 1.528 | 0.915 | 0.914 |
