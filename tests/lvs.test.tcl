@@ -92,28 +92,23 @@ case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
 case fault.lvs.fa_ports_swapped -copy -patch lvs/fa_ports_swapped.patch -expect fail \
     -match "FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of $lvs_compares missed" \
     {make lvs}
-# The inner carry-bar node cut in each layout procedure (v1's draws the
-# library cell too): every compare of the cells it draws fails.
-foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac__fa_mirror_1_v2}} {
+# An inner node cut in each layout procedure of each adder: the full
+# adder's carry-bar node cbar, the half adder's xn. The procedure that draws
+# the library cell too (fa_mirror_1's v1, ha_1's v2) fails for both cells;
+# every compare of the cells it draws fails.
+foreach {patch cells} {
+    fa_v1_cbar_cut {imsac__fa_mirror_1 imsac__fa_mirror_1_v1}
+    fa_v2_cbar_cut {imsac__fa_mirror_1_v2}
+    ha_v1_xn_cut   {imsac__ha_1_v1}
+    ha_v2_xn_cut   {imsac__ha_1 imsac__ha_1_v2}
+} {
     set match {}
     foreach cell $cells {
         foreach level {cell positional between_taps} {
             lappend match "FAIL lvs $cell/$level: circuit $cell: Netlists do not match\\."
         }
     }
-    case fault.lvs.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
-        -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
-}
-# The half adder's inner node xn cut in each layout procedure (v2's draws
-# the library cell too): every compare of the cells it draws fails.
-foreach {variant cells} {v1 {imsac__ha_1_v1} v2 {imsac__ha_1 imsac__ha_1_v2}} {
-    set match {}
-    foreach cell $cells {
-        foreach level {cell positional between_taps} {
-            lappend match "FAIL lvs $cell/$level: circuit $cell: Netlists do not match\\."
-        }
-    }
-    case fault.lvs.ha_${variant}_xn_cut -copy -patch lvs/ha_${variant}_xn_cut.patch -expect fail \
+    case fault.lvs.$patch -copy -patch lvs/$patch.patch -expect fail \
         -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
 }
 # A variant compared with its base without the cell's own set-up (the kit's

@@ -19,31 +19,24 @@ case fault.sim.tap_substrate_tie_removed -copy -patch sim/tap_substrate_tie_remo
     -match {FAIL sim imsac__tap: VGND and VNB are apart, expected joined} {make sim}
 case fault.sim.tap_rails_shorted -copy -patch sim/tap_rails_shorted.patch -expect fail \
     -match {FAIL sim imsac__tap: VGND and VPB are joined, expected apart} {make sim}
-# The adder's inner carry-bar node cut in each layout procedure (v1's draws
-# the library cell too): the sum stage's cbar gates float, and SUM misses at
-# vector 001 (A=0 B=0 CIN=1) in each cell drawn so, at both corners.
-foreach {variant cells} {v1 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1} v2 {imsac__fa_mirror_1_v2}} {
+# An inner node cut in each layout procedure of each adder (v1's draws
+# fa_mirror_1 too, v2's ha_1): the full adder's cbar, so that the sum
+# stage's cbar gates float and SUM misses at vector 001 (A=0 B=0 CIN=1); the
+# half adder's xn, so that the SUM inverter's gate floats and SUM misses at
+# vector 01 (A=0 B=1); in each cell drawn so, at both corners.
+foreach {patch vector cells} {
+    fa_v1_cbar_cut 001 {imsac__fa_mirror_1 imsac__fa_mirror_1_v1}
+    fa_v2_cbar_cut 001 {imsac__fa_mirror_1_v2}
+    ha_v1_xn_cut   01  {imsac__ha_1_v1}
+    ha_v2_xn_cut   01  {imsac__ha_1 imsac__ha_1_v2}
+} {
     set match {}
     foreach corner [list $tt $ss] {
         foreach cell $cells {
-            lappend match "FAIL sim $cell $corner: vector 001 SUM = \\S+ V, expected high"
+            lappend match "FAIL sim $cell $corner: .*vector $vector SUM = \\S+ V, expected high"
         }
     }
-    case fault.sim.fa_${variant}_cbar_cut -copy -patch lvs/fa_${variant}_cbar_cut.patch -expect fail \
-        -match [join $match .*] {make sim}
-}
-# The half adder's inner node xn cut in each layout procedure (v2's draws
-# the library cell too): the SUM inverter's gate floats, and SUM misses at
-# vector 01 (A=0 B=1) in each cell drawn so, at both corners.
-foreach {variant cells} {v1 {imsac__ha_1_v1} v2 {imsac__ha_1 imsac__ha_1_v2}} {
-    set match {}
-    foreach corner [list $tt $ss] {
-        foreach cell $cells {
-            lappend match "FAIL sim $cell $corner: .*vector 01 SUM = \\S+ V, expected high"
-        }
-    }
-    case fault.sim.ha_${variant}_xn_cut -copy -patch lvs/ha_${variant}_xn_cut.patch -expect fail \
-        -match [join $match .*] {make sim}
+    case fault.sim.$patch -copy -patch lvs/$patch.patch -expect fail -match [join $match .*] {make sim}
 }
 # A model that is not the netlist's logic (inv_1 written as a buffer).
 case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \

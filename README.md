@@ -405,9 +405,9 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit d2b463d by `.ci/run` (empty HOME), then
-the commands named, in that clone. The layouts, `lib/` and the flow's
-figures did not change after it; the tests row is from the run named in it.
+Measured on a fresh clone at commit 1162182 by `.ci/run` (empty HOME), then
+the commands named, in that clone. The commit after it only merges the
+tests of the planted inner-node cuts into one loop a gate (the same cases).
 
 | figure | value | command |
 | --- | --- | --- |
@@ -417,9 +417,9 @@ figures did not change after it; the tests row is from the run named in it.
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | fa_mirror_1 A->SUM negative_unate cell_rise 1.57801 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | fa_mirror_1 A->SUM negative_unate cell_rise 2.10226 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at d8df13b; the layouts are the same at d2b463d) | `make study`, `make study-check` |
-| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at 678cc19) | `make compare`, `make compare-check` |
-| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 96.4 to 104.7 s wall a pin (four side states, 49 index points, 20 ns each), imsac__inv_1 5.5 s, the leakage operating points 4.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
-| block | 70 x 70 um die: 4 imsac__fa_mirror_1 (a 4-bit ripple-carry chain), 54 imsac__inv_1 and 1878 imsac__tap; 367.63 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.5333 / 2.3167 ns; ss 0.7431 / 2.4966 ns | `make block-timing` |
-| tests | at 447ee33: 626 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 43 s wall on 8 cores | `.ci/run` |
+| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 135adf8) | `make study`, `make study-check` |
+| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at caf357a) | `make compare`, `make compare-check`, `make study-compare` |
+| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 100.3 to 109.3 s wall a pin (four side states, 49 index points, 20 ns each), imsac__ha_1 24.2 to 24.5 s, imsac__inv_1 5.9 to 6.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 (a 4-bit ripple-carry chain whose carry in comes from 1 imsac__ha_1), 56 imsac__inv_1 and 1861 imsac__tap; 394.80 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 1.3997 / 2.2525 ns; ss 0.5262 / 2.3788 ns | `make block-timing` |
+| tests | at 1162182: 692 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 28 min 4 s wall on 8 cores | `.ci/run` |
