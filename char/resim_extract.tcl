@@ -19,6 +19,10 @@ read_gds [list $gds]
 require_cell $env(TOP)
 load $env(TOP)
 select top cell
+# ext2spice joins nets that carry labels of one name: a cut between two
+# contacts labelled alike would vanish. Disconnected nets of one label name
+# get unique names (abar, abar_uq0) instead; the ports keep theirs.
+extract unique notopports
 extract style $resim_extracted::style
 extract do capacitance
 extract do coupling

@@ -19,11 +19,13 @@ proc cells::names {} {
 
 # The definition of one cell as a dict: name, sites, class, ports, inputs,
 # outputs (pin -> function in Liberty syntax), supplies, schematic (the
-# folder whose CDL the layout is compared with) and layout (the folder whose
-# layout procedure draws it).
+# folder whose CDL the layout is compared with), layout (the folder whose
+# layout procedure draws it) and dcell (the folder of its D_cell bench).
 # A variant (cells/<base>_v<n>/cell.tcl) holds `variant_of <base>` and its
 # own `sites`; ports, logic and schematic are the base cell's. A library cell
-# drawn as one of its variants names it in `layout`.
+# drawn as one of its variants names it in `layout`. A cell whose D_cell
+# bench (dcell.sp) is another cell's, of the same ports and logic, names
+# that cell's folder in `dcell`.
 proc cells::read {name} {
     variable root
     set cell [definition $name]
@@ -33,8 +35,14 @@ proc cells::read {name} {
             dict set cell $key [dict get $base $key]
         }
         dict set cell schematic [dict get $cell variant_of]
+        if {[dict exists $base dcell]} {
+            dict set cell dcell [dict get $base dcell]
+        }
     } else {
         dict set cell schematic $name
+    }
+    if {![dict exists $cell dcell]} {
+        dict set cell dcell [dict get $cell schematic]
     }
     foreach key {sites class ports inputs outputs} {
         if {![dict exists $cell $key]} {
@@ -91,7 +99,7 @@ proc cells::variants {} {
     }]
 }
 
-# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL
+# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL|dcell CELL
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         names         { puts [cells::names] }
@@ -101,8 +109,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         variants      { puts [cells::variants] }
         schematic     { puts [dict get [cells::read [lindex $argv 1]] schematic] }
         layout        { puts [dict get [cells::read [lindex $argv 1]] layout] }
+        dcell         { puts [dict get [cells::read [lindex $argv 1]] dcell] }
         default {
-            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL"
+            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL|dcell CELL"
             exit 2
         }
     }

@@ -82,6 +82,71 @@ endmodule
 `endcelldefine
 
 `celldefine
+module imsac__fa_tg_1 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    input wire CIN;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    assign COUT = ((A & B) | (A & CIN) | (B & CIN));
+    assign SUM = (A ^ B ^ CIN);
+    specify
+        // (input => output) = (cell_rise, cell_fall) of the corner
+`ifdef IMSAC_CORNER_ss_100C_1v60
+        (A +=> COUT) = (0.627597, 0.709682);
+        (B +=> COUT) = (0.575201, 0.534802);
+        (CIN +=> COUT) = (0.288501, 0.348935);
+        if (!B & !CIN) (A +=> SUM) = (0.594377, 0.690889);
+        if (!B & CIN) (A -=> SUM) = (0.617865, 0.555288);
+        if (B & !CIN) (A -=> SUM) = (0.617865, 0.555288);
+        if (B & CIN) (A +=> SUM) = (0.594377, 0.690889);
+        if (!A & !CIN) (B +=> SUM) = (0.540713, 0.458412);
+        if (!A & CIN) (B -=> SUM) = (0.518129, 0.608808);
+        if (A & !CIN) (B -=> SUM) = (0.518129, 0.608808);
+        if (A & CIN) (B +=> SUM) = (0.540713, 0.458412);
+        if (!A & !B) (CIN +=> SUM) = (0.283958, 0.336871);
+        if (!A & B) (CIN -=> SUM) = (0.164673, 0.165677);
+        if (A & !B) (CIN -=> SUM) = (0.164673, 0.165677);
+        if (A & B) (CIN +=> SUM) = (0.283958, 0.336871);
+`else  // tt_025C_1v80
+        (A +=> COUT) = (0.388554, 0.438204);
+        (B +=> COUT) = (0.35782, 0.35725);
+        (CIN +=> COUT) = (0.18736, 0.235269);
+        if (!B & !CIN) (A +=> SUM) = (0.373694, 0.456927);
+        if (!B & CIN) (A -=> SUM) = (0.415256, 0.342881);
+        if (B & !CIN) (A -=> SUM) = (0.415256, 0.342881);
+        if (B & CIN) (A +=> SUM) = (0.373694, 0.456927);
+        if (!A & !CIN) (B +=> SUM) = (0.345702, 0.308331);
+        if (!A & CIN) (B -=> SUM) = (0.350601, 0.383728);
+        if (A & !CIN) (B -=> SUM) = (0.350601, 0.383728);
+        if (A & CIN) (B +=> SUM) = (0.345702, 0.308331);
+        if (!A & !B) (CIN +=> SUM) = (0.184897, 0.226189);
+        if (!A & B) (CIN -=> SUM) = (0.122137, 0.11391);
+        if (A & !B) (CIN -=> SUM) = (0.122137, 0.11391);
+        if (A & B) (CIN +=> SUM) = (0.184897, 0.226189);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module imsac__ha_1 (
 `ifdef USE_POWER_PINS
     A, B, VGND, VNB, VPB, VPWR, COUT, SUM

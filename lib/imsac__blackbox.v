@@ -28,6 +28,27 @@ module imsac__fa_mirror_1 (
 endmodule
 
 (* blackbox *)
+module imsac__fa_tg_1 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input wire A;
+    input wire B;
+    input wire CIN;
+    output wire COUT;
+    output wire SUM;
+`ifdef USE_POWER_PINS
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module imsac__ha_1 (
 `ifdef USE_POWER_PINS
     A, B, VGND, VNB, VPB, VPWR, COUT, SUM

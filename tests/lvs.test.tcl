@@ -26,21 +26,24 @@ foreach {name kind} {nfet_w_above fail nfet_w_below fail pfet_l_above fail pfet_
         case limit.lvs.$name -copy -patch lvs/$name.patch {make lvs}
     }
 }
-# The adder: XNC3's W just past netgen's tolerance on each side, in the one
-# schematic that the library cell and both variants are compared with: each
+# The adders: one device's W just past netgen's tolerance on each side, in
+# the one schematic that the library cell and both variants are compared
+# with (the mirror adder's XNC3, the transmission-gate adder's XNT4): each
 # of the three fails at every level. Just inside, all pass.
-set fa_cells {imsac__fa_mirror_1 imsac__fa_mirror_1_v1 imsac__fa_mirror_1_v2}
-foreach {name kind} {nfet_w_above fail nfet_w_below fail nfet_w_inside_above pass nfet_w_inside_below pass} {
-    if {$kind eq "fail"} {
-        set match {}
-        foreach cell $fa_cells {
-            foreach level {cell positional between_taps} {
-                lappend match "FAIL lvs $cell/$level: property errors in $cell \\(sky130_fd_pr__nfet_01v8:\\d+ vs. sky130_fd_pr__nfet_01v8:NC3: w "
+foreach {prefix base device} {fa fa_mirror_1 NC3 tg fa_tg_1 NT4} {
+    set cells [list imsac__$base imsac__${base}_v1 imsac__${base}_v2]
+    foreach {name kind} {nfet_w_above fail nfet_w_below fail nfet_w_inside_above pass nfet_w_inside_below pass} {
+        if {$kind eq "fail"} {
+            set match {}
+            foreach cell $cells {
+                foreach level {cell positional between_taps} {
+                    lappend match "FAIL lvs $cell/$level: property errors in $cell \\(sky130_fd_pr__nfet_01v8:\\d+ vs. sky130_fd_pr__nfet_01v8:$device: w "
+                }
             }
+            case fault.lvs.${prefix}_$name -copy -patch lvs/${prefix}_$name.patch -expect fail -match [join $match .*] {make lvs}
+        } else {
+            case limit.lvs.${prefix}_$name -copy -patch lvs/${prefix}_$name.patch {make lvs}
         }
-        case fault.lvs.fa_$name -copy -patch lvs/fa_$name.patch -expect fail -match [join $match .*] {make lvs}
-    } else {
-        case limit.lvs.fa_$name -copy -patch lvs/fa_$name.patch {make lvs}
     }
 }
 # Each limit patch, of the cells and of the block, lies one step of its last
@@ -52,6 +55,9 @@ foreach prefix {"" block_} {
                   fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below} {
         lappend limit_patches $lvs/$prefix$name.patch
     }
+}
+foreach name {tg_nfet_w_above tg_nfet_w_below tg_nfet_w_inside_above tg_nfet_w_inside_below} {
+    lappend limit_patches $lvs/$name.patch
 }
 case lvs.limits "tclsh $lvs/limits.tcl $limit_patches"
 case lvs.limits.past_too_far -expect fail \
@@ -87,18 +93,24 @@ case input.lvs.tolerance.template_changed -copy -expect fail \
 # Two ports swapped in the subcircuit line: only the positional compare sees it.
 case fault.lvs.ports_swapped -copy -patch lvs/ports_swapped.patch \
     -expect fail -match {FAIL lvs imsac__inv_1/positional: .*Mismatch} {make lvs}
-# COUT and SUM swapped in the adder's subcircuit line: the positional
+# COUT and SUM swapped in an adder's subcircuit line: the positional
 # compare of the library cell and of each variant fails, and nothing else.
-case fault.lvs.fa_ports_swapped -copy -patch lvs/fa_ports_swapped.patch -expect fail \
-    -match "FAIL lvs imsac__fa_mirror_1/positional: .*final result: Top level cell failed pin matching\\.; Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v1/positional: .*Mismatch\n.*FAIL lvs imsac__fa_mirror_1_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of $lvs_compares missed" \
-    {make lvs}
-# An inner node cut in each layout procedure of each adder: the full
-# adder's carry-bar node cbar, the half adder's xn. The procedure that draws
-# the library cell too (fa_mirror_1's v1, ha_1's v2) fails for both cells;
-# every compare of the cells it draws fails.
+foreach {prefix base} {fa fa_mirror_1 tg fa_tg_1} {
+    case fault.lvs.${prefix}_ports_swapped -copy -patch lvs/${prefix}_ports_swapped.patch -expect fail \
+        -match "FAIL lvs imsac__$base/positional: .*final result: Top level cell failed pin matching\\.; Mismatch\n.*FAIL lvs imsac__${base}_v1/positional: .*Mismatch\n.*FAIL lvs imsac__${base}_v2/positional: .*Mismatch\n.*FAIL lvs: 3 of $lvs_compares missed" \
+        {make lvs}
+}
+# An inner node cut in each layout procedure of each adder: the mirror
+# adder's carry-bar node cbar, the transmission-gate adder's abar (its two
+# parts carry the label abar: the extraction must keep them apart), the
+# half adder's xn. The procedure that draws the library cell too (v1 of
+# each full adder, ha_1's v2) fails for both cells; every compare of the
+# cells it draws fails.
 foreach {patch cells} {
     fa_v1_cbar_cut {imsac__fa_mirror_1 imsac__fa_mirror_1_v1}
     fa_v2_cbar_cut {imsac__fa_mirror_1_v2}
+    tg_v1_abar_cut {imsac__fa_tg_1 imsac__fa_tg_1_v1}
+    tg_v2_abar_cut {imsac__fa_tg_1_v2}
     ha_v1_xn_cut   {imsac__ha_1_v1}
     ha_v2_xn_cut   {imsac__ha_1 imsac__ha_1_v2}
 } {

@@ -97,7 +97,7 @@ proc compare_kit::base {cell} {
 
 proc compare_kit::bench {cell} {
     variable root
-    return [file join $root cells [base $cell] dcell.sp]
+    return [file join $root cells [dict get [cells::read [base $cell]] dcell] dcell.sp]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

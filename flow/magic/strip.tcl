@@ -21,10 +21,20 @@
 # when the node is one of the cell's ports, and it meets the net's met1 line
 # (see below) when the net has one.
 #
+# A node marked * may give its widening after the mark (p*0.44): a wider
+# column keeps its li1 line's mcon m1.2 from a neighbouring gate's mcon on
+# the same met1 y.
+#
 # Gates: a gate column's poly contact sits in the gap between the strips at
 # the level its pad entry gives; an li1 stub over the column joins it to the
 # met1 line of its net, at the y that `lines` gives. A net without a line
-# (sbar) is joined in li1 by a `jog`.
+# (sbar) is joined in li1 by a `jog`. A gate entry n/p (p/pbar) is a split
+# column, a transmission gate's two devices: its poly is cut in the gap, the
+# nfet's gate is net n with its pad low and the pfet's gate net p with its
+# pad high (a pad entry {low high}), each stub reaching the line of its net
+# nearest its pad. A net may have several lines (`lines` p {2.03 1.055}):
+# a whole column's stub meets all of them, and so joins them, as does an
+# output node's li1 line unless option node_lines names fewer.
 
 namespace eval strip {
     # Device placement: gencell nfet/pfet centres and widths, and the pitch at
@@ -75,14 +85,29 @@ proc strip::sides {strip} {
     }
     set pfet_nodes {}
     foreach {entry gate} $strip {
-        regexp {^(.*?)[*<>+]?$} $entry -> name
-        lappend pfet_nodes [mirror $name]
+        lappend pfet_nodes [mirror [lindex [parse_node $entry] 0]]
     }
     return [list $strip $pfet_nodes]
 }
 
+# A node entry's {name mark widening}: widening is 0 for no mark, < or >.
+proc strip::parse_node {entry} {
+    variable widening
+    if {![regexp {^(.*?)(?:([*<>+])([0-9.]*))?$} $entry -> name mark width]} {
+        error "strip: node entry '$entry' is not a name with an optional mark"
+    }
+    if {$width ne "" && $mark ne "*"} {
+        error "strip: node entry '$entry': only a * node takes a widening"
+    }
+    if {$mark in {* +}} {
+        return [list $name $mark [expr {$width eq "" ? $widening : $width}]]
+    }
+    return [list $name $mark 0]
+}
+
 # Positions of every node and gate: a list of dicts with kind (node|gate),
-# name, pname (a node's name on the pfet side), mark (* > < or ""), x
+# name (the nfet gate's net, for a gate), pname (a node's name or a gate's
+# net on the pfet side), mark (* > < + or "", or / for a split gate), x
 # (centre of the contact or gate), strip index.
 # Strips start at `start` (centre of the first contact); each later strip
 # starts `gaps` (contact centre to contact centre) after the previous one.
@@ -98,9 +123,8 @@ proc strip::place {strips start gaps} {
         lassign [sides $strip] entries pfet_nodes
         set position 0
         foreach entry $entries {
-            set mark ""
-            regexp {^(.*?)([*<>+]?)$} $entry -> name mark
             if {$position % 2 == 0} {
+                lassign [parse_node $entry] name mark width
                 set pname [lindex $pfet_nodes [expr {$position / 2}]]
                 if {$mark in {* < >} && $pname ne $name} {
                     error "strip: node $entry is $pname on the pfet side; an output node has one name"
@@ -108,15 +132,20 @@ proc strip::place {strips start gaps} {
                 if {$mark in {* +}} {
                     # The two neighbours' contacts stand widening apart.
                     lappend items [dict create kind node name $name pname $pname mark $mark \
-                        x [expr {$x + $widening / 2.0}] left $x right [expr {$x + $widening}] strip $index]
-                    set x [expr {$x + $widening}]
+                        x [expr {$x + $width / 2.0}] left $x right [expr {$x + $width}] strip $index]
+                    set x [expr {$x + $width}]
                 } else {
                     lappend items [dict create kind node name $name pname $pname mark $mark \
                         x $x left $x right $x strip $index]
                 }
             } else {
                 set x [expr {$x + $contact_offset}]
-                lappend items [dict create kind gate name $name pname $name mark "" x $x strip $index]
+                set nets [split $entry /]
+                if {[llength $nets] > 2} {
+                    error "strip: gate entry '$entry' names more than two nets"
+                }
+                lappend items [dict create kind gate name [lindex $nets 0] pname [lindex $nets end] \
+                    mark [expr {[llength $nets] == 2 ? "/" : ""}] x $x strip $index]
                 set x [expr {$x + $contact_offset}]
             }
             incr position
@@ -125,31 +154,40 @@ proc strip::place {strips start gaps} {
     return $items
 }
 
-# The cell's extent in x that the strips need: first diffusion edge to last
-# diffusion or li1 edge.
+# The cell's extent in x that the strips need, as {diff_left diff_right
+# li_left li_right}: the first and last diffusion edges, and the outer edges
+# of the end nodes' li1 lines (the diffusion edges where there are none).
 proc strip::extent {items} {
     variable contact_offset
     variable diff_end
     variable end_line
     set first [lindex $items 0]
     set last [lindex $items end]
-    set left [expr {[dict get $first left] - ($diff_end - $contact_offset)}]
-    set right [expr {[dict get $last right] + ($diff_end - $contact_offset)}]
+    set diff_left [expr {[dict get $first left] - ($diff_end - $contact_offset)}]
+    set diff_right [expr {[dict get $last right] + ($diff_end - $contact_offset)}]
+    set li_left $diff_left
+    set li_right $diff_right
     if {[dict get $last mark] eq ">"} {
-        set right [expr {max($right, [dict get $last right] + [lindex $end_line 1])}]
+        set li_right [expr {[dict get $last right] + [lindex $end_line 1]}]
     }
     if {[dict get $first mark] eq "<"} {
-        set left [expr {min($left, [dict get $first left] - [lindex $end_line 1])}]
+        set li_left [expr {[dict get $first left] - [lindex $end_line 1]}]
     }
-    return [list $left $right]
+    return [list $diff_left $diff_right $li_left $li_right]
 }
 
-# Draw the strips. lines: net -> met1 y in the gap; pads: one pad y per gate,
-# in the order of the gates; jogs: list of {net y} li1 lines across the gap
-# from the net's output node to its gate columns; pins: input net -> the
-# number of the gate (from 1, left to right) whose stub is its pin. Output
-# pins are the li1 lines of their end nodes.
-proc strip::draw {items lines pads jogs pins} {
+# Draw the strips. lines: net -> met1 y (or list of y) in the gap; pads: one
+# pad y per gate ({low high} for a split gate), in the order of the gates;
+# jogs: list of {net y} li1 lines across the gap from the net's output node
+# to its gate columns; pins: input net -> the number of the gate (from 1,
+# left to right) whose stub is its pin. Output pins are the li1 lines of
+# their end nodes. options: joins, net -> nfet or pfet, the one side whose
+# contacts of that net are joined over the strip (both, when not given);
+# drops, net -> y: the net's join runs on to each gate column of the net
+# and rises there in met1 to an mcon on the gate's stub at y.
+# node_lines, net -> list of y: the lines that the net's output nodes meet
+# (all its lines, when not given).
+proc strip::draw {items lines pads jogs pins {options {}}} {
     variable nfet_y
     variable pfet_y
     variable nfet_w
@@ -165,11 +203,15 @@ proc strip::draw {items lines pads jogs pins} {
     set nfet [template::get nfet_model]
     set pfet [template::get pfet_model]
     set height [template::get row_height]
+    set joins [expr {[dict exists $options joins] ? [dict get $options joins] : {}}]
+    set drops [expr {[dict exists $options drops] ? [dict get $options drops] : {}}]
+    set node_lines [expr {[dict exists $options node_lines] ? [dict get $options node_lines] : {}}]
     set gates [lmap item $items {expr {[dict get $item kind] eq "gate" ? $item : [continue]}}]
     if {[llength $gates] != [llength $pads]} {
         error "strip: [llength $gates] gates, [llength $pads] pad levels"
     }
-    # met1 contacts of each net on its line: net -> list of x.
+    # met1 contacts of each line, {net y} -> list of x; of each join,
+    # {side net} -> list of x.
     set line_contacts [dict create]
     set join_contacts [dict create]
     set stubs [dict create]
@@ -183,30 +225,68 @@ proc strip::draw {items lines pads jogs pins} {
         set net [dict get $gate name]
         imsac::device XN$n $nfet $x $nfet_y $nfet_w
         imsac::device XP$n $pfet $x $pfet_y $pfet_w
-        imsac::paint_rect poly [expr {$x - 0.075}] [expr {$nfet_y + $nfet_w / 2}] \
-            [expr {$x + 0.075}] [expr {$pfet_y - $pfet_w / 2}]
-        imsac::poly_contact $x $pad
-        set low [expr {$pad - 0.165}]
-        set high [expr {$pad + 0.165}]
-        if {[dict exists $lines $net]} {
-            set y [dict get $lines $net]
-            imsac::mcon $x $y
-            dict lappend line_contacts $net $x
-            set low [expr {min($low, $y - 0.085)}]
-            set high [expr {max($high, $y + 0.085)}]
-        }
-        foreach jog $jogs {
-            lassign $jog jog_net jog_y
-            if {$jog_net eq $net} {
-                set low [expr {min($low, $jog_y - 0.085)}]
-                set high [expr {max($high, $jog_y + 0.085)}]
+        set nfet_top [expr {$nfet_y + $nfet_w / 2}]
+        set pfet_bottom [expr {$pfet_y - $pfet_w / 2}]
+        if {[dict get $gate mark] eq "/"} {
+            # A split column: the nfet's gate up to the low pad, the pfet's
+            # down to the high pad, each stub to its net's nearest line.
+            if {[llength $pad] != 2} {
+                error "strip: split gate $n ($net/[dict get $gate pname]) takes two pad levels, not {$pad}"
             }
+            lassign $pad low_pad high_pad
+            imsac::paint_rect poly [expr {$x - 0.075}] $nfet_top [expr {$x + 0.075}] $low_pad
+            imsac::paint_rect poly [expr {$x - 0.075}] $high_pad [expr {$x + 0.075}] $pfet_bottom
+            set spans {}
+            foreach side_net [list $net [dict get $gate pname]] side_pad [list $low_pad $high_pad] {
+                imsac::poly_contact $x $side_pad
+                set span [list [expr {$side_pad - 0.165}] [expr {$side_pad + 0.165}]]
+                if {[dict exists $lines $side_net]} {
+                    set y [nearest [dict get $lines $side_net] $side_pad]
+                    imsac::mcon $x $y
+                    dict lappend line_contacts [list $side_net $y] $x
+                    set span [list [expr {min([lindex $span 0], $y - 0.085)}] [expr {max([lindex $span 1], $y + 0.085)}]]
+                }
+                lappend spans $span
+            }
+            if {[lindex $spans 1 0] - [lindex $spans 0 1] < 0.17 - 1e-9} {
+                error "strip: split gate $n's stubs ([lindex $spans 0] and [lindex $spans 1]) stand closer than li.3"
+            }
+        } else {
+            imsac::paint_rect poly [expr {$x - 0.075}] $nfet_top [expr {$x + 0.075}] $pfet_bottom
+            imsac::poly_contact $x $pad
+            set low [expr {$pad - 0.165}]
+            set high [expr {$pad + 0.165}]
+            set reach {}
+            if {[dict exists $lines $net]} {
+                foreach y [dict get $lines $net] {
+                    imsac::mcon $x $y
+                    dict lappend line_contacts [list $net $y] $x
+                    lappend reach $y
+                }
+            }
+            foreach jog $jogs {
+                lassign $jog jog_net jog_y
+                if {$jog_net eq $net} {
+                    lappend reach $jog_y
+                }
+            }
+            if {[dict exists $drops $net]} {
+                lappend reach [dict get $drops $net]
+            }
+            foreach y $reach {
+                set low [expr {min($low, $y - 0.085)}]
+                set high [expr {max($high, $y + 0.085)}]
+            }
+            set spans [list [list $low $high]]
         }
-        if {$low < [lindex $gap_li 0] - 1e-9 || $high > [lindex $gap_li 1] + 1e-9} {
-            error "strip: stub of gate $n ($net) spans $low..$high, outside the gap $gap_li"
+        foreach span $spans {
+            lassign $span low high
+            if {$low < [lindex $gap_li 0] - 1e-9 || $high > [lindex $gap_li 1] + 1e-9} {
+                error "strip: stub of gate $n ($net) spans $low..$high, outside the gap $gap_li"
+            }
+            imsac::paint_rect li [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
         }
-        imsac::paint_rect li [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high
-        dict set stubs $n [list [expr {$x - 0.085}] $low [expr {$x + 0.085}] $high]
+        dict set stubs $n [list [expr {$x - 0.085}] [lindex $spans 0 0] [expr {$x + 0.085}] [lindex $spans 0 1]]
     }
 
     # Nodes: rails, merged contacts of widened columns, output lines, joins.
@@ -216,6 +296,11 @@ proc strip::draw {items lines pads jogs pins} {
         set left [dict get $node left]
         set right [dict get $node right]
         if {$left != $right} {
+            # Diffusion under the merged contact: at a widening above the
+            # contact's width the two devices' own diffusions leave a gap.
+            foreach layer {ndiffusion pdiffusion} y [list $nfet_y $pfet_y] w [list $nfet_w $pfet_w] {
+                imsac::paint_rect $layer $left [expr {$y - $w / 2}] $right [expr {$y + $w / 2}]
+            }
             foreach layer {ndiffc pdiffc} range [list $nfet_contact $pfet_contact] li [list $nfet_li $pfet_li] {
                 imsac::paint_rect $layer [expr {$left - 0.085}] [lindex $range 0] [expr {$right + 0.085}] [lindex $range 1]
                 imsac::paint_rect li [expr {$left - 0.085}] [lindex $li 0] [expr {$right + 0.085}] [lindex $li 1]
@@ -231,54 +316,78 @@ proc strip::draw {items lines pads jogs pins} {
         if {[dict exists $outputs $name]} {
             imsac::paint_rect li {*}[dict get $outputs $name]
         }
+        set pname [dict get $node pname]
         if {$name eq "VGND"} {
             imsac::paint_rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [lindex $nfet_li 1]
-        } else {
+        } elseif {![dict exists $joins $name] || [dict get $joins $name] eq "nfet"} {
             dict lappend join_contacts [list nfet $name] $x
             label_node $name $x $nfet_y
+        } else {
+            label_node $name $x $nfet_y
         }
-        set pname [dict get $node pname]
         if {$pname eq "VPWR"} {
             imsac::paint_rect li [expr {$x - 0.085}] [lindex $pfet_li 0] [expr {$x + 0.085}] $height
-        } elseif {$pname ne $name} {
+        } elseif {$pname ne $name || ([dict exists $joins $pname] && [dict get $joins $pname] eq "pfet")} {
             dict lappend join_contacts [list pfet $pname] $x
-            label_node $pname $x $pfet_y
+            if {$pname ne $name} {
+                label_node $pname $x $pfet_y
+            }
         }
-        if {[dict exists $lines $name]} {
-            set y [dict get $lines $name]
-            switch -- [dict get $node mark] {
-                * { set line_x $x }
-                > { set line_x [expr {$x + ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
-                < { set line_x [expr {$x - ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
-                default { set line_x "" }
+        set line_x [line_x $node]
+        if {[dict exists $lines $name] && $line_x ne ""} {
+            set levels [dict get $lines $name]
+            if {[dict exists $node_lines $name]} {
+                set levels [dict get $node_lines $name]
             }
-            if {$line_x ne ""} {
+            foreach y $levels {
                 imsac::mcon $line_x $y
-                dict lappend line_contacts $name $line_x
+                dict lappend line_contacts [list $name $y] $line_x
             }
+        }
+    }
+
+    # Drops: a join runs on to its net's gate columns and rises to their stubs.
+    dict for {net y} $drops {
+        set side [expr {[dict exists $joins $net] ? [dict get $joins $net] : "nfet"}]
+        set join_y [expr {$side eq "pfet" ? $pfet_join_y : $nfet_join_y}]
+        foreach gate $gates {
+            if {[dict get $gate name] ne $net || [dict get $gate mark] eq "/"} continue
+            set x [dict get $gate x]
+            imsac::mcon $x $y
+            imsac::paint_rect metal1 [expr {$x - 0.145}] [expr {min($y, $join_y) - 0.115}] \
+                [expr {$x + 0.145}] [expr {max($y, $join_y) + 0.115}]
+            dict lappend join_contacts [list $side $net] $x
         }
     }
 
     # met1: the gap lines, and the joins of nodes that occur more than once.
-    dict for {net xs} $line_contacts {
-        met1_line $xs [dict get $lines $net]
+    dict for {net_y xs} $line_contacts {
+        met1_line $xs [lindex $net_y 1]
     }
     dict for {side_net xs} $join_contacts {
         if {[llength $xs] < 2} continue
         set y [expr {[lindex $side_net 0] eq "pfet" ? $pfet_join_y : $nfet_join_y}]
+        set net [lindex $side_net 1]
+        set gate_xs [lmap gate $gates {expr {[dict get $gate name] eq $net ? [dict get $gate x] : [continue]}}]
         foreach x $xs {
-            imsac::mcon $x $y
+            if {!([dict exists $drops $net] && $x in $gate_xs)} {
+                imsac::mcon $x $y
+            }
         }
         met1_line $xs $y
     }
 
-    # li1 jogs: from the net's output node across the gap to its gate columns.
+    # li1 jogs: from the net's output node's li1 line across the gap to its
+    # gate columns.
     foreach jog $jogs {
         lassign $jog net y
         set xs {}
         foreach item $items {
-            if {[dict get $item name] eq $net} {
+            if {[dict get $item name] ne $net} continue
+            if {[dict get $item kind] eq "gate"} {
                 lappend xs [dict get $item x]
+            } elseif {[line_x $item] ne ""} {
+                lappend xs [line_x $item]
             }
         }
         imsac::paint_rect li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$y - 0.085}] \
@@ -294,6 +403,30 @@ proc strip::draw {items lines pads jogs pins} {
             imsac::pin $net li {*}$rect output signal
         }
     }
+}
+
+# The x of a node's li1 line from its nfet to its pfet contact, or "" for a
+# node without one.
+proc strip::line_x {node} {
+    variable end_line
+    set x [dict get $node x]
+    switch -- [dict get $node mark] {
+        * { return $x }
+        > { return [expr {$x + ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
+        < { return [expr {$x - ([lindex $end_line 0] + [lindex $end_line 1]) / 2.0}] }
+    }
+    return ""
+}
+
+# Of a net's line levels, the one nearest y.
+proc strip::nearest {levels y} {
+    set best [lindex $levels 0]
+    foreach level $levels {
+        if {abs($level - $y) < abs($best - $y)} {
+            set best $level
+        }
+    }
+    return $best
 }
 
 # A met1 line through mcons at xs: 0.14 um wide, and 0.29 x 0.23 um round
@@ -316,26 +449,30 @@ proc strip::label_node {name x y} {
     label $name c li
 }
 
-# The strips must lie inside the cell, with diffusion and li1 half their
-# spacing from each side edge, so that any two cells abut.
+# The strips must lie inside the cell, diffusion and li1 each half its
+# spacing rule (diff/tap.3, li.3) from each side edge, so that any two cells
+# abut.
 proc strip::fits {items} {
-    lassign [extent $items] left right
+    lassign [extent $items] diff_left diff_right li_left li_right
     set width $imsac::width
-    if {$left < 0.135 - 1e-9 || $right > $width - 0.135 + 1e-9} {
-        error "strip: the strips span $left..$right, the cell 0..$width"
+    set diff_half [expr {[template::get diff_spacing] / 2.0}]
+    set li_half [expr {[template::get li1_spacing] / 2.0}]
+    if {$diff_left < $diff_half - 1e-9 || $diff_right > $width - $diff_half + 1e-9
+        || $li_left < $li_half - 1e-9 || $li_right > $width - $li_half + 1e-9} {
+        error "strip: the strips span $diff_left..$diff_right (diffusion), $li_left..$li_right (li1), the cell 0..$width"
     }
 }
 
 # A whole cell of gate columns: frame, wells and rails, the strips placed
 # from `start` with `gaps` between them and checked to fit, drawn (see
-# draw), implants and the LEF properties.
-proc strip::cell {folder strips start gaps lines pads jogs pins} {
+# draw, with its options), implants and the LEF properties.
+proc strip::cell {folder strips start gaps lines pads jogs pins {options {}}} {
     imsac::begin $folder
     imsac::wells
     imsac::rails
     set items [place $strips $start $gaps]
     fits $items
-    draw $items $lines $pads $jogs $pins
+    draw $items $lines $pads $jogs $pins $options
     imsac::logic_implants
     imsac::finish
 }

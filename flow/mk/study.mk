@@ -22,13 +22,13 @@ bound:
 	@for c in $(STUDY_BASES); do tclsh flow/study/bound.tcl $$c || exit 1; done
 
 # study-check  each D_cell of the table against the hand-written D_cell bench
-#              of the variant's base (cells/<base>/dcell.sp), run on the
-#              re-simulation's own extraction at each corner
+#              that the variant's base names (cells/<dcell>/dcell.sp), run
+#              on the re-simulation's own extraction at each corner
 define STUDY_CHECK_RUN
-$(BUILD)/study/check/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice cells/$(shell tclsh flow/cells.tcl schematic $(2))/dcell.sp \
+$(BUILD)/study/check/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice cells/$(shell tclsh flow/cells.tcl dcell $(2))/dcell.sp \
         char/resim_deck.tcl char/corner_name.tcl
 	mkdir -p $(BUILD)/study/check/$(1)
-	sed 's/@CELL@/imsac__$(2)/' cells/$(shell tclsh flow/cells.tcl schematic $(2))/dcell.sp > $(BUILD)/study/check/$(1)/$(2).bench.sp
+	sed 's/@CELL@/imsac__$(2)/' cells/$(shell tclsh flow/cells.tcl dcell $(2))/dcell.sp > $(BUILD)/study/check/$(1)/$(2).bench.sp
 	tclsh char/resim_deck.tcl $(1) $$< $(BUILD)/study/check/$(1)/$(2).bench.sp $(BUILD)/study/check/$(1)/$(2).sp
 	@echo "ngspice -b $(BUILD)/study/check/$(1)/$(2).sp"
 	@(cd $(BUILD)/study/check/$(1) && timeout 900 ngspice -b $(2).sp) >$$@.run 2>&1 \

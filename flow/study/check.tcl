@@ -105,7 +105,7 @@ proc study_check::main {argv} {
             fail "$where: $cell"
             continue
         }
-        set bench [file join $cells::root cells [dict get $cell schematic] dcell.sp]
+        set bench [file join $cells::root cells [dict get $cell dcell] dcell.sp]
         if {[catch {bench_points $bench} points]} {
             fail "$where: bench: $points"
             continue

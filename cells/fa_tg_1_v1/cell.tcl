@@ -1,0 +1,6 @@
+# imsac__fa_tg_1_v1: layout variant 1 of imsac__fa_tg_1 (its ports, logic
+# and schematic); cells/fa_tg_1_v1/layout.tcl says how it differs.
+set cell {
+    variant_of fa_tg_1
+    sites      20
+}
