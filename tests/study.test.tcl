@@ -50,6 +50,7 @@ case study.bound.one_under -copy -patch study/v1_14_sites.patch -expect fail \
     [study_run one_under {}]
 case bound.fa_mirror_1 {tclsh flow/study/bound.tcl fa_mirror_1 | tee /dev/stderr | grep -qx 'bound imsac__fa_mirror_1 15'}
 case bound.ha_1 {tclsh flow/study/bound.tcl ha_1 | tee /dev/stderr | grep -qx 'bound imsac__ha_1 10'}
+case bound.fa_tg_1 {tclsh flow/study/bound.tcl fa_tg_1 | tee /dev/stderr | grep -qx 'bound imsac__fa_tg_1 15'}
 case bound.inv_1 {tclsh flow/study/bound.tcl inv_1 | tee /dev/stderr | grep -qx 'bound imsac__inv_1 2'}
 case bound.unbalanced -copy -patch study/cdl_pfet_removed.patch -expect fail \
     -match {FAIL bound fa_mirror_1: bound: \S+ holds 14 nfets and 13 pfets} \
@@ -120,6 +121,28 @@ case study.check.bench_load_changed -copy -patch study/dcell_bench_load.patch -e
 case study.check.bench_count_changed -copy -patch study/dcell_bench_count.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench: \S+dcell.sp composes 35 delays at cl1 and states 36} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bc/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bc/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bc/tt.txt"
+# fa_tg_1 runs fa_mirror_1's bench (its `dcell`): a table of both adders'
+# rows, the same bench output for each, and one figure of fa_tg_1's row
+# planted wrong (twice the bench, then the least delay for the worst); the
+# mirror adder's row still holds.
+proc study_check_tg {name expect match table_values} {
+    set dir $::study_scratch/check/$name
+    set command "tclsh tests/cases/char/fill.tcl tests/cases/study/table_tg.md.in $dir/table.md $table_values"
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/tt.txt"
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/ss.txt TEMP=100 SUPPLY=1.6 D1=6.0e-10 D2=7.0e-10"
+    append command " && tclsh flow/study/check.tcl $dir/table.md"
+    foreach variant {fa_mirror_1_v1 fa_tg_1_v1} {
+        append command " tt_025C_1v80 $variant $dir/tt.txt ss_100C_1v60 $variant $dir/ss.txt"
+    }
+    if {$expect eq "pass"} {
+        case study.check.$name $command
+    } else {
+        case study.check.$name -expect fail -match $match $command
+    }
+}
+study_check_tg tg_equal pass {} {}
+study_check_tg tg_doubled fail {FAIL study-check tt_025C_1v80 imsac__fa_tg_1_v1: D_cell at 0.0171 pF: table 1.0000 ns, bench 0.5000 ns} {TG2=1.0000}
+study_check_tg tg_min_for_max fail {FAIL study-check ss_100C_1v60 imsac__fa_tg_1_v1: D_cell at 0.002924 pF: table 0.2000 ns, bench 0.6000 ns} {TG3=0.2000}
 # The half adder's bench gathers 12 delays a load: a log over the full
 # adder's 36 is not its bench's.
 case study.check.ha_count_of_fa -expect fail \

@@ -2,6 +2,9 @@
 # layout that puts its devices in one row of gate columns, one nfet under
 # one pfet in each column, read from the cell's hand-written CDL and the
 # template's front-end rules (reports/bounds.md gives the reasoning).
+# A column's two devices may share a poly line or stand on two (a
+# transmission gate's split column): no step below reads the gate nets of
+# a column's pair, so the bound holds for either.
 #
 # - Gate columns: one per nfet (the CDL must hold as many pfets).
 # - Diffusion strips: an Euler trail covers each connected part of a

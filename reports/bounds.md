@@ -1,8 +1,9 @@
 # Area-optimal site counts
 
 The least number of sites any layout of a cell can take when its devices
-stand in one row of gate columns, each column one nfet under one pfet on a
-common poly line. `tclsh flow/study/bound.tcl CELL` derives it from the
+stand in one row of gate columns, each column one nfet under one pfet, on
+a common poly line or, for a transmission gate, on two poly lines cut
+apart between the diffusions (a split column). `tclsh flow/study/bound.tcl CELL` derives it from the
 cell's hand-written CDL and the template's front-end rules; `make study`
 prints it beside each variant, and each variant over it is a miss on
 UNMET.md.
@@ -36,6 +37,18 @@ UNMET.md.
 Width = columns x poly_width + contacted x (2 licon_gate_spacing +
 licon_width) + uncontacted x poly_spacing + 2 strips x end + (strips - 1 +
 1) x diff_spacing. The bound is that width over the site width, rounded up.
+
+**Split columns.** A transmission gate's nfet and pfet take complementary
+selects, so they cannot share a poly line; in a split column the poly is
+cut in the gap between the diffusions and each device has its own poly
+contact. The reasoning above holds for such columns unchanged: no step
+uses the gate nets of a column's two devices. Step 1 counts devices, one
+of each type a column, and a split column is as wide as a common one (the
+cut and the second poly contact take height in the gap, not width; the
+bound leaves out poly contacts in either kind of column). Steps 2 and 3
+read each network's source/drain graph alone, so they hold for any
+pairing of nfets with pfets, which split columns leave free. The bound is
+therefore a lower bound for a cell of common and split columns alike.
 
 The rule values are the template's (`poly_width` 0.15 poly.1a,
 `poly_spacing` 0.21 poly.2, `licon_width` 0.17 licon.1,
@@ -127,3 +140,62 @@ um of half spacings at the two edges make 5.12 um against the bound's
 
 Both breaks stand at their least (0.56 from contact to contact: the
 diffusion spacing). These misses stay on UNMET.md.
+
+## imsac__fa_tg_1: 15 sites
+
+Output of `tclsh flow/study/bound.tcl fa_tg_1`:
+
+```
+imsac__fa_tg_1: 12 gate columns, 4 diffusion strips (nfet 4, pfet 4)
+  series nodes that need no contact: nfet {}, pfet {}: 0
+  contacted nodes between gates: 8 (12 gates - 4 strips - 0)
+  width 7.120 um = 12 x 0.15 gates + 8 x 0.27 contacts + 0 x 0.21 spaces + 8 x 0.260 strip ends + 3 breaks and 2 half edges x 0.27
+  pins: 5 signal pins, 7 li1 y tracks between the rails: 1 x track(s)
+bound imsac__fa_tg_1 15
+```
+
+- 24 devices, 12 nfets and 12 pfets: 12 columns. Six are the inverters'
+  (abar, bbar, cbar, pbar, COUT, SUM), six are the transmission gates'
+  (TG1 to TG6), split columns in both variants.
+- The nfet graph is one connected part with eight odd nodes:
+  - VGND, degree 6;
+  - abar and cbar, degree 3 each (an inverter output and two
+    transmission gates);
+  - A, CIN, bbar, pbar, COUT and SUM, degree 1 each.
+
+  So the nfets need four strips and three breaks. The pfet graph is the
+  same graph with VPWR for VGND (each transmission gate's pfet joins the
+  nets its nfet joins), so it needs four as well. Four trails do exist,
+  for example SUM-VGND-pbar, COUT-VGND-bbar, A-p-abar-VGND-cbar-sumb-CIN
+  and abar-coutb-cbar.
+- No node goes uncontacted. p, sumb and coutb have degree 2, but each is
+  a gate (of the pbar inverter and of TG3 to TG6, of the SUM inverter, of
+  the COUT inverter). Every other node of degree 2 or more is VGND, abar
+  or cbar.
+- The width is 7.12 um, 14.83 sites, so the bound is **15 sites**. The
+  pins do not bind: 5 pins, one column of tracks.
+
+### The variants against it
+
+Both variants take 20 sites, 5 over the bound (`make study`). They have
+the same strips and device order, and differ only in how the selects are
+wired in the gap. The placement (`strip::place` and `strip::extent` of
+flow/magic/strip.tcl, run on each variant's strips, first contact 0.29,
+gaps 0.58 0.56 0.56 0.58) puts the diffusion from x = 0.145 to 9.395 um in
+the 9.60 um cell. The 2.48 um between the cell's width and the bound's
+7.12 um come from:
+
+| cause | um |
+| --- | ---: |
+| five strips, not four: the six transmission gates stand in one strip, the one path through all six (CIN -TG3- sumb -TG4- cbar -TG5- coutb -TG6- abar -TG2- p -TG1- A), so that each of their nodes stands on one column on both sides; the inverters take the other four strips. The fifth strip replaces a contacted node (0.27) by two strip ends and a break (2 x 0.26 + 0.27) | 0.52 |
+| the five inner nodes of the transmission-gate strip (sumb, cbar, coutb, abar, p) each carry an li1 line from the nfet to the pfet contact, between two split gates' stubs: each column is widened by 0.24 (li.3 from both stubs), p's by 0.44 (in v1 so that p's mcon keeps m1.2 from TG1's B mcon on the 2.03 met1 line; v2 keeps v1's strips) | 1.40 |
+| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 7 contacted nodes | 0.14 |
+| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 10 ends | 0.30 |
+| two of the four breaks (SUM/pbar to cbar, abar to bbar/COUT) are 0.29 between diffusions, not 0.27 (gaps of 0.58 between contact centres) | 0.04 |
+| the edges: 0.145 on the left and 0.205 on the right, against two half spacings of 0.135 (the right edge takes what is left of 20 sites) | 0.08 |
+
+Without the widenings the same placement would need 8.20 um, 18 sites;
+without the fifth strip 9.08 um, 19 sites; without both 7.68 um, 16
+sites, the other 0.56 um being gencell's spacings and the edges. `make study` prints both
+variants as misses; they are not yet on UNMET.md (not edited on this
+branch).
