@@ -109,6 +109,26 @@ compare_case ratio.inside_below pass {} {} {sed -i 's/3.7536 (0.783)/3.7536 (0.7
 compare_case models.edited fail {FAIL compare-check sky130_fd_sc_hd__fa_1 models: table 'nfet_01v8, pfet_01v8', netlist \S+ 'nfet_01v8, pfet_01v8_hvt'} \
     {} {sed -i 's/^| sky130_fd_sc_hd__fa_1 | nfet_01v8, pfet_01v8_hvt |/| sky130_fd_sc_hd__fa_1 | nfet_01v8, pfet_01v8 |/' DIR/table.md}
 
+# ---- fa_tg_1: its rows, and the fa_1 cells in a second table --------------------
+# One figure of fa_tg_1's rows planted wrong, every other row right: twice
+# the check's D_cell in v1's row, one instance drawing more energy in v2's
+# check bench.
+set tg1 imsac__fa_tg_1_v1
+compare_case tg.dcell_doubled fail {FAIL compare-check imsac__fa_tg_1_v1 D_cell tt_025C_1v80, 0.0171 pF \(ns\): table 0.8000 ns, check 0.4000 ns} \
+    "table:$tg1:$tt:dcell2=8e-10"
+compare_case tg.energy_one_instance fail {FAIL compare-check imsac__fa_tg_1_v2 energy ss_100C_1v60 \(fJ\): table 10.0000 fJ, check 1\d\.\d+ fJ} \
+    "check:imsac__fa_tg_1_v2:$ss:e5=-5e-14"
+# The fa_1 cells stand in fa_mirror_1's table and in fa_tg_1's: a figure
+# edited in the second table alone is caught there, and the first holds.
+compare_case tg.kit_row_second_table fail {FAIL compare-check sky130_fd_sc_hs__fa_1 in table fa_tg_1 area um2: table 28.8712 um2, check 28.7712 um2} \
+    {} {sed -i '/^## fa_tg_1$/,$ s/| 28.7712 (1.000) |/| 28.8712 (1.000) |/' DIR/table.md}
+compare_case tg.kit_row_first_table fail {FAIL compare-check sky130_fd_sc_hs__fa_1 area um2: table 28.8712 um2, check 28.7712 um2} \
+    {} {sed -i '/^## fa_mirror_1$/,/^## fa_tg_1$/ s/| 28.7712 (1.000) |/| 28.8712 (1.000) |/' DIR/table.md}
+compare_case tg.table_missing fail {FAIL compare-check table: \S+ has no table '## fa_tg_1'} \
+    {} {sed -i 's/^## fa_tg_1$/## fa_other/' DIR/table.md}
+compare_case tg.row_twice fail {FAIL compare-check table: \S+: imsac__fa_tg_1_v1 has two rows under '## fa_tg_1'} \
+    {} {sed -i '/^| imsac__fa_tg_1_v1 |/p' DIR/table.md}
+
 # ---- inputs missing or garbled --------------------------------------------------
 compare_case input.check_log_missing fail {FAIL compare-check imsac__inv_1: ngspice log \S+ is missing} \
     "drop:compare/check/tt_025C_1v80/imsac__inv_1.log"
@@ -161,6 +181,21 @@ case study.compare.energy_over [study_compare_run energy_over \
     "table:imsac__fa_mirror_1_v2:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 2.000 | 1.000 |}]
 case study.compare.energy_under [study_compare_run energy_under \
     "table:sky130_fd_sc_hs__fa_1:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 0.500 | 1.000 |}]
+# fa_tg_1's variants: the synthetic Liberty's cells renamed; area over hd
+# (31.968 / 20.0192) and hs (31.968 / 28.7712); v2's energy at tt twice the
+# kit cells'.
+proc study_compare_tg {name overrides expected} {
+    set dir $::compare_scratch/study/$name
+    set command "rm -rf $dir && tclsh tests/cases/compare/inputs.tcl $dir $overrides && tclsh flow/compare/table.tcl $dir $dir/table.md > /dev/null"
+    append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $dir/study.lib && sed -i 's/imsac__fa_mirror_1_v/imsac__fa_tg_1_v/' $dir/study.lib"
+    append command " && tclsh flow/study/table.tcl -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_tg_1_v1 fa_tg_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
+    append command " && tclsh tests/cases/study/expect.tcl $dir/out.txt '$expected'"
+    return $command
+}
+case study.compare.tg_columns [study_compare_tg tg_columns {} {| imsac__fa_tg_1_v1 | 20 | 31.9680 | 15 | no: 5 over |}]
+case study.compare.tg_ratios [study_compare_tg tg_ratios {} {| 1.597 | 1.000 | 1.000 | 1.000 | 1.000 | 1.111 | 1.000 |}]
+case study.compare.tg_energy_over [study_compare_tg tg_energy_over \
+    "table:imsac__fa_tg_1_v2:tt_025C_1v80:energy=2e-14" {| 1.111 | 1.000 | 1.000 | 2.000 | 1.000 |}]
 case study.compare.table_missing -expect fail -match {FAIL study: comparison: \S+/table.md is missing} \
     "mkdir -p $compare_scratch/study/tm && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $compare_scratch/study/tm/study.lib && tclsh flow/study/table.tcl -compare $compare_scratch/study/tm/table.md $compare_scratch/study/tm/study.md tt_025C_1v80=$compare_scratch/study/tm/study.lib ss_100C_1v60=$compare_scratch/study/tm/study.lib -- fa_mirror_1_v1"
 case study.compare.column_missing -expect fail \

@@ -24,17 +24,17 @@ CC1 cout1 0 {cl1}
 CS1 sum1 0 {cl1}
 * instance 2: A switches, B=0 CIN=1, load cl1
 V2 in2 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X2 in2 0 vdd 0 0 vdd vdd cout2 sum2 @CELL@
+X2 in2 0 hold 0 0 vdd vdd cout2 sum2 @CELL@
 CC2 cout2 0 {cl1}
 CS2 sum2 0 {cl1}
 * instance 3: A switches, B=1 CIN=0, load cl1
 V3 in3 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X3 in3 vdd 0 0 0 vdd vdd cout3 sum3 @CELL@
+X3 in3 hold 0 0 0 vdd vdd cout3 sum3 @CELL@
 CC3 cout3 0 {cl1}
 CS3 sum3 0 {cl1}
 * instance 4: A switches, B=1 CIN=1, load cl1
 V4 in4 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X4 in4 vdd vdd 0 0 vdd vdd cout4 sum4 @CELL@
+X4 in4 hold hold 0 0 vdd vdd cout4 sum4 @CELL@
 CC4 cout4 0 {cl1}
 CS4 sum4 0 {cl1}
 * instance 5: B switches, A=0 CIN=0, load cl1
@@ -44,17 +44,17 @@ CC5 cout5 0 {cl1}
 CS5 sum5 0 {cl1}
 * instance 6: B switches, A=0 CIN=1, load cl1
 V6 in6 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X6 0 in6 vdd 0 0 vdd vdd cout6 sum6 @CELL@
+X6 0 in6 hold 0 0 vdd vdd cout6 sum6 @CELL@
 CC6 cout6 0 {cl1}
 CS6 sum6 0 {cl1}
 * instance 7: B switches, A=1 CIN=0, load cl1
 V7 in7 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X7 vdd in7 0 0 0 vdd vdd cout7 sum7 @CELL@
+X7 hold in7 0 0 0 vdd vdd cout7 sum7 @CELL@
 CC7 cout7 0 {cl1}
 CS7 sum7 0 {cl1}
 * instance 8: B switches, A=1 CIN=1, load cl1
 V8 in8 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X8 vdd in8 vdd 0 0 vdd vdd cout8 sum8 @CELL@
+X8 hold in8 hold 0 0 vdd vdd cout8 sum8 @CELL@
 CC8 cout8 0 {cl1}
 CS8 sum8 0 {cl1}
 * instance 9: CIN switches, A=0 B=0, load cl1
@@ -64,17 +64,17 @@ CC9 cout9 0 {cl1}
 CS9 sum9 0 {cl1}
 * instance 10: CIN switches, A=0 B=1, load cl1
 V10 in10 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X10 0 vdd in10 0 0 vdd vdd cout10 sum10 @CELL@
+X10 0 hold in10 0 0 vdd vdd cout10 sum10 @CELL@
 CC10 cout10 0 {cl1}
 CS10 sum10 0 {cl1}
 * instance 11: CIN switches, A=1 B=0, load cl1
 V11 in11 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X11 vdd 0 in11 0 0 vdd vdd cout11 sum11 @CELL@
+X11 hold 0 in11 0 0 vdd vdd cout11 sum11 @CELL@
 CC11 cout11 0 {cl1}
 CS11 sum11 0 {cl1}
 * instance 12: CIN switches, A=1 B=1, load cl1
 V12 in12 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X12 vdd vdd in12 0 0 vdd vdd cout12 sum12 @CELL@
+X12 hold hold in12 0 0 vdd vdd cout12 sum12 @CELL@
 CC12 cout12 0 {cl1}
 CS12 sum12 0 {cl1}
 * instance 13: A switches, B=0 CIN=0, load cl2
@@ -84,17 +84,17 @@ CC13 cout13 0 {cl2}
 CS13 sum13 0 {cl2}
 * instance 14: A switches, B=0 CIN=1, load cl2
 V14 in14 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X14 in14 0 vdd 0 0 vdd vdd cout14 sum14 @CELL@
+X14 in14 0 hold 0 0 vdd vdd cout14 sum14 @CELL@
 CC14 cout14 0 {cl2}
 CS14 sum14 0 {cl2}
 * instance 15: A switches, B=1 CIN=0, load cl2
 V15 in15 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X15 in15 vdd 0 0 0 vdd vdd cout15 sum15 @CELL@
+X15 in15 hold 0 0 0 vdd vdd cout15 sum15 @CELL@
 CC15 cout15 0 {cl2}
 CS15 sum15 0 {cl2}
 * instance 16: A switches, B=1 CIN=1, load cl2
 V16 in16 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X16 in16 vdd vdd 0 0 vdd vdd cout16 sum16 @CELL@
+X16 in16 hold hold 0 0 vdd vdd cout16 sum16 @CELL@
 CC16 cout16 0 {cl2}
 CS16 sum16 0 {cl2}
 * instance 17: B switches, A=0 CIN=0, load cl2
@@ -104,17 +104,17 @@ CC17 cout17 0 {cl2}
 CS17 sum17 0 {cl2}
 * instance 18: B switches, A=0 CIN=1, load cl2
 V18 in18 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X18 0 in18 vdd 0 0 vdd vdd cout18 sum18 @CELL@
+X18 0 in18 hold 0 0 vdd vdd cout18 sum18 @CELL@
 CC18 cout18 0 {cl2}
 CS18 sum18 0 {cl2}
 * instance 19: B switches, A=1 CIN=0, load cl2
 V19 in19 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X19 vdd in19 0 0 0 vdd vdd cout19 sum19 @CELL@
+X19 hold in19 0 0 0 vdd vdd cout19 sum19 @CELL@
 CC19 cout19 0 {cl2}
 CS19 sum19 0 {cl2}
 * instance 20: B switches, A=1 CIN=1, load cl2
 V20 in20 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X20 vdd in20 vdd 0 0 vdd vdd cout20 sum20 @CELL@
+X20 hold in20 hold 0 0 vdd vdd cout20 sum20 @CELL@
 CC20 cout20 0 {cl2}
 CS20 sum20 0 {cl2}
 * instance 21: CIN switches, A=0 B=0, load cl2
@@ -124,19 +124,21 @@ CC21 cout21 0 {cl2}
 CS21 sum21 0 {cl2}
 * instance 22: CIN switches, A=0 B=1, load cl2
 V22 in22 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X22 0 vdd in22 0 0 vdd vdd cout22 sum22 @CELL@
+X22 0 hold in22 0 0 vdd vdd cout22 sum22 @CELL@
 CC22 cout22 0 {cl2}
 CS22 sum22 0 {cl2}
 * instance 23: CIN switches, A=1 B=0, load cl2
 V23 in23 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X23 vdd 0 in23 0 0 vdd vdd cout23 sum23 @CELL@
+X23 hold 0 in23 0 0 vdd vdd cout23 sum23 @CELL@
 CC23 cout23 0 {cl2}
 CS23 sum23 0 {cl2}
 * instance 24: CIN switches, A=1 B=1, load cl2
 V24 in24 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X24 vdd vdd in24 0 0 vdd vdd cout24 sum24 @CELL@
+X24 hold hold in24 0 0 vdd vdd cout24 sum24 @CELL@
 CC24 cout24 0 {cl2}
 CS24 sum24 0 {cl2}
+* Held-high inputs: their own source, apart from VDD (see ENERGY below).
+VHOLD hold 0 {supply}
 
 .control
 set num_threads=1
@@ -223,8 +225,11 @@ let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 36 delays"
 * For the comparison with the kit (make compare), which substitutes for
 * @CELL@ a wrapper that connects the cell's ports by name:
-* ENERGY: the energy drawn from VDD (every instance's VPWR, and the held
-* inputs, whose charge returns within the cycle) from 1.5 ns to 24 ns, over
+* ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the
+* held-high inputs hang on VHOLD, which is not counted: an input that
+* drives transmission-gate diffusion, as fa_tg_1's A and CIN, passes
+* charge into the cell that does not return within the cycle) from 1.5 ns
+* to 24 ns, over
 * the 72 output transitions of the 24 instances (36 at each load);
 * CIN: the largest charge drawn from an input source over its rising edge
 * (1.5 to 11.5 ns, every input, side state and load), divided by the supply

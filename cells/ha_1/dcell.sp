@@ -24,7 +24,7 @@ CC1 cout1 0 {cl1}
 CS1 sum1 0 {cl1}
 * instance 2: A switches, B=1, load cl1
 V2 in2 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X2 in2 vdd 0 0 vdd vdd cout2 sum2 @CELL@
+X2 in2 hold 0 0 vdd vdd cout2 sum2 @CELL@
 CC2 cout2 0 {cl1}
 CS2 sum2 0 {cl1}
 * instance 3: B switches, A=0, load cl1
@@ -34,7 +34,7 @@ CC3 cout3 0 {cl1}
 CS3 sum3 0 {cl1}
 * instance 4: B switches, A=1, load cl1
 V4 in4 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X4 vdd in4 0 0 vdd vdd cout4 sum4 @CELL@
+X4 hold in4 0 0 vdd vdd cout4 sum4 @CELL@
 CC4 cout4 0 {cl1}
 CS4 sum4 0 {cl1}
 * instance 5: A switches, B=0, load cl2
@@ -44,7 +44,7 @@ CC5 cout5 0 {cl2}
 CS5 sum5 0 {cl2}
 * instance 6: A switches, B=1, load cl2
 V6 in6 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X6 in6 vdd 0 0 vdd vdd cout6 sum6 @CELL@
+X6 in6 hold 0 0 vdd vdd cout6 sum6 @CELL@
 CC6 cout6 0 {cl2}
 CS6 sum6 0 {cl2}
 * instance 7: B switches, A=0, load cl2
@@ -54,9 +54,11 @@ CC7 cout7 0 {cl2}
 CS7 sum7 0 {cl2}
 * instance 8: B switches, A=1, load cl2
 V8 in8 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X8 vdd in8 0 0 vdd vdd cout8 sum8 @CELL@
+X8 hold in8 0 0 vdd vdd cout8 sum8 @CELL@
 CC8 cout8 0 {cl2}
 CS8 sum8 0 {cl2}
+* Held-high inputs: their own source, apart from VDD (see ENERGY below).
+VHOLD hold 0 {supply}
 
 .control
 set num_threads=1
@@ -95,8 +97,11 @@ let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 12 delays"
 * For the comparison with the kit (make compare), which substitutes for
 * @CELL@ a wrapper that connects the cell's ports by name:
-* ENERGY: the energy drawn from VDD (every instance's VPWR, and the held
-* inputs, whose charge returns within the cycle) from 1.5 ns to 24 ns, over
+* ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the
+* held-high inputs hang on VHOLD, which is not counted: an input that
+* drives transmission-gate diffusion, as fa_tg_1's A and CIN, passes
+* charge into the cell that does not return within the cycle) from 1.5 ns
+* to 24 ns, over
 * the 24 output transitions of the 8 instances (12 at each load);
 * CIN: the largest charge drawn from an input source over its rising edge
 * (1.5 to 11.5 ns, every input, side state and load), divided by the supply

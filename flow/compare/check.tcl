@@ -36,14 +36,22 @@ proc compare_check::fail {message} {
     set failed 1
 }
 
-# The table: dict cell -> column -> {value ratio} (models: the text).
+# The table: dict base -> cell -> column -> {value ratio} (models: the
+# text), each row under the base of the "## BASE" heading above it. A kit
+# cell that is the counterpart of several bases (the fa_1 cells) has a row
+# in each of their tables, and each of those rows is checked.
 proc compare_check::table {path} {
     if {![file exists $path]} {
         error "$path is missing"
     }
     set columns {}
+    set section ""
     set rows [dict create]
     foreach line [split [fileutil::cat $path] \n] {
+        if {[regexp {^## (\S+)\s*$} $line -> section]} {
+            set columns {}
+            continue
+        }
         if {![string match "|*" $line]} {
             continue
         }
@@ -58,11 +66,14 @@ proc compare_check::table {path} {
         if {[llength $cells] != [llength $columns]} {
             error "$path: the row of [lindex $cells 0] has [llength $cells] columns, the header [llength $columns]"
         }
+        if {[dict exists $rows $section [lindex $cells 0]]} {
+            error "$path: [lindex $cells 0] has two rows under '## $section'"
+        }
         foreach cell [lrange $cells 1 end] column [lrange $columns 1 end] {
             if {$column eq "models"} {
-                dict set rows [lindex $cells 0] models $cell
+                dict set rows $section [lindex $cells 0] models $cell
             } elseif {[regexp {^(\S+) \((\S+)\)$} $cell -> value ratio] && [string is double -strict $value] && [string is double -strict $ratio]} {
-                dict set rows [lindex $cells 0] $column [list $value $ratio]
+                dict set rows $section [lindex $cells 0] $column [list $value $ratio]
             } else {
                 error "$path: '$cell' in column '$column' of [lindex $cells 0] is not 'VALUE (RATIO)'"
             }
@@ -173,16 +184,27 @@ proc compare_check::main {argv} {
         exit 2
     }
     lassign $argv table_path build
-    if {[catch {table $table_path} rows]} {
-        fail "table: $rows"
+    if {[catch {table $table_path} tables]} {
+        fail "table: $tables"
         exit 1
     }
     set corners [template::get corners]
     set loads [template::get study_output_loads]
     foreach base [compare_kit::bases] {
+        if {![dict exists $tables $base]} {
+            fail "table: $table_path has no table '## $base'"
+            continue
+        }
+        set rows [dict get $tables $base]
         set cells [compare_kit::rows $base]
         set reference [lindex $cells end]
         foreach cell $cells {
+            # A kit cell's row in a later base's table is named with it.
+            set name $cell
+            if {[info exists seen($cell)]} {
+                set name "$cell in table $base"
+            }
+            set seen($cell) 1
             if {[catch {
                 set netlist [expr {[string match imsac__* $cell] ? [file join $build resim extract $cell.spice] : [file join $build compare extract $cell.spice]}]
                 if {![file exists $netlist]} {
@@ -191,7 +213,7 @@ proc compare_check::main {argv} {
                 set models [lsort -unique [regexp -all -inline {sky130_fd_pr__[a-z0-9_]+} [fileutil::cat $netlist]]]
                 set models [join [lmap model $models {regsub {^sky130_fd_pr__} $model ""}] {, }]
                 if {[column $rows $cell models] ne $models} {
-                    fail "$cell models: table '[column $rows $cell models]', netlist $netlist '$models'"
+                    fail "$name models: table '[column $rows $cell models]', netlist $netlist '$models'"
                 }
                 set figures [dict create "area um2" [list [boundary [file join $build compare check boundary $cell.txt] $cell] 0.0001 um2]]
                 foreach corner $corners {
@@ -206,12 +228,12 @@ proc compare_check::main {argv} {
                 dict for {figure expected} $figures {
                     lassign $expected value limit unit
                     lassign [column $rows $cell $figure] table_value ratio
-                    judge $cell $figure $table_value $value $limit $unit
+                    judge $name $figure $table_value $value $limit $unit
                     set reference_value [lindex [column $rows $reference $figure] 0]
-                    judge $cell "$figure ratio to $reference" $ratio [expr {$table_value / $reference_value}] 0.002 ""
+                    judge $name "$figure ratio to $reference" $ratio [expr {$table_value / $reference_value}] 0.002 ""
                 }
             } message]} {
-                fail "$cell: $message"
+                fail "$name: $message"
             }
         }
     }

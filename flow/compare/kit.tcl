@@ -11,11 +11,13 @@
 namespace eval compare_kit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # imsac base cell -> library -> the library's cell of the same function
-    # and drive strength. fa_tg_1 (the fa_1 cells) joins when it exists.
+    # and drive strength. Both full adders have the fa_1 cells: a kit cell
+    # may be the counterpart of several bases of its function.
     variable counterparts {
         inv_1       {hd sky130_fd_sc_hd__inv_1 hs sky130_fd_sc_hs__inv_1}
         ha_1        {hd sky130_fd_sc_hd__ha_1  hs sky130_fd_sc_hs__ha_1}
         fa_mirror_1 {hd sky130_fd_sc_hd__fa_1  hs sky130_fd_sc_hs__fa_1}
+        fa_tg_1     {hd sky130_fd_sc_hd__fa_1  hs sky130_fd_sc_hs__fa_1}
     }
     # The libraries' order in each table; every ratio is to the last one.
     variable libraries {hd hs}
@@ -81,7 +83,9 @@ proc compare_kit::rows {base} {
     return $rows
 }
 
-# The imsac base cell whose bench and ports a row takes.
+# The imsac base cell whose bench and ports a row takes. A kit cell that is
+# the counterpart of several bases takes the first one's: such bases share
+# ports, logic and D_cell bench (fa_tg_1 names fa_mirror_1's bench).
 proc compare_kit::base {cell} {
     variable counterparts
     if {[regexp {^imsac__(.*)$} $cell -> name]} {
@@ -106,7 +110,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         bases { puts [compare_kit::bases] }
         kit_cells {
             set count [llength $compare_kit::libraries]
-            puts [join [lmap base [compare_kit::bases] {lrange [compare_kit::rows $base] end-[expr {$count - 1}] end}]]
+            # Each kit cell once, in the order of first mention.
+            set cells {}
+            foreach base [compare_kit::bases] {
+                foreach cell [lrange [compare_kit::rows $base] end-[expr {$count - 1}] end] {
+                    if {$cell ni $cells} { lappend cells $cell }
+                }
+            }
+            puts [join $cells]
         }
         imsac_cells {
             puts [join [lmap base [compare_kit::bases] {compare_kit::imsac_cells $base}]]
