@@ -34,9 +34,5 @@ proc layout_ha_1_v1 {folder} {
     # First contact at 0.47 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: A's and B's
     # stubs on x = 0.72 and 1.20, COUT's line on 3.60 and SUM's on 5.04.
-    # nab and xn: each pfet contact on the pfet side's met1 join, the one
-    # whose nfet contact shares its column too (without the option it would
-    # take the nfet side's join, and the other pfet contact would stand apart:
-    # an open that only label-joined extraction hid).
-    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins {joins {nab pfet xn pfet}}
+    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins
 }

@@ -33,9 +33,5 @@ proc layout_ha_1_v2 {folder} {
     # First contact at 0.37 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: SUM's line on
     # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
-    # nab and xn: each pfet contact on the pfet side's met1 join, the one
-    # whose nfet contact shares its column too (without the option it would
-    # take the nfet side's join, and the other pfet contact would stand apart:
-    # an open that only label-joined extraction hid).
-    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins {joins {nab pfet xn pfet}}
+    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins
 }
