@@ -21,7 +21,10 @@
 # column is widened to 0.44 so that its mcon stands m1.2 from TG1's B mcon
 # on the 2.03 line. cbar and abar reach their inverters over the pfet
 # strip, sumb and coutb reach their output inverters' gates over the nfet
-# strip, in met1.
+# strip, in met1. The start at 0.29 and every break at its least put
+# SUM's, CIN's, A's and COUT's li1 on li1 tracks; B's column stands between
+# two, so B's pin is an li1 tab from its stub to the track at x = 8.88,
+# above the next column's low stub.
 
 proc layout_fa_tg_1_v1 {folder} {
     set strips {
@@ -33,12 +36,13 @@ proc layout_fa_tg_1_v1 {folder} {
     }
     set lines {p {1.055 2.03} pbar 1.56 B {1.055 2.03} bbar 1.56}
     set split {1.135 1.985}
-    set pads [list 1.985 1.135 1.135 $split $split $split $split $split $split 1.135 1.135 1.985]
+    set pads [list 1.985 1.135 1.135 $split $split $split $split $split $split 1.135 1.985 1.135]
     set jogs {{CIN 1.135} {A 1.135}}
     set pins {CIN 3 A 10 B 11}
     set options {
         joins {cbar pfet abar pfet sumb nfet coutb nfet}
         drops {sumb 1.055 coutb 1.055}
+        tabs {B {1.665 0.29}}
         node_lines {p 2.03}
     }
     strip::cell $folder $strips 0.29 {0.58 0.56 0.56 0.58} $lines $pads $jogs $pins $options

@@ -20,12 +20,13 @@ proc layout_fa_tg_1_v2 {folder} {
     }
     set lines {p {1.055 2.03} pbar 1.56 B 1.56 bbar {1.055 2.03}}
     set split {1.135 1.985}
-    set pads [list 1.985 1.135 1.135 $split $split $split $split $split $split 1.135 1.135 1.985]
+    set pads [list 1.985 1.135 1.135 $split $split $split $split $split $split 1.135 1.985 1.135]
     set jogs {{CIN 1.135} {A 1.135}}
     set pins {CIN 3 A 10 B 11}
     set options {
         joins {cbar pfet abar pfet sumb nfet coutb nfet}
         drops {sumb 1.055 coutb 1.055}
+        tabs {B {1.665 0.29}}
         node_lines {p 1.055}
     }
     strip::cell $folder $strips 0.29 {0.58 0.56 0.56 0.58} $lines $pads $jogs $pins $options

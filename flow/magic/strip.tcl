@@ -187,6 +187,9 @@ proc strip::extent {items} {
 # and rises there in met1 to an mcon on the gate's stub at y.
 # node_lines, net -> list of y: the lines that the net's output nodes meet
 # (all its lines, when not given).
+# tabs, input net -> {y dx}: an li1 tab from the net's pin stub at y, its
+# far end dx away (signed), which is the pin: it reaches an li1 track
+# that the stub's column misses.
 proc strip::draw {items lines pads jogs pins {options {}}} {
     variable nfet_y
     variable pfet_y
@@ -206,6 +209,12 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
     set joins [expr {[dict exists $options joins] ? [dict get $options joins] : {}}]
     set drops [expr {[dict exists $options drops] ? [dict get $options drops] : {}}]
     set node_lines [expr {[dict exists $options node_lines] ? [dict get $options node_lines] : {}}]
+    set tabs [expr {[dict exists $options tabs] ? [dict get $options tabs] : {}}]
+    dict for {net tab} $tabs {
+        if {![dict exists $pins $net]} {
+            error "strip: tab of $net, which is no input pin"
+        }
+    }
     set gates [lmap item $items {expr {[dict get $item kind] eq "gate" ? $item : [continue]}}]
     if {[llength $gates] != [llength $pads]} {
         error "strip: [llength $gates] gates, [llength $pads] pad levels"
@@ -273,6 +282,9 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
             if {[dict exists $drops $net]} {
                 lappend reach [dict get $drops $net]
             }
+            if {[dict exists $tabs $net] && [dict get $pins $net] == $n} {
+                lappend reach [lindex [dict get $tabs $net] 0]
+            }
             foreach y $reach {
                 set low [expr {min($low, $y - 0.085)}]
                 set high [expr {max($high, $y + 0.085)}]
@@ -290,7 +302,18 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
     }
 
     # Nodes: rails, merged contacts of widened columns, output lines, joins.
-    foreach node [lmap item $items {expr {[dict get $item kind] eq "node" ? $item : [continue]}}] {
+    # Every nfet contact of a net is joined (but VGND's and those of a net
+    # joined on the pfet side only). A net that has a pfet contact of its
+    # own (one whose nfet contact is another net's) gets every pfet contact
+    # joined, those of its output nodes too: only the join reaches them.
+    set nodes [lmap item $items {expr {[dict get $item kind] eq "node" ? $item : [continue]}}]
+    set pfet_own {}
+    foreach node $nodes {
+        if {[dict get $node pname] ne [dict get $node name] && [dict get $node pname] ne "VPWR"} {
+            lappend pfet_own [dict get $node pname]
+        }
+    }
+    foreach node $nodes {
         set name [dict get $node name]
         set x [dict get $node x]
         set left [dict get $node left]
@@ -327,7 +350,7 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
         }
         if {$pname eq "VPWR"} {
             imsac::paint_rect li [expr {$x - 0.085}] [lindex $pfet_li 0] [expr {$x + 0.085}] $height
-        } elseif {$pname ne $name || ([dict exists $joins $pname] && [dict get $joins $pname] eq "pfet")} {
+        } elseif {[dict exists $joins $pname] ? [dict get $joins $pname] eq "pfet" : $pname in $pfet_own} {
             dict lappend join_contacts [list pfet $pname] $x
             if {$pname ne $name} {
                 label_node $pname $x $pfet_y
@@ -394,9 +417,18 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$y + 0.085}]
     }
 
-    # Pins, last, so that each label lies on finished li1.
+    # Pins, last, so that each label lies on finished li1; a pin with a tab
+    # is the tab.
     dict for {net n} $pins {
-        imsac::pin $net li {*}[dict get $stubs $n] input signal
+        set rect [dict get $stubs $n]
+        if {[dict exists $tabs $net]} {
+            lassign [dict get $tabs $net] y dx
+            set x [expr {([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
+            set rect [list [expr {min($x, $x + $dx) - 0.085}] [expr {$y - 0.085}] \
+                [expr {max($x, $x + $dx) + 0.085}] [expr {$y + 0.085}]]
+            imsac::paint_rect li {*}$rect
+        }
+        imsac::pin $net li {*}$rect input signal
     }
     dict for {net rect} $outputs {
         if {$net in $imsac::port_order} {

@@ -15,6 +15,19 @@ module imsac__fa_mirror_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     assign SUM = A ^ B ^ CIN;
 endmodule
+module imsac__fa_tg_1 (A, B, CIN, VGND, VNB, VPB, VPWR, COUT, SUM);
+    input wire A;
+    input wire B;
+    input wire CIN;
+    input wire VGND;
+    input wire VNB;
+    input wire VPB;
+    input wire VPWR;
+    output wire COUT;
+    output wire SUM;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    assign SUM = A ^ B ^ CIN;
+endmodule
 module imsac__ha_1 (A, B, VGND, VNB, VPB, VPWR, COUT, SUM);
     input wire A;
     input wire B;

@@ -9,9 +9,12 @@ prints at the end of every run.
 Cells now: `imsac__tap` (well and substrate tap, a physical cell),
 `imsac__inv_1` and `imsac__fa_mirror_1` (the 28-transistor mirror full
 adder), with the layout variants `imsac__fa_mirror_1_v1` and
-`imsac__fa_mirror_1_v2`; `imsac__ha_1` (the 14-transistor half adder: NAND2,
-OAI21 and two output inverters), with the layout variants `imsac__ha_1_v1`
-and `imsac__ha_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
+`imsac__fa_mirror_1_v2`; `imsac__fa_tg_1` (the 24-transistor
+transmission-gate full adder: three input inverters, three multiplexers of
+transmission gates, a select inverter and two output inverters), with the
+layout variants `imsac__fa_tg_1_v1` and `imsac__fa_tg_1_v2`; `imsac__ha_1`
+(the 14-transistor half adder: NAND2, OAI21 and two output inverters), with
+the layout variants `imsac__ha_1_v1` and `imsac__ha_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
 `imsac.lef`, `imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`,
 `imsac.v` (behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
 
@@ -260,9 +263,18 @@ needs. A variant's `layout.tcl` gives:
   side's nodes are listed beside the strip);
 - where each gate's poly contact sits in the gap between the nfets and the
   pfets;
-- the met1 line each input net runs on across the gap;
+- the met1 line each input net runs on across the gap (a net may run on
+  two, joined by a whole column's stub);
 - the li1 jogs;
-- the gate that carries each input pin.
+- the gate that carries each input pin;
+- options: which side a net's contacts are joined on, met1 drops from a
+  join to a gate's stub, the lines an output node meets, and li1 tabs that
+  take a pin to an li1 track.
+
+A gate entry `n/p` is a split column, as the transmission-gate adder's
+transmission gates need: the nfet's gate (net n) and the pfet's gate (net
+p) are cut apart in the gap, each with its own poly contact, the nfet's
+low and the pfet's high, each stub reaching the nearest line of its net.
 
 Gencell devices share a contact at 0.44 um pitch. Output nodes get li1 lines
 from the nfet to the pfet contact: inside a strip in a column widened by
@@ -271,7 +283,9 @@ widened without a line, to set the distance of the end lines beside it).
 A node whose nfet and pfet contacts stand in different columns is joined
 over its strip in met1 on each side. Internal nodes carry
 labels with the schematic's names, so that extracted nets match across
-variants.
+variants; the extraction (`extract unique notopports`) keeps two parts of a
+net apart when only their labels' name joins them, so that an open between
+them fails LVS and simulation.
 
 `tclsh flow/study/bound.tcl CELL` (`make bound`) derives the area-optimal
 site count from the cell's CDL and the template's front-end rules. The
@@ -279,7 +293,9 @@ reasoning is in `reports/bounds.md`. `make study` prints the study table:
 each variant's sites, area, that bound, and D_cell at tt and ss at the
 template's study input transition and two loads, with the arc that sets it.
 `make study-check` compares each D_cell with a hand-written bench of every
-adder arc (`cells/<base>/dcell.sp`) on the re-simulation's own extraction.
+adder arc (`cells/<base>/dcell.sp`, or the bench of the cell that the
+base's `dcell` names: fa_tg_1 takes the mirror adder's, of the same ports
+and logic) on the re-simulation's own extraction.
 
 `make compare` prints one table per imsac cell with kit counterparts
 (`flow/compare/kit.tcl` names them: inv_1 against sky130_fd_sc_hd__inv_1

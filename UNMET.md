@@ -5,7 +5,6 @@ or not yet met, each with its reason. CI prints this file at the end of every
 run. No release is cut while it holds a row.
 
 ## Cells not yet built (the specification, Requirements, items 2 and 3)
-- fa_tg_1 (transmission-gate adder): not drawn yet (issue 7). Its hand-written 24-transistor CDL (transmission-gate XOR and multiplexers, input and output inverters; truth table and full swing checked in ngspice at tt) waits on branch tg7; nearly every diffusion net of it lies in both rows at different columns, which flow/magic/strip.tcl does not route yet.
 - fill_1, fill_2: not drawn yet; the routed block uses taps as filler meanwhile.
 - tie-high/tie-low cell: not drawn yet; the block is a structural netlist without synthesis meanwhile.
 - buf_2: not drawn yet; the block has no buffering or repair step meanwhile.
@@ -17,26 +16,30 @@ run. No release is cut while it holds a row.
 - imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
 - imsac__ha_1_v1: 11 sites; the area-optimal site count of the 14-transistor half adder is 10 (reports/bounds.md). The 0.68 um over the bound's 4.44 um: gencell's contacts 0.06 from the gate at the 3 contacted nodes (0.06 um); the series nodes n1 and p1 stand in columns whose other side needs a contact (0.08 um); the inverters' shared column widened so that COUT's and SUM's li1 lines both cover li1 tracks (0.24 um); gencell's strip ends (0.18 um); the end li1 lines at the two sides (0.12 um).
 - imsac__ha_1_v2: 11 sites against 10, for the same reasons.
+- imsac__fa_tg_1_v1: 20 sites; the area-optimal site count of the 24-transistor transmission-gate adder is @TGBOUND@ (reports/bounds.md). @TGREASON@
+- imsac__fa_tg_1_v2: 20 sites against @TGBOUND@, for the same reasons.
+- imsac__fa_tg_1 is drawn as imsac__fa_tg_1_v1: both variants take 20 sites, and v1 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as the other adders': it waits on the sensitivity flow's W (issue 8).
 - imsac__ha_1 is drawn as imsac__ha_1_v2: both variants take 11 sites, and v2 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as fa_mirror_1's: it waits on the sensitivity flow's W (issue 8).
 - imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
-- Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1 and ha_1 have two each (imsac__fa_mirror_1_v1, _v2; imsac__ha_1_v1, _v2); fa_tg_1 and fa_xnor_1 are not drawn.
+- Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1, fa_tg_1 and ha_1 have two each (imsac__fa_mirror_1_v1, _v2; imsac__fa_tg_1_v1, _v2, which differ in the wiring of the selects; imsac__ha_1_v1, _v2); fa_xnor_1 is not drawn.
 - Requirements, item 5: the sensitivity flow (coupling caps cut by 10% in a copy, S(n,m), single-net screen, pair perturbation, W buckets, Spearman rank correlation between variants, top-10 capture ratio): not built.
 - Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
 - Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
 - Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
-- Acceptance: an OpenROAD block that uses every cell: the block uses the three library cells that exist (tap, inv_1, and fa_mirror_1 in a 4-bit ripple-carry chain), not the other nine.
+- Acceptance: an OpenROAD block that uses every cell: the block uses the five central cells that exist (tap, inv_1, ha_1, fa_mirror_1 and fa_tg_1), not the other seven, which are not drawn.
 - Acceptance: planted patches: W reordered so that pair scores enter with the wrong sign: not built (no W table; the sensitivity flow is issue 8). The inner carry-bar node of fa_mirror_1 cut (in each layout procedure) and SUM and COUT swapped in the subcircuit line are planted (tests/lvs.test.tcl, tests/sim.test.tcl).
-- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for the variants of fa_mirror_1 and ha_1 (`make study`, reports/study.md); the variants of fa_tg_1 and fa_xnor_1 are not drawn.
+- Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for the variants of fa_mirror_1, fa_tg_1 and ha_1 (`make study`, reports/study.md); the variants of fa_xnor_1 are not drawn.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
-- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1 and fa_mirror_1 (`make compare`, `make compare-check`, reports/compare.md); fa_tg_1's rows are missing because it is not drawn yet.
+- Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1, fa_mirror_1 and fa_tg_1 (`make compare`, `make compare-check`, reports/compare.md); fa_xnor_1, maj3_1 and xor3_1 are not drawn.
 - Issue 7, item 6: the study table's comparison columns (`make study-compare`) are ratios of figures of the comparison table, which `make compare-check` checks; the ratios themselves are not compared with a second simulation. reports/study.md is not rerun with them.
 
 ## Parts of the built gates that are not yet complete
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
+- Characterization of imsac__fa_tg_1: its inputs A and CIN drive transmission-gate diffusion as well as an inverter's gate, so the delays from them depend on the driving cell's strength; the characterizer and every bench drive them from ideal voltage ramps, and NLDM tables cannot carry that dependence (the Liberty input capacitance holds the charge drawn, not the driver's share of the path). A path from a weak driver is slower than its table.
 - Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
 - Re-simulation of fa_mirror_1: its bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; the arcs and capacitances of B and CIN are compared with no independent simulation.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
