@@ -3,26 +3,31 @@
 Run on branch cmp7, on this machine (8 cores, at most 3 used):
 
 1. `make -j3 -k compare-check` (which makes `compare` first), after
-   flow/compare/kit.tcl gained fa_tg_1's counterparts: 20 min 47 s wall
-   on a shared machine (load about 20), from the extraction of the kit's
-   six cells and the variants to the check. The check failed on
-   fa_tg_1's energy, both variants, both corners: table 40.917 fJ, check
-   36.702 fJ at tt for v1 (11.5 % apart). The D_cell benches tied each
-   held-high input to the source of VPWR, so ENERGY counted the charge
-   that a held input passes into the cell; fa_tg_1's A and CIN drive
-   transmission-gate diffusion, and that charge does not return within
-   the cycle (in the other cells the held inputs are gates only). Since
-   commit 4f9db29 the held-high inputs hang on a source of their own
-   (`cells/fa_mirror_1/dcell.sp`, `cells/ha_1/dcell.sp`), as in the
-   check's bench.
-2. `make -j3 -k compare-check study-check` on the tree of commit 4f9db29:
-   14 min 35 s wall, the 20 table runs of the two adders' benches redone
-   (and the 12 study-check runs). `make compare` wrote the tables below
-   (`build/compare/table.md`); `make compare-check` printed "PASS
-   compare-check: 270 figures and ratios of the table within their
-   limits". Every area matched the GDS boundary and every D_cell the
-   check's bench to 0.1 ps; the energy differed by at most 0.004 % and the
-   input capacitance by at most 0.02 %.
+   flow/compare/kit.tcl gained fa_tg_1's counterparts (the tree of c8c3ead
+   with that change not yet committed): 20 min 47 s wall on a shared machine (load about 20),
+   from the extraction of the kit's six cells and the variants to the
+   check. The check failed on fa_tg_1's energy, both variants, both
+   corners: table 40.917 fJ, check 36.702 fJ at tt for v1 (11.5 % apart).
+   The D_cell benches tied each held-high input to the source of VPWR, so
+   ENERGY counted the charge that a held input passes into the cell;
+   fa_tg_1's A and CIN drive transmission-gate diffusion, and that charge
+   does not return within the cycle (in the other cells the held inputs
+   are gates only). Since commit 4f9db29 the held-high inputs hang on a
+   source of their own (`cells/fa_mirror_1/dcell.sp`,
+   `cells/ha_1/dcell.sp`), as in the check's bench; `make -j3 -k
+   compare-check study-check` on the tree of 4f9db29 reran the 20 table
+   runs of the adders and their kit cells (14 min 35 s wall with the 12
+   study-check runs) and passed (270 figures).
+2. After main (1d5b42b: fa_tg_1's B pin tab, ha_1's pfet joins, lib/
+   regenerated) was merged, `make -j3 -k study-check compare-check` on the
+   tree of commit 9b400ac: 14 min 22 s wall. Every imsac cell's layout,
+   extraction, table run and check run ran again; the kit cells' runs
+   were current from the run at 4f9db29. `make
+   compare` wrote the tables below (`build/compare/table.md`); `make
+   compare-check` printed "PASS compare-check: 270 figures and ratios of
+   the table within their limits". Every area matched the GDS boundary and
+   every D_cell the check's bench to 0.1 ps; the energy differed by at
+   most 0.004 % and the input capacitance by at most 0.02 %.
 
 The fa_1 cells of both kit libraries are the counterparts of both full
 adders, so their rows stand in the fa_mirror_1 and the fa_tg_1 table;
@@ -64,8 +69,8 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| imsac__fa_tg_1_v1 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4569 (1.561) | 0.5392 (1.484) | 0.7097 (1.716) | 0.8627 (1.708) | 36.702 (1.075) | 29.277 (1.065) | 14.425 (1.409) | 14.534 (1.438) |
-| imsac__fa_tg_1_v2 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4619 (1.578) | 0.5414 (1.490) | 0.7091 (1.715) | 0.8617 (1.706) | 36.930 (1.082) | 29.452 (1.071) | 14.599 (1.426) | 14.709 (1.455) |
+| imsac__fa_tg_1_v1 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4560 (1.558) | 0.5380 (1.480) | 0.7046 (1.704) | 0.8567 (1.696) | 36.591 (1.072) | 29.186 (1.062) | 14.425 (1.409) | 14.534 (1.438) |
+| imsac__fa_tg_1_v2 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4610 (1.575) | 0.5405 (1.487) | 0.7038 (1.702) | 0.8556 (1.694) | 36.817 (1.079) | 29.360 (1.068) | 14.599 (1.426) | 14.709 (1.455) |
 | sky130_fd_sc_hd__fa_1 | nfet_01v8, pfet_01v8_hvt | 20.0192 (0.696) | 0.6115 (2.089) | 0.7109 (1.956) | 1.0508 (2.541) | 1.1891 (2.354) | 29.880 (0.876) | 23.760 (0.864) | 7.596 (0.742) | 7.423 (0.734) |
 | sky130_fd_sc_hs__fa_1 | nfet_01v8_lvt, pfet_01v8 | 28.7712 (1.000) | 0.2927 (1.000) | 0.3634 (1.000) | 0.4135 (1.000) | 0.5052 (1.000) | 34.127 (1.000) | 27.492 (1.000) | 10.240 (1.000) | 10.111 (1.000) |
 
@@ -77,9 +82,9 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
   name: the kit's fa_1 subcircuits list their ports as
   `VPB VNB VGND VPWR B COUT A CIN SUM` (hd) and `VNB VPB VPWR CIN VGND A B COUT SUM` (hs).
 - fa_tg_1 (v1, the library cell's layout): 1.111 times the hs fa_1's area
-  (20 sites against 18) and 1.60 times the hd fa_1's; D_cell 1.48 to 1.72
-  times the hs cell's and 0.68 to 0.76 times the hd cell's; energy per
-  output transition 1.075 (tt) and 1.065 (ss) times the hs cell's, 1.22
+  (20 sites against 18) and 1.60 times the hd fa_1's; D_cell 1.48 to 1.70
+  times the hs cell's and 0.67 to 0.76 times the hd cell's; energy per
+  output transition 1.072 (tt) and 1.062 (ss) times the hs cell's, 1.22
   times fa_mirror_1_v1's; input capacitance 1.41 (tt) and 1.44 (ss) times
   the hs cell's and 1.72 times fa_mirror_1_v1's: A and CIN each drive an
   inverter's gate and transmission-gate diffusion, so a rising input also
@@ -94,10 +99,10 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 - ha_1 (v2, the library cell's layout): 1.10 times the hs ha_1's area and 1.41 times
   the hd ha_1's; D_cell 1.37 to 1.57 times the hs cell's and 0.73 to 0.90 times
   the hd cell's; 7 % less energy per output transition and 11 % less input
-  capacitance than the hs cell. These figures are of the layouts of commit
-  c8c3ead (nab's and xn's far pfet contacts joined in met1); at caf357a
-  the extraction joined those contacts by their labels alone. D_cell rose
-  by up to 15 ps and the energy by up to 1.8 %.
+  capacitance than the hs cell. These figures are of the layouts with
+  main's pfet joins (1d5b42b); at caf357a the extraction joined xn's and
+  nab's far pfet contacts by their labels alone. D_cell rose by up to
+  15 ps and the energy by up to 1.8 %.
 - inv_1: the hs inv_1's area (3 sites); D_cell 1.05 to 1.11 times the hs cell's,
   0.75 to 0.80 times the hd cell's.
 
@@ -112,7 +117,7 @@ study's own columns comes from the characterized Liberty files.
 | --- | ---: | ---: | ---: | --- | ---: | --- | ---: | --- | ---: | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | imsac__fa_mirror_1_v1 | 17 | 27.1728 | 15 | no: 2 over | 0.4128 | B->SUM negative_unate cell_rise | 0.5351 | B->SUM negative_unate cell_rise | 0.6202 | B->SUM negative_unate cell_rise | 0.7881 | B->SUM negative_unate cell_rise | 1.357 | 0.753 | 0.663 | 1.005 | 1.014 | 0.944 | 1.472 | 1.560 | 0.880 | 0.876 |
 | imsac__fa_mirror_1_v2 | 17 | 27.1728 | 15 | no: 2 over | 0.4151 | B->SUM negative_unate cell_rise | 0.5377 | B->SUM negative_unate cell_rise | 0.6242 | B->SUM negative_unate cell_rise | 0.7924 | B->SUM negative_unate cell_rise | 1.357 | 0.756 | 0.666 | 1.005 | 1.014 | 0.944 | 1.479 | 1.568 | 0.880 | 0.876 |
-| imsac__fa_tg_1_v1 | 20 | 31.9680 | 15 | no: 5 over | 0.4569 | A->SUM positive_unate cell_fall | 0.5391 | A->COUT positive_unate cell_fall | 0.7097 | A->COUT positive_unate cell_fall | 0.8626 | A->COUT positive_unate cell_fall | 1.597 | 0.758 | 0.726 | 1.228 | 1.232 | 1.111 | 1.484 | 1.708 | 1.075 | 1.065 |
-| imsac__fa_tg_1_v2 | 20 | 31.9680 | 15 | no: 5 over | 0.4619 | A->SUM positive_unate cell_fall | 0.5414 | A->SUM negative_unate cell_rise | 0.7090 | A->COUT positive_unate cell_fall | 0.8617 | A->COUT positive_unate cell_fall | 1.597 | 0.762 | 0.725 | 1.236 | 1.240 | 1.111 | 1.490 | 1.706 | 1.082 | 1.071 |
+| imsac__fa_tg_1_v1 | 20 | 31.9680 | 15 | no: 5 over | 0.4561 | A->SUM positive_unate cell_fall | 0.5380 | A->SUM negative_unate cell_rise | 0.7046 | A->COUT positive_unate cell_fall | 0.8567 | A->COUT positive_unate cell_fall | 1.597 | 0.757 | 0.720 | 1.225 | 1.228 | 1.111 | 1.480 | 1.696 | 1.072 | 1.062 |
+| imsac__fa_tg_1_v2 | 20 | 31.9680 | 15 | no: 5 over | 0.4611 | A->SUM positive_unate cell_fall | 0.5405 | A->SUM negative_unate cell_rise | 0.7037 | A->COUT positive_unate cell_fall | 0.8555 | A->COUT positive_unate cell_fall | 1.597 | 0.760 | 0.720 | 1.232 | 1.236 | 1.111 | 1.487 | 1.694 | 1.079 | 1.068 |
 | imsac__ha_1_v1 | 11 | 17.5824 | 10 | no: 1 over | 0.2568 | B->SUM negative_unate cell_rise | 0.3809 | B->SUM negative_unate cell_rise | 0.3735 | A->SUM negative_unate cell_rise | 0.5436 | A->SUM negative_unate cell_rise | 1.405 | 0.896 | 0.833 | 1.032 | 1.038 | 1.100 | 1.466 | 1.558 | 0.927 | 0.925 |
 | imsac__ha_1_v2 | 11 | 17.5824 | 10 | no: 1 over | 0.2594 | B->SUM negative_unate cell_rise | 0.3835 | B->SUM negative_unate cell_rise | 0.3771 | A->SUM negative_unate cell_rise | 0.5475 | A->SUM negative_unate cell_rise | 1.405 | 0.902 | 0.839 | 1.036 | 1.042 | 1.100 | 1.476 | 1.570 | 0.931 | 0.930 |
