@@ -197,5 +197,4 @@ the 9.60 um cell. The 2.48 um between the cell's width and the bound's
 Without the widenings the same placement would need 8.20 um, 18 sites;
 without the fifth strip 9.08 um, 19 sites; without both 7.68 um, 16
 sites, the other 0.56 um being gencell's spacings and the edges. `make study` prints both
-variants as misses; they are not yet on UNMET.md (not edited on this
-branch).
+variants as misses; UNMET.md lists them.
