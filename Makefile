@@ -26,9 +26,11 @@ library: library-lib library-lef library-tlef library-verilog library-blackbox l
 # ---- layout: one GDS a cell, from its Tcl layout procedure ----------------
 gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
 
-# A library cell drawn as one of its variants reads that variant's layout.tcl.
+# A library cell drawn as one of its variants reads that variant's
+# layout.tcl; variants that share their strips read the base's strips.tcl.
 .SECONDEXPANSION:
 $(BUILD)/gds/imsac__%.gds: cells/$$(shell tclsh flow/cells.tcl layout $$*)/layout.tcl cells/%/cell.tcl \
+        $$(wildcard cells/$$(shell tclsh flow/cells.tcl schematic $$*)/strips.tcl) \
         $(LAYOUT_LIB) flow/magic/gds.tcl
 	CELL=$* OUT=$(BUILD)/gds $(MAGIC) flow/magic/gds.tcl $(BUILD)/gds/imsac__$*.log
 

@@ -26,24 +26,8 @@
 # two, so B's pin is an li1 tab from its stub to the track at x = 8.88,
 # above the next column's low stub.
 
+source [file join [file dirname [info script]] .. fa_tg_1 strips.tcl]
+
 proc layout_fa_tg_1_v1 {folder} {
-    set strips {
-        {SUM< sumb VGND p pbar>}
-        {cbar< CIN VGND}
-        {CIN< p/pbar sumb* pbar/p cbar* p/pbar coutb* pbar/p abar* B/bbar p*0.44 bbar/B A>}
-        {VGND A abar>}
-        {bbar< B VGND coutb COUT>}
-    }
-    set lines {p {1.055 2.03} pbar 1.56 B {1.055 2.03} bbar 1.56}
-    set split {1.135 1.985}
-    set pads [list 1.985 1.135 1.135 $split $split $split $split $split $split 1.135 1.985 1.135]
-    set jogs {{CIN 1.135} {A 1.135}}
-    set pins {CIN 3 A 10 B 11}
-    set options {
-        joins {cbar pfet abar pfet sumb nfet coutb nfet}
-        drops {sumb 1.055 coutb 1.055}
-        tabs {B {1.665 0.29}}
-        node_lines {p 2.03}
-    }
-    strip::cell $folder $strips 0.29 {0.58 0.56 0.56 0.58} $lines $pads $jogs $pins $options
+    fa_tg_1_strips $folder {p {1.055 2.03} pbar 1.56 B {1.055 2.03} bbar 1.56} {p 2.03}
 }
