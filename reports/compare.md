@@ -29,6 +29,13 @@ Run on branch cmp7, on this machine (8 cores, at most 3 used):
    every D_cell the check's bench to 0.1 ps; the energy differed by at
    most 0.004 % and the input capacitance by at most 0.02 %.
 
+3. After main d4e7635 was merged (fa_tg_1's variants read their shared
+   strips from cells/fa_tg_1/strips.tcl), `make -j3 -k study-check
+   compare-check` on the tree of commit cce3bdc: 6 min 0 s wall, fa_tg_1's
+   variants laid out, extracted and run again; "PASS compare-check: 270
+   figures and ratios of the table within their limits", and every row of
+   the tables below came out the same.
+
 The fa_1 cells of both kit libraries are the counterparts of both full
 adders, so their rows stand in the fa_mirror_1 and the fa_tg_1 table;
 `flow/compare/check.tcl` reads each table apart and checks both rows.

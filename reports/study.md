@@ -18,6 +18,13 @@ delays a load, which fa_tg_1 names as its `dcell` since it has the same
 ports and logic; `cells/ha_1/dcell.sp`, every arc of the half adder, 12
 delays a load), run on the re-simulation's own extraction.
 
+Rerun after main d4e7635 was merged (fa_tg_1's variants read their shared
+strips from cells/fa_tg_1/strips.tcl): `make -j3 -k study-check
+compare-check` on the tree of commit cce3bdc, 6 min 0 s wall (fa_tg_1's
+variants laid out, extracted and run again), then the check by hand as
+above ("PASS study-check: 24 D_cell values") and `make study-compare`.
+Every line of both tables below came out the same.
+
 D_cell: worst arc delay after extraction, input transition 0.1225 ns.
 
 | variant | sites | area um2 | area-optimal sites | meets it | D_cell tt_025C_1v80, 0.002924 pF (ns) | arc | D_cell tt_025C_1v80, 0.0171 pF (ns) | arc | D_cell ss_100C_1v60, 0.002924 pF (ns) | arc | D_cell ss_100C_1v60, 0.0171 pF (ns) | arc |
