@@ -104,15 +104,15 @@ foreach {prefix base} {fa fa_mirror_1 tg fa_tg_1} {
 # adder's carry-bar node cbar, the transmission-gate adder's abar (its two
 # parts carry the label abar: the extraction must keep them apart), the
 # half adder's xn. The procedure that draws the library cell too (v1 of
-# each full adder, ha_1's v2) fails for both cells; every compare of the
+# each adder) fails for both cells; every compare of the
 # cells it draws fails.
 foreach {patch cells} {
     fa_v1_cbar_cut {imsac__fa_mirror_1 imsac__fa_mirror_1_v1}
     fa_v2_cbar_cut {imsac__fa_mirror_1_v2}
     tg_v1_abar_cut {imsac__fa_tg_1 imsac__fa_tg_1_v1}
     tg_v2_abar_cut {imsac__fa_tg_1_v2}
-    ha_v1_xn_cut   {imsac__ha_1_v1}
-    ha_v2_xn_cut   {imsac__ha_1 imsac__ha_1_v2}
+    ha_v1_xn_cut   {imsac__ha_1 imsac__ha_1_v1}
+    ha_v2_xn_cut   {imsac__ha_1_v2}
 } {
     set match {}
     foreach cell $cells {

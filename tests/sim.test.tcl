@@ -20,7 +20,7 @@ case fault.sim.tap_substrate_tie_removed -copy -patch sim/tap_substrate_tie_remo
 case fault.sim.tap_rails_shorted -copy -patch sim/tap_rails_shorted.patch -expect fail \
     -match {FAIL sim imsac__tap: VGND and VPB are joined, expected apart} {make sim}
 # An inner node cut in each layout procedure of each adder (v1's draws the
-# full adders too, v2's ha_1): the mirror adder's cbar, so that the sum
+# adders too): the mirror adder's cbar, so that the sum
 # stage's cbar gates float and SUM misses at vector 001 (A=0 B=0 CIN=1);
 # the transmission-gate adder's abar, so that p floats while B is high and
 # SUM misses at vector 010 (A=0 B=1 CIN=0); the half adder's xn, so that
@@ -31,8 +31,8 @@ foreach {patch vector cells} {
     fa_v2_cbar_cut 001 {imsac__fa_mirror_1_v2}
     tg_v1_abar_cut 010 {imsac__fa_tg_1 imsac__fa_tg_1_v1}
     tg_v2_abar_cut 010 {imsac__fa_tg_1_v2}
-    ha_v1_xn_cut   01  {imsac__ha_1_v1}
-    ha_v2_xn_cut   01  {imsac__ha_1 imsac__ha_1_v2}
+    ha_v1_xn_cut   01  {imsac__ha_1 imsac__ha_1_v1}
+    ha_v2_xn_cut   01  {imsac__ha_1_v2}
 } {
     set match {}
     foreach corner [list $tt $ss] {

@@ -8,5 +8,5 @@ set cell {
     ports   {A B VGND VNB VPB VPWR COUT SUM}
     inputs  {A B}
     outputs {COUT {A&B} SUM {A^B}}
-    layout  ha_1_v2
+    layout  ha_1_v1
 }

@@ -16,10 +16,10 @@ run. No release is cut while it holds a row.
 - imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
 - imsac__ha_1_v1: 11 sites; the area-optimal site count of the 14-transistor half adder is 10 (reports/bounds.md). The 0.68 um over the bound's 4.44 um: gencell's contacts 0.06 from the gate at the 3 contacted nodes (0.06 um); the series nodes n1 and p1 stand in columns whose other side needs a contact (0.08 um); the inverters' shared column widened so that COUT's and SUM's li1 lines both cover li1 tracks (0.24 um); gencell's strip ends (0.18 um); the end li1 lines at the two sides (0.12 um).
 - imsac__ha_1_v2: 11 sites against 10, for the same reasons.
-- imsac__fa_tg_1_v1: 20 sites; the area-optimal site count of the 24-transistor transmission-gate adder is @TGBOUND@ (reports/bounds.md). @TGREASON@
-- imsac__fa_tg_1_v2: 20 sites against @TGBOUND@, for the same reasons.
+- imsac__fa_tg_1_v1: 20 sites; the area-optimal site count of the 24-transistor transmission-gate adder is 15 (reports/bounds.md). The 2.48 um over the bound's 7.12 um: five strips, not four, since the six transmission gates stand in one strip of split columns so that each of their nodes stands on one column on both sides (0.52 um); the five inner nodes of that strip each rise in li1 from the nfet to the pfet contact between two split gates' stubs, so their columns are widened (1.40 um); gencell's contacts 0.06 from the gate where licon.11 allows 0.05 (0.14 um); gencell's strip ends 0.29 past the gate where the rules ask 0.26 (0.30 um); two breaks of 0.29 between diffusions for two end lines (0.04 um); the edges (0.08 um).
+- imsac__fa_tg_1_v2: 20 sites against 15, for the same reasons.
 - imsac__fa_tg_1 is drawn as imsac__fa_tg_1_v1: both variants take 20 sites, and v1 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as the other adders': it waits on the sensitivity flow's W (issue 8).
-- imsac__ha_1 is drawn as imsac__ha_1_v2: both variants take 11 sites, and v2 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as fa_mirror_1's: it waits on the sensitivity flow's W (issue 8).
+- imsac__ha_1 is drawn as imsac__ha_1_v1: both variants take 11 sites, and v1 has the lower D_cell at tt at 0.0171 pF (`make study`; until the pfet contacts of xn and nab were joined in met1, v2 was the faster, and the library cell was drawn as v2). This pick is provisional, as fa_mirror_1's: it waits on the sensitivity flow's W (issue 8).
 - imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
