@@ -35,6 +35,11 @@ Run on branch cmp7, on this machine (8 cores, at most 3 used):
    variants laid out, extracted and run again; "PASS compare-check: 270
    figures and ratios of the table within their limits", and every row of
    the tables below came out the same.
+4. After main c10328c was merged (ha_1 drawn as ha_1_v1), the same
+   command on the tree of commit 9893d97: 4 min 26 s wall, ha_1's check
+   benches run again (they read cells/ha_1/cell.tcl); "PASS compare-check:
+   270 figures and ratios of the table within their limits", every row the
+   same.
 
 The fa_1 cells of both kit libraries are the counterparts of both full
 adders, so their rows stand in the fa_mirror_1 and the fa_tg_1 table;
@@ -103,10 +108,10 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
   input capacitance than the hs cell. With the held inputs on their own
   source, its energy and the kit cells' moved by at most 0.06 % from the
   run at caf357a.
-- ha_1 (v2, the library cell's layout): 1.10 times the hs ha_1's area and 1.41 times
-  the hd ha_1's; D_cell 1.37 to 1.57 times the hs cell's and 0.73 to 0.90 times
-  the hd cell's; 7 % less energy per output transition and 11 % less input
-  capacitance than the hs cell. These figures are of the layouts with
+- ha_1 (v1, the library cell's layout since c10328c): 1.10 times the hs ha_1's area and 1.41 times
+  the hd ha_1's; D_cell 1.36 to 1.56 times the hs cell's and 0.72 to 0.90 times
+  the hd cell's; 7 % less energy per output transition and 10 % less input
+  capacitance than the hs cell. The figures of both variants are of the layouts with
   main's pfet joins (1d5b42b); at caf357a the extraction joined xn's and
   nab's far pfet contacts by their labels alone. D_cell rose by up to
   15 ps and the energy by up to 1.8 %.
@@ -115,8 +120,9 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 ## The study table with the comparison columns
 
-Run: `make study-compare` on the same tree, after the comparison above (it
-exits 1 on the ha_1 pick: reports/study.md). Each ratio is the variant's
+Run: `make study-compare` on the tree of 9893d97, after the comparison
+above (at 9b400ac and cce3bdc it wrote the same table and exited 1 on the
+ha_1 pick, as `make study` did: reports/study.md). Each ratio is the variant's
 figure in the comparison table over the counterpart's; D_cell in the
 study's own columns comes from the characterized Liberty files.
 

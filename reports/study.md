@@ -1,29 +1,29 @@
 # Study table
 
-Run: `make -j3 -k study-check compare-check` on the tree of commit 9b400ac
-(branch cmp7, main 1d5b42b merged), on this machine (8 cores, at most 3
-used): 14 min 22 s wall for everything from the variants' layouts on.
-`make study` characterizes each variant after extraction at the study
-points (input transition 0.1225 ns; loads 0.002924 and 0.0171 pF) and
-writes the table below; it exits 1 on its last line, the pick of ha_1
-(see below). Since `study-check` waits on `study`, make built its 12 bench
-runs (`-k`) but not its last step, which was then run by hand with make's
-own arguments: `tclsh flow/study/check.tcl build/study/table.md` followed
-by `CORNER VARIANT build/study/check/CORNER/VARIANT.log` for both corners
-and the six variants. It printed "PASS study-check: 24 D_cell values
-within tolerance of the bench"; every value lay within 0.2 ps of the
-bench. The benches are the hand-written D_cell benches of the variants'
-bases (`cells/fa_mirror_1/dcell.sp`, every arc of the full adder, 36
-delays a load, which fa_tg_1 names as its `dcell` since it has the same
-ports and logic; `cells/ha_1/dcell.sp`, every arc of the half adder, 12
-delays a load), run on the re-simulation's own extraction.
+Run: `make -j3 -k study-check compare-check` on the tree of commit 9893d97
+(branch cmp7, main c10328c merged: ha_1 drawn as ha_1_v1), on this
+machine (8 cores, at most 3 used): 4 min 26 s wall, with the variants'
+characterization and most bench runs current from the runs below.
+`make study` printed "PASS study: 6 variants tabulated, 6 over their
+area-optimal site count (listed)", `make study-check` "PASS study-check:
+24 D_cell values within tolerance of the bench" (every value within
+0.2 ps of the bench), and `make study-compare` wrote the second table.
+The benches are the hand-written D_cell benches of the variants' bases
+(`cells/fa_mirror_1/dcell.sp`, every arc of the full adder, 36 delays a
+load, which fa_tg_1 names as its `dcell` since it has the same ports and
+logic; `cells/ha_1/dcell.sp`, every arc of the half adder, 12 delays a
+load), run on the re-simulation's own extraction.
 
-Rerun after main d4e7635 was merged (fa_tg_1's variants read their shared
-strips from cells/fa_tg_1/strips.tcl): `make -j3 -k study-check
-compare-check` on the tree of commit cce3bdc, 6 min 0 s wall (fa_tg_1's
-variants laid out, extracted and run again), then the check by hand as
-above ("PASS study-check: 24 D_cell values") and `make study-compare`.
-Every line of both tables below came out the same.
+Every figure below first came from `make -j3 -k study-check
+compare-check` on the tree of 9b400ac (main 1d5b42b merged: fa_tg_1's B
+pin tab, ha_1's pfet joins), 14 min 22 s wall from the variants' layouts
+on, and again, the same in every line, on the trees of cce3bdc (main
+d4e7635 merged, fa_tg_1's shared strips) and 9893d97. At 9b400ac and
+cce3bdc `make study` failed on its last line, the ha_1 pick (v1 faster,
+v2 named); the lead then drew ha_1 as v1 (main c10328c).
+
+D_cell at the study points (input transition 0.1225 ns; loads 0.002924
+and 0.0171 pF), after extraction:
 
 D_cell: worst arc delay after extraction, input transition 0.1225 ns.
 
@@ -44,7 +44,7 @@ MISS study imsac__ha_1_v1: 11 sites, the area-optimal site count is 10
 MISS study imsac__ha_1_v2: 11 sites, the area-optimal site count is 10
 pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1 (fewest sites (17), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/fa_mirror_1/cell.tcl names it
 pick imsac__fa_tg_1: imsac__fa_tg_1_v1 (fewest sites (20), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/fa_tg_1/cell.tcl names it
-FAIL study: imsac__ha_1 is drawn as ha_1_v2, but the pick is ha_1_v1 (fewest sites (11), then lower D_cell at tt_025C_1v80 and 0.0171 pF)
+pick imsac__ha_1: imsac__ha_1_v1 (fewest sites (11), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/ha_1/cell.tcl names it
 
 - Area-optimal site count: `reports/bounds.md`. The full adders' variants
   miss it by 2 (fa_mirror_1) and 5 sites (fa_tg_1), the half adder's by 1.
@@ -59,21 +59,18 @@ FAIL study: imsac__ha_1 is drawn as ha_1_v2, but the pick is ha_1_v1 (fewest sit
 - fa_mirror_1: B -> SUM, negative_unate, cell_rise at every corner and
   load in both variants, as before; v1 is 2.6 ps faster at tt and
   0.0171 pF.
-- **ha_1: the pick fails.** With main's strip.tcl fix (1d5b42b: the pfet
-  contacts of xn and nab joined in met1, where before only their labels'
-  name joined them), v1 is 2.6 ps faster than v2 at tt and 0.0171 pF
-  (0.3809 against 0.3835 ns), so the rule picks v1, while
-  cells/ha_1/cell.tcl names v2 (picked at 7b3b51a, when v2 was 0.4 ps
-  faster on the label-joined extraction). The layout is not changed on
-  this branch; the choice is the lead's. `make study`, `make
-  study-compare` and the test cases report.study, gate.study.check and
-  report.study.compare fail on this line until it is made.
+- ha_1: with the pfet joins of main 1d5b42b (xn's and nab's far pfet
+  contacts, which before only their labels' name joined), v1 is 2.6 ps
+  faster than v2 at tt and 0.0171 pF (0.3809 against 0.3835 ns); at
+  7b3b51a, on the label-joined extraction, v2 was 0.4 ps faster. The rule
+  picks v1, which cells/ha_1/cell.tcl names since c10328c.
+- Each pick is provisional: the sensitivity flow's W (issue 8) will decide
+  between variants of equal area.
 
 ## With the comparison columns
 
-`make study-compare` (same tree; exits 1 on the ha_1 pick as above) adds
-each variant's figures over its kit counterparts' from the comparison
-table (reports/compare.md):
+`make study-compare` adds each variant's figures over its kit
+counterparts' from the comparison table (reports/compare.md):
 
 D_cell: worst arc delay after extraction, input transition 0.1225 ns.
 Comparison columns: each figure over the kit counterpart's (hd sky130_fd_sc_hd, hs sky130hs), from the comparison table build/compare/table.md (make compare): area, D_cell at the larger load, energy drawn from VPWR per output transition.
@@ -95,4 +92,4 @@ MISS study imsac__ha_1_v1: 11 sites, the area-optimal site count is 10
 MISS study imsac__ha_1_v2: 11 sites, the area-optimal site count is 10
 pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1 (fewest sites (17), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/fa_mirror_1/cell.tcl names it
 pick imsac__fa_tg_1: imsac__fa_tg_1_v1 (fewest sites (20), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/fa_tg_1/cell.tcl names it
-FAIL study: imsac__ha_1 is drawn as ha_1_v2, but the pick is ha_1_v1 (fewest sites (11), then lower D_cell at tt_025C_1v80 and 0.0171 pF)
+pick imsac__ha_1: imsac__ha_1_v1 (fewest sites (11), then lower D_cell at tt_025C_1v80 and 0.0171 pF); cells/ha_1/cell.tcl names it
