@@ -35,7 +35,8 @@ run. No release is cut while it holds a row.
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1, fa_mirror_1 and fa_tg_1 (`make compare`, `make compare-check`, reports/compare.md); fa_xnor_1, maj3_1 and xor3_1 are not drawn.
-- Issue 7, item 6: the study table's comparison columns (`make study-compare`) are ratios of figures of the comparison table, which `make compare-check` checks; the ratios themselves are not compared with a second simulation. reports/study.md is not rerun with them.
+- Issue 7, item 6: the study table's comparison columns (`make study-compare`, in reports/study.md) are ratios of figures of the comparison table, which `make compare-check` checks against its own benches; the ratios themselves are not compared with a second simulation.
+- Comparison: the D_cell benches hold high inputs on a source of their own, so that the energy is VPWR's alone (fa_tg_1's A and CIN drive transmission-gate diffusion); no planted case runs the comparison with held inputs on VPWR (a copy case would rerun every compare simulation, about 20 minutes).
 
 ## Parts of the built gates that are not yet complete
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
