@@ -14,9 +14,10 @@ transmission-gate full adder: three input inverters, three multiplexers of
 transmission gates, a select inverter and two output inverters), with the
 layout variants `imsac__fa_tg_1_v1` and `imsac__fa_tg_1_v2`; `imsac__ha_1`
 (the 14-transistor half adder: NAND2, OAI21 and two output inverters), with
-the layout variants `imsac__ha_1_v1` and `imsac__ha_1_v2`. Views in `lib/`: `imsac__nom.tlef` (technology LEF),
-`imsac.lef`, `imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`,
-`imsac.v` (behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
+the layout variants `imsac__ha_1_v1` and `imsac__ha_1_v2`. Views in
+`lib/`: `imsac__nom.tlef` (technology LEF), `imsac.lef`,
+`imsac__tt_025C_1v80.lib`, `imsac__ss_100C_1v60.lib`, `imsac.v`
+(behavioural model), `imsac__blackbox.v`, `imsac.cdl`.
 
 Layout variants. A variant of the cell `<base>` is the cell
 `imsac__<base>_v<n>`, one folder `cells/<base>_v<n>/` each: its `cell.tcl`
