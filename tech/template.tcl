@@ -281,8 +281,9 @@ template::set_values \
     sim_high_fraction    0.9 \
     sim_low_fraction     0.1
 
-# Routed block (flow/block): inverter chains and a ripple-carry adder of
-# block_adder_bits imsac__fa_mirror_1 fed by an imsac__ha_1, on a square die, taps placed
+# Routed block (flow/block): inverter chains and two ripple-carry adders of
+# block_adder_bits cells each (imsac__fa_mirror_1, imsac__fa_tg_1) fed by
+# an imsac__ha_1, on a square die, taps placed
 # by OpenROAD's tapcell, the power grid's met1 rails on the rows and met4
 # straps. Tap distance and strap width, pitch and offset as the sky130hs
 # platform's tapcell.tcl and pdn.tcl have them.

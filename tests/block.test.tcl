@@ -118,6 +118,18 @@ case block.lvs.input_moved -expect fail -match {FAIL lvs imsac_block: circuit im
         lib/imsac.cdl build/tests/block_lvs_moved/lvs.report
     tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_moved/lvs.report
 }
+# The routed netlist with the outputs of one transmission-gate adder
+# (u_tg1: COUT and SUM) swapped: the carry would leave by the sum's net.
+case block.lvs.tg_outputs_swapped -expect fail \
+    -match {FAIL lvs imsac_block: circuit imsac_block: Netlists do not match\.} {
+    mkdir -p build/tests/block_lvs_tg_swapped
+    sed '/ u_tg1 (/,/);$/ {s/\.COUT(/.@SUM(/; s/\.SUM(/.COUT(/; s/\.@SUM(/.SUM(/}' build/block/imsac_block.lvs.v \
+        >build/tests/block_lvs_tg_swapped/imsac_block.lvs.v
+    ! cmp -s build/block/imsac_block.lvs.v build/tests/block_lvs_tg_swapped/imsac_block.lvs.v || exit 3
+    flow/block/lvs.sh build/block/lvs/imsac_block.spice build/tests/block_lvs_tg_swapped/imsac_block.lvs.v \
+        lib/imsac.cdl build/tests/block_lvs_tg_swapped/lvs.report
+    tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_tg_swapped/lvs.report
+}
 case block.lvs.layout_missing -expect fail \
     -match {lvs.sh: input build/tests/no_such_layout.spice is missing\nFAIL lvs imsac_block: report missing} {
     flow/block/lvs.sh build/tests/no_such_layout.spice build/block/imsac_block.lvs.v \
@@ -135,16 +147,22 @@ case block.lvs.verilog_cut -expect fail \
 }
 # One device's W or L in a copy of lib/imsac.cdl just past netgen's
 # tolerance, on each side, against the tree's extracted block; the case
-# just inside must pass. inv_1's nfet W and pfet L, the adder's XNC3 W.
+# just inside must pass. inv_1's nfet W and pfet L, the mirror adder's XNC3
+# W, the transmission-gate adder's XNT4 W.
 foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
               nfet_w_inside_above nfet_w_inside_below pfet_l_inside_above pfet_l_inside_below
-              fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below} {
+              fa_nfet_w_above fa_nfet_w_below fa_nfet_w_inside_above fa_nfet_w_inside_below
+              tg_nfet_w_above tg_nfet_w_below tg_nfet_w_inside_above tg_nfet_w_inside_below} {
     set dir build/tests/block_lvs_$name
     set command "mkdir -p $dir &&
         patch --silent -o $dir/imsac.cdl lib/imsac.cdl tests/cases/lvs/block_$name.patch &&
         flow/block/lvs.sh build/block/lvs/imsac_block.spice build/block/imsac_block.lvs.v $dir/imsac.cdl $dir/lvs.report &&
         tclsh flow/check/lvs.tcl imsac_block $dir/lvs.report"
-    set cell [expr {[string match fa_* $name] ? "imsac__fa_mirror_1" : "imsac__inv_1"}]
+    switch -glob $name {
+        fa_* {set cell imsac__fa_mirror_1}
+        tg_* {set cell imsac__fa_tg_1}
+        default {set cell imsac__inv_1}
+    }
     if {[string match *_inside_* $name]} {
         case block.lvs.$name $command
     } else {
@@ -152,13 +170,14 @@ foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
     }
 }
 # The merged GDS extracted without the library cells' ports set from their
-# definitions: Magic reads the adder's internal net names as ports, and the
-# compare fails on them.
+# definitions: Magic reads the adders' internal net names as ports, and the
+# compare fails on them, in each adder.
 case block.lvs.ports_not_set -expect fail \
-    -match {FAIL lvs imsac_block: circuit imsac__fa_mirror_1: Netlists match uniquely with port errors\.} {
+    -match {FAIL lvs imsac_block: circuit imsac__fa_mirror_1: Netlists match uniquely with port errors\.; circuit imsac__fa_tg_1: Netlists match uniquely with port errors\.} {
     GDS=$PWD/build/block/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_ports MODE=lvs \
         flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_ports/extract.log
     grep -q '^port "cbar" ' build/tests/block_lvs_ports/imsac__fa_mirror_1.ext || exit 3
+    grep -q '^port "pbar" ' build/tests/block_lvs_ports/imsac__fa_tg_1.ext || exit 3
     flow/block/lvs.sh build/tests/block_lvs_ports/imsac_block.spice build/block/imsac_block.lvs.v \
         lib/imsac.cdl build/tests/block_lvs_ports/lvs.report
     tclsh flow/check/lvs.tcl imsac_block build/tests/block_lvs_ports/lvs.report
@@ -240,7 +259,7 @@ foreach {item message} {
 }
 # One port of the adder left without its output delay, the others kept.
 case block.constraints.output_delay_one_port -expect fail \
-    -match {FAIL block-constraints output_delay: set on ports \{hs out0 out1 out2 out3 s0 s1 s2 s3\}, expected every output port \{co hs out0 out1 out2 out3 s0 s1 s2 s3\} once} \
+    -match {FAIL block-constraints output_delay: set on ports \{hs out0 out1 out2 out3 s0 s1 s2 s3 t0 t1 t2 t3 to\}, expected every output port \{co hs out0 out1 out2 out3 s0 s1 s2 s3 t0 t1 t2 t3 to\} once} \
     "$plant drop_line $sdc build/tests/used_no_co_delay.sdc '^set_output_delay .*get_ports \\{co\\}' &&
      $compare build/tests/used_no_co_delay.sdc $used $extractions"
 case block.constraints.clock_name -expect fail -match {FAIL block-constraints clock: named 'other'} \

@@ -401,7 +401,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
-| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and a 4-bit ripple-carry chain of `imsac__fa_mirror_1` whose carry in comes from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and two 4-bit ripple-carry chains side by side on the same operands, one of `imsac__fa_mirror_1` and one of `imsac__fa_tg_1`, whose carries in both come from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures
 
@@ -420,6 +420,6 @@ tests of the planted inner-node cuts into one loop a gate (the same cases).
 | study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 135adf8) | `make study`, `make study-check` |
 | comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at caf357a) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 100.3 to 109.3 s wall a pin (four side states, 49 index points, 20 ns each), imsac__ha_1 24.2 to 24.5 s, imsac__inv_1 5.9 to 6.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
-| block | 70 x 70 um die: 4 imsac__fa_mirror_1 (a 4-bit ripple-carry chain whose carry in comes from 1 imsac__ha_1), 56 imsac__inv_1 and 1861 imsac__tap; 394.80 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.3997 / 2.2525 ns; ss 0.5262 / 2.3788 ns | `make block-timing` |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carries in come from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 1.3165 / 2.2722 ns; ss 0.3859 / 2.4141 ns | `make block-timing` |
 | tests | at 1162182: 692 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 28 min 4 s wall on 8 cores | `.ci/run` |
