@@ -34,8 +34,5 @@ proc layout_ha_1_v1 {folder} {
     # First contact at 0.47 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: A's and B's
     # stubs on x = 0.72 and 1.20, COUT's line on 3.60 and SUM's on 5.04.
-    # nab's and xn's pfet contacts, the end node's and the one at its
-    # strip's other end, joined on the pfet side in met1.
-    set options {joins {nab pfet xn pfet}}
-    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins $options
+    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins
 }

@@ -33,8 +33,5 @@ proc layout_ha_1_v2 {folder} {
     # First contact at 0.37 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: SUM's line on
     # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
-    # nab's and xn's pfet contacts, the end node's and the one at its
-    # strip's other end, joined on the pfet side in met1.
-    set options {joins {nab pfet xn pfet}}
-    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins $options
+    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins
 }
