@@ -437,5 +437,5 @@ tests of the planted inner-node cuts into one loop a gate (the same cases).
 | comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at caf357a) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 100.3 to 109.3 s wall a pin (four side states, 49 index points, 20 ns each), imsac__ha_1 24.2 to 24.5 s, imsac__inv_1 5.9 to 6.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carries in come from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.3214 / 2.2731 ns; ss 0.3965 / 2.4147 ns | `make block-timing` |
+| block slack, setup / hold | tt 1.3144 / 2.2644 ns; ss 0.3846 / 2.4009 ns | `make block-timing` |
 | tests | at 1162182: 692 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 28 min 4 s wall on 8 cores | `.ci/run` |
