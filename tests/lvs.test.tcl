@@ -56,8 +56,10 @@ foreach prefix {"" block_} {
         lappend limit_patches $lvs/$prefix$name.patch
     }
 }
-foreach name {tg_nfet_w_above tg_nfet_w_below tg_nfet_w_inside_above tg_nfet_w_inside_below} {
-    lappend limit_patches $lvs/$name.patch
+foreach prefix {"" block_} {
+    foreach name {tg_nfet_w_above tg_nfet_w_below tg_nfet_w_inside_above tg_nfet_w_inside_below} {
+        lappend limit_patches $lvs/$prefix$name.patch
+    }
 }
 case lvs.limits "tclsh $lvs/limits.tcl $limit_patches"
 case lvs.limits.past_too_far -expect fail \
