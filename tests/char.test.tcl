@@ -275,20 +275,28 @@ case char.regen.senses_swapped -expect fail \
     -match {FAIL regen-lib tt: .*timing\[related_pin=A,timing_sense=positive_unate\]/cell_rise\(delay_2x2\)/values\[1\]: committed 0.3, regenerated 0.2} \
     "[char_fill resim_xor.lib.in regen/xor/regenerated.lib] && [char_fill resim_xor.lib.in regen/xor/committed.lib PSENSE=negative_unate NSENSE=positive_unate] && tclsh char/regen.tcl tt $char_scratch/regen/xor/committed.lib $char_scratch/regen/xor/regenerated.lib"
 
-# ---- fa_mirror_1's timing and internal_power groups as the kit's fa_1 has
-# them (SUM one group per sense and related pin, COUT positive_unate, no
-# when), in both committed files; a copy with one sense changed, one with a
-# when added --------------------------------------------------------------
-case char.kit_fa_arcs "tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__tt_025C_1v80.lib && tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__ss_100C_1v60.lib"
-case char.kit_fa_arcs.one_sense -expect fail \
-    -match {FAIL kit-fa-arcs \S+one_sense.lib: SUM timing groups \{.*\}, the kit's fa_1 } \
-    "mkdir -p $char_scratch/kit_fa_arcs && sed '0,/timing_sense : \"negative_unate\"/s//timing_sense : \"positive_unate\"/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/one_sense.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/one_sense.lib"
-case char.kit_fa_arcs.when -expect fail \
-    -match {FAIL kit-fa-arcs \S+when.lib: COUT timing groups \{.*\}, the kit's fa_1 } \
-    "mkdir -p $char_scratch/kit_fa_arcs && sed '0,/timing_sense : \"positive_unate\";/s//&\\n                when : \"B\";/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/when.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/when.lib"
-case char.kit_fa_arcs.no_cell -expect fail \
-    -match {FAIL kit-fa-arcs \S+no_cell.lib: .* has 0 groups cell\(imsac__fa_mirror_1\)} \
-    "mkdir -p $char_scratch/kit_fa_arcs && sed 's/cell (\"imsac__fa_mirror_1\")/cell (\"imsac__other\")/' lib/imsac__tt_025C_1v80.lib > $char_scratch/kit_fa_arcs/no_cell.lib && tclsh $char_cases/kit_fa_arcs.tcl $char_scratch/kit_fa_arcs/no_cell.lib"
+# ---- each full adder's (fa_mirror_1, fa_tg_1) timing and internal_power
+# groups as the kit's fa_1 has them (SUM one group per sense and related
+# pin, COUT positive_unate, no when), in both committed files; per adder, a
+# copy with one of its senses changed, one with a when added to one of its
+# groups, one without the cell --------------------------------------------
+set kit_fa_cells {imsac__fa_mirror_1 imsac__fa_tg_1}
+case char.kit_fa_arcs "tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__tt_025C_1v80.lib $kit_fa_cells && tclsh $char_cases/kit_fa_arcs.tcl lib/imsac__ss_100C_1v60.lib $kit_fa_cells"
+# (the fa_mirror_1 cases keep their names; the edit is made in the named
+# cell's group: from its first line to its first such timing_sense)
+foreach {cell suffix} {imsac__fa_mirror_1 {} imsac__fa_tg_1 .fa_tg_1} {
+    set dir $char_scratch/kit_fa_arcs
+    set cell_line "/cell (\"$cell\")/"
+    case char.kit_fa_arcs.one_sense$suffix -expect fail \
+        -match "FAIL kit-fa-arcs \\S+one_sense$suffix.lib $cell: SUM timing groups \\{.*\\}, the kit's fa_1 " \
+        "mkdir -p $dir && sed '$cell_line,/timing_sense : \"negative_unate\"/s/timing_sense : \"negative_unate\"/timing_sense : \"positive_unate\"/' lib/imsac__tt_025C_1v80.lib > $dir/one_sense$suffix.lib && tclsh $char_cases/kit_fa_arcs.tcl $dir/one_sense$suffix.lib $kit_fa_cells"
+    case char.kit_fa_arcs.when$suffix -expect fail \
+        -match "FAIL kit-fa-arcs \\S+when$suffix.lib $cell: COUT timing groups \\{.*\\}, the kit's fa_1 " \
+        "mkdir -p $dir && sed '$cell_line,/timing_sense : \"positive_unate\";/s/timing_sense : \"positive_unate\";/&\\n                when : \"B\";/' lib/imsac__tt_025C_1v80.lib > $dir/when$suffix.lib && tclsh $char_cases/kit_fa_arcs.tcl $dir/when$suffix.lib $kit_fa_cells"
+    case char.kit_fa_arcs.no_cell$suffix -expect fail \
+        -match "FAIL kit-fa-arcs \\S+no_cell$suffix.lib $cell: .* has 0 groups cell\\($cell\\)" \
+        "mkdir -p $dir && sed 's/cell (\"$cell\")/cell (\"imsac__other\")/' lib/imsac__tt_025C_1v80.lib > $dir/no_cell$suffix.lib && tclsh $char_cases/kit_fa_arcs.tcl $dir/no_cell$suffix.lib $kit_fa_cells"
+}
 
 # ---- the worst side state (char::worst_over_states) on unequal tables in
 # both orders of the states; min for max planted in the characterizer -------
@@ -326,6 +334,12 @@ resim_fault fa_swapped_senses fa_swapped_senses.patch \
     {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM negative_unate at \(0.1225, 0.007071\)}
 resim_fault fa_halved_delay fa_halved_delay.patch \
     {FAIL resim ss_100C_1v60 imsac__fa_mirror_1 cell_rise A->SUM negative_unate at \(0.1225, 0.007071\): table }
+# fa_tg_1 (related pin CIN, which drives transmission-gate diffusion):
+# SUM's two senses swap their tables at tt; COUT's cell_fall halved at ss.
+resim_fault fa_tg_swapped_senses fa_tg_swapped_senses.patch \
+    {FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM negative_unate at \(0.1225, 0.007071\)}
+resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
+    {FAIL resim ss_100C_1v60 imsac__fa_tg_1 cell_fall CIN->COUT positive_unate at \(0.1225, 0.007071\): table }
 
 # ---- the two faults that passed the gate when it shared the characterizer's
 # extraction and corner entries: each applied to a copy, characterized
@@ -366,13 +380,13 @@ case char.resim.extract_garbled_node -expect fail -match {FAIL resim extract ims
 
 # ---- the characterizer's own checks ----------------------------------------
 # The library's logic cells' extractions (fa_mirror_1 is read first).
-set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__ha_1.pex.spice build/pex/imsac__inv_1.pex.spice"
+set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__fa_tg_1.pex.spice build/pex/imsac__ha_1.pex.spice build/pex/imsac__inv_1.pex.spice"
 case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__fa_mirror_1.pex.spice} \
     "tclsh char/characterize.tcl $char_scratch/no_pex $char_scratch/no_pex/work $char_scratch/no_pex/lib"
 case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: ports 'VGND A VNB VPB VPWR Y' differ} \
-    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__ha_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
+    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__fa_tg_1.pex.spice build/pex/imsac__ha_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
 case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
-    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 ha_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 fa_tg_1 ha_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
 # An ngspice run aborted at its stop time ("Timestep too small") still
 # prints the measurements before it; the characterizer refuses its log.
 case char.read_log.complete \

@@ -1,10 +1,12 @@
-# Test helper: the timing and internal_power groups of imsac__fa_mirror_1 in
-# a Liberty file against those of the kit's sky130_fd_sc_hd__fa_1 (its tt
-# Liberty in $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib), output by output:
-# the same (related_pin, timing_sense) pairs, one timing group each, none
-# with a `when`, and one internal_power group per related pin.
-# usage: tclsh tests/cases/char/kit_fa_arcs.tcl LIBERTY
-# Prints "PASS kit-fa-arcs ..." or "FAIL kit-fa-arcs LIBERTY: ..." (exit 1).
+# Test helper: the timing and internal_power groups of each named full
+# adder cell (imsac__fa_mirror_1, imsac__fa_tg_1) in a Liberty file against
+# those of the kit's sky130_fd_sc_hd__fa_1 (its tt Liberty in
+# $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/lib), output by output: the same
+# (related_pin, timing_sense) pairs, one timing group each, none with a
+# `when`, and one internal_power group per related pin.
+# usage: tclsh tests/cases/char/kit_fa_arcs.tcl LIBERTY CELL ?CELL ...?
+# Prints, per cell, "PASS kit-fa-arcs LIBERTY CELL: ..." or
+# "FAIL kit-fa-arcs LIBERTY CELL: ..."; exits 1 if any cell fails.
 
 source flow/liberty.tcl
 
@@ -51,33 +53,49 @@ proc arcs {cell} {
     return $result
 }
 
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh tests/cases/char/kit_fa_arcs.tcl LIBERTY CELL ?CELL ...?"
+    exit 2
+}
 set path [lindex $argv 0]
 if {[catch {
     set kit [arcs [kit_cell]]
-    set ours [arcs [liberty::group [liberty::read $path] cell imsac__fa_mirror_1]]
+    set library [liberty::read $path]
 } message]} {
     puts "FAIL kit-fa-arcs $path: $message"
     exit 1
 }
-set problems {}
-foreach pin [lsort -unique [concat [dict keys $kit] [dict keys $ours]]] {
-    foreach role {kit ours} {
-        if {![dict exists [set $role] $pin]} {
-            lappend problems "output $pin is only in [expr {$role eq "kit" ? "the Liberty" : "the kit's fa_1"}]"
+set failed 0
+foreach name [lrange $argv 1 end] {
+    if {[catch {
+        set ours [arcs [liberty::group $library cell $name]]
+    } message]} {
+        puts "FAIL kit-fa-arcs $path $name: $message"
+        set failed 1
+        continue
+    }
+    set problems {}
+    foreach pin [lsort -unique [concat [dict keys $kit] [dict keys $ours]]] {
+        foreach role {kit ours} {
+            if {![dict exists [set $role] $pin]} {
+                lappend problems "output $pin is only in [expr {$role eq "kit" ? "the Liberty" : "the kit's fa_1"}]"
+            }
+        }
+        if {![dict exists $kit $pin] || ![dict exists $ours $pin]} continue
+        lassign [dict get $kit $pin] kit_timing kit_power
+        lassign [dict get $ours $pin] timing power
+        if {$timing ne $kit_timing} {
+            lappend problems "$pin timing groups {$timing}, the kit's fa_1 {$kit_timing}"
+        }
+        if {$power ne $kit_power} {
+            lappend problems "$pin internal_power related pins {$power}, the kit's fa_1 {$kit_power}"
         }
     }
-    if {![dict exists $kit $pin] || ![dict exists $ours $pin]} continue
-    lassign [dict get $kit $pin] kit_timing kit_power
-    lassign [dict get $ours $pin] timing power
-    if {$timing ne $kit_timing} {
-        lappend problems "$pin timing groups {$timing}, the kit's fa_1 {$kit_timing}"
-    }
-    if {$power ne $kit_power} {
-        lappend problems "$pin internal_power related pins {$power}, the kit's fa_1 {$kit_power}"
+    if {[llength $problems] > 0} {
+        puts "FAIL kit-fa-arcs $path $name: [join $problems {; }]"
+        set failed 1
+    } else {
+        puts "PASS kit-fa-arcs $path $name: the timing and internal_power groups of every output are the kit's fa_1's"
     }
 }
-if {[llength $problems] > 0} {
-    puts "FAIL kit-fa-arcs $path: [join $problems {; }]"
-    exit 1
-}
-puts "PASS kit-fa-arcs $path: the timing and internal_power groups of every output are the kit's fa_1's"
+exit $failed

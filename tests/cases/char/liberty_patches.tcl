@@ -143,3 +143,25 @@ write_patch fa_halved_delay ss_100C_1v60 "Deliberate test bug: cell_rise of imsa
 at ss_100C_1v60, input transition 0.1225 ns and load 0.007071 pF
 (re-simulation point 1), halved from $old to $new ns in the committed
 Liberty. The re-simulation gate (make resim) must catch it." $edited
+
+# fa_tg_1, tt: the tables of SUM's two senses from CIN swapped (each
+# group's timing_sense names the other's tables). CIN reaches sumb through
+# a transmission gate in one sense and through the inverter cbar in the
+# other, so the two groups' tables differ.
+lassign [library tt_025C_1v80] lines library
+set positive [line_of $lines [timing $library imsac__fa_tg_1 SUM CIN positive_unate] {timing_sense :}]
+set negative [line_of $lines [timing $library imsac__fa_tg_1 SUM CIN negative_unate] {timing_sense :}]
+set edited [lreplace $lines $positive $positive [string map {positive_unate negative_unate} [lindex $lines $positive]]]
+set edited [lreplace $edited $negative $negative [string map {negative_unate positive_unate} [lindex $lines $negative]]]
+write_patch fa_tg_swapped_senses tt_025C_1v80 "Deliberate test bug: the two timing groups of imsac__fa_tg_1 CIN->SUM at
+tt_025C_1v80 swap their timing_sense, so that each sense holds the other's
+tables. The re-simulation gate (make resim) must catch it." $edited
+
+# fa_tg_1, ss: cell_fall of CIN->COUT at point 1 halved.
+lassign [library ss_100C_1v60] lines library
+set table [lindex [liberty::groups [timing $library imsac__fa_tg_1 COUT CIN positive_unate] cell_fall] 0]
+lassign [halve $lines $table 0.1225 0.007071] edited old new
+write_patch fa_tg_halved_delay ss_100C_1v60 "Deliberate test bug: cell_fall of imsac__fa_tg_1 CIN->COUT positive_unate
+at ss_100C_1v60, input transition 0.1225 ns and load 0.007071 pF
+(re-simulation point 1), halved from $old to $new ns in the committed
+Liberty. The re-simulation gate (make resim) must catch it." $edited
