@@ -30,14 +30,9 @@ proc layout_ha_1_v1 {folder} {
     set lines {nab 1.055 B 1.38 A 1.705 xn 2.03}
     set pads {1.135 1.985 1.135 1.985 1.135 1.135 1.985}
     set jogs {}
-    # nab's and xn's pfet contacts at the two ends of their strips are joined
-    # in met1 over the pfet strip (joins: the pfet side; without it the far
-    # contact had only its label, and the extraction, which keeps
-    # disconnected nets of one label name apart, found nab and xn open).
-    set options {joins {nab pfet xn pfet}}
     set pins {A 1 B 2}
     # First contact at 0.47 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: A's and B's
     # stubs on x = 0.72 and 1.20, COUT's line on 3.60 and SUM's on 5.04.
-    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins $options
+    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins
 }

@@ -29,14 +29,9 @@ proc layout_ha_1_v2 {folder} {
     set lines {xn 1.055 A 1.38 B 1.705 nab 2.03}
     set pads {1.135 1.985 1.985 1.135 1.985 1.135 1.985}
     set jogs {}
-    # nab's and xn's pfet contacts at the two ends of their strips are joined
-    # in met1 over the pfet strip (joins: the pfet side; without it the far
-    # contact had only its label, and the extraction, which keeps
-    # disconnected nets of one label name apart, found nab and xn open).
-    set options {joins {nab pfet xn pfet}}
     set pins {B 6 A 7}
     # First contact at 0.37 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: SUM's line on
     # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
-    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins $options
+    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins
 }
