@@ -42,7 +42,7 @@ run. No release is cut while it holds a row.
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
 - Characterization of imsac__fa_tg_1: its inputs A and CIN drive transmission-gate diffusion as well as an inverter's gate, so the delays from them depend on the driving cell's strength; the characterizer and every bench drive them from ideal voltage ramps, and NLDM tables cannot carry that dependence (the Liberty input capacitance holds the charge drawn, not the driver's share of the path). A path from a weak driver is slower than its table.
 - Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
-- Re-simulation of fa_mirror_1: its bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; the arcs and capacitances of B and CIN are compared with no independent simulation.
+- Re-simulation of the full adders: fa_mirror_1's bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; fa_tg_1's runs A and CIN (each -> SUM in both senses and -> COUT) and their input capacitances. B's arcs and capacitance in both adders, and CIN's in fa_mirror_1, are compared with no independent simulation.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
 - Re-simulation: internal power, capacitance and leakage are compared at one index point (the middle of the 7x7 index); delays and transitions at five (the middle and the four corners).
 - Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
