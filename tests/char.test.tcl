@@ -307,15 +307,17 @@ foreach order {ab ba} {
         "tclsh $char_cases/worst_over_states.tcl $order"
 }
 # The same bug through the characterizer, caught by the re-simulation gate
-# (its bench takes the worst side state itself).
+# (its bench takes the worst side state itself). Copies that characterize
+# do so for the one cell whose figures they judge (CHAR_CELLS,
+# LIBRARY_LOGIC), to keep CI within its hour.
 case char.resim.best_state -copy -patch char/best_state.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\): } \
-    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+    {make -j2 char CHAR_CELLS="tap fa_mirror_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=fa_mirror_1}
 
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \(0.1225, 0.007071\): table } \
-    {make -j2 resim}
+    {make -j2 resim LIBRARY_LOGIC=inv_1}
 # The same gate on patched copies of lib/ beside the tree, with the bench
 # runs of the tree.
 proc resim_fault {name patch match} {
@@ -348,12 +350,12 @@ resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
 # check names it; the tt corner still passes.
 case char.resim.ss_as_tt -copy -patch char/ss_as_tt.patch -expect fail \
     -match {PASS resim tt_025C_1v80 imsac__inv_1: .*FAIL resim ss_100C_1v60 header nom_temperature: the Liberty has 25, the corner's name gives 100\n.*FAIL resim ss_100C_1v60 header operating_conditions temperature: the Liberty has 25, the corner's name gives 100\n} \
-    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+    {make -j2 char CHAR_CELLS="tap inv_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=inv_1}
 # (b) the characterizer's extraction without parasitic capacitance: the
 # delays at the small-load end and the input capacitance differ.
 case char.resim.pex_no_caps -copy -patch char/pex_no_caps.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim tt_025C_1v80 imsac__inv_1 rise_capacitance A: .*FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim ss_100C_1v60 imsac__inv_1 rise_capacitance A: } \
-    {make -j2 char && make -j2 resim COMMITTED_LIB=build/lib}
+    {make -j2 char CHAR_CELLS="tap inv_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=inv_1}
 
 # ---- the re-simulation's own extraction, read back from Magic's files ------
 case gate.char.resim_extract {make resim-extract}

@@ -146,12 +146,16 @@ foreach case $cases {
     }
 }
 
-# In the tree, in order.
+# In the tree, in order, one case at a time: each case's make may use
+# every job slot (MAKEFLAGS), as no other case runs beside it.
+set ::env(MAKEFLAGS) "-j$jobs"
 foreach case $selected {
     if {[dict get $case -copy]} continue
     lassign [run_in $root [dict get $case command]] status output
     judge $case $status $output
 }
+# Copies run side by side, each its make one recipe at a time.
+unset ::env(MAKEFLAGS)
 
 # Copies, side by side.
 set queue {}

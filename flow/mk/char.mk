@@ -11,7 +11,10 @@
 # lib-sta      OpenSTA reads both committed Liberty files
 # worst-arc    the worst arc delay of each committed Liberty file
 # COMMITTED_LIB names the folder of the Liberty files the gates judge.
+# CHAR_CELLS, when given, limits char to those cells (a test that judges
+# one cell's figures characterizes that cell alone).
 COMMITTED_LIB ?= lib
+CHAR_CELLS    ?=
 CHAR_LIBS     := $(foreach k,$(CORNERS),$(BUILD)/lib/imsac__$(k).lib)
 CHAR_SOURCES  := char/characterize.tcl flow/check/ngspice_log.tcl char/logic.tcl char/write_liberty.tcl \
                  flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
@@ -21,8 +24,9 @@ COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
 
 char: $(CHAR_LIBS)
 
-$(CHAR_LIBS) &: $(foreach c,$(LIBRARY_LOGIC),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
-	tclsh char/characterize.tcl $(BUILD)/pex $(BUILD)/char $(BUILD)/lib
+$(CHAR_LIBS) &: $(foreach c,$(if $(CHAR_CELLS),$(filter $(LIBRARY_LOGIC),$(CHAR_CELLS)),$(LIBRARY_LOGIC)),$(BUILD)/pex/imsac__$(c).pex.spice) \
+        $(CHAR_SOURCES)
+	tclsh char/characterize.tcl $(if $(CHAR_CELLS),-cells "$(CHAR_CELLS)") $(BUILD)/pex $(BUILD)/char $(BUILD)/lib
 
 library-lib: char
 	mkdir -p lib

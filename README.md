@@ -422,21 +422,23 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit 1162182 by `.ci/run` (empty HOME), then
-the commands named, in that clone. The commit after it only merges the
-tests of the planted inner-node cuts into one loop a gate (the same cases).
+Measured on a fresh clone at commit 5c563e3 by `.ci/run` (empty HOME), then
+the commands named, in that clone; the study and comparison reports name
+their own runs. The commit after it changes the tests' schedule only (see
+the tests row).
 
 | figure | value | command |
 | --- | --- | --- |
 | area, imsac__fa_mirror_1 (17 sites; the area-optimal count is 15) | 27.1728 um2 | 17 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
+| area, imsac__fa_tg_1 (20 sites; the area-optimal count is 15) | 31.9680 um2 | 20 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__ha_1 (11 sites; the area-optimal count is 10) | 17.5824 um2 | 11 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | fa_mirror_1 A->SUM negative_unate cell_rise 1.57801 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| worst arc, ss_100C_1v60 | fa_mirror_1 A->SUM negative_unate cell_rise 2.10226 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 135adf8) | `make study`, `make study-check` |
-| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at caf357a) | `make compare`, `make compare-check`, `make study-compare` |
-| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 100.3 to 109.3 s wall a pin (four side states, 49 index points, 20 ns each), imsac__ha_1 24.2 to 24.5 s, imsac__inv_1 5.9 to 6.0 s, at each corner | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
-| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carries in come from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
+| worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.6535 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25126 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 9893d97, the layouts of 5c563e3) | `make study`, `make study-check` |
+| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at 9893d97, the layouts of 5c563e3) | `make compare`, `make compare-check`, `make study-compare` |
+| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 126.6 to 145.2 s wall a pin (four side states, 49 index points, 20 ns each), imsac__fa_tg_1 104.9 to 126.5 s, imsac__ha_1 36.5 to 40.8 s, imsac__inv_1 10.9 to 11.1 s | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.3144 / 2.2644 ns; ss 0.3846 / 2.4009 ns | `make block-timing` |
-| tests | at 1162182: 692 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 28 min 4 s wall on 8 cores | `.ci/run` |
+| tests | at 5c563e3: 724 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 61 min 52 s wall on 8 cores, over the hour CI allows: the cases in the tree ran their make one recipe at a time (39 min 30 s, of which 12 min 40 s for `make study-check`), and three copies characterized every cell. The next commit lets each case in the tree use every job slot and has those copies characterize only the cell they judge | `.ci/run` |

@@ -31,7 +31,7 @@ run. No release is cut while it holds a row.
 - Acceptance: an OpenROAD block that uses every cell: the block uses the five central cells that exist (tap, inv_1, ha_1, fa_mirror_1 and fa_tg_1), not the other seven, which are not drawn.
 - Acceptance: planted patches: W reordered so that pair scores enter with the wrong sign: not built (no W table; the sensitivity flow is issue 8). The inner carry-bar node of fa_mirror_1 cut (in each layout procedure) and SUM and COUT swapped in the subcircuit line are planted (tests/lvs.test.tcl, tests/sim.test.tcl).
 - Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for the variants of fa_mirror_1, fa_tg_1 and ha_1 (`make study`, reports/study.md); the variants of fa_xnor_1 are not drawn.
-- Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no cell with two inputs exists yet.
+- Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no asymmetric cell exists yet (inv_1 has one input; ha_1 and the full adders compute functions symmetric in their inputs, so a swap of two inputs changes no output).
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1, fa_mirror_1 and fa_tg_1 (`make compare`, `make compare-check`, reports/compare.md); fa_xnor_1, maj3_1 and xor3_1 are not drawn.
