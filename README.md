@@ -425,7 +425,7 @@ and then on damaged copies, each of which must be caught by its gate.
 Measured on a fresh clone at commit 5c563e3 by `.ci/run` (empty HOME), then
 the commands named, in that clone; the study and comparison reports name
 their own runs. The commit after it changes the tests' schedule only (see
-the tests row).
+the tests row, from a fresh clone of that commit).
 
 | figure | value | command |
 | --- | --- | --- |
@@ -441,4 +441,4 @@ the tests row).
 | characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 126.6 to 145.2 s wall a pin (four side states, 49 index points, 20 ns each), imsac__fa_tg_1 104.9 to 126.5 s, imsac__ha_1 36.5 to 40.8 s, imsac__inv_1 10.9 to 11.1 s | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.3144 / 2.2644 ns; ss 0.3846 / 2.4009 ns | `make block-timing` |
-| tests | at 5c563e3: 724 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 61 min 52 s wall on 8 cores, over the hour CI allows: the cases in the tree ran their make one recipe at a time (39 min 30 s, of which 12 min 40 s for `make study-check`), and three copies characterized every cell. The next commit lets each case in the tree use every job slot and has those copies characterize only the cell they judge | `.ci/run` |
+| tests | at a579435: 724 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 31 min 59 s wall on 8 cores. At 5c563e3 the same cases took 61 min 52 s, over the hour CI allows: the cases in the tree ran their make one recipe at a time (`make study-check` alone 12 min 40 s, 75 s since), and three copies characterized every cell; since a579435 each case in the tree may use every job slot and those copies characterize only the cell they judge | `.ci/run` |
