@@ -1,6 +1,8 @@
 # imsac: every flow step is one target. Outputs go under $(BUILD), which is
 # never committed; `make library` refreshes the committed views in lib/.
-SHELL := /bin/bash
+# Every recipe line runs in bash through flow/timed_shell, which prints its
+# wall and CPU time (the cost table of a test run is read from those lines).
+SHELL = flow/timed_shell target=$@
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 .SUFFIXES:

@@ -127,8 +127,14 @@ proc guard {} {
     return [list timeout --kill-after=30 2400]
 }
 
-proc run_in {dir command} {
-    set status [catch {exec {*}[guard] bash -c "cd [list $dir] && ( $command ) 2>&1"} output options]
+# A case's command in bash, timed by flow/timed_shell: its output ends with
+# the line "imsac-time case NAME wall W cpu C".
+proc timed {name dir command} {
+    return [list {*}[guard] [file join $::root flow timed_shell] case=$name -c "cd [list $dir] && ( $command ) 2>&1"]
+}
+
+proc run_in {name dir command} {
+    set status [catch {exec {*}[timed $name $dir $command] 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -149,13 +155,16 @@ foreach case $cases {
 # In the tree, in order, one case at a time: each case's make may use
 # every job slot (MAKEFLAGS), as no other case runs beside it.
 set ::env(MAKEFLAGS) "-j$jobs"
+set phase_start [clock milliseconds]
 foreach case $selected {
     if {[dict get $case -copy]} continue
-    lassign [run_in $root [dict get $case command]] status output
+    lassign [run_in [dict get $case name] $root [dict get $case command]] status output
     judge $case $status $output
 }
 # Copies run side by side, each its make one recipe at a time.
 unset ::env(MAKEFLAGS)
+set phase_wall(tree) [expr {([clock milliseconds] - $phase_start) / 1000.0}]
+set phase_start [clock milliseconds]
 
 # Copies, side by side.
 set queue {}
@@ -172,7 +181,7 @@ proc start_next {} {
             judge $case 1 "could not prepare the copy: $dir"
             continue
         }
-        set channel [open "|[guard] bash -c [list "cd [list $dir] && ( [dict get $case command] ) 2>&1"]" r]
+        set channel [open "|[timed [dict get $case name] $dir [dict get $case command]] 2>@1" r]
         fconfigure $channel -blocking 0
         set ::buffer($channel) ""
         fileevent $channel readable [list collect $channel $case]
@@ -206,6 +215,23 @@ if {[llength $queue] > 0} {
 
 if {![info exists ::env(IMSAC_KEEP_COPIES)]} {
     file delete -force $copies
+}
+set phase_wall(copies) [expr {([clock milliseconds] - $phase_start) / 1000.0}]
+
+# The cost table, read from the timing lines of this run's case outputs.
+foreach phase {tree copies} {
+    puts [format "imsac-time phase %s wall %.1f" $phase $phase_wall($phase)]
+}
+set phase_cases {}
+foreach case $selected {
+    lappend phase_cases [expr {[dict get $case -copy] ? "copies" : "tree"}]/[dict get $case name]
+}
+if {[catch {exec tclsh [file join $root tests cost.tcl] $scratch $phase_wall(tree) $phase_wall(copies) \
+        {*}$phase_cases} table]} {
+    puts "FAIL cost table: $table"
+    lappend results [list cost.table failed "tests/cost.tcl failed"]
+} else {
+    puts $table
 }
 
 set passed 0
