@@ -6,12 +6,14 @@
 # -expect fail   the command must exit non-zero and its output match -match
 #                (the named gate's own message), so that a crash elsewhere
 #                does not count as a caught fault.
-# -copy          run in a fresh copy of the tracked tree, with its own build.
+# -copy          run in a fresh copy of the tracked tree that starts from the
+#                tree's build folder (make_copy).
 # -patch FILE    apply tests/cases/FILE (a deliberate test bug) to that copy.
 # -miss REASON   a case known not to hold yet: when it does not hold it is
 #                listed as a miss with its reason and does not fail the run.
 # Cases in the tree itself run first, one after another, in the order the
-# files declare them; copies run afterwards, side by side.
+# files declare them, each make with every job slot; copies run afterwards,
+# side by side, sharing the job slots.
 # The run ends by printing UNMET.md and a line "N passed, N failed".
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -68,12 +70,17 @@ set scratch [file join $root build tests]
 set copies [file join $scratch copies.[pid]]
 file mkdir $copies
 
-# A fresh copy of the tracked tree (what a clone holds), with a patch applied.
+# A fresh copy of the tracked tree (what a clone holds) with the tree's build
+# folder (but its tests folder), every file's time kept, and a patch
+# applied: make rebuilds in the copy only what the damage reaches.
 proc make_copy {name patch} {
     global root copies
     set dir [file join $copies $name]
     file mkdir $dir
     exec git -C $root ls-files -z | tar -C $root --null -T - -cf - | tar -C $dir -xf -
+    if {[file isdirectory [file join $root build]]} {
+        exec tar -C $root --exclude=./build/tests -cf - ./build | tar -C $dir -xf -
+    }
     if {$patch ne ""} {
         set patch_file [file join $root tests cases $patch]
         if {![file exists $patch_file]} {
@@ -161,8 +168,17 @@ foreach case $selected {
     lassign [run_in [dict get $case name] $root [dict get $case command]] status output
     judge $case $status $output
 }
-# Copies run side by side, each its make one recipe at a time.
-unset ::env(MAKEFLAGS)
+# Copies run side by side and share the job slots through one jobserver
+# (a named pipe of tokens, as GNU make's --jobserver-auth=fifo reads it):
+# the runner holds one token for each copy it runs (the copy's make's own
+# slot), and each copy's make takes more for its recipes while any are free.
+set jobserver [file join $copies jobserver.fifo]
+exec mkfifo $jobserver
+set tokens [open $jobserver {RDWR NONBLOCK}]
+fconfigure $tokens -translation binary -blocking 0
+puts -nonewline $tokens [string repeat + $jobs]
+flush $tokens
+set ::env(MAKEFLAGS) "-j --jobserver-auth=fifo:$jobserver"
 set phase_wall(tree) [expr {([clock milliseconds] - $phase_start) / 1000.0}]
 set phase_start [clock milliseconds]
 
@@ -172,13 +188,16 @@ foreach case $selected {
     if {[dict get $case -copy]} { lappend queue $case }
 }
 set running 0
+# Start the next copy for each token that can be read.
 proc start_next {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue] > 0} {
+    global queue running tokens
+    while {[llength $queue] > 0 && [read $tokens 1] ne ""} {
         set case [lindex $queue 0]
         set queue [lrange $queue 1 end]
         if {[catch {make_copy [dict get $case name] [dict get $case -patch]} dir]} {
             judge $case 1 "could not prepare the copy: $dir"
+            puts -nonewline $tokens +
+            flush $tokens
             continue
         }
         set channel [open "|[timed [dict get $case name] $dir [dict get $case command]] 2>@1" r]
@@ -187,7 +206,17 @@ proc start_next {} {
         fileevent $channel readable [list collect $channel $case]
         incr running
     }
-    if {$running == 0} { set ::done 1 }
+    # With no copy running every token is back, unless a killed make kept
+    # some: the runner puts one back so that the queue goes on.
+    if {$running == 0 && [llength $queue] > 0} {
+        puts -nonewline $tokens +
+        flush $tokens
+        after idle start_next
+    }
+    if {[llength $queue] == 0} {
+        fileevent $tokens readable {}
+    }
+    if {$running == 0 && [llength $queue] == 0} { set ::done 1 }
 }
 proc collect {channel case} {
     global running
@@ -205,13 +234,18 @@ proc collect {channel case} {
         file delete -force [file join $::copies [dict get $case name]]
     }
     incr running -1
+    puts -nonewline $::tokens +
+    flush $::tokens
     start_next
 }
 if {[llength $queue] > 0} {
     set done 0
+    fileevent $tokens readable start_next
     start_next
     if {!$done} { vwait done }
 }
+close $tokens
+unset ::env(MAKEFLAGS)
 
 if {![info exists ::env(IMSAC_KEEP_COPIES)]} {
     file delete -force $copies

@@ -13,8 +13,9 @@ set out [file normalize $env(OUT)]
 set gds_dir [file normalize $env(GDS_DIR)]
 file mkdir $out
 cd $out
-# Each cell is written out exactly as its GDS has it.
-read_gds [glob [file join $gds_dir imsac__*.gds]] true
+# Each cell is written out exactly as its GDS has it. Only the cell and the
+# tap are read, so that make rebuilds a row for these two GDS alone.
+read_gds [lsort -unique [list [file join $gds_dir $name.gds] [file join $gds_dir imsac__tap.gds]]] true
 set site [template::get site_width]
 
 proc width_of {cell} {
