@@ -69,8 +69,11 @@ load $env(TOP)
 select top cell
 # ext2spice joins nets that carry labels of one name: a cut between two
 # contacts labelled alike would vanish. Disconnected nets of one label name
-# get unique names (abar, abar_uq0) instead; the ports keep theirs.
-extract unique notopports
+# get unique names (abar, abar_uq0) instead, the top cell's ports too: a
+# port in two pieces joined only by its label becomes two ports (CIN and
+# CIN_uq0), which the cell's subcircuit line does not hold. (`notopports`
+# would leave the top cell's port labels alone, and ext2spice join them.)
+extract unique all
 switch $env(MODE) {
     lvs {
         extract all
