@@ -15,6 +15,17 @@ lvs: $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),$(BUILD)/lvs/$(c)/$(k).report
 	tclsh flow/check/lvs.tcl $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),\
 	    -circuit imsac__$(c) imsac__$(call schematic_of,$(c)) imsac__$(c)/$(k) $(BUILD)/lvs/$(c)/$(k).report))
 
+# One cell's LVS verdict: the gate's judgement (flow/check/lvs.tcl) of that
+# cell's three reports, written to signed only when all three hold; a
+# step that must not run on a layout that fails LVS (characterization)
+# names it as a prerequisite.
+$(BUILD)/lvs/%/signed: $(foreach k,$(LVS_KINDS),$(BUILD)/lvs/%/$(k).report) flow/check/lvs.tcl flow/check/verdict.tcl
+	tclsh flow/check/lvs.tcl $(foreach k,$(LVS_KINDS),\
+	    -circuit imsac__$* imsac__$(call schematic_of,$*) imsac__$*/$(k) $(BUILD)/lvs/$*/$(k).report) >$@.run 2>&1 \
+	    || { cat $@.run; rm -f $@.run; exit 1; }
+	cat $@.run
+	mv $@.run $@
+
 $(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl flow/magic/read_gds.tcl
 	GDS=$(abspath $<) TOP=imsac__$* OUT=$(BUILD)/lvs/$*/extract MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract.log
