@@ -125,6 +125,34 @@ foreach {patch cells} {
     case fault.lvs.$patch -copy -patch lvs/$patch.patch -expect fail \
         -match "[join $match .*].*FAIL lvs: [expr {3 * [llength $cells]}] of $lvs_compares missed" {make lvs}
 }
+# A port in two pieces joined only by its label: fa_tg_1_v1's li1 jog of
+# CIN cut between the pin on the cbar inverter's gate stub and CIN's line
+# at the transmission-gate strip, each piece still labelled CIN. The
+# extraction must keep the top cell's port pieces apart, so the cell's own
+# compare fails (before, only between_taps did), for the library cell too.
+set match {}
+foreach cell {imsac__fa_tg_1 imsac__fa_tg_1_v1} {
+    foreach level {cell positional between_taps} {
+        lappend match "FAIL lvs $cell/$level: circuit $cell: Netlists do not match\\."
+    }
+}
+case fault.lvs.tg_v1_cin_jog_cut -copy -patch lvs/tg_v1_cin_jog_cut.patch -expect fail \
+    -match "[join $match .*].*FAIL lvs: 6 of $lvs_compares missed" {make lvs}
+# A cell's LVS verdict (build/lvs/<cell>/signed), which characterization
+# takes as a prerequisite: written for every clean cell, refused for the
+# cut cell, and refused when one of the three reports alone fails (two
+# ports swapped fail the positional compare only); no file is left.
+case gate.lvs.signed "make [lmap c [exec tclsh flow/cells.tcl logic] {string cat build/lvs/$c/signed}]"
+foreach {name cells match} {
+    tg_v1_cin_jog_cut {fa_tg_1 fa_tg_1_v1}
+    {FAIL lvs imsac__fa_tg_1/cell: circuit imsac__fa_tg_1: Netlists do not match\..*FAIL lvs: 3 of 3 missed.*FAIL lvs imsac__fa_tg_1_v1/cell: circuit imsac__fa_tg_1_v1: Netlists do not match\..*FAIL lvs: 3 of 3 missed}
+    ports_swapped {inv_1}
+    {ok   lvs imsac__inv_1/cell: .*FAIL lvs imsac__inv_1/positional: .*Mismatch\nok   lvs imsac__inv_1/between_taps: .*FAIL lvs: 1 of 3 missed}
+} {
+    set targets [lmap c $cells {string cat build/lvs/$c/signed}]
+    case fault.lvs.signed.$name -copy -patch lvs/$name.patch -expect fail -match $match \
+        "make -k $targets; status=\$?; ls [lmap t $targets {string cat $t*}] 2>/dev/null && exit 0; exit \$status"
+}
 # A variant compared with its base without the cell's own set-up (the kit's
 # alone): netgen flattens the two as unmatched subcells, and the gate
 # refuses the report for want of the pair.

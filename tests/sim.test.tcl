@@ -42,6 +42,13 @@ foreach {patch vector cells} {
     }
     case fault.sim.$patch -copy -patch lvs/$patch.patch -expect fail -match [join $match .*] {make sim}
 }
+# A port in two pieces joined only by its label (fa_tg_1_v1's CIN jog
+# cut, tests/lvs.test.tcl): the extraction keeps the pieces apart as two
+# ports, and the simulation refuses the netlist rather than run a
+# connected cell (the library cell fa_tg_1 comes first).
+case fault.sim.tg_v1_cin_jog_cut -copy -patch lvs/tg_v1_cin_jog_cut.patch -expect fail \
+    -match {FAIL sim: \S+/imsac__fa_tg_1\.pex\.spice: ports \{A B CIN VGND VNB VPB VPWR COUT SUM CIN_uq0\}, the cell has \{A B CIN VGND VNB VPB VPWR COUT SUM\}} \
+    {make sim}
 # A model that is not the netlist's logic (inv_1 written as a buffer).
 case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \
     -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 0 Y = \S+ V, expected low.*vector 1 Y = \S+ V, expected high} \
