@@ -140,19 +140,28 @@ case fault.lvs.tg_v1_cin_jog_cut -copy -patch lvs/tg_v1_cin_jog_cut.patch -expec
     -match "[join $match .*].*FAIL lvs: 6 of $lvs_compares missed" {make lvs}
 # A cell's LVS verdict (build/lvs/<cell>/signed), which characterization
 # takes as a prerequisite: written for every clean cell, refused for the
-# cut cell, and refused when one of the three reports alone fails (two
-# ports swapped fail the positional compare only); no file is left.
+# cut cell, and refused when one of the three reports alone fails (a tap
+# that no longer ties the substrate fails between_taps only); no file is
+# left.
 case gate.lvs.signed "make [lmap c [exec tclsh flow/cells.tcl logic] {string cat build/lvs/$c/signed}]"
 foreach {name cells match} {
     tg_v1_cin_jog_cut {fa_tg_1 fa_tg_1_v1}
     {FAIL lvs imsac__fa_tg_1/cell: circuit imsac__fa_tg_1: Netlists do not match\..*FAIL lvs: 3 of 3 missed.*FAIL lvs imsac__fa_tg_1_v1/cell: circuit imsac__fa_tg_1_v1: Netlists do not match\..*FAIL lvs: 3 of 3 missed}
-    ports_swapped {inv_1}
-    {ok   lvs imsac__inv_1/cell: .*FAIL lvs imsac__inv_1/positional: .*Mismatch\nok   lvs imsac__inv_1/between_taps: .*FAIL lvs: 1 of 3 missed}
+    tap_tie_removed {inv_1}
+    {ok   lvs imsac__inv_1/cell: [^\n]*\nok   lvs imsac__inv_1/positional: [^\n]*\nFAIL lvs imsac__inv_1/between_taps: [^\n]*\nFAIL lvs: 1 of 3 missed}
 } {
     set targets [lmap c $cells {string cat build/lvs/$c/signed}]
     case fault.lvs.signed.$name -copy -patch lvs/$name.patch -expect fail -match $match \
         "make -k $targets; status=\$?; ls [lmap t $targets {string cat $t*}] 2>/dev/null && exit 0; exit \$status"
 }
+# The verdict's input garbled: inv_1's cell report cut before its final
+# result, in a build folder of the case's own.
+case input.lvs.signed.report_garbled -expect fail \
+    -match {FAIL lvs imsac__inv_1/cell: report has no Final result line\nok   lvs imsac__inv_1/positional: [^\n]*\nok   lvs imsac__inv_1/between_taps: [^\n]*\nFAIL lvs: 1 of 3 missed} \
+    {b=build/tests/lvs_signed && rm -rf $b &&
+     make BUILD=$b $b/lvs/inv_1/cell.report $b/lvs/inv_1/positional.report $b/lvs/inv_1/between_taps.report &&
+     grep -q '^Final result' $b/lvs/inv_1/cell.report && sed -i '/^Final result/,$d' $b/lvs/inv_1/cell.report &&
+     { make BUILD=$b $b/lvs/inv_1/signed; status=$?; ls $b/lvs/inv_1/signed* 2>/dev/null && exit 0; exit $status; }}
 # A variant compared with its base without the cell's own set-up (the kit's
 # alone): netgen flattens the two as unmatched subcells, and the gate
 # refuses the report for want of the pair.
