@@ -284,9 +284,12 @@ widened without a line, to set the distance of the end lines beside it).
 A node whose nfet and pfet contacts stand in different columns is joined
 over its strip in met1 on each side. Internal nodes carry
 labels with the schematic's names, so that extracted nets match across
-variants; the extraction (`extract unique notopports`) keeps two parts of a
-net apart when only their labels' name joins them, so that an open between
-them fails LVS and simulation.
+variants. Every extraction (`extract unique all`: LVS, the characterizer's
+and the re-simulation's) keeps two parts of a net apart when only their
+labels' name joins them, the cell's ports too: an inner node cut in two gets
+a second name (`abar_uq0`), a port cut in two a second port (`CIN_uq0`) that
+the subcircuit line does not hold. The open then fails LVS, and simulation,
+characterization and re-simulation refuse the netlist.
 
 `tclsh flow/study/bound.tcl CELL` (`make bound`) derives the area-optimal
 site count from the cell's CDL and the template's front-end rules. The
@@ -403,7 +406,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make template-check` | each cell's GDS keeps the template: boundary and areaid.standardc exactly sites x site width by row height; met1 and li1 rails across the full width at their widths, centred on y = 0 and the row height; nwell and the nsdm/psdm bands (the logic cells' or the tap's) exactly at the template's edges; each signal pin's li1 pin shape covers a li1 track crossing (one on its edge counts) |
 | `make drc-magic` | Magic DRC, style drc(full) as read back from Magic (`drc list style`), on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND): zero error tiles (`drc list count total`, the count judged) and zero boxes listed by `drc listall why`; an empty count, or one count zero while the other is not, fails |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
-| `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell (a variant against its base's subcircuit, the two equated in the cell's own copy of the set-up, and the pair required in each report) alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it |
+| `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell (a variant against its base's subcircuit, the two equated in the cell's own copy of the set-up, and the pair required in each report) alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it. `make build/lvs/<cell>/signed` is one cell's verdict, the same judgement of its three reports, written only when all three hold; each cell's characterization waits on it, so that a cell that fails LVS reaches no Liberty figure |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
