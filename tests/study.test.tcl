@@ -22,14 +22,40 @@ proc study_run {name values {expected ""}} {
 case report.study {make study}
 
 # ---- D_cell: the largest delay over arcs, the arc named, both orders ---------
-case study.dcell.first_larger [study_run first_larger {V1A=0.30 V1B=0.20} {| 0.3000 | A->SUM positive_unate cell_rise |}]
-case study.dcell.second_larger [study_run second_larger {V1A=0.20 V1B=0.30} {| 0.3000 | B->SUM negative_unate cell_rise |}]
+# The table on the synthetic Liberty, then the study's check against bench
+# logs that give each variant's worst delay and arc at 0.0171 pF (V1, V2:
+# {seconds arc}); at 0.002924 pF every entry is 0.05 ns and the table keeps
+# the first arc, A->SUM positive_unate cell_rise. With the min-for-max
+# patch the table takes the least entry, and the check refuses it.
+proc study_dcell_check {name values v1 v2} {
+    set dir $::study_scratch/dcell/$name
+    set command [study_run $name $values]
+    set arguments ""
+    foreach variant {fa_mirror_1_v1 fa_mirror_1_v2} worst [list $v1 $v2] {
+        lassign $worst seconds related sense edge
+        foreach corner {tt_025C_1v80 ss_100C_1v60} conditions {{} {TEMP=100 SUPPLY=1.6}} {
+            append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/$variant.$corner.txt $conditions"
+            append command " D1=5.0e-11 'W1=A->SUM' S1=positive_unate E1=cell_rise D2=$seconds 'W2=$related' S2=$sense E2=$edge"
+            append arguments " $corner $variant $dir/$variant.$corner.txt"
+        }
+    }
+    append command " && tclsh flow/study/check.tcl $::study_scratch/$name.md$arguments"
+    return $command
+}
+set v2_worst {4.0e-10 A->SUM positive_unate cell_rise}
+case study.dcell.first_larger [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
+case study.dcell.second_larger [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
 case fault.study.worst_min.first_larger -copy -patch study/worst_min.patch -expect fail \
-    -match {FAIL study-check: the table lacks '\| 0.3000 \| A->SUM} \
-    [study_run first_larger {V1A=0.30 V1B=0.20} {| 0.3000 | A->SUM positive_unate cell_rise |}]
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0.0600 ns, bench 0.30000 ns} \
+    [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
 case fault.study.worst_min.second_larger -copy -patch study/worst_min.patch -expect fail \
-    -match {FAIL study-check: the table lacks '\| 0.3000 \| B->SUM} \
-    [study_run second_larger {V1A=0.20 V1B=0.30} {| 0.3000 | B->SUM negative_unate cell_rise |}]
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0.0600 ns, bench 0.30000 ns} \
+    [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
+# The same patch through the gate on the tree's data: the table's least
+# arc (a CIN arc) against the bench's worst.
+case fault.study.worst_min.tree -copy -patch study/worst_min.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0\.\d+ ns, bench 0\.\d+ ns, difference 0\.\d+ > limit 0\.00050} \
+    {make study-check}
 
 # ---- the pick: fewest sites, then the lower D_cell at tt and the larger load --
 case study.pick.v1_faster [study_run v1_faster {V1A=0.30 V2A=0.40} {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1}]
@@ -70,7 +96,8 @@ case input.study.load_missing -expect fail -match {FAIL study: tt_025C_1v80: ims
 case input.study.not_a_variant -expect fail -match {FAIL study: inv_1 is not a variant} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nv.lib && tclsh flow/study/table.tcl $study_scratch/nv.md tt_025C_1v80=$study_scratch/nv.lib ss_100C_1v60=$study_scratch/nv.lib -- inv_1"
 
-# ---- study-check: each D_cell within max(5 %, 2 ps) of the bench --------------
+# ---- study-check: each D_cell, its arc, and each difference between the ------
+# ---- variants of a base within study_check_abs_time (0.5 ps) of the bench -----
 case gate.study.check {make study-check}
 
 # A table and the two corners' bench outputs filled with the given values;
@@ -87,32 +114,49 @@ proc study_check_case {name expect match table_values {tt_values {}} {ss_values 
         case study.check.$name -expect fail -match $match $command
     }
 }
-# Limit at tt, 0.0171 pF: max(0.05 x 0.5, 0.002) = 0.025 ns; one value past it
-# on each side while the other three hold.
-set over {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table %s ns, bench 0.5000 ns, difference 0.02\d+ > limit 0.0250}
+# Limit 0.0005 ns at tt, 0.0171 pF (bench 0.5 ns): one value 0.1 ps past it
+# on each side while the other three hold, and 0.1 ps inside on each side.
+set over {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table %s ns, bench 0.50000 ns, difference 0.00060 > limit 0.00050}
 study_check_case equal pass {} {}
-study_check_case rel_above fail [format $over 0.5252] {TT2=0.5252}
-study_check_case rel_below fail [format $over 0.4748] {TT2=0.4748}
-study_check_case rel_inside_above pass {} {TT2=0.5248}
-study_check_case rel_inside_below pass {} {TT2=0.4752}
-# Limit 2 ps where 5 % is less: a bench value of 0.03 ns at ss, 0.002924 pF.
-set abs_over {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: table %s ns, bench 0.0300 ns, difference 0.002\d+ > limit 0.0020}
-study_check_case abs_above fail [format $abs_over 0.0321] {SS1=0.0321} {} {D1=3.0e-11}
-study_check_case abs_below fail [format $abs_over 0.0279] {SS1=0.0279} {} {D1=3.0e-11}
-study_check_case abs_inside pass {} {SS1=0.0319} {} {D1=3.0e-11}
+study_check_case abs_above fail [format $over 0.5006] {TT2=0.5006}
+study_check_case abs_below fail [format $over 0.4994] {TT2=0.4994}
+study_check_case abs_inside_above pass {} {TT2=0.5004}
+study_check_case abs_inside_below pass {} {TT2=0.4996}
 # A table that took the least arc, or half the delay, at one point.
 study_check_case min_for_max fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: table 0.1600 ns} {TT1=0.1600}
 study_check_case halved fail {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0.3500 ns} {SS2=0.3500}
+# The arc: the table names another arc than the bench's worst, each way
+# round, at one point while the other three hold.
+study_check_case arc_table_other fail \
+    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM negative_unate cell_rise', the bench's worst is 'B->SUM negative_unate cell_rise'} \
+    {'TTW2=A->SUM'}
+study_check_case arc_bench_other fail \
+    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'B->SUM negative_unate cell_rise', the bench's worst is 'A->SUM negative_unate cell_rise'} \
+    {} {'W2=A->SUM'}
+study_check_case arc_sense_other fail \
+    {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: the table names arc 'B->SUM negative_unate cell_rise', the bench's worst is 'B->SUM positive_unate cell_rise'} \
+    {} {} {S1=positive_unate}
+# The bench's worst arc read back: none printed, or two arcs for one delay.
+case study.check.arc_missing -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: the bench printed 0 arcs for its worst delay} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/am/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/am/tt.txt && sed -i '/^WORST cl1/d' $study_scratch/check/am/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/am/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/am/tt.txt"
+case study.check.arc_two -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the bench printed 2 arcs for its worst delay \(A->SUM positive_unate cell_fall, B->SUM negative_unate cell_rise\)} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/a2/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/a2/tt.txt && echo 'WORST cl2 sf1 A->SUM positive_unate cell_fall' >> $study_scratch/check/a2/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/a2/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/a2/tt.txt"
 # The bench's run read back: a tt corner run at ss conditions, fewer delays,
 # a missing D_cell line, an ngspice error.
 study_check_case ran_at_ss fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice ran at deck_temperature 100, the corner's name gives 25} {} {TEMP=100 SUPPLY=1.6}
 study_check_case fewer_delays fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: the bench printed no D_cell over 36 delays at load 0.002924 pF} {} {COUNT=35}
 case study.check.log_missing -expect fail -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice log \S+ is missing} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/lm/table.md && tclsh flow/study/check.tcl $study_scratch/check/lm/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/lm/none.txt"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/lm/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/lm/ss.txt TEMP=100 SUPPLY=1.6 D1=6.0e-10 D2=7.0e-10 && tclsh flow/study/check.tcl $study_scratch/check/lm/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/lm/none.txt ss_100C_1v60 fa_mirror_1_v1 $study_scratch/check/lm/ss.txt"
 case study.check.ngspice_error -expect fail -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice reported: Error: measure sr1} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ne/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ne/tt.txt && echo 'Error: measure sr1 failed' >> $study_scratch/check/ne/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/ne/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/ne/tt.txt"
 case study.check.table_garbled -expect fail -match {FAIL study-check table: \S+: 'x0.4' in column 'D_cell tt_025C_1v80, 0.002924 pF \(ns\)'} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/tg/table.md TT1=x0.4 && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/tg/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/tg/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/tg/tt.txt"
+# Every row of the table at every corner: a row whose ss log is not given.
+case study.check.row_unchecked -expect fail \
+    -match {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: the table's row has no bench log at this corner} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ru/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ru/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/ru/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/ru/tt.txt"
 case study.check.bench_load_changed -copy -patch study/dcell_bench_load.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench \S+ holds transition 0.1225 ns and loads 0.002924 0.0172 pF, the template's study points are 0.1225 ns and 0.002924 0.0171 pF} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bl/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bl/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bl/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bl/tt.txt"
@@ -121,6 +165,11 @@ case study.check.bench_load_changed -copy -patch study/dcell_bench_load.patch -e
 case study.check.bench_count_changed -copy -patch study/dcell_bench_count.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: bench: \S+dcell.sp composes 35 delays at cl1 and states 36} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/bc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/bc/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/bc/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/bc/tt.txt"
+# The check reads make compare's run of the bench: a variant that is no row
+# of the comparison is refused.
+case study.check.not_compared -copy -patch study/kit_no_ha.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__ha_1_v1: not a row of the comparison \(flow/compare/kit.tcl\)} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/nc/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/nc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/nc/tt.txt COUNT=12 && tclsh flow/study/check.tcl $study_scratch/check/nc/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/nc/tt.txt"
 # fa_tg_1 runs fa_mirror_1's bench (its `dcell`): a table of both adders'
 # rows, the same bench output for each, and one figure of fa_tg_1's row
 # planted wrong (twice the bench, then the least delay for the worst); the
@@ -141,12 +190,79 @@ proc study_check_tg {name expect match table_values} {
     }
 }
 study_check_tg tg_equal pass {} {}
-study_check_tg tg_doubled fail {FAIL study-check tt_025C_1v80 imsac__fa_tg_1_v1: D_cell at 0.0171 pF: table 1.0000 ns, bench 0.5000 ns} {TG2=1.0000}
-study_check_tg tg_min_for_max fail {FAIL study-check ss_100C_1v60 imsac__fa_tg_1_v1: D_cell at 0.002924 pF: table 0.2000 ns, bench 0.6000 ns} {TG3=0.2000}
+study_check_tg tg_doubled fail {FAIL study-check tt_025C_1v80 imsac__fa_tg_1_v1: D_cell at 0.0171 pF: table 1.0000 ns, bench 0.50000 ns} {TG2=1.0000}
+study_check_tg tg_min_for_max fail {FAIL study-check ss_100C_1v60 imsac__fa_tg_1_v1: D_cell at 0.002924 pF: table 0.2000 ns, bench 0.60000 ns} {TG3=0.2000}
 # The half adder's bench gathers 12 delays a load: a log over the full
 # adder's 36 is not its bench's.
 case study.check.ha_count_of_fa -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__ha_1_v1: the bench printed no D_cell over 12 delays at load 0.002924 pF} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/hc/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/hc/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/hc/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/hc/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/hc/tt.txt"
 case study.check.ha_count_own \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ho/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/ho/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ho/tt.txt COUNT=12 && tclsh flow/study/check.tcl $study_scratch/check/ho/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/ho/tt.txt"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/ho/table.md && sed -i 's/imsac__fa_mirror_1_v1/imsac__ha_1_v1/' $study_scratch/check/ho/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ho/tt.txt COUNT=12 && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/ho/ss.txt COUNT=12 TEMP=100 SUPPLY=1.6 D1=6.0e-10 D2=7.0e-10 && tclsh flow/study/check.tcl $study_scratch/check/ho/table.md tt_025C_1v80 ha_1_v1 $study_scratch/check/ho/tt.txt ss_100C_1v60 ha_1_v1 $study_scratch/check/ho/ss.txt"
+
+# ---- the two variants of one base: D(v1) - D(v2), table against bench ------
+# tests/cases/study/table_pair.md.in: v2 3 ps slower than v1 at every point;
+# the bench logs say the same unless told (V1TT, V2TT, ...: fill values of
+# each variant's log at each corner).
+proc study_pair_case {name expect match table_values {logs {}}} {
+    set dir $::study_scratch/pair/$name
+    set command "tclsh tests/cases/char/fill.tcl tests/cases/study/table_pair.md.in $dir/table.md $table_values"
+    set given [dict create \
+        V1TT {} \
+        V1SS {TEMP=100 SUPPLY=1.6 D1=6.0e-10 D2=7.0e-10} \
+        V2TT {D1=4.03e-10 D2=5.03e-10} \
+        V2SS {TEMP=100 SUPPLY=1.6 D1=6.03e-10 D2=7.03e-10}]
+    dict for {key values} $logs {
+        dict set given $key [concat [dict get $given $key] $values]
+    }
+    set arguments ""
+    foreach {key variant corner} {V1TT fa_mirror_1_v1 tt_025C_1v80 V1SS fa_mirror_1_v1 ss_100C_1v60
+                                  V2TT fa_mirror_1_v2 tt_025C_1v80 V2SS fa_mirror_1_v2 ss_100C_1v60} {
+        append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $dir/$key.txt [dict get $given $key]"
+        append arguments " $corner $variant $dir/$key.txt"
+    }
+    append command " && tclsh flow/study/check.tcl $dir/table.md$arguments"
+    if {$expect eq "pass"} {
+        case study.pair.$name $command
+    } else {
+        case study.pair.$name -expect fail -match $match $command
+    }
+}
+study_pair_case equal pass {} {}
+# Each value within 0.3 ps of the bench, the difference 0.6 ps off it (v2
+# 2.4 ps or 3.6 ps slower in the table, 3 ps in the bench): past the limit
+# on each side; 0.4 ps off on each side passes.
+set pair_over {FAIL study-check tt_025C_1v80 fa_mirror_1: D\(imsac__fa_mirror_1_v1\) - D\(imsac__fa_mirror_1_v2\) at 0.0171 pF: table %s ns, bench -0.00300 ns, difference 0.00060 > limit 0.00050}
+study_pair_case difference_above fail [format $pair_over -0.0024] {A2=0.5003 B2=0.5027}
+study_pair_case difference_below fail [format $pair_over -0.0036] {A2=0.4997 B2=0.5033}
+study_pair_case difference_inside_above pass {} {A2=0.5002 B2=0.5028}
+study_pair_case difference_inside_below pass {} {A2=0.4998 B2=0.5032}
+# The sign: table and bench 0.4 ps apart on the difference, each value
+# within 0.2 ps, but of opposite signs, each way round.
+study_pair_case sign_table_v2_faster fail \
+    {FAIL study-check tt_025C_1v80 fa_mirror_1: D\(imsac__fa_mirror_1_v1\) - D\(imsac__fa_mirror_1_v2\) at 0.0171 pF: table \+0.0002 ns, bench -0.00020 ns: the signs differ} \
+    {A2=0.5002 B2=0.5000} {V2TT {D2=5.002e-10}}
+study_pair_case sign_table_v1_faster fail \
+    {FAIL study-check tt_025C_1v80 fa_mirror_1: D\(imsac__fa_mirror_1_v1\) - D\(imsac__fa_mirror_1_v2\) at 0.0171 pF: table -0.0002 ns, bench \+0.00020 ns: the signs differ} \
+    {A2=0.5000 B2=0.5002} {V1TT {D2=5.002e-10} V2TT {D2=5.0e-10}}
+# The two rows swapped (the pick reversed): each value 3 ps off, and the
+# difference of the other sign.
+study_pair_case swapped fail \
+    {FAIL study-check tt_025C_1v80 fa_mirror_1: D\(imsac__fa_mirror_1_v1\) - D\(imsac__fa_mirror_1_v2\) at 0.0171 pF: table \+0.0030 ns, bench -0.00300 ns, difference 0.00600 > limit 0.00050} \
+    {A1=0.4030 A2=0.5030 A3=0.6030 A4=0.7030 B1=0.4000 B2=0.5000 B3=0.6000 B4=0.7000}
+# One variant at one corner off (v2 at ss, 0.002924 pF, 1.1 ps) while the
+# other variant and corner hold.
+study_pair_case one_variant_corner fail \
+    {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v2: D_cell at 0.002924 pF: table 0.6041 ns, bench 0.60300 ns, difference 0.00110 > limit 0.00050} \
+    {B3=0.6041}
+
+# ---- planted in the study's path, through the gate on the tree's data --------
+# fa_mirror_1_v1's B->SUM negative_unate cell_rise halved at tt in the
+# table (the next arc is 3.5 % below it), and fa_mirror_1_v1 and v2's
+# D_cell rows swapped (the pick reversed).
+case fault.study.halved_b_sum_tt -copy -patch study/halved_b_sum_tt.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0\.\d+ ns, bench 0\.\d+ ns, difference 0\.\d+ > limit 0\.00050} \
+    {make study-check}
+case fault.study.rows_swapped -copy -patch study/rows_swapped.patch -expect fail \
+    -match {FAIL study-check tt_025C_1v80 fa_mirror_1: D\(imsac__fa_mirror_1_v1\) - D\(imsac__fa_mirror_1_v2\) at 0.0171 pF: table \+0\.\d+ ns, bench -0\.\d+ ns, difference 0\.\d+ > limit 0\.00050} \
+    {make study-check}

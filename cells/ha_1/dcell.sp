@@ -1,10 +1,12 @@
 * D_cell bench for the study table: every arc of a half adder (ports A B
 * VGND VNB VPB VPWR COUT SUM), hand-written for the study's check (make
-* study-check); it shares no code with the characterizer or the study
-* table. The study substitutes the variant's name for @CELL@;
-* char/resim_deck.tcl prepends the corner's header (.lib, .temp, .param
-* supply from the corner's name, .include of the re-simulation's own
-* extraction).
+* study-check) and the comparison with the kit (make compare); it shares
+* no code with the characterizer or the study table. make compare runs it
+* once per cell and corner: flow/compare/deck.tcl substitutes for @CELL@ a
+* wrapper that connects the cell's ports by name, char/resim_deck.tcl
+* prepends the corner's header (.lib, .temp, .param supply from the
+* corner's name, .include of the re-simulation's own extraction); the
+* study's check reads that run's log.
 *
 * D_cell is the largest delay of any output edge that any input edge causes,
 * at input transition 0.1225 ns (a 20-80 % time, so the ramp takes
@@ -13,7 +15,8 @@
 * again so that a wrong template value cannot reach both. Each input in
 * turn rises at 2 ns and falls at 12 ns with the other held in each of its
 * two states; SUM switches on every edge, COUT where the held input is 1:
-* 12 delays a load. ngspice's vecmax takes the largest of the delays.
+* 12 delays a load. ngspice's vecmax takes the largest of the delays, and
+* each delay equal to it prints its arc (a WORST line).
 .param tr=0.1225n cl1=2.924f cl2=17.1f
 VDD vdd 0 {supply}
 
@@ -80,6 +83,45 @@ meas tran cf4 trig v(in4) val=$&half fall=1 targ v(cout4) val=$&half cross=2
 compose delays1 values $&sr1 $&sf1 $&sr2 $&cr2 $&sf2 $&cf2 $&sr3 $&sf3 $&sr4 $&cr4 $&sf4 $&cf4
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 12 delays"
+* The arc of D_cell: each delay that equals it, both as compose took them
+* (the $& text of each value), prints its arc as the Liberty names it
+* (related pin->output, timing_sense, output edge).
+if $&sr1 = $&dcell1
+  echo "WORST cl1 sr1 A->SUM positive_unate cell_rise"
+end
+if $&sf1 = $&dcell1
+  echo "WORST cl1 sf1 A->SUM positive_unate cell_fall"
+end
+if $&sr2 = $&dcell1
+  echo "WORST cl1 sr2 A->SUM negative_unate cell_fall"
+end
+if $&cr2 = $&dcell1
+  echo "WORST cl1 cr2 A->COUT positive_unate cell_rise"
+end
+if $&sf2 = $&dcell1
+  echo "WORST cl1 sf2 A->SUM negative_unate cell_rise"
+end
+if $&cf2 = $&dcell1
+  echo "WORST cl1 cf2 A->COUT positive_unate cell_fall"
+end
+if $&sr3 = $&dcell1
+  echo "WORST cl1 sr3 B->SUM positive_unate cell_rise"
+end
+if $&sf3 = $&dcell1
+  echo "WORST cl1 sf3 B->SUM positive_unate cell_fall"
+end
+if $&sr4 = $&dcell1
+  echo "WORST cl1 sr4 B->SUM negative_unate cell_fall"
+end
+if $&cr4 = $&dcell1
+  echo "WORST cl1 cr4 B->COUT positive_unate cell_rise"
+end
+if $&sf4 = $&dcell1
+  echo "WORST cl1 sf4 B->SUM negative_unate cell_rise"
+end
+if $&cf4 = $&dcell1
+  echo "WORST cl1 cf4 B->COUT positive_unate cell_fall"
+end
 meas tran sr5 trig v(in5) val=$&half rise=1 targ v(sum5) val=$&half cross=1
 meas tran sf5 trig v(in5) val=$&half fall=1 targ v(sum5) val=$&half cross=2
 meas tran sr6 trig v(in6) val=$&half rise=1 targ v(sum6) val=$&half cross=1
@@ -95,6 +137,42 @@ meas tran cf8 trig v(in8) val=$&half fall=1 targ v(cout8) val=$&half cross=2
 compose delays2 values $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&sf7 $&sr8 $&cr8 $&sf8 $&cf8
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 12 delays"
+if $&sr5 = $&dcell2
+  echo "WORST cl2 sr5 A->SUM positive_unate cell_rise"
+end
+if $&sf5 = $&dcell2
+  echo "WORST cl2 sf5 A->SUM positive_unate cell_fall"
+end
+if $&sr6 = $&dcell2
+  echo "WORST cl2 sr6 A->SUM negative_unate cell_fall"
+end
+if $&cr6 = $&dcell2
+  echo "WORST cl2 cr6 A->COUT positive_unate cell_rise"
+end
+if $&sf6 = $&dcell2
+  echo "WORST cl2 sf6 A->SUM negative_unate cell_rise"
+end
+if $&cf6 = $&dcell2
+  echo "WORST cl2 cf6 A->COUT positive_unate cell_fall"
+end
+if $&sr7 = $&dcell2
+  echo "WORST cl2 sr7 B->SUM positive_unate cell_rise"
+end
+if $&sf7 = $&dcell2
+  echo "WORST cl2 sf7 B->SUM positive_unate cell_fall"
+end
+if $&sr8 = $&dcell2
+  echo "WORST cl2 sr8 B->SUM negative_unate cell_fall"
+end
+if $&cr8 = $&dcell2
+  echo "WORST cl2 cr8 B->COUT positive_unate cell_rise"
+end
+if $&sf8 = $&dcell2
+  echo "WORST cl2 sf8 B->SUM negative_unate cell_rise"
+end
+if $&cf8 = $&dcell2
+  echo "WORST cl2 cf8 B->COUT positive_unate cell_fall"
+end
 * For the comparison with the kit (make compare), which substitutes for
 * @CELL@ a wrapper that connects the cell's ports by name:
 * ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the

@@ -10,7 +10,7 @@
 * study's two loads, 2.924 fF and 17.1 fF (the template's
 * study_input_transition and study_output_loads, written here again so
 * that a wrong template value cannot reach both). A rises at 2 ns and
-* falls at 12 ns.
+* falls at 12 ns. The delay equal to D_cell prints its arc (a WORST line).
 * ENERGY: the energy drawn from VDD (every instance's VPWR) from 1.5 ns to
 * 24 ns, over the 4 output transitions of the two instances.
 * CIN: the larger charge drawn from an input source over its rising edge
@@ -37,11 +37,26 @@ meas tran yr1 trig v(in1) val=$&half fall=1 targ v(y1) val=$&half rise=1
 compose delays1 values $&yf1 $&yr1
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 2 delays"
+* The arc of D_cell: each delay that equals it, both as compose took them
+* (the $& text of each value), prints its arc as the Liberty names it
+* (related pin->output, timing_sense, output edge).
+if $&yf1 = $&dcell1
+  echo "WORST cl1 yf1 A->Y negative_unate cell_fall"
+end
+if $&yr1 = $&dcell1
+  echo "WORST cl1 yr1 A->Y negative_unate cell_rise"
+end
 meas tran yf2 trig v(in2) val=$&half rise=1 targ v(y2) val=$&half fall=1
 meas tran yr2 trig v(in2) val=$&half fall=1 targ v(y2) val=$&half rise=1
 compose delays2 values $&yf2 $&yr2
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 2 delays"
+if $&yf2 = $&dcell2
+  echo "WORST cl2 yf2 A->Y negative_unate cell_fall"
+end
+if $&yr2 = $&dcell2
+  echo "WORST cl2 yr2 A->Y negative_unate cell_rise"
+end
 meas tran qdd integ i(VDD) from=1.5n to=24n
 let energy = -v(deck_supply)[0] * qdd / 4
 echo "ENERGY $&energy per output transition over 4"

@@ -21,26 +21,33 @@ study: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
 bound:
 	@for c in $(STUDY_BASES); do tclsh flow/study/bound.tcl $$c || exit 1; done
 
-# study-check  each D_cell of the table against the hand-written D_cell bench
-#              that the variant's base names (cells/<dcell>/dcell.sp), run
-#              on the re-simulation's own extraction at each corner
-define STUDY_CHECK_RUN
-$(BUILD)/study/check/$(1)/$(2).log: $(BUILD)/resim/extract/imsac__$(2).spice cells/$(shell tclsh flow/cells.tcl dcell $(2))/dcell.sp \
-        char/resim_deck.tcl char/corner_name.tcl
-	mkdir -p $(BUILD)/study/check/$(1)
-	sed 's/@CELL@/imsac__$(2)/' cells/$(shell tclsh flow/cells.tcl dcell $(2))/dcell.sp > $(BUILD)/study/check/$(1)/$(2).bench.sp
-	tclsh char/resim_deck.tcl $(1) $$< $(BUILD)/study/check/$(1)/$(2).bench.sp $(BUILD)/study/check/$(1)/$(2).sp
-	@echo "ngspice -b $(BUILD)/study/check/$(1)/$(2).sp"
-	@(cd $(BUILD)/study/check/$(1) && timeout 900 ngspice -b $(2).sp) >$$@.run 2>&1 \
-	    || { echo "FAIL study-check $(1) imsac__$(2): ngspice failed (log $$@.run)"; exit 1; }
-	mv $$@.run $$@
-endef
-$(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(eval $(call STUDY_CHECK_RUN,$(k),$(v)))))
+# study-check  each D_cell of the table, the arc that sets it, and the
+#              difference between the variants of each base, against the
+#              hand-written D_cell bench that the variant's base names
+#              (cells/<dcell>/dcell.sp), within study_check_abs_time. The
+#              bench runs once per variant and corner: the check reads
+#              make compare's run of it (flow/compare/deck.tcl around the
+#              bench, on the re-simulation's own extraction), which covers
+#              every variant (flow/compare/kit.tcl). The table is the
+#              study's, tabulated again without the pick's verdict
+#              (-table-only), so that a wrong pick, which make study
+#              fails, does not keep study-check from judging the figures.
+#   study-check is independent of the characterizer's code and of its
+#   extraction (build/pex, flow/magic/extract.tcl); it shares with compare
+#   the bench, the deck (flow/compare/deck.tcl, char/resim_deck.tcl), the
+#   ngspice run and its log. compare-check is independent of that bench,
+#   deck and run: it runs its own bench (flow/compare/check_bench.tcl).
+#   All three share the re-simulation's extraction (char/resim_extract.tcl),
+#   the kit's models and the corner's conditions (char/corner_name.tcl).
+STUDY_CHECK_LOGS := $(foreach k,$(CORNERS),$(foreach v,$(filter $(COMPARE_IMSAC),$(foreach v,$(VARIANTS),imsac__$(v))),$(BUILD)/compare/$(k)/$(v).log))
 
 .PHONY: study-check
-study-check: study flow/study/check.tcl flow/check/ngspice_log.tcl $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(BUILD)/study/check/$(k)/$(v).log))
-	tclsh flow/study/check.tcl $(BUILD)/study/table.md \
-	    $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(k) $(v) $(BUILD)/study/check/$(k)/$(v).log))
+study-check: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl flow/study/check.tcl flow/check/ngspice_log.tcl \
+        $(STUDY_CHECK_LOGS)
+	tclsh flow/study/table.tcl -table-only $(BUILD)/study/check/table.md \
+	    $(foreach k,$(CORNERS),$(k)=$(BUILD)/study/lib/imsac__$(k).lib) -- $(VARIANTS)
+	tclsh flow/study/check.tcl $(BUILD)/study/check/table.md \
+	    $(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(k) $(v) $(BUILD)/compare/$(k)/imsac__$(v).log))
 
 # study-compare  the study table with the comparison columns (issue 7, item
 #                6): each variant's figures over its kit counterparts', from

@@ -1,18 +1,26 @@
 # The study table's D_cell against an independent simulation: each variant's
-# hand-written D_cell bench (cells/<base>/dcell.sp) on the re-simulation's
-# own extraction, with the corner's conditions read from its name
-# (char/resim_deck.tcl), run in ngspice; ngspice takes the largest delay.
-# Each D_cell of the table must lie within the re-simulation tolerance
-# (the larger of resim_rel of the bench's value and resim_abs_time) of it.
-# The bench's input transition and loads must be the template's study
-# points, and ngspice's temperature and supply those of the corner's name;
-# the log must give D_cell over as many delays as the bench gathers at each
-# load (its own count: 36 for a full adder, 12 for a half adder).
+# hand-written D_cell bench (cells/<dcell>/dcell.sp), as make compare ran it
+# on the re-simulation's own extraction at each corner (its log, read here;
+# flow/compare/deck.tcl and char/resim_deck.tcl wrote the deck). ngspice
+# takes the largest delay and prints the arc that gives it.
+# The limit is study_check_abs_time (ns), small enough to decide the study's
+# pick:
+# - each D_cell of the table lies within it of the bench's;
+# - the arc the table names as setting D_cell is the bench's worst arc;
+# - for the variants of one base, taken in pairs, the difference
+#   D(first) - D(second) in the table lies within it of the bench's, with
+#   the same sign (the pick takes the lower D_cell).
+# Every row of the table is checked at every corner of the template. The
+# bench's input transition and loads must be the template's study points,
+# and ngspice's temperature and supply those of the corner's name; the log
+# must give D_cell over as many delays as the bench gathers at each load
+# (its own count: 36 for a full adder, 12 for a half adder).
 #
 # usage: tclsh flow/study/check.tcl TABLE CORNER VARIANT LOG ?CORNER VARIANT LOG ...?
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
+source [file join $here .. compare kit.tcl]
 source [file join $here .. check ngspice_log.tcl]
 source [file join $here .. .. char corner_name.tcl]
 package require fileutil
@@ -27,11 +35,13 @@ proc study_check::fail {message} {
     set failed 1
 }
 
-# D_cell columns of the table: dict variant -> corner -> load -> value.
+# D_cell columns of the table and the arc column after each: dict variant ->
+# corner -> load -> {value arc}, and the variants in the table's order.
 proc study_check::table {path} {
     set text [fileutil::cat $path]
     set columns {}
     set values [dict create]
+    set order {}
     foreach line [split $text \n] {
         if {![string match "|*" $line]} continue
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
@@ -40,19 +50,23 @@ proc study_check::table {path} {
             continue
         }
         if {$columns eq "" || [string match ---* [lindex $cells 0]]} continue
-        foreach cell $cells column $columns {
+        lappend order [lindex $cells 0]
+        foreach cell $cells column $columns arc [lrange $cells 1 end] arc_column [lrange $columns 1 end] {
             if {[regexp {^D_cell (\S+), (\S+) pF \(ns\)$} $column -> corner load]} {
                 if {![string is double -strict $cell]} {
                     error "$path: '$cell' in column '$column' of [lindex $cells 0] is not a number"
                 }
-                dict set values [lindex $cells 0] $corner $load $cell
+                if {$arc_column ne "arc" || $arc eq ""} {
+                    error "$path: no arc after column '$column' of [lindex $cells 0]"
+                }
+                dict set values [lindex $cells 0] $corner $load [list $cell $arc]
             }
         }
     }
     if {[dict size $values] == 0} {
         error "$path holds no D_cell row"
     }
-    return $values
+    return [list $values $order]
 }
 
 # The bench's study points: its .param line (ns and pF).
@@ -86,6 +100,26 @@ proc study_check::bench_delays {path} {
     return $counts
 }
 
+# The bench's worst arc at load K from its log: the arcs of its WORST lines
+# (each delay equal to D_cell prints one); one arc, or an error.
+proc study_check::worst_arc {text k} {
+    set lines [regexp -all -inline -line "^WORST cl$k\\M.*$" $text]
+    set arcs [lsort -unique [lmap line $lines {
+        if {![regexp {^WORST cl\d \S+ (\S+->\S+ \S+ cell_(?:rise|fall))\s*$} $line -> arc]} {
+            error "the bench printed '$line', not 'WORST clK NAME RELATED->OUTPUT SENSE cell_rise|cell_fall'"
+        }
+        set arc
+    }]]
+    if {[llength $arcs] != 1} {
+        error "the bench printed [llength $arcs] arcs for its worst delay ([join $arcs {, }])"
+    }
+    return [lindex $arcs 0]
+}
+
+proc study_check::sign {x} {
+    expr {$x > 0 ? 1 : ($x < 0 ? -1 : 0)}
+}
+
 proc study_check::main {argv} {
     variable failed
     if {[llength $argv] < 4 || ([llength $argv] - 1) % 3 != 0} {
@@ -93,11 +127,28 @@ proc study_check::main {argv} {
         exit 2
     }
     set table_path [lindex $argv 0]
-    if {[catch {table $table_path} table]} {
-        fail "table: $table"
+    if {[catch {table $table_path} result]} {
+        fail "table: $result"
         exit 1
     }
+    lassign $result table order
     set loads [template::get study_output_loads]
+    set limit [template::get study_check_abs_time]
+    set compared [lmap name [concat {*}[lmap base [compare_kit::bases] {compare_kit::imsac_cells $base}]] {string cat imsac__ $name}]
+    set given [dict create]
+    foreach {corner variant log} [lrange $argv 1 end] {
+        dict set given imsac__$variant $corner 1
+    }
+    foreach row $order {
+        foreach corner [template::get corners] {
+            if {![dict exists $given $row $corner]} {
+                fail "$corner $row: the table's row has no bench log at this corner"
+            }
+        }
+    }
+    # D_cell of the table and of the bench, each read: dict variant ->
+    # corner -> load -> {table bench} (ns).
+    set read [dict create]
     set checked 0
     foreach {corner variant log} [lrange $argv 1 end] {
         set where "$corner imsac__$variant"
@@ -105,19 +156,23 @@ proc study_check::main {argv} {
             fail "$where: $cell"
             continue
         }
-        set bench [file join $cells::root cells [dict get $cell dcell] dcell.sp]
-        if {[catch {bench_points $bench} points]} {
+        if {"imsac__$variant" ni $compared} {
+            fail "$where: not a row of the comparison (flow/compare/kit.tcl), whose run of the D_cell bench this check reads"
+            continue
+        }
+        set bench_path [file join $cells::root cells [dict get $cell dcell] dcell.sp]
+        if {[catch {bench_points $bench_path} points]} {
             fail "$where: bench: $points"
             continue
         }
         lassign $points tr cl1 cl2
-        if {[catch {bench_delays $bench} counts]} {
+        if {[catch {bench_delays $bench_path} counts]} {
             fail "$where: bench: $counts"
             continue
         }
         if {abs($tr - [template::get study_input_transition]) > 1e-9
                 || [llength $loads] != 2 || abs($cl1 - [lindex $loads 0]) > 1e-9 || abs($cl2 - [lindex $loads 1]) > 1e-9} {
-            fail "$where: bench $bench holds transition $tr ns and loads $cl1 $cl2 pF, the template's study points are [template::get study_input_transition] ns and $loads pF"
+            fail "$where: bench $bench_path holds transition $tr ns and loads $cl1 $cl2 pF, the template's study points are [template::get study_input_transition] ns and $loads pF"
             continue
         }
         if {[catch {corner_name::parse $corner} conditions]} {
@@ -134,12 +189,14 @@ proc study_check::main {argv} {
             fail "$where: ngspice reported: [lindex $problems 0]"
             continue
         }
+        set ran 1
         foreach {name expected} [list deck_temperature [dict get $conditions temperature] deck_supply [dict get $conditions supply]] {
             if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || abs($value - $expected) > 1e-6 * max(1.0, abs($expected))} {
                 fail "$where: ngspice ran at $name [expr {[info exists value] ? $value : "(not read)"}], the corner's name gives $expected"
-                continue
+                set ran 0
             }
         }
+        if {!$ran} continue
         if {![dict exists $table imsac__$variant $corner]} {
             fail "$where: the table has no D_cell of imsac__$variant at $corner"
             continue
@@ -149,26 +206,71 @@ proc study_check::main {argv} {
                 fail "$where: the bench printed no D_cell over $count delays at load $load pF"
                 continue
             }
+            if {[catch {worst_arc $text $k} bench_arc]} {
+                fail "$where: D_cell at $load pF: $bench_arc"
+                continue
+            }
             set bench_value [expr {$seconds * 1e9}]
             set load_key [lsearch -inline -real [dict keys [dict get $table imsac__$variant $corner]] $load]
             if {$load_key eq ""} {
                 fail "$where: the table has no D_cell at $load pF"
                 continue
             }
-            set table_value [dict get $table imsac__$variant $corner $load_key]
-            set limit [expr {max([template::get resim_rel] * $bench_value, [template::get resim_abs_time])}]
+            lassign [dict get $table imsac__$variant $corner $load_key] table_value table_arc
+            dict set read imsac__$variant $corner $load [list $table_value $bench_value]
             set difference [expr {abs($table_value - $bench_value)}]
+            set held 1
             if {$difference > $limit} {
-                fail [format "%s: D_cell at %s pF: table %.4f ns, bench %.4f ns, difference %.4f > limit %.4f" \
+                fail [format "%s: D_cell at %s pF: table %.4f ns, bench %.5f ns, difference %.5f > limit %.5f" \
                     $where $load $table_value $bench_value $difference $limit]
-            } else {
-                puts [format "ok   study-check %s: D_cell at %s pF: table %.4f ns, bench %.4f ns" $where $load $table_value $bench_value]
+                set held 0
+            }
+            if {[catch {worst_arc $text $k} bench_arc]} {
+                fail "$where: D_cell at $load pF: $bench_arc"
+                set held 0
+            } elseif {$table_arc ne $bench_arc} {
+                fail "$where: D_cell at $load pF: the table names arc '$table_arc', the bench's worst is '$bench_arc'"
+                set held 0
+            }
+            if {$held} {
+                puts [format "ok   study-check %s: D_cell at %s pF: table %.4f ns, bench %.5f ns, arc %s" $where $load $table_value $bench_value $bench_arc]
                 incr checked
             }
         }
     }
+    # Each pair of variants of one base, in the table's order, at each
+    # corner and load where both were read.
+    set pairs 0
+    foreach first $order {
+        foreach second [lrange $order [expr {[lsearch -exact $order $first] + 1}] end] {
+            set bases [lmap row [list $first $second] {
+                if {[catch {cells::definition [regsub {^imsac__} $row {}]} definition]} { set definition {} }
+                expr {[dict exists $definition variant_of] ? [dict get $definition variant_of] : ""}
+            }]
+            if {[lindex $bases 0] eq "" || [lindex $bases 0] ne [lindex $bases 1]} continue
+            foreach corner [template::get corners] {
+                foreach load $loads {
+                    if {![dict exists $read $first $corner $load] || ![dict exists $read $second $corner $load]} continue
+                    lassign [dict get $read $first $corner $load] table_first bench_first
+                    lassign [dict get $read $second $corner $load] table_second bench_second
+                    set table_difference [expr {$table_first - $table_second}]
+                    set bench_difference [expr {$bench_first - $bench_second}]
+                    set what [format "%s %s: D(%s) - D(%s) at %s pF: table %+.4f ns, bench %+.5f ns" \
+                        $corner [lindex $bases 0] $first $second $load $table_difference $bench_difference]
+                    if {abs($table_difference - $bench_difference) > $limit} {
+                        fail [format "%s, difference %.5f > limit %.5f" $what [expr {abs($table_difference - $bench_difference)}] $limit]
+                    } elseif {[sign $table_difference] != [sign $bench_difference]} {
+                        fail "$what: the signs differ"
+                    } else {
+                        puts "ok   study-check $what"
+                        incr pairs
+                    }
+                }
+            }
+        }
+    }
     if {$failed} { exit 1 }
-    puts "PASS study-check: $checked D_cell values within tolerance of the bench"
+    puts [format "PASS study-check: %d D_cell values and their arcs, %d differences between variants, within %.5f ns of the bench" $checked $pairs $limit]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -12,8 +12,11 @@
 # comparison columns: the variant's area, D_cell at each corner and the
 # larger load, and energy per output transition, each over its kit
 # counterparts' (issue 7, item 6), read from the comparison table.
+# With -table-only (make study-check, which judges the table's figures
+# apart from the pick), a pick that the base's `layout` does not name is
+# stated in its pick line, not failed: make study judges the pick.
 #
-# usage: tclsh flow/study/table.tcl ?-compare TABLE? OUT CORNER=LIBERTY ... -- VARIANT ...
+# usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ...
 #   prints the table and writes it to OUT (Markdown); a variant over its
 #   bound prints a MISS line and stays in the table; exits 1 on a FAIL.
 set here [file dirname [info script]]
@@ -134,13 +137,19 @@ proc study::comparison {path variants} {
 
 proc study::main {argv} {
     set comparison ""
-    if {[lindex $argv 0] eq "-compare"} {
-        set comparison [lindex $argv 1]
-        set argv [lrange $argv 2 end]
+    set table_only 0
+    while {[lindex $argv 0] in {-compare -table-only}} {
+        if {[lindex $argv 0] eq "-compare"} {
+            set comparison [lindex $argv 1]
+            set argv [lrange $argv 2 end]
+        } else {
+            set table_only 1
+            set argv [lrange $argv 1 end]
+        }
     }
     set split [lsearch -exact $argv --]
     if {[llength $argv] < 3 || $split < 1} {
-        puts stderr "usage: tclsh flow/study/table.tcl ?-compare TABLE? OUT CORNER=LIBERTY ... -- VARIANT ..."
+        puts stderr "usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ..."
         exit 2
     }
     set out [lindex $argv 0]
@@ -240,6 +249,8 @@ proc study::main {argv} {
         set reason "fewest sites ([dict get $chosen sites]), then lower D_cell at [lindex [template::get corners] 0] and [lindex $loads end] pF"
         if {$named eq [dict get $chosen folder]} {
             lappend lines "pick imsac__$base: [dict get $chosen name] ($reason); cells/$base/cell.tcl names it"
+        } elseif {$table_only} {
+            lappend lines "pick imsac__$base: [dict get $chosen name] ($reason); cells/$base/cell.tcl names $named (make study judges the pick)"
         } else {
             lappend lines "FAIL study: imsac__$base is drawn as $named, but the pick is [dict get $chosen folder] ($reason)"
             set failed 1
@@ -252,7 +263,11 @@ proc study::main {argv} {
     puts -nonewline $f $text
     close $f
     if {$failed} { exit 1 }
-    puts "PASS study: [llength $rows] variants tabulated, $misses over their area-optimal site count (listed)"
+    if {$table_only} {
+        puts "study: [llength $rows] variants tabulated, the pick not judged (-table-only)"
+    } else {
+        puts "PASS study: [llength $rows] variants tabulated, $misses over their area-optimal site count (listed)"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -5,6 +5,6 @@ set f [open $path]
 set output [read $f]
 close $f
 if {[string first $text $output] < 0} {
-    puts "FAIL study-check: the table lacks '$text'"
+    puts "FAIL expect.tcl: the output lacks '$text'"
     exit 1
 }
