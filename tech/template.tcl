@@ -268,12 +268,11 @@ template::set_values \
     study_output_loads     {0.002924 0.0171}
 # The study's check (make study-check) holds each D_cell of the table, and
 # each difference between two variants of one base, to the D_cell bench
-# within study_check_abs_time (ns). Picks between variants of equal sites
-# rest on 2.3 to 5 ps at tt (0.9 ps at ss, fa_tg_1); a check that must
-# decide a pick resting on 2 ps must resolve well under it. 0.5 ps is a
-# fifth of the smallest difference that decides a pick (2.5 ps) and five
-# times the table's rounding (0.1 ps on a difference of two rounded values);
-# the bench agreed with the table within 0.2 ps in every value.
+# within study_check_abs_time (ns). The picks between variants of equal
+# sites rest on 2.5 to 2.6 ps (tt, 0.0171 pF), and a check that is to decide
+# a pick resting on 2 ps must resolve well under 2 ps: 0.5 ps is a fifth of
+# the smallest of them. The table rounds to 0.1 ps; the bench agreed with it
+# within 0.09 ps on each value and 0.1 ps on each difference.
 template::set_values \
     study_check_abs_time   0.0005
 
