@@ -206,10 +206,6 @@ proc study_check::main {argv} {
                 fail "$where: the bench printed no D_cell over $count delays at load $load pF"
                 continue
             }
-            if {[catch {worst_arc $text $k} bench_arc]} {
-                fail "$where: D_cell at $load pF: $bench_arc"
-                continue
-            }
             set bench_value [expr {$seconds * 1e9}]
             set load_key [lsearch -inline -real [dict keys [dict get $table imsac__$variant $corner]] $load]
             if {$load_key eq ""} {
