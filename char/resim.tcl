@@ -28,13 +28,17 @@
 #
 # The bench names its arcs in comments "* arc K: RELATED -> PIN", followed,
 # for a cell of more than one input, by ", side states S1, S2, ..." (each a
-# Liberty `when` over the other inputs), and reports, in SI units, with
-# .meas (ngspice prints the names in lower case):
+# Liberty `when` over the other inputs) and, optionally, by "; points N,
+# M, ..." (the index points the arc runs; without it, every point the bench
+# gives). A comment line "* arc K:" that does not read so is refused, and
+# so is a point the bench does not give or a point no arc runs. The bench
+# reports, in SI units, with .meas (ngspice prints the names in lower
+# case):
 #   pointN_transition, pointN_load for each index point N = 1, 2, ...
 #   arcK_cell_rise_N, arcK_cell_fall_N, arcK_rise_transition_N,
-#     arcK_fall_transition_N: the largest over the arc's side states (the
-#     rule of the Liberty's timing groups), so that the bench compares with
-#     the table whichever state the table took
+#     arcK_fall_transition_N for each point N the arc runs: the largest over
+#     the arc's side states (the rule of the Liberty's timing groups), so
+#     that the bench compares with the table whichever state the table took
 #   rise_power_RELATED_PIN_1, fall_power_RELATED_PIN_1 for each related
 #     pin and output of its arcs: the internal energy at point 1 as the
 #     Liberty header defines it (mean over the side states that switch PIN)
@@ -269,9 +273,26 @@ proc resim::check {corner liberty name bench log} {
     if {[lindex $points 0] != 1} {
         error "the bench gave no point1_transition"
     }
+    # The points each arc runs: those it names, each one the bench gives,
+    # or every point; each point the bench gives is run by some arc.
+    set run {}
+    foreach arc $arcs {
+        lassign $arc k related pin sides arc_points
+        foreach point $arc_points {
+            if {$point ni $points} {
+                error "the bench's arc $k ($related->$pin) names point $point, which the bench does not give (points [join $points {, }])"
+            }
+        }
+        lappend run {*}[expr {[llength $arc_points] ? $arc_points : $points}]
+    }
+    foreach point $points {
+        if {$point ni $run} {
+            error "the bench gives point $point, which no arc runs"
+        }
+    }
     set energies {}
     foreach arc $arcs {
-        lassign $arc k related pin sides
+        lassign $arc k related pin sides arc_points
         foreach port [list $related $pin] {
             if {[llength [liberty::groups $cell pin $port]] != 1} {
                 error "$liberty: $name has no pin $port"
@@ -296,7 +317,7 @@ proc resim::check {corner liberty name bench log} {
             continue
         }
         puts "  ok timing_sense $arc_name: table [join $table_senses { and }], bench $sense"
-        foreach point $points {
+        foreach point [expr {[llength $arc_points] ? $arc_points : $points}] {
             set transition [expr {[measured $values point${point}_transition] / $time_unit}]
             set load [expr {[measured $values point${point}_load] / $cap_unit}]
             set where [format "%s %s at (%.4g, %.4g)" $arc_name $sense $transition $load]
@@ -376,12 +397,18 @@ proc resim::check {corner liberty name bench log} {
 
 # The arcs a bench names, in lines "* arc K: RELATED -> PIN" and, for a cell
 # with more than one input, ", side states S1, S2, ..." (each a Liberty
-# `when` over the other inputs, e.g. !B&CIN): a list of {K RELATED PIN SIDES},
-# SIDES a list of dicts input -> 0/1 (one empty dict for a one-input cell).
+# `when` over the other inputs, e.g. !B&CIN), then optionally "; points N,
+# M, ...": a list of {K RELATED PIN SIDES POINTS}, SIDES a list of dicts
+# input -> 0/1 (one empty dict for a one-input cell), POINTS the points
+# named (empty: every point).
 proc resim::bench_arcs {bench text} {
     set arcs {}
-    foreach {-> k related pin sides} [regexp -all -inline -line \
-            {^\*\s*arc\s+(\d+):\s*(\S+)\s*->\s*([^\s,]+)\s*(?:,\s*side states\s+(.*?))?\s*$} $text] {
+    foreach line [regexp -all -inline -line {^\*\s*arc\s+\d+:.*$} $text] {
+        if {![regexp {^\*\s*arc\s+(\d+):\s*(\S+)\s*->\s*([^\s,;]+)\s*(?:,\s*side states\s+([^;]*?))?\s*(?:;\s*points\s+(\d+(?:\s*,\s*\d+)*))?\s*$} \
+                $line -> k related pin sides points]} {
+            error "$bench: cannot read the arc line '$line'"
+        }
+        set points [lmap point [split $points ,] {scan [string trim $point] %d}]
         set states {}
         if {$sides eq ""} {
             lappend states {}
@@ -396,7 +423,7 @@ proc resim::bench_arcs {bench text} {
             }
             lappend states $state
         }
-        lappend arcs [list $k $related $pin $states]
+        lappend arcs [list $k $related $pin $states $points]
     }
     if {[llength $arcs] == 0} {
         error "$bench names no arc (* arc K: RELATED -> PIN, side states ...)"

@@ -270,6 +270,33 @@ xor_case sense_missing fail {} {FAIL resim tt_025C_1v80 imsac__x2 timing_sense A
 # with B high: no state inverts A).
 xor_case wrong_states fail {Y01=0} \
     {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) runs the side states \{B\}; its static instances show positive_unate in \{!B\} and negative_unate in \{\}}
+
+# ---- the points an arc names ("; points N, M"; the XOR of above, whose
+# arc 2 runs point 1 only and has no values at point 2) --------------------
+proc points_case {name expect bench_values match} {
+    set dir resim/points_$name
+    set command "[char_fill resim_xor.lib.in $dir/table.lib] && [char_fill resim_points.log.in $dir/bench.log {*}$bench_values]"
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $::char_scratch/$dir/table.lib imsac__x2 $::char_scratch/$dir/bench.log $::char_scratch/$dir/bench.log"
+    if {$expect eq "pass"} {
+        case char.resim.points_$name $command
+    } else {
+        case char.resim.points_$name -expect fail -match $match $command
+    }
+}
+points_case agrees pass {} {}
+# The arc run at point 1 only is judged there: just past its limit, while
+# arc 1 passes at both points.
+points_case point1_above fail {N1=3.151e-10} \
+    "[xor_miss negative_unate 0.3 0.3151].*FAIL resim tt_025C_1v80 imsac__x2: 1 entries outside tolerance"
+# An arc that names a point without values there, a point the bench does
+# not give, a point no arc runs, and a garbled points list.
+points_case no_values fail {ARC2_POINTS=1,2} {FAIL resim tt_025C_1v80 imsac__x2: the bench gave no arc2_cell_rise_2}
+points_case unknown_point fail {ARC2_POINTS=1,3} \
+    {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) names point 3, which the bench does not give \(points 1, 2\)}
+points_case unused_point fail {ARC1_POINTS=1} {FAIL resim tt_025C_1v80 imsac__x2: the bench gives point 2, which no arc runs}
+points_case garbled fail {ARC2_POINTS=one} \
+    {FAIL resim tt_025C_1v80 imsac__x2: \S+bench.log: cannot read the arc line '\* arc 2: A -> Y, side states B; points one'}
+
 # The regeneration gate tells the two groups apart (by related pin and sense).
 case char.regen.senses_swapped -expect fail \
     -match {FAIL regen-lib tt: .*timing\[related_pin=A,timing_sense=positive_unate\]/cell_rise\(delay_2x2\)/values\[1\]: committed 0.3, regenerated 0.2} \
