@@ -2,20 +2,31 @@
 * gate (make resim); it shares no code with the characterizer in char/.
 * char/resim_deck.tcl prepends the header: .lib, .temp, .param supply from
 * the corner's name, .include of the gate's own extraction (resim_extract).
-* arc 1: A -> SUM, side states !B&!CIN, B&CIN
-* arc 2: A -> SUM, side states !B&CIN, B&!CIN
-* arc 3: A -> COUT, side states !B&CIN, B&!CIN
+* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5
+* arc 2: A -> SUM, side states !B&CIN, B&!CIN; points 1, 2, 3, 4, 5
+* arc 3: A -> COUT, side states !B&CIN, B&!CIN; points 1, 2, 3, 4, 5
+* arc 4: B -> SUM, side states !A&!CIN, A&CIN; points 1
+* arc 5: B -> SUM, side states !A&CIN, A&!CIN; points 1
+* arc 6: B -> COUT, side states !A&CIN, A&!CIN; points 1
+* arc 7: CIN -> SUM, side states !A&!B, A&B; points 1
+* arc 8: CIN -> SUM, side states !A&B, A&!B; points 1
+* arc 9: CIN -> COUT, side states !A&B, A&!B; points 1
 *
-* Every arc's related pin is A, run in each of its four side states
-*   s1 !B&!CIN: SUM follows A
-*   s2 !B&CIN, s3 B&!CIN: SUM inverts A, COUT follows it
-*   s4 B&CIN: SUM follows A
-* so arc 1 is SUM's positive_unate arc, arc 2 its negative_unate arc and
-* arc 3 COUT's positive_unate arc. Each arc's delay and transition is the
-* largest over the states of its arc, the rule the Liberty's timing groups
-* follow, so the bench compares with the table whichever state the table
-* took, and a table that took the best state where the worst belongs fails
-* wherever the states differ by more than the tolerance.
+* Every timing group of the cell's Liberty, each related pin run in each
+* of its four side states:
+*   A:   s1 !B&!CIN, s4 B&CIN: SUM follows A
+*        s2 !B&CIN, s3 B&!CIN: SUM inverts A, COUT follows it
+*   B:   b1 !A&!CIN, b4 A&CIN: SUM follows B
+*        b2 !A&CIN, b3 A&!CIN: SUM inverts B, COUT follows it
+*   CIN: c1 !A&!B, c4 A&B:     SUM follows CIN
+*        c2 !A&B, c3 A&!B:     SUM inverts CIN, COUT follows it
+* so arcs 1, 4 and 7 are SUM's positive_unate arcs, 2, 5 and 8 its
+* negative_unate arcs, 3, 6 and 9 COUT's positive_unate arcs. Each arc's
+* delay and transition is the largest over the states of its arc, the rule
+* the Liberty's timing groups follow, so the bench compares with the table
+* whichever state the table took, and a table that took the best state
+* where the worst belongs fails wherever the states differ by more than
+* the tolerance.
 *
 * Units are SI. Transitions are 20-80 % times, so a linear input ramp
 * takes tr/0.6 from rail to rail; delays are taken at half the supply.
@@ -23,7 +34,10 @@
 * index point: point 1, the middle of the index, where the characterizer
 * takes the input capacitance, checks every entry type; points 2 to 5, the
 * four corners of the index (both ends of each axis), check delays and
-* transitions. Both outputs carry the point's load in every instance.
+* transitions of A's arcs. B's and CIN's arcs run at point 1 only, which
+* keeps the run short: their delays, transitions, input capacitance and
+* internal energy there. Both outputs carry the point's load in every
+* instance.
 .param tr1=0.1225n cl1=7.071f
 .param tr2=0.01n cl2=0.5f
 .param tr3=1.5n cl3=0.5f
@@ -153,6 +167,58 @@ VA45 a45 0 pwl(0 0 2n 0 {2n+tr5/0.6} {supply} 12n {supply} {12n+tr5/0.6} 0)
 X45 a45 vdd45 vdd45 0 0 vdd45 vdd45 cout45 sum45 imsac__fa_mirror_1
 CC45 cout45 0 {cl5}
 CS45 sum45 0 {cl5}
+
+* Switching instances X<pin><state>1 of B and CIN, point 1 only (pin b for
+* B, c for CIN): the related pin rises at 2 ns and falls at 12 ns, a side
+* input that is high is tied to the instance's own supply.
+* b1 (!A&!CIN), point 1
+VDDb11 vddb11 0 {supply}
+Vb11 inb11 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb11 0 inb11 0 0 0 vddb11 vddb11 coutb11 sumb11 imsac__fa_mirror_1
+CCb11 coutb11 0 {cl1}
+CSb11 sumb11 0 {cl1}
+* b2 (!A&CIN), point 1
+VDDb21 vddb21 0 {supply}
+Vb21 inb21 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb21 0 inb21 vddb21 0 0 vddb21 vddb21 coutb21 sumb21 imsac__fa_mirror_1
+CCb21 coutb21 0 {cl1}
+CSb21 sumb21 0 {cl1}
+* b3 (A&!CIN), point 1
+VDDb31 vddb31 0 {supply}
+Vb31 inb31 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb31 vddb31 inb31 0 0 0 vddb31 vddb31 coutb31 sumb31 imsac__fa_mirror_1
+CCb31 coutb31 0 {cl1}
+CSb31 sumb31 0 {cl1}
+* b4 (A&CIN), point 1
+VDDb41 vddb41 0 {supply}
+Vb41 inb41 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb41 vddb41 inb41 vddb41 0 0 vddb41 vddb41 coutb41 sumb41 imsac__fa_mirror_1
+CCb41 coutb41 0 {cl1}
+CSb41 sumb41 0 {cl1}
+* c1 (!A&!B), point 1
+VDDc11 vddc11 0 {supply}
+Vc11 inc11 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xc11 0 0 inc11 0 0 vddc11 vddc11 coutc11 sumc11 imsac__fa_mirror_1
+CCc11 coutc11 0 {cl1}
+CSc11 sumc11 0 {cl1}
+* c2 (!A&B), point 1
+VDDc21 vddc21 0 {supply}
+Vc21 inc21 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xc21 0 vddc21 inc21 0 0 vddc21 vddc21 coutc21 sumc21 imsac__fa_mirror_1
+CCc21 coutc21 0 {cl1}
+CSc21 sumc21 0 {cl1}
+* c3 (A&!B), point 1
+VDDc31 vddc31 0 {supply}
+Vc31 inc31 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xc31 vddc31 0 inc31 0 0 vddc31 vddc31 coutc31 sumc31 imsac__fa_mirror_1
+CCc31 coutc31 0 {cl1}
+CSc31 sumc31 0 {cl1}
+* c4 (A&B), point 1
+VDDc41 vddc41 0 {supply}
+Vc41 inc41 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xc41 vddc41 vddc41 inc41 0 0 vddc41 vddc41 coutc41 sumc41 imsac__fa_mirror_1
+CCc41 coutc41 0 {cl1}
+CSc41 sumc41 0 {cl1}
 
 * Static instances xl<state> for leakage and the output levels, in the
 * eight input states (A B CIN).
@@ -309,6 +375,56 @@ Xl111 vddl111 vddl111 vddl111 0 0 vddl111 vddl111 coutl111 suml111 imsac__fa_mir
 .meas tran s4_sum_fall_5 trig v(a45) val=half fall=1 td=12n targ v(sum45) val=half fall=1 td=12n
 .meas tran s4_sum_fall_transition_5 trig v(sum45) val=high fall=1 td=12n targ v(sum45) val=low fall=1 td=12n
 
+* B's and CIN's states at point 1, edges as A's.
+.meas tran b1_sum_rise_1 trig v(inb11) val=half rise=1 td=2n targ v(sumb11) val=half rise=1 td=2n
+.meas tran b1_sum_rise_transition_1 trig v(sumb11) val=low rise=1 td=2n targ v(sumb11) val=high rise=1 td=2n
+.meas tran b1_sum_fall_1 trig v(inb11) val=half fall=1 td=12n targ v(sumb11) val=half fall=1 td=12n
+.meas tran b1_sum_fall_transition_1 trig v(sumb11) val=high fall=1 td=12n targ v(sumb11) val=low fall=1 td=12n
+.meas tran b2_cout_rise_1 trig v(inb21) val=half rise=1 td=2n targ v(coutb21) val=half rise=1 td=2n
+.meas tran b2_cout_rise_transition_1 trig v(coutb21) val=low rise=1 td=2n targ v(coutb21) val=high rise=1 td=2n
+.meas tran b2_cout_fall_1 trig v(inb21) val=half fall=1 td=12n targ v(coutb21) val=half fall=1 td=12n
+.meas tran b2_cout_fall_transition_1 trig v(coutb21) val=high fall=1 td=12n targ v(coutb21) val=low fall=1 td=12n
+.meas tran b2_sum_fall_1 trig v(inb21) val=half rise=1 td=2n targ v(sumb21) val=half fall=1 td=2n
+.meas tran b2_sum_fall_transition_1 trig v(sumb21) val=high fall=1 td=2n targ v(sumb21) val=low fall=1 td=2n
+.meas tran b2_sum_rise_1 trig v(inb21) val=half fall=1 td=12n targ v(sumb21) val=half rise=1 td=12n
+.meas tran b2_sum_rise_transition_1 trig v(sumb21) val=low rise=1 td=12n targ v(sumb21) val=high rise=1 td=12n
+.meas tran b3_cout_rise_1 trig v(inb31) val=half rise=1 td=2n targ v(coutb31) val=half rise=1 td=2n
+.meas tran b3_cout_rise_transition_1 trig v(coutb31) val=low rise=1 td=2n targ v(coutb31) val=high rise=1 td=2n
+.meas tran b3_cout_fall_1 trig v(inb31) val=half fall=1 td=12n targ v(coutb31) val=half fall=1 td=12n
+.meas tran b3_cout_fall_transition_1 trig v(coutb31) val=high fall=1 td=12n targ v(coutb31) val=low fall=1 td=12n
+.meas tran b3_sum_fall_1 trig v(inb31) val=half rise=1 td=2n targ v(sumb31) val=half fall=1 td=2n
+.meas tran b3_sum_fall_transition_1 trig v(sumb31) val=high fall=1 td=2n targ v(sumb31) val=low fall=1 td=2n
+.meas tran b3_sum_rise_1 trig v(inb31) val=half fall=1 td=12n targ v(sumb31) val=half rise=1 td=12n
+.meas tran b3_sum_rise_transition_1 trig v(sumb31) val=low rise=1 td=12n targ v(sumb31) val=high rise=1 td=12n
+.meas tran b4_sum_rise_1 trig v(inb41) val=half rise=1 td=2n targ v(sumb41) val=half rise=1 td=2n
+.meas tran b4_sum_rise_transition_1 trig v(sumb41) val=low rise=1 td=2n targ v(sumb41) val=high rise=1 td=2n
+.meas tran b4_sum_fall_1 trig v(inb41) val=half fall=1 td=12n targ v(sumb41) val=half fall=1 td=12n
+.meas tran b4_sum_fall_transition_1 trig v(sumb41) val=high fall=1 td=12n targ v(sumb41) val=low fall=1 td=12n
+.meas tran c1_sum_rise_1 trig v(inc11) val=half rise=1 td=2n targ v(sumc11) val=half rise=1 td=2n
+.meas tran c1_sum_rise_transition_1 trig v(sumc11) val=low rise=1 td=2n targ v(sumc11) val=high rise=1 td=2n
+.meas tran c1_sum_fall_1 trig v(inc11) val=half fall=1 td=12n targ v(sumc11) val=half fall=1 td=12n
+.meas tran c1_sum_fall_transition_1 trig v(sumc11) val=high fall=1 td=12n targ v(sumc11) val=low fall=1 td=12n
+.meas tran c2_cout_rise_1 trig v(inc21) val=half rise=1 td=2n targ v(coutc21) val=half rise=1 td=2n
+.meas tran c2_cout_rise_transition_1 trig v(coutc21) val=low rise=1 td=2n targ v(coutc21) val=high rise=1 td=2n
+.meas tran c2_cout_fall_1 trig v(inc21) val=half fall=1 td=12n targ v(coutc21) val=half fall=1 td=12n
+.meas tran c2_cout_fall_transition_1 trig v(coutc21) val=high fall=1 td=12n targ v(coutc21) val=low fall=1 td=12n
+.meas tran c2_sum_fall_1 trig v(inc21) val=half rise=1 td=2n targ v(sumc21) val=half fall=1 td=2n
+.meas tran c2_sum_fall_transition_1 trig v(sumc21) val=high fall=1 td=2n targ v(sumc21) val=low fall=1 td=2n
+.meas tran c2_sum_rise_1 trig v(inc21) val=half fall=1 td=12n targ v(sumc21) val=half rise=1 td=12n
+.meas tran c2_sum_rise_transition_1 trig v(sumc21) val=low rise=1 td=12n targ v(sumc21) val=high rise=1 td=12n
+.meas tran c3_cout_rise_1 trig v(inc31) val=half rise=1 td=2n targ v(coutc31) val=half rise=1 td=2n
+.meas tran c3_cout_rise_transition_1 trig v(coutc31) val=low rise=1 td=2n targ v(coutc31) val=high rise=1 td=2n
+.meas tran c3_cout_fall_1 trig v(inc31) val=half fall=1 td=12n targ v(coutc31) val=half fall=1 td=12n
+.meas tran c3_cout_fall_transition_1 trig v(coutc31) val=high fall=1 td=12n targ v(coutc31) val=low fall=1 td=12n
+.meas tran c3_sum_fall_1 trig v(inc31) val=half rise=1 td=2n targ v(sumc31) val=half fall=1 td=2n
+.meas tran c3_sum_fall_transition_1 trig v(sumc31) val=high fall=1 td=2n targ v(sumc31) val=low fall=1 td=2n
+.meas tran c3_sum_rise_1 trig v(inc31) val=half fall=1 td=12n targ v(sumc31) val=half rise=1 td=12n
+.meas tran c3_sum_rise_transition_1 trig v(sumc31) val=low rise=1 td=12n targ v(sumc31) val=high rise=1 td=12n
+.meas tran c4_sum_rise_1 trig v(inc41) val=half rise=1 td=2n targ v(sumc41) val=half rise=1 td=2n
+.meas tran c4_sum_rise_transition_1 trig v(sumc41) val=low rise=1 td=2n targ v(sumc41) val=high rise=1 td=2n
+.meas tran c4_sum_fall_1 trig v(inc41) val=half fall=1 td=12n targ v(sumc41) val=half fall=1 td=12n
+.meas tran c4_sum_fall_transition_1 trig v(sumc41) val=high fall=1 td=12n targ v(sumc41) val=low fall=1 td=12n
+
 * Each arc's entry: the largest over the states of its arc.
 .meas tran arc1_cell_rise_1 param='max(s1_sum_rise_1, s4_sum_rise_1)'
 .meas tran arc1_rise_transition_1 param='max(s1_sum_rise_transition_1, s4_sum_rise_transition_1)'
@@ -370,6 +486,30 @@ Xl111 vddl111 vddl111 vddl111 0 0 vddl111 vddl111 coutl111 suml111 imsac__fa_mir
 .meas tran arc3_rise_transition_5 param='max(s2_cout_rise_transition_5, s3_cout_rise_transition_5)'
 .meas tran arc3_cell_fall_5 param='max(s2_cout_fall_5, s3_cout_fall_5)'
 .meas tran arc3_fall_transition_5 param='max(s2_cout_fall_transition_5, s3_cout_fall_transition_5)'
+.meas tran arc4_cell_rise_1 param='max(b1_sum_rise_1, b4_sum_rise_1)'
+.meas tran arc4_rise_transition_1 param='max(b1_sum_rise_transition_1, b4_sum_rise_transition_1)'
+.meas tran arc4_cell_fall_1 param='max(b1_sum_fall_1, b4_sum_fall_1)'
+.meas tran arc4_fall_transition_1 param='max(b1_sum_fall_transition_1, b4_sum_fall_transition_1)'
+.meas tran arc5_cell_rise_1 param='max(b2_sum_rise_1, b3_sum_rise_1)'
+.meas tran arc5_rise_transition_1 param='max(b2_sum_rise_transition_1, b3_sum_rise_transition_1)'
+.meas tran arc5_cell_fall_1 param='max(b2_sum_fall_1, b3_sum_fall_1)'
+.meas tran arc5_fall_transition_1 param='max(b2_sum_fall_transition_1, b3_sum_fall_transition_1)'
+.meas tran arc6_cell_rise_1 param='max(b2_cout_rise_1, b3_cout_rise_1)'
+.meas tran arc6_rise_transition_1 param='max(b2_cout_rise_transition_1, b3_cout_rise_transition_1)'
+.meas tran arc6_cell_fall_1 param='max(b2_cout_fall_1, b3_cout_fall_1)'
+.meas tran arc6_fall_transition_1 param='max(b2_cout_fall_transition_1, b3_cout_fall_transition_1)'
+.meas tran arc7_cell_rise_1 param='max(c1_sum_rise_1, c4_sum_rise_1)'
+.meas tran arc7_rise_transition_1 param='max(c1_sum_rise_transition_1, c4_sum_rise_transition_1)'
+.meas tran arc7_cell_fall_1 param='max(c1_sum_fall_1, c4_sum_fall_1)'
+.meas tran arc7_fall_transition_1 param='max(c1_sum_fall_transition_1, c4_sum_fall_transition_1)'
+.meas tran arc8_cell_rise_1 param='max(c2_sum_rise_1, c3_sum_rise_1)'
+.meas tran arc8_rise_transition_1 param='max(c2_sum_rise_transition_1, c3_sum_rise_transition_1)'
+.meas tran arc8_cell_fall_1 param='max(c2_sum_fall_1, c3_sum_fall_1)'
+.meas tran arc8_fall_transition_1 param='max(c2_sum_fall_transition_1, c3_sum_fall_transition_1)'
+.meas tran arc9_cell_rise_1 param='max(c2_cout_rise_1, c3_cout_rise_1)'
+.meas tran arc9_rise_transition_1 param='max(c2_cout_rise_transition_1, c3_cout_rise_transition_1)'
+.meas tran arc9_cell_fall_1 param='max(c2_cout_fall_1, c3_cout_fall_1)'
+.meas tran arc9_fall_transition_1 param='max(c2_cout_fall_transition_1, c3_cout_fall_transition_1)'
 
 * Input capacitance of A at point 1: charge into A from rest to rest over
 * each edge, the largest over the four states.
@@ -383,6 +523,29 @@ Xl111 vddl111 vddl111 vddl111 0 0 vddl111 vddl111 coutl111 suml111 imsac__fa_mir
 .meas tran charge_a_fall_s4 integ i(VA41) from=11.5n to=24n
 .meas tran rise_capacitance_a param='max(max(-charge_a_rise_s1, -charge_a_rise_s2), max(-charge_a_rise_s3, -charge_a_rise_s4))/supply'
 .meas tran fall_capacitance_a param='max(max(charge_a_fall_s1, charge_a_fall_s2), max(charge_a_fall_s3, charge_a_fall_s4))/supply'
+
+* Input capacitance of B and of CIN at point 1, as A's: the largest over
+* each pin's four states.
+.meas tran charge_b_rise_b1 integ i(Vb11) from=1.5n to=11.5n
+.meas tran charge_b_fall_b1 integ i(Vb11) from=11.5n to=24n
+.meas tran charge_b_rise_b2 integ i(Vb21) from=1.5n to=11.5n
+.meas tran charge_b_fall_b2 integ i(Vb21) from=11.5n to=24n
+.meas tran charge_b_rise_b3 integ i(Vb31) from=1.5n to=11.5n
+.meas tran charge_b_fall_b3 integ i(Vb31) from=11.5n to=24n
+.meas tran charge_b_rise_b4 integ i(Vb41) from=1.5n to=11.5n
+.meas tran charge_b_fall_b4 integ i(Vb41) from=11.5n to=24n
+.meas tran rise_capacitance_b param='max(max(-charge_b_rise_b1, -charge_b_rise_b2), max(-charge_b_rise_b3, -charge_b_rise_b4))/supply'
+.meas tran fall_capacitance_b param='max(max(charge_b_fall_b1, charge_b_fall_b2), max(charge_b_fall_b3, charge_b_fall_b4))/supply'
+.meas tran charge_cin_rise_c1 integ i(Vc11) from=1.5n to=11.5n
+.meas tran charge_cin_fall_c1 integ i(Vc11) from=11.5n to=24n
+.meas tran charge_cin_rise_c2 integ i(Vc21) from=1.5n to=11.5n
+.meas tran charge_cin_fall_c2 integ i(Vc21) from=11.5n to=24n
+.meas tran charge_cin_rise_c3 integ i(Vc31) from=1.5n to=11.5n
+.meas tran charge_cin_fall_c3 integ i(Vc31) from=11.5n to=24n
+.meas tran charge_cin_rise_c4 integ i(Vc41) from=1.5n to=11.5n
+.meas tran charge_cin_fall_c4 integ i(Vc41) from=11.5n to=24n
+.meas tran rise_capacitance_cin param='max(max(-charge_cin_rise_c1, -charge_cin_rise_c2), max(-charge_cin_rise_c3, -charge_cin_rise_c4))/supply'
+.meas tran fall_capacitance_cin param='max(max(charge_cin_fall_c1, charge_cin_fall_c2), max(charge_cin_fall_c3, charge_cin_fall_c4))/supply'
 
 * Internal energy at point 1: energy from the supply over each edge window,
 * less half C*V^2 of each output that switches on that edge, shared evenly
@@ -410,6 +573,52 @@ Xl111 vddl111 vddl111 vddl111 0 0 vddl111 vddl111 coutl111 suml111 imsac__fa_mir
 * COUT rises on the first edge in s2 and s3.
 .meas tran rise_power_a_cout_1 param='(share_s2_1 + share_s3_1)/2'
 .meas tran fall_power_a_cout_1 param='(share_s2_2 + share_s3_2)/2'
+* B's and CIN's, as A's (states 2 and 3 switch SUM and COUT, 1 and 4 SUM
+* alone).
+.meas tran supply_charge_b1_1 integ i(VDDb11) from=1.5n to=11.5n
+.meas tran supply_charge_b1_2 integ i(VDDb11) from=11.5n to=24n
+.meas tran share_b1_1 param='(-supply*supply_charge_b1_1 - 1*0.5*cl1*supply*supply)/1'
+.meas tran share_b1_2 param='(-supply*supply_charge_b1_2 - 1*0.5*cl1*supply*supply)/1'
+.meas tran supply_charge_b2_1 integ i(VDDb21) from=1.5n to=11.5n
+.meas tran supply_charge_b2_2 integ i(VDDb21) from=11.5n to=24n
+.meas tran share_b2_1 param='(-supply*supply_charge_b2_1 - 2*0.5*cl1*supply*supply)/2'
+.meas tran share_b2_2 param='(-supply*supply_charge_b2_2 - 2*0.5*cl1*supply*supply)/2'
+.meas tran supply_charge_b3_1 integ i(VDDb31) from=1.5n to=11.5n
+.meas tran supply_charge_b3_2 integ i(VDDb31) from=11.5n to=24n
+.meas tran share_b3_1 param='(-supply*supply_charge_b3_1 - 2*0.5*cl1*supply*supply)/2'
+.meas tran share_b3_2 param='(-supply*supply_charge_b3_2 - 2*0.5*cl1*supply*supply)/2'
+.meas tran supply_charge_b4_1 integ i(VDDb41) from=1.5n to=11.5n
+.meas tran supply_charge_b4_2 integ i(VDDb41) from=11.5n to=24n
+.meas tran share_b4_1 param='(-supply*supply_charge_b4_1 - 1*0.5*cl1*supply*supply)/1'
+.meas tran share_b4_2 param='(-supply*supply_charge_b4_2 - 1*0.5*cl1*supply*supply)/1'
+* SUM rises on the first edge in b1 and b4, on the second in b2 and b3.
+.meas tran rise_power_b_sum_1 param='(share_b1_1 + share_b4_1 + share_b2_2 + share_b3_2)/4'
+.meas tran fall_power_b_sum_1 param='(share_b1_2 + share_b4_2 + share_b2_1 + share_b3_1)/4'
+* COUT rises on the first edge in b2 and b3.
+.meas tran rise_power_b_cout_1 param='(share_b2_1 + share_b3_1)/2'
+.meas tran fall_power_b_cout_1 param='(share_b2_2 + share_b3_2)/2'
+.meas tran supply_charge_c1_1 integ i(VDDc11) from=1.5n to=11.5n
+.meas tran supply_charge_c1_2 integ i(VDDc11) from=11.5n to=24n
+.meas tran share_c1_1 param='(-supply*supply_charge_c1_1 - 1*0.5*cl1*supply*supply)/1'
+.meas tran share_c1_2 param='(-supply*supply_charge_c1_2 - 1*0.5*cl1*supply*supply)/1'
+.meas tran supply_charge_c2_1 integ i(VDDc21) from=1.5n to=11.5n
+.meas tran supply_charge_c2_2 integ i(VDDc21) from=11.5n to=24n
+.meas tran share_c2_1 param='(-supply*supply_charge_c2_1 - 2*0.5*cl1*supply*supply)/2'
+.meas tran share_c2_2 param='(-supply*supply_charge_c2_2 - 2*0.5*cl1*supply*supply)/2'
+.meas tran supply_charge_c3_1 integ i(VDDc31) from=1.5n to=11.5n
+.meas tran supply_charge_c3_2 integ i(VDDc31) from=11.5n to=24n
+.meas tran share_c3_1 param='(-supply*supply_charge_c3_1 - 2*0.5*cl1*supply*supply)/2'
+.meas tran share_c3_2 param='(-supply*supply_charge_c3_2 - 2*0.5*cl1*supply*supply)/2'
+.meas tran supply_charge_c4_1 integ i(VDDc41) from=1.5n to=11.5n
+.meas tran supply_charge_c4_2 integ i(VDDc41) from=11.5n to=24n
+.meas tran share_c4_1 param='(-supply*supply_charge_c4_1 - 1*0.5*cl1*supply*supply)/1'
+.meas tran share_c4_2 param='(-supply*supply_charge_c4_2 - 1*0.5*cl1*supply*supply)/1'
+* SUM rises on the first edge in c1 and c4, on the second in c2 and c3.
+.meas tran rise_power_cin_sum_1 param='(share_c1_1 + share_c4_1 + share_c2_2 + share_c3_2)/4'
+.meas tran fall_power_cin_sum_1 param='(share_c1_2 + share_c4_2 + share_c2_1 + share_c3_1)/4'
+* COUT rises on the first edge in c2 and c3.
+.meas tran rise_power_cin_cout_1 param='(share_c2_1 + share_c3_1)/2'
+.meas tran fall_power_cin_cout_1 param='(share_c2_2 + share_c3_2)/2'
 
 * Leakage power and output levels of the static instances.
 .meas tran leakage_when_not_a_and_not_b_and_not_cin avg par('-supply*i(VDDl000)') from=20n to=24n

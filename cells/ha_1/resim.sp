@@ -2,16 +2,22 @@
 * gate (make resim); it shares no code with the characterizer in char/.
 * char/resim_deck.tcl prepends the header: .lib, .temp, .param supply from
 * the corner's name, .include of the gate's own extraction (resim_extract).
-* arc 1: A -> SUM, side states !B
-* arc 2: A -> SUM, side states B
-* arc 3: A -> COUT, side states B
+* arc 1: A -> SUM, side states !B; points 1, 2, 3, 4, 5
+* arc 2: A -> SUM, side states B; points 1, 2, 3, 4, 5
+* arc 3: A -> COUT, side states B; points 1, 2, 3, 4, 5
+* arc 4: B -> SUM, side states !A; points 1
+* arc 5: B -> SUM, side states A; points 1
+* arc 6: B -> COUT, side states A; points 1
 *
-* Every arc's related pin is A, run in each of its two side states
-*   s1 !B: SUM follows A, COUT stays low
-*   s2 B:  SUM inverts A, COUT follows it
-* so arc 1 is SUM's positive_unate arc, arc 2 its negative_unate arc and
-* arc 3 COUT's positive_unate arc; each arc has one side state, whose delay
-* and transition are the arc's.
+* Every timing group of the cell's Liberty, each related pin run in each of
+* its two side states
+*   A: s1 !B: SUM follows A, COUT stays low
+*      s2 B:  SUM inverts A, COUT follows it
+*   B: b1 !A: SUM follows B, COUT stays low
+*      b2 A:  SUM inverts B, COUT follows it
+* so arcs 1 and 4 are SUM's positive_unate arcs, 2 and 5 its
+* negative_unate arcs, 3 and 6 COUT's positive_unate arcs; each arc has one
+* side state, whose delay and transition are the arc's.
 *
 * Units are SI. Transitions are 20-80 % times, so a linear input ramp
 * takes tr/0.6 from rail to rail; delays are taken at half the supply.
@@ -19,7 +25,9 @@
 * index point: point 1, the middle of the index, where the characterizer
 * takes the input capacitance, checks every entry type; points 2 to 5, the
 * four corners of the index (both ends of each axis), check delays and
-* transitions. Both outputs carry the point's load in every instance.
+* transitions of A's arcs. B's arcs run at point 1 only, which keeps the
+* run short: their delays, transitions, input capacitance and internal
+* energy there. Both outputs carry the point's load in every instance.
 .param tr1=0.1225n cl1=7.071f
 .param tr2=0.01n cl2=0.5f
 .param tr3=1.5n cl3=0.5f
@@ -89,6 +97,21 @@ VA25 a25 0 pwl(0 0 2n 0 {2n+tr5/0.6} {supply} 12n {supply} {12n+tr5/0.6} 0)
 X25 a25 vdd25 0 0 vdd25 vdd25 cout25 sum25 imsac__ha_1
 CC25 cout25 0 {cl5}
 CS25 sum25 0 {cl5}
+
+* Switching instances Xb<state>1 of B, point 1 only: B rises at 2 ns and
+* falls at 12 ns, A high is tied to the instance's own supply.
+* b1 (!A), point 1
+VDDb11 vddb11 0 {supply}
+Vb11 inb11 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb11 0 inb11 0 0 vddb11 vddb11 coutb11 sumb11 imsac__ha_1
+CCb11 coutb11 0 {cl1}
+CSb11 sumb11 0 {cl1}
+* b2 (A), point 1
+VDDb21 vddb21 0 {supply}
+Vb21 inb21 0 pwl(0 0 2n 0 {2n+tr1/0.6} {supply} 12n {supply} {12n+tr1/0.6} 0)
+Xb21 vddb21 inb21 0 0 vddb21 vddb21 coutb21 sumb21 imsac__ha_1
+CCb21 coutb21 0 {cl1}
+CSb21 sumb21 0 {cl1}
 
 * Static instances xl<state> for leakage and the output levels, in the
 * four input states (A B).
@@ -177,6 +200,20 @@ Xl11 vddl11 vddl11 0 0 vddl11 vddl11 coutl11 suml11 imsac__ha_1
 .meas tran s2_sum_rise_5 trig v(a25) val=half fall=1 td=12n targ v(sum25) val=half rise=1 td=12n
 .meas tran s2_sum_rise_transition_5 trig v(sum25) val=low rise=1 td=12n targ v(sum25) val=high rise=1 td=12n
 
+* B's states at point 1, edges as A's.
+.meas tran b1_sum_rise_1 trig v(inb11) val=half rise=1 td=2n targ v(sumb11) val=half rise=1 td=2n
+.meas tran b1_sum_rise_transition_1 trig v(sumb11) val=low rise=1 td=2n targ v(sumb11) val=high rise=1 td=2n
+.meas tran b1_sum_fall_1 trig v(inb11) val=half fall=1 td=12n targ v(sumb11) val=half fall=1 td=12n
+.meas tran b1_sum_fall_transition_1 trig v(sumb11) val=high fall=1 td=12n targ v(sumb11) val=low fall=1 td=12n
+.meas tran b2_cout_rise_1 trig v(inb21) val=half rise=1 td=2n targ v(coutb21) val=half rise=1 td=2n
+.meas tran b2_cout_rise_transition_1 trig v(coutb21) val=low rise=1 td=2n targ v(coutb21) val=high rise=1 td=2n
+.meas tran b2_cout_fall_1 trig v(inb21) val=half fall=1 td=12n targ v(coutb21) val=half fall=1 td=12n
+.meas tran b2_cout_fall_transition_1 trig v(coutb21) val=high fall=1 td=12n targ v(coutb21) val=low fall=1 td=12n
+.meas tran b2_sum_fall_1 trig v(inb21) val=half rise=1 td=2n targ v(sumb21) val=half fall=1 td=2n
+.meas tran b2_sum_fall_transition_1 trig v(sumb21) val=high fall=1 td=2n targ v(sumb21) val=low fall=1 td=2n
+.meas tran b2_sum_rise_1 trig v(inb21) val=half fall=1 td=12n targ v(sumb21) val=half rise=1 td=12n
+.meas tran b2_sum_rise_transition_1 trig v(sumb21) val=low rise=1 td=12n targ v(sumb21) val=high rise=1 td=12n
+
 * Each arc's entry: its one side state's.
 .meas tran arc1_cell_rise_1 param='s1_sum_rise_1'
 .meas tran arc1_rise_transition_1 param='s1_sum_rise_transition_1'
@@ -238,6 +275,18 @@ Xl11 vddl11 vddl11 0 0 vddl11 vddl11 coutl11 suml11 imsac__ha_1
 .meas tran arc3_rise_transition_5 param='s2_cout_rise_transition_5'
 .meas tran arc3_cell_fall_5 param='s2_cout_fall_5'
 .meas tran arc3_fall_transition_5 param='s2_cout_fall_transition_5'
+.meas tran arc4_cell_rise_1 param='b1_sum_rise_1'
+.meas tran arc4_rise_transition_1 param='b1_sum_rise_transition_1'
+.meas tran arc4_cell_fall_1 param='b1_sum_fall_1'
+.meas tran arc4_fall_transition_1 param='b1_sum_fall_transition_1'
+.meas tran arc5_cell_rise_1 param='b2_sum_rise_1'
+.meas tran arc5_rise_transition_1 param='b2_sum_rise_transition_1'
+.meas tran arc5_cell_fall_1 param='b2_sum_fall_1'
+.meas tran arc5_fall_transition_1 param='b2_sum_fall_transition_1'
+.meas tran arc6_cell_rise_1 param='b2_cout_rise_1'
+.meas tran arc6_rise_transition_1 param='b2_cout_rise_transition_1'
+.meas tran arc6_cell_fall_1 param='b2_cout_fall_1'
+.meas tran arc6_fall_transition_1 param='b2_cout_fall_transition_1'
 
 * Input capacitance of A at point 1: charge into A from rest to rest over
 * each edge, the larger over the two states.
@@ -247,6 +296,15 @@ Xl11 vddl11 vddl11 0 0 vddl11 vddl11 coutl11 suml11 imsac__ha_1
 .meas tran charge_a_fall_s2 integ i(VA21) from=11.5n to=24n
 .meas tran rise_capacitance_a param='max(-charge_a_rise_s1, -charge_a_rise_s2)/supply'
 .meas tran fall_capacitance_a param='max(charge_a_fall_s1, charge_a_fall_s2)/supply'
+
+* Input capacitance of B at point 1, as A's: the larger over its two
+* states.
+.meas tran charge_b_rise_b1 integ i(Vb11) from=1.5n to=11.5n
+.meas tran charge_b_fall_b1 integ i(Vb11) from=11.5n to=24n
+.meas tran charge_b_rise_b2 integ i(Vb21) from=1.5n to=11.5n
+.meas tran charge_b_fall_b2 integ i(Vb21) from=11.5n to=24n
+.meas tran rise_capacitance_b param='max(-charge_b_rise_b1, -charge_b_rise_b2)/supply'
+.meas tran fall_capacitance_b param='max(charge_b_fall_b1, charge_b_fall_b2)/supply'
 
 * Internal energy at point 1: energy from the supply over each edge window,
 * less half C*V^2 of each output that switches on that edge, shared evenly
@@ -266,6 +324,21 @@ Xl11 vddl11 vddl11 0 0 vddl11 vddl11 coutl11 suml11 imsac__ha_1
 * COUT rises on the first edge in s2.
 .meas tran rise_power_a_cout_1 param='share_s2_1'
 .meas tran fall_power_a_cout_1 param='share_s2_2'
+* B's, as A's (b1 switches SUM alone, b2 SUM and COUT).
+.meas tran supply_charge_b1_1 integ i(VDDb11) from=1.5n to=11.5n
+.meas tran supply_charge_b1_2 integ i(VDDb11) from=11.5n to=24n
+.meas tran share_b1_1 param='(-supply*supply_charge_b1_1 - 1*0.5*cl1*supply*supply)/1'
+.meas tran share_b1_2 param='(-supply*supply_charge_b1_2 - 1*0.5*cl1*supply*supply)/1'
+.meas tran supply_charge_b2_1 integ i(VDDb21) from=1.5n to=11.5n
+.meas tran supply_charge_b2_2 integ i(VDDb21) from=11.5n to=24n
+.meas tran share_b2_1 param='(-supply*supply_charge_b2_1 - 2*0.5*cl1*supply*supply)/2'
+.meas tran share_b2_2 param='(-supply*supply_charge_b2_2 - 2*0.5*cl1*supply*supply)/2'
+* SUM rises on the first edge in b1, on the second in b2.
+.meas tran rise_power_b_sum_1 param='(share_b1_1 + share_b2_2)/2'
+.meas tran fall_power_b_sum_1 param='(share_b1_2 + share_b2_1)/2'
+* COUT rises on the first edge in b2.
+.meas tran rise_power_b_cout_1 param='share_b2_1'
+.meas tran fall_power_b_cout_1 param='share_b2_2'
 
 * Leakage power and output levels of the static instances.
 .meas tran leakage_when_not_a_and_not_b avg par('-supply*i(VDDl00)') from=20n to=24n
