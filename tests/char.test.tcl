@@ -369,6 +369,20 @@ resim_fault fa_tg_swapped_senses fa_tg_swapped_senses.patch \
     {FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM negative_unate at \(0.1225, 0.007071\)}
 resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
     {FAIL resim ss_100C_1v60 imsac__fa_tg_1 cell_fall CIN->COUT positive_unate at \(0.1225, 0.007071\): table }
+# fa_mirror_1, related pin B (run at point 1 only): B->COUT's cell_rise
+# halved at tt, the one entry that fails while A's arcs, the rest of B's
+# and the ss file pass.
+resim_fault fa_b_cout_halved fa_b_cout_halved.patch \
+    {ok cell_rise A->COUT positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table 0.122548, bench .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*PASS resim ss_100C_1v60 imsac__fa_mirror_1: }
+
+# The fault that passed every gate before the benches ran related pins B
+# and CIN: the characterizer's Liberty writer halves fa_mirror_1's B->COUT
+# cell_rise at both corners. Characterized in the copy (fa_mirror_1 alone)
+# and re-simulated against the result: B->COUT's cell_rise is the one entry
+# that fails at each corner.
+case char.resim.halved_b_cout -copy -patch char/halved_b_cout.patch -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*FAIL resim ss_100C_1v60 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim ss_100C_1v60 imsac__fa_mirror_1: 1 entries outside tolerance} \
+    {make -j2 char CHAR_CELLS="tap fa_mirror_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=fa_mirror_1}
 
 # ---- the two faults that passed the gate when it shared the characterizer's
 # extraction and corner entries: each applied to a copy, characterized

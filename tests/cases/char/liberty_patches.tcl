@@ -165,3 +165,14 @@ write_patch fa_tg_halved_delay ss_100C_1v60 "Deliberate test bug: cell_fall of i
 at ss_100C_1v60, input transition 0.1225 ns and load 0.007071 pF
 (re-simulation point 1), halved from $old to $new ns in the committed
 Liberty. The re-simulation gate (make resim) must catch it." $edited
+
+# fa_mirror_1, tt: cell_rise of B->COUT at point 1 halved, the only entry
+# of that arc the bench runs; A's arcs and the ss file stay as committed.
+lassign [library tt_025C_1v80] lines library
+set table [lindex [liberty::groups [timing $library imsac__fa_mirror_1 COUT B positive_unate] cell_rise] 0]
+lassign [halve $lines $table 0.1225 0.007071] edited old new
+write_patch fa_b_cout_halved tt_025C_1v80 "Deliberate test bug: cell_rise of imsac__fa_mirror_1 B->COUT positive_unate
+at tt_025C_1v80, input transition 0.1225 ns and load 0.007071 pF
+(re-simulation point 1), halved from $old to $new ns in the committed
+Liberty; every other entry stays as committed. The re-simulation gate
+(make resim) must catch it while A's arcs pass." $edited
