@@ -79,6 +79,18 @@ namespace eval resim {
     # {corner, Liberty file} -> number of header entries that missed, for
     # the pairs already checked.
     variable headers [dict create]
+    # Liberty file -> its parsed library, read once a run (each file is
+    # judged once per cell; reading one takes about 2 s).
+    variable libraries [dict create]
+}
+
+proc resim::library {liberty} {
+    variable libraries
+    set key [file normalize $liberty]
+    if {![dict exists $libraries $key]} {
+        dict set libraries $key [liberty::read $liberty]
+    }
+    return [dict get $libraries $key]
 }
 
 # Bench results from an ngspice log: dict name -> SI value. Any error,
@@ -236,7 +248,7 @@ proc resim::check {corner liberty name bench log} {
     set abs_time [template::get resim_abs_time]
     set conditions [corner_name::parse $corner]
     set supply [dict get $conditions supply]
-    set library [liberty::read $liberty]
+    set library [library $liberty]
     set key [list $corner [file normalize $liberty]]
     if {![dict exists $headers $key]} {
         puts "resim $corner header of $liberty against the corner's name: [dict get $conditions process], [dict get $conditions temperature] C, [dict get $conditions supply] V"
