@@ -375,9 +375,9 @@ resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
 resim_fault fa_b_cout_halved fa_b_cout_halved.patch \
     {ok cell_rise A->COUT positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table 0.122548, bench .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*PASS resim ss_100C_1v60 imsac__fa_mirror_1: }
 
-# The fault that passed every gate before the benches ran related pins B
-# and CIN: the characterizer's Liberty writer halves fa_mirror_1's B->COUT
-# cell_rise at both corners. Characterized in the copy (fa_mirror_1 alone)
+# A fault the re-simulation gate could not see while fa_mirror_1's bench ran
+# related pin A only: the characterizer's Liberty writer halves
+# fa_mirror_1's B->COUT cell_rise at both corners. Characterized in the copy (fa_mirror_1 alone)
 # and re-simulated against the result: B->COUT's cell_rise is the one entry
 # that fails at each corner.
 case char.resim.halved_b_cout -copy -patch char/halved_b_cout.patch -expect fail \
