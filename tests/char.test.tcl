@@ -270,6 +270,33 @@ xor_case sense_missing fail {} {FAIL resim tt_025C_1v80 imsac__x2 timing_sense A
 # with B high: no state inverts A).
 xor_case wrong_states fail {Y01=0} \
     {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) runs the side states \{B\}; its static instances show positive_unate in \{!B\} and negative_unate in \{\}}
+
+# ---- the points an arc names ("; points N, M"; the XOR of above, whose
+# arc 2 runs point 1 only and has no values at point 2) --------------------
+proc points_case {name expect bench_values match} {
+    set dir resim/points_$name
+    set command "[char_fill resim_xor.lib.in $dir/table.lib] && [char_fill resim_points.log.in $dir/bench.log {*}$bench_values]"
+    append command " && tclsh char/resim.tcl tt_025C_1v80 $::char_scratch/$dir/table.lib imsac__x2 $::char_scratch/$dir/bench.log $::char_scratch/$dir/bench.log"
+    if {$expect eq "pass"} {
+        case char.resim.points_$name $command
+    } else {
+        case char.resim.points_$name -expect fail -match $match $command
+    }
+}
+points_case agrees pass {} {}
+# The arc run at point 1 only is judged there: just past its limit, while
+# arc 1 passes at both points.
+points_case point1_above fail {N1=3.151e-10} \
+    "[xor_miss negative_unate 0.3 0.3151].*FAIL resim tt_025C_1v80 imsac__x2: 1 entries outside tolerance"
+# An arc that names a point without values there, a point the bench does
+# not give, a point no arc runs, and a garbled points list.
+points_case no_values fail {ARC2_POINTS=1,2} {FAIL resim tt_025C_1v80 imsac__x2: the bench gave no arc2_cell_rise_2}
+points_case unknown_point fail {ARC2_POINTS=1,3} \
+    {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) names point 3, which the bench does not give \(points 1, 2\)}
+points_case unused_point fail {ARC1_POINTS=1} {FAIL resim tt_025C_1v80 imsac__x2: the bench gives point 2, which no arc runs}
+points_case garbled fail {ARC2_POINTS=one} \
+    {FAIL resim tt_025C_1v80 imsac__x2: \S+bench.log: cannot read the arc line '\* arc 2: A -> Y, side states B; points one'}
+
 # The regeneration gate tells the two groups apart (by related pin and sense).
 case char.regen.senses_swapped -expect fail \
     -match {FAIL regen-lib tt: .*timing\[related_pin=A,timing_sense=positive_unate\]/cell_rise\(delay_2x2\)/values\[1\]: committed 0.3, regenerated 0.2} \
@@ -342,6 +369,20 @@ resim_fault fa_tg_swapped_senses fa_tg_swapped_senses.patch \
     {FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_tg_1 cell_rise CIN->SUM negative_unate at \(0.1225, 0.007071\)}
 resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
     {FAIL resim ss_100C_1v60 imsac__fa_tg_1 cell_fall CIN->COUT positive_unate at \(0.1225, 0.007071\): table }
+# fa_mirror_1, related pin B (run at point 1 only): B->COUT's cell_rise
+# halved at tt, the one entry that fails while A's arcs, the rest of B's
+# and the ss file pass.
+resim_fault fa_b_cout_halved fa_b_cout_halved.patch \
+    {ok cell_rise A->COUT positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table 0.122548, bench .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*PASS resim ss_100C_1v60 imsac__fa_mirror_1: }
+
+# A fault the re-simulation gate could not see while fa_mirror_1's bench ran
+# related pin A only: the characterizer's Liberty writer halves
+# fa_mirror_1's B->COUT cell_rise at both corners. Characterized in the copy (fa_mirror_1 alone)
+# and re-simulated against the result: B->COUT's cell_rise is the one entry
+# that fails at each corner.
+case char.resim.halved_b_cout -copy -patch char/halved_b_cout.patch -expect fail \
+    -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*FAIL resim ss_100C_1v60 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim ss_100C_1v60 imsac__fa_mirror_1: 1 entries outside tolerance} \
+    {make -j2 char CHAR_CELLS="tap fa_mirror_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=fa_mirror_1}
 
 # ---- the two faults that passed the gate when it shared the characterizer's
 # extraction and corner entries: each applied to a copy, characterized
