@@ -297,10 +297,17 @@ site count from the cell's CDL and the template's front-end rules. The
 reasoning is in `reports/bounds.md`. `make study` prints the study table:
 each variant's sites, area, that bound, and D_cell at tt and ss at the
 template's study input transition and two loads, with the arc that sets it.
-`make study-check` compares each D_cell with a hand-written bench of every
-adder arc (`cells/<base>/dcell.sp`, or the bench of the cell that the
+`make study-check` judges the study table against a hand-written bench of
+every adder arc (`cells/<base>/dcell.sp`, or the bench of the cell that the
 base's `dcell` names: fa_tg_1 takes the mirror adder's, of the same ports
-and logic) on the re-simulation's own extraction.
+and logic), as `make compare` ran it on the re-simulation's own extraction:
+one run per variant and corner, read by both. Each D_cell and the arc that
+sets it, and the difference between the variants of each base, must lie
+within `study_check_abs_time` (0.5 ps) of the bench, the difference with the
+bench's sign, so that the check resolves the pick (which rests on 2.5 to 2.6
+ps). The check is independent of the characterizer's code and extraction;
+it shares the bench, its deck and its run with `make compare`, and
+`make compare-check` runs a bench of its own.
 
 `make compare` prints one table per imsac cell with kit counterparts
 (`flow/compare/kit.tcl` names them: inv_1 against sky130_fd_sc_hd__inv_1
@@ -411,7 +418,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
-| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. fa_mirror_1's bench runs A -> SUM in both senses and A -> COUT; fa_tg_1's runs A and CIN, each -> SUM in both senses and -> COUT (both drive transmission-gate diffusion); ha_1's runs A -> SUM in both senses (side states !B and B) and A -> COUT |
+| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. Each arc names the index points it runs (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5`); a point the bench does not give, a point that no arc runs, or an arc line that does not read is refused. Every bench runs every timing group of its cell's Liberty, each input pin's rise and fall capacitance, and the internal power of each related pin and output. Related pin A's groups, and fa_tg_1's CIN's (A and CIN drive transmission-gate diffusion there), run at five index points (the middle and the four corners); the other related pins' groups (B in ha_1, fa_mirror_1 and fa_tg_1; CIN in fa_mirror_1) run at the middle point |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |

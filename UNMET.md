@@ -42,10 +42,10 @@ run. No release is cut while it holds a row.
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
 - Characterization of imsac__fa_tg_1: its inputs A and CIN drive transmission-gate diffusion as well as an inverter's gate, so the delays from them depend on the driving cell's strength; the characterizer and every bench drive them from ideal voltage ramps, and NLDM tables cannot carry that dependence (the Liberty input capacitance holds the charge drawn, not the driver's share of the path). A path from a weak driver is slower than its table.
 - Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
-- Re-simulation of the full adders: fa_mirror_1's bench runs related pin A only (A -> SUM in both senses, A -> COUT) and A's input capacitance; fa_tg_1's runs A and CIN (each -> SUM in both senses and -> COUT) and their input capacitances. B's arcs and capacitance in both adders, and CIN's in fa_mirror_1, are compared with no independent simulation.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
-- Re-simulation: internal power, capacitance and leakage are compared at one index point (the middle of the 7x7 index); delays and transitions at five (the middle and the four corners).
+- Re-simulation: every timing group of every library logic cell (each related pin, output and sense) is re-simulated, but not at every index point. Related pin A's groups in every cell, and CIN's in fa_tg_1, are compared at five points (the middle of the 7x7 index and its four corners); B's groups in ha_1, fa_mirror_1 and fa_tg_1, and CIN's in fa_mirror_1, at the middle point only. Internal power, rise and fall input capacitance and leakage are compared at the middle point only. The other entries of each table are compared with no independent simulation.
 - Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
+- The study check reads `make compare`'s run of the D_cell bench: a fault in that bench, `flow/compare/deck.tcl` or `char/resim_deck.tcl` reaches the comparison table and the study check's reference alike. `make compare-check`, with its own bench, judges that run within max(5 %, 2 ps), not within `study_check_abs_time`.
 - Re-simulation: its extraction is its own script, but the same Magic and the kit's same extraction rules as the characterizer's; an error in those reaches both. No second extractor is run.
 - Liberty header: `make kit-header` compares the library attributes with the kit's by name only; the kit's further voltage_map supplies and template groups are stated in the README, not checked.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
