@@ -22,10 +22,12 @@ proc classify {target} {
     set cell -
     set corner -
     foreach part $parts {
-        if {[regexp {^(imsac__[A-Za-z0-9_]+?|sky130_fd_sc_[a-z]+__[A-Za-z0-9_]+?)(__between_taps|__array|__positional)?(\.|_[a-z]+\.|$)} $part -> name]} {
+        set stem [lindex [split $part .] 0]
+        if {[regexp {^(imsac__[A-Za-z0-9_]+?|sky130_fd_sc_[a-z]+__[A-Za-z0-9_]+?)(__between_taps|__array|__positional)?(\.|_[a-z]+\.|$)} $part -> name]
+                && [string range $name 7 end] ni $corners} {
             set cell $name
-        } elseif {$part in $cell_names} {
-            set cell imsac__$part
+        } elseif {$stem in $cell_names} {
+            set cell imsac__$stem
         }
         foreach k $corners {
             if {[string first $k $part] >= 0} { set corner $k }
