@@ -19,7 +19,9 @@ lvs: $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),$(BUILD)/lvs/$(c)/$(k).report
 # cell's three reports, written to signed only when all three hold; a
 # step that must not run on a layout that fails LVS (characterization)
 # names it as a prerequisite.
+# An older verdict goes first: make keeps an unchanged target on a failed recipe.
 $(BUILD)/lvs/%/signed: $(foreach k,$(LVS_KINDS),$(BUILD)/lvs/%/$(k).report) flow/check/lvs.tcl flow/check/verdict.tcl
+	rm -f $@
 	tclsh flow/check/lvs.tcl $(foreach k,$(LVS_KINDS),\
 	    -circuit imsac__$* imsac__$(call schematic_of,$*) imsac__$*/$(k) $(BUILD)/lvs/$*/$(k).report) >$@.run 2>&1 \
 	    || { cat $@.run; rm -f $@.run; exit 1; }
