@@ -147,13 +147,14 @@ proc liberty_writer::header {corner} {
     set delay [template::get char_delay_threshold]
     set low [template::get char_slew_low]
     set high [template::get char_slew_high]
-    lassign [template::get char_edge_times] edge1 edge2
+    set window [lmap key {char_window_time char_window_per_ns char_window_per_pf} {template::get $key}]
     line "/*"
     line " * imsac standard cells, corner $corner: the kit's model section"
     line " * [dict get $conditions section], [dict get $conditions temperature] C, supply [number $supply] V."
-    line " * Written by char/characterize.tcl (make char; make library copies it to"
-    line " * lib/) from ngspice runs on the Magic-extracted netlists (parasitic"
-    line " * capacitance, coupling kept); change the sources, not this file."
+    line " * Written by char/merge.tcl from each cell's data (char/characterize.tcl;"
+    line " * make char; make library copies it to lib/), from ngspice runs on the"
+    line " * Magic-extracted netlists (parasitic capacitance, coupling kept); change"
+    line " * the sources, not this file."
     line " *"
     variable partial_index
     if {$partial_index} {
@@ -170,8 +171,14 @@ proc liberty_writer::header {corner} {
     line " * Thresholds: delays from $delay % of the supply at the input to $delay % at"
     line " * the output; transitions from $low % to $high % of the supply, with"
     line " * slew_derate_from_library 1.0. Inputs are linear ramps whose $low-$high % time"
-    line " * is the index's input transition; a ramp rises at $edge1 ns and falls at"
-    line " * $edge2 ns, each output edge settling before the next window ends."
+    line " * is the index's input transition."
+    wrap " * " " " "Each index point has two runs, the input rising and the input\
+        falling, each from the DC operating point of its first state: the ramp starts at\
+        [template::get char_lead_time] ns, and the run lasts a window more, [lindex $window 0] ns + [lindex $window 1] x the\
+        ramp's full time + [lindex $window 2] ns/pF x the load; each output settles before its\
+        window ends. The largest time step is the largest power of two seconds not\
+        above [template::get char_step_time] ns + the lesser of [template::get char_step_per_ns] x the input transition and\
+        [template::get char_step_per_pf] ns/pF x the load."
     line " * Side states: each related pin is run in every state of the other inputs"
     line " * in which it switches an output, one instance per state measuring every"
     line " * output that switches there, every output loaded with the index point's"

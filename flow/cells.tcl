@@ -99,7 +99,15 @@ proc cells::variants {} {
     }]
 }
 
-# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL|dcell CELL
+# Each cell as CELL=BASE, BASE the folder of its schematic (a variant's
+# base; a cell's own folder otherwise).
+proc cells::bases {} {
+    return [lmap name [names] {
+        string cat $name = [dict get [read $name] schematic]
+    }]
+}
+
+# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|bases|schematic CELL|layout CELL|dcell CELL
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         names         { puts [cells::names] }
@@ -107,11 +115,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         library       { puts [cells::library] }
         library_logic { puts [cells::library_logic] }
         variants      { puts [cells::variants] }
+        bases         { puts [cells::bases] }
         schematic     { puts [dict get [cells::read [lindex $argv 1]] schematic] }
         layout        { puts [dict get [cells::read [lindex $argv 1]] layout] }
         dcell         { puts [dict get [cells::read [lindex $argv 1]] dcell] }
         default {
-            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|schematic CELL|layout CELL|dcell CELL"
+            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|bases|schematic CELL|layout CELL|dcell CELL"
             exit 2
         }
     }

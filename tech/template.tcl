@@ -217,27 +217,42 @@ template::set_values \
 # the sign-off limit below (max_transition, max_capacitance), each point
 # rounded to 4 significant digits: transitions 0.01 x 150^(k/6) ns, loads
 # 0.0005 x 200^(k/6) pF, k = 0..6 (char/index.tcl checks it).
-# char_time_step (ns) bounds the characterizer's time step; it steps by the
-# largest power of two seconds not above it, 2^-37 s (7.28 ps). On the
-# adder's schematic, against the hand-written bench's 5 ps: 2^-36 s
-# (14.55 ps) lengthened 17-20 ps output transitions (smallest load) by 3 to
-# 4 ps, past the re-simulation gate's 2 ps; 2^-37 s by at most 0.8 ps (and
-# delays by under 0.5 ps), in twice the run time of 2^-36 s.
 template::set_values \
     char_input_transitions {0.01 0.02305 0.05313 0.1225 0.2823 0.6507 1.5} \
     char_output_loads      {0.0005 0.001209 0.002924 0.007071 0.0171 0.04135 0.1} \
     char_delay_threshold   50 \
     char_slew_low          20 \
-    char_slew_high         80 \
-    char_time_step         0.0075 \
-    char_max_time          20
+    char_slew_high         80
 
-# Characterization runs (char/characterize.tcl): the input ramp rises at the
-# first edge time and falls at the second (ns); each output must come within
-# char_settled_fraction of the supply to its rail before its window (up to
-# the next edge, or char_max_time) ends, or the run fails.
+# Characterization runs (char/deck.tcl, char::point_times): each index point
+# (input transition s, load c) has its own times, and two runs, the input
+# rising and the input falling, each from the DC operating point of its
+# first state. The input ramp (full time s / 0.6) starts at char_lead_time;
+# the run stops one window later. A window is char_window_time +
+# char_window_per_ns x the ramp's full time + char_window_per_pf x c (ns):
+# at every point at least 1.19 times the largest sum of half the ramp, the
+# delay and 2.8 transitions (an exponential's settling from 50 % to 1 %)
+# over the timing groups of the Liberty files committed before this rule
+# (both corners, every cell). Each output must come within
+# char_settled_fraction of the supply to its rail before its window ends,
+# or the run fails, so a window too short fails. The largest time step is
+# the largest power of two seconds not above char_step_time +
+# min(char_step_per_ns x s, char_step_per_pf x c) (ns): fine wherever the
+# input or an output switches fast, coarser where both are slow.
+# Against runs at a quarter of each point's step (fa_mirror_1, related pin
+# A, tt), its delays and transitions lie within 0.4 of the regeneration
+# gate's limit (1 %, or 0.5 ps), internal energy within 3.3 %. At 2^-37 s
+# (7.28 ps), the step once used at every point, the fastest transitions
+# (9 to 35 ps) came out up to 0.8 ps long; at 2^-36 s (14.55 ps), by 3 to
+# 4 ps.
 template::set_values \
-    char_edge_times        {1 10} \
+    char_lead_time         0.2 \
+    char_window_time       1.2 \
+    char_window_per_ns     0.8 \
+    char_window_per_pf     70 \
+    char_step_time         0.0035 \
+    char_step_per_ns       0.1 \
+    char_step_per_pf       0.86 \
     char_settled_fraction  0.01
 
 # Sign-off values the block uses.

@@ -308,11 +308,24 @@ foreach order {ab ba} {
 }
 # The same bug through the characterizer, caught by the re-simulation gate
 # (its bench takes the worst side state itself). Copies that characterize
-# do so for the one cell whose figures they judge (CHAR_CELLS,
-# LIBRARY_LOGIC), to keep CI within its hour.
+# do so for the one cell whose figures they judge, to keep CI within its
+# hour: make builds that cell's data at each corner (its own targets), the
+# Liberty files are merged from them beside the tap (char/merge.tcl, what
+# `make char` runs on every library cell) and the gate runs on that cell.
+proc char_one_cell {cell} {
+    set dir build/tests/char/one_cell
+    set command "make -j2"
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        append command " build/char/$corner/$cell/cell.data"
+    }
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        append command " && tclsh char/merge.tcl $corner build/char/$corner $dir/imsac__$corner.lib tap $cell"
+    }
+    return "$command && make -j2 resim COMMITTED_LIB=$dir LIBRARY_LOGIC=$cell"
+}
 case char.resim.best_state -copy -patch char/best_state.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\): } \
-    {make -j2 char CHAR_CELLS="tap fa_mirror_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=fa_mirror_1}
+    [char_one_cell fa_mirror_1]
 
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
@@ -350,12 +363,12 @@ resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
 # check names it; the tt corner still passes.
 case char.resim.ss_as_tt -copy -patch char/ss_as_tt.patch -expect fail \
     -match {PASS resim tt_025C_1v80 imsac__inv_1: .*FAIL resim ss_100C_1v60 header nom_temperature: the Liberty has 25, the corner's name gives 100\n.*FAIL resim ss_100C_1v60 header operating_conditions temperature: the Liberty has 25, the corner's name gives 100\n} \
-    {make -j2 char CHAR_CELLS="tap inv_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=inv_1}
+    [char_one_cell inv_1]
 # (b) the characterizer's extraction without parasitic capacitance: the
 # delays at the small-load end and the input capacitance differ.
 case char.resim.pex_no_caps -copy -patch char/pex_no_caps.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim tt_025C_1v80 imsac__inv_1 rise_capacitance A: .*FAIL resim ss_100C_1v60 imsac__inv_1 cell_rise A->Y negative_unate at \([0-9.]+, 0.0005\): .*FAIL resim ss_100C_1v60 imsac__inv_1 rise_capacitance A: } \
-    {make -j2 char CHAR_CELLS="tap inv_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=inv_1}
+    [char_one_cell inv_1]
 
 # ---- the re-simulation's own extraction, read back from Magic's files ------
 case gate.char.resim_extract {make resim-extract}
@@ -381,14 +394,16 @@ case char.resim.extract_garbled_node -expect fail -match {FAIL resim extract ims
     "make resim-extract && rm -rf $char_scratch/extract_node && mkdir -p $char_scratch/extract_node && cp $extracted/imsac__inv_1.spice $char_scratch/extract_node/ && sed 's/^node \"Y\" \\(\[0-9\]*\\) \[0-9.\]*/node \"Y\" \\1 garbled/' $extracted/imsac__inv_1.ext > $char_scratch/extract_node/imsac__inv_1.ext && tclsh char/resim_extracted.tcl imsac__inv_1 $char_scratch/extract_node $char_scratch/extract_node/out.spice"
 
 # ---- the characterizer's own checks ----------------------------------------
-# The library's logic cells' extractions (fa_mirror_1 is read first).
-set char_pex "build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__fa_tg_1.pex.spice build/pex/imsac__ha_1.pex.spice build/pex/imsac__inv_1.pex.spice"
+# Its steps, each a make target: char/deck.tcl writes a deck, char/run.tcl
+# runs it, char/characterize.tcl reads a cell's runs, char/merge.tcl merges
+# the cells' data.
+set char_deck "tclsh char/deck.tcl tran tt_025C_1v80"
 case char.missing_pex -expect fail -match {FAIL char: no extracted netlist \S+/imsac__fa_mirror_1.pex.spice} \
-    "tclsh char/characterize.tcl $char_scratch/no_pex $char_scratch/no_pex/work $char_scratch/no_pex/lib"
+    "$char_deck fa_mirror_1 A $char_scratch/no_pex $char_scratch/no_pex/A/tran.sp"
 case char.port_order -expect fail -match {FAIL char: \S+imsac__inv_1.pex.spice: ports 'VGND A VNB VPB VPWR Y' differ} \
-    "make $char_pex && mkdir -p $char_scratch/ports && cp build/pex/imsac__fa_mirror_1.pex.spice build/pex/imsac__fa_tg_1.pex.spice build/pex/imsac__ha_1.pex.spice $char_scratch/ports/ && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && tclsh char/characterize.tcl $char_scratch/ports $char_scratch/ports/work $char_scratch/ports/lib"
-case char.ngspice_error -expect fail -match {FAIL char: (tt_025C_1v80|ss_100C_1v60): ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
-    "make $char_pex && mkdir -p $char_scratch/bad_model && for c in fa_mirror_1 fa_tg_1 ha_1 inv_1; do sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__\$c.pex.spice > $char_scratch/bad_model/imsac__\$c.pex.spice; done && tclsh char/characterize.tcl $char_scratch/bad_model $char_scratch/bad_model/work $char_scratch/bad_model/lib"
+    "make build/pex/imsac__inv_1.pex.spice && mkdir -p $char_scratch/ports && sed 's/^\\.subckt imsac__inv_1 A VGND/.subckt imsac__inv_1 VGND A/' build/pex/imsac__inv_1.pex.spice > $char_scratch/ports/imsac__inv_1.pex.spice && $char_deck inv_1 A $char_scratch/ports $char_scratch/ports/A/tran.sp"
+case char.ngspice_error -expect fail -match {FAIL char: tt_025C_1v80: ngspice ended with an error.*\nError: unknown subckt: .*nokit_nfet} \
+    "make build/pex/imsac__inv_1.pex.spice && mkdir -p $char_scratch/bad_model && sed 's/sky130_fd_pr__nfet_01v8 /nokit_nfet /' build/pex/imsac__inv_1.pex.spice > $char_scratch/bad_model/imsac__inv_1.pex.spice && $char_deck inv_1 A $char_scratch/bad_model $char_scratch/bad_model/A/tran.sp && tclsh char/run.tcl 'tt_025C_1v80 imsac__inv_1 A' $char_scratch/bad_model/A/tran.sp $char_scratch/bad_model/A/tran.log"
 # An ngspice run aborted at its stop time ("Timestep too small") still
 # prints the measurements before it; the characterizer refuses its log.
 case char.read_log.complete \
@@ -399,12 +414,12 @@ case char.read_log.aborted -expect fail \
 # The study's options: an index of some of the template's points, other cells.
 case char.study_index.off_index -expect fail \
     -match {FAIL char: -transitions 0.1 is not a point of the template's char_input_transitions} \
-    "tclsh char/characterize.tcl -transitions 0.1 -loads 0.0171 $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
+    "tclsh char/deck.tcl -transitions 0.1 -loads 0.0171 tran tt_025C_1v80 inv_1 A $char_scratch/study_index $char_scratch/study_index/A/tran.sp"
 case char.study_index.descending -expect fail \
     -match {FAIL char: -loads \(0.0171 0.002924\) must ascend strictly} \
-    "tclsh char/characterize.tcl -loads '0.0171 0.002924' $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
+    "tclsh char/deck.tcl -loads '0.0171 0.002924' tran tt_025C_1v80 inv_1 A $char_scratch/study_index $char_scratch/study_index/A/tran.sp"
 case char.study_cells.unknown -expect fail -match {FAIL char: cells: no definition \S+/cells/nokit_cell/cell.tcl} \
-    "tclsh char/characterize.tcl -cells nokit_cell $char_scratch/study_index $char_scratch/study_index/work $char_scratch/study_index/lib"
+    "tclsh char/deck.tcl tran tt_025C_1v80 nokit_cell A $char_scratch/study_index $char_scratch/study_index/A/tran.sp"
 # One warning of the kit's models is not counted: BSIM4's "Eta0 is
 # negative" right after the parameter check of nshort_model.48 (the ss
 # section); from any other model, or alone, it counts.
@@ -420,7 +435,51 @@ read_log_case eta0_alone {\nWarning: Eta0 = -0.0286127 is negative.\n} \
     -expect fail -match {FAIL char: tt_025C_1v80: ngspice reported \(log \S+eta0_alone.txt\):\nWarning: Eta0 = -0.0286127 is negative.}
 case char.descending_index -copy -patch char/descending_index.patch -expect fail \
     -match {FAIL char: template char_output_loads must ascend strictly} \
-    {tclsh char/characterize.tcl build/pex build/char build/lib}
+    "$char_deck inv_1 A build/pex build/char/tt_025C_1v80/inv_1/A/tran.sp"
+
+# The settled check on the tree's own runs of inv_1 at tt: one output level
+# at the end of a window (index point 0 0, instance 1) set just past
+# char_settled_fraction (0.01 of 1.8 V: 0.018 V) from its rail and just
+# inside, on each rail (Y falls on the first edge and rises on the second).
+proc settled_case {name edge value match} {
+    set dir $::char_scratch/settled/$name
+    set run build/char/tt_025C_1v80/inv_1
+    set command "make build/char/tt_025C_1v80/inv_1/cell.data && rm -rf $dir && mkdir -p $dir && cp -r $run/A $run/leakage $dir/"
+    append command " && sed -i 's/^CHAR point 0 0 1 $edge settled Y .*/CHAR point 0 0 1 $edge settled Y $value/' $dir/A/tran.log"
+    append command " && grep -qx 'CHAR point 0 0 1 $edge settled Y $value' $dir/A/tran.log"
+    append command " && tclsh char/characterize.tcl tt_025C_1v80 inv_1 $dir $dir/cell.data"
+    if {$match eq ""} {
+        case char.settled.$name $command
+    } else {
+        case char.settled.$name -expect fail -match $match $command
+    }
+}
+settled_case low_past 1 0.01801 {FAIL char: tt_025C_1v80: imsac__inv_1 Y \(instance 1\) at 0.01801 V, not settled to 0.0 V before the edge window ends \(index 0 0\)}
+settled_case low_inside 1 0.01799 {}
+settled_case high_past 2 1.78199 {FAIL char: tt_025C_1v80: imsac__inv_1 Y \(instance 1\) at 1.78199 V, not settled to 1.8 V before the edge window ends \(index 0 0\)}
+settled_case high_inside 2 1.78201 {}
+# A window too short fails through that check: in a copy, the template's
+# windows cut to half (each window constant), where each measurement is
+# still taken but an output is left short of its rail.
+case char.settled.short_window -copy -expect fail \
+    -match {FAIL char: tt_025C_1v80: imsac__inv_1 Y \(instance 1\) at \S+ V, not settled to \S+ V before the edge window ends} \
+    "tclsh $char_cases/template_value.tcl char_window_time 0.6 && tclsh $char_cases/template_value.tcl char_window_per_ns 0.4 && tclsh $char_cases/template_value.tcl char_window_per_pf 35 && make build/char/tt_025C_1v80/inv_1/cell.data"
+
+# The data step's and the merge's inputs removed or garbled.
+case char.data.missing_log -expect fail -match {FAIL char: tt_025C_1v80: no ngspice log \S+/A/tran.log} \
+    "rm -rf $char_scratch/data_nolog && mkdir -p $char_scratch/data_nolog && tclsh char/characterize.tcl tt_025C_1v80 inv_1 $char_scratch/data_nolog $char_scratch/data_nolog/cell.data"
+case char.data.value_missing -expect fail -match {FAIL char: tt_025C_1v80: ngspice gave no 'point 3 3 1 2 delay Y'} \
+    "make build/char/tt_025C_1v80/inv_1/cell.data && rm -rf $char_scratch/data_value && mkdir -p $char_scratch/data_value && cp -r build/char/tt_025C_1v80/inv_1/A build/char/tt_025C_1v80/inv_1/leakage $char_scratch/data_value/ && sed -i '/^CHAR point 3 3 1 2 delay Y /d' $char_scratch/data_value/A/tran.log && tclsh char/characterize.tcl tt_025C_1v80 inv_1 $char_scratch/data_value $char_scratch/data_value/cell.data"
+case char.merge.missing_data -expect fail -match {FAIL char: tt_025C_1v80: no data \S+/inv_1/cell.data for imsac__inv_1} \
+    "rm -rf $char_scratch/merge_none && tclsh char/merge.tcl tt_025C_1v80 $char_scratch/merge_none $char_scratch/merge_none/x.lib tap inv_1"
+case char.merge.garbled_data -expect fail -match {FAIL char: tt_025C_1v80: \S+/inv_1/cell.data holds no data of the index} \
+    "rm -rf $char_scratch/merge_garbled && mkdir -p $char_scratch/merge_garbled/inv_1 && echo 'garbled {' > $char_scratch/merge_garbled/inv_1/cell.data && tclsh char/merge.tcl tt_025C_1v80 $char_scratch/merge_garbled $char_scratch/merge_garbled/x.lib tap inv_1"
+# Data of the study's index merged into the library's Liberty, and the
+# library's into the study's.
+case char.merge.other_index -expect fail -match {FAIL char: tt_025C_1v80: \S+/inv_1/cell.data holds no data of the index \{0.01 0.02305 } \
+    "rm -rf $char_scratch/merge_index && mkdir -p $char_scratch/merge_index/inv_1 && echo 'index {0.1225 {0.002924 0.0171}}' > $char_scratch/merge_index/inv_1/cell.data && tclsh char/merge.tcl tt_025C_1v80 $char_scratch/merge_index $char_scratch/merge_index/x.lib tap inv_1"
+case char.merge.other_index_study -expect fail -match {FAIL char: tt_025C_1v80: \S+/inv_1/cell.data holds no data of the index 0.1225 \{0.002924 0.0171\}} \
+    "make build/char/tt_025C_1v80/inv_1/cell.data && rm -rf $char_scratch/merge_study && mkdir -p $char_scratch/merge_study/inv_1 && cp build/char/tt_025C_1v80/inv_1/cell.data $char_scratch/merge_study/inv_1/ && tclsh char/merge.tcl -transitions 0.1225 -loads '0.002924 0.0171' tt_025C_1v80 $char_scratch/merge_study $char_scratch/merge_study/x.lib tap inv_1"
 
 # ---- the characterization index (char/index.tcl): each axis ascends, has at
 # least the kit's 7 points, ends exactly at its sign-off limit, is a

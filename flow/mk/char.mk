@@ -1,6 +1,6 @@
 # ---- characterization and the Liberty gates (issue 2, items 6, 7, 10) -----
-# char         one Liberty file per corner in $(BUILD)/lib, from one ngspice
-#              run per corner (run side by side, one thread each)
+# char         one Liberty file per corner in $(BUILD)/lib, merged from each
+#              library logic cell's data at that corner (below)
 # library-lib  copy them to lib/ (the committed views)
 # regen-lib    each committed Liberty figure within tolerance of the regenerated one
 # resim        each cell's hand-written bench (cells/<c>/resim.sp) at each
@@ -11,22 +11,69 @@
 # lib-sta      OpenSTA reads both committed Liberty files
 # worst-arc    the worst arc delay of each committed Liberty file
 # COMMITTED_LIB names the folder of the Liberty files the gates judge.
-# CHAR_CELLS, when given, limits char to those cells (a test that judges
-# one cell's figures characterizes that cell alone).
+#
+# Characterization, one target per ngspice run, so that make rebuilds only
+# what a change reaches and runs side by side as many as its job slots
+# (each run on one thread). Under a folder DIR ($(BUILD)/char; the study's
+# $(BUILD)/study/char), per corner K and cell C:
+#   DIR/K/C/PIN/tran.log        the transient run of related pin PIN
+#                               (char/deck.tcl writes tran.sp, char/run.tcl
+#                               runs it in its folder)
+#   DIR/K/C/leakage/leakage.log the leakage run
+#   DIR/K/C/cell.data           the cell's Liberty data from those runs
+#                               (char/characterize.tcl)
+# and per corner the Liberty file merged from the cells' data
+# (char/merge.tcl). A cell's runs read its own extraction and definition
+# (its base's too, for a variant), so a changed cell re-characterizes
+# that cell alone; the committed lib/ is read by no step of it.
 COMMITTED_LIB ?= lib
-CHAR_CELLS    ?=
 CHAR_LIBS     := $(foreach k,$(CORNERS),$(BUILD)/lib/imsac__$(k).lib)
-CHAR_SOURCES  := char/characterize.tcl flow/check/ngspice_log.tcl char/logic.tcl char/write_liberty.tcl \
-                 flow/cells.tcl tech/template.tcl $(foreach c,$(CELLS),cells/$(c)/cell.tcl)
 COMMITTED_LIBS = $(foreach k,$(CORNERS),$(COMMITTED_LIB)/imsac__$(k).lib)
+# The scripts each step reads.
+CHAR_DECK_SOURCES := char/deck.tcl char/logic.tcl char/index.tcl flow/cells.tcl tech/template.tcl
+CHAR_RUN_SOURCES  := $(CHAR_DECK_SOURCES) char/run.tcl flow/check/ngspice_log.tcl
+CHAR_DATA_SOURCES := $(CHAR_DECK_SOURCES) char/characterize.tcl flow/check/ngspice_log.tcl
+CHAR_LIB_SOURCES  := $(CHAR_DECK_SOURCES) char/merge.tcl char/write_liberty.tcl
+# CELL:PIN for every logic cell's related pins that switch an output.
+CHAR_PINS := $(shell tclsh char/deck.tcl pins $(LOGIC))
+char_pins = $(patsubst $(1):%,%,$(filter $(1):%,$(CHAR_PINS)))
+# A cell's definition files: its own and, for a variant, its base's.
+char_defs = $(sort cells/$(1)/cell.tcl $(patsubst %,cells/%/cell.tcl,$(filter-out $(1),$(patsubst $(1)=%,%,$(filter $(1)=%,$(CHAR_BASES))))))
+CHAR_BASES := $(shell tclsh flow/cells.tcl bases)
+
+# The prerequisites of one cell's data at one corner ($(1) the folder,
+# $(2) the corner, $(3) the cell): its runs, its definition and the
+# scripts. (A sign-off stamp of the cell would be added here.)
+char_data_prereqs = $(foreach p,$(call char_pins,$(3)),$(1)/$(2)/$(3)/$(p)/tran.log) \
+    $(1)/$(2)/$(3)/leakage/leakage.log $(call char_defs,$(3)) $(CHAR_DATA_SOURCES)
+
+# The runs and the data of cell $(3) at corner $(2) under folder $(1), the
+# index options $(4) (empty: the template's whole index).
+define CHAR_CELL
+$(foreach p,$(call char_pins,$(3)),
+$(1)/$(2)/$(3)/$(p)/tran.log: $(BUILD)/pex/imsac__$(3).pex.spice $(call char_defs,$(3)) $(CHAR_RUN_SOURCES)
+	tclsh char/deck.tcl $(4) tran $(2) $(3) $(p) $(BUILD)/pex $(1)/$(2)/$(3)/$(p)/tran.sp
+	tclsh char/run.tcl "$(2) imsac__$(3) $(p)" $(1)/$(2)/$(3)/$(p)/tran.sp $$@
+)
+$(1)/$(2)/$(3)/leakage/leakage.log: $(BUILD)/pex/imsac__$(3).pex.spice $(call char_defs,$(3)) $(CHAR_RUN_SOURCES)
+	tclsh char/deck.tcl $(4) leakage $(2) $(3) $(BUILD)/pex $(1)/$(2)/$(3)/leakage/leakage.sp
+	tclsh char/run.tcl "$(2) imsac__$(3) leakage" $(1)/$(2)/$(3)/leakage/leakage.sp $$@
+
+$(1)/$(2)/$(3)/cell.data: $(call char_data_prereqs,$(1),$(2),$(3))
+	tclsh char/characterize.tcl $(4) $(2) $(3) $(1)/$(2)/$(3) $$@
+endef
+$(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(eval $(call CHAR_CELL,$(BUILD)/char,$(k),$(c)))))
 
 .PHONY: char library-lib regen-lib resim resim-extract lib-sta worst-arc
 
 char: $(CHAR_LIBS)
 
-$(CHAR_LIBS) &: $(foreach c,$(if $(CHAR_CELLS),$(filter $(LIBRARY_LOGIC),$(CHAR_CELLS)),$(LIBRARY_LOGIC)),$(BUILD)/pex/imsac__$(c).pex.spice) \
-        $(CHAR_SOURCES)
-	tclsh char/characterize.tcl $(if $(CHAR_CELLS),-cells "$(CHAR_CELLS)") $(BUILD)/pex $(BUILD)/char $(BUILD)/lib
+define CHAR_LIB
+$(BUILD)/lib/imsac__$(1).lib: $(foreach c,$(LIBRARY_LOGIC),$(BUILD)/char/$(1)/$(c)/cell.data) \
+        $(foreach c,$(LIBRARY),$(call char_defs,$(c))) $(CHAR_LIB_SOURCES)
+	tclsh char/merge.tcl $(1) $(BUILD)/char/$(1) $$@ $(LIBRARY)
+endef
+$(foreach k,$(CORNERS),$(eval $(call CHAR_LIB,$(k))))
 
 library-lib: char
 	mkdir -p lib

@@ -3,16 +3,24 @@
 #         corner, from the variants' extraction characterized at the study's
 #         input transition and loads (the template's study_* keys)
 # bound   the area-optimal site count of each adder with variants
+# The variants characterized at the study's index points only, one target
+# per ngspice run, cell and corner as the library's (flow/mk/char.mk),
+# under $(BUILD)/study/char.
 STUDY_LIBS := $(foreach k,$(CORNERS),$(BUILD)/study/lib/imsac__$(k).lib)
 STUDY_BASES = $(sort $(foreach v,$(VARIANTS),$(shell tclsh flow/cells.tcl schematic $(v))))
+STUDY_INDEX := -transitions "$(shell tclsh tech/template.tcl study_input_transition)" \
+    -loads "$(shell tclsh tech/template.tcl study_output_loads)"
 
 .PHONY: study bound
 
-$(STUDY_LIBS) &: $(foreach c,$(VARIANTS),$(BUILD)/pex/imsac__$(c).pex.spice) $(CHAR_SOURCES)
-	tclsh char/characterize.tcl -cells "$(VARIANTS)" \
-	    -transitions "$(shell tclsh tech/template.tcl study_input_transition)" \
-	    -loads "$(shell tclsh tech/template.tcl study_output_loads)" \
-	    $(BUILD)/pex $(BUILD)/study/char $(BUILD)/study/lib
+$(foreach k,$(CORNERS),$(foreach v,$(VARIANTS),$(eval $(call CHAR_CELL,$(BUILD)/study/char,$(k),$(v),$(STUDY_INDEX)))))
+
+define STUDY_LIB
+$(BUILD)/study/lib/imsac__$(1).lib: $(foreach v,$(VARIANTS),$(BUILD)/study/char/$(1)/$(v)/cell.data) \
+        $(foreach v,$(VARIANTS),$(call char_defs,$(v))) $(CHAR_LIB_SOURCES)
+	tclsh char/merge.tcl $(STUDY_INDEX) $(1) $(BUILD)/study/char/$(1) $$@ $(VARIANTS)
+endef
+$(foreach k,$(CORNERS),$(eval $(call STUDY_LIB,$(k))))
 
 study: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
 	tclsh flow/study/table.tcl $(BUILD)/study/table.md \

@@ -198,9 +198,13 @@ The table below states it; a test compares each row with the file.
 | `char_delay_threshold` | `50` |
 | `char_slew_low` | `20` |
 | `char_slew_high` | `80` |
-| `char_time_step` | `0.0075` |
-| `char_max_time` | `20` |
-| `char_edge_times` | `1 10` |
+| `char_lead_time` | `0.2` |
+| `char_window_time` | `1.2` |
+| `char_window_per_ns` | `0.8` |
+| `char_window_per_pf` | `70` |
+| `char_step_time` | `0.0035` |
+| `char_step_per_ns` | `0.1` |
+| `char_step_per_pf` | `0.86` |
 | `char_settled_fraction` | `0.01` |
 | `clock_name` | `vclk` |
 | `clock_period` | `5.0` |
