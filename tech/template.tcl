@@ -241,7 +241,7 @@ template::set_values \
 # input or an output switches fast, coarser where both are slow.
 # Against runs at a quarter of each point's step (fa_mirror_1, related pin
 # A, tt), its delays and transitions lie within 0.4 of the regeneration
-# gate's limit (1 %, or 0.5 ps), internal energy within 3.3 %. At 2^-37 s
+# gate's limit (1 %, or 0.5 ps), internal energy within 1.6 %. At 2^-37 s
 # (7.28 ps), the step once used at every point, the fastest transitions
 # (9 to 35 ps) came out up to 0.8 ps long; at 2^-36 s (14.55 ps), by 3 to
 # 4 ps.
