@@ -12,7 +12,7 @@ proc char_fill {template out args} {
 
 # ---- the gates on the library itself ---------------------------------------
 case gate.char.regen {make regen-lib}
-case gate.char.resim {make -j2 resim}
+case gate.char.resim {make resim}
 case gate.char.lib_sta {make lib-sta}
 case report.char.worst_arc {make worst-arc}
 case gate.char.kit_header {make kit-header}
@@ -341,14 +341,14 @@ foreach order {ab ba} {
 # `make char` runs on every library cell) and the gate runs on that cell.
 proc char_one_cell {cell} {
     set dir build/tests/char/one_cell
-    set command "make -j2"
+    set command "make"
     foreach corner {tt_025C_1v80 ss_100C_1v60} {
         append command " build/char/$corner/$cell/cell.data"
     }
     foreach corner {tt_025C_1v80 ss_100C_1v60} {
         append command " && tclsh char/merge.tcl $corner build/char/$corner $dir/imsac__$corner.lib tap $cell"
     }
-    return "$command && make -j2 resim COMMITTED_LIB=$dir LIBRARY_LOGIC=$cell"
+    return "$command && make resim COMMITTED_LIB=$dir LIBRARY_LOGIC=$cell"
 }
 case char.resim.best_state -copy -patch char/best_state.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise A->SUM positive_unate at \(0.1225, 0.007071\): } \
@@ -357,7 +357,7 @@ case char.resim.best_state -copy -patch char/best_state.patch -expect fail \
 # ---- planted Liberty faults caught by the re-simulation gate ---------------
 case char.resim.halved_delay -copy -patch char/halved_delay.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__inv_1 cell_rise A->Y negative_unate at \(0.1225, 0.007071\): table } \
-    {make -j2 resim LIBRARY_LOGIC=inv_1}
+    {make resim LIBRARY_LOGIC=inv_1}
 # The same gate on patched copies of lib/ beside the tree, with the bench
 # runs of the tree.
 proc resim_fault {name patch match} {
@@ -390,12 +390,12 @@ resim_fault fa_b_cout_halved fa_b_cout_halved.patch \
 
 # A fault the re-simulation gate could not see while fa_mirror_1's bench ran
 # related pin A only: the characterizer's Liberty writer halves
-# fa_mirror_1's B->COUT cell_rise at both corners. Characterized in the copy (fa_mirror_1 alone)
-# and re-simulated against the result: B->COUT's cell_rise is the one entry
-# that fails at each corner.
+# fa_mirror_1's B->COUT cell_rise at both corners. The copy's Liberty files
+# are written from fa_mirror_1's data (char_one_cell) and re-simulated:
+# B->COUT's cell_rise is the one entry that fails at each corner.
 case char.resim.halved_b_cout -copy -patch char/halved_b_cout.patch -expect fail \
     -match {FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*FAIL resim ss_100C_1v60 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table .*FAIL resim ss_100C_1v60 imsac__fa_mirror_1: 1 entries outside tolerance} \
-    {make -j2 char CHAR_CELLS="tap fa_mirror_1" && make -j2 resim COMMITTED_LIB=build/lib LIBRARY_LOGIC=fa_mirror_1}
+    [char_one_cell fa_mirror_1]
 
 # ---- the two faults that passed the gate when it shared the characterizer's
 # extraction and corner entries: each applied to a copy, characterized

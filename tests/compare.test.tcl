@@ -28,8 +28,8 @@ proc compare_case {name expect match overrides {edit ""}} {
 }
 
 # ---- the real table and its check ---------------------------------------------
-case report.compare {make -j8 compare}
-case gate.compare.check {make -j8 compare-check}
+case report.compare {make compare}
+case gate.compare.check {make compare-check}
 
 # ---- made-up inputs that agree ---------------------------------------------------
 compare_case equal pass {} {}
@@ -173,7 +173,7 @@ proc study_compare_run {name overrides expected {edit ""}} {
     }
     return $command
 }
-case report.study.compare {make -j8 study-compare}
+case report.study.compare {make study-compare}
 # Area over hd (27.1728 / 20.0192) and over hs (27.1728 / 28.7712); then the
 # energy at tt over hs, the variant's twice the hs cell's and the other way round.
 case study.compare.columns [study_compare_run columns {} {| 1.357 | 1.000 | 1.000 | 1.000 | 1.000 | 0.944 | 1.000 |}]

@@ -42,10 +42,12 @@ char_defs = $(sort cells/$(1)/cell.tcl $(patsubst %,cells/%/cell.tcl,$(filter-ou
 CHAR_BASES := $(shell tclsh flow/cells.tcl bases)
 
 # The prerequisites of one cell's data at one corner ($(1) the folder,
-# $(2) the corner, $(3) the cell): its runs, its definition and the
-# scripts. (A sign-off stamp of the cell would be added here.)
+# $(2) the corner, $(3) the cell): its runs, its definition, the scripts,
+# and the cell's LVS verdict (flow/mk/lvs.mk), so that a cell that fails
+# LVS reaches no Liberty figure.
 char_data_prereqs = $(foreach p,$(call char_pins,$(3)),$(1)/$(2)/$(3)/$(p)/tran.log) \
-    $(1)/$(2)/$(3)/leakage/leakage.log $(call char_defs,$(3)) $(CHAR_DATA_SOURCES)
+    $(1)/$(2)/$(3)/leakage/leakage.log $(call char_defs,$(3)) $(CHAR_DATA_SOURCES) \
+    $(BUILD)/lvs/$(3)/signed
 
 # The runs and the data of cell $(3) at corner $(2) under folder $(1), the
 # index options $(4) (empty: the template's whole index).
