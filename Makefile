@@ -51,3 +51,18 @@ include $(sort $(wildcard flow/mk/*.mk))
 .PHONY: test
 test:
 	tclsh tests/run.tcl
+
+# ---- every file the gates read, in one make ---------------------------------
+# The first case of `make test` builds them all, so that every extraction
+# and simulation runs side by side on every job slot, once; each gate's case
+# then finds its inputs made and judges them. (sim is a phony step that
+# simulates each time it is asked.)
+.PHONY: signoff-inputs
+signoff-inputs: gds pex rows \
+        $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb) \
+        $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/signed) \
+        $(CHAR_LIBS) $(STUDY_LIBS) \
+        $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) \
+        $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/$(k)/$(c).log $(BUILD)/compare/check/$(k)/$(c).log)) \
+        $(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/check/boundary/$(c).txt) \
+        $(BLOCK)/timing/used.txt $(BLOCK)/lvs/lvs.report $(BLOCK)/drc/imsac_block.magic_drc.txt $(BLOCK)/drc/imsac_block.lyrdb

@@ -59,7 +59,10 @@ proc case {name args} {
     lappend cases $options
 }
 
-foreach file [lsort [glob -directory [file join $root tests] *.test.tcl]] {
+# The build's cases first (tests/build.test.tcl), then the gates' files.
+set build_file [file join $root tests build.test.tcl]
+foreach file [concat [list $build_file] [lsearch -all -inline -exact -not \
+        [lsort [glob -directory [file join $root tests] *.test.tcl]] $build_file]] {
     source $file
 }
 

@@ -1,2 +1,0 @@
-# Layout builds from source.
-case build.gds {make gds pex}
