@@ -15,6 +15,12 @@ MAGIC   := flow/run_magic
 LIBRARY := $(shell tclsh flow/cells.tcl library)
 LIBRARY_LOGIC := $(shell tclsh flow/cells.tcl library_logic)
 VARIANTS := $(shell tclsh flow/cells.tcl variants)
+# Each cell's schematic and layout folders, read once
+# (CELL=FOLDER lists; make runs a parse for every target it is asked for).
+CELL_SCHEMATICS := $(shell tclsh flow/cells.tcl map schematic)
+CELL_LAYOUTS    := $(shell tclsh flow/cells.tcl map layout)
+cell_lookup = $(patsubst $(1)=%,%,$(filter $(1)=%,$(2)))
+schematic_of = $(call cell_lookup,$(1),$(CELL_SCHEMATICS))
 LAYOUT_LIB := flow/magic/cell.tcl flow/magic/strip.tcl flow/cells.tcl tech/template.tcl
 
 .PHONY: all gds pex library
@@ -31,8 +37,8 @@ gds: $(foreach c,$(CELLS),$(BUILD)/gds/imsac__$(c).gds)
 # A library cell drawn as one of its variants reads that variant's
 # layout.tcl; variants that share their strips read the base's strips.tcl.
 .SECONDEXPANSION:
-$(BUILD)/gds/imsac__%.gds: cells/$$(shell tclsh flow/cells.tcl layout $$*)/layout.tcl cells/%/cell.tcl \
-        $$(wildcard cells/$$(shell tclsh flow/cells.tcl schematic $$*)/strips.tcl) \
+$(BUILD)/gds/imsac__%.gds: cells/$$(call cell_lookup,$$*,$$(CELL_LAYOUTS))/layout.tcl cells/%/cell.tcl \
+        $$(wildcard cells/$$(call schematic_of,$$*)/strips.tcl) \
         $(LAYOUT_LIB) flow/magic/gds.tcl
 	CELL=$* OUT=$(BUILD)/gds $(MAGIC) flow/magic/gds.tcl $(BUILD)/gds/imsac__$*.log
 

@@ -99,15 +99,16 @@ proc cells::variants {} {
     }]
 }
 
-# Each cell as CELL=BASE, BASE the folder of its schematic (a variant's
-# base; a cell's own folder otherwise).
-proc cells::bases {} {
+# Each cell as CELL=VALUE, VALUE its definition's KEY (schematic: the
+# folder of its schematic, a variant's base; layout; dcell), for make to
+# read in one call.
+proc cells::map {key} {
     return [lmap name [names] {
-        string cat $name = [dict get [read $name] schematic]
+        string cat $name = [dict get [read $name] $key]
     }]
 }
 
-# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|bases|schematic CELL|layout CELL|dcell CELL
+# Run from a shell: tclsh flow/cells.tcl names|logic|library|library_logic|variants|map schematic|layout|dcell|schematic CELL|layout CELL|dcell CELL
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         names         { puts [cells::names] }
@@ -115,12 +116,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         library       { puts [cells::library] }
         library_logic { puts [cells::library_logic] }
         variants      { puts [cells::variants] }
-        bases         { puts [cells::bases] }
+        map           { puts [cells::map [lindex $argv 1]] }
         schematic     { puts [dict get [cells::read [lindex $argv 1]] schematic] }
         layout        { puts [dict get [cells::read [lindex $argv 1]] layout] }
         dcell         { puts [dict get [cells::read [lindex $argv 1]] dcell] }
         default {
-            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|bases|schematic CELL|layout CELL|dcell CELL"
+            puts stderr "usage: tclsh cells.tcl names|logic|library|library_logic|variants|map schematic|layout|dcell|schematic CELL|layout CELL|dcell CELL"
             exit 2
         }
     }

@@ -123,8 +123,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts [join [lmap base [compare_kit::bases] {compare_kit::imsac_cells $base}]]
         }
         gds - lef - bench - base { puts [compare_kit::$command [lindex $argv 1]] }
+        map {
+            # CELL=VALUE for each cell named, in one call (make reads it once).
+            set key [lindex $argv 1]
+            if {$key ni {gds lef bench base}} {
+                puts stderr "kit.tcl map: no key '$key'"
+                exit 2
+            }
+            puts [join [lmap cell [lrange $argv 2 end] {string cat $cell = [compare_kit::$key $cell]}]]
+        }
         default {
-            puts stderr "usage: tclsh flow/compare/kit.tcl bases|kit_cells|imsac_cells|gds CELL|lef CELL|bench CELL|base CELL"
+            puts stderr "usage: tclsh flow/compare/kit.tcl bases|kit_cells|imsac_cells|gds CELL|lef CELL|bench CELL|base CELL|map gds|lef|bench|base CELL..."
             exit 2
         }
     }

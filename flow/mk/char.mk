@@ -39,7 +39,7 @@ CHAR_PINS := $(shell tclsh char/deck.tcl pins $(LOGIC))
 char_pins = $(patsubst $(1):%,%,$(filter $(1):%,$(CHAR_PINS)))
 # A cell's definition files: its own and, for a variant, its base's.
 char_defs = $(sort cells/$(1)/cell.tcl $(patsubst %,cells/%/cell.tcl,$(filter-out $(1),$(patsubst $(1)=%,%,$(filter $(1)=%,$(CHAR_BASES))))))
-CHAR_BASES := $(shell tclsh flow/cells.tcl bases)
+CHAR_BASES := $(CELL_SCHEMATICS)
 
 # The prerequisites of one cell's data at one corner ($(1) the folder,
 # $(2) the corner, $(3) the cell): its runs, its definition, the scripts,

@@ -11,7 +11,12 @@ COMPARE_KIT   := $(shell tclsh flow/compare/kit.tcl kit_cells)
 COMPARE_IMSAC := $(foreach c,$(shell tclsh flow/compare/kit.tcl imsac_cells),imsac__$(c))
 COMPARE_CELLS := $(COMPARE_IMSAC) $(COMPARE_KIT)
 compare_netlist = $(if $(filter imsac__%,$(1)),$(BUILD)/resim/extract/$(1).spice,$(BUILD)/compare/extract/$(1).spice)
-compare_gds = $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds,$(shell tclsh flow/compare/kit.tcl gds $(1)))
+# Each cell's GDS, bench and base, read from kit.tcl once: CELL=VALUE lists.
+COMPARE_KIT_GDS := $(shell tclsh flow/compare/kit.tcl map gds $(COMPARE_KIT))
+COMPARE_BENCHES := $(shell tclsh flow/compare/kit.tcl map bench $(COMPARE_CELLS))
+COMPARE_BASES   := $(shell tclsh flow/compare/kit.tcl map base $(COMPARE_CELLS))
+compare_lookup = $(patsubst $(1)=%,%,$(filter $(1)=%,$(2)))
+compare_gds = $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds,$(call compare_lookup,$(1),$(COMPARE_KIT_GDS)))
 
 .PHONY: compare compare-check
 
@@ -26,7 +31,7 @@ endef
 $(foreach c,$(COMPARE_KIT),$(eval $(call COMPARE_EXTRACT,$(c))))
 
 define COMPARE_RUN
-$(BUILD)/compare/$(1)/$(2).log: $(call compare_netlist,$(2)) $(shell tclsh flow/compare/kit.tcl bench $(2)) \
+$(BUILD)/compare/$(1)/$(2).log: $(call compare_netlist,$(2)) $(call compare_lookup,$(2),$(COMPARE_BENCHES)) \
         flow/compare/deck.tcl flow/compare/kit.tcl char/resim_deck.tcl char/corner_name.tcl
 	mkdir -p $(BUILD)/compare/$(1)
 	tclsh flow/compare/deck.tcl $(2) $$< $(BUILD)/compare/$(1)/$(2).bench.sp
@@ -45,7 +50,7 @@ compare: $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/$(
 # The check's own bench of each cell at each corner, and each cell's boundary.
 define COMPARE_CHECK_RUN
 $(BUILD)/compare/check/$(1)/$(2).log: $(call compare_netlist,$(2)) flow/compare/check_bench.tcl flow/compare/kit.tcl \
-        cells/$(shell tclsh flow/compare/kit.tcl base $(2))/cell.tcl char/corner_name.tcl
+        cells/$(call compare_lookup,$(2),$(COMPARE_BASES))/cell.tcl char/corner_name.tcl
 	mkdir -p $(BUILD)/compare/check/$(1)
 	tclsh flow/compare/check_bench.tcl $(1) $(2) $$< $(BUILD)/compare/check/$(1)/$(2).sp
 	@echo "ngspice -b $(BUILD)/compare/check/$(1)/$(2).sp"

@@ -8,7 +8,6 @@
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 LVS_KINDS    := cell positional between_taps
 # The schematic folder of a cell: itself, or a variant's base.
-schematic_of  = $(shell tclsh flow/cells.tcl schematic $(1))
 
 .PHONY: lvs
 lvs: $(foreach c,$(LOGIC),$(foreach k,$(LVS_KINDS),$(BUILD)/lvs/$(c)/$(k).report))

@@ -7,7 +7,7 @@
 # per ngspice run, cell and corner as the library's (flow/mk/char.mk),
 # under $(BUILD)/study/char.
 STUDY_LIBS := $(foreach k,$(CORNERS),$(BUILD)/study/lib/imsac__$(k).lib)
-STUDY_BASES = $(sort $(foreach v,$(VARIANTS),$(shell tclsh flow/cells.tcl schematic $(v))))
+STUDY_BASES = $(sort $(foreach v,$(VARIANTS),$(call schematic_of,$(v))))
 STUDY_INDEX := -transitions "$(shell tclsh tech/template.tcl study_input_transition)" \
     -loads "$(shell tclsh tech/template.tcl study_output_loads)"
 
