@@ -30,6 +30,15 @@ case block.cells.tap_missing -expect fail \
     grep -v ' imsac__tap ' build/block/imsac_block.def >build/tests/block_no_tap.def
     tclsh flow/block/cells_check.tcl build/tests/block_no_tap.def "$(tclsh flow/cells.tcl library)"
 }
+# The DEF garbled: its COMPONENTS section cut open, its count one off.
+case block.cells.section_cut -expect fail -match {FAIL block-cells \S+: DEF has no UNITS, DIEAREA or COMPONENTS section} {
+    grep -v '^END COMPONENTS' build/block/imsac_block.def >build/tests/block_section_cut.def
+    tclsh flow/block/cells_check.tcl build/tests/block_section_cut.def "$(tclsh flow/cells.tcl library)"
+}
+case block.cells.count_off -expect fail -match {FAIL block-cells \S+: COMPONENTS declares (\d+), lists (\d+)} {
+    awk '/^COMPONENTS [0-9]+ ;$/ { $2 = $2 + 1 } { print }' build/block/imsac_block.def >build/tests/block_count_off.def
+    tclsh flow/block/cells_check.tcl build/tests/block_count_off.def "$(tclsh flow/cells.tcl library)"
+}
 case block.cells.def_missing -expect fail -match {FAIL block-cells .*routed DEF missing} {
     tclsh flow/block/cells_check.tcl build/tests/no_such.def "$(tclsh flow/cells.tcl library)"
 }

@@ -15,10 +15,15 @@ if {![file exists $def]} {
 set text [verdict::slurp $def]
 if {![regexp -line {^UNITS DISTANCE MICRONS (\d+) ;$} $text -> dbu]
         || ![regexp -line {^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;$} $text -> x1 y1 x2 y2]
-        || ![regexp {\nCOMPONENTS (\d+) ;\n(.*?)\nEND COMPONENTS} $text -> declared components]} {
+        || ![regexp -line -indices {^COMPONENTS (\d+) ;$} $text section declared_at]
+        || [set end [string first "\nEND COMPONENTS" $text [lindex $section 1]]] < 0} {
     verdict::miss $def "DEF has no UNITS, DIEAREA or COMPONENTS section"
     verdict::finish
 }
+# The section's lines, found by index: a non-greedy regexp over the whole
+# DEF took Tcl 37 s.
+set declared [string range $text {*}$declared_at]
+set components [string range $text [lindex $section 1]+1 $end-1]
 set count [dict create]
 set placed 0
 foreach line [split $components \n] {
