@@ -181,7 +181,7 @@ foreach name {nfet_w_above nfet_w_below pfet_l_above pfet_l_below
 # The merged GDS extracted without the library cells' ports set from their
 # definitions: Magic reads the adders' internal net names as ports, and the
 # compare fails on them, in each adder.
-case block.lvs.ports_not_set -expect fail \
+case block.lvs.ports_not_set -copy -expect fail \
     -match {FAIL lvs imsac_block: circuit imsac__fa_mirror_1: Netlists match uniquely with port errors\.; circuit imsac__fa_tg_1: Netlists match uniquely with port errors\.} {
     GDS=$PWD/build/block/imsac_block.gds TOP=imsac_block OUT=build/tests/block_lvs_ports MODE=lvs \
         flow/run_magic flow/magic/extract.tcl build/tests/block_lvs_ports/extract.log
