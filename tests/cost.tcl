@@ -100,6 +100,27 @@ foreach phase {tree copies} wall [list $tree_wall $copies_wall] {
     puts [format "| %s | %d | %.0f | %.0f | %.0f |" $phase $count $wall $wall_sum $cpu_sum]
 }
 puts ""
+puts "## Make steps"
+puts ""
+puts "The rows below, summed over cells and corners."
+puts ""
+puts "| step | shell lines | tree wall s | tree cpu s | copies wall s | copies cpu s |"
+puts "| --- | ---: | ---: | ---: | ---: | ---: |"
+set totals [dict create]
+dict for {key entry} $steps {
+    set step [lindex $key 0]
+    dict for {field value} $entry {
+        dict set totals $step $field [expr {([dict exists $totals $step $field] ? [dict get $totals $step $field] : 0) + $value}]
+    }
+}
+foreach step [lsort [dict keys $totals]] {
+    set row [list $step [dict get $totals $step lines]]
+    foreach field {wall_tree cpu_tree wall_copies cpu_copies} {
+        lappend row [format %.0f [dict get $totals $step $field]]
+    }
+    puts "| [join $row { | }] |"
+}
+puts ""
 puts "## Make steps by cell and corner"
 puts ""
 puts "Each shell line that make ran for a target (its recipe lines, and the \$(shell ...) calls of its prerequisites), summed over every case that ran it; recipes run side by side, so wall times overlap."
