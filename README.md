@@ -336,7 +336,7 @@ over its hd and hs counterparts', read from the comparison table.
 | view | written by | notes |
 | --- | --- | --- |
 | `lib/imsac.lef` | Magic `lef write` on each cell's GDS (`make lef`) | SITE `imsac_site`, CLASS, SYMMETRY X Y; A and Y on li1, VPWR and VGND on met1, VPB on nwell, VNB on pwell; the tap shorts its wells to the rails, so its LEF has VPWR and VGND only |
-| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/characterize.tcl`, ngspice on the extracted netlists with coupling caps (`make char`): one process per corner, cell and related pin, at most one a core, side by side, each holding one instance per side state (values of the other inputs) in which the pin switches an output; leakage from an operating-point run per corner | each timing group (related pin, output, sense) the worst value over the side states of its sense, entry by entry; a non-unate output (the adder's SUM) has one positive_unate and one negative_unate group per related pin, as the kit's sky130_fd_sc_hd__fa_1; internal power one group per related pin and output, the mean over its side states; input capacitance the largest over the side states (named in a comment in the pin group); NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
+| `lib/imsac__tt_025C_1v80.lib`, `lib/imsac__ss_100C_1v60.lib` | `char/deck.tcl`, `char/run.tcl`, `char/characterize.tcl`, `char/merge.tcl`, ngspice on the extracted netlists with coupling caps (`make char`): one make target per corner, cell and related pin (one ngspice run, one thread, side by side on make's job slots), holding one instance per side state (values of the other inputs) in which the pin switches an output; one leakage run (an operating point) per corner and cell; one data target per cell and corner (`build/char/<corner>/<cell>/cell.data`, made only after the cell's LVS verdict), merged into one Liberty per corner, so that a change to one cell re-characterizes that cell alone; each index point has its own window and largest step (template `char_lead_time`, `char_window_*`, `char_step_*`), and the rising and the falling input each run from the DC operating point | each timing group (related pin, output, sense) the worst value over the side states of its sense, entry by entry; a non-unate output (the adder's SUM) has one positive_unate and one negative_unate group per related pin, as the kit's sky130_fd_sc_hd__fa_1; internal power one group per related pin and output, the mean over its side states; input capacitance the largest over the side states (named in a comment in the pin group); NLDM 7x7 index, each axis a geometric series as the kit spaces its own, up to the template's sign-off limits (input transition 0.01 to 1.5 ns, ratio 150^(1/6); load 0.0005 to 0.1 pF, ratio 200^(1/6); `char/index.tcl` checks it, and the characterizer refuses an index that fails); thresholds 50% delay, 20-80% slew; pin capacitance, internal power, leakage per state, pg_pins; max_transition on every signal pin and default_max_transition 1.5 ns, max_capacitance on every output 0.1 pF (the template's); a cell_footprint per cell (its name less the drive suffix: `inv` for inv_1, `tap` for the tap); the tap as a physical cell. The header states each method and which of the kit's library attributes it leaves out (below) |
 | `lib/imsac.v` | `flow/verilog/write.tcl` from the Liberty files (`make verilog`) | power pins under `USE_POWER_PINS`; specify delays are cell_rise and cell_fall at (0.1225 ns, 0.002924 pF), the index points nearest 0.1 ns and 0.003 pF, tt by default, ss with `IMSAC_CORNER_ss_100C_1v60` defined |
 | `lib/imsac.cdl` | `flow/cdl/write.tcl` from each library cell's hand-written schematic `cells/<name>/imsac__<name>.cdl` (`make cdl`) | every library cell's subcircuit (a variant has its base's) in one file, in cell-name order, each with a `*.PININFO` line of pin directions (I inputs, supplies and wells; O outputs) as in the kit's merged CDL; the first line is a comment, since netgen refuses a CDL that begins with `.subckt`; block LVS reads it |
 | `lib/imsac__nom.tlef` | `flow/lef/tlef.tcl` from the template (`make tlef`) | the technology LEF: SITE `imsac_site` (0.48 x 3.33 um, SYMMETRY Y); nwell and pwell as MASTERSLICE layers; li1, mcon, met1, via, met2, via2, met3, via3, met4, via4, met5 under the kit's names, with the kit's widths, spacings, areas and enclosures (the template names each rule) and the resistances and capacitances of the kit's nominal technology LEF; vias and via rules between each pair of routing layers. The track grid (each layer's PITCH and OFFSET, which OpenROAD's `make_tracks` takes) is the sky130hs platform's: li1 0.48 x 0.37 um, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5 3.33. Not written: licon, antenna and current-density values. Not named `imsac.tlef`: OpenROAD names a LEF's library after its file name less the extension and does not read a second library `imsac` (ODB-0229) |
@@ -449,11 +449,11 @@ the tests row, from a fresh clone of that commit).
 | area, imsac__ha_1 (11 sites; the area-optimal count is 10) | 17.5824 um2 | 11 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.6535 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25126 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.65575 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25343 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
 | study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 9893d97, the layouts of 5c563e3) | `make study`, `make study-check` |
 | comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at 9893d97, the layouts of 5c563e3) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 126.6 to 145.2 s wall a pin (four side states, 49 index points, 20 ns each), imsac__fa_tg_1 104.9 to 126.5 s, imsac__ha_1 36.5 to 40.8 s, imsac__inv_1 10.9 to 11.1 s | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.3144 / 2.2644 ns; ss 0.3846 / 2.4009 ns | `make block-timing` |
+| block slack, setup / hold | tt 1.3117 / 2.2642 ns; ss 0.3817 / 2.4008 ns | `make block-timing` |
 | tests | at a579435: 724 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 31 min 59 s wall on 8 cores. At 5c563e3 the same cases took 61 min 52 s, over the hour CI allows: the cases in the tree ran their make one recipe at a time (`make study-check` alone 12 min 40 s, 75 s since), and three copies characterized every cell; since a579435 each case in the tree may use every job slot and those copies characterize only the cell they judge | `.ci/run` |
