@@ -45,6 +45,22 @@ the list of unmet figures and a line `N passed, N failed`):
 `.ci/run` installs what the run uses (`apt-get update` first), checks that
 the machine's tools and the kit are present, and calls `make test`.
 
+How the tests run (`tests/run.tcl`): the build's cases come first
+(`tests/build.test.tcl`: the layout, then `make signoff-inputs`, every file
+a gate reads, in one make, so that each extraction and simulation runs once,
+side by side on every job slot); then the other cases in the tree, one
+after another, each make with every job slot; then the damaged copies, side
+by side. A copy holds the tracked tree and the tree's build folder with
+every file's time kept, so that make rebuilds in it only what its damage
+reaches (a damaged Liberty re-characterizes nothing, a damaged layout
+rebuilds its own cell), and the copies' makes share the job slots through
+one jobserver (a named pipe of tokens). Every make recipe line runs through
+`flow/timed_shell`, which prints its wall and CPU time, and every case is
+timed the same way; the run ends with its cost table (`tests/cost.tcl`: the
+phases, the make steps, the steps by cell and corner, the longest cases).
+`reports/ci-cost.md` keeps two such tables, before and after the changes of
+issue 13.
+
 Both need the machine's tools on PATH (Magic, Netgen, ngspice, KLayout,
 OpenROAD and OpenSTA, Yosys, Icarus Verilog, tclsh with tcllib) and the
 environment variables `PDK_ROOT`, `PDK` (sky130A), `FLOW_HOME` and
