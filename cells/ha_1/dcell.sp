@@ -13,73 +13,120 @@
 * tr/0.6) and at each of the study's two loads, 2.924 fF and 17.1 fF: the
 * template's study_input_transition and study_output_loads, written here
 * again so that a wrong template value cannot reach both. Each input in
-* turn rises at 2 ns and falls at 12 ns with the other held in each of its
-* two states; SUM switches on every edge, COUT where the held input is 1:
-* 12 delays a load. ngspice's vecmax takes the largest of the delays, and
-* each delay equal to it prints its arc (a WORST line).
+* turn rises and falls with the other held in each of its two states; SUM
+* switches on every edge, COUT where the held input is 1: 12 delays a
+* load. ngspice's vecmax takes the largest of the delays, and each delay
+* equal to it prints its arc (a WORST line).
+* Every edge starts from a settled state, as a Liberty table assumes: each
+* delay has an instance of its own, whose input is low (it rises) or high
+* (it falls) from the DC operating point until the edge at 1 ns, so that no
+* earlier edge leaves an inner node still settling (some of the adders'
+* inner nodes take far longer than a delay to settle). The run stops at
+* 5 ns, 4 ns after the edge (the largest delay of this bench's cells, the
+* kit's sky130_fd_sc_hd__fa_1 at ss_100C_1v60 and 17.1 fF, is 1.2 ns).
 .param tr=0.1225n cl1=2.924f cl2=17.1f
 VDD vdd 0 {supply}
 
-* instance 1: A switches, B=0, load cl1
-V1 in1 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X1 in1 0 0 0 vdd vdd cout1 sum1 @CELL@
-CC1 cout1 0 {cl1}
-CS1 sum1 0 {cl1}
-* instance 2: A switches, B=1, load cl1
-V2 in2 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X2 in2 hold 0 0 vdd vdd cout2 sum2 @CELL@
-CC2 cout2 0 {cl1}
-CS2 sum2 0 {cl1}
-* instance 3: B switches, A=0, load cl1
-V3 in3 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X3 0 in3 0 0 vdd vdd cout3 sum3 @CELL@
-CC3 cout3 0 {cl1}
-CS3 sum3 0 {cl1}
-* instance 4: B switches, A=1, load cl1
-V4 in4 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X4 hold in4 0 0 vdd vdd cout4 sum4 @CELL@
-CC4 cout4 0 {cl1}
-CS4 sum4 0 {cl1}
-* instance 5: A switches, B=0, load cl2
-V5 in5 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X5 in5 0 0 0 vdd vdd cout5 sum5 @CELL@
-CC5 cout5 0 {cl2}
-CS5 sum5 0 {cl2}
-* instance 6: A switches, B=1, load cl2
-V6 in6 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X6 in6 hold 0 0 vdd vdd cout6 sum6 @CELL@
-CC6 cout6 0 {cl2}
-CS6 sum6 0 {cl2}
-* instance 7: B switches, A=0, load cl2
-V7 in7 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X7 0 in7 0 0 vdd vdd cout7 sum7 @CELL@
-CC7 cout7 0 {cl2}
-CS7 sum7 0 {cl2}
-* instance 8: B switches, A=1, load cl2
-V8 in8 0 pwl(0 0 2n 0 {2n+tr/0.6} {supply} 12n {supply} {12n+tr/0.6} 0)
-X8 hold in8 0 0 vdd vdd cout8 sum8 @CELL@
-CC8 cout8 0 {cl2}
-CS8 sum8 0 {cl2}
+* instance 1r: A rises, B=0, load cl1
+V1R in1r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X1R in1r 0 0 0 vdd vdd cout1r sum1r @CELL@
+CC1R cout1r 0 {cl1}
+CS1R sum1r 0 {cl1}
+* instance 1f: A falls, B=0, load cl1
+V1F in1f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X1F in1f 0 0 0 vdd vdd cout1f sum1f @CELL@
+CC1F cout1f 0 {cl1}
+CS1F sum1f 0 {cl1}
+* instance 2r: A rises, B=1, load cl1
+V2R in2r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X2R in2r hold 0 0 vdd vdd cout2r sum2r @CELL@
+CC2R cout2r 0 {cl1}
+CS2R sum2r 0 {cl1}
+* instance 2f: A falls, B=1, load cl1
+V2F in2f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X2F in2f hold 0 0 vdd vdd cout2f sum2f @CELL@
+CC2F cout2f 0 {cl1}
+CS2F sum2f 0 {cl1}
+* instance 3r: B rises, A=0, load cl1
+V3R in3r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X3R 0 in3r 0 0 vdd vdd cout3r sum3r @CELL@
+CC3R cout3r 0 {cl1}
+CS3R sum3r 0 {cl1}
+* instance 3f: B falls, A=0, load cl1
+V3F in3f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X3F 0 in3f 0 0 vdd vdd cout3f sum3f @CELL@
+CC3F cout3f 0 {cl1}
+CS3F sum3f 0 {cl1}
+* instance 4r: B rises, A=1, load cl1
+V4R in4r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X4R hold in4r 0 0 vdd vdd cout4r sum4r @CELL@
+CC4R cout4r 0 {cl1}
+CS4R sum4r 0 {cl1}
+* instance 4f: B falls, A=1, load cl1
+V4F in4f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X4F hold in4f 0 0 vdd vdd cout4f sum4f @CELL@
+CC4F cout4f 0 {cl1}
+CS4F sum4f 0 {cl1}
+* instance 5r: A rises, B=0, load cl2
+V5R in5r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X5R in5r 0 0 0 vdd vdd cout5r sum5r @CELL@
+CC5R cout5r 0 {cl2}
+CS5R sum5r 0 {cl2}
+* instance 5f: A falls, B=0, load cl2
+V5F in5f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X5F in5f 0 0 0 vdd vdd cout5f sum5f @CELL@
+CC5F cout5f 0 {cl2}
+CS5F sum5f 0 {cl2}
+* instance 6r: A rises, B=1, load cl2
+V6R in6r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X6R in6r hold 0 0 vdd vdd cout6r sum6r @CELL@
+CC6R cout6r 0 {cl2}
+CS6R sum6r 0 {cl2}
+* instance 6f: A falls, B=1, load cl2
+V6F in6f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X6F in6f hold 0 0 vdd vdd cout6f sum6f @CELL@
+CC6F cout6f 0 {cl2}
+CS6F sum6f 0 {cl2}
+* instance 7r: B rises, A=0, load cl2
+V7R in7r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X7R 0 in7r 0 0 vdd vdd cout7r sum7r @CELL@
+CC7R cout7r 0 {cl2}
+CS7R sum7r 0 {cl2}
+* instance 7f: B falls, A=0, load cl2
+V7F in7f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X7F 0 in7f 0 0 vdd vdd cout7f sum7f @CELL@
+CC7F cout7f 0 {cl2}
+CS7F sum7f 0 {cl2}
+* instance 8r: B rises, A=1, load cl2
+V8R in8r 0 pwl(0 0 1n 0 {1n+tr/0.6} {supply})
+X8R hold in8r 0 0 vdd vdd cout8r sum8r @CELL@
+CC8R cout8r 0 {cl2}
+CS8R sum8r 0 {cl2}
+* instance 8f: B falls, A=1, load cl2
+V8F in8f 0 pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)
+X8F hold in8f 0 0 vdd vdd cout8f sum8f @CELL@
+CC8F cout8f 0 {cl2}
+CS8F sum8f 0 {cl2}
 * Held-high inputs: their own source, apart from VDD (see ENERGY below).
 VHOLD hold 0 {supply}
 
 .control
 set num_threads=1
-tran 1p 24n 0 2p
+tran 1p 5n 0 2p
 * Delays are taken at half the supply, read back from the run.
 let half = v(deck_supply)[0] / 2
-meas tran sr1 trig v(in1) val=$&half rise=1 targ v(sum1) val=$&half cross=1
-meas tran sf1 trig v(in1) val=$&half fall=1 targ v(sum1) val=$&half cross=2
-meas tran sr2 trig v(in2) val=$&half rise=1 targ v(sum2) val=$&half cross=1
-meas tran cr2 trig v(in2) val=$&half rise=1 targ v(cout2) val=$&half cross=1
-meas tran sf2 trig v(in2) val=$&half fall=1 targ v(sum2) val=$&half cross=2
-meas tran cf2 trig v(in2) val=$&half fall=1 targ v(cout2) val=$&half cross=2
-meas tran sr3 trig v(in3) val=$&half rise=1 targ v(sum3) val=$&half cross=1
-meas tran sf3 trig v(in3) val=$&half fall=1 targ v(sum3) val=$&half cross=2
-meas tran sr4 trig v(in4) val=$&half rise=1 targ v(sum4) val=$&half cross=1
-meas tran cr4 trig v(in4) val=$&half rise=1 targ v(cout4) val=$&half cross=1
-meas tran sf4 trig v(in4) val=$&half fall=1 targ v(sum4) val=$&half cross=2
-meas tran cf4 trig v(in4) val=$&half fall=1 targ v(cout4) val=$&half cross=2
+meas tran sr1 trig v(in1r) val=$&half rise=1 targ v(sum1r) val=$&half cross=1
+meas tran sf1 trig v(in1f) val=$&half fall=1 targ v(sum1f) val=$&half cross=1
+meas tran sr2 trig v(in2r) val=$&half rise=1 targ v(sum2r) val=$&half cross=1
+meas tran cr2 trig v(in2r) val=$&half rise=1 targ v(cout2r) val=$&half cross=1
+meas tran sf2 trig v(in2f) val=$&half fall=1 targ v(sum2f) val=$&half cross=1
+meas tran cf2 trig v(in2f) val=$&half fall=1 targ v(cout2f) val=$&half cross=1
+meas tran sr3 trig v(in3r) val=$&half rise=1 targ v(sum3r) val=$&half cross=1
+meas tran sf3 trig v(in3f) val=$&half fall=1 targ v(sum3f) val=$&half cross=1
+meas tran sr4 trig v(in4r) val=$&half rise=1 targ v(sum4r) val=$&half cross=1
+meas tran cr4 trig v(in4r) val=$&half rise=1 targ v(cout4r) val=$&half cross=1
+meas tran sf4 trig v(in4f) val=$&half fall=1 targ v(sum4f) val=$&half cross=1
+meas tran cf4 trig v(in4f) val=$&half fall=1 targ v(cout4f) val=$&half cross=1
 compose delays1 values $&sr1 $&sf1 $&sr2 $&cr2 $&sf2 $&cf2 $&sr3 $&sf3 $&sr4 $&cr4 $&sf4 $&cf4
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 12 delays"
@@ -122,18 +169,18 @@ end
 if $&cf4 = $&dcell1
   echo "WORST cl1 cf4 B->COUT positive_unate cell_fall"
 end
-meas tran sr5 trig v(in5) val=$&half rise=1 targ v(sum5) val=$&half cross=1
-meas tran sf5 trig v(in5) val=$&half fall=1 targ v(sum5) val=$&half cross=2
-meas tran sr6 trig v(in6) val=$&half rise=1 targ v(sum6) val=$&half cross=1
-meas tran cr6 trig v(in6) val=$&half rise=1 targ v(cout6) val=$&half cross=1
-meas tran sf6 trig v(in6) val=$&half fall=1 targ v(sum6) val=$&half cross=2
-meas tran cf6 trig v(in6) val=$&half fall=1 targ v(cout6) val=$&half cross=2
-meas tran sr7 trig v(in7) val=$&half rise=1 targ v(sum7) val=$&half cross=1
-meas tran sf7 trig v(in7) val=$&half fall=1 targ v(sum7) val=$&half cross=2
-meas tran sr8 trig v(in8) val=$&half rise=1 targ v(sum8) val=$&half cross=1
-meas tran cr8 trig v(in8) val=$&half rise=1 targ v(cout8) val=$&half cross=1
-meas tran sf8 trig v(in8) val=$&half fall=1 targ v(sum8) val=$&half cross=2
-meas tran cf8 trig v(in8) val=$&half fall=1 targ v(cout8) val=$&half cross=2
+meas tran sr5 trig v(in5r) val=$&half rise=1 targ v(sum5r) val=$&half cross=1
+meas tran sf5 trig v(in5f) val=$&half fall=1 targ v(sum5f) val=$&half cross=1
+meas tran sr6 trig v(in6r) val=$&half rise=1 targ v(sum6r) val=$&half cross=1
+meas tran cr6 trig v(in6r) val=$&half rise=1 targ v(cout6r) val=$&half cross=1
+meas tran sf6 trig v(in6f) val=$&half fall=1 targ v(sum6f) val=$&half cross=1
+meas tran cf6 trig v(in6f) val=$&half fall=1 targ v(cout6f) val=$&half cross=1
+meas tran sr7 trig v(in7r) val=$&half rise=1 targ v(sum7r) val=$&half cross=1
+meas tran sf7 trig v(in7f) val=$&half fall=1 targ v(sum7f) val=$&half cross=1
+meas tran sr8 trig v(in8r) val=$&half rise=1 targ v(sum8r) val=$&half cross=1
+meas tran cr8 trig v(in8r) val=$&half rise=1 targ v(cout8r) val=$&half cross=1
+meas tran sf8 trig v(in8f) val=$&half fall=1 targ v(sum8f) val=$&half cross=1
+meas tran cf8 trig v(in8f) val=$&half fall=1 targ v(cout8f) val=$&half cross=1
 compose delays2 values $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&sf7 $&sr8 $&cr8 $&sf8 $&cf8
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 12 delays"
@@ -178,31 +225,32 @@ end
 * ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the
 * held-high inputs hang on VHOLD, which is not counted: an input that
 * drives transmission-gate diffusion, as fa_tg_1's A and CIN, passes
-* charge into the cell that does not return within the cycle) from 1.5 ns
-* to 24 ns, over
-* the 24 output transitions of the 8 instances (12 at each load);
+* charge into the cell that does not return within the run) from 0.5 ns
+* to 5 ns, over the 24 output transitions of the 16 instances (12 at each
+* load, one or two an instance);
 * CIN: the largest charge drawn from an input source over its rising edge
-* (1.5 to 11.5 ns, every input, side state and load), divided by the supply
+* (0.5 to 5 ns in the instances whose input rises: every input, side state
+* and load), divided by the supply
 * (each taken positive before compose, which reads a minus sign between
 * two values as a subtraction).
-meas tran qdd integ i(VDD) from=1.5n to=24n
+meas tran qdd integ i(VDD) from=0.5n to=5n
 let energy = -v(deck_supply)[0] * qdd / 24
 echo "ENERGY $&energy per output transition over 24"
-meas tran q1 integ i(V1) from=1.5n to=11.5n
+meas tran q1 integ i(V1R) from=0.5n to=5n
 let c1 = -q1 / v(deck_supply)[0]
-meas tran q2 integ i(V2) from=1.5n to=11.5n
+meas tran q2 integ i(V2R) from=0.5n to=5n
 let c2 = -q2 / v(deck_supply)[0]
-meas tran q3 integ i(V3) from=1.5n to=11.5n
+meas tran q3 integ i(V3R) from=0.5n to=5n
 let c3 = -q3 / v(deck_supply)[0]
-meas tran q4 integ i(V4) from=1.5n to=11.5n
+meas tran q4 integ i(V4R) from=0.5n to=5n
 let c4 = -q4 / v(deck_supply)[0]
-meas tran q5 integ i(V5) from=1.5n to=11.5n
+meas tran q5 integ i(V5R) from=0.5n to=5n
 let c5 = -q5 / v(deck_supply)[0]
-meas tran q6 integ i(V6) from=1.5n to=11.5n
+meas tran q6 integ i(V6R) from=0.5n to=5n
 let c6 = -q6 / v(deck_supply)[0]
-meas tran q7 integ i(V7) from=1.5n to=11.5n
+meas tran q7 integ i(V7R) from=0.5n to=5n
 let c7 = -q7 / v(deck_supply)[0]
-meas tran q8 integ i(V8) from=1.5n to=11.5n
+meas tran q8 integ i(V8R) from=0.5n to=5n
 let c8 = -q8 / v(deck_supply)[0]
 compose capacitances values $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7 $&c8
 let cin = vecmax(capacitances)

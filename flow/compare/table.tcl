@@ -9,10 +9,11 @@
 #              loads (ns);
 #   energy     the energy drawn from VPWR per output transition: all the
 #              energy the bench's instances draw from the supply of VPWR
-#              and VPB from 1.5 ns to 24 ns (every input edge, both loads,
-#              leakage and the loads' charge included; held-high inputs
-#              hang on a source of their own) over the number of output
-#              transitions in that time (fJ);
+#              and VPB from 0.5 ns to 5 ns (every input edge, both loads,
+#              each edge in an instance of its own from the DC operating
+#              point, leakage and the loads' charge included; held-high
+#              inputs hang on a source of their own) over the number of
+#              output transitions in that time (fJ);
 #   input cap  the largest charge into an input over its rising edge,
 #              divided by the supply, over every input, side state and
 #              load (fF);
@@ -146,7 +147,7 @@ proc compare_table::main {argv} {
     set lines {}
     lappend lines "# Comparison with the kit's cells" ""
     lappend lines "Each figure, then in brackets its ratio to the sky130hs cell. Input transition [template::get study_input_transition] ns; loads $loads pF."
-    lappend lines "D_cell: the largest delay of any output edge that any input edge causes (ns). Energy: the energy drawn from VPWR per output transition, all that the bench draws from the supply of VPWR and VPB from 1.5 ns to 24 ns (every input edge in every side state at both loads, leakage and the loads' charge included; the held-high inputs on a source of their own, not counted) over the output transitions in that time (fJ). Input cap: the largest charge into an input over its rising edge over the supply, over every input, side state and load (fF). Area: imsac sites x site width x row height; the kit's cells their LEF SIZE (um2)."
+    lappend lines "D_cell: the largest delay of any output edge that any input edge causes (ns). Energy: the energy drawn from VPWR per output transition, all that the bench draws from the supply of VPWR and VPB from 0.5 ns to 5 ns (every input edge in every side state at both loads, each edge in an instance of its own from the DC operating point, at 1 ns; leakage and the loads' charge included; the held-high inputs on a source of their own, not counted) over the output transitions in that time (fJ). Input cap: the largest charge into an input over its rising edge over the supply, over every input, side state and load (fF). Area: imsac sites x site width x row height; the kit's cells their LEF SIZE (um2)."
     lappend lines "Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use only nfet_01v8 and pfet_01v8. The models column lists each extracted netlist's devices."
     set header [list cell models "area um2"]
     foreach corner $corners {
