@@ -46,10 +46,10 @@ set v2_worst {4.0e-10 A->SUM positive_unate cell_rise}
 case study.dcell.first_larger [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
 case study.dcell.second_larger [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
 case fault.study.worst_min.first_larger -copy -patch study/worst_min.patch -expect fail \
-    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', the bench's worst is 'A->SUM positive_unate cell_rise'} \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', whose bench delay 0.20000 ns is 0.10000 ns below the bench's worst 'A->SUM positive_unate cell_rise'} \
     [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
 case fault.study.worst_min.second_larger -copy -patch study/worst_min.patch -expect fail \
-    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', the bench's worst is 'B->SUM negative_unate cell_rise'} \
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', whose bench delay 0.20000 ns is 0.10000 ns below the bench's worst 'B->SUM negative_unate cell_rise'} \
     [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
 # The same patch through the gate on the tree's data: the table's least
 # arc (a CIN arc) against the bench's worst.
@@ -125,24 +125,32 @@ study_check_case abs_inside_below pass {} {TT2=0.4996}
 # A table that took the least arc, or half the delay, at one point.
 study_check_case min_for_max fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: table 0.1600 ns} {TT1=0.1600}
 study_check_case halved fail {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0.3500 ns} {SS2=0.3500}
-# The arc: the table names another arc than the bench's worst, each way
-# round, at one point while the other three hold.
+# The arc: the table names an arc of which the bench printed no delay, each
+# way round, at one point while the other three hold.
+set no_arc {FAIL study-check %s imsac__fa_mirror_1_v1: D_cell at %s pF: the table names arc '%s', of which the bench printed no delay \(its worst is '%s'\)}
 study_check_case arc_table_other fail \
-    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM negative_unate cell_rise', the bench's worst is 'B->SUM negative_unate cell_rise'} \
+    [format $no_arc tt_025C_1v80 0.0171 {A->SUM negative_unate cell_rise} {B->SUM negative_unate cell_rise}] \
     {'TTW2=A->SUM'}
 study_check_case arc_bench_other fail \
-    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'B->SUM negative_unate cell_rise', the bench's worst is 'A->SUM negative_unate cell_rise'} \
+    [format $no_arc tt_025C_1v80 0.0171 {B->SUM negative_unate cell_rise} {A->SUM negative_unate cell_rise}] \
     {} {'W2=A->SUM'}
 study_check_case arc_sense_other fail \
-    {FAIL study-check ss_100C_1v60 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: the table names arc 'B->SUM negative_unate cell_rise', the bench's worst is 'B->SUM positive_unate cell_rise'} \
+    [format $no_arc ss_100C_1v60 0.002924 {B->SUM negative_unate cell_rise} {B->SUM positive_unate cell_rise}] \
     {} {} {S1=positive_unate}
-# The bench's worst arc read back: none printed, or two arcs for one delay.
+# The table's arc lower in the bench than its worst arc: 0.4 ps passes (two
+# arcs closer than the limit are one to the check), 0.6 ps fails.
+study_check_case arc_below_inside pass {} \
+    {} {'W2=A->SUM' S2=positive_unate E2=cell_fall 'O2=B->SUM' OS2=negative_unate OE2=cell_rise OD2=4.996e-10}
+study_check_case arc_below_past fail \
+    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'B->SUM negative_unate cell_rise', whose bench delay 0.49940 ns is 0.00060 ns below the bench's worst 'A->SUM positive_unate cell_fall' \(limit 0.00050\)} \
+    {} {'W2=A->SUM' S2=positive_unate E2=cell_fall 'O2=B->SUM' OS2=negative_unate OE2=cell_rise OD2=4.994e-10}
+# The bench's arcs read back: none printed, or one above its own D_cell.
 case study.check.arc_missing -expect fail \
-    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: the bench printed 0 arcs for its worst delay} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/am/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/am/tt.txt && sed -i '/^WORST cl1/d' $study_scratch/check/am/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/am/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/am/tt.txt"
-case study.check.arc_two -expect fail \
-    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the bench printed 2 arcs for its worst delay \(A->SUM positive_unate cell_fall, B->SUM negative_unate cell_rise\)} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/a2/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/a2/tt.txt && echo 'WORST cl2 sf1 A->SUM positive_unate cell_fall' >> $study_scratch/check/a2/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/a2/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/a2/tt.txt"
+    -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.002924 pF: the bench printed no arc's delay} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/table.md.in $study_scratch/check/am/table.md && tclsh tests/cases/char/fill.tcl tests/cases/study/dcell_log.txt.in $study_scratch/check/am/tt.txt && sed -i '/^ARC cl1/d' $study_scratch/check/am/tt.txt && tclsh flow/study/check.tcl $study_scratch/check/am/table.md tt_025C_1v80 fa_mirror_1_v1 $study_scratch/check/am/tt.txt"
+study_check_case arc_above_dcell fail \
+    {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the bench's largest arc delay 5.1e-10 s is not its D_cell 5.0e-10 s} \
+    {} {OD2=5.1e-10}
 # The bench's run read back: a tt corner run at ss conditions, fewer delays,
 # a missing D_cell line, an ngspice error.
 study_check_case ran_at_ss fail {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: ngspice ran at deck_temperature 100, the corner's name gives 25} {} {TEMP=100 SUPPLY=1.6}

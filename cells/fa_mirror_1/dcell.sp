@@ -15,8 +15,8 @@
 * again so that a wrong template value cannot reach both. Each input in
 * turn rises and falls with the two others held in each of their four
 * states; SUM switches on every edge, COUT where the two held inputs
-* differ. ngspice's vecmax takes the largest of the delays, and each delay
-* equal to it prints its arc (a WORST line).
+* differ. ngspice's vecmax takes the largest of the delays, and every
+* delay prints its arc and value (an ARC line).
 * Every edge starts from a settled state, as a Liberty table assumes: each
 * delay has an instance of its own, whose input is low (it rises) or high
 * (it falls) from the DC operating point until the edge at 1 ns, so that no
@@ -314,117 +314,45 @@ meas tran sf12 trig v(in12f) val=$&half fall=1 targ v(sum12f) val=$&half cross=1
 compose delays1 values $&sr1 $&sf1 $&sr2 $&cr2 $&sf2 $&cf2 $&sr3 $&cr3 $&sf3 $&cf3 $&sr4 $&sf4 $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&cr7 $&sf7 $&cf7 $&sr8 $&sf8 $&sr9 $&sf9 $&sr10 $&cr10 $&sf10 $&cf10 $&sr11 $&cr11 $&sf11 $&cf11 $&sr12 $&sf12
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 36 delays"
-* The arc of D_cell: each delay that equals it, both as compose took them
-* (the $& text of each value), prints its arc as the Liberty names it
-* (related pin->output, timing_sense, output edge).
-if $&sr1 = $&dcell1
-  echo "WORST cl1 sr1 A->SUM positive_unate cell_rise"
-end
-if $&sf1 = $&dcell1
-  echo "WORST cl1 sf1 A->SUM positive_unate cell_fall"
-end
-if $&sr2 = $&dcell1
-  echo "WORST cl1 sr2 A->SUM negative_unate cell_fall"
-end
-if $&cr2 = $&dcell1
-  echo "WORST cl1 cr2 A->COUT positive_unate cell_rise"
-end
-if $&sf2 = $&dcell1
-  echo "WORST cl1 sf2 A->SUM negative_unate cell_rise"
-end
-if $&cf2 = $&dcell1
-  echo "WORST cl1 cf2 A->COUT positive_unate cell_fall"
-end
-if $&sr3 = $&dcell1
-  echo "WORST cl1 sr3 A->SUM negative_unate cell_fall"
-end
-if $&cr3 = $&dcell1
-  echo "WORST cl1 cr3 A->COUT positive_unate cell_rise"
-end
-if $&sf3 = $&dcell1
-  echo "WORST cl1 sf3 A->SUM negative_unate cell_rise"
-end
-if $&cf3 = $&dcell1
-  echo "WORST cl1 cf3 A->COUT positive_unate cell_fall"
-end
-if $&sr4 = $&dcell1
-  echo "WORST cl1 sr4 A->SUM positive_unate cell_rise"
-end
-if $&sf4 = $&dcell1
-  echo "WORST cl1 sf4 A->SUM positive_unate cell_fall"
-end
-if $&sr5 = $&dcell1
-  echo "WORST cl1 sr5 B->SUM positive_unate cell_rise"
-end
-if $&sf5 = $&dcell1
-  echo "WORST cl1 sf5 B->SUM positive_unate cell_fall"
-end
-if $&sr6 = $&dcell1
-  echo "WORST cl1 sr6 B->SUM negative_unate cell_fall"
-end
-if $&cr6 = $&dcell1
-  echo "WORST cl1 cr6 B->COUT positive_unate cell_rise"
-end
-if $&sf6 = $&dcell1
-  echo "WORST cl1 sf6 B->SUM negative_unate cell_rise"
-end
-if $&cf6 = $&dcell1
-  echo "WORST cl1 cf6 B->COUT positive_unate cell_fall"
-end
-if $&sr7 = $&dcell1
-  echo "WORST cl1 sr7 B->SUM negative_unate cell_fall"
-end
-if $&cr7 = $&dcell1
-  echo "WORST cl1 cr7 B->COUT positive_unate cell_rise"
-end
-if $&sf7 = $&dcell1
-  echo "WORST cl1 sf7 B->SUM negative_unate cell_rise"
-end
-if $&cf7 = $&dcell1
-  echo "WORST cl1 cf7 B->COUT positive_unate cell_fall"
-end
-if $&sr8 = $&dcell1
-  echo "WORST cl1 sr8 B->SUM positive_unate cell_rise"
-end
-if $&sf8 = $&dcell1
-  echo "WORST cl1 sf8 B->SUM positive_unate cell_fall"
-end
-if $&sr9 = $&dcell1
-  echo "WORST cl1 sr9 CIN->SUM positive_unate cell_rise"
-end
-if $&sf9 = $&dcell1
-  echo "WORST cl1 sf9 CIN->SUM positive_unate cell_fall"
-end
-if $&sr10 = $&dcell1
-  echo "WORST cl1 sr10 CIN->SUM negative_unate cell_fall"
-end
-if $&cr10 = $&dcell1
-  echo "WORST cl1 cr10 CIN->COUT positive_unate cell_rise"
-end
-if $&sf10 = $&dcell1
-  echo "WORST cl1 sf10 CIN->SUM negative_unate cell_rise"
-end
-if $&cf10 = $&dcell1
-  echo "WORST cl1 cf10 CIN->COUT positive_unate cell_fall"
-end
-if $&sr11 = $&dcell1
-  echo "WORST cl1 sr11 CIN->SUM negative_unate cell_fall"
-end
-if $&cr11 = $&dcell1
-  echo "WORST cl1 cr11 CIN->COUT positive_unate cell_rise"
-end
-if $&sf11 = $&dcell1
-  echo "WORST cl1 sf11 CIN->SUM negative_unate cell_rise"
-end
-if $&cf11 = $&dcell1
-  echo "WORST cl1 cf11 CIN->COUT positive_unate cell_fall"
-end
-if $&sr12 = $&dcell1
-  echo "WORST cl1 sr12 CIN->SUM positive_unate cell_rise"
-end
-if $&sf12 = $&dcell1
-  echo "WORST cl1 sf12 CIN->SUM positive_unate cell_fall"
-end
+* Each delay's arc as the Liberty names it (related pin->output,
+* timing_sense, output edge) and its value, as compose took it, so that
+* the study check finds the delay of the arc the table names.
+echo "ARC cl1 sr1 A->SUM positive_unate cell_rise $&sr1"
+echo "ARC cl1 sf1 A->SUM positive_unate cell_fall $&sf1"
+echo "ARC cl1 sr2 A->SUM negative_unate cell_fall $&sr2"
+echo "ARC cl1 cr2 A->COUT positive_unate cell_rise $&cr2"
+echo "ARC cl1 sf2 A->SUM negative_unate cell_rise $&sf2"
+echo "ARC cl1 cf2 A->COUT positive_unate cell_fall $&cf2"
+echo "ARC cl1 sr3 A->SUM negative_unate cell_fall $&sr3"
+echo "ARC cl1 cr3 A->COUT positive_unate cell_rise $&cr3"
+echo "ARC cl1 sf3 A->SUM negative_unate cell_rise $&sf3"
+echo "ARC cl1 cf3 A->COUT positive_unate cell_fall $&cf3"
+echo "ARC cl1 sr4 A->SUM positive_unate cell_rise $&sr4"
+echo "ARC cl1 sf4 A->SUM positive_unate cell_fall $&sf4"
+echo "ARC cl1 sr5 B->SUM positive_unate cell_rise $&sr5"
+echo "ARC cl1 sf5 B->SUM positive_unate cell_fall $&sf5"
+echo "ARC cl1 sr6 B->SUM negative_unate cell_fall $&sr6"
+echo "ARC cl1 cr6 B->COUT positive_unate cell_rise $&cr6"
+echo "ARC cl1 sf6 B->SUM negative_unate cell_rise $&sf6"
+echo "ARC cl1 cf6 B->COUT positive_unate cell_fall $&cf6"
+echo "ARC cl1 sr7 B->SUM negative_unate cell_fall $&sr7"
+echo "ARC cl1 cr7 B->COUT positive_unate cell_rise $&cr7"
+echo "ARC cl1 sf7 B->SUM negative_unate cell_rise $&sf7"
+echo "ARC cl1 cf7 B->COUT positive_unate cell_fall $&cf7"
+echo "ARC cl1 sr8 B->SUM positive_unate cell_rise $&sr8"
+echo "ARC cl1 sf8 B->SUM positive_unate cell_fall $&sf8"
+echo "ARC cl1 sr9 CIN->SUM positive_unate cell_rise $&sr9"
+echo "ARC cl1 sf9 CIN->SUM positive_unate cell_fall $&sf9"
+echo "ARC cl1 sr10 CIN->SUM negative_unate cell_fall $&sr10"
+echo "ARC cl1 cr10 CIN->COUT positive_unate cell_rise $&cr10"
+echo "ARC cl1 sf10 CIN->SUM negative_unate cell_rise $&sf10"
+echo "ARC cl1 cf10 CIN->COUT positive_unate cell_fall $&cf10"
+echo "ARC cl1 sr11 CIN->SUM negative_unate cell_fall $&sr11"
+echo "ARC cl1 cr11 CIN->COUT positive_unate cell_rise $&cr11"
+echo "ARC cl1 sf11 CIN->SUM negative_unate cell_rise $&sf11"
+echo "ARC cl1 cf11 CIN->COUT positive_unate cell_fall $&cf11"
+echo "ARC cl1 sr12 CIN->SUM positive_unate cell_rise $&sr12"
+echo "ARC cl1 sf12 CIN->SUM positive_unate cell_fall $&sf12"
 meas tran sr13 trig v(in13r) val=$&half rise=1 targ v(sum13r) val=$&half cross=1
 meas tran sf13 trig v(in13f) val=$&half fall=1 targ v(sum13f) val=$&half cross=1
 meas tran sr14 trig v(in14r) val=$&half rise=1 targ v(sum14r) val=$&half cross=1
@@ -464,114 +392,42 @@ meas tran sf24 trig v(in24f) val=$&half fall=1 targ v(sum24f) val=$&half cross=1
 compose delays2 values $&sr13 $&sf13 $&sr14 $&cr14 $&sf14 $&cf14 $&sr15 $&cr15 $&sf15 $&cf15 $&sr16 $&sf16 $&sr17 $&sf17 $&sr18 $&cr18 $&sf18 $&cf18 $&sr19 $&cr19 $&sf19 $&cf19 $&sr20 $&sf20 $&sr21 $&sf21 $&sr22 $&cr22 $&sf22 $&cf22 $&sr23 $&cr23 $&sf23 $&cf23 $&sr24 $&sf24
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 36 delays"
-if $&sr13 = $&dcell2
-  echo "WORST cl2 sr13 A->SUM positive_unate cell_rise"
-end
-if $&sf13 = $&dcell2
-  echo "WORST cl2 sf13 A->SUM positive_unate cell_fall"
-end
-if $&sr14 = $&dcell2
-  echo "WORST cl2 sr14 A->SUM negative_unate cell_fall"
-end
-if $&cr14 = $&dcell2
-  echo "WORST cl2 cr14 A->COUT positive_unate cell_rise"
-end
-if $&sf14 = $&dcell2
-  echo "WORST cl2 sf14 A->SUM negative_unate cell_rise"
-end
-if $&cf14 = $&dcell2
-  echo "WORST cl2 cf14 A->COUT positive_unate cell_fall"
-end
-if $&sr15 = $&dcell2
-  echo "WORST cl2 sr15 A->SUM negative_unate cell_fall"
-end
-if $&cr15 = $&dcell2
-  echo "WORST cl2 cr15 A->COUT positive_unate cell_rise"
-end
-if $&sf15 = $&dcell2
-  echo "WORST cl2 sf15 A->SUM negative_unate cell_rise"
-end
-if $&cf15 = $&dcell2
-  echo "WORST cl2 cf15 A->COUT positive_unate cell_fall"
-end
-if $&sr16 = $&dcell2
-  echo "WORST cl2 sr16 A->SUM positive_unate cell_rise"
-end
-if $&sf16 = $&dcell2
-  echo "WORST cl2 sf16 A->SUM positive_unate cell_fall"
-end
-if $&sr17 = $&dcell2
-  echo "WORST cl2 sr17 B->SUM positive_unate cell_rise"
-end
-if $&sf17 = $&dcell2
-  echo "WORST cl2 sf17 B->SUM positive_unate cell_fall"
-end
-if $&sr18 = $&dcell2
-  echo "WORST cl2 sr18 B->SUM negative_unate cell_fall"
-end
-if $&cr18 = $&dcell2
-  echo "WORST cl2 cr18 B->COUT positive_unate cell_rise"
-end
-if $&sf18 = $&dcell2
-  echo "WORST cl2 sf18 B->SUM negative_unate cell_rise"
-end
-if $&cf18 = $&dcell2
-  echo "WORST cl2 cf18 B->COUT positive_unate cell_fall"
-end
-if $&sr19 = $&dcell2
-  echo "WORST cl2 sr19 B->SUM negative_unate cell_fall"
-end
-if $&cr19 = $&dcell2
-  echo "WORST cl2 cr19 B->COUT positive_unate cell_rise"
-end
-if $&sf19 = $&dcell2
-  echo "WORST cl2 sf19 B->SUM negative_unate cell_rise"
-end
-if $&cf19 = $&dcell2
-  echo "WORST cl2 cf19 B->COUT positive_unate cell_fall"
-end
-if $&sr20 = $&dcell2
-  echo "WORST cl2 sr20 B->SUM positive_unate cell_rise"
-end
-if $&sf20 = $&dcell2
-  echo "WORST cl2 sf20 B->SUM positive_unate cell_fall"
-end
-if $&sr21 = $&dcell2
-  echo "WORST cl2 sr21 CIN->SUM positive_unate cell_rise"
-end
-if $&sf21 = $&dcell2
-  echo "WORST cl2 sf21 CIN->SUM positive_unate cell_fall"
-end
-if $&sr22 = $&dcell2
-  echo "WORST cl2 sr22 CIN->SUM negative_unate cell_fall"
-end
-if $&cr22 = $&dcell2
-  echo "WORST cl2 cr22 CIN->COUT positive_unate cell_rise"
-end
-if $&sf22 = $&dcell2
-  echo "WORST cl2 sf22 CIN->SUM negative_unate cell_rise"
-end
-if $&cf22 = $&dcell2
-  echo "WORST cl2 cf22 CIN->COUT positive_unate cell_fall"
-end
-if $&sr23 = $&dcell2
-  echo "WORST cl2 sr23 CIN->SUM negative_unate cell_fall"
-end
-if $&cr23 = $&dcell2
-  echo "WORST cl2 cr23 CIN->COUT positive_unate cell_rise"
-end
-if $&sf23 = $&dcell2
-  echo "WORST cl2 sf23 CIN->SUM negative_unate cell_rise"
-end
-if $&cf23 = $&dcell2
-  echo "WORST cl2 cf23 CIN->COUT positive_unate cell_fall"
-end
-if $&sr24 = $&dcell2
-  echo "WORST cl2 sr24 CIN->SUM positive_unate cell_rise"
-end
-if $&sf24 = $&dcell2
-  echo "WORST cl2 sf24 CIN->SUM positive_unate cell_fall"
-end
+echo "ARC cl2 sr13 A->SUM positive_unate cell_rise $&sr13"
+echo "ARC cl2 sf13 A->SUM positive_unate cell_fall $&sf13"
+echo "ARC cl2 sr14 A->SUM negative_unate cell_fall $&sr14"
+echo "ARC cl2 cr14 A->COUT positive_unate cell_rise $&cr14"
+echo "ARC cl2 sf14 A->SUM negative_unate cell_rise $&sf14"
+echo "ARC cl2 cf14 A->COUT positive_unate cell_fall $&cf14"
+echo "ARC cl2 sr15 A->SUM negative_unate cell_fall $&sr15"
+echo "ARC cl2 cr15 A->COUT positive_unate cell_rise $&cr15"
+echo "ARC cl2 sf15 A->SUM negative_unate cell_rise $&sf15"
+echo "ARC cl2 cf15 A->COUT positive_unate cell_fall $&cf15"
+echo "ARC cl2 sr16 A->SUM positive_unate cell_rise $&sr16"
+echo "ARC cl2 sf16 A->SUM positive_unate cell_fall $&sf16"
+echo "ARC cl2 sr17 B->SUM positive_unate cell_rise $&sr17"
+echo "ARC cl2 sf17 B->SUM positive_unate cell_fall $&sf17"
+echo "ARC cl2 sr18 B->SUM negative_unate cell_fall $&sr18"
+echo "ARC cl2 cr18 B->COUT positive_unate cell_rise $&cr18"
+echo "ARC cl2 sf18 B->SUM negative_unate cell_rise $&sf18"
+echo "ARC cl2 cf18 B->COUT positive_unate cell_fall $&cf18"
+echo "ARC cl2 sr19 B->SUM negative_unate cell_fall $&sr19"
+echo "ARC cl2 cr19 B->COUT positive_unate cell_rise $&cr19"
+echo "ARC cl2 sf19 B->SUM negative_unate cell_rise $&sf19"
+echo "ARC cl2 cf19 B->COUT positive_unate cell_fall $&cf19"
+echo "ARC cl2 sr20 B->SUM positive_unate cell_rise $&sr20"
+echo "ARC cl2 sf20 B->SUM positive_unate cell_fall $&sf20"
+echo "ARC cl2 sr21 CIN->SUM positive_unate cell_rise $&sr21"
+echo "ARC cl2 sf21 CIN->SUM positive_unate cell_fall $&sf21"
+echo "ARC cl2 sr22 CIN->SUM negative_unate cell_fall $&sr22"
+echo "ARC cl2 cr22 CIN->COUT positive_unate cell_rise $&cr22"
+echo "ARC cl2 sf22 CIN->SUM negative_unate cell_rise $&sf22"
+echo "ARC cl2 cf22 CIN->COUT positive_unate cell_fall $&cf22"
+echo "ARC cl2 sr23 CIN->SUM negative_unate cell_fall $&sr23"
+echo "ARC cl2 cr23 CIN->COUT positive_unate cell_rise $&cr23"
+echo "ARC cl2 sf23 CIN->SUM negative_unate cell_rise $&sf23"
+echo "ARC cl2 cf23 CIN->COUT positive_unate cell_fall $&cf23"
+echo "ARC cl2 sr24 CIN->SUM positive_unate cell_rise $&sr24"
+echo "ARC cl2 sf24 CIN->SUM positive_unate cell_fall $&sf24"
 * For the comparison with the kit (make compare), which substitutes for
 * @CELL@ a wrapper that connects the cell's ports by name:
 * ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the

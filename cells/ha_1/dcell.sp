@@ -15,8 +15,8 @@
 * again so that a wrong template value cannot reach both. Each input in
 * turn rises and falls with the other held in each of its two states; SUM
 * switches on every edge, COUT where the held input is 1: 12 delays a
-* load. ngspice's vecmax takes the largest of the delays, and each delay
-* equal to it prints its arc (a WORST line).
+* load. ngspice's vecmax takes the largest of the delays, and every delay
+* prints its arc and value (an ARC line).
 * Every edge starts from a settled state, as a Liberty table assumes: each
 * delay has an instance of its own, whose input is low (it rises) or high
 * (it falls) from the DC operating point until the edge at 1 ns, so that no
@@ -130,45 +130,21 @@ meas tran cf4 trig v(in4f) val=$&half fall=1 targ v(cout4f) val=$&half cross=1
 compose delays1 values $&sr1 $&sf1 $&sr2 $&cr2 $&sf2 $&cf2 $&sr3 $&sf3 $&sr4 $&cr4 $&sf4 $&cf4
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 12 delays"
-* The arc of D_cell: each delay that equals it, both as compose took them
-* (the $& text of each value), prints its arc as the Liberty names it
-* (related pin->output, timing_sense, output edge).
-if $&sr1 = $&dcell1
-  echo "WORST cl1 sr1 A->SUM positive_unate cell_rise"
-end
-if $&sf1 = $&dcell1
-  echo "WORST cl1 sf1 A->SUM positive_unate cell_fall"
-end
-if $&sr2 = $&dcell1
-  echo "WORST cl1 sr2 A->SUM negative_unate cell_fall"
-end
-if $&cr2 = $&dcell1
-  echo "WORST cl1 cr2 A->COUT positive_unate cell_rise"
-end
-if $&sf2 = $&dcell1
-  echo "WORST cl1 sf2 A->SUM negative_unate cell_rise"
-end
-if $&cf2 = $&dcell1
-  echo "WORST cl1 cf2 A->COUT positive_unate cell_fall"
-end
-if $&sr3 = $&dcell1
-  echo "WORST cl1 sr3 B->SUM positive_unate cell_rise"
-end
-if $&sf3 = $&dcell1
-  echo "WORST cl1 sf3 B->SUM positive_unate cell_fall"
-end
-if $&sr4 = $&dcell1
-  echo "WORST cl1 sr4 B->SUM negative_unate cell_fall"
-end
-if $&cr4 = $&dcell1
-  echo "WORST cl1 cr4 B->COUT positive_unate cell_rise"
-end
-if $&sf4 = $&dcell1
-  echo "WORST cl1 sf4 B->SUM negative_unate cell_rise"
-end
-if $&cf4 = $&dcell1
-  echo "WORST cl1 cf4 B->COUT positive_unate cell_fall"
-end
+* Each delay's arc as the Liberty names it (related pin->output,
+* timing_sense, output edge) and its value, as compose took it, so that
+* the study check finds the delay of the arc the table names.
+echo "ARC cl1 sr1 A->SUM positive_unate cell_rise $&sr1"
+echo "ARC cl1 sf1 A->SUM positive_unate cell_fall $&sf1"
+echo "ARC cl1 sr2 A->SUM negative_unate cell_fall $&sr2"
+echo "ARC cl1 cr2 A->COUT positive_unate cell_rise $&cr2"
+echo "ARC cl1 sf2 A->SUM negative_unate cell_rise $&sf2"
+echo "ARC cl1 cf2 A->COUT positive_unate cell_fall $&cf2"
+echo "ARC cl1 sr3 B->SUM positive_unate cell_rise $&sr3"
+echo "ARC cl1 sf3 B->SUM positive_unate cell_fall $&sf3"
+echo "ARC cl1 sr4 B->SUM negative_unate cell_fall $&sr4"
+echo "ARC cl1 cr4 B->COUT positive_unate cell_rise $&cr4"
+echo "ARC cl1 sf4 B->SUM negative_unate cell_rise $&sf4"
+echo "ARC cl1 cf4 B->COUT positive_unate cell_fall $&cf4"
 meas tran sr5 trig v(in5r) val=$&half rise=1 targ v(sum5r) val=$&half cross=1
 meas tran sf5 trig v(in5f) val=$&half fall=1 targ v(sum5f) val=$&half cross=1
 meas tran sr6 trig v(in6r) val=$&half rise=1 targ v(sum6r) val=$&half cross=1
@@ -184,42 +160,18 @@ meas tran cf8 trig v(in8f) val=$&half fall=1 targ v(cout8f) val=$&half cross=1
 compose delays2 values $&sr5 $&sf5 $&sr6 $&cr6 $&sf6 $&cf6 $&sr7 $&sf7 $&sr8 $&cr8 $&sf8 $&cf8
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 12 delays"
-if $&sr5 = $&dcell2
-  echo "WORST cl2 sr5 A->SUM positive_unate cell_rise"
-end
-if $&sf5 = $&dcell2
-  echo "WORST cl2 sf5 A->SUM positive_unate cell_fall"
-end
-if $&sr6 = $&dcell2
-  echo "WORST cl2 sr6 A->SUM negative_unate cell_fall"
-end
-if $&cr6 = $&dcell2
-  echo "WORST cl2 cr6 A->COUT positive_unate cell_rise"
-end
-if $&sf6 = $&dcell2
-  echo "WORST cl2 sf6 A->SUM negative_unate cell_rise"
-end
-if $&cf6 = $&dcell2
-  echo "WORST cl2 cf6 A->COUT positive_unate cell_fall"
-end
-if $&sr7 = $&dcell2
-  echo "WORST cl2 sr7 B->SUM positive_unate cell_rise"
-end
-if $&sf7 = $&dcell2
-  echo "WORST cl2 sf7 B->SUM positive_unate cell_fall"
-end
-if $&sr8 = $&dcell2
-  echo "WORST cl2 sr8 B->SUM negative_unate cell_fall"
-end
-if $&cr8 = $&dcell2
-  echo "WORST cl2 cr8 B->COUT positive_unate cell_rise"
-end
-if $&sf8 = $&dcell2
-  echo "WORST cl2 sf8 B->SUM negative_unate cell_rise"
-end
-if $&cf8 = $&dcell2
-  echo "WORST cl2 cf8 B->COUT positive_unate cell_fall"
-end
+echo "ARC cl2 sr5 A->SUM positive_unate cell_rise $&sr5"
+echo "ARC cl2 sf5 A->SUM positive_unate cell_fall $&sf5"
+echo "ARC cl2 sr6 A->SUM negative_unate cell_fall $&sr6"
+echo "ARC cl2 cr6 A->COUT positive_unate cell_rise $&cr6"
+echo "ARC cl2 sf6 A->SUM negative_unate cell_rise $&sf6"
+echo "ARC cl2 cf6 A->COUT positive_unate cell_fall $&cf6"
+echo "ARC cl2 sr7 B->SUM positive_unate cell_rise $&sr7"
+echo "ARC cl2 sf7 B->SUM positive_unate cell_fall $&sf7"
+echo "ARC cl2 sr8 B->SUM negative_unate cell_fall $&sr8"
+echo "ARC cl2 cr8 B->COUT positive_unate cell_rise $&cr8"
+echo "ARC cl2 sf8 B->SUM negative_unate cell_rise $&sf8"
+echo "ARC cl2 cf8 B->COUT positive_unate cell_fall $&cf8"
 * For the comparison with the kit (make compare), which substitutes for
 * @CELL@ a wrapper that connects the cell's ports by name:
 * ENERGY: the energy drawn from VDD (every instance's VPWR and VPB; the

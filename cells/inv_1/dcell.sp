@@ -9,8 +9,8 @@
 * 0.1225 ns (a 20-80 % time, so the ramp takes tr/0.6) and at each of the
 * study's two loads, 2.924 fF and 17.1 fF (the template's
 * study_input_transition and study_output_loads, written here again so
-* that a wrong template value cannot reach both). The delay equal to
-* D_cell prints its arc (a WORST line). Every edge starts from a settled
+* that a wrong template value cannot reach both). Every delay prints
+* its arc and value (an ARC line). Every edge starts from a settled
 * state, as a Liberty table assumes: each delay has an instance of its
 * own, whose A is low (it rises) or high (it falls) from the DC operating
 * point until the edge at 1 ns. The run stops at 5 ns, 4 ns after the edge.
@@ -49,26 +49,18 @@ meas tran yr1 trig v(in1f) val=$&half fall=1 targ v(y1f) val=$&half rise=1
 compose delays1 values $&yf1 $&yr1
 let dcell1 = vecmax(delays1)
 echo "DCELL cl1 $&dcell1 of 2 delays"
-* The arc of D_cell: each delay that equals it, both as compose took them
-* (the $& text of each value), prints its arc as the Liberty names it
-* (related pin->output, timing_sense, output edge).
-if $&yf1 = $&dcell1
-  echo "WORST cl1 yf1 A->Y negative_unate cell_fall"
-end
-if $&yr1 = $&dcell1
-  echo "WORST cl1 yr1 A->Y negative_unate cell_rise"
-end
+* Each delay's arc as the Liberty names it (related pin->output,
+* timing_sense, output edge) and its value, as compose took it, so that
+* the study check finds the delay of the arc the table names.
+echo "ARC cl1 yf1 A->Y negative_unate cell_fall $&yf1"
+echo "ARC cl1 yr1 A->Y negative_unate cell_rise $&yr1"
 meas tran yf2 trig v(in2r) val=$&half rise=1 targ v(y2r) val=$&half fall=1
 meas tran yr2 trig v(in2f) val=$&half fall=1 targ v(y2f) val=$&half rise=1
 compose delays2 values $&yf2 $&yr2
 let dcell2 = vecmax(delays2)
 echo "DCELL cl2 $&dcell2 of 2 delays"
-if $&yf2 = $&dcell2
-  echo "WORST cl2 yf2 A->Y negative_unate cell_fall"
-end
-if $&yr2 = $&dcell2
-  echo "WORST cl2 yr2 A->Y negative_unate cell_rise"
-end
+echo "ARC cl2 yf2 A->Y negative_unate cell_fall $&yf2"
+echo "ARC cl2 yr2 A->Y negative_unate cell_rise $&yr2"
 meas tran qdd integ i(VDD) from=0.5n to=5n
 let energy = -v(deck_supply)[0] * qdd / 4
 echo "ENERGY $&energy per output transition over 4"

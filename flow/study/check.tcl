@@ -2,11 +2,13 @@
 # hand-written D_cell bench (cells/<dcell>/dcell.sp), as make compare ran it
 # on the re-simulation's own extraction at each corner (its log, read here;
 # flow/compare/deck.tcl and char/resim_deck.tcl wrote the deck). ngspice
-# takes the largest delay and prints the arc that gives it.
+# takes the largest delay and prints every delay with its arc.
 # The limit is study_check_abs_time (ns), small enough to decide the study's
 # pick:
 # - each D_cell of the table lies within it of the bench's;
-# - the arc the table names as setting D_cell is the bench's worst arc;
+# - the arc the table names as setting D_cell is one whose bench delay lies
+#   within the limit of the bench's worst (two arcs closer than the limit
+#   are not told apart);
 # - for the variants of one base, taken in pairs, the difference
 #   D(first) - D(second) in the table lies within it of the bench's, with
 #   the same sign (the pick takes the lower D_cell).
@@ -100,20 +102,28 @@ proc study_check::bench_delays {path} {
     return $counts
 }
 
-# The bench's worst arc at load K from its log: the arcs of its WORST lines
-# (each delay equal to D_cell prints one); one arc, or an error.
-proc study_check::worst_arc {text k} {
-    set lines [regexp -all -inline -line "^WORST cl$k\\M.*$" $text]
-    set arcs [lsort -unique [lmap line $lines {
-        if {![regexp {^WORST cl\d \S+ (\S+->\S+ \S+ cell_(?:rise|fall))\s*$} $line -> arc]} {
-            error "the bench printed '$line', not 'WORST clK NAME RELATED->OUTPUT SENSE cell_rise|cell_fall'"
+# The bench's delay of each arc at load K from its log (ARC lines: one per
+# delay, the largest taken where an arc has several), the largest of which
+# must be the bench's D_cell (SECONDS): dict arc -> seconds, or an error.
+proc study_check::arc_delays {text k seconds} {
+    set delays [dict create]
+    foreach line [regexp -all -inline -line "^ARC cl$k\\M.*$" $text] {
+        if {![regexp {^ARC cl\d \S+ (\S+->\S+ \S+ cell_(?:rise|fall)) (\S+)\s*$} $line -> arc value]
+                || ![string is double -strict $value]} {
+            error "the bench printed '$line', not 'ARC clK NAME RELATED->OUTPUT SENSE cell_rise|cell_fall SECONDS'"
         }
-        set arc
-    }]]
-    if {[llength $arcs] != 1} {
-        error "the bench printed [llength $arcs] arcs for its worst delay ([join $arcs {, }])"
+        if {![dict exists $delays $arc] || $value > [dict get $delays $arc]} {
+            dict set delays $arc $value
+        }
     }
-    return [lindex $arcs 0]
+    if {[dict size $delays] == 0} {
+        error "the bench printed no arc's delay"
+    }
+    set largest [tcl::mathfunc::max {*}[dict values $delays]]
+    if {$largest != $seconds} {
+        error "the bench's largest arc delay $largest s is not its D_cell $seconds s"
+    }
+    return $delays
 }
 
 proc study_check::sign {x} {
@@ -221,12 +231,22 @@ proc study_check::main {argv} {
                     $where $load $table_value $bench_value $difference $limit]
                 set held 0
             }
-            if {[catch {worst_arc $text $k} bench_arc]} {
-                fail "$where: D_cell at $load pF: $bench_arc"
+            # The table's arc must be one the bench finds worst to within
+            # the limit: two arcs closer than that are one to this check.
+            if {[catch {arc_delays $text $k $seconds} arcs]} {
+                fail "$where: D_cell at $load pF: $arcs"
                 set held 0
-            } elseif {$table_arc ne $bench_arc} {
-                fail "$where: D_cell at $load pF: the table names arc '$table_arc', the bench's worst is '$bench_arc'"
-                set held 0
+            } else {
+                set bench_arc [lindex [dict keys $arcs] [lsearch -exact -real [dict values $arcs] $seconds]]
+                if {![dict exists $arcs $table_arc]} {
+                    fail "$where: D_cell at $load pF: the table names arc '$table_arc', of which the bench printed no delay (its worst is '$bench_arc')"
+                    set held 0
+                } elseif {($seconds - [dict get $arcs $table_arc]) * 1e9 > $limit} {
+                    fail [format "%s: D_cell at %s pF: the table names arc '%s', whose bench delay %.5f ns is %.5f ns below the bench's worst '%s' (limit %.5f)" \
+                        $where $load $table_arc [expr {[dict get $arcs $table_arc] * 1e9}] \
+                        [expr {($seconds - [dict get $arcs $table_arc]) * 1e9}] $bench_arc $limit]
+                    set held 0
+                }
             }
             if {$held} {
                 puts [format "ok   study-check %s: D_cell at %s pF: table %.4f ns, bench %.5f ns, arc %s" $where $load $table_value $bench_value $bench_arc]
