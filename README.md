@@ -321,11 +321,14 @@ template's study input transition and two loads, with the arc that sets it.
 every adder arc (`cells/<base>/dcell.sp`, or the bench of the cell that the
 base's `dcell` names: fa_tg_1 takes the mirror adder's, of the same ports
 and logic), as `make compare` ran it on the re-simulation's own extraction:
-one run per variant and corner, read by both. Each D_cell and the arc that
-sets it, and the difference between the variants of each base, must lie
-within `study_check_abs_time` (0.5 ps) of the bench, the difference with the
-bench's sign, so that the check resolves the pick (which rests on 2.5 to 2.6
-ps). The check is independent of the characterizer's code and extraction;
+one run per variant and corner, read by both. Each D_cell, and the
+difference between the variants of each base, must lie within
+`study_check_abs_time` (0.5 ps) of the bench, the difference with the
+bench's sign, so that the check resolves the pick (which rests on 2.4 to 4.2
+ps); the arc the table names must be one whose bench delay lies within that
+limit of the bench's worst (the bench prints every delay with its arc).
+Every edge of the bench starts from the DC operating point, as the
+characterizer's do. The check is independent of the characterizer's code and extraction;
 it shares the bench, its deck and its run with `make compare`, and
 `make compare-check` runs a bench of its own.
 
