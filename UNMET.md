@@ -36,7 +36,7 @@ run. No release is cut while it holds a row.
 - Continuous integration: sequential cells with their Liberty arcs: the specification lists no sequential cell yet; none built.
 - Comparison of area, delay and energy with the kit's own cells (sky130_fd_sc_hd, the sky130hs platform): built for inv_1 and the variants of ha_1, fa_mirror_1 and fa_tg_1 (`make compare`, `make compare-check`, reports/compare.md); fa_xnor_1, maj3_1 and xor3_1 are not drawn.
 - Issue 7, item 6: the study table's comparison columns (`make study-compare`, in reports/study.md) are ratios of figures of the comparison table, which `make compare-check` checks against its own benches; the ratios themselves are not compared with a second simulation.
-- Comparison: the D_cell benches hold high inputs on a source of their own, so that the energy is VPWR's alone (fa_tg_1's A and CIN drive transmission-gate diffusion); no planted case runs the comparison with held inputs on VPWR (a copy case would rerun every compare simulation, about 20 minutes).
+- Comparison: the D_cell benches hold high inputs on a source of their own, so that the energy is VPWR's alone (fa_tg_1's A and CIN drive transmission-gate diffusion); no planted case runs the comparison with held inputs on VPWR: not built yet (such a copy would rerun every comparison bench, since the bench is their common input).
 
 ## Parts of the built gates that are not yet complete
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
@@ -45,6 +45,8 @@ run. No release is cut while it holds a row.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
 - Re-simulation: every timing group of every library logic cell (each related pin, output and sense) is re-simulated, but not at every index point. Related pin A's groups in every cell, and CIN's in fa_tg_1, are compared at five points (the middle of the 7x7 index and its four corners); B's groups in ha_1, fa_mirror_1 and fa_tg_1, and CIN's in fa_mirror_1, at the middle point only. Internal power, rise and fall input capacitance and leakage are compared at the middle point only. The other entries of each table are compared with no independent simulation.
 - Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
+- Study check margin: the characterizer's D_cell and the bench's agree within 0.37 ps at most (ha_1_v1, tt, 0.0171 pF; `make study-check` at f6f136e), against the check's 0.5 ps limit; the table prints D_cell to 0.1 ps.
+- Re-simulation benches (`cells/<cell>/resim.sp`) run the falling input edge 10 ns after the rising one in the same instance, while the characterizer starts each edge from the DC operating point (the D_cell benches do too since issue 13). Within the gate's 5 % this holds, but fa_mirror_1's CIN->SUM fall_power at the middle point differs by 4.9 % at tt and 4.6 % at ss (inner nodes still settle 10 ns after an edge). The comparison check's own bench (`flow/compare/check_bench.tcl`) likewise runs each falling edge 10 ns after the rising one; it judges the comparison table within max(5 %, 2 ps) and passes.
 - The study check reads `make compare`'s run of the D_cell bench: a fault in that bench, `flow/compare/deck.tcl` or `char/resim_deck.tcl` reaches the comparison table and the study check's reference alike. `make compare-check`, with its own bench, judges that run within max(5 %, 2 ps), not within `study_check_abs_time`.
 - Re-simulation: its extraction is its own script, but the same Magic and the kit's same extraction rules as the characterizer's; an error in those reaches both. No second extractor is run.
 - Liberty header: `make kit-header` compares the library attributes with the kit's by name only; the kit's further voltage_map supplies and template groups are stated in the README, not checked.
