@@ -4,7 +4,7 @@
 # dict (see char/write_liberty.tcl), which char/merge.tcl merges with the
 # other cells' into the library's Liberty file.
 #
-# usage: tclsh char/characterize.tcl ?-transitions NS? ?-loads PF? CORNER CELL RUN_DIR DATA
+# usage: tclsh char/characterize.tcl ?-transitions NS? ?-loads PF? ?-step NS? CORNER CELL RUN_DIR DATA
 #   RUN_DIR   holds <pin>/tran.log, one per related pin (char/deck.tcl
 #             pins), and leakage/leakage.log
 #   DATA      gets the cell's data
@@ -208,7 +208,7 @@ proc char::results {corner name instances states values} {
 }
 
 proc char::data_main {argv} {
-    set usage "usage: tclsh char/characterize.tcl ?-transitions NS? ?-loads PF? CORNER CELL RUN_DIR DATA"
+    set usage "usage: tclsh char/characterize.tcl ?-transitions NS? ?-loads PF? ?-step NS? CORNER CELL RUN_DIR DATA"
     set argv [options $argv 4 $usage partial]
     if {[llength $argv] != 4} {
         puts stderr $usage

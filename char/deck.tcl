@@ -5,7 +5,7 @@
 # cell's data from its runs; char/merge.tcl, the library's Liberty) are
 # here too.
 #
-# usage: tclsh char/deck.tcl ?-transitions NS? ?-loads PF? tran CORNER CELL PIN PEX_DIR DECK
+# usage: tclsh char/deck.tcl ?-transitions NS? ?-loads PF? ?-step NS? tran CORNER CELL PIN PEX_DIR DECK
 #        tclsh char/deck.tcl ?-transitions NS? ?-loads PF? leakage CORNER CELL PEX_DIR DECK
 #        tclsh char/deck.tcl pins CELL...
 #   PEX_DIR   holds imsac__<cell>.pex.spice (make pex)
@@ -14,6 +14,8 @@
 #   -transitions, -loads  an index of some of the template's index points
 #             instead of the whole (the study's); each must be a point of
 #             char_input_transitions or char_output_loads
+#   -step     the largest time step, ns, at most (the study's, which must
+#             resolve its check's limit); the per-point rule otherwise
 #
 # What is measured (the Liberty header repeats it):
 # - One run per corner, cell and related pin. It holds one instance per
@@ -108,6 +110,11 @@ proc char::point_times {transition load} {
         + [template::get char_window_per_pf] * $load) * 1e-9}]
     set bound [expr {([template::get char_step_time] + min([template::get char_step_per_ns] * $transition,
         [template::get char_step_per_pf] * $load)) * 1e-9}]
+    # A run given -step (the study's) steps at most that.
+    variable step_limit
+    if {[info exists step_limit]} {
+        set bound [expr {min($bound, $step_limit * 1e-9)}]
+    }
     # ngspice sums its time steps; a power of two adds to the time without
     # a rounding error (except once where the time passes a power of two),
     # so a run of steps reaches an edge or the stop time to a rounding
@@ -341,7 +348,7 @@ proc char::options {argv count usage partialVar} {
     set options [dict create]
     while {[string match -* [lindex $argv 0]]} {
         set option [lindex $argv 0]
-        if {$option ni {-transitions -loads} || [llength $argv] < 2} {
+        if {$option ni {-transitions -loads -step} || [llength $argv] < 2} {
             puts stderr $usage
             exit 2
         }
@@ -355,6 +362,13 @@ proc char::options {argv count usage partialVar} {
     set problems [index::problems]
     if {[llength $problems] > 0} {
         fail [join $problems "\n"]
+    }
+    if {[dict exists $options -step]} {
+        set step [dict get $options -step]
+        if {![string is double -strict $step] || $step <= 0} {
+            fail "-step $step is not a time step in ns"
+        }
+        variable step_limit $step
     }
     foreach {option key} {-transitions char_input_transitions -loads char_output_loads} {
         if {[dict exists $options $option]} {
@@ -384,7 +398,7 @@ proc char::write_file {path text} {
 }
 
 proc char::main {argv} {
-    set usage "usage: tclsh char/deck.tcl ?-transitions NS? ?-loads PF? tran CORNER CELL PIN PEX_DIR DECK | leakage CORNER CELL PEX_DIR DECK | pins CELL..."
+    set usage "usage: tclsh char/deck.tcl ?-transitions NS? ?-loads PF? ?-step NS? tran CORNER CELL PIN PEX_DIR DECK | leakage CORNER CELL PEX_DIR DECK | pins CELL..."
     if {[lindex $argv 0] eq "pins"} {
         set words {}
         foreach name [lrange $argv 1 end] {

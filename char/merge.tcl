@@ -2,7 +2,7 @@
 # each logic cell (char/characterize.tcl, one make target per cell and
 # corner) merged, and each physical cell written as such.
 #
-# usage: tclsh char/merge.tcl ?-transitions NS? ?-loads PF? CORNER DATA_DIR LIB CELL...
+# usage: tclsh char/merge.tcl ?-transitions NS? ?-loads PF? ?-step NS? CORNER DATA_DIR LIB CELL...
 #   DATA_DIR  holds <cell>/cell.data for each logic cell among CELL...
 #   LIB       gets the Liberty file, the cells in the order given
 #   -transitions, -loads  the index the data were measured on (the study's)
@@ -12,7 +12,7 @@ source [file join $root char deck.tcl]
 source [file join $root char write_liberty.tcl]
 
 proc char::merge_main {argv} {
-    set usage "usage: tclsh char/merge.tcl ?-transitions NS? ?-loads PF? CORNER DATA_DIR LIB CELL..."
+    set usage "usage: tclsh char/merge.tcl ?-transitions NS? ?-loads PF? ?-step NS? CORNER DATA_DIR LIB CELL..."
     set argv [options $argv 4 $usage partial]
     set liberty_writer::partial_index $partial
     set names [lassign $argv corner data_dir path]

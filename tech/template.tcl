@@ -278,9 +278,16 @@ template::set_values \
 # Study table (make study): each variant's worst arc delay (D_cell), after
 # extraction, at this input transition (ns) and these two output loads (pF),
 # all points of the characterization index.
+# The study's characterization steps at most study_time_step (ns; the
+# largest power of two seconds not above it, 2^-39 s), where the library's
+# per-point rule steps at up to 14.55 ps at 0.0171 pF: at that step the
+# table lay up to 0.48 ps from the D_cell bench's 1 ps step, near the study
+# check's limit, and two arcs 0.004 ps apart in the table came out in the
+# other order; at 1.82 ps every D_cell lay within 0.05 ps of the bench.
 template::set_values \
     study_input_transition 0.1225 \
-    study_output_loads     {0.002924 0.0171}
+    study_output_loads     {0.002924 0.0171} \
+    study_time_step        0.00182
 # The study's check (make study-check) holds each D_cell of the table, and
 # each difference between two variants of one base, to the D_cell bench
 # within study_check_abs_time (ns). The picks between variants of equal

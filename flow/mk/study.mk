@@ -9,7 +9,8 @@
 STUDY_LIBS := $(foreach k,$(CORNERS),$(BUILD)/study/lib/imsac__$(k).lib)
 STUDY_BASES = $(sort $(foreach v,$(VARIANTS),$(call schematic_of,$(v))))
 STUDY_INDEX := -transitions "$(shell tclsh tech/template.tcl study_input_transition)" \
-    -loads "$(shell tclsh tech/template.tcl study_output_loads)"
+    -loads "$(shell tclsh tech/template.tcl study_output_loads)" \
+    -step $(shell tclsh tech/template.tcl study_time_step)
 
 .PHONY: study bound
 

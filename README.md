@@ -235,6 +235,7 @@ The table below states it; a test compares each row with the file.
 | `verilog_delay_load` | `0.002924` |
 | `study_input_transition` | `0.1225` |
 | `study_output_loads` | `0.002924 0.0171` |
+| `study_time_step` | `0.00182` |
 | `study_check_abs_time` | `0.0005` |
 | `sim_vector_period` | `5.0` |
 | `sim_settle_time` | `4.5` |
