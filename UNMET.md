@@ -45,7 +45,7 @@ run. No release is cut while it holds a row.
 - Characterization: rise and fall input capacitance come out equal by the method used (charge from rest to rest), so a rise/fall swap of capacitance cannot be caught by the re-simulation gate.
 - Re-simulation: every timing group of every library logic cell (each related pin, output and sense) is re-simulated, but not at every index point. Related pin A's groups in every cell, and CIN's in fa_tg_1, are compared at five points (the middle of the 7x7 index and its four corners); B's groups in ha_1, fa_mirror_1 and fa_tg_1, and CIN's in fa_mirror_1, at the middle point only. Internal power, rise and fall input capacitance and leakage are compared at the middle point only. The other entries of each table are compared with no independent simulation.
 - Re-simulation: the Liberty header cannot show the model section: process is 1 at every corner, as the kit's Liberty files write it. A wrong section at the right temperature and supply shows only through the re-simulated values.
-- Study check margin: the study's characterization steps at study_time_step (1.82 ps) and the D_cell bench at 1 ps; the two agree within 0.05 ps (`make study-check`), against the check's 0.5 ps limit. At the library's per-point step (14.55 ps at 0.0171 pF) they differed by up to 0.48 ps, so the library's own tables at that load are no finer than that.
+- Study check margin: the study's characterization steps at study_time_step (1.82 ps) and the D_cell bench at 1 ps; the two agree within 0.05 ps (`make study-check`), against the check's 0.5 ps limit. At the library's per-point step (14.55 ps at 0.0171 pF), which the Liberty files keep, the study's D_cell lay up to 0.48 ps from the bench.
 - Re-simulation benches (`cells/<cell>/resim.sp`) run the falling input edge 10 ns after the rising one in the same instance, while the characterizer starts each edge from the DC operating point (the D_cell benches do too since issue 13). Within the gate's 5 % this holds, but fa_mirror_1's CIN->SUM fall_power at the middle point differs by 4.9 % at tt and 4.6 % at ss (inner nodes still settle 10 ns after an edge). The comparison check's own bench (`flow/compare/check_bench.tcl`) likewise runs each falling edge 10 ns after the rising one; it judges the comparison table within max(5 %, 2 ps) and passes.
 - The study check reads `make compare`'s run of the D_cell bench: a fault in that bench, `flow/compare/deck.tcl` or `char/resim_deck.tcl` reaches the comparison table and the study check's reference alike. `make compare-check`, with its own bench, judges that run within max(5 %, 2 ps), not within `study_check_abs_time`.
 - Re-simulation: its extraction is its own script, but the same Magic and the kit's same extraction rules as the characterizer's; an error in those reaches both. No second extractor is run.
