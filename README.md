@@ -457,10 +457,10 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit 5c563e3 by `.ci/run` (empty HOME), then
-the commands named, in that clone; the study and comparison reports name
-their own runs. The commit after it changes the tests' schedule only (see
-the tests row, from a fresh clone of that commit).
+Measured on a fresh clone at commit d2aa960 by `.ci/run` (empty HOME), by
+the cases that run the commands named, or the commands in that clone after
+it; the commits after d2aa960 change documents and reports only. The areas
+are the LEF SIZE, unchanged since 5c563e3.
 
 | figure | value | command |
 | --- | --- | --- |
@@ -471,9 +471,9 @@ the tests row, from a fresh clone of that commit).
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.65575 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25343 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (run at 9893d97, the layouts of 5c563e3) | `make study`, `make study-check` |
-| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (run at 9893d97, the layouts of 5c563e3) | `make compare`, `make compare-check`, `make study-compare` |
-| characterization time, 7x7 index | one ngspice run a corner, cell and related pin, side by side: imsac__fa_mirror_1 126.6 to 145.2 s wall a pin (four side states, 49 index points, 20 ns each), imsac__fa_tg_1 104.9 to 126.5 s, imsac__ha_1 36.5 to 40.8 s, imsac__inv_1 10.9 to 11.1 s | the characterizer's own lines `char: <corner> <cell> <pin>: ngspice ran ...` in the CI run (case block.timing, the first to need the Liberty files) |
+| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (the fresh-clone run at d2aa960) | `make study`, `make study-check` |
+| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (the fresh-clone run at d2aa960) | `make compare`, `make compare-check`, `make study-compare` |
+| characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.3117 / 2.2642 ns; ss 0.3817 / 2.4008 ns | `make block-timing` |
-| tests | at a579435: 724 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 31 min 59 s wall on 8 cores. At 5c563e3 the same cases took 61 min 52 s, over the hour CI allows: the cases in the tree ran their make one recipe at a time (`make study-check` alone 12 min 40 s, 75 s since), and three copies characterized every cell; since a579435 each case in the tree may use every job slot and those copies characterize only the cell they judge | `.ci/run` |
+| tests | at d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table and the projection for twelve cells with the sensitivity flow (about 37 min) in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

@@ -56,6 +56,9 @@ run. No release is cut while it holds a row.
 - Routed block: the setup and hold slacks it reports are OpenSTA's, from the Liberty tables and OpenRCX parasitics; no independent ngspice run of a routed path is compared with them.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
 
+## CI time (the specification, Continuous integration)
+- `.ci/run` on a fresh clone took 16 min 18 s on 8 cores at d2aa960 (22 min 3 s on 4 cores), within the hour the specification allows and the 20 minutes kept for growth. The time for the whole library is a projection, not a measurement: about 37 min for the twelve cells with their variants and the sensitivity flow at one corner (`reports/ci-cost.md`), resting on an assumed sensitivity cost (36 single-load transients of the D_cell bench per variant) until the flow is built (issue 8); the seven cells not drawn cannot be timed yet.
+
 ## Next release (the specification, Next release)
 - 4:2 compressor from the winning adder: not built.
 - Drive-2 versions: not built.
