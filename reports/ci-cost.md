@@ -26,8 +26,7 @@ landing's note gave 27 min 14 s for the same cases at cd580ea. The run at
 f6f136e shared it with one niced characterization for its first minutes;
 the runs at d2aa960 had the machine to themselves. On 4 cores the
 first case, `make signoff-inputs`, took 806 s wall and 3106 s CPU (the CPU
-figures of the 8-core runs are higher: 8 runs side by side share the cores'
-caches and memory bandwidth). d2aa960 differs from
+figures of the 8-core runs are higher; these runs did not measure why). d2aa960 differs from
 f6f136e in the study's time step (1.82 ps at most, so that the study check
 resolves its 0.5 ps; study characterization 313 s CPU against 290 s) and
 in documents.
