@@ -67,7 +67,7 @@ test:
 signoff-inputs: gds pex rows \
         $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb) \
         $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/signed) \
-        $(CHAR_LIBS) $(STUDY_LIBS) \
+        $(CHAR_LIBS) $(STUDY_LIBS) $(SENS_REPORTS) $(foreach v,$(VARIANTS),$(SENS)/check/$(v).log) \
         $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) \
         $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/$(k)/$(c).log $(BUILD)/compare/check/$(k)/$(c).log)) \
         $(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/check/boundary/$(c).txt) \

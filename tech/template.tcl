@@ -298,6 +298,24 @@ template::set_values \
 template::set_values \
     study_check_abs_time   0.0005
 
+# Sensitivity flow (make sensitivity; the specification, Requirements,
+# item 5): D_cell of each variant at the first corner, the study's input
+# transition and larger load, each coupling capacitance cut by
+# sensitivity_eta (the paper's 10 %). The session steps at most
+# sensitivity_time_step (ns), as the study does.
+template::set_values \
+    sensitivity_corner           tt_025C_1v80 \
+    sensitivity_input_transition 0.1225 \
+    sensitivity_output_load      0.0171 \
+    sensitivity_time_step        0.00182 \
+    sensitivity_eta              0.1 \
+    sensitivity_arc_margin       0.1 \
+    sensitivity_screen_nets      7 \
+    sensitivity_buckets_ps       {0.01 0.1 1} \
+    sensitivity_top_pairs        10 \
+    sensitivity_check_abs_ps     0.02 \
+    sensitivity_check_rel_score  0.01
+
 # Functional simulation of the extracted cells: every input vector is held
 # for one period (inputs ramp in sim_input_transition), the output, loaded
 # with sim_output_load, is read sim_settle_time after the vector starts.

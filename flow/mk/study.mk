@@ -1,7 +1,8 @@
 # ---- the study table (issue 6, item 7) -------------------------------------
 # study   each variant's sites, area, area-optimal site count and D_cell at each
 #         corner, from the variants' extraction characterized at the study's
-#         input transition and loads (the template's study_* keys)
+#         input transition and loads (the template's study_* keys), its top
+#         three sensitive pairs and W score (make sensitivity), and the pick
 # bound   the area-optimal site count of each adder with variants
 # The variants characterized at the study's index points only, one target
 # per ngspice run, cell and corner as the library's (flow/mk/char.mk),
@@ -23,8 +24,8 @@ $(BUILD)/study/lib/imsac__$(1).lib: $(foreach v,$(VARIANTS),$(BUILD)/study/char/
 endef
 $(foreach k,$(CORNERS),$(eval $(call STUDY_LIB,$(k))))
 
-study: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
-	tclsh flow/study/table.tcl $(BUILD)/study/table.md \
+study: $(STUDY_LIBS) $(SENS_REPORTS) flow/study/table.tcl flow/study/bound.tcl flow/sensitivity/weights.tcl
+	tclsh flow/study/table.tcl -sensitivity $(SENS) $(BUILD)/study/table.md \
 	    $(foreach k,$(CORNERS),$(k)=$(BUILD)/study/lib/imsac__$(k).lib) -- $(VARIANTS)
 
 bound:
@@ -62,6 +63,6 @@ study-check: $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl flow/study/
 #                6): each variant's figures over its kit counterparts', from
 #                the comparison table (make compare)
 .PHONY: study-compare
-study-compare: compare $(STUDY_LIBS) flow/study/table.tcl flow/study/bound.tcl
-	tclsh flow/study/table.tcl -compare $(BUILD)/compare/table.md $(BUILD)/study/table_compare.md \
+study-compare: compare $(STUDY_LIBS) $(SENS_REPORTS) flow/study/table.tcl flow/study/bound.tcl flow/sensitivity/weights.tcl
+	tclsh flow/study/table.tcl -compare $(BUILD)/compare/table.md -sensitivity $(SENS) $(BUILD)/study/table_compare.md \
 	    $(foreach k,$(CORNERS),$(k)=$(BUILD)/study/lib/imsac__$(k).lib) -- $(VARIANTS)

@@ -4,9 +4,13 @@
 # the template's study loads, at the study's input transition, with the arc
 # that sets it. D_cell is the largest cell_rise or cell_fall entry over every
 # timing group of the cell in the study's Liberty file of that corner.
-# Then the library cell's pick: of the variants of one base, the fewest
-# sites; among equal sites the lower D_cell at the first corner and the
-# larger study load. The base's `layout` must name it.
+# With -sensitivity DIR (the sensitivity flow's sessions, make
+# sensitivity), each row also gets its top three sensitive pairs (S ps, W)
+# and its W score under its base's anchor's W table (weights::wscore; the
+# anchor is the base's first variant). Then the library cell's pick: of the
+# variants of one base, the fewest sites; among equal sites the least W
+# score, and among equal W scores the lower D_cell at the first corner and
+# the larger study load. The base's `layout` must name it.
 #
 # With -compare TABLE (make study-compare), each row also gets the
 # comparison columns: the variant's area, D_cell at each corner and the
@@ -16,7 +20,8 @@
 # apart from the pick), a pick that the base's `layout` does not name is
 # stated in its pick line, not failed: make study judges the pick.
 #
-# usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ...
+# usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-sensitivity DIR? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ...
+#   the pick is judged only with -sensitivity and without -table-only
 #   prints the table and writes it to OUT (Markdown); a variant over its
 #   bound prints a MISS line and stays in the table; exits 1 on a FAIL.
 set here [file dirname [info script]]
@@ -25,6 +30,7 @@ source [file join $here .. cells.tcl]
 source [file join $here .. liberty.tcl]
 source [file join $here bound.tcl]
 source [file join $here .. compare table.tcl]
+source [file join $here .. sensitivity weights.tcl]
 
 namespace eval study {}
 
@@ -79,19 +85,58 @@ proc study::index_of {index value what} {
     error "$what has no point $value (index $index)"
 }
 
-# The pick among the rows of one base: fewest sites, then lower D_cell at the
-# first corner and the last study load.
+# The pick among the rows of one base: fewest sites, then the least W
+# score, then the lower D_cell at the first corner and the last study load.
 proc study::pick {rows corner load} {
     set best {}
     foreach row $rows {
-        set key [list [dict get $row sites] [lindex [dict get $row dcell $corner $load] 0]]
-        if {$best eq "" || [lindex $key 0] < [lindex $best_key 0]
-                || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
+        set key [list [dict get $row sites] [dict get $row wscore] [lindex [dict get $row dcell $corner $load] 0]]
+        if {$best eq "" || [precedes $key $best_key]} {
             set best $row
             set best_key $key
         }
     }
     return $best
+}
+
+# Whether key A comes before key B: the first term that differs decides.
+proc study::precedes {a b} {
+    foreach x $a y $b {
+        if {$x != $y} { return [expr {$x < $y}] }
+    }
+    return 0
+}
+
+# Each row's top three pairs and W score from the sessions in DIR
+# (<variant>/scores.txt, <variant>/netlist.spice): rows with keys top3
+# (text) and wscore.
+proc study::sensitivity {dir rows} {
+    set anchors [dict create]
+    foreach row [lsort -dictionary -index 1 [lmap row $rows {list $row [dict get $row folder]}]] {
+        set row [lindex $row 0]
+        if {![dict exists $anchors [dict get $row base]]} {
+            dict set anchors [dict get $row base] [dict get $row folder]
+        }
+    }
+    set tables [dict create]
+    foreach row $rows {
+        set folder [dict get $row folder]
+        if {[catch {weights::read_scores [file join $dir $folder scores.txt]} scores]} { fail "sensitivity: $scores" }
+        if {[catch {weights::table $scores} table]} { fail "sensitivity: $folder: $table" }
+        dict set tables $folder $table
+    }
+    return [lmap row $rows {
+        set folder [dict get $row folder]
+        set anchor [dict get $anchors [dict get $row base]]
+        if {[catch {weights::couplings [file join $dir $folder netlist.spice] [cells::read $folder]} couplings]} {
+            fail "sensitivity: $folder: $couplings"
+        }
+        dict set row wscore [weights::wscore [dict get $tables $anchor] $couplings]
+        dict set row anchor $anchor
+        dict set row top3 [join [lmap pair [lrange [dict get $tables $folder] 0 2] {
+            format "%s-%s (%.3f, %d)" [dict get $pair n] [dict get $pair m] [dict get $pair S] [dict get $pair W]
+        }] {; }]
+    }]
 }
 
 # The comparison columns of a row: each variant's area, D_cell at each
@@ -137,19 +182,21 @@ proc study::comparison {path variants} {
 
 proc study::main {argv} {
     set comparison ""
+    set sensitivity ""
     set table_only 0
-    while {[lindex $argv 0] in {-compare -table-only}} {
-        if {[lindex $argv 0] eq "-compare"} {
-            set comparison [lindex $argv 1]
-            set argv [lrange $argv 2 end]
-        } else {
-            set table_only 1
-            set argv [lrange $argv 1 end]
+    while {[lindex $argv 0] in {-compare -sensitivity -table-only}} {
+        switch -- [lindex $argv 0] {
+            -compare { set comparison [lindex $argv 1]; set argv [lrange $argv 2 end] }
+            -sensitivity { set sensitivity [lindex $argv 1]; set argv [lrange $argv 2 end] }
+            -table-only { set table_only 1; set argv [lrange $argv 1 end] }
         }
+    }
+    if {!$table_only && $sensitivity eq ""} {
+        fail "no -sensitivity folder: the pick among equal sites needs the W scores"
     }
     set split [lsearch -exact $argv --]
     if {[llength $argv] < 3 || $split < 1} {
-        puts stderr "usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ..."
+        puts stderr "usage: tclsh flow/study/table.tcl ?-compare TABLE? ?-sensitivity DIR? ?-table-only? OUT CORNER=LIBERTY ... -- VARIANT ..."
         exit 2
     }
     set out [lindex $argv 0]
@@ -204,6 +251,9 @@ proc study::main {argv} {
         lappend rows $row
     }
 
+    if {$sensitivity ne ""} {
+        set rows [sensitivity $sensitivity $rows]
+    }
     set header "| variant | sites | area um2 | area-optimal sites | meets it |"
     set rule "| --- | ---: | ---: | ---: | --- |"
     foreach corner [template::get corners] {
@@ -213,6 +263,11 @@ proc study::main {argv} {
         }
     }
     set notes [list "D_cell: worst arc delay after extraction, input transition $transition ns."]
+    if {$sensitivity ne ""} {
+        append header " top three sensitive pairs (S ps, W) | W score |"
+        append rule " --- | ---: |"
+        lappend notes "Sensitive pairs and W score: the sensitivity flow ($sensitivity, make sensitivity) at [template::get sensitivity_corner], [template::get sensitivity_input_transition] ns and [template::get sensitivity_output_load] pF; the W score weighs the variant's coupling (fF) by its base's anchor's W, the base's first variant."
+    }
     if {$comparison ne ""} {
         lassign [comparison $comparison $variants] compare_header compare_rule compare_cells
         append header $compare_header
@@ -229,6 +284,9 @@ proc study::main {argv} {
                 append line [format " %.4f | %s |" $value $arc]
             }
         }
+        if {$sensitivity ne ""} {
+            append line [format " %s | %.4f |" [dict get $row top3] [dict get $row wscore]]
+        }
         if {$comparison ne ""} {
             append line [dict get $compare_cells [dict get $row folder]]
         }
@@ -243,10 +301,12 @@ proc study::main {argv} {
     }
     set failed 0
     foreach base [lsort -unique [lmap row $rows {dict get $row base}]] {
+        if {$sensitivity eq ""} continue
         set group [lmap row $rows {expr {[dict get $row base] eq $base ? $row : [continue]}}]
         set chosen [pick $group [lindex [template::get corners] 0] [lindex $loads end]]
         set named [dict get [cells::read $base] layout]
-        set reason "fewest sites ([dict get $chosen sites]), then lower D_cell at [lindex [template::get corners] 0] and [lindex $loads end] pF"
+        set reason [format "fewest sites (%d), then the least W score (%.4f, under imsac__%s's W)" \
+            [dict get $chosen sites] [dict get $chosen wscore] [dict get $chosen anchor]]
         if {$named eq [dict get $chosen folder]} {
             lappend lines "pick imsac__$base: [dict get $chosen name] ($reason); cells/$base/cell.tcl names it"
         } elseif {$table_only} {
