@@ -5,12 +5,20 @@
 
 set study_scratch build/tests/study
 
-# Run the table on the synthetic Liberty filled with VALUES; when EXPECTED
-# (a fixed string) is given, the printed table must hold it.
-proc study_run {name values {expected ""}} {
+# Run the table on the synthetic Liberty filled with VALUES and the
+# hand-made sessions of tests/cases/study/scores.txt.in and netlist.spice.in
+# (each variant's coupling between B and cbar: COUPLINGS, v1's and v2's;
+# equal by default, so that the W scores tie and D_cell decides); when
+# EXPECTED (a fixed string) is given, the printed table must hold it.
+proc study_run {name values {expected ""} {couplings {0.67f 0.67f}}} {
     set lib $::study_scratch/$name.lib
+    set sens $::study_scratch/$name.sens
     set command "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $lib $values"
-    append command " && tclsh flow/study/table.tcl $::study_scratch/$name.md tt_025C_1v80=$lib ss_100C_1v60=$lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+    foreach variant {fa_mirror_1_v1 fa_mirror_1_v2} coupling $couplings {
+        append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/scores.txt.in $sens/$variant/scores.txt CELL=imsac__$variant"
+        append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/netlist.spice.in $sens/$variant/netlist.spice CELL=imsac__$variant CB=$coupling"
+    }
+    append command " && tclsh flow/study/table.tcl -sensitivity $sens $::study_scratch/$name.md tt_025C_1v80=$lib ss_100C_1v60=$lib -- fa_mirror_1_v1 fa_mirror_1_v2"
     append command " > $::study_scratch/$name.out; status=\$?; cat $::study_scratch/$name.out; test \$status -eq 0 || exit \$status"
     if {$expected ne ""} {
         append command " && tclsh tests/cases/study/expect.tcl $::study_scratch/$name.out '$expected'"
@@ -57,14 +65,28 @@ case fault.study.worst_min.tree -copy -patch study/worst_min.patch -expect fail 
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0\.\d+ ns, bench 0\.\d+ ns, difference 0\.\d+ > limit 0\.00050} \
     {make study-check}
 
-# ---- the pick: fewest sites, then the lower D_cell at tt and the larger load --
+# ---- the pick: fewest sites, then the least W score, then the lower D_cell ----
+# ---- at tt and the larger load ---------------------------------------------------
+# Equal W scores: D_cell decides, each way round.
 case study.pick.v1_faster [study_run v1_faster {V1A=0.30 V2A=0.40} {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1}]
 case study.pick.v2_faster -expect fail \
     -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2} \
     [study_run v2_faster {V1A=0.30 V2A=0.29}]
+# Unequal W scores (4 x 0.67 and 4 x 0.66 fF, each way round) decide
+# against D_cell.
+case study.pick.v1_less_w [study_run v1_less_w {V1A=0.30 V2A=0.29} \
+    {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1 (fewest sites (17), then the least W score (2.6400} {0.66f 0.67f}]
+case study.pick.v2_less_w -expect fail \
+    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(17\), then the least W score \(2.6400, under imsac__fa_mirror_1_v1's W\)\)} \
+    [study_run v2_less_w {V1A=0.30 V2A=0.40} {} {0.67f 0.66f}]
+# Fewer sites win over a larger W score.
 case study.pick.v2_fewer_sites -copy -patch study/v2_16_sites.patch -expect fail \
     -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(16\)} \
-    [study_run v2_fewer_sites {V1A=0.30 V2A=0.40}]
+    [study_run v2_fewer_sites {V1A=0.30 V2A=0.40} {} {0.66f 0.67f}]
+case input.study.sensitivity_missing -expect fail -match {FAIL study: no -sensitivity folder: the pick among equal sites needs the W scores} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nosens.lib && tclsh flow/study/table.tcl $study_scratch/nosens.md tt_025C_1v80=$study_scratch/nosens.lib ss_100C_1v60=$study_scratch/nosens.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+case input.study.scores_missing -expect fail -match {FAIL study: sensitivity: \S+fa_mirror_1_v2/scores.txt is missing} \
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nosc.lib && tclsh tests/cases/char/fill.tcl tests/cases/study/scores.txt.in $study_scratch/nosc/fa_mirror_1_v1/scores.txt && tclsh tests/cases/char/fill.tcl tests/cases/study/netlist.spice.in $study_scratch/nosc/fa_mirror_1_v1/netlist.spice && tclsh flow/study/table.tcl -sensitivity $study_scratch/nosc $study_scratch/nosc.md tt_025C_1v80=$study_scratch/nosc.lib ss_100C_1v60=$study_scratch/nosc.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
 
 # ---- the area-optimal site count: at, one over, one under ----------------------
 case study.bound.at -copy -patch study/v1_15_sites.patch \
@@ -86,15 +108,15 @@ case bound.no_cell -expect fail -match {FAIL bound nokit_cell: cells: no definit
 
 # ---- inputs missing or garbled --------------------------------------------------
 case input.study.corner_missing -expect fail -match {FAIL study: no Liberty file for corner ss_100C_1v60} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/one.lib && tclsh flow/study/table.tcl $study_scratch/one.md tt_025C_1v80=$study_scratch/one.lib -- fa_mirror_1_v1"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/one.lib && tclsh flow/study/table.tcl -table-only $study_scratch/one.md tt_025C_1v80=$study_scratch/one.lib -- fa_mirror_1_v1"
 case input.study.garbled -expect fail -match {FAIL study: tt_025C_1v80: \S+ line 1: cannot parse} \
-    "mkdir -p $study_scratch && echo 'library ( \[' > $study_scratch/garbled.lib && tclsh flow/study/table.tcl $study_scratch/g.md tt_025C_1v80=$study_scratch/garbled.lib ss_100C_1v60=$study_scratch/garbled.lib -- fa_mirror_1_v1"
+    "mkdir -p $study_scratch && echo 'library ( \[' > $study_scratch/garbled.lib && tclsh flow/study/table.tcl -table-only $study_scratch/g.md tt_025C_1v80=$study_scratch/garbled.lib ss_100C_1v60=$study_scratch/garbled.lib -- fa_mirror_1_v1"
 case input.study.cell_missing -expect fail -match {FAIL study: tt_025C_1v80: .*has 0 groups cell\(imsac__fa_mirror_1_v2\)} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nov2.lib && sed -i 's/imsac__fa_mirror_1_v2/imsac__other/' $study_scratch/nov2.lib && tclsh flow/study/table.tcl $study_scratch/nov2.md tt_025C_1v80=$study_scratch/nov2.lib ss_100C_1v60=$study_scratch/nov2.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nov2.lib && sed -i 's/imsac__fa_mirror_1_v2/imsac__other/' $study_scratch/nov2.lib && tclsh flow/study/table.tcl -table-only $study_scratch/nov2.md tt_025C_1v80=$study_scratch/nov2.lib ss_100C_1v60=$study_scratch/nov2.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
 case input.study.load_missing -expect fail -match {FAIL study: tt_025C_1v80: imsac__fa_mirror_1_v1 A->SUM cell_rise index_2 has no point 0.0171} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/load.lib && sed -i 's/0.002924, 0.0171/0.002924, 0.0172/' $study_scratch/load.lib && tclsh flow/study/table.tcl $study_scratch/load.md tt_025C_1v80=$study_scratch/load.lib ss_100C_1v60=$study_scratch/load.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/load.lib && sed -i 's/0.002924, 0.0171/0.002924, 0.0172/' $study_scratch/load.lib && tclsh flow/study/table.tcl -table-only $study_scratch/load.md tt_025C_1v80=$study_scratch/load.lib ss_100C_1v60=$study_scratch/load.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
 case input.study.not_a_variant -expect fail -match {FAIL study: inv_1 is not a variant} \
-    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nv.lib && tclsh flow/study/table.tcl $study_scratch/nv.md tt_025C_1v80=$study_scratch/nv.lib ss_100C_1v60=$study_scratch/nv.lib -- inv_1"
+    "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nv.lib && tclsh flow/study/table.tcl -table-only $study_scratch/nv.md tt_025C_1v80=$study_scratch/nv.lib ss_100C_1v60=$study_scratch/nv.lib -- inv_1"
 
 # ---- study-check: each D_cell, its arc, and each difference between the ------
 # ---- variants of a base within study_check_abs_time (0.5 ps) of the bench -----

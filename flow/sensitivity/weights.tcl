@@ -177,7 +177,7 @@ proc weights::read_scores {path} {
             }
         }
     }
-    foreach key {cell base screened runs} {
+    foreach key {cell base runs screened} {
         if {![dict exists $scores $key]} {
             error "$path has no '$key' line: the session did not end"
         }

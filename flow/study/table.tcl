@@ -305,8 +305,18 @@ proc study::main {argv} {
         set group [lmap row $rows {expr {[dict get $row base] eq $base ? $row : [continue]}}]
         set chosen [pick $group [lindex [template::get corners] 0] [lindex $loads end]]
         set named [dict get [cells::read $base] layout]
-        set reason [format "fewest sites (%d), then the least W score (%.4f, under imsac__%s's W)" \
-            [dict get $chosen sites] [dict get $chosen wscore] [dict get $chosen anchor]]
+        set tied [lmap row $group {
+            expr {$row ne $chosen && [dict get $row sites] == [dict get $chosen sites]
+                && [dict get $row wscore] == [dict get $chosen wscore] ? [dict get $row name] : [continue]}
+        }]
+        if {[llength $tied] > 0} {
+            set reason [format "fewest sites (%d), a W score (%.4f, under imsac__%s's W) equal to %s's, then the lower D_cell at %s and %s pF" \
+                [dict get $chosen sites] [dict get $chosen wscore] [dict get $chosen anchor] [join $tied ", "] \
+                [lindex [template::get corners] 0] [lindex $loads end]]
+        } else {
+            set reason [format "fewest sites (%d), then the least W score (%.4f, under imsac__%s's W)" \
+                [dict get $chosen sites] [dict get $chosen wscore] [dict get $chosen anchor]]
+        }
         if {$named eq [dict get $chosen folder]} {
             lappend lines "pick imsac__$base: [dict get $chosen name] ($reason); cells/$base/cell.tcl names it"
         } elseif {$table_only} {

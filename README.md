@@ -237,6 +237,17 @@ The table below states it; a test compares each row with the file.
 | `study_output_loads` | `0.002924 0.0171` |
 | `study_time_step` | `0.00182` |
 | `study_check_abs_time` | `0.0005` |
+| `sensitivity_corner` | `tt_025C_1v80` |
+| `sensitivity_input_transition` | `0.1225` |
+| `sensitivity_output_load` | `0.0171` |
+| `sensitivity_time_step` | `0.00182` |
+| `sensitivity_eta` | `0.1` |
+| `sensitivity_arc_margin` | `0.1` |
+| `sensitivity_screen_nets` | `7` |
+| `sensitivity_buckets_ps` | `0.01 0.1 1` |
+| `sensitivity_top_pairs` | `10` |
+| `sensitivity_check_abs_ps` | `0.02` |
+| `sensitivity_check_rel_score` | `0.01` |
 | `sim_vector_period` | `5.0` |
 | `sim_settle_time` | `4.5` |
 | `sim_input_transition` | `0.1` |
@@ -426,6 +437,60 @@ max_capacitance out of the `-violators` list (0.10095 pF on the 0.1 pF limit
 gave none, 0.101 pF one) while `-verbose` calls it VIOLATED: the test counts
 both.
 
+## Sensitivity flow
+
+`make sensitivity` runs the characterize-then-optimize flow of the
+coupling-sensitivity paper (section 3.2) on every variant of each adder, as
+the specification asks (Requirements, item 5):
+
+- One ngspice session per variant (`flow/sensitivity/session.tcl`), which
+  the Tcl script drives through a pipe (`ngspice -p`), on one thread;
+  make runs the sessions side by side. The kit's models are read once per
+  deck, and each perturbation sets the cut capacitors in the session's
+  circuit with `alter`, runs and sets them back. The circuit is read from
+  a copy of the variant's extraction with coupling kept (`make pex`); the
+  extraction itself is not changed.
+- A coupling capacitor is one between two nets of the cell, neither the
+  substrate (the pwell port VNB, after which Magic names the substrate
+  node); the rails and the nwell count as nets.
+- D_cell is the worst delay of any output edge that any input edge causes,
+  each edge in an instance of its own from the DC operating point, at the
+  template's `sensitivity_corner` (tt), `sensitivity_input_transition`
+  (0.1225 ns) and `sensitivity_output_load` (0.0171 pF), stepping at most
+  `sensitivity_time_step`. A first run holds every arc; the runs after it
+  hold the instances with an arc within `sensitivity_arc_margin` (10 %) of
+  D_base and take every S from a base run of their own. A run in which any
+  arc moves by half that margin fails, since an arc left out could then
+  have become the worst.
+- Single-net screen: each net's coupling capacitors cut by
+  `sensitivity_eta` (10 %), S(n) = D_base - D(n); the screened subset is
+  the `sensitivity_screen_nets` (7) nets of largest positive S(n).
+- Pairs: every two screened nets with a capacitor between them, those
+  capacitors cut by 10 %: S(n,m) = D_base - D(n,m). Non-positive scores are
+  dropped; W(n,m) is 1 plus the number of `sensitivity_buckets_ps` edges
+  (0.01, 0.1, 1 ps) at or below S, so W runs from 1 to 4.
+- `build/sensitivity/<variant>/wtable.md` is each variant's W table;
+  `build/sensitivity/imsac__<adder>.md` the rank study: Spearman's rank
+  correlation of S between the variants over the pairs both ran (the nets
+  matched by the schematic's names, which label the variants' inner nets
+  alike), the top-10 capture over each ordered reference-target pair, each
+  beside the paper's figures (section 2.2), and each variant's W score.
+- The W score of a variant is the sum over its adder's anchor's W table of
+  W(n,m) times the variant's extracted coupling between n and m (fF); the
+  anchor is the adder's first variant (`_v1`). The paper's anchor is a
+  wirelength-driven layout; ours is the first layout drawn for least area,
+  with no coupling goal. The study table's pick among variants of equal
+  sites is the least W score (then the lower D_cell); area wins every
+  tie-break (`make study`).
+- `make sensitivity-check` holds the flow to an independent simulation:
+  the D_cell bench of the adder (`cells/<dcell>/dcell.sp`), as `make
+  compare` ran it on the re-simulation's own extraction, and once more on a
+  copy of that extraction with the variant's top pair cut. D_base within
+  `study_check_abs_time` (0.5 ps) of the bench's D_cell, the same worst arc,
+  the top pair's S within `sensitivity_check_abs_ps` (0.02 ps) of the
+  bench's with its sign, and the W scores from that extraction within
+  `sensitivity_check_rel_score` (1 %) and in the same order.
+
 ## Sign-off gates
 
 Each gate is a make target that prints one line per item judged
@@ -453,6 +518,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
+| `make sensitivity-check` | each variant's D_base, worst arc and top pair's S from the sensitivity flow against the adder's D_cell bench on the re-simulation's own extraction (its run by `make compare`, and a run with the top pair cut by 10 %): D_base within 0.5 ps, S within 0.02 ps and of the same sign; the W scores recomputed from that extraction within 1 % and in the same order (see Sensitivity flow) |
 | `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and two 4-bit ripple-carry chains side by side on the same operands, one of `imsac__fa_mirror_1` and one of `imsac__fa_tg_1`, whose carries in both come from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures

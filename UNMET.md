@@ -18,18 +18,11 @@ run. No release is cut while it holds a row.
 - imsac__ha_1_v2: 11 sites against 10, for the same reasons.
 - imsac__fa_tg_1_v1: 20 sites; the area-optimal site count of the 24-transistor transmission-gate adder is 15 (reports/bounds.md). The 2.48 um over the bound's 7.12 um: five strips, not four, since the six transmission gates stand in one strip of split columns so that each of their nodes stands on one column on both sides (0.52 um); the five inner nodes of that strip each rise in li1 from the nfet to the pfet contact between two split gates' stubs, so their columns are widened (1.40 um); gencell's contacts 0.06 from the gate where licon.11 allows 0.05 (0.14 um); gencell's strip ends 0.29 past the gate where the rules ask 0.26 (0.30 um); two breaks of 0.29 between diffusions for two end lines (0.04 um); the edges (0.08 um).
 - imsac__fa_tg_1_v2: 20 sites against 15, for the same reasons.
-- imsac__fa_tg_1 is drawn as imsac__fa_tg_1_v1: both variants take 20 sites, and v1 has the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional, as the other adders': it waits on the sensitivity flow's W (issue 8).
-- imsac__ha_1 is drawn as imsac__ha_1_v1: both variants take 11 sites, and v1 has the lower D_cell at tt at 0.0171 pF (`make study`; until the pfet contacts of xn and nab were joined in met1, v2 was the faster, and the library cell was drawn as v2). This pick is provisional, as fa_mirror_1's: it waits on the sensitivity flow's W (issue 8).
-- imsac__fa_mirror_1 is drawn as imsac__fa_mirror_1_v1: both variants take 17 sites, and the pick among equal sites is the lower D_cell at tt at 0.0171 pF (`make study`). This pick is provisional: it waits on the sensitivity flow's W (the specification, Requirements, item 5; issue 8), which decides between variants of equal area.
 
 ## Rows of the specification not yet built
 - Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1, fa_tg_1 and ha_1 have two each (imsac__fa_mirror_1_v1, _v2; imsac__fa_tg_1_v1, _v2, which differ in the wiring of the selects; imsac__ha_1_v1, _v2); fa_xnor_1 is not drawn.
-- Requirements, item 5: the sensitivity flow (coupling caps cut by 10% in a copy, S(n,m), single-net screen, pair perturbation, W buckets, Spearman rank correlation between variants, top-10 capture ratio): not built.
-- Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built; needs the adders and the sensitivity flow.
-- Acceptance: the hand-written RC netlist with one large Miller cap ranked first in the highest bucket, and its halved cap lowering the score: not built (needs the sensitivity flow).
-- Acceptance: D_cell tested on two unequal arcs in both orders: not built for the sensitivity flow's D_cell (the characterization's worst-arc figure has its own both-orders test).
+- Requirements, item 6: one-page datasheet per cell (area, worst arc, input capacitance, top three sensitive pairs) beside sky130_fd_sc_hd__fa_1 and the sky130hs adder cell: not built. Its figures exist apart (the LEF, the Liberty files, `make worst-arc`, the study table's top three sensitive pairs); no datasheet gathers them.
 - Acceptance: an OpenROAD block that uses every cell: the block uses the five central cells that exist (tap, inv_1, ha_1, fa_mirror_1 and fa_tg_1), not the other seven, which are not drawn.
-- Acceptance: planted patches: W reordered so that pair scores enter with the wrong sign: not built (no W table; the sensitivity flow is issue 8). The inner carry-bar node of fa_mirror_1 cut (in each layout procedure) and SUM and COUT swapped in the subcircuit line are planted (tests/lvs.test.tcl, tests/sim.test.tcl).
 - Acceptance: the study table (area and post-extraction delay of every variant, misses of the area-optimal site count listed): built for the variants of fa_mirror_1, fa_tg_1 and ha_1 (`make study`, reports/study.md); the variants of fa_xnor_1 are not drawn.
 - Continuous integration: "two inputs of an asymmetric cell swapped" is not planted: no asymmetric cell exists yet (inv_1 has one input; ha_1 and the full adders compute functions symmetric in their inputs, so a swap of two inputs changes no output).
 - Continuous integration: reduced-swing cells and their stated swing: none exists yet.
@@ -55,6 +48,12 @@ run. No release is cut while it holds a row.
 - Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
 - Routed block: the setup and hold slacks it reports are OpenSTA's, from the Liberty tables and OpenRCX parasitics; no independent ngspice run of a routed path is compared with them.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
+
+## The sensitivity flow: what it does not do yet (the specification, Requirements, item 5)
+- Only each variant's top pair's S, its D_base and worst arc, and the W scores are compared with an independent simulation or extraction (`make sensitivity-check`); the other S values of the W tables, the single-net screen's S(n), the Spearman correlations and the top-10 captures are not. The rank study's arithmetic is tested on hand-made rankings (tests/sensitivity_rank.test.tcl).
+- The flow runs at one corner (tt_025C_1v80), one input transition (0.1225 ns) and one load (0.0171 pF), the study's pick point; ss and the smaller study load are not run.
+- The anchor layout, whose W table scores the variants, is each adder's `_v1`, the first layout drawn for least area; the paper's anchor is a wirelength-driven layout, and no wirelength-driven layout is drawn here.
+- The runs after the first hold only the arcs within 10 % of D_base (the other arcs are left out by a stated margin, and a run in which an arc moves by half of it fails); D_cell of a perturbed run is the worst of those arcs, not re-measured over every arc.
 
 ## CI time (the specification, Continuous integration)
 - `.ci/run` on a fresh clone took 16 min 18 s on 8 cores at d2aa960 (22 min 3 s on 4 cores), within the hour the specification allows and the 20 minutes kept for growth. The time for the whole library is a projection, not a measurement: about 37 min for the twelve cells with their variants and the sensitivity flow at one corner (`reports/ci-cost.md`), resting on an assumed sensitivity cost (36 single-load transients of the D_cell bench per variant) until the flow is built (issue 8); the seven cells not drawn cannot be timed yet.
