@@ -50,9 +50,13 @@ proc check::cut {scores_path netlist out} {
     set lines {}
     set cut 0
     foreach line [split [fileutil::cat $netlist] \n] {
-        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f(.*)$} $line -> name a b value rest]
+        if {[regexp {^([Cc]\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> name a b value rest]
                 && [lsort [list $a $b]] eq $pair} {
-            set line "$name $a $b [format %.10g [expr {$value * (1.0 - $eta)}]]f$rest"
+            # Magic writes fF; a value in any other form is not cut unread.
+            if {![regexp {^([0-9.eE+-]+)f$} $value -> number] || ![string is double -strict $number]} {
+                error "$netlist: cannot read the capacitor line '$line'"
+            }
+            set line "$name $a $b [format %.10g [expr {$number * (1.0 - $eta)}]]f$rest"
             incr cut
         }
         lappend lines $line
@@ -66,7 +70,9 @@ proc check::cut {scores_path netlist out} {
     puts "sensitivity-check cut: [join $pair -], $cut capacitors of $netlist"
 }
 
-# D_cell at the bench's second load (cl2) from a log: {seconds arc}.
+# D_cell at the bench's second load (cl2) from a log: {seconds arc arcs},
+# arc the one whose delay is D_cell, arcs a dict from each arc the log
+# prints to its largest delay (s).
 proc check::bench {path corner} {
     if {![file exists $path]} {
         error "ngspice log $path is missing"
@@ -78,6 +84,7 @@ proc check::bench {path corner} {
     }
     set conditions [corner_name::parse $corner]
     foreach {quantity key} {deck_temperature temperature deck_supply supply} {
+        unset -nocomplain value
         if {![regexp -line "^$quantity\\s+=\\s+(\\S+)" $text -> value]
                 || abs($value - [dict get $conditions $key]) > 1e-6} {
             error "$path: ngspice ran at $quantity '[expr {[info exists value] ? $value : {}}]', the corner's name gives [dict get $conditions $key]"
@@ -87,13 +94,20 @@ proc check::bench {path corner} {
         error "$path has no line 'DCELL cl2 SECONDS of N delays'"
     }
     set worst ""
+    set arcs [dict create]
     foreach {line arc value} [regexp -all -inline -line {^ARC cl2 \S+ (\S+ \S+ cell_\S+) (\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "$path: cannot read the delay of '$line'"
+        }
         if {$value == $dcell} { set worst $arc }
+        if {![dict exists $arcs $arc] || $value > [dict get $arcs $arc]} {
+            dict set arcs $arc $value
+        }
     }
     if {$worst eq ""} {
         error "$path names no arc of its D_cell $dcell s"
     }
-    return [list $dcell $worst]
+    return [list $dcell $worst $arcs]
 }
 
 # A session's arc ("B fall->SUM rise when !A&CIN") as the bench names it
@@ -121,6 +135,10 @@ proc check::judge {dir rows} {
             fail "$where: $scores"
             continue
         }
+        if {[dict get $scores cell] ne $where} {
+            fail "$where: [file join $dir $variant scores.txt] holds the scores of [dict get $scores cell]"
+            continue
+        }
         if {[catch {bench $base_log $corner} base]} { fail "$where: $base"; continue }
         if {[catch {bench $cut_log $corner} cut]} { fail "$where: $cut"; continue }
         if {[catch {weights::couplings $netlist $cell} couplings]} { fail "$where: $couplings"; continue }
@@ -129,11 +147,19 @@ proc check::judge {dir rows} {
         if {abs($session_d - $bench_d) > $time_limit} {
             fail [format "%s: D_base %.4f ps, the bench's D_cell %.4f ps, difference %.4f > limit %.4f ps" $where $session_d $bench_d [expr {abs($session_d - $bench_d)}] $time_limit]
         }
-        set arc [check::arc_name [dict get $scores arc]]
-        if {$arc ne [lindex $base 1]} {
-            fail "$where: the session's worst arc is '$arc', the bench's '[lindex $base 1]'"
+        # Two arcs closer than the limit are one to the check.
+        if {[catch {arc_name [dict get $scores arc]} arc]} {
+            fail "$where: $arc"
+        } elseif {![dict exists [lindex $base 2] $arc]} {
+            fail "$where: the session's worst arc is '$arc', of which the bench printed no delay (its worst is '[lindex $base 1]')"
+        } elseif {[set below [expr {([lindex $base 0] - [dict get [lindex $base 2] $arc]) * 1e12}]] > $time_limit} {
+            fail [format "%s: the session's worst arc is '%s', whose bench delay is %.4f ps below the bench's worst '%s' (limit %.4f ps)" $where $arc $below [lindex $base 1] $time_limit]
         }
         set top [lindex [weights::table $scores] 0]
+        if {$top eq ""} {
+            fail "$where: [file join $dir $variant scores.txt] has no pair of positive S"
+            continue
+        }
         set s_bench [expr {([lindex $base 0] - [lindex $cut 0]) * 1e12}]
         set s [dict get $top S]
         set name "[dict get $top n]-[dict get $top m]"
@@ -153,6 +179,7 @@ proc check::judge {dir rows} {
             continue
         }
         set table [weights::table $scores]
+        set names {}
         set study {}
         set bench {}
         foreach member $members {
@@ -161,16 +188,17 @@ proc check::judge {dir rows} {
                 fail "imsac__$variant: $own"
                 continue
             }
+            lappend names imsac__$variant
             lappend study [weights::wscore $table $own]
             lappend bench [weights::wscore $table $couplings]
             set a [lindex $study end]
             set b [lindex $bench end]
             if {abs($a - $b) > $score_limit * abs($b)} {
-                fail [format "imsac__%s: W score %.4f, from the re-simulation's extraction %.4f, more than %.1f %% apart" $variant $a $b [expr {100 * $score_limit}]]
+                fail [format "imsac__%s: W score %.4f from the session's extraction, %.4f from the re-simulation's, more than %.1f %% apart" $variant $a $b [expr {100 * $score_limit}]]
             }
         }
         if {[lsort -real -indices $study] ne [lsort -real -indices $bench]} {
-            fail "imsac__$base: the W scores' order differs: {$study} against {$bench} from the re-simulation's extraction"
+            fail "imsac__$base: the W scores' order differs: [join [lmap v $names a $study {format "%s %.4f" $v $a}] {, }] against [join [lmap b $bench {format %.4f $b}] {, }] from the re-simulation's extraction"
         }
     }
 }
