@@ -74,7 +74,7 @@ proc sens_twoarcs {name order} {
     }
     append command " && tclsh flow/sensitivity/session.tcl -definition tests/cases/sensitivity/twoarcs_$order.tcl twoarcs $netlist $dir/run > $dir/run.out"
     append command "; status=\$?; cat $dir/run.out; test \$status -eq 0"
-    append command " && tclsh tests/cases/study/expect.tcl $dir/run.out {D_base 0.420745 ns (A fall->Z fall)}"
+    append command " && tclsh tests/cases/study/expect.tcl $dir/run.out 'D_base 0.420745 ns (A fall->Z fall)'"
     return $command
 }
 case sensitivity.dcell.y_first [sens_twoarcs y_first y_first]
@@ -96,6 +96,6 @@ case input.sensitivity.capacitor_garbled -expect fail \
     -match {FAIL sensitivity: imsac__miller: cannot read the capacitance '2x'} \
     "tclsh tests/cases/char/fill.tcl tests/cases/sensitivity/miller.spice.in $sens_scratch/garbled.spice MILLER=2x && tclsh flow/sensitivity/session.tcl -definition tests/cases/sensitivity/miller.tcl miller $sens_scratch/garbled.spice $sens_scratch/garbled"
 case input.sensitivity.definition_garbled -expect fail -match {FAIL sensitivity: \S+definition.tcl has no 'outputs'} \
-    "mkdir -p $sens_scratch && echo {set cell {name imsac__miller ports {A VGND VNB VPB VPWR Y} inputs A}} > $sens_scratch/definition.tcl && tclsh flow/sensitivity/session.tcl -definition $sens_scratch/definition.tcl miller tests/cases/sensitivity/twoarcs.spice $sens_scratch/definition"
+    "mkdir -p $sens_scratch && echo 'set cell {name imsac__miller ports {A VGND VNB VPB VPWR Y} inputs A}' > $sens_scratch/definition.tcl && tclsh flow/sensitivity/session.tcl -definition $sens_scratch/definition.tcl miller tests/cases/sensitivity/twoarcs.spice $sens_scratch/definition"
 case input.sensitivity.wtable_cut_short -expect fail -match {FAIL sensitivity wtable: \S+scores.txt has no 'runs' line: the session did not end} \
     "mkdir -p $sens_scratch/short && head -3 build/sensitivity/ha_1_v1/scores.txt > $sens_scratch/short/scores.txt && tclsh flow/sensitivity/wtable.tcl $sens_scratch/short/scores.txt $sens_scratch/short/wtable.md"

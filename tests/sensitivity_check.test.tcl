@@ -76,6 +76,11 @@ proc sens_check_case {name expect match values {edit {}}} {
 
 # ---- both variants as the bench gives them ------------------------------------
 sens_check_case pass pass {} {}
+# The bench's second load is the one whose D_cell the check reads: a bench
+# at 17.2 fF, not the session's 0.0171 pF, is refused.
+case sensitivity.check.bench_load_other -copy -patch study/dcell_bench_load.patch -expect fail \
+    -match {FAIL sensitivity-check imsac__fa_mirror_1_v1: bench \S+dcell.sp runs transition 0.1225 ns and load cl2 0.0172 pF, the session's are 0.1225 ns and 0.0171 pF} \
+    [sens_check_judge bench_load_other {}]
 
 # ---- D_base within study_check_abs_time (0.5 ps) of the bench's D_cell --------
 # The session 0.6 ps above and below the bench, one variant at a time while

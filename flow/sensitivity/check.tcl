@@ -110,6 +110,19 @@ proc check::bench {path corner} {
     return [list $dcell $worst $arcs]
 }
 
+# The bench must run the session's input transition and, as its second
+# load (cl2, whose D_cell this check reads), the session's load.
+proc check::bench_points {path} {
+    if {![regexp -line {^\.param tr=([0-9.]+)n cl1=[0-9.]+f cl2=([0-9.]+)f\s*$} [fileutil::cat $path] -> tr cl2]} {
+        error "$path has no line '.param tr=...n cl1=...f cl2=...f'"
+    }
+    set transition [template::get sensitivity_input_transition]
+    set load [template::get sensitivity_output_load]
+    if {abs($tr - $transition) > 1e-9 || abs($cl2 / 1000.0 - $load) > 1e-9} {
+        error "bench $path runs transition $tr ns and load cl2 [expr {$cl2 / 1000.0}] pF, the session's are $transition ns and $load pF"
+    }
+}
+
 # A session's arc ("B fall->SUM rise when !A&CIN") as the bench names it
 # ("B->SUM negative_unate cell_rise").
 proc check::arc_name {arc} {
@@ -129,6 +142,10 @@ proc check::judge {dir rows} {
         set where "imsac__$variant"
         if {[catch {cells::read $variant} cell] || ![dict exists [cells::definition $variant] variant_of]} {
             fail "$where: not a variant"
+            continue
+        }
+        if {[catch {bench_points [file join $cells::root cells [dict get $cell dcell] dcell.sp]} message]} {
+            fail "$where: $message"
             continue
         }
         if {[catch {weights::read_scores [file join $dir $variant scores.txt]} scores]} {
