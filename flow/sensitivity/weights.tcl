@@ -126,8 +126,11 @@ proc weights::bucket {s} {
 
 # A session's scores file as a dict: cell, base (D, s), nets (net -> S),
 # screened, pairs ({n m} sorted -> dict S C), runs, seconds. S in ps,
-# capacitance in fF. Every line must read, and the file must end.
+# capacitance in fF. Every line must read, and the file must end. A number
+# is a finite decimal, as the session writes it: `string is double` would
+# also take inf, nan and 0x1f.
 proc weights::read_scores {path} {
+    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     if {![file exists $path]} {
         error "$path is missing"
     }
@@ -154,14 +157,22 @@ proc weights::read_scores {path} {
             net { set fields [lrange $line 2 end] }
             pair { set fields [lrange $line 3 end] }
             screened { dict set scores screened [lindex $line 1]; continue }
-            runs { dict set scores runs [lindex $line 1]; dict set scores seconds [lindex $line 3]; continue }
+            runs {
+                if {![string is integer -strict [lindex $line 1]] || [lindex $line 2] ne "seconds"
+                        || ![regexp $decimal [lindex $line 3]] || [llength $line] != 4} {
+                    error "$path line $number: cannot read '$line'"
+                }
+                dict set scores runs [lindex $line 1]
+                dict set scores seconds [lindex $line 3]
+                continue
+            }
             default { error "$path line $number: cannot read '$line'" }
         }
         if {[llength $fields] % 2 != 0} {
             error "$path line $number: cannot read '$line'"
         }
         foreach key [expr {$kind in {every base} ? {D} : {D S C}}] {
-            if {![dict exists $fields $key] || ![string is double -strict [dict get $fields $key]]} {
+            if {![dict exists $fields $key] || ![regexp $decimal [dict get $fields $key]]} {
                 error "$path line $number: no number $key in '$line'"
             }
         }
@@ -226,6 +237,13 @@ proc weights::spearman {a b} {
     package require math::statistics
     if {[llength $a] != [llength $b] || [llength $a] < 3} {
         error "Spearman's correlation needs two lists of one length, at least 3 ([llength $a], [llength $b])"
+    }
+    # A list of one value has no rank order: tcllib's corr would give 0
+    # (or 1 when both are so), a figure for an undefined correlation.
+    foreach list [list $a $b] {
+        if {[llength [lsort -unique -real $list]] < 2} {
+            error "Spearman's correlation is undefined over a list whose values are all equal ([lindex $list 0])"
+        }
     }
     return [math::statistics::corr [ranks $a] [ranks $b]]
 }
