@@ -167,7 +167,7 @@ proc study_compare_run {name overrides expected {edit ""}} {
         append command " && [string map [list DIR $dir] $edit]"
     }
     append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $dir/study.lib"
-    append command " && tclsh flow/study/table.tcl -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_mirror_1_v1 fa_mirror_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
+    append command " && tclsh flow/study/table.tcl -table-only -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_mirror_1_v1 fa_mirror_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
     if {$expected ne ""} {
         append command " && tclsh tests/cases/study/expect.tcl $dir/out.txt '$expected'"
     }
@@ -188,7 +188,7 @@ proc study_compare_tg {name overrides expected} {
     set dir $::compare_scratch/study/$name
     set command "rm -rf $dir && tclsh tests/cases/compare/inputs.tcl $dir $overrides && tclsh flow/compare/table.tcl $dir $dir/table.md > /dev/null"
     append command " && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $dir/study.lib && sed -i 's/imsac__fa_mirror_1_v/imsac__fa_tg_1_v/' $dir/study.lib"
-    append command " && tclsh flow/study/table.tcl -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_tg_1_v1 fa_tg_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
+    append command " && tclsh flow/study/table.tcl -table-only -compare $dir/table.md $dir/study.md tt_025C_1v80=$dir/study.lib ss_100C_1v60=$dir/study.lib -- fa_tg_1_v1 fa_tg_1_v2 > $dir/out.txt; status=\$?; cat $dir/out.txt; test \$status -eq 0 || exit \$status"
     append command " && tclsh tests/cases/study/expect.tcl $dir/out.txt '$expected'"
     return $command
 }
@@ -197,7 +197,7 @@ case study.compare.tg_ratios [study_compare_tg tg_ratios {} {| 1.597 | 1.000 | 1
 case study.compare.tg_energy_over [study_compare_tg tg_energy_over \
     "table:imsac__fa_tg_1_v2:tt_025C_1v80:energy=2e-14" {| 1.111 | 1.000 | 1.000 | 2.000 | 1.000 |}]
 case study.compare.table_missing -expect fail -match {FAIL study: comparison: \S+/table.md is missing} \
-    "mkdir -p $compare_scratch/study/tm && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $compare_scratch/study/tm/study.lib && tclsh flow/study/table.tcl -compare $compare_scratch/study/tm/table.md $compare_scratch/study/tm/study.md tt_025C_1v80=$compare_scratch/study/tm/study.lib ss_100C_1v60=$compare_scratch/study/tm/study.lib -- fa_mirror_1_v1"
+    "mkdir -p $compare_scratch/study/tm && tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $compare_scratch/study/tm/study.lib && tclsh flow/study/table.tcl -table-only -compare $compare_scratch/study/tm/table.md $compare_scratch/study/tm/study.md tt_025C_1v80=$compare_scratch/study/tm/study.lib ss_100C_1v60=$compare_scratch/study/tm/study.lib -- fa_mirror_1_v1"
 case study.compare.column_missing -expect fail \
     -match {FAIL study: comparison: \S+ has no 'energy ss_100C_1v60 \(fJ\)' of imsac__fa_mirror_1_v1} \
     [study_compare_run column_missing {} {} {sed -i 's/| energy ss_100C_1v60 (fJ) |/| energy ss_other (fJ) |/' DIR/table.md}]

@@ -99,3 +99,15 @@ case input.sensitivity.definition_garbled -expect fail -match {FAIL sensitivity:
     "mkdir -p $sens_scratch && echo 'set cell {name imsac__miller ports {A VGND VNB VPB VPWR Y} inputs A}' > $sens_scratch/definition.tcl && tclsh flow/sensitivity/session.tcl -definition $sens_scratch/definition.tcl miller tests/cases/sensitivity/twoarcs.spice $sens_scratch/definition"
 case input.sensitivity.wtable_cut_short -expect fail -match {FAIL sensitivity wtable: \S+scores.txt has no 'runs' line: the session did not end} \
     "mkdir -p $sens_scratch/short && head -3 build/sensitivity/ha_1_v1/scores.txt > $sens_scratch/short/scores.txt && tclsh flow/sensitivity/wtable.tcl $sens_scratch/short/scores.txt $sens_scratch/short/wtable.md"
+
+# ---- the arc margin: a run in which an arc moves by half of it fails ------------
+# In the Miller case the largest move of an arc is 6.759 ps (D_base
+# 242.007 ps), so a margin of 5.59 % holds and one of 5.58 % fails.
+proc sens_margin {name} {
+    set dir $::sens_scratch/margin/$name
+    return "tclsh tests/cases/char/fill.tcl tests/cases/sensitivity/miller.spice.in $dir/full.spice && tclsh flow/sensitivity/session.tcl -definition tests/cases/sensitivity/miller.tcl miller $dir/full.spice $dir/run"
+}
+case sensitivity.margin.inside -copy -patch sensitivity/margin_inside.patch [sens_margin inside]
+case sensitivity.margin.past -copy -patch sensitivity/margin_past.patch -expect fail \
+    -match {FAIL sensitivity: cutting \{.+\} moved the arc A \S+->Y \S+ by -?6\.759\d*e-12 s, half the arc margin or more} \
+    [sens_margin past]

@@ -90,13 +90,13 @@ proc check::bench {path corner} {
             error "$path: ngspice ran at $quantity '[expr {[info exists value] ? $value : {}}]', the corner's name gives [dict get $conditions $key]"
         }
     }
-    if {![regexp -line {^DCELL cl2 (\S+) of \d+ delays} $text -> dcell] || ![string is double -strict $dcell]} {
+    if {![regexp -line {^DCELL cl2 (\S+) of \d+ delays} $text -> dcell] || ![regexp $weights::decimal $dcell]} {
         error "$path has no line 'DCELL cl2 SECONDS of N delays'"
     }
     set worst ""
     set arcs [dict create]
     foreach {line arc value} [regexp -all -inline -line {^ARC cl2 \S+ (\S+ \S+ cell_\S+) (\S+)$} $text] {
-        if {![string is double -strict $value]} {
+        if {![regexp $weights::decimal $value]} {
             error "$path: cannot read the delay of '$line'"
         }
         if {$value == $dcell} { set worst $arc }

@@ -177,7 +177,7 @@ proc session::load {path} {
         foreach line [send [list "print v($node)"]] {
             regexp "^v\\($node\\) = (\\S+)\$" $line -> got
         }
-        if {![string is double -strict $got] || abs($got - $expected) > 1e-6 * abs($expected)} {
+        if {![regexp $weights::decimal $got] || abs($got - $expected) > 1e-6 * abs($expected)} {
             fail "$path: the session's $what is '$got', not $expected"
         }
     }
@@ -218,7 +218,7 @@ proc session::run {cut measures} {
     }
     return [lmap measure $measures {
         lassign $measure n vector command arc
-        if {![dict exists $delays $vector] || ![string is double -strict [dict get $delays $vector]]} {
+        if {![dict exists $delays $vector] || ![regexp $weights::decimal [dict get $delays $vector]]} {
             fail "no delay $vector ($arc) in the session's answer"
         }
         list [dict get $delays $vector] $arc $vector

@@ -3,7 +3,11 @@
 # session's scores. Read by flow/sensitivity/session.tcl, table.tcl and
 # rank.tcl.
 
-namespace eval weights {}
+namespace eval weights {
+    # A number as ngspice and the session print it: a finite decimal
+    # (`string is double` would also take inf, nan and 0x1f).
+    variable decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
 
 # A SPICE value with an optional scale letter (Magic writes 0.12331f), in
 # farads.
@@ -126,11 +130,10 @@ proc weights::bucket {s} {
 
 # A session's scores file as a dict: cell, base (D, s), nets (net -> S),
 # screened, pairs ({n m} sorted -> dict S C), runs, seconds. S in ps,
-# capacitance in fF. Every line must read, and the file must end. A number
-# is a finite decimal, as the session writes it: `string is double` would
-# also take inf, nan and 0x1f.
+# capacitance in fF. Every line must read, and the file must end; a number
+# is a finite decimal.
 proc weights::read_scores {path} {
-    set decimal {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable decimal
     if {![file exists $path]} {
         error "$path is missing"
     }
