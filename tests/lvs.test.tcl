@@ -142,11 +142,12 @@ case fault.lvs.tg_v1_cin_jog_cut -copy -patch lvs/tg_v1_cin_jog_cut.patch -expec
 # takes as a prerequisite: written for every clean cell, refused for the
 # cut cell, and refused when one of the three reports alone fails (a tap
 # that no longer ties the substrate fails between_taps only); no file is
-# left.
+# left. The two cells' verdicts run side by side, so either may print
+# first.
 case gate.lvs.signed "make [lmap c [exec tclsh flow/cells.tcl logic] {string cat build/lvs/$c/signed}]"
 foreach {name cells match} {
     tg_v1_cin_jog_cut {fa_tg_1 fa_tg_1_v1}
-    {FAIL lvs imsac__fa_tg_1/cell: circuit imsac__fa_tg_1: Netlists do not match\..*FAIL lvs: 3 of 3 missed.*FAIL lvs imsac__fa_tg_1_v1/cell: circuit imsac__fa_tg_1_v1: Netlists do not match\..*FAIL lvs: 3 of 3 missed}
+    {^(?=.*FAIL lvs imsac__fa_tg_1/cell: circuit imsac__fa_tg_1: Netlists do not match\.)(?=.*FAIL lvs imsac__fa_tg_1_v1/cell: circuit imsac__fa_tg_1_v1: Netlists do not match\.).*FAIL lvs: 3 of 3 missed.*FAIL lvs: 3 of 3 missed}
     tap_tie_removed {inv_1}
     {ok   lvs imsac__inv_1/cell: [^\n]*\nok   lvs imsac__inv_1/positional: [^\n]*\nFAIL lvs imsac__inv_1/between_taps: [^\n]*\nFAIL lvs: 1 of 3 missed}
 } {

@@ -1,8 +1,9 @@
 # The sensitivity flow of one cell (the specification, Requirements, item 5;
 # the coupling-sensitivity paper, section 3.2), in one ngspice session that
 # this script drives through a pipe (ngspice -p): the kit's models are read
-# once, and each perturbation changes the cut capacitors in the session's
-# circuit with `alter`, runs, and sets them back.
+# once for each of its two decks (every arc, then the critical arcs), and
+# each perturbation changes the cut capacitors in the session's circuit
+# with `alter`, runs, and sets them back.
 #
 # - The netlist is the cell's extraction with coupling kept (make pex), a
 #   copy of it in OUT; the extraction itself is never changed.
@@ -273,7 +274,9 @@ proc session::main {argv} {
     set log [file join $out session.log]
     set ::logfile [open $log w]
     set ::env(OMP_NUM_THREADS) 1
-    set ng [open [list |sh -c {cd "$1" && exec ngspice -p} sh $out 2>@1] r+]
+    # A crash guard only (a session takes under two minutes): a hung
+    # ngspice ends, and the script fails on the closed pipe.
+    set ng [open [list |sh -c {cd "$1" && exec timeout 1800 ngspice -p} sh $out 2>@1] r+]
     fconfigure $ng -buffering line
     send [list "set num_threads=1" "set numdgt=10"]
     set started [clock milliseconds]
