@@ -523,9 +523,11 @@ and then on damaged copies, each of which must be caught by its gate.
 
 ## Figures
 
-Measured on a fresh clone at commit d2aa960 by `.ci/run` (empty HOME), by
-the cases that run the commands named, or the commands in that clone after
-it; the commits after d2aa960 change documents and reports only. The areas
+Measured on a fresh clone by `.ci/run` (empty HOME), by the cases that run
+the commands named, or the commands in that clone after it: at commit
+d2aa960 unless a row names 700d63c (issue 8; the same cases gave the same
+areas, worst arcs and study D_cell there). The commits after 700d63c change
+documents and reports only. The areas
 are the LEF SIZE, unchanged since 5c563e3.
 
 | figure | value | command |
@@ -537,9 +539,11 @@ are the LEF SIZE, unchanged since 5c563e3.
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.65575 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25343 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| study table (D_cell of each variant at 0.1225 ns) | `reports/study.md` (the fresh-clone run at d2aa960) | `make study`, `make study-check` |
+| study table (D_cell of each variant at 0.1225 ns, its top three sensitive pairs and W score, the pick) | `reports/study.md` (the fresh-clone run at 700d63c) | `make study`, `make study-check` |
+| sensitivity flow (W tables, Spearman and top-10 capture, W scores, the independent check, the Miller case) | `reports/sensitivity.md` (the fresh-clone run at 700d63c): Spearman 0.996 (fa_mirror_1), 0.979 (fa_tg_1), 0.980 (ha_1); top-10 capture 70 %, 90 %, 90 %; W picks v1 of each adder | `make sensitivity`, `make sensitivity-check` |
+| sensitivity flow time per adder (one thread a session, the variants' sessions side by side) | fa_mirror_1 93.3 s (sessions of 91.7 and 93.3 s, 40 and 42 runs), fa_tg_1 54.2 s (54.2 and 53.7 s, 37 runs each), ha_1 21.2 s (20.4 and 21.2 s, 35 runs each); the coupling-sensitivity paper gives 65.9 s on 8 threads for its DFFHQNx1 (context) | the `sensitivity` rows of the cost table the run printed |
 | comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (the fresh-clone run at d2aa960) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.3117 / 2.2642 ns; ss 0.3817 / 2.4008 ns | `make block-timing` |
-| tests | at d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table and the projection for twelve cells with the sensitivity flow (about 37 min) in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |
+| tests | at 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

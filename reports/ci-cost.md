@@ -17,6 +17,7 @@ shell's clock around `.ci/run` (apt included).
 | before, 8 cores | 5704955 (the tree of cd580ea with the timing lines) | 724 passed, 0 failed, 1 listed miss | 65 min 43 s (3943 s) | 11449 | 2901 | 1040 |
 | after, 8 cores | f6f136e | 770 passed, 0 failed, 1 listed miss | 19 min 4 s (1144 s) | 5272 | 1016 | 126 |
 | after, 8 cores | d2aa960 | 770 passed, 0 failed, 1 listed miss | 16 min 18 s (978 s) | 5066 | 858 | 118 |
+| with the sensitivity flow (issue 8), 8 cores | 700d63c | 896 passed, 0 failed, 1 listed miss | 15 min 47 s (947 s) | 4451 | 838 | 107 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
@@ -101,6 +102,19 @@ all about 2,240 s, 37 min, within the 45 min asked. The sensitivity flow's
 unit cost is an assumption until issue 8 builds it: with the two-load
 deck and no screen (every net pair of a full adder, about 190) it would
 not fit.
+
+Measured at 700d63c (issue 8 built the flow): one session per variant of
+35 to 42 runs of a one-load deck that holds only the critical arcs after
+its first run, 92 to 94 CPU s a mirror-adder variant, 54 a
+transmission-gate one, 20 to 21 a half-adder one (336 s for the six
+variants), and the independent check's benches 235 s; its test cases
+(the Miller and two-arc sessions, in the tree and in copies) about 180 s.
+In place of the assumed 5840 s, the eight adder variants of the whole
+library would take about 730 s (fa_xnor_1's two at a full adder's cost),
+which brings the projection from 37 to about 26 min. `signoff-inputs`
+took 439 s wall and 3317 CPU s in that run, the longest session (93 s)
+inside it. The whole run: 15 min 47 s wall (947 s from the shell's clock,
+`.ci/run` with apt).
 
 ## After: d2aa960, 8 cores
 
