@@ -53,15 +53,15 @@ proc study_dcell_check {name values v1 v2} {
 set v2_worst {4.0e-10 A->SUM positive_unate cell_rise}
 case study.dcell.first_larger [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
 case study.dcell.second_larger [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
-case fault.study.worst_min.first_larger -copy -patch study/worst_min.patch -expect fail \
+case fault.study.worst_min.first_larger -copy -patch sensitivity/dcell_min.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', whose bench delay 0.20000 ns is 0.10000 ns below the bench's worst 'A->SUM positive_unate cell_rise'} \
     [study_dcell_check first_larger {V1A=0.30 V1B=0.20} {3.0e-10 A->SUM positive_unate cell_rise} $v2_worst]
-case fault.study.worst_min.second_larger -copy -patch study/worst_min.patch -expect fail \
+case fault.study.worst_min.second_larger -copy -patch sensitivity/dcell_min.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: the table names arc 'A->SUM positive_unate cell_fall', whose bench delay 0.20000 ns is 0.10000 ns below the bench's worst 'B->SUM negative_unate cell_rise'} \
     [study_dcell_check second_larger {V1A=0.20 V1B=0.30} {3.0e-10 B->SUM negative_unate cell_rise} $v2_worst]
 # The same patch through the gate on the tree's data: the table's least
 # arc (a CIN arc) against the bench's worst.
-case fault.study.worst_min.tree -copy -patch study/worst_min.patch -expect fail \
+case fault.study.worst_min.tree -copy -patch sensitivity/dcell_min.patch -expect fail \
     -match {FAIL study-check tt_025C_1v80 imsac__fa_mirror_1_v1: D_cell at 0.0171 pF: table 0\.\d+ ns, bench 0\.\d+ ns, difference 0\.\d+ > limit 0\.00050} \
     {make study-check}
 

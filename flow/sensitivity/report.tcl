@@ -17,19 +17,13 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tech template.tcl]
 source [file join $root flow cells.tcl]
 source [file join $root flow sensitivity weights.tcl]
+package require fileutil
 
 namespace eval report {}
 
 proc report::fail {message} {
     puts "FAIL sensitivity report: $message"
     exit 1
-}
-
-proc report::write {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
 }
 
 proc report::pair_name {row} {
@@ -54,7 +48,7 @@ proc report::main {argv} {
         }
         set table [weights::table $scores]
         dict set data $variant [dict create scores $scores table $table couplings $couplings]
-        write [file join $dir $variant wtable.md] [weights::wtable $scores $table]
+        fileutil::writeFile [file join $dir $variant wtable.md] [weights::wtable $scores $table]
     }
 
     set anchor [lindex $variants 0]
@@ -101,7 +95,8 @@ proc report::main {argv} {
     lappend lines "" [format "Mean Spearman %.3f (the coupling-sensitivity paper, section 2.2: 0.898 over ASAP7 cells); mean top-%d capture %.2f %% (the paper: 98.06 %% for combinational cells). Context, not targets." \
         $mean_rho [template::get sensitivity_top_pairs] $mean_capture]
     set text [join $lines \n]\n
-    write $out $text
+    file mkdir [file dirname $out]
+    fileutil::writeFile $out $text
     puts -nonewline $text
     puts "PASS sensitivity report imsac__$base: [llength $variants] variants"
 }

@@ -90,8 +90,9 @@ proc weights::total {couplings elements} {
     return $sum
 }
 
-# D_cell of a run: the largest of a list of {delay arc}, as {delay arc};
-# ties keep the first.
+# D_cell: the largest of a list of {delay arc}, as {delay arc}; ties keep
+# the first. The sessions' runs and the study table (flow/study/table.tcl)
+# both take it.
 proc weights::dcell {arcs} {
     if {[llength $arcs] == 0} {
         error "no arc to take D_cell of"

@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tech template.tcl]
 source [file join $root flow sensitivity weights.tcl]
+package require fileutil
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh flow/sensitivity/wtable.tcl SCORES OUT"
@@ -18,7 +19,6 @@ if {[catch {weights::table $scores} table]} {
     puts "FAIL sensitivity wtable: $path: $table"
     exit 1
 }
-set f [open $out w]
-puts -nonewline $f [weights::wtable $scores $table]
-close $f
-puts -nonewline [weights::wtable $scores $table]
+set text [weights::wtable $scores $table]
+fileutil::writeFile $out $text
+puts -nonewline $text

@@ -39,22 +39,9 @@ proc study::fail {message} {
     exit 1
 }
 
-# Largest of a list of {value what} pairs; ties keep the first.
-proc study::worst {pairs} {
-    if {[llength $pairs] == 0} {
-        error "no values to take the worst of"
-    }
-    set best [lindex $pairs 0]
-    foreach pair [lrange $pairs 1 end] {
-        if {[lindex $pair 0] > [lindex $best 0]} {
-            set best $pair
-        }
-    }
-    return $best
-}
-
 # D_cell of a cell in a Liberty file at (transition, load), both index
-# points of every table: {value arc}.
+# points of every table: {value arc}, the largest as the sensitivity flow
+# takes it (weights::dcell).
 proc study::dcell {library cell_name transition load} {
     set cell [liberty::group $library cell $cell_name]
     set pairs {}
@@ -70,7 +57,7 @@ proc study::dcell {library cell_name transition load} {
     if {[llength $pairs] == 0} {
         error "$cell_name has no cell_rise or cell_fall table"
     }
-    return [worst $pairs]
+    return [weights::dcell $pairs]
 }
 
 # Position of a value in an index (to 1e-6 relative), or an error.
