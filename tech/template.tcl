@@ -192,11 +192,19 @@ template::set_values \
     nfet_min_width  0.36 \
     pfet_min_width  0.42
 
+# The output stage of a _1 cell drives as imsac__inv_1 does: inv_1's nfet
+# and pfet widths (the kit's sky130_fd_sc_hd__inv_1 and the output stage of
+# its fa_1 are 0.65/1.0 um).
+template::set_values \
+    output_nfet_width 0.64 \
+    output_pfet_width 0.96
+
 # Front-end rules that set the least width of a row of gate columns, as
 # Magic's drc(full) style holds them (the kit's rule named beside each);
 # flow/study/bound.tcl reads them for the area-optimal site count.
 template::set_values poly_width           0.15       ;# poly.1a
 template::set_values poly_spacing         0.21       ;# poly.2
+template::set_values poly_gate_extension  0.13       ;# poly.8
 template::set_values licon_width          0.17       ;# licon.1
 template::set_values licon_gate_spacing   0.05       ;# licon.11, standard-cell gate
 template::set_values diff_licon_enclosure 0.04       ;# licon.5a

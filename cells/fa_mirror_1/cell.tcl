@@ -3,7 +3,7 @@
 # view writers. The library cell's layout is one of its variants
 # (cells/fa_mirror_1_v*), named in `layout`.
 set cell {
-    sites   17
+    sites   16
     class   CORE
     ports   {A B CIN VGND VNB VPB VPWR COUT SUM}
     inputs  {A B CIN}

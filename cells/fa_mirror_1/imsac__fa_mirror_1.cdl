@@ -16,8 +16,8 @@
 *   is set by its gate columns, not by device height);
 * - every pfet 0.63 um, 1.5 times the nfet: the most the row holds above
 *   the four met1 lines that cross the cell between the two strips;
-* - the output inverters share those widths, so COUT and SUM drive about
-*   two thirds of imsac__inv_1 (nfet 0.64, pfet 0.96 um).
+* - the output inverters take imsac__inv_1's widths (nfet 0.64, pfet
+*   0.96 um), so that COUT and SUM drive as inv_1 does (a _1 cell).
 .subckt imsac__fa_mirror_1 A B CIN VGND VNB VPB VPWR COUT SUM
 * carry stage, pull-down: A-B stack, and CIN over (A | B)
 XNC1 cbar A nc1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -48,8 +48,8 @@ XPS5 ps3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPS6 ps3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPS7 ps3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * output inverters
-XNO1 COUT cbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 COUT cbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XNO2 SUM sbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNO1 COUT cbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPO1 COUT cbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XNO2 SUM sbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends

@@ -2,5 +2,5 @@
 # logic and schematic); cells/fa_mirror_1_v1/layout.tcl says how it differs.
 set cell {
     variant_of fa_mirror_1
-    sites      17
+    sites      16
 }

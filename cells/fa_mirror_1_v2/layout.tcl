@@ -11,14 +11,15 @@
 
 proc layout_fa_mirror_1_v2 {folder} {
     set strips {
-        {SUM< sbar VGND A ns3 cbar sbar* A ns1 B ns2 CIN VGND CIN ns3 B VGND}
-        {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND cbar COUT>}
+        {SUM< sbar! VGND+0.065 A ns3 cbar sbar* A ns1 B ns2 CIN VGND CIN ns3 B VGND}
+        {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND+0.065 cbar! COUT>}
     }
     set lines {cbar 1.055 B 1.38 A 1.705 CIN 2.03}
-    set pads {1.135 1.59 1.135 1.985 1.135 1.985 1.135 1.985  1.135 1.985 1.135 1.985 1.135 1.985}
+    set pads {1.15 1.615 1.135 1.985 1.135 1.985 1.135 1.985  1.135 1.985 1.135 1.985 1.15 1.69}
     set jogs {{sbar 2.065}}
     set pins {A 4 B 5 CIN 11}
-    # First contact at 0.35 and the break 0.25 over its least (0.56) put
-    # SUM's and COUT's li1 on the tracks x = 0.24 and 7.92.
-    strip::cell $folder $strips 0.35 {0.81} $lines $pads $jogs $pins
+    # First contact at 0.30 and the break at its least (0.52: diff.3
+    # between the diffusion ends) put SUM's and COUT's pins on the tracks
+    # x = 0.24 and 7.44, and A's, B's and CIN's stubs on 6.24, 6.72, 5.52.
+    strip::cell $folder $strips 0.30 {0.52} $lines $pads $jogs $pins {tabs {B {1.295 0.125}}}
 }

@@ -17,8 +17,10 @@
 *
 * Widths (L 0.15 um throughout), those of imsac__fa_mirror_1, since the cell
 * is drawn in the same row of gate columns (flow/magic/strip.tcl): every
-* nfet 0.42 um and every pfet 0.63 um, transmission gates and inverters
-* alike.
+* nfet 0.42 um and every pfet 0.63 um, transmission gates and inner
+* inverters alike; the SUM and COUT inverters take imsac__inv_1's widths
+* (nfet 0.64, pfet 0.96 um), so that each output drives as inv_1 does (a
+* _1 cell).
 .subckt imsac__fa_tg_1 A B CIN VGND VNB VPB VPWR COUT SUM
 * input inverters
 XNIA abar A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -46,8 +48,8 @@ XPT5 cbar pbar coutb VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XNT6 abar pbar coutb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPT6 abar p coutb VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * output inverters
-XNOC COUT coutb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPOC COUT coutb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XNOS SUM sumb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPOS SUM sumb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNOC COUT coutb VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPOC COUT coutb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XNOS SUM sumb VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPOS SUM sumb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends

@@ -3,7 +3,7 @@
 # view writers. The library cell's layout is one of its variants
 # (cells/ha_1_v*), named in `layout`.
 set cell {
-    sites   11
+    sites   10
     class   CORE
     ports   {A B VGND VNB VPB VPWR COUT SUM}
     inputs  {A B}

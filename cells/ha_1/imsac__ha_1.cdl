@@ -19,7 +19,9 @@
 * - every pfet 0.63 um, 1.5 times the nfet: the most the row holds above the
 *   met1 lines that cross the cell between the two strips. The OAI21's
 *   series pfets are not widened: the row has one pfet height, and they
-*   drive only the SUM inverter's gate.
+*   drive only the SUM inverter's gate;
+* - the COUT and SUM inverters take imsac__inv_1's widths (nfet 0.64, pfet
+*   0.96 um), so that each output drives as inv_1 does (a _1 cell).
 .subckt imsac__ha_1 A B VGND VNB VPB VPWR COUT SUM
 * NAND2: nfets in series, pfets in parallel
 XNA1 nab A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -27,8 +29,8 @@ XNA2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPA1 nab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPA2 nab B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * inverter: COUT
-XNC1 COUT nab VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPC1 COUT nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNC1 COUT nab VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPC1 COUT nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 * OAI21: nab over (A | B) below, (A, B in series) beside nab above
 XNX1 xn nab n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNX2 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -37,6 +39,6 @@ XPX1 xn A p1 VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPX2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPX3 xn nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * inverter: SUM
-XNS1 SUM xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPS1 SUM xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNS1 SUM xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPS1 SUM xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends

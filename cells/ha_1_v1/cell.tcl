@@ -2,5 +2,5 @@
 # schematic); cells/ha_1_v1/layout.tcl says how it differs.
 set cell {
     variant_of ha_1
-    sites      11
+    sites      10
 }

@@ -25,14 +25,14 @@ proc layout_ha_1_v1 {folder} {
     set strips {
         {{nab< A n1 B VGND} {nab VPWR nab}}
         {{xn< nab n2 B VGND A n2} {xn VPWR p1 xn}}
-        {{COUT< nab VGND+ xn SUM>} {COUT VPWR SUM}}
+        {{COUT< nab! VGND xn! SUM>} {COUT VPWR SUM}}
     }
     set lines {nab 1.055 B 1.38 A 1.705 xn 2.03}
-    set pads {1.135 1.985 1.135 1.985 1.135 1.135 1.985}
+    set pads {1.135 1.985 1.135 1.985 1.135 1.15 1.63}
     set jogs {}
     set pins {A 1 B 2}
     # First contact at 0.47 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: A's and B's
     # stubs on x = 0.72 and 1.20, COUT's line on 3.60 and SUM's on 5.04.
-    strip::cell $folder $strips 0.47 {0.56 0.56} $lines $pads $jogs $pins
+    strip::cell $folder $strips 0.455 {0.52 0.52} $lines $pads $jogs $pins {tabs {B {1.665 0.115}}}
 }

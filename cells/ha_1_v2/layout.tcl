@@ -22,16 +22,16 @@
 
 proc layout_ha_1_v2 {folder} {
     set strips {
-        {{SUM< xn VGND+ nab COUT>} {SUM VPWR COUT}}
+        {{SUM< xn! VGND nab! COUT>} {SUM VPWR COUT}}
         {{n2 A VGND B n2 nab xn>} {xn p1 VPWR xn}}
         {{VGND B n1 A nab>} {nab VPWR nab}}
     }
     set lines {xn 1.055 A 1.38 B 1.705 nab 2.03}
-    set pads {1.135 1.985 1.985 1.135 1.985 1.135 1.985}
+    set pads {1.15 1.63 1.985 1.135 1.985 1.135 1.985}
     set jogs {}
     set pins {B 6 A 7}
     # First contact at 0.37 and both breaks at their least (0.56: diff.3
     # between the diffusion ends) put the pins on li1 tracks: SUM's line on
     # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
-    strip::cell $folder $strips 0.37 {0.56 0.56} $lines $pads $jogs $pins
+    strip::cell $folder $strips 0.30 {0.52 0.52} $lines $pads $jogs $pins
 }

@@ -25,6 +25,9 @@
 # column keeps its li1 line's mcon m1.2 from a neighbouring gate's mcon on
 # the same met1 y.
 #
+# A gate entry marked ! (cbar!) is an output stage: its nfet and pfet take
+# imsac__inv_1's widths, so that a _1 cell drives as inv_1 does.
+#
 # Gates: a gate column's poly contact sits in the gap between the strips at
 # the level its pad entry gives; an li1 stub over the column joins it to the
 # met1 line of its net, at the y that `lines` gives. A net without a line
@@ -37,19 +40,25 @@
 # output node's li1 line unless option node_lines names fewer.
 
 namespace eval strip {
-    # Device placement: gencell nfet/pfet centres and widths, and the pitch at
-    # which two generated devices share their source/drain contact.
+    # Device placement: gencell nfet/pfet centres and widths. An output
+    # stage's devices (a gate entry marked !) take imsac__inv_1's widths,
+    # the nfet down to half the diffusion spacing above the cell's bottom
+    # edge and the pfet up to half of it below the top edge, so that the
+    # gap between the strips keeps its height.
     variable nfet_y 0.57
     variable pfet_y 2.655
     variable nfet_w 0.42
     variable pfet_w 0.63
-    variable pitch 0.44
-    # From a gate's centre to its contacts' centre, and to its diffusion end.
-    variable contact_offset 0.22
-    variable diff_end 0.365
+    # From a gate's centre to its contacts' centre (licon.11 at a
+    # standard-cell gate), and to its diffusion end (licon.5a past the
+    # contact); two devices that share a contact stand twice the first apart.
+    variable contact_offset [expr {[template::get poly_width] / 2 + [template::get licon_gate_spacing] \
+        + [template::get licon_width] / 2}]
+    variable diff_end [expr {$contact_offset + [template::get licon_width] / 2 \
+        + [template::get diff_licon_enclosure]}]
     # Widening of a column that carries an output node between two gates: the
     # li1 line in its middle keeps li.3 (0.17) from both gates' stubs.
-    variable widening 0.24
+    variable widening [expr {2 * (0.085 + [template::get li1_spacing] + 0.085) - 2 * $contact_offset}]
     # Contact li1 of the generated devices (y), and the band of the gap that
     # stubs and pads may use: li.3 from the contact li1 of the next column.
     variable nfet_li {0.34 0.80}
@@ -60,8 +69,10 @@ namespace eval strip {
     # met1 that joins a node's contacts over each strip (on the met1 track grid).
     variable nfet_join_y 0.555
     variable pfet_join_y 2.775
-    # Outward li1 line of an end node: from the contact centre.
-    variable end_line {0.035 0.205}
+    # Outward li1 line of an end node, from the contact centre: li.3 from
+    # the stub of the gate beside the contact.
+    variable end_line [list [expr {0.085 + [template::get li1_spacing] - $contact_offset}] \
+        [expr {0.085 + [template::get li1_spacing] + [template::get li1_width] - $contact_offset}]]
 }
 
 # Node name on the pfet side.
@@ -96,8 +107,8 @@ proc strip::parse_node {entry} {
     if {![regexp {^(.*?)(?:([*<>+])([0-9.]*))?$} $entry -> name mark width]} {
         error "strip: node entry '$entry' is not a name with an optional mark"
     }
-    if {$width ne "" && $mark ne "*"} {
-        error "strip: node entry '$entry': only a * node takes a widening"
+    if {$width ne "" && $mark ni {* +}} {
+        error "strip: node entry '$entry': only a * or + node takes a widening"
     }
     if {$mark in {* +}} {
         return [list $name $mark [expr {$width eq "" ? $widening : $width}]]
@@ -108,11 +119,11 @@ proc strip::parse_node {entry} {
 # Positions of every node and gate: a list of dicts with kind (node|gate),
 # name (the nfet gate's net, for a gate), pname (a node's name or a gate's
 # net on the pfet side), mark (* > < + or "", or / for a split gate), x
-# (centre of the contact or gate), strip index.
+# (centre of the contact or gate), strip index; a gate also has output (1
+# for an output stage, marked !).
 # Strips start at `start` (centre of the first contact); each later strip
 # starts `gaps` (contact centre to contact centre) after the previous one.
 proc strip::place {strips start gaps} {
-    variable pitch
     variable contact_offset
     variable widening
     set items {}
@@ -140,12 +151,16 @@ proc strip::place {strips start gaps} {
                 }
             } else {
                 set x [expr {$x + $contact_offset}]
+                set output [regsub {!$} $entry "" entry]
                 set nets [split $entry /]
                 if {[llength $nets] > 2} {
                     error "strip: gate entry '$entry' names more than two nets"
                 }
+                if {$output && [llength $nets] == 2} {
+                    error "strip: gate entry '$entry!': a split column is no output stage"
+                }
                 lappend items [dict create kind gate name [lindex $nets 0] pname [lindex $nets end] \
-                    mark [expr {[llength $nets] == 2 ? "/" : ""}] x $x strip $index]
+                    mark [expr {[llength $nets] == 2 ? "/" : ""}] output $output x $x strip $index]
                 set x [expr {$x + $contact_offset}]
             }
             incr position
@@ -225,6 +240,9 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
     set join_contacts [dict create]
     set stubs [dict create]
     set outputs [dict create]
+    # An output pin: its end node's contact li1 and line over the nfet's
+    # contact band, so that it covers an li1 track on either.
+    set output_pins [dict create]
 
     # Devices, poly columns, pads and stubs.
     set n 0
@@ -232,10 +250,11 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
         incr n
         set x [dict get $gate x]
         set net [dict get $gate name]
-        imsac::device XN$n $nfet $x $nfet_y $nfet_w
-        imsac::device XP$n $pfet $x $pfet_y $pfet_w
-        set nfet_top [expr {$nfet_y + $nfet_w / 2}]
-        set pfet_bottom [expr {$pfet_y - $pfet_w / 2}]
+        lassign [device_rows $gate] nfet_row pfet_row
+        imsac::device XN$n $nfet $x {*}$nfet_row {*}[generator_rules]
+        imsac::device XP$n $pfet $x {*}$pfet_row {*}[generator_rules]
+        set nfet_top [expr {[lindex $nfet_row 0] + [lindex $nfet_row 1] / 2}]
+        set pfet_bottom [expr {[lindex $pfet_row 0] - [lindex $pfet_row 1] / 2}]
         if {[dict get $gate mark] eq "/"} {
             # A split column: the nfet's gate up to the low pad, the pfet's
             # down to the high pad, each stub to its net's nearest line.
@@ -301,6 +320,8 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
         dict set stubs $n [list [expr {$x - 0.085}] [lindex $spans 0 0] [expr {$x + 0.085}] [lindex $spans 0 1]]
     }
 
+    trim $items
+
     # Nodes: rails, merged contacts of widened columns, output lines, joins.
     # Every nfet contact of a net is joined (but VGND's and those of a net
     # joined on the pfet side only). A net that has a pfet contact of its
@@ -332,16 +353,18 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
         switch -- [dict get $node mark] {
             * { imsac::paint_rect li [expr {$x - 0.085}] [lindex $nfet_li 0] [expr {$x + 0.085}] [lindex $pfet_li 1] }
             > { dict set outputs $name [list [expr {$x + [lindex $end_line 0]}] [lindex $nfet_li 0] \
-                    [expr {$x + [lindex $end_line 1]}] [lindex $pfet_li 1]] }
+                    [expr {$x + [lindex $end_line 1]}] [lindex $pfet_li 1]]
+                dict set output_pins $name [list [expr {$x - 0.085}] [lindex $nfet_li 0] [expr {$x + [lindex $end_line 1]}] [lindex $nfet_li 1]] }
             < { dict set outputs $name [list [expr {$x - [lindex $end_line 1]}] [lindex $nfet_li 0] \
-                    [expr {$x - [lindex $end_line 0]}] [lindex $pfet_li 1]] }
+                    [expr {$x - [lindex $end_line 0]}] [lindex $pfet_li 1]]
+                dict set output_pins $name [list [expr {$x - [lindex $end_line 1]}] [lindex $nfet_li 0] [expr {$x + 0.085}] [lindex $nfet_li 1]] }
         }
         if {[dict exists $outputs $name]} {
             imsac::paint_rect li {*}[dict get $outputs $name]
         }
         set pname [dict get $node pname]
         if {$name eq "VGND"} {
-            imsac::paint_rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [lindex $nfet_li 1]
+            imsac::paint_rect li [expr {$left - 0.085}] 0 [expr {$right + 0.085}] [lindex $nfet_li 1]
         } elseif {![dict exists $joins $name] || [dict get $joins $name] eq "nfet"} {
             dict lappend join_contacts [list nfet $name] $x
             label_node $name $x $nfet_y
@@ -349,7 +372,7 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
             label_node $name $x $nfet_y
         }
         if {$pname eq "VPWR"} {
-            imsac::paint_rect li [expr {$x - 0.085}] [lindex $pfet_li 0] [expr {$x + 0.085}] $height
+            imsac::paint_rect li [expr {$left - 0.085}] [lindex $pfet_li 0] [expr {$right + 0.085}] $height
         } elseif {[dict exists $joins $pname] ? [dict get $joins $pname] eq "pfet" : $pname in $pfet_own} {
             dict lappend join_contacts [list pfet $pname] $x
             if {$pname ne $name} {
@@ -430,9 +453,126 @@ proc strip::draw {items lines pads jogs pins {options {}}} {
         }
         imsac::pin $net li {*}$rect input signal
     }
-    dict for {net rect} $outputs {
+    dict for {net rect} $output_pins {
         if {$net in $imsac::port_order} {
             imsac::pin $net li {*}$rect output signal
+        }
+    }
+}
+
+# The generator's rules that a standard-cell gate allows to be tighter than
+# its defaults: source/drain contacts licon.11 from the gate.
+proc strip::generator_rules {} {
+    return [list gate_to_diffcont [expr {[template::get licon_gate_spacing] + [template::get licon_width] / 2}]]
+}
+
+# A gate's nfet and pfet as {y width}: the strip's, or for an output stage
+# imsac__inv_1's widths, reaching from the strip's inner edges out towards
+# the rails as far as the poly's end (poly.8 past the diffusion) keeps half
+# the poly spacing from the cell's edge, so that a row flipped in Y abuts.
+proc strip::device_rows {gate} {
+    variable nfet_y
+    variable pfet_y
+    variable nfet_w
+    variable pfet_w
+    if {![dict get $gate output]} {
+        return [list [list $nfet_y $nfet_w] [list $pfet_y $pfet_w]]
+    }
+    set margin [expr {[template::get poly_spacing] / 2 + [template::get poly_gate_extension]}]
+    set n_w [template::get output_nfet_width]
+    set p_w [template::get output_pfet_width]
+    set p_top [expr {[template::get row_height] - $margin}]
+    return [list [list [expr {$margin + $n_w / 2}] $n_w] [list [expr {$p_top - $p_w / 2}] $p_w]]
+}
+
+# After the devices: each strip's diffusion ends licon.5a past its end
+# contacts (the generator leaves its larger diff_surround), and an output
+# stage's contacts are cut back to the strip's contact band, so that their
+# li1 keeps li.3 from the gap's stubs and from the rails, and each merged
+# contact is one rectangle (Magic cuts no licon into an uneven one).
+proc strip::trim {items} {
+    variable nfet_y
+    variable pfet_y
+    variable nfet_w
+    variable pfet_w
+    variable contact_offset
+    variable diff_end
+    variable nfet_contact
+    variable pfet_contact
+    variable nfet_li
+    variable pfet_li
+    set height [template::get row_height]
+    set rail_li [expr {[template::get rail_li1_width] / 2}]
+    set surplus 0.05
+    foreach strip [lsort -unique [lmap item $items {dict get $item strip}]] {
+        set members [lmap item $items {expr {[dict get $item strip] == $strip ? $item : [continue]}}]
+        set left [expr {[dict get [lindex $members 0] left] - ($diff_end - $contact_offset)}]
+        set right [expr {[dict get [lindex $members end] right] + ($diff_end - $contact_offset)}]
+        foreach {x1 x2} [list [expr {$left - $surplus}] $left $right [expr {$right + $surplus}]] {
+            box [imsac::um $x1] 0um [imsac::um $x2] [imsac::um $height]
+            erase ndiffusion
+            erase pdiffusion
+        }
+    }
+    foreach item $items {
+        if {[dict get $item kind] eq "gate" && [dict get $item output]} {
+            lassign [device_rows $item] nfet_row pfet_row
+            set n_low [expr {[lindex $nfet_row 0] - [lindex $nfet_row 1] / 2}]
+            set n_high [expr {[lindex $nfet_row 0] + [lindex $nfet_row 1] / 2}]
+            set p_low [expr {[lindex $pfet_row 0] - [lindex $pfet_row 1] / 2}]
+            set p_high [expr {[lindex $pfet_row 0] + [lindex $pfet_row 1] / 2}]
+            # The generator's diffusion reaches past the gate further than
+            # the contact's licon.5a: beyond that, above and below the
+            # strip's band, it would bend the next gate's channel.
+            # Another output stage's own diffusion stays.
+            set gx [dict get $item x]
+            set others [lmap other $items {expr {[dict get $other kind] eq "gate" && [dict get $other output]
+                && [dict get $other x] != $gx ? [dict get $other x] : [continue]}}]
+            foreach {x1 x2} [list [expr {$gx - $contact_offset - 0.3}] [expr {$gx - $diff_end}] \
+                                  [expr {$gx + $diff_end}] [expr {$gx + $contact_offset + 0.3}]] {
+                foreach ox $others {
+                    if {$ox < $gx} {
+                        set x1 [expr {max($x1, $ox + $diff_end)}]
+                    } else {
+                        set x2 [expr {min($x2, $ox - $diff_end)}]
+                    }
+                }
+                if {$x2 <= $x1} continue
+                foreach {diff low high} [list ndiffusion $n_low [expr {$nfet_y - $nfet_w / 2}] \
+                                              ndiffusion [expr {$nfet_y + $nfet_w / 2}] $n_high \
+                                              pdiffusion $p_low [expr {$pfet_y - $pfet_w / 2}] \
+                                              pdiffusion [expr {$pfet_y + $pfet_w / 2}] $p_high] {
+                    if {$high > $low} {
+                        box [imsac::um $x1] [imsac::um $low] [imsac::um $x2] [imsac::um $high]
+                        erase $diff
+                    }
+                }
+            }
+            foreach side {-1 1} {
+                set x [expr {[dict get $item x] + $side * $contact_offset}]
+                set x1 [expr {$x - 0.085}]
+                set x2 [expr {$x + 0.085}]
+                # Each cut: diffusion, contact, the contact's y range to cut
+                # and the li1's.
+                set cuts [list \
+                    ndiffusion ndcontact [lindex $nfet_contact 1] $n_high [lindex $nfet_li 1] [expr {$n_high + 0.08}] \
+                    pdiffusion pdcontact $p_low [lindex $pfet_contact 0] [expr {$p_low - 0.08}] [lindex $pfet_li 0]]
+                lappend cuts ndiffusion ndcontact $n_low [lindex $nfet_contact 0] $rail_li [lindex $nfet_li 0] \
+                    pdiffusion pdcontact [lindex $pfet_contact 1] $p_high [lindex $pfet_li 1] [expr {$height - $rail_li}]
+                foreach {diff contact low high li_low li_high} $cuts {
+                    box [imsac::um $x1] [imsac::um $low] [imsac::um $x2] [imsac::um $high]
+                    erase $contact
+                    paint $diff
+                    box [imsac::um $x1] [imsac::um $li_low] [imsac::um $x2] [imsac::um $li_high]
+                    erase li
+                }
+                # Erasing a contact takes its li1 with it: the band's contact
+                # and li1 again.
+                foreach contact {ndcontact pdcontact} band [list $nfet_contact $pfet_contact] li [list $nfet_li $pfet_li] {
+                    imsac::paint_rect $contact $x1 [lindex $band 0] $x2 [lindex $band 1]
+                    imsac::paint_rect li $x1 [lindex $li 0] $x2 [lindex $li 1]
+                }
+            }
         }
     }
 }
@@ -467,8 +607,12 @@ proc strip::met1_line {xs y} {
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
     imsac::paint_rect metal1 [expr {$low - 0.145}] [expr {$y - 0.07}] [expr {$high + 0.145}] [expr {$y + 0.07}]
-    foreach x $xs {
-        imsac::paint_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    set xs [lsort -real $xs]
+    foreach x $xs next [lrange $xs 1 end] {
+        # Two mcons closer than their pads and m1.2 share one pad: the
+        # notch between two pads would be narrower than the rule.
+        set right [expr {$next ne "" && $next - $x - 0.29 < [template::get met1_spacing] - 1e-9 ? $next : $x}]
+        imsac::paint_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$right + 0.145}] [expr {$y + 0.115}]
     }
 }
 
