@@ -359,6 +359,26 @@ template::set_values \
     resim_abs_time  0.002 \
     netgen_wl_tolerance 0.01
 
+# Drive of a cell (make drive-check; issue 14, item 3): the drive
+# resistance R of an arc's cell_rise or cell_fall is its slope over the two
+# largest char_output_loads at the middle char_input_transitions (kOhm). A
+# cell with drive suffix _N is to have R / R of drive_reference_cell (same
+# edge, same corner) = N ^ drive_ratio_exponent (_1: 1, _2: 0.5), within
+# drive_rel_tolerance of that on either side.
+template::set_values \
+    drive_reference_cell  inv_1 \
+    drive_ratio_exponent  -1 \
+    drive_rel_tolerance   0.15
+# The drive check's independent simulation (make drive-sim-check) holds each
+# arc's R in the committed Liberty to ngspice's within drive_sim_rel_tolerance
+# of the Liberty's. It is to catch a factor of 2 and a rise taken for a fall:
+# the least difference between an arc's rise and fall R in the Liberty
+# files committed at e469d90 is 25 % of the rise (the adders' and ha_1's at
+# ss, 11.5 and 8.6 kOhm; inv_1's 43 % at tt, 32 % at ss), and 0.1 is below
+# half of it.
+template::set_values \
+    drive_sim_rel_tolerance 0.1
+
 # Run from a shell: print one value.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
