@@ -68,7 +68,7 @@ signoff-inputs: gds pex rows \
         $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb) \
         $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/signed) \
         $(CHAR_LIBS) $(STUDY_LIBS) $(SENS_REPORTS) $(foreach v,$(VARIANTS),$(SENS)/check/$(v).log) \
-        $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) \
+        $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) $(DRIVE_LOGS) \
         $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/$(k)/$(c).log $(BUILD)/compare/check/$(k)/$(c).log)) \
         $(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/check/boundary/$(c).txt) \
         $(BLOCK)/timing/used.txt $(BLOCK)/lvs/lvs.report $(BLOCK)/drc/imsac_block.magic_drc.txt $(BLOCK)/drc/imsac_block.lyrdb

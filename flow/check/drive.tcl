@@ -182,8 +182,8 @@ proc drive::main {argv} {
         set least {}
         set misses {}
         foreach row $rows {
-            lassign $row c o arc edge corner r ratio expect
-            if {$c ne $cell || $o ne $output} continue
+            if {[lindex $row 0] ne $cell || [lindex $row 1] ne $output} continue
+            lassign $row -> -> arc edge corner r ratio expect
             set where "$edge $corner $arc"
             if {$largest eq "" || $ratio > [lindex $largest 0]} { set largest [list $ratio $where] }
             if {$least eq "" || $ratio < [lindex $least 0]} { set least [list $ratio $where] }
@@ -201,12 +201,12 @@ proc drive::main {argv} {
     if {[llength $missed]} {
         puts "FAIL drive: [llength $missed] of [llength $outputs] outputs miss ([join $missed {, }])"
     } elseif {$failures} {
-        puts "FAIL drive: $failures problems above, no verdict on the outputs they reach"
+        puts "FAIL drive: problems above: $failures; no verdict on the outputs they reach"
     } elseif {[llength $outputs] == 0} {
         puts "FAIL drive: no output read"
         incr failures
     } else {
-        puts "PASS drive: [llength $outputs] outputs within $tolerance of their drive's ratio at every arc, edge and corner"
+        puts "PASS drive: [llength $outputs] outputs within $tolerance of the ratio of their drive suffix at every arc, edge and corner"
     }
     exit [expr {$failures > 0}]
 }

@@ -88,7 +88,8 @@ proc drive_sim::judge {corner path cell log} {
     set want [list [lindex $transitions [expr {[llength $transitions] / 2}]] [lindex $loads end-1] [lindex $loads end]]
     foreach got [list $transition $c1 $c2] expected $want {
         if {![same $got $expected]} {
-            error "$log: the bench ran at ($transition ns; $c1, $c2 pF), the drive check's points are ([lindex $want 0] ns; [lrange $want 1 2] pF)"
+            error [format "%s: the bench ran at (%.6g ns; %.6g, %.6g pF), the drive check's points are (%s ns; %s pF)" \
+                $log $transition $c1 $c2 [lindex $want 0] [join [lrange $want 1 2] {, }]]
         }
     }
 
@@ -166,11 +167,11 @@ proc drive_sim::main {argv} {
         }
     }
     if {$missed} {
-        puts "FAIL drive-sim: $missed of $arcs arcs differ from the simulation by more than [template::get drive_sim_rel_tolerance] of the Liberty's R"
+        puts "FAIL drive-sim: $missed of $arcs arcs differ from the simulation by more than [template::get drive_sim_rel_tolerance] of the Liberty R"
     } elseif {$failures} {
-        puts "FAIL drive-sim: $failures problems above"
+        puts "FAIL drive-sim: problems above: $failures"
     } else {
-        puts "PASS drive-sim: $arcs arcs within [template::get drive_sim_rel_tolerance] of the Liberty's R"
+        puts "PASS drive-sim: $arcs arcs within [template::get drive_sim_rel_tolerance] of the Liberty R"
     }
     exit [expr {$failures > 0}]
 }

@@ -272,6 +272,10 @@ The table below states it; a test compares each row with the file.
 | `resim_rel` | `0.05` |
 | `resim_abs_time` | `0.002` |
 | `netgen_wl_tolerance` | `0.01` |
+| `drive_reference_cell` | `inv_1` |
+| `drive_ratio_exponent` | `-1` |
+| `drive_rel_tolerance` | `0.15` |
+| `drive_sim_rel_tolerance` | `0.1` |
 <!-- template: end -->
 
 ## Layout
