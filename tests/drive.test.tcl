@@ -167,6 +167,9 @@ case drive.sim.missing_arc -expect fail \
 case drive.sim.extra_arc -expect fail \
     -match {FAIL drive-sim tt_025C_1v80 imsac__inv_1: the bench's arc \{z a pos rise\} has no cell_rise or cell_fall table in \S+tt.lib} \
     "[sim_files extra_arc {}] && printf 'd_z_a_pos_rise_none_l1=  3e-10\nd_z_a_pos_rise_none_l2=  4e-10\n' >> $drive_scratch/sim/extra_arc/bench.log && tclsh flow/check/drive_sim.tcl tt_025C_1v80 $drive_scratch/sim/extra_arc/tt.lib imsac__inv_1 $drive_scratch/sim/extra_arc/bench.log"
+case drive.sim.two_states -expect fail \
+    -match {FAIL drive-sim tt_025C_1v80 imsac__inv_1: \S+bench.log: arc \{y a neg rise\} has more than one delay at load 1} \
+    "[sim_files two_states {}] && printf 'd_y_a_neg_rise_b1_l1=  3e-10\n' >> $drive_scratch/sim/two_states/bench.log && tclsh flow/check/drive_sim.tcl tt_025C_1v80 $drive_scratch/sim/two_states/tt.lib imsac__inv_1 $drive_scratch/sim/two_states/bench.log"
 case drive.sim.other_points -expect fail \
     -match {FAIL drive-sim tt_025C_1v80 imsac__inv_1: \S+bench.log: the bench ran at \(0.1225 ns; 0.04135, 0.099 pF\), the drive check's points are \(0.1225 ns; 0.04135, 0.1 pF\)} \
     [sim_command other_points LOAD2=9.9e-14]

@@ -9,10 +9,13 @@
 # input transition, the two largest loads of the template's index) and
 # points of each table's index. The temperature and supply ngspice ran at
 # (deck_temperature, deck_supply; char/resim_deck.tcl) must be the
-# corner's name's. Every arc of the cell in the Liberty must have its
-# delays at both loads in the log, and every arc in the log a table; each
+# corner's name's. Every arc of the cell in the Liberty must have one
+# delay at each load in the log, and every arc in the log a table; each
 # delay must read as a number, and the log must hold no error, warning,
 # failed measurement or stopped run (flow/check/ngspice_log.tcl).
+# The bench runs each arc in one state of the other inputs, where the
+# Liberty's table is the worst over its states; run in every state at tt,
+# an arc's slopes lay within 1.3 % of one another (flow/drive/bench.tcl).
 #
 # Prints one line per arc; a miss prints
 #   FAIL drive-sim CORNER CELL OUTPUT RELATED SENSE EDGE: Liberty R ..., simulated ...
@@ -93,14 +96,16 @@ proc drive_sim::judge {corner path cell log} {
         }
     }
 
-    # Simulated R per arc "OUTPUT RELATED SENSE EDGE", the worst state at each load.
+    # Simulated R per arc "OUTPUT RELATED SENSE EDGE" (the bench runs each
+    # arc in one state).
     set delays [dict create]
     dict for {name value} $values {
         if {![regexp {^d_([a-z0-9]+)_([a-z0-9]+)_(pos|neg)_(rise|fall)_\w+_l([12])$} $name -> output related sense edge load]} continue
         set key [list $output $related $sense $edge]
-        if {![dict exists $delays $key $load] || $value > [dict get $delays $key $load]} {
-            dict set delays $key $load $value
+        if {[dict exists $delays $key $load]} {
+            error "$log: arc {$key} has more than one delay at load $load"
         }
+        dict set delays $key $load $value
     }
     set simulated [dict create]
     dict for {key byload} $delays {
