@@ -198,8 +198,11 @@ The table below states it; a test compares each row with the file.
 | `device_length` | `0.15` |
 | `nfet_min_width` | `0.36` |
 | `pfet_min_width` | `0.42` |
+| `output_nfet_width` | `0.64` |
+| `output_pfet_width` | `0.96` |
 | `poly_width` | `0.15` |
 | `poly_spacing` | `0.21` |
+| `poly_gate_extension` | `0.13` |
 | `licon_width` | `0.17` |
 | `licon_gate_spacing` | `0.05` |
 | `diff_licon_enclosure` | `0.04` |
