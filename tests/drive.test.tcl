@@ -8,9 +8,15 @@ set drive_scratch build/tests/drive
 set drive_fill "tclsh tests/cases/char/fill.tcl"
 
 # ---- the gates on the library itself ---------------------------------------
-case gate.drive.check -miss {ha_1, fa_mirror_1 and fa_tg_1 have 0.42/0.63 um output inverters against inv_1's 0.64/0.96: their R is 1.49 to 1.73 times inv_1's (issue 14, item 3)} \
-    {make drive-check}
+case gate.drive.check {make drive-check}
 case gate.drive.sim {make drive-sim-check}
+
+# An output inverter narrowed back to 0.42/0.63 um in ha_1 (layout and
+# schematic, so that LVS holds and the cell is characterized): the check on
+# the copy's regenerated Liberty names ha_1's COUT, and nothing else.
+case fault.drive.ha_cout_narrowed -copy -patch drive/ha_cout_narrowed.patch -expect fail \
+    -match {FAIL drive: 1 of 7 outputs miss \(imsac__ha_1 COUT\)} \
+    {make char && make drive-check COMMITTED_LIB=build/lib}
 
 # ---- the drive check on hand-made Liberty files ------------------------------
 # drive.lib.in: inv_1 (the reference), x_1 (COUT from A; SUM from A and B),

@@ -1,5 +1,5 @@
 # imsac__fa_mirror_1_v2: the mirror adder with the sum stage on the left,
-# drawn mirrored, and the carry stage on the right, 17 sites.
+# drawn mirrored, and the carry stage on the right, 16 sites.
 #
 # Same gate columns as imsac__fa_mirror_1_v1 in another order: the sum strip
 # is v1's read from right to left (SUM inverter first, SUM's li1 line at the
@@ -20,6 +20,8 @@ proc layout_fa_mirror_1_v2 {folder} {
     set pins {A 4 B 5 CIN 11}
     # First contact at 0.30 and the break at its least (0.52: diff.3
     # between the diffusion ends) put SUM's and COUT's pins on the tracks
-    # x = 0.24 and 7.44, and A's, B's and CIN's stubs on 6.24, 6.72, 5.52.
+    # x = 0.24 and 7.44, A's and CIN's stubs on 2.16 and 5.52; B's pin is
+    # an li1 tab from its stub to 2.64 at y = 1.295, where the next gate's
+    # stub is not.
     strip::cell $folder $strips 0.30 {0.52} $lines $pads $jogs $pins {tabs {B {1.295 0.125}}}
 }

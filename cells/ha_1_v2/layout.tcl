@@ -1,12 +1,11 @@
 # imsac__ha_1_v2: the half adder as three strips of gate columns, the two
 # output inverters on the left, the OAI21 in the middle, the NAND2 on the
-# right, 11 sites.
+# right, 10 sites.
 #
 # Gate columns, left to right (flow/magic/strip.tcl reads the strips; the
 # pfet side's nodes are given, since no stage is self-dual):
 # - strip 1, gates xn nab: nfets SUM -xn- VGND -nab- COUT, pfets SUM -xn-
-#   VPWR -nab- COUT (the output inverters), the shared VGND/VPWR column
-#   widened so that SUM's and COUT's li1 lines both fall on li1 tracks;
+#   VPWR -nab- COUT (the output inverters, inv_1's widths, marked !);
 #   COUT's line runs in the first diffusion break;
 # - strip 2, gates A B nab: nfets n2 -A- VGND -B- n2 -nab- xn, pfets xn -A-
 #   p1 -B- VPWR -nab- xn (the OAI21, v1's strip read from right to left);
@@ -17,8 +16,8 @@
 # inverter at the left edge. The met1 lines across the gap: xn 1.055,
 # A 1.38, B 1.705, nab 2.03 (xn's and nab's end contacts stand 0.34 from a
 # nab gate and from an A gate, so those lines are not next to each other).
-# A's and B's pads sit where their pin stubs keep bare li1 on an li1 track
-# crossing.
+# The inverters' pads stand licon.14 above the taller nfets and licon.9
+# below the taller pfets.
 
 proc layout_ha_1_v2 {folder} {
     set strips {
@@ -30,8 +29,8 @@ proc layout_ha_1_v2 {folder} {
     set pads {1.15 1.63 1.985 1.135 1.985 1.135 1.985}
     set jogs {}
     set pins {B 6 A 7}
-    # First contact at 0.37 and both breaks at their least (0.56: diff.3
-    # between the diffusion ends) put the pins on li1 tracks: SUM's line on
-    # x = 0.24, COUT's on 1.68, B's and A's stubs on 4.08 and 4.56.
+    # First contact at 0.30 and both breaks at their least (0.52: diff.3
+    # between the diffusion ends) put the pins on li1 tracks: SUM's on
+    # x = 0.24, COUT's on 1.20, B's and A's stubs on 3.60 and 4.08.
     strip::cell $folder $strips 0.30 {0.52 0.52} $lines $pads $jogs $pins
 }
