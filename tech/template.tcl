@@ -298,6 +298,21 @@ template::set_values \
 template::set_values \
     study_check_abs_time   0.0005
 
+# Sizing sweep of the adders' inner stages (make sizing, not part of CI;
+# issue 14, item 4): at each point the carry stage's nfets take one of
+# sizing_nfet_widths and the sum stage's nfets one of them (um), each
+# stage's pfets sizing_pfet_ratio times its nfets; the output inverters
+# take imsac__inv_1's widths, read from its CDL. The pick: the least
+# D_cell x energy at sizing_pick_corner and the larger study load. The
+# aims judged for each point: D_cell there at most sizing_dcell_ratio times
+# the sky130hs cell's, energy at most sizing_energy_ratio times its.
+template::set_values \
+    sizing_nfet_widths  {0.42 0.52 0.64} \
+    sizing_pfet_ratio   1.5 \
+    sizing_pick_corner  tt_025C_1v80 \
+    sizing_dcell_ratio  1.2 \
+    sizing_energy_ratio 1.0
+
 # Sensitivity flow (make sensitivity; the specification, Requirements,
 # item 5): D_cell of each variant at the first corner, the study's input
 # transition and larger load, each coupling capacitance cut by
