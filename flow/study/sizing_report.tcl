@@ -50,6 +50,13 @@ proc sizing::report {args} {
     set energy_limit [template::get sizing_energy_ratio]
     if {[catch {compare_table::read_table $compare_md} reference]} { fail "report: $reference" }
     if {[catch {inv_widths} inv]} { fail "report: $inv" }
+    # Today's strips: one nfet and one pfet width each (flow/magic/strip.tcl).
+    set strip_text [fileutil::cat [file join $::sizing_root flow magic strip.tcl]]
+    foreach kind {nfet pfet} {
+        if {![regexp -line "^\\s*variable ${kind}_w (\\S+)\\s*\$" $strip_text -> strip($kind)] || ![string is double -strict $strip($kind)]} {
+            fail "report: flow/magic/strip.tcl gives no ${kind}_w"
+        }
+    }
     set points [points]
     set cpu 0.0
     set runs 0
@@ -123,8 +130,8 @@ proc sizing::report {args} {
             append header " input cap $corner (fF) |"
             append rule " ---: |"
         }
-        append header " D_cell x energy (ns fJ) | D_cell / $hs | energy / $hs | aim |"
-        append rule " ---: | ---: | ---: | --- |"
+        append header " D_cell x energy (ns fJ) | D_cell / $hs | energy / $hs | aim | strips over today's (n + p, um) |"
+        append rule " ---: | ---: | ---: | --- | ---: |"
         append body "$header\n$rule\n"
         foreach point $points {
             set widths [point_widths $point]
@@ -151,7 +158,11 @@ proc sizing::report {args} {
             if {$dcell_ratio > $dcell_limit} { lappend misses "D_cell over $dcell_limit x" }
             if {$energy_ratio > $energy_limit} { lappend misses "energy over $energy_limit x" }
             set aim [expr {$misses eq "" ? "met" : "missed: [join $misses {, }]"}]
-            append line " [format %.3f [expr {$dcell * $energy}]] | [format %.3f $dcell_ratio] | [format %.3f $energy_ratio] | $aim |"
+            # One device height per strip: its widest device's.
+            set widest_n [expr {max([dict get $inv nfet], [dict get $widths carry], [dict get $widths sum])}]
+            set widest_p [expr {max([dict get $inv pfet], [dict get $widths carry] * $ratio, [dict get $widths sum] * $ratio)}]
+            set over [expr {max(0, $widest_n - $strip(nfet)) + max(0, $widest_p - $strip(pfet))}]
+            append line " [format %.3f [expr {$dcell * $energy}]] | [format %.3f $dcell_ratio] | [format %.3f $energy_ratio] | $aim | [format %.2f $over] |"
             append body "$line\n"
         }
         # Each width of the pick beside the other widths of its stage, the
@@ -180,7 +191,7 @@ proc sizing::report {args} {
     puts $f ""
     puts $f "The pick: the least D_cell x energy at $pick_corner and $load2 pF (D_cell in ns, energy in fJ). All points stand on the same sites: a width changes the share of the row's height the strips take, not the cell's width. Aim (issue 14, item 4): D_cell at $pick_corner and $load2 pF at most $dcell_limit times the sky130hs cell's and energy at most $energy_limit times its, both from the comparison table (reports/compare.md)."
     puts $f ""
-    puts $f "Fit in the row: today's strips (flow/magic/strip.tcl) draw nfets 0.42 um and pfets 0.63 um, the most the row holds with four met1 lines in the gap between the strips. Every point here, with the output inverters at [dict get $inv nfet] / [dict get $inv pfet] um, is wider than that: each um of nfet or pfet width over 0.42 / 0.63 takes that much of the gap's height."
+    puts $f "Fit in the row: today's strips (flow/magic/strip.tcl) draw every nfet $strip(nfet) um and every pfet $strip(pfet) um wide, the most the row holds with four met1 lines in the gap between the strips. No point fits them: the output inverters alone, at [dict get $inv nfet] / [dict get $inv pfet] um, are wider. The last column gives the height a point's strips take over today's, each strip drawn at the width of its widest device (as strip.tcl draws one width a strip): that much height comes out of the gap. This is a note for the redraw, not judged here."
     puts -nonewline $f $body
     close $f
     foreach line $picks { puts $line }
