@@ -133,6 +133,7 @@ proc sizing::report {args} {
         append header " D_cell x energy (ns fJ) | D_cell / $hs | energy / $hs | aim | strips over today's (n + p, um) |"
         append rule " ---: | ---: | ---: | --- | ---: |"
         append body "$header\n$rule\n"
+        set met {}
         foreach point $points {
             set widths [point_widths $point]
             set line "| $point[expr {$point eq $chosen ? " (pick)" : ""}] |"
@@ -158,6 +159,7 @@ proc sizing::report {args} {
             if {$dcell_ratio > $dcell_limit} { lappend misses "D_cell over $dcell_limit x" }
             if {$energy_ratio > $energy_limit} { lappend misses "energy over $energy_limit x" }
             set aim [expr {$misses eq "" ? "met" : "missed: [join $misses {, }]"}]
+            if {$misses eq ""} { lappend met $point }
             # One device height per strip: its widest device's.
             set widest_n [expr {max([dict get $inv nfet], [dict get $widths carry], [dict get $widths sum])}]
             set widest_p [expr {max([dict get $inv pfet], [dict get $widths carry] * $ratio, [dict get $widths sum] * $ratio)}]
@@ -175,8 +177,13 @@ proc sizing::report {args} {
                 set point [expr {$stage eq "carry" ? "carry${w}_sum$held" : "carry${held}_sum$w"}]
                 lappend alternatives "$w: [format %.3f [lindex [lsearch -index 0 -inline $rows $point] 1]]"
             }
-            append body "- $stage nfet [dict get $chosen_widths $stage] um (pfet [format %.4g [expr {[dict get $chosen_widths $stage] * $ratio}]] um), $other at $held: D_cell x energy (ns fJ) at [join $alternatives {, }].\n"
+            set widths_swept [template::get sizing_nfet_widths]
+            set w [dict get $chosen_widths $stage]
+            set edge [expr {$w == [lindex $widths_swept end] ? "; the largest width swept, wider was not run"
+                : $w == [lindex $widths_swept 0] ? "; the smallest width swept, narrower was not run" : ""}]
+            append body "- $stage nfet $w um (pfet [format %.4g [expr {$w * $ratio}]] um), $other at $held: D_cell x energy (ns fJ) at [join $alternatives {, }]$edge.\n"
         }
+        append body "\nPoints that meet both aims: [expr {$met eq "" ? "none of the [llength $points]" : [join $met {, }]}].\n"
     }
     set f [open $out w]
     puts $f "# Sizing of the adders' inner stages"
