@@ -22,7 +22,7 @@ case sizing.netlist.ha_1.all [sizing_ha_1 all carry0.64_sum0.52 $ha_1_all]
 case sizing.netlist.ha_1.output_only [sizing_ha_1 output_only carry0.42_sum0.42 $ha_1_output]
 # Planted: pfets at their stage's nfet width (the 1.5 ratio dropped).
 case fault.sizing.pfet_ratio_dropped -copy -patch sizing/pfet_ratio_dropped.patch -expect fail \
-    -match {FAIL sizing-test changed: X5 is not at w=0.96 with its nets and length: X5 VPWR A nab VPB sky130_fd_pr__pfet_01v8 .* w=0.64 } \
+    -match {FAIL sizing-test changed: X1 is not at w=0.78 with its nets and length: X1 xn A p1 VPB sky130_fd_pr__pfet_01v8 .* w=0.52 l=0.15; X5 is not at w=0.96} \
     [sizing_ha_1 all carry0.64_sum0.52 $ha_1_all]
 # A carry-stage device whose gate net differs from the CDL's: refused.
 case sizing.netlist.refuses_missing_device -expect fail \
