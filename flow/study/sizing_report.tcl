@@ -30,10 +30,6 @@ proc sizing::pick {rows} {
     return [lindex $best 0]
 }
 
-proc sizing::number {value format} {
-    return [format $format $value]
-}
-
 proc sizing::report {args} {
     variable ::sizing_root
     if {[lindex $args 0] ne "-run" || [llength $args] < 6} {
