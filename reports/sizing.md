@@ -1,6 +1,6 @@
 # Sizing of the adders' inner stages
 
-Run: make sizing at commit d9d5751. Written by `flow/study/sizing_report.tcl`; 3 cells, 9 points each, 54 ngspice runs, 2324.0 CPU seconds of ngspice (user and system, by /usr/bin/time; the longest run 99.0 s).
+Run: make sizing at commit 5564439. Written by `flow/study/sizing_report.tcl`; 3 cells, 9 points each, 54 ngspice runs, 2324.0 CPU seconds of ngspice (user and system, by /usr/bin/time; the longest run 99.0 s).
 
 Each point is the library cell's re-simulation extraction (Magic, coupling kept) with the widths of its carry-stage, sum-stage and output devices substituted: the drawn layout's extraction with widths substituted, not a redraw at each width. A changed device's ad and as scale with W; of its pd and ps, the part along the channel (2 x area / W) is held and the rest (across the channel) scales with W. Coupling and wiring capacitances stay as extracted at the drawn widths, and no device moves.
 
