@@ -192,12 +192,14 @@ template::set_values \
     nfet_min_width  0.36 \
     pfet_min_width  0.42
 
-# The output stage of a _1 cell drives as imsac__inv_1 does: inv_1's nfet
-# and pfet widths (the kit's sky130_fd_sc_hd__inv_1 and the output stage of
-# its fa_1 are 0.65/1.0 um).
+# A wide gate column (a strip entry marked !): imsac__inv_1's nfet and pfet
+# widths. The output stage of a _1 cell drives as inv_1 does, so it takes
+# them (the kit's sky130_fd_sc_hd__inv_1 and the output stage of its fa_1
+# are 0.65/1.0 um); so do the inner stages that reports/sizing.md picks
+# at 0.64/0.96.
 template::set_values \
-    output_nfet_width 0.64 \
-    output_pfet_width 0.96
+    wide_nfet_width 0.64 \
+    wide_pfet_width 0.96
 
 # Front-end rules that set the least width of a row of gate columns, as
 # Magic's drc(full) style holds them (the kit's rule named beside each);

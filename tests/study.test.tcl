@@ -75,13 +75,13 @@ case study.pick.v2_faster -expect fail \
 # Unequal W scores (4 x 0.67 and 4 x 0.66 fF, each way round) decide
 # against D_cell.
 case study.pick.v1_less_w [study_run v1_less_w {V1A=0.30 V2A=0.29} \
-    {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1 (fewest sites (17), then the least W score (2.6400} {0.66f 0.67f}]
+    {pick imsac__fa_mirror_1: imsac__fa_mirror_1_v1 (fewest sites (16), then the least W score (2.6400} {0.66f 0.67f}]
 case study.pick.v2_less_w -expect fail \
-    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(17\), then the least W score \(2.6400, under imsac__fa_mirror_1_v1's W\)\)} \
+    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(16\), then the least W score \(2.6400, under imsac__fa_mirror_1_v1's W\)\)} \
     [study_run v2_less_w {V1A=0.30 V2A=0.40} {} {0.67f 0.66f}]
 # Fewer sites win over a larger W score.
-case study.pick.v2_fewer_sites -copy -patch study/v2_16_sites.patch -expect fail \
-    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(16\)} \
+case study.pick.v2_fewer_sites -copy -patch study/v2_15_sites.patch -expect fail \
+    -match {FAIL study: imsac__fa_mirror_1 is drawn as fa_mirror_1_v1, but the pick is fa_mirror_1_v2 \(fewest sites \(15\)} \
     [study_run v2_fewer_sites {V1A=0.30 V2A=0.40} {} {0.66f 0.67f}]
 case input.study.sensitivity_missing -expect fail -match {FAIL study: no -sensitivity folder: the pick among equal sites needs the W scores} \
     "tclsh tests/cases/char/fill.tcl tests/cases/study/study.lib.in $study_scratch/nosens.lib && tclsh flow/study/table.tcl $study_scratch/nosens.md tt_025C_1v80=$study_scratch/nosens.lib ss_100C_1v60=$study_scratch/nosens.lib -- fa_mirror_1_v1 fa_mirror_1_v2"
@@ -91,7 +91,8 @@ case input.study.scores_missing -expect fail -match {FAIL study: sensitivity: \S
 # ---- the area-optimal site count: at, one over, one under ----------------------
 case study.bound.at -copy -patch study/v1_15_sites.patch \
     [study_run at {} {| imsac__fa_mirror_1_v1 | 15 | 23.9760 | 15 | yes |}]
-case study.bound.one_over -copy -patch study/v1_16_sites.patch \
+# One over: the tree itself, where v1 is drawn at 16 sites.
+case study.bound.one_over \
     [study_run one_over {} {MISS study imsac__fa_mirror_1_v1: 16 sites, the area-optimal site count is 15}]
 case study.bound.one_under -copy -patch study/v1_14_sites.patch -expect fail \
     -match {FAIL study: imsac__fa_mirror_1_v1 has 14 sites, fewer than its area-optimal bound 15} \

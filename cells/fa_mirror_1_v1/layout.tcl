@@ -19,7 +19,7 @@
 
 proc layout_fa_mirror_1_v1 {folder} {
     set strips {
-        {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND+0.065 cbar! COUT>}
+        {nc2 B! VGND A! nc2 CIN! cbar* A! nc1 B! VGND cbar! COUT>}
         {VGND B ns3 CIN VGND CIN ns2 B ns1 A sbar* cbar ns3 A VGND+0.065 sbar! SUM>}
     }
     set lines {cbar 1.055 B 1.38 A 1.705 CIN 2.03}
@@ -27,14 +27,14 @@ proc layout_fa_mirror_1_v1 {folder} {
     # sbar's jog (cbar, A) keep theirs low enough to stay clear of it; the
     # inverters' pads and their neighbours' stand licon.14 (0.19) above the
     # taller nfet and licon.9 (0.235) below the taller pfet.
-    set pads {1.135 1.985 1.135 1.985 1.15 1.69  1.985 1.135 1.985 1.135 1.985 1.135 1.615 1.15}
+    set pads {1.15 1.72 1.15 1.72 1.15 1.72  1.985 1.135 1.985 1.135 1.985 1.135 1.615 1.15}
     set jogs {{sbar 2.065}}
     set pins {B 10 A 11 CIN 3}
     # First contact at 0.26 (diff.3's half from the edge) and the break
-    # 0.04 over its least put COUT's and SUM's pins on the tracks x = 3.12
+    # 0.105 over its least put COUT's and SUM's pins on the tracks x = 3.12
     # and 7.44, A's stub on 5.52; B's and CIN's pins are li1 tabs from
     # their stubs to 5.04 and 1.20, at y = 1.295, where the next gate's
     # stub is not.
-    strip::cell $folder $strips 0.26 {0.56} $lines $pads $jogs $pins \
+    strip::cell $folder $strips 0.26 {0.625} $lines $pads $jogs $pins \
         {tabs {B {1.295 -0.095} CIN {1.295 -0.11}}}
 }

@@ -12,10 +12,10 @@
 proc layout_fa_mirror_1_v2 {folder} {
     set strips {
         {SUM< sbar! VGND+0.065 A ns3 cbar sbar* A ns1 B ns2 CIN VGND CIN ns3 B VGND}
-        {nc2 B VGND A nc2 CIN cbar* A nc1 B VGND+0.065 cbar! COUT>}
+        {nc2 B! VGND A! nc2 CIN! cbar* A! nc1 B! VGND cbar! COUT>}
     }
     set lines {cbar 1.055 B 1.38 A 1.705 CIN 2.03}
-    set pads {1.15 1.615 1.135 1.985 1.135 1.985 1.135 1.985  1.135 1.985 1.135 1.985 1.15 1.69}
+    set pads {1.15 1.615 1.135 1.985 1.135 1.985 1.135 1.985  1.15 1.72 1.15 1.72 1.15 1.72}
     set jogs {{sbar 2.065}}
     set pins {A 4 B 5 CIN 11}
     # First contact at 0.30 and the break at its least (0.52: diff.3

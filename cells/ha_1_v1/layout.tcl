@@ -22,12 +22,12 @@
 
 proc layout_ha_1_v1 {folder} {
     set strips {
-        {{nab< A n1 B VGND} {nab VPWR nab}}
-        {{xn< nab n2 B VGND A n2} {xn VPWR p1 xn}}
+        {{nab< A! n1 B! VGND} {nab VPWR nab}}
+        {{xn< nab! n2 B! VGND A! n2} {xn VPWR p1 xn}}
         {{COUT< nab! VGND xn! SUM>} {COUT VPWR SUM}}
     }
     set lines {nab 1.055 B 1.38 A 1.705 xn 2.03}
-    set pads {1.135 1.985 1.135 1.985 1.135 1.15 1.63}
+    set pads {1.15 1.72 1.15 1.72 1.15 1.15 1.72}
     set jogs {}
     set pins {A 1 B 2}
     # First contact at 0.455 and both breaks at their least (0.52: diff.3

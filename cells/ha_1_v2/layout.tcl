@@ -22,11 +22,11 @@
 proc layout_ha_1_v2 {folder} {
     set strips {
         {{SUM< xn! VGND nab! COUT>} {SUM VPWR COUT}}
-        {{n2 A VGND B n2 nab xn>} {xn p1 VPWR xn}}
-        {{VGND B n1 A nab>} {nab VPWR nab}}
+        {{n2 A! VGND B! n2 nab! xn>} {xn p1 VPWR xn}}
+        {{VGND B! n1 A! nab>} {nab VPWR nab}}
     }
     set lines {xn 1.055 A 1.38 B 1.705 nab 2.03}
-    set pads {1.15 1.63 1.985 1.135 1.985 1.135 1.985}
+    set pads {1.15 1.72 1.15 1.72 1.15 1.15 1.72}
     set jogs {}
     set pins {B 6 A 7}
     # First contact at 0.30 and both breaks at their least (0.52: diff.3

@@ -25,8 +25,10 @@
 # column keeps its li1 line's mcon m1.2 from a neighbouring gate's mcon on
 # the same met1 y.
 #
-# A gate entry marked ! (cbar!) is an output stage: its nfet and pfet take
-# imsac__inv_1's widths, so that a _1 cell drives as inv_1 does.
+# A gate entry marked ! (cbar!) is a wide column: its nfet and pfet take
+# the template's wide widths (imsac__inv_1's), as a _1 cell's output stage
+# does, reaching from the strip's inner edges out towards the rails, so
+# that the gap keeps its height.
 #
 # Gates: a gate column's poly contact sits in the gap between the strips at
 # the level its pad entry gives; an li1 stub over the column joins it to the
@@ -40,11 +42,8 @@
 # output node's li1 line unless option node_lines names fewer.
 
 namespace eval strip {
-    # Device placement: gencell nfet/pfet centres and widths. An output
-    # stage's devices (a gate entry marked !) take imsac__inv_1's widths,
-    # the nfet down to half the diffusion spacing above the cell's bottom
-    # edge and the pfet up to half of it below the top edge, so that the
-    # gap between the strips keeps its height.
+    # Device placement: gencell nfet/pfet centres and widths of the strip's
+    # columns (a wide column's: see device_rows).
     variable nfet_y 0.57
     variable pfet_y 2.655
     variable nfet_w 0.42
@@ -119,8 +118,8 @@ proc strip::parse_node {entry} {
 # Positions of every node and gate: a list of dicts with kind (node|gate),
 # name (the nfet gate's net, for a gate), pname (a node's name or a gate's
 # net on the pfet side), mark (* > < + or "", or / for a split gate), x
-# (centre of the contact or gate), strip index; a gate also has output (1
-# for an output stage, marked !).
+# (centre of the contact or gate), strip index; a gate also has wide (1
+# for a wide column, marked !).
 # Strips start at `start` (centre of the first contact); each later strip
 # starts `gaps` (contact centre to contact centre) after the previous one.
 proc strip::place {strips start gaps} {
@@ -151,16 +150,16 @@ proc strip::place {strips start gaps} {
                 }
             } else {
                 set x [expr {$x + $contact_offset}]
-                set output [regsub {!$} $entry "" entry]
+                set wide [regsub {!$} $entry "" entry]
                 set nets [split $entry /]
                 if {[llength $nets] > 2} {
                     error "strip: gate entry '$entry' names more than two nets"
                 }
-                if {$output && [llength $nets] == 2} {
-                    error "strip: gate entry '$entry!': a split column is no output stage"
+                if {$wide && [llength $nets] == 2} {
+                    error "strip: gate entry '$entry!': a split column is never wide"
                 }
                 lappend items [dict create kind gate name [lindex $nets 0] pname [lindex $nets end] \
-                    mark [expr {[llength $nets] == 2 ? "/" : ""}] output $output x $x strip $index]
+                    mark [expr {[llength $nets] == 2 ? "/" : ""}] wide $wide x $x strip $index]
                 set x [expr {$x + $contact_offset}]
             }
             incr position
@@ -466,7 +465,7 @@ proc strip::generator_rules {} {
     return [list gate_to_diffcont [expr {[template::get licon_gate_spacing] + [template::get licon_width] / 2}]]
 }
 
-# A gate's nfet and pfet as {y width}: the strip's, or for an output stage
+# A gate's nfet and pfet as {y width}: the strip's, or for a wide column
 # imsac__inv_1's widths, reaching from the strip's inner edges out towards
 # the rails as far as the poly's end (poly.8 past the diffusion) keeps half
 # the poly spacing from the cell's edge, so that a row flipped in Y abuts.
@@ -475,19 +474,19 @@ proc strip::device_rows {gate} {
     variable pfet_y
     variable nfet_w
     variable pfet_w
-    if {![dict get $gate output]} {
+    if {![dict get $gate wide]} {
         return [list [list $nfet_y $nfet_w] [list $pfet_y $pfet_w]]
     }
     set margin [expr {[template::get poly_spacing] / 2 + [template::get poly_gate_extension]}]
-    set n_w [template::get output_nfet_width]
-    set p_w [template::get output_pfet_width]
+    set n_w [template::get wide_nfet_width]
+    set p_w [template::get wide_pfet_width]
     set p_top [expr {[template::get row_height] - $margin}]
     return [list [list [expr {$margin + $n_w / 2}] $n_w] [list [expr {$p_top - $p_w / 2}] $p_w]]
 }
 
 # After the devices: each strip's diffusion ends licon.5a past its end
-# contacts (the generator leaves its larger diff_surround), and an output
-# stage's contacts are cut back to the strip's contact band, so that their
+# contacts (the generator leaves its larger diff_surround), and a wide
+# column's contacts are cut back to the strip's contact band, so that their
 # li1 keeps li.3 from the gap's stubs and from the rails, and each merged
 # contact is one rectangle (Magic cuts no licon into an uneven one).
 proc strip::trim {items} {
@@ -515,7 +514,7 @@ proc strip::trim {items} {
         }
     }
     foreach item $items {
-        if {[dict get $item kind] eq "gate" && [dict get $item output]} {
+        if {[dict get $item kind] eq "gate" && [dict get $item wide]} {
             lassign [device_rows $item] nfet_row pfet_row
             set n_low [expr {[lindex $nfet_row 0] - [lindex $nfet_row 1] / 2}]
             set n_high [expr {[lindex $nfet_row 0] + [lindex $nfet_row 1] / 2}]
@@ -524,9 +523,9 @@ proc strip::trim {items} {
             # The generator's diffusion reaches past the gate further than
             # the contact's licon.5a: beyond that, above and below the
             # strip's band, it would bend the next gate's channel.
-            # Another output stage's own diffusion stays.
+            # Another wide column's own diffusion stays.
             set gx [dict get $item x]
-            set others [lmap other $items {expr {[dict get $other kind] eq "gate" && [dict get $other output]
+            set others [lmap other $items {expr {[dict get $other kind] eq "gate" && [dict get $other wide]
                 && [dict get $other x] != $gx ? [dict get $other x] : [continue]}}]
             foreach {x1 x2} [list [expr {$gx - $contact_offset - 0.3}] [expr {$gx - $diff_end}] \
                                   [expr {$gx + $diff_end}] [expr {$gx + $contact_offset + 0.3}]] {
@@ -573,6 +572,20 @@ proc strip::trim {items} {
                     imsac::paint_rect li $x1 [lindex $li 0] $x2 [lindex $li 1]
                 }
             }
+        }
+    }
+    # A widened node between two wide columns: its diffusion at their full
+    # height, so that no notch narrower than diff/tap.3 stays between them.
+    foreach before [lrange $items 0 end-2] node [lrange $items 1 end-1] after [lrange $items 2 end] {
+        if {[dict get $node kind] ne "node" || [dict get $node left] == [dict get $node right]
+            || [dict get $before kind] ne "gate" || ![dict get $before wide]
+            || [dict get $after kind] ne "gate" || ![dict get $after wide]} continue
+        lassign [device_rows $before] nfet_row pfet_row
+        set x1 [expr {[dict get $before x] + $diff_end}]
+        set x2 [expr {[dict get $after x] - $diff_end}]
+        foreach layer {ndiffusion pdiffusion} row [list $nfet_row $pfet_row] {
+            lassign $row y w
+            imsac::paint_rect $layer [expr {$x1 - 0.01}] [expr {$y - $w / 2}] [expr {$x2 + 0.01}] [expr {$y + $w / 2}]
         }
     }
 }

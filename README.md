@@ -198,8 +198,8 @@ The table below states it; a test compares each row with the file.
 | `device_length` | `0.15` |
 | `nfet_min_width` | `0.36` |
 | `pfet_min_width` | `0.42` |
-| `output_nfet_width` | `0.64` |
-| `output_pfet_width` | `0.96` |
+| `wide_nfet_width` | `0.64` |
+| `wide_pfet_width` | `0.96` |
 | `poly_width` | `0.15` |
 | `poly_spacing` | `0.21` |
 | `poly_gate_extension` | `0.13` |
@@ -240,6 +240,11 @@ The table below states it; a test compares each row with the file.
 | `study_output_loads` | `0.002924 0.0171` |
 | `study_time_step` | `0.00182` |
 | `study_check_abs_time` | `0.0005` |
+| `sizing_nfet_widths` | `0.42 0.52 0.64` |
+| `sizing_pfet_ratio` | `1.5` |
+| `sizing_pick_corner` | `tt_025C_1v80` |
+| `sizing_dcell_ratio` | `1.2` |
+| `sizing_energy_ratio` | `1.0` |
 | `sensitivity_corner` | `tt_025C_1v80` |
 | `sensitivity_input_transition` | `0.1225` |
 | `sensitivity_output_load` | `0.0171` |
