@@ -13,29 +13,35 @@
 * Both stages are self-dual, so each pull-up is its pull-down's mirror: the
 * same series-parallel network on pfets, each node named p... for n....
 *
-* Widths (L 0.15 um throughout):
-* - every nfet 0.42 um: all fourteen gates stand in one diffusion strip of
-*   one height, the kit generator's smallest nfet without the standard-cell
-*   marker's exception (0.36 um is allowed and not needed: the cell's width
-*   is set by its gate columns, not by device height);
-* - every pfet 0.63 um, 1.5 times the nfet: the most the row holds above
-*   the four met1 lines that cross the cell between the two strips;
-* - the output inverters share those widths, so COUT and SUM drive about
-*   two thirds of imsac__inv_1 (nfet 0.64, pfet 0.96 um).
+* Widths (L 0.15 um throughout), as reports/sizing.md picks them: the least
+* D_cell x energy at tt_025C_1v80 and 17.1 fF over carry and sum stages at
+* 0.42, 0.52 and 0.64 um nfets (pfets 1.5 times), the cell's site count
+* unchanged (a wider column takes row height, not width):
+* - carry stage, every nfet 0.64 um and pfet 0.96 um: it drives cbar, the
+*   load of the sum stage's cbar gates and of the COUT inverter, and a
+*   wider carry stage lowered D_cell x energy at each step (16.511, 15.470,
+*   14.773 ns fJ at 0.42, 0.52, 0.64 with the sum stage at 0.42);
+* - sum stage, every nfet 0.42 um and pfet 0.63 um: it drives the SUM
+*   inverter alone, and widening it raised D_cell x energy (14.773, 14.997,
+*   15.225 with the carry stage at 0.64): its own gate load on A, B, CIN and
+*   cbar outweighs the faster sbar;
+* - the output inverters take imsac__inv_1's widths (nfet 0.64, pfet
+*   0.96 um), so that COUT and SUM drive as inv_1 does (a _1 cell).
+* 0.64/0.96 are the template's wide columns (flow/magic/strip.tcl).
 .subckt imsac__fa_mirror_1 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 * carry stage, pull-down: A-B stack, and CIN over (A | B)
-XNC1 cbar A nc1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC2 nc1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC3 cbar CIN nc2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC4 nc2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC5 nc2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNC1 cbar A nc1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNC2 nc1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNC3 cbar CIN nc2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNC4 nc2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNC5 nc2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 * carry stage, pull-up
-XPC1 cbar A pc1 VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPC2 pc1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPC3 cbar CIN pc2 VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPC4 pc2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPC5 pc2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XPC1 cbar A pc1 VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPC2 pc1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPC3 cbar CIN pc2 VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPC4 pc2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPC5 pc2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 * sum stage, pull-down: A-B-CIN stack, and cbar over (A | B | CIN)
 XNS1 sbar A ns1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNS2 ns1 B ns2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -53,10 +59,10 @@ XPS5 ps3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPS6 ps3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XPS7 ps3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * output inverters
-XNO1 COUT cbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO1 COUT cbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XNO2 SUM sbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNO1 COUT cbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPO1 COUT cbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XNO2 SUM sbar VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends
 
 * imsac__fa_tg_1: the 24-transistor transmission-gate full adder,
@@ -78,8 +84,10 @@ XPO2 SUM sbar VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 *
 * Widths (L 0.15 um throughout), those of imsac__fa_mirror_1, since the cell
 * is drawn in the same row of gate columns (flow/magic/strip.tcl): every
-* nfet 0.42 um and every pfet 0.63 um, transmission gates and inverters
-* alike.
+* nfet 0.42 um and every pfet 0.63 um, transmission gates and inner
+* inverters alike; the SUM and COUT inverters take imsac__inv_1's widths
+* (nfet 0.64, pfet 0.96 um), so that each output drives as inv_1 does (a
+* _1 cell).
 .subckt imsac__fa_tg_1 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 * input inverters
@@ -108,10 +116,10 @@ XPT5 cbar pbar coutb VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XNT6 abar pbar coutb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPT6 abar p coutb VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * output inverters
-XNOC COUT coutb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPOC COUT coutb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XNOS SUM sumb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPOS SUM sumb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNOC COUT coutb VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPOC COUT coutb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XNOS SUM sumb VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPOS SUM sumb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends
 
 * imsac__ha_1: the 14-transistor static CMOS half adder (NAND2, OAI21 and
@@ -128,34 +136,39 @@ XPOS SUM sumb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 * dual (series nfets under parallel pfets, and the reverse), so its inner
 * nodes differ from the pull-down's (n1, n2 below, p1 above).
 *
-* Widths (L 0.15 um throughout), those of imsac__fa_mirror_1, since the cell
-* is drawn in the same row of gate columns (flow/magic/strip.tcl):
-* - every nfet 0.42 um: one diffusion height for every column, the kit
-*   generator's smallest nfet without the standard-cell marker's exception;
-* - every pfet 0.63 um, 1.5 times the nfet: the most the row holds above the
-*   met1 lines that cross the cell between the two strips. The OAI21's
-*   series pfets are not widened: the row has one pfet height, and they
-*   drive only the SUM inverter's gate.
+* Widths (L 0.15 um throughout), as reports/sizing.md picks them: the least
+* D_cell x energy at tt_025C_1v80 and 17.1 fF over the NAND2 and the OAI21
+* at 0.42, 0.52 and 0.64 um nfets (pfets 1.5 times), the cell's site count
+* unchanged (a wider column takes row height, not width):
+* - NAND2, nfets 0.64 um and pfets 0.96 um: it drives nab, the load of the
+*   OAI21's and the COUT inverter's gates; D_cell x energy fell at each
+*   step (10.566, 10.054, 9.726 ns fJ with the OAI21 at 0.64);
+* - OAI21, nfets 0.64 um and pfets 0.96 um, its series pfets too: D_cell x
+*   energy fell at each step (9.802, 9.759, 9.726 with the NAND2 at 0.64);
+* - the COUT and SUM inverters take imsac__inv_1's widths (nfet 0.64, pfet
+*   0.96 um), so that each output drives as inv_1 does (a _1 cell).
+* Every device is thus at the template's wide column (flow/magic/strip.tcl).
+* The sweep stopped at 0.64: both stages' picks lie at its widest point.
 .subckt imsac__ha_1 A B VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 * NAND2: nfets in series, pfets in parallel
-XNA1 nab A n1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNA2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPA1 nab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPA2 nab B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNA1 nab A n1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNA2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPA1 nab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPA2 nab B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 * inverter: COUT
-XNC1 COUT nab VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPC1 COUT nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNC1 COUT nab VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPC1 COUT nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 * OAI21: nab over (A | B) below, (A, B in series) beside nab above
-XNX1 xn nab n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNX2 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNX3 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPX1 xn A p1 VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPX2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
-XPX3 xn nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNX1 xn nab n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNX2 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XNX3 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPX1 xn A p1 VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPX2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
+XPX3 xn nab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 * inverter: SUM
-XNS1 SUM xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPS1 SUM xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XNS1 SUM xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPS1 SUM xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.96 l=0.15
 .ends
 
 * imsac__inv_1: schematic written for the library, not extracted from layout.

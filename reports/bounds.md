@@ -83,18 +83,30 @@ bound imsac__fa_mirror_1 15
 
 ### The variants against it
 
-Both variants take 17 sites, 2 over the bound (`make study`). The 1.03 um
-between their 7.77 um of drawn extent and the bound's 6.74 um comes from
-four places:
+Both variants take 16 sites, 1 over the bound (`make study`). They were
+drawn by the generator of issue 14 (flow/magic/strip.tcl): source/drain
+contacts at licon.11's 0.05 from the gate, strip ends 0.26 past the gate
+(licon.5a past the end contact), the carry stage and both output
+inverters in wide columns (0.64/0.96 um; the output stage drives as
+imsac__inv_1 does, the carry stage at the pick of reports/sizing.md). The
+placement (`strip::place` and `strip::extent`, read with the layouts'
+start and gaps) gives, against the bound's 6.74 um:
 
-| cause | um |
-| --- | ---: |
-| Magic's gencell draws each source/drain contact 0.06 from its gate, where the standard-cell rule (licon.11) allows 0.05: gates stand 0.44 apart across a contact, not 0.42, at the 9 contacted nodes | 0.18 |
-| gencell draws a contact at every source and drain, so the three series nodes nc1, ns1, ns2 stand at 0.44, not at poly spacing (0.36) | 0.24 |
-| cbar and sbar each need an li1 line from the nfet contact to the pfet contact; each line keeps li.3 (0.17) from the stubs of the two gates beside it, which widens each column by 0.24 | 0.48 |
-| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26 (0.05 + 0.17 + 0.04), at 4 ends; SUM's li1 line needs 0.01 more edge margin than the diffusion | 0.13 |
+| cause | kind | v1 um | v2 um |
+| --- | --- | ---: | ---: |
+| cbar and sbar each need an li1 line from the nfet to the pfet contact; the generator runs it straight between the stubs of the two gates beside it, li.3 (0.17) from each, which widens each column by 0.26. A riser that jogs round the stubs needs the two neighbours' stubs in opposite halves of the gap; cbar's neighbours are CIN and A, sbar's A and cbar, so CIN and cbar would both take the gap's upper met1 track over the same columns | generator | 0.52 | 0.52 |
+| the three series nodes nc1, ns1, ns2 are drawn contacted, at 0.42 between gates, not at poly spacing (0.36): a gate's poly pad (0.27 wide, licon.1 and licon.8) on its own column stands 0.15 from the next gate 0.36 away, under poly.2 (0.21), so the pads would have to stand on bent columns, which the generator does not draw | generator | 0.18 | 0.18 |
+| the SUM inverter's wide devices stand next to the narrow A gate of the sum stage: their diffusion must reach 0.25 past their own gate (poly.7) and keep 0.075 from A's poly (poly.4), 0.065 more than a shared contact gives | rule (poly.4, poly.7) | 0.065 | 0.065 |
+| the output line of an end node runs just outside its contact, li.3 from the inverter's stub, 0.08 past the diffusion; with li.3's half at the cell edge it takes 0.04 more than diff.3's half (v1: SUM at the right edge; v2: SUM at the left edge) | rule (li.3) | 0.04 | 0.04 |
+| the break 0.105 over its least, so that COUT's and SUM's pins cover li1 tracks (the template's pin rule) | rule (pins on tracks) | 0.105 | 0 |
+| left unused at the right edge | - | 0.03 | 0.135 |
+| total over 6.74 um (the cell's 7.68 um) | | 0.94 | 0.94 |
 
-These misses stay on UNMET.md.
+The rules alone hold 0.21 um (v1) and 0.105 um (v2) over the bound's
+6.74 um: 6.95 and 6.845 um, both within 15 sites (7.20 um). What holds
+each variant at 16 sites is the generator (0.70 um): its straight li1
+risers and its contacts on series nodes. Both misses stay on UNMET.md as
+generator limits.
 
 ## imsac__ha_1: 10 sites
 
@@ -125,21 +137,19 @@ bound imsac__ha_1 10
 
 ### The variants against it
 
-Both variants take 11 sites, 1 over the bound (`make study`), in three
-strips, the bound's count. Each one's drawn extent, 4.85 um, and the 0.27
-um of half spacings at the two edges make 5.12 um against the bound's
-4.44 um. The 0.68 um come from:
-
-| cause | um |
-| --- | ---: |
-| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 3 contacted nodes | 0.06 |
-| n1 and p1 stand in columns whose other side needs a contact (VPWR, VGND), so no column goes uncontacted: 0.44, not 0.36 | 0.08 |
-| the inverters' shared VGND/VPWR column is widened by 0.24 so that COUT's and SUM's li1 lines, at the ends of that strip, both cover li1 tracks (unwidened they stand 1.12 apart, 0.16 off the track pitch) | 0.24 |
-| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 6 ends | 0.18 |
-| the li1 lines of the end nodes at the cell's two sides (v1: nab and SUM; v2: SUM and nab) reach 0.06 past the diffusion | 0.12 |
-
-Both breaks stand at their least (0.56 from contact to contact: the
-diffusion spacing). These misses stay on UNMET.md.
+Both variants take 10 sites, the bound (`make study`), in three strips,
+the bound's count, with every device in a wide column (0.64/0.96 um: the
+output inverters at imsac__inv_1's widths, the NAND2 and the OAI21 at
+the pick of reports/sizing.md). Against the bound's 4.44 um the
+placement gives 4.58 um of strips and edges (v1: diffusion 0.33 to 4.56,
+li1 to 4.65 um; v2: diffusion 0.175 to 4.405 um, li1 0.085 to 4.495 um)
+in the cell's 4.80 um: n1 and p1 stand in columns whose other side needs
+a contact (VPWR, VGND), so no column goes uncontacted (0.06), and each
+end node's output line runs 0.08 past its diffusion (li.3 from the
+gate's stub). Both breaks stand at their least (0.52 between contact
+centres: diff.3 between the diffusion ends). v1 starts 0.155 further
+right than it must, so that A's stub and COUT's and SUM's pins cover li1
+tracks.
 
 ## imsac__fa_tg_1: 15 sites
 
@@ -178,23 +188,24 @@ bound imsac__fa_tg_1 15
 ### The variants against it
 
 Both variants take 20 sites, 5 over the bound (`make study`). They have
-the same strips and device order, and differ only in how the selects are
-wired in the gap. The placement (`strip::place` and `strip::extent` of
-flow/magic/strip.tcl, run on each variant's strips, first contact 0.29,
-gaps 0.58 0.56 0.56 0.58) puts the diffusion from x = 0.145 to 9.395 um in
-the 9.60 um cell. The 2.48 um between the cell's width and the bound's
-7.12 um come from:
+the same strips and device order (cells/fa_tg_1/strips.tcl), and differ
+only in how the selects are wired in the gap. The generator of issue 14
+draws them with contacts at licon.11 and strip ends at licon.5a, and the
+SUM and COUT inverters in wide columns (0.64/0.96 um; reports/sizing.md
+keeps the inner stages at 0.42/0.63). The placement puts the diffusion
+from x = 0.175 to 9.335 um and li1 to 9.425 um in the 9.60 um cell.
+Against the bound's 7.12 um:
 
-| cause | um |
-| --- | ---: |
-| five strips, not four: the six transmission gates stand in one strip, the one path through all six (CIN -TG3- sumb -TG4- cbar -TG5- coutb -TG6- abar -TG2- p -TG1- A), so that each of their nodes stands on one column on both sides; the inverters take the other four strips. The fifth strip replaces a contacted node (0.27) by two strip ends and a break (2 x 0.26 + 0.27) | 0.52 |
-| the five inner nodes of the transmission-gate strip (sumb, cbar, coutb, abar, p) each carry an li1 line from the nfet to the pfet contact, between two split gates' stubs: each column is widened by 0.24 (li.3 from both stubs), p's by 0.44 (in v1 so that p's mcon keeps m1.2 from TG1's B mcon on the 2.03 met1 line; v2 keeps v1's strips) | 1.40 |
-| Magic's gencell draws each source/drain contact 0.06 from its gate, where licon.11 allows 0.05, at the 7 contacted nodes | 0.14 |
-| gencell draws each strip end's diffusion 0.29 past the gate's edge, where the rules ask 0.26, at 10 ends | 0.30 |
-| two of the four breaks (SUM/pbar to cbar, abar to bbar/COUT) are 0.29 between diffusions, not 0.27 (gaps of 0.58 between contact centres) | 0.04 |
-| the edges: 0.145 on the left and 0.205 on the right, against two half spacings of 0.135 (the right edge takes what is left of 20 sites) | 0.08 |
+| cause | kind | um |
+| --- | --- | ---: |
+| five strips, not four: the six transmission gates stand in one strip, the one path through all six (CIN -TG3- sumb -TG4- cbar -TG5- coutb -TG6- abar -TG2- p -TG1- A), so that each of their nodes stands on one column on both sides; the inverters take the other four strips. The fifth strip replaces a contacted node (0.27) by two strip ends and a break (2 x 0.26 + 0.27) | generator (the strips' order) | 0.52 |
+| the five inner nodes of the transmission-gate strip (sumb, cbar, coutb, abar, p) each carry an li1 line from the nfet to the pfet contact between two split columns' stubs: each column is widened by 0.26 (li.3 from both stubs), p's by 0.46 (so that p's mcon keeps m1.2 from TG1's B mcon on the 2.03 line). A split column has a stub in each half of the gap, so no riser jogs round them | generator | 1.50 |
+| the SUM and COUT inverters' wide devices stand next to a narrow gate (p, B): poly.4 from its poly with poly.7 past their own | rule (poly.4, poly.7) | 0.13 |
+| two breaks (pbar to cbar, abar to bbar) stand 0.08 over their least, so that the two end nodes' li1 lines facing each other keep li.3 | rule (li.3) | 0.16 |
+| the end nodes' output lines at the two edges (SUM, COUT) reach 0.08 past the diffusion: 0.04 each over diff.3's half | rule (li.3) | 0.08 |
+| left unused at the right edge | - | 0.09 |
+| total over 7.12 um (the cell's 9.60 um) | | 2.48 |
 
-Without the widenings the same placement would need 8.20 um, 18 sites;
-without the fifth strip 9.08 um, 19 sites; without both 7.68 um, 16
-sites, the other 0.56 um being gencell's spacings and the edges. `make study` prints both
-variants as misses; UNMET.md lists them.
+The rules alone hold 0.37 um over the bound: 7.49 um, 16 sites. What
+holds the variants at 20 is the generator: the fifth strip and the li1
+risers (2.02 um). Both misses stay on UNMET.md.
