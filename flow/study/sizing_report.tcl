@@ -126,7 +126,7 @@ proc sizing::report {args} {
             append header " input cap $corner (fF) |"
             append rule " ---: |"
         }
-        append header " D_cell x energy (ns fJ) | D_cell / $hs | energy / $hs | aim | strips over today's (n + p, um) |"
+        append header " D_cell x energy (ns fJ) | D_cell / $hs | energy / $hs | aim | strips over the strip's widths (n + p, um) |"
         append rule " ---: | ---: | ---: | --- | ---: |"
         append body "$header\n$rule\n"
         set met {}
@@ -188,13 +188,13 @@ proc sizing::report {args} {
     puts $f ""
     puts $f "Each point is the library cell's re-simulation extraction (Magic, coupling kept) with the widths of its carry-stage, sum-stage and output devices substituted: the drawn layout's extraction with widths substituted, not a redraw at each width. A changed device's ad and as scale with W; of its pd and ps, the part along the channel (2 x area / W) is held and the rest (across the channel) scales with W. Coupling and wiring capacitances stay as extracted at the drawn widths, and no device moves."
     puts $f ""
-    puts $f "Points: carry-stage and sum-stage nfets each at [join [template::get sizing_nfet_widths] {, }] um, each stage's pfets [template::get sizing_pfet_ratio] times its nfets; the output inverters at imsac__inv_1's [dict get $inv nfet] / [dict get $inv pfet] um in every point (today's layouts draw them at 0.42 / 0.63 um). Devices in no stage are held as drawn."
+    puts $f "Points: carry-stage and sum-stage nfets each at [join [template::get sizing_nfet_widths] {, }] um, each stage's pfets [template::get sizing_pfet_ratio] times its nfets; the output inverters at imsac__inv_1's [dict get $inv nfet] / [dict get $inv pfet] um in every point. Devices in no stage are held as drawn."
     puts $f ""
     puts $f "Figures: the base's hand-written D_cell bench as `make compare` runs it (flow/compare/deck.tcl, then char/resim_deck.tcl with the corner's header), one ngspice run per point and corner in a folder of its own, one thread; every figure read back by the comparison table's reader (flow/compare/table.tcl): D_cell at input transition [template::get study_input_transition] ns and loads $load1 and $load2 pF, energy per output transition, input capacitance, at each of [join $corners {, }]."
     puts $f ""
     puts $f "The pick: the least D_cell x energy at $pick_corner and $load2 pF (D_cell in ns, energy in fJ). All points stand on the same sites: a width changes the share of the row's height the strips take, not the cell's width. Aim (issue 14, item 4): D_cell at $pick_corner and $load2 pF at most $dcell_limit times the sky130hs cell's and energy at most $energy_limit times its, both from the comparison table (reports/compare.md)."
     puts $f ""
-    puts $f "Fit in the row: today's strips (flow/magic/strip.tcl) draw every nfet $strip(nfet) um and every pfet $strip(pfet) um wide, the most the row holds with four met1 lines in the gap between the strips. No point fits them: the output inverters alone, at [dict get $inv nfet] / [dict get $inv pfet] um, are wider. The last column gives the height a point's strips take over today's, each strip drawn at the width of its widest device (as strip.tcl draws one width a strip): that much height comes out of the gap. This is a note for the redraw, not judged here."
+    puts $f "Fit in the row: the generator (flow/magic/strip.tcl) draws a gate column at the strip's widths, nfet $strip(nfet) um and pfet $strip(pfet) um, or as a wide column at the template's wide widths ([template::get wide_nfet_width] / [template::get wide_pfet_width] um), which reaches from the strip's inner edge towards the rail and leaves the gap between the strips its height. A width between the two is not drawn: the last column gives the height a point's strips would take over the strip's widths, each strip at the width of its widest device, out of the gap."
     puts -nonewline $f $body
     close $f
     foreach line $picks { puts $line }

@@ -12,12 +12,13 @@ run. No release is cut while it holds a row.
 - maj3_1 and xor3_1 (split carry/sum pairs): not drawn yet.
 
 ## Misses of the area-optimal site count (reports/bounds.md, `make study`)
-- imsac__fa_mirror_1_v1: 17 sites; the area-optimal site count of the 28-transistor mirror adder is 15. The 1.03 um over the bound's 6.74 um: Magic's gencell draws every source/drain contact 0.06 from its gate, where licon.11 allows 0.05 at a standard-cell gate (0.18 um); it draws a contact at the series nodes nc1, ns1, ns2 too, which the rules would let stand at poly spacing (0.24 um); cbar and sbar each need an li1 line from the nfet to the pfet contact, which widens their columns by 0.24 um each (0.48 um); strip ends and SUM's li1 line (0.13 um).
-- imsac__fa_mirror_1_v2: 17 sites against 15, for the same reasons.
-- imsac__ha_1_v1: 11 sites; the area-optimal site count of the 14-transistor half adder is 10 (reports/bounds.md). The 0.68 um over the bound's 4.44 um: gencell's contacts 0.06 from the gate at the 3 contacted nodes (0.06 um); the series nodes n1 and p1 stand in columns whose other side needs a contact (0.08 um); the inverters' shared column widened so that COUT's and SUM's li1 lines both cover li1 tracks (0.24 um); gencell's strip ends (0.18 um); the end li1 lines at the two sides (0.12 um).
-- imsac__ha_1_v2: 11 sites against 10, for the same reasons.
-- imsac__fa_tg_1_v1: 20 sites; the area-optimal site count of the 24-transistor transmission-gate adder is 15 (reports/bounds.md). The 2.48 um over the bound's 7.12 um: five strips, not four, since the six transmission gates stand in one strip of split columns so that each of their nodes stands on one column on both sides (0.52 um); the five inner nodes of that strip each rise in li1 from the nfet to the pfet contact between two split gates' stubs, so their columns are widened (1.40 um); gencell's contacts 0.06 from the gate where licon.11 allows 0.05 (0.14 um); gencell's strip ends 0.29 past the gate where the rules ask 0.26 (0.30 um); two breaks of 0.29 between diffusions for two end lines (0.04 um); the edges (0.08 um).
-- imsac__fa_tg_1_v2: 20 sites against 15, for the same reasons.
+- imsac__fa_mirror_1_v1 and _v2: 16 sites; the area-optimal site count of the 28-transistor mirror adder is 15. The design rules alone hold 0.21 um (v1) and 0.105 um (v2) over the bound's 6.74 um, within 15 sites; the generator (flow/magic/strip.tcl) holds the rest: it runs cbar's and sbar's risers in li1 straight between the stubs of the two gates beside them, li.3 from each (0.52 um; a riser jogging round the stubs needs the neighbours' stubs in opposite halves of the gap, which these nets' lines do not give), and it draws contacts on the series nodes nc1, ns1, ns2, whose gates' poly pads would need bent columns to stand at poly spacing (0.18 um).
+- imsac__fa_tg_1_v1 and _v2: 20 sites against 15. The rules alone hold 0.37 um over the bound's 7.12 um (16 sites); the generator holds the rest: five strips, not four (0.52 um), and the five inner nodes of the transmission-gate strip rising in li1 between two split columns' stubs (1.50 um).
+
+## Issue 14's aims for the adders (reports/compare.md, reports/sizing.md)
+- D_cell at tt_025C_1v80 and 17.1 fF at most 1.2 times the sky130hs cell's: imsac__fa_mirror_1 1.229 times sky130_fd_sc_hs__fa_1's (0.4486 against 0.3650 ns), imsac__fa_tg_1 1.398 times: missed; imsac__ha_1 1.161 times sky130_fd_sc_hs__ha_1's: met. With nfet_01v8 and pfet_01v8 the sizing sweep found no point of fa_mirror_1 under 1.2 times at energy no more than the sky130hs cell's (its closest, carry and sum at 0.64/0.96, 1.204 times at 1.012 times the energy, on the layout before the redraw).
+- Energy per transition no more than the sky130hs cell's: imsac__fa_mirror_1 0.948 times: met; imsac__fa_tg_1 1.105 times and imsac__ha_1 1.047 times: missed (ha_1's stages at 0.64/0.96 by the sizing rule, least D_cell x energy, which takes no energy limit).
+- The sizing sweep (`make sizing`, reports/sizing.md) is not run by CI (2324 CPU s). Its points are the extractions of the layouts before the redraw with widths substituted, not redrawn layouts; only the picks, drawn, are compared with an independent simulation (`make compare-check`). fa_mirror_1's carry pick and both of ha_1's lie at the widest width swept (0.64 um), not bracketed by a wider run; widths between 0.42 and 0.64 um are not drawn by the generator.
 
 ## Rows of the specification not yet built
 - Requirements, item 4: two legal variants per adder (device order or wiring): fa_mirror_1, fa_tg_1 and ha_1 have two each (imsac__fa_mirror_1_v1, _v2; imsac__fa_tg_1_v1, _v2, which differ in the wiring of the selects; imsac__ha_1_v1, _v2); fa_xnor_1 is not drawn.
@@ -47,6 +48,8 @@ run. No release is cut while it holds a row.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
 - Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
 - Routed block: the setup and hold slacks it reports are OpenSTA's, from the Liberty tables and OpenRCX parasitics; no independent ngspice run of a routed path is compared with them.
+- Drive check's independent simulation (`make drive-sim-check`): each arc runs in one state of the other inputs, not in every state that the Liberty table's worst is taken over.
+- Wide columns (0.64/0.96 um) carry contacts 0.30 um high on the strip's contact band, not over their whole width, so that their li1 keeps li.3 from the gap's stubs and the rails: the drive check measures their outputs at 1.00 to 1.06 times inv_1's resistance.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
 
 ## The sensitivity flow: what it does not do yet (the specification, Requirements, item 5)

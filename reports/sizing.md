@@ -4,13 +4,15 @@ Run: make sizing at commit 5564439. Written by `flow/study/sizing_report.tcl`; 3
 
 Each point is the library cell's re-simulation extraction (Magic, coupling kept) with the widths of its carry-stage, sum-stage and output devices substituted: the drawn layout's extraction with widths substituted, not a redraw at each width. A changed device's ad and as scale with W; of its pd and ps, the part along the channel (2 x area / W) is held and the rest (across the channel) scales with W. Coupling and wiring capacitances stay as extracted at the drawn widths, and no device moves.
 
-Points: carry-stage and sum-stage nfets each at 0.42, 0.52, 0.64 um, each stage's pfets 1.5 times its nfets; the output inverters at imsac__inv_1's 0.64 / 0.96 um in every point (today's layouts draw them at 0.42 / 0.63 um). Devices in no stage are held as drawn.
+Points: carry-stage and sum-stage nfets each at 0.42, 0.52, 0.64 um, each stage's pfets 1.5 times its nfets; the output inverters at imsac__inv_1's 0.64 / 0.96 um in every point. Devices in no stage are held as drawn.
 
 Figures: the base's hand-written D_cell bench as `make compare` runs it (flow/compare/deck.tcl, then char/resim_deck.tcl with the corner's header), one ngspice run per point and corner in a folder of its own, one thread; every figure read back by the comparison table's reader (flow/compare/table.tcl): D_cell at input transition 0.1225 ns and loads 0.002924 and 0.0171 pF, energy per output transition, input capacitance, at each of tt_025C_1v80, ss_100C_1v60.
 
 The pick: the least D_cell x energy at tt_025C_1v80 and 0.0171 pF (D_cell in ns, energy in fJ). All points stand on the same sites: a width changes the share of the row's height the strips take, not the cell's width. Aim (issue 14, item 4): D_cell at tt_025C_1v80 and 0.0171 pF at most 1.2 times the sky130hs cell's and energy at most 1.0 times its, both from the comparison table (reports/compare.md).
 
-Fit in the row: today's strips (flow/magic/strip.tcl) draw every nfet 0.42 um and every pfet 0.63 um wide, the most the row holds with four met1 lines in the gap between the strips. No point fits them: the output inverters alone, at 0.64 / 0.96 um, are wider. The last column gives the height a point's strips take over today's, each strip drawn at the width of its widest device (as strip.tcl draws one width a strip): that much height comes out of the gap. This is a note for the redraw, not judged here.
+Fit in the row: the generator (flow/magic/strip.tcl) draws a gate column at the strip's widths, nfet 0.42 um and pfet 0.63 um, or as a wide column at the template's wide widths (0.64 / 0.96 um), which reaches from the strip's inner edge towards the rail and leaves the gap between the strips its height. A width between the two is not drawn: the last column gives the height a point's strips would take over the strip's widths, each strip at the width of its widest device, out of the gap.
+
+The runs were made on the extractions of the layouts before issue 14's redraw (17, 20 and 11 sites, output inverters drawn at 0.42 / 0.63 um and substituted here). The picks are drawn since (wide columns): their figures after extraction are the library cells' rows of reports/compare.md.
 
 ## imsac__fa_mirror_1
 
@@ -18,7 +20,7 @@ Stages (the CDL's devices, by their source/drain nets): output XNO1, XPO1, XNO2,
 
 Reference, from the comparison table at tt_025C_1v80 and 0.0171 pF: sky130_fd_sc_hs__fa_1 D_cell 0.3650 ns, energy 34.239 fJ; the drawn imsac__fa_mirror_1_v1 (every device as drawn) D_cell 0.5377 ns, energy 30.076 fJ.
 
-| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__fa_1 | energy / sky130_fd_sc_hs__fa_1 | aim | strips over today's (n + p, um) |
+| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__fa_1 | energy / sky130_fd_sc_hs__fa_1 | aim | strips over the strip's widths (n + p, um) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: |
 | carry0.42_sum0.42 | 0.42 / 0.63 | 0.42 / 0.63 | 0.4341 | 0.5164 | 0.6516 | 0.7630 | 31.973 | 25.619 | 8.402 | 8.312 | 16.511 | 1.415 | 0.934 | missed: D_cell over 1.2 x | 0.55 |
 | carry0.42_sum0.52 | 0.42 / 0.63 | 0.52 / 0.78 | 0.4309 | 0.5124 | 0.6299 | 0.7383 | 32.889 | 26.403 | 9.043 | 8.951 | 16.852 | 1.404 | 0.961 | missed: D_cell over 1.2 x | 0.55 |
@@ -43,7 +45,7 @@ Stages (the CDL's devices, by their source/drain nets): output XNOC, XPOC, XNOS,
 
 Reference, from the comparison table at tt_025C_1v80 and 0.0171 pF: sky130_fd_sc_hs__fa_1 D_cell 0.3650 ns, energy 34.239 fJ; the drawn imsac__fa_tg_1_v1 (every device as drawn) D_cell 0.5380 ns, energy 36.587 fJ.
 
-| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__fa_1 | energy / sky130_fd_sc_hs__fa_1 | aim | strips over today's (n + p, um) |
+| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__fa_1 | energy / sky130_fd_sc_hs__fa_1 | aim | strips over the strip's widths (n + p, um) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: |
 | carry0.42_sum0.42 (pick) | 0.42 / 0.63 | 0.42 / 0.63 | 0.4579 | 0.5141 | 0.6917 | 0.7979 | 38.158 | 30.421 | 14.424 | 14.531 | 19.616 | 1.408 | 1.114 | missed: D_cell over 1.2 x, energy over 1.0 x | 0.55 |
 | carry0.42_sum0.52 | 0.42 / 0.63 | 0.52 / 0.78 | 0.4564 | 0.5167 | 0.7058 | 0.8120 | 38.666 | 30.818 | 14.752 | 14.856 | 19.978 | 1.416 | 1.129 | missed: D_cell over 1.2 x, energy over 1.0 x | 0.55 |
@@ -68,7 +70,7 @@ Stages (the CDL's devices, by their source/drain nets): output XNC1, XPC1, XNS1,
 
 Reference, from the comparison table at tt_025C_1v80 and 0.0171 pF: sky130_fd_sc_hs__ha_1 D_cell 0.2607 ns, energy 30.457 fJ; the drawn imsac__ha_1_v1 (every device as drawn) D_cell 0.3808 ns, energy 28.237 fJ.
 
-| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__ha_1 | energy / sky130_fd_sc_hs__ha_1 | aim | strips over today's (n + p, um) |
+| point | carry n/p (um) | sum n/p (um) | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) | D_cell x energy (ns fJ) | D_cell / sky130_fd_sc_hs__ha_1 | energy / sky130_fd_sc_hs__ha_1 | aim | strips over the strip's widths (n + p, um) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: |
 | carry0.42_sum0.42 | 0.42 / 0.63 | 0.42 / 0.63 | 0.2643 | 0.3492 | 0.3882 | 0.5026 | 30.134 | 24.129 | 4.272 | 4.214 | 10.524 | 1.340 | 0.989 | missed: D_cell over 1.2 x | 0.55 |
 | carry0.42_sum0.52 | 0.42 / 0.63 | 0.52 / 0.78 | 0.2580 | 0.3420 | 0.3670 | 0.4782 | 30.812 | 24.707 | 4.563 | 4.503 | 10.537 | 1.312 | 1.012 | missed: D_cell over 1.2 x, energy over 1.0 x | 0.55 |
