@@ -386,7 +386,7 @@ resim_fault fa_tg_halved_delay fa_tg_halved_delay.patch \
 # halved at tt, the one entry that fails while A's arcs, the rest of B's
 # and the ss file pass.
 resim_fault fa_b_cout_halved fa_b_cout_halved.patch \
-    {ok cell_rise A->COUT positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table 0.122548, bench .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*PASS resim ss_100C_1v60 imsac__fa_mirror_1: }
+    {ok cell_rise A->COUT positive_unate at \(0.1225, 0.007071\).*FAIL resim tt_025C_1v80 imsac__fa_mirror_1 cell_rise B->COUT positive_unate at \(0.1225, 0.007071\): table 0.0956125, bench .*FAIL resim tt_025C_1v80 imsac__fa_mirror_1: 1 entries outside tolerance\n.*PASS resim ss_100C_1v60 imsac__fa_mirror_1: }
 
 # A fault the re-simulation gate could not see while fa_mirror_1's bench ran
 # related pin A only: the characterizer's Liberty writer halves

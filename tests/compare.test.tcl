@@ -174,13 +174,13 @@ proc study_compare_run {name overrides expected {edit ""}} {
     return $command
 }
 case report.study.compare {make study-compare}
-# Area over hd (27.1728 / 20.0192) and over hs (27.1728 / 28.7712); then the
+# Area over hd (25.5744 / 20.0192) and over hs (25.5744 / 28.7712); then the
 # energy at tt over hs, the variant's twice the hs cell's and the other way round.
-case study.compare.columns [study_compare_run columns {} {| 1.357 | 1.000 | 1.000 | 1.000 | 1.000 | 0.944 | 1.000 |}]
+case study.compare.columns [study_compare_run columns {} {| 1.277 | 1.000 | 1.000 | 1.000 | 1.000 | 0.889 | 1.000 |}]
 case study.compare.energy_over [study_compare_run energy_over \
-    "table:imsac__fa_mirror_1_v2:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 2.000 | 1.000 |}]
+    "table:imsac__fa_mirror_1_v2:tt_025C_1v80:energy=2e-14" {| 0.889 | 1.000 | 1.000 | 2.000 | 1.000 |}]
 case study.compare.energy_under [study_compare_run energy_under \
-    "table:sky130_fd_sc_hs__fa_1:tt_025C_1v80:energy=2e-14" {| 0.944 | 1.000 | 1.000 | 0.500 | 1.000 |}]
+    "table:sky130_fd_sc_hs__fa_1:tt_025C_1v80:energy=2e-14" {| 0.889 | 1.000 | 1.000 | 0.500 | 1.000 |}]
 # fa_tg_1's variants: the synthetic Liberty's cells renamed; area over hd
 # (31.968 / 20.0192) and hs (31.968 / 28.7712); v2's energy at tt twice the
 # kit cells'.

@@ -37,12 +37,14 @@ proc sizing_extracted {cell point summary} {
         && tclsh flow/study/sizing.tcl netlist $cell $point build/resim/extract/imsac__$cell.spice $out > $out.out;\
         status=\$?; cat $out.out; test \$status -eq 0 && tclsh tests/cases/sizing/expect.tcl $out.out '$summary'"
 }
+# The output devices are drawn at inv_1's widths, which every point
+# takes, so they are matched but not changed.
 case sizing.netlist.fa_mirror_1 [sizing_extracted fa_mirror_1 carry0.52_sum0.64 \
-    {sizing netlist imsac__fa_mirror_1 carry0.52_sum0.64: 28 devices matched to the CDL (output 4, carry 10, sum 14, held 0), 28 changed}]
+    {sizing netlist imsac__fa_mirror_1 carry0.52_sum0.64: 28 devices matched to the CDL (output 4, carry 10, sum 14, held 0), 24 changed}]
 case sizing.netlist.fa_tg_1 [sizing_extracted fa_tg_1 carry0.42_sum0.64 \
-    {sizing netlist imsac__fa_tg_1 carry0.42_sum0.64: 24 devices matched to the CDL (output 4, carry 4, sum 4, held 12), 8 changed}]
+    {sizing netlist imsac__fa_tg_1 carry0.42_sum0.64: 24 devices matched to the CDL (output 4, carry 4, sum 4, held 12), 4 changed}]
 case sizing.netlist.ha_1 [sizing_extracted ha_1 carry0.52_sum0.52 \
-    {sizing netlist imsac__ha_1 carry0.52_sum0.52: 14 devices matched to the CDL (output 4, carry 4, sum 6, held 0), 14 changed}]
+    {sizing netlist imsac__ha_1 carry0.52_sum0.52: 14 devices matched to the CDL (output 4, carry 4, sum 6, held 0), 10 changed}]
 # The extraction of fa_mirror_1 without the sum stage's XNS2 (ns1 B ns2).
 case sizing.netlist.refuses_missing_extracted -expect fail \
     -match {FAIL sizing fa_mirror_1 carry0.52_sum0.64: sum stage: XNS2 \(nfet_01v8 gate B, channel ns1 ns2\) has no device in the extraction} \

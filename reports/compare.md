@@ -1,11 +1,12 @@
 # Comparison with the kit's cells
 
-Run: `.ci/run` on a fresh clone of commit d2aa960 with an empty HOME, on
-this machine (8 cores): the tree's cases `report.compare` (`make
-compare`, which wrote the tables below from `build/compare/table.md`) and
-`gate.compare.check` (`make compare-check`), on the runs that `make
-signoff-inputs` made first. `make compare` printed "PASS compare: 15 cells tabulated, each against the sky130hs cell";
-`make compare-check` printed "PASS compare-check: 270 figures and ratios of the table within their limits".
+Run: `make compare` (which wrote the tables below from
+`build/compare/table.md`) in the tree at commit e36b93f (issue 14: the
+cells redrawn with output stages at imsac__inv_1's widths and the sizing's
+picks), on the runs that `make signoff-inputs` made first; it printed
+"PASS compare: 15 cells tabulated, each against the sky130hs cell". The
+fresh-clone run that closed issue 14 ran the same cases (`report.compare`,
+`gate.compare.check`) on the same sources.
 
 Every cell, the kit's hd cells from the kit's GDS and the hs cells from the
 sky130hs platform's GDS, read where they lie, was extracted by the
@@ -38,8 +39,8 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| imsac__ha_1_v1 | nfet_01v8, pfet_01v8 | 17.5824 (1.100) | 0.2567 (1.351) | 0.3808 (1.461) | 0.3771 (1.448) | 0.5472 (1.553) | 28.237 (0.927) | 22.595 (0.926) | 4.272 (0.894) | 4.214 (0.895) |
-| imsac__ha_1_v2 | nfet_01v8, pfet_01v8 | 17.5824 (1.100) | 0.2592 (1.364) | 0.3834 (1.471) | 0.3811 (1.463) | 0.5515 (1.565) | 28.369 (0.931) | 22.702 (0.930) | 4.268 (0.894) | 4.210 (0.894) |
+| imsac__ha_1_v1 | nfet_01v8, pfet_01v8 | 15.9840 (1.000) | 0.2189 (1.152) | 0.3026 (1.161) | 0.3017 (1.158) | 0.4119 (1.169) | 31.885 (1.047) | 25.619 (1.050) | 5.504 (1.152) | 5.433 (1.154) |
+| imsac__ha_1_v2 | nfet_01v8, pfet_01v8 | 15.9840 (1.000) | 0.2228 (1.172) | 0.3064 (1.175) | 0.3070 (1.179) | 0.4172 (1.184) | 32.144 (1.055) | 25.826 (1.058) | 5.521 (1.156) | 5.449 (1.157) |
 | sky130_fd_sc_hd__ha_1 | nfet_01v8, pfet_01v8_hvt | 12.5120 (0.783) | 0.3222 (1.695) | 0.4252 (1.631) | 0.5210 (2.000) | 0.6523 (1.851) | 27.372 (0.899) | 21.795 (0.893) | 3.389 (0.710) | 3.300 (0.701) |
 | sky130_fd_sc_hs__ha_1 | nfet_01v8_lvt, pfet_01v8 | 15.9840 (1.000) | 0.1900 (1.000) | 0.2607 (1.000) | 0.2605 (1.000) | 0.3524 (1.000) | 30.457 (1.000) | 24.410 (1.000) | 4.777 (1.000) | 4.708 (1.000) |
 
@@ -47,8 +48,8 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| imsac__fa_mirror_1_v1 | nfet_01v8, pfet_01v8 | 27.1728 (0.944) | 0.4153 (1.409) | 0.5377 (1.473) | 0.6238 (1.502) | 0.7918 (1.561) | 30.076 (0.878) | 24.089 (0.875) | 8.402 (0.821) | 8.312 (0.822) |
-| imsac__fa_mirror_1_v2 | nfet_01v8, pfet_01v8 | 27.1728 (0.944) | 0.4176 (1.417) | 0.5401 (1.480) | 0.6278 (1.511) | 0.7959 (1.569) | 30.073 (0.878) | 24.084 (0.875) | 8.312 (0.812) | 8.238 (0.815) |
+| imsac__fa_mirror_1_v1 | nfet_01v8, pfet_01v8 | 25.5744 (0.889) | 0.3643 (1.236) | 0.4486 (1.229) | 0.5375 (1.294) | 0.6515 (1.285) | 32.447 (0.948) | 26.057 (0.946) | 9.535 (0.931) | 9.450 (0.935) |
+| imsac__fa_mirror_1_v2 | nfet_01v8, pfet_01v8 | 25.5744 (0.889) | 0.3647 (1.237) | 0.4491 (1.230) | 0.5382 (1.296) | 0.6524 (1.286) | 32.426 (0.947) | 26.039 (0.946) | 9.488 (0.927) | 9.402 (0.930) |
 | sky130_fd_sc_hd__fa_1 | nfet_01v8, pfet_01v8_hvt | 20.0192 (0.696) | 0.6147 (2.086) | 0.7140 (1.956) | 1.0574 (2.545) | 1.1958 (2.358) | 29.911 (0.874) | 23.777 (0.864) | 7.595 (0.742) | 7.421 (0.734) |
 | sky130_fd_sc_hs__fa_1 | nfet_01v8_lvt, pfet_01v8 | 28.7712 (1.000) | 0.2947 (1.000) | 0.3650 (1.000) | 0.4154 (1.000) | 0.5071 (1.000) | 34.239 (1.000) | 27.530 (1.000) | 10.238 (1.000) | 10.108 (1.000) |
 
@@ -56,7 +57,7 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| imsac__fa_tg_1_v1 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4560 (1.547) | 0.5380 (1.474) | 0.7046 (1.696) | 0.8567 (1.689) | 36.587 (1.069) | 29.159 (1.059) | 14.424 (1.409) | 14.531 (1.438) |
-| imsac__fa_tg_1_v2 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4610 (1.564) | 0.5405 (1.481) | 0.7038 (1.694) | 0.8556 (1.687) | 36.813 (1.075) | 29.332 (1.065) | 14.598 (1.426) | 14.706 (1.455) |
+| imsac__fa_tg_1_v1 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4545 (1.542) | 0.5103 (1.398) | 0.6862 (1.652) | 0.7922 (1.562) | 37.829 (1.105) | 30.145 (1.095) | 14.238 (1.391) | 14.341 (1.419) |
+| imsac__fa_tg_1_v2 | nfet_01v8, pfet_01v8 | 31.9680 (1.111) | 0.4594 (1.559) | 0.5153 (1.412) | 0.6882 (1.657) | 0.7915 (1.561) | 38.042 (1.111) | 30.309 (1.101) | 14.413 (1.408) | 14.515 (1.436) |
 | sky130_fd_sc_hd__fa_1 | nfet_01v8, pfet_01v8_hvt | 20.0192 (0.696) | 0.6147 (2.086) | 0.7140 (1.956) | 1.0574 (2.545) | 1.1958 (2.358) | 29.911 (0.874) | 23.777 (0.864) | 7.595 (0.742) | 7.421 (0.734) |
 | sky130_fd_sc_hs__fa_1 | nfet_01v8_lvt, pfet_01v8 | 28.7712 (1.000) | 0.2947 (1.000) | 0.3650 (1.000) | 0.4154 (1.000) | 0.5071 (1.000) | 34.239 (1.000) | 27.530 (1.000) | 10.238 (1.000) | 10.108 (1.000) |
