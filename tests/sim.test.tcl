@@ -43,11 +43,14 @@ foreach {patch vector cells} {
     case fault.sim.$patch -copy -patch lvs/$patch.patch -expect fail -match [join $match .*] {make sim}
 }
 # A port in two pieces joined only by its label (fa_tg_1_v1's CIN jog
-# cut, tests/lvs.test.tcl): the extraction keeps the pieces apart as two
-# ports, and the simulation refuses the netlist rather than run a
-# connected cell (the library cell fa_tg_1 comes first).
+# cut, tests/lvs.test.tcl): the extraction keeps the pieces apart, so the
+# transmission gates' CIN node floats, and the simulation finds SUM low
+# where one of A and B is high and CIN low (the library cell fa_tg_1
+# comes first). Before issue 14's redraw the extraction named the second
+# piece as a port of its own (CIN_uq0) and the simulation refused the
+# netlist; since, its ports are the cell's, and the vectors catch it.
 case fault.sim.tg_v1_cin_jog_cut -copy -patch lvs/tg_v1_cin_jog_cut.patch -expect fail \
-    -match {FAIL sim: \S+/imsac__fa_tg_1\.pex\.spice: ports \{A B CIN VGND VNB VPB VPWR COUT SUM CIN_uq0\}, the cell has \{A B CIN VGND VNB VPB VPWR COUT SUM\}} \
+    -match {FAIL sim imsac__fa_tg_1 tt_025C_1v80: vector 010 SUM = \S+ V, expected high.*FAIL sim imsac__fa_tg_1_v1 tt_025C_1v80: vector 010 SUM = \S+ V, expected high} \
     {make sim}
 # A model that is not the netlist's logic (inv_1 written as a buffer).
 case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \

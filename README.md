@@ -322,10 +322,23 @@ transmission gates need: the nfet's gate (net n) and the pfet's gate (net
 p) are cut apart in the gap, each with its own poly contact, the nfet's
 low and the pfet's high, each stub reaching the nearest line of its net.
 
-Gencell devices share a contact at 0.44 um pitch. Output nodes get li1 lines
-from the nfet to the pfet contact: inside a strip in a column widened by
-0.24 um, at a strip end just outside the contact (a column marked `+` is
-widened without a line, to set the distance of the end lines beside it).
+Since issue 14 gencell draws each source/drain contact licon.11's 0.05 um
+from a standard-cell gate (its `gate_to_diffcont` given from the
+template), so devices share a contact at 0.42 um pitch, and the strip
+trims each strip end to licon.5a (0.04 um) past its end contact. A gate
+entry marked `!` is a wide column, at the template's `wide_nfet_width` and
+`wide_pfet_width` (imsac__inv_1's 0.64/0.96 um): the output stage of a _1
+cell, and the inner stages that reports/sizing.md picks. Its devices reach
+from the strip's inner edges towards the rails (as far as poly.8 past the
+diffusion keeps half of poly.2 from the cell edge), so the gap between the
+strips keeps its height; its contacts stay on the strip's contact band (so
+that their li1 keeps li.3 from the gap's stubs and the rails); next to a
+narrow gate its column is widened by 0.065 um (`VGND+0.065`: poly.4 from
+that gate's poly, poly.7 past its own). Output nodes get li1 lines from the
+nfet to the pfet contact: inside a strip in a column widened by 0.26 um,
+at a strip end just outside the contact, where the output pin covers the
+contact's and the line's li1 over the nfet contact band (a column marked
+`+` is widened without a line; `+` and `*` may give their widening).
 A node whose nfet and pfet contacts stand in different columns is joined
 over its strip in met1 on each side. Internal nodes carry
 labels with the schematic's names, so that extracted nets match across
@@ -520,6 +533,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
 | `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. Each arc names the index points it runs (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5`); a point the bench does not give, a point that no arc runs, or an arc line that does not read is refused. Every bench runs every timing group of its cell's Liberty, each input pin's rise and fall capacitance, and the internal power of each related pin and output. Related pin A's groups, and fa_tg_1's CIN's (A and CIN drive transmission-gate diffusion there), run at five index points (the middle and the four corners); the other related pins' groups (B in ha_1, fa_mirror_1 and fa_tg_1; CIN in fa_mirror_1) run at the middle point |
+| `make drive-check`, `make drive-sim-check` | each output's drive resistance in both committed Liberty files (the slope of every arc's cell_rise and cell_fall over the two largest loads, 0.04135 and 0.1 pF, at the middle input transition, 0.1225 ns) within 15 % of imsac__inv_1's of the same edge and corner times N^-1 for drive suffix _N (template `drive_*`); the largest and least ratio of each output printed, each output that misses named. `drive-sim-check`: each arc's resistance from an ngspice bench written from the cell's logic (`flow/drive/bench.tcl`, no code shared with the characterizer) on the re-simulation's own extraction, one run per cell and corner, each arc in one state of the other inputs, within 10 % of the Liberty's (below half of the least rise/fall difference of any cell, so that a factor of 2 and a rise taken for a fall are caught) |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
 | `make regen-lef`, `make lef-pins` | the committed LEF equals the regenerated one byte for byte; each LEF pin rect lies on the layout shape of its own net |
@@ -546,18 +560,21 @@ are the LEF SIZE, unchanged since 5c563e3.
 
 | figure | value | command |
 | --- | --- | --- |
-| area, imsac__fa_mirror_1 (17 sites; the area-optimal count is 15) | 27.1728 um2 | 17 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
+| area, imsac__fa_mirror_1 (16 sites since issue 14; the area-optimal count is 15) | 25.5744 um2 | 16 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__fa_tg_1 (20 sites; the area-optimal count is 15) | 31.9680 um2 | 20 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
-| area, imsac__ha_1 (11 sites; the area-optimal count is 10) | 17.5824 um2 | 11 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
+| area, imsac__ha_1 (10 sites since issue 14, the area-optimal count) | 15.9840 um2 | 10 x 0.48 um x 3.33 um, the LEF SIZE; `make bound` |
 | area, imsac__inv_1 (3 sites) | 4.7952 um2 | 3 x 0.48 um x 3.33 um, the LEF SIZE |
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
-| worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.65575 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 2.25343 ns at (1.5 ns, 0.1 pF) | `make worst-arc` |
-| study table (D_cell of each variant at 0.1225 ns, its top three sensitive pairs and W score, the pick) | `reports/study.md` (the fresh-clone run at 700d63c) | `make study`, `make study-check` |
-| sensitivity flow (W tables, Spearman and top-10 capture, W scores, the independent check, the Miller case) | `reports/sensitivity.md` (the fresh-clone run at 700d63c): Spearman 0.996 (fa_mirror_1), 0.979 (fa_tg_1), 0.980 (ha_1); top-10 capture 70 %, 90 %, 90 %; W picks v1 of each adder | `make sensitivity`, `make sensitivity-check` |
+| worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.38206 ns at (1.5 ns, 0.1 pF) (issue 14) | `make worst-arc` |
+| worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 1.84313 ns at (1.5 ns, 0.1 pF) (issue 14) | `make worst-arc` |
+| drive resistance of each output over imsac__inv_1's (slope of cell_rise and cell_fall over 0.04135 and 0.1 pF at 0.1225 ns, every arc, both corners) | fa_mirror_1 1.000 to 1.058, fa_tg_1 1.000 to 1.030, ha_1 1.000 to 1.009 (issue 14; before it 1.49 to 1.73); the independent bench within 10 % of each | `make drive-check`, `make drive-sim-check` |
+| D_cell at tt_025C_1v80 and 17.1 fF over the sky130hs cell's (energy over its) | fa_mirror_1_v1 1.229 (0.948), fa_tg_1_v1 1.398 (1.105), ha_1_v1 1.161 (1.047) (issue 14; before it 1.473, 1.474, 1.461) | `make compare` (`reports/compare.md`) |
+| sizing of the inner stages (least D_cell x energy at tt and 17.1 fF; not in CI) | fa_mirror_1 carry 0.64/0.96, sum 0.42/0.63; fa_tg_1 all 0.42/0.63; ha_1 all 0.64/0.96 (`reports/sizing.md`, the extractions before the redraw with widths substituted) | `make sizing` |
+| study table (D_cell of each variant at 0.1225 ns, its top three sensitive pairs and W score, the pick) | `reports/study.md` (the tree at e36b93f, issue 14): W picks v1 of each adder | `make study`, `make study-check` |
+| sensitivity flow (W tables, Spearman and top-10 capture, W scores, the independent check, the Miller case) | `reports/sensitivity.md`: after issue 14's redraw (the tree at e36b93f) Spearman 0.998 (fa_mirror_1), 0.980 (fa_tg_1), 0.978 (ha_1), top-10 capture 100 %, 90 %, 100 %; at 700d63c 0.996, 0.979, 0.980 and 70 %, 90 %, 90 %; W picks v1 of each adder | `make sensitivity`, `make sensitivity-check` |
 | sensitivity flow time per adder (one thread a session, the variants' sessions side by side) | fa_mirror_1 93.3 s (sessions of 91.7 and 93.3 s, 40 and 42 runs), fa_tg_1 54.2 s (54.2 and 53.7 s, 37 runs each), ha_1 21.2 s (20.4 and 21.2 s, 35 runs each); the coupling-sensitivity paper gives 65.9 s on 8 threads for its DFFHQNx1 (context) | the `sensitivity` rows of the cost table the run printed |
-| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (the fresh-clone run at d2aa960) | `make compare`, `make compare-check`, `make study-compare` |
+| comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (the tree at e36b93f, issue 14) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
-| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1766 imsac__tap; 546.65 um2 of logic cells; 0 routing violations | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.3117 / 2.2642 ns; ss 0.3817 / 2.4008 ns | `make block-timing` |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1771 imsac__tap; 538.66 um2 of logic cells; 0 routing violations (issue 14) | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 1.4364 / 2.2415 ns; ss 0.7050 / 2.3467 ns (issue 14) | `make block-timing` |
 | tests | at 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

@@ -14,6 +14,48 @@ each output; each coupling capacitance cut by 10 %; S in ps; W = 1 below
 variant (the nets of largest positive S(n)); pairs among them that have a
 capacitor between them. Nothing is drawn at random.
 
+## After issue 14's redraw (the tree at commit e36b93f)
+
+The cells were redrawn in issue 14 (contacts at licon.11, output stages at
+imsac__inv_1's widths, the sizing's picks; reports/bounds.md). `make
+sensitivity` reran every session on the new extractions; the rank study
+it wrote (`build/sensitivity/imsac__<base>.md`), copied here. W picks v1
+of each adder again (reports/study.md). The sections after this one are
+the run at 700d63c, on the layouts before the redraw.
+
+### imsac__fa_mirror_1
+
+| variant | D_base ns | screened nets | pairs run | positive | runs | session s | top three pairs (S ps, W) | W score |
+| --- | ---: | --- | ---: | ---: | ---: | ---: | --- | ---: |
+| imsac__fa_mirror_1_v1 | 0.4486 | cbar, B, sbar, A, VGND, VPWR, SUM | 20 | 14 | 42 | 125.8 | B-cbar (2.154, 4); A-cbar (0.669, 3); cbar-sbar (0.628, 3) | 6.9812 |
+| imsac__fa_mirror_1_v2 | 0.4491 | cbar, B, sbar, A, VGND, VPWR, SUM | 20 | 14 | 42 | 128.2 | B-cbar (2.311, 4); A-cbar (0.673, 3); cbar-sbar (0.636, 3) | 7.2111 |
+
+Top-10 capture, reference imsac__fa_mirror_1_v1, target imsac__fa_mirror_1_v2: 100.00 %
+Top-10 capture, reference imsac__fa_mirror_1_v2, target imsac__fa_mirror_1_v1: 100.00 %
+Spearman's rank correlation of S, imsac__fa_mirror_1_v1 and imsac__fa_mirror_1_v2, over the 20 pairs both ran: 0.998
+
+### imsac__fa_tg_1
+
+| variant | D_base ns | screened nets | pairs run | positive | runs | session s | top three pairs (S ps, W) | W score |
+| --- | ---: | --- | ---: | ---: | ---: | ---: | --- | ---: |
+| imsac__fa_tg_1_v1 | 0.5103 | p, pbar, sumb, abar, coutb, VGND, cbar | 20 | 20 | 37 | 45.6 | p-pbar (5.377, 4); p-sumb (0.947, 3); pbar-sumb (0.698, 3) | 14.3579 |
+| imsac__fa_tg_1_v2 | 0.5153 | p, pbar, sumb, abar, coutb, VGND, cbar | 20 | 20 | 37 | 46.7 | p-pbar (5.732, 4); p-sumb (0.957, 3); pbar-sumb (0.714, 3) | 14.8564 |
+
+Top-10 capture, reference imsac__fa_tg_1_v1, target imsac__fa_tg_1_v2: 90.00 %
+Top-10 capture, reference imsac__fa_tg_1_v2, target imsac__fa_tg_1_v1: 90.00 %
+Spearman's rank correlation of S, imsac__fa_tg_1_v1 and imsac__fa_tg_1_v2, over the 20 pairs both ran: 0.980
+
+### imsac__ha_1
+
+| variant | D_base ns | screened nets | pairs run | positive | runs | session s | top three pairs (S ps, W) | W score |
+| --- | ---: | --- | ---: | ---: | ---: | ---: | --- | ---: |
+| imsac__ha_1_v1 | 0.3026 | nab, xn, VPWR, B, A, VGND, SUM | 19 | 13 | 33 | 24.9 | nab-xn (1.001, 4); B-nab (0.570, 3); VPWR-xn (0.371, 3) | 7.5691 |
+| imsac__ha_1_v2 | 0.3064 | nab, xn, VPWR, B, A, VGND, SUM | 19 | 13 | 33 | 24.8 | nab-xn (1.469, 4); B-nab (0.618, 3); VPWR-nab (0.335, 3) | 7.9156 |
+
+Top-10 capture, reference imsac__ha_1_v1, target imsac__ha_1_v2: 100.00 %
+Top-10 capture, reference imsac__ha_1_v2, target imsac__ha_1_v1: 100.00 %
+Spearman's rank correlation of S, imsac__ha_1_v1 and imsac__ha_1_v2, over the 19 pairs both ran: 0.978
+
 ## W tables, in short (the first six pairs of each; S ps, W)
 
 | variant | D_base ns | 1 | 2 | 3 | 4 | 5 | 6 | positive pairs / run |
