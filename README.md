@@ -550,13 +550,11 @@ and then on damaged copies, each of which must be caught by its gate.
 ## Figures
 
 Measured on a fresh clone by `.ci/run` (empty HOME), by the cases that run
-the commands named, or the commands in that clone after it: at commit
-d2aa960 unless a row names 700d63c (issue 8; the same cases gave the same
-areas, worst arcs and study D_cell there). After 700d63c, eea6ef7 gave the
-study table and the sensitivity flow one D_cell procedure (no figure
-changes; its fresh-clone run passed the same 896 cases), and the other
-commits change documents and reports only. The areas
-are the LEF SIZE, unchanged since 5c563e3.
+the commands named, or the commands in that clone or the tree after it.
+Rows marked issue 14 are from the tree at e36b93f, whose sources the
+fresh-clone run at 7b34b83 built and passed (958 cases; the commits between
+change tests and documents only); a row that names d2aa960 or 700d63c is
+from that run, before the redraw. The areas are the LEF SIZE.
 
 | figure | value | command |
 | --- | --- | --- |
@@ -577,4 +575,4 @@ are the LEF SIZE, unchanged since 5c563e3.
 | characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1771 imsac__tap; 538.66 um2 of logic cells; 0 routing violations (issue 14) | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.4364 / 2.2415 ns; ss 0.7050 / 2.3467 ns (issue 14) | `make block-timing` |
-| tests | at 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |
+| tests | at 7b34b83 (issue 14): 958 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 38 s wall, 5100 s CPU on 8 cores. At 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

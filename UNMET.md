@@ -59,7 +59,7 @@ run. No release is cut while it holds a row.
 - The runs after the first hold only the arcs within 10 % of D_base (the other arcs are left out by a stated margin, and a run in which an arc moves by half of it fails); D_cell of a perturbed run is the worst of those arcs, not re-measured over every arc.
 
 ## CI time (the specification, Continuous integration)
-- `.ci/run` on a fresh clone took 15 min 47 s on 8 cores at 700d63c and 19 min 4 s at eea6ef7 (the same cases; why the second took longer was not measured), with the sensitivity flow (16 min 18 s at d2aa960 before it; 22 min 3 s on 4 cores at d2aa960), within the hour the specification allows and the 20 minutes kept for growth. The time for the whole library is a projection, not a measurement: about 26 min for the twelve cells with their variants (`reports/ci-cost.md`), with the sensitivity flow's measured cost; the seven cells not drawn cannot be timed yet.
+- `.ci/run` on a fresh clone took 17 min 38 s on 8 cores at 7b34b83 (issue 14: 958 cases, 5100 CPU s), 15 min 47 s at 700d63c and 19 min 4 s at eea6ef7 (the same cases; why the second took longer was not measured), with the sensitivity flow (16 min 18 s at d2aa960 before it; 22 min 3 s on 4 cores at d2aa960), within the hour the specification allows and the 20 minutes kept for growth. The time for the whole library is a projection, not a measurement: about 26 min for the twelve cells with their variants (`reports/ci-cost.md`), with the sensitivity flow's measured cost; the seven cells not drawn cannot be timed yet.
 
 ## Next release (the specification, Next release)
 - 4:2 compressor from the winning adder: not built.
