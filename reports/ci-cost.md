@@ -20,6 +20,7 @@ shell's clock around `.ci/run` (apt included).
 | with the sensitivity flow (issue 8), 8 cores | 700d63c | 896 passed, 0 failed, 1 listed miss | 15 min 47 s (947 s) | 4451 | 838 | 107 |
 | with the sensitivity flow, 8 cores | eea6ef7 | 896 passed, 0 failed, 1 listed miss | 19 min 4 s (1144 s) | 5635 | 999 | 141 |
 | issue 14 (the adders redrawn, the drive check), 8 cores | 7b34b83 | 958 passed, 0 failed, 1 listed miss | 17 min 38 s (1058 s) | 5100 | 922 | 133 |
+| issue 14, last run (documents only after 7b34b83), 8 cores | f8d529e | 958 passed, 0 failed, 1 listed miss | 19 min 20 s (1160 s) | 5733 | 1032 | 125 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
