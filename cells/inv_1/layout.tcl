@@ -8,8 +8,10 @@ proc layout_inv_1 {folder} {
     imsac::rails
 
     # Gate column at x = 0.72; the nfet sits low, the pfet high in the nwell.
-    imsac::device XN sky130_fd_pr__nfet_01v8 0.72 0.72 0.64
-    imsac::device XP sky130_fd_pr__pfet_01v8 0.72 2.43 0.96
+    # Its widths are the template's wide columns, which every _1 output
+    # stage takes.
+    imsac::device XN sky130_fd_pr__nfet_01v8 0.72 0.72 [template::get wide_nfet_width]
+    imsac::device XP sky130_fd_pr__pfet_01v8 0.72 2.43 [template::get wide_pfet_width]
     imsac::paint_rect poly 0.645 1.0 0.795 2.0
 
     # Sources to the rails.

@@ -211,4 +211,8 @@ proc drive::main {argv} {
     exit [expr {$failures > 0}]
 }
 
-drive::main $argv
+# Run as a script; sourced (flow/check/drive_sim.tcl, flow/drive/bench.tcl)
+# it gives its points and resistance only.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    drive::main $argv
+}

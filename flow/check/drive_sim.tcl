@@ -26,7 +26,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tech template.tcl]
-source [file join $root flow liberty.tcl]
+source [file join $root flow check drive.tcl]
 source [file join $root char corner_name.tcl]
 source [file join $root flow check ngspice_log.tcl]
 package require fileutil
@@ -86,9 +86,7 @@ proc drive_sim::judge {corner path cell log} {
     set transition [expr {[dict get $values drive_transition] * 1e9}]
     set c1 [expr {[dict get $values drive_load1] * 1e12}]
     set c2 [expr {[dict get $values drive_load2] * 1e12}]
-    set transitions [lsort -real [template::get char_input_transitions]]
-    set loads [lsort -real [template::get char_output_loads]]
-    set want [list [lindex $transitions [expr {[llength $transitions] / 2}]] [lindex $loads end-1] [lindex $loads end]]
+    set want [drive::points]
     foreach got [list $transition $c1 $c2] expected $want {
         if {![same $got $expected]} {
             error [format "%s: the bench ran at (%.6g ns; %.6g, %.6g pF), the drive check's points are (%s ns; %s pF)" \
@@ -133,12 +131,10 @@ proc drive_sim::judge {corner path cell log} {
                 fail "$corner $cell $arc: no simulated delays in $log"
                 continue
             }
-            set d {}
-            foreach load [list $c1 $c2] {
-                lappend d [liberty::entry $library $group \
-                    [list input_net_transition $transition total_output_net_capacitance $load]]
+            if {[catch {drive::resistance $library $group} r]} {
+                fail "$corner $cell $arc: $r"
+                continue
             }
-            set r [expr {([lindex $d 1] - [lindex $d 0]) / ($c2 - $c1)}]
             set sim [dict get $simulated $key]
             dict unset simulated $key
             incr arcs

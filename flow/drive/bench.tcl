@@ -27,18 +27,12 @@
 # usage: tclsh flow/drive/bench.tcl CELL NETLIST OUT
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root tech template.tcl]
+source [file join $root flow check drive.tcl]
+source [file join $root flow verilog function.tcl]
 
 proc refuse {message} {
     puts "FAIL drive-sim bench $message"
     exit 1
-}
-
-# Value (0 or 1) of a logic expression (! & | ^ and parentheses over pin
-# names) with each pin set from the dict VALUES.
-proc logic {expression values} {
-    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {[dict get $values &]}]
-    return [expr "([subst $text]) & 1"]
 }
 
 if {[llength $argv] != 3} {
@@ -65,12 +59,9 @@ if {[lsort $ports] ne [lsort $known]} {
     refuse "$name: the netlist's ports {$ports} are not the cell's {[lsort $known]}"
 }
 
-# The points: the middle input transition, the two largest loads.
-set transitions [lsort -real [template::get char_input_transitions]]
-set loads [lsort -real [template::get char_output_loads]]
-set tr [lindex $transitions [expr {[llength $transitions] / 2}]]
-set cl1 [lindex $loads end-1]
-set cl2 [lindex $loads end]
+# The drive check's points: the middle input transition, the two largest
+# loads.
+lassign [drive::points] tr cl1 cl2
 
 set body "* Drive bench of imsac__$name, written by flow/drive/bench.tcl from\n"
 append body "* [file join cells $name cell.tcl] and the subcircuit line of [file tail $netlist].\n"
@@ -79,33 +70,27 @@ append body "VDD vdd 0 {supply}\n"
 set measures ""
 set k 0
 foreach pin $inputs {
-    set others [lsearch -all -inline -exact -not $inputs $pin]
+    # Each output's sense in the pin at every state of the other inputs
+    # (flow/verilog/function.tcl), the states in counting order.
+    set senses [dict create]
+    dict for {output expression} $outputs {
+        dict set senses $output [function::senses $expression $inputs $pin]
+    }
     set covered {}
-    for {set s 0} {$s < (1 << [llength $others])} {incr s} {
-        set state [dict create]
-        set words {}
-        set i 0
-        foreach other $others {
-            set bit [expr {($s >> ([llength $others] - 1 - $i)) & 1}]
-            dict set state $other $bit
-            lappend words [string tolower $other]$bit
-            incr i
-        }
-        # The arcs this state runs that no earlier state ran.
-        set new {}
-        dict for {output expression} $outputs {
-            set low [logic $expression [dict merge $state [dict create $pin 0]]]
-            set high [logic $expression [dict merge $state [dict create $pin 1]]]
-            if {$low != $high && "$output $high" ni $covered} {
-                lappend new "$output $high"
+    foreach {state _} [dict get $senses [lindex [dict keys $outputs] 0]] {
+        # The arcs this state runs that no earlier state ran: output -> sense.
+        set new [dict create]
+        dict for {output pairs} $senses {
+            set sense [dict get $pairs $state]
+            if {$sense ne "none" && "$output $sense" ni $covered} {
+                dict set new $output $sense
+                lappend covered "$output $sense"
             }
         }
-        if {$new eq ""} continue
-        lappend covered {*}$new
+        if {[dict size $new] == 0} continue
+        set words [lmap {other bit} $state {string cat [string tolower $other] $bit}]
         set state_name [expr {[llength $words] ? [join $words _] : "none"}]
         foreach {edge from} {rise 0 fall 1} {
-            set before [dict merge $state [dict create $pin $from]]
-            set after [dict merge $state [dict create $pin [expr {1 - $from}]]]
             set wave [expr {$from ? "pwl(0 {supply} 1n {supply} {1n+tr/0.6} 0)" : "pwl(0 0 1n 0 {1n+tr/0.6} {supply})"}]
             foreach load {1 2} {
                 incr k
@@ -129,13 +114,10 @@ foreach pin $inputs {
                 dict for {output expression} $outputs {
                     set node [string tolower $output]$k
                     append body "C${output}$k $node 0 {cl$load}\n"
-                    set low [logic $expression $before]
-                    set high [logic $expression $after]
-                    set sense [expr {$high == 1 - $from ? 1 : 0}]
-                    if {$low == $high || "$output $sense" ni $new} continue
-                    set sense [expr {$sense ? "pos" : "neg"}]
-                    set out_edge [expr {$high ? "rise" : "fall"}]
-                    set measure [string tolower "d_${output}_${pin}_${sense}_${out_edge}_${state_name}_l$load"]
+                    if {![dict exists $new $output]} continue
+                    set sense [dict get $new $output]
+                    set out_edge [expr {($sense eq "positive") == ($edge eq "rise") ? "rise" : "fall"}]
+                    set measure [string tolower "d_${output}_${pin}_[string range $sense 0 2]_${out_edge}_${state_name}_l$load"]
                     append measures ".meas tran $measure trig v(in$k) val=half $edge=1 targ v($node) val=half $out_edge=1\n"
                 }
             }

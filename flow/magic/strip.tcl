@@ -548,26 +548,21 @@ proc strip::trim {items} {
                 }
             }
             foreach side {-1 1} {
-                set x [expr {[dict get $item x] + $side * $contact_offset}]
+                set x [expr {$gx + $side * $contact_offset}]
                 set x1 [expr {$x - 0.085}]
                 set x2 [expr {$x + 0.085}]
-                # Each cut: diffusion, contact, the contact's y range to cut
-                # and the li1's.
-                set cuts [list \
-                    ndiffusion ndcontact [lindex $nfet_contact 1] $n_high [lindex $nfet_li 1] [expr {$n_high + 0.08}] \
-                    pdiffusion pdcontact $p_low [lindex $pfet_contact 0] [expr {$p_low - 0.08}] [lindex $pfet_li 0]]
-                lappend cuts ndiffusion ndcontact $n_low [lindex $nfet_contact 0] $rail_li [lindex $nfet_li 0] \
-                    pdiffusion pdcontact [lindex $pfet_contact 1] $p_high [lindex $pfet_li 1] [expr {$height - $rail_li}]
-                foreach {diff contact low high li_low li_high} $cuts {
-                    box [imsac::um $x1] [imsac::um $low] [imsac::um $x2] [imsac::um $high]
+                # Erasing a contact takes its li1 with it: the column's
+                # contact and li1 go whole (but the rail's li1), and the
+                # band's are painted again.
+                foreach diff {ndiffusion pdiffusion} contact {ndcontact pdcontact} \
+                        span [list [list $n_low $n_high] [list $p_low $p_high]] \
+                        li_span [list [list $rail_li [expr {$n_high + 0.08}]] [list [expr {$p_low - 0.08}] [expr {$height - $rail_li}]]] \
+                        band [list $nfet_contact $pfet_contact] li [list $nfet_li $pfet_li] {
+                    box [imsac::um $x1] [imsac::um [lindex $span 0]] [imsac::um $x2] [imsac::um [lindex $span 1]]
                     erase $contact
                     paint $diff
-                    box [imsac::um $x1] [imsac::um $li_low] [imsac::um $x2] [imsac::um $li_high]
+                    box [imsac::um $x1] [imsac::um [lindex $li_span 0]] [imsac::um $x2] [imsac::um [lindex $li_span 1]]
                     erase li
-                }
-                # Erasing a contact takes its li1 with it: the band's contact
-                # and li1 again.
-                foreach contact {ndcontact pdcontact} band [list $nfet_contact $pfet_contact] li [list $nfet_li $pfet_li] {
                     imsac::paint_rect $contact $x1 [lindex $band 0] $x2 [lindex $band 1]
                     imsac::paint_rect li $x1 [lindex $li 0] $x2 [lindex $li 1]
                 }

@@ -20,7 +20,7 @@ DRIVE_LOGS := $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(DRIVE_SIM)/$
 # (char/resim_deck.tcl), ngspice in the run's folder.
 define DRIVE_RUN
 $(DRIVE_SIM)/$(1)/$(2)/bench.log: $(BUILD)/resim/extract/imsac__$(2).spice cells/$(2)/cell.tcl \
-        flow/drive/bench.tcl tech/template.tcl char/resim_deck.tcl char/corner_name.tcl
+        flow/drive/bench.tcl flow/check/drive.tcl flow/verilog/function.tcl tech/template.tcl char/resim_deck.tcl char/corner_name.tcl
 	rm -rf $(DRIVE_SIM)/$(1)/$(2)
 	tclsh flow/drive/bench.tcl $(2) $$< $(DRIVE_SIM)/$(1)/$(2)/body.sp
 	tclsh char/resim_deck.tcl $(1) $$< $(DRIVE_SIM)/$(1)/$(2)/body.sp $(DRIVE_SIM)/$(1)/$(2)/bench.sp
@@ -31,6 +31,6 @@ $(DRIVE_SIM)/$(1)/$(2)/bench.log: $(BUILD)/resim/extract/imsac__$(2).spice cells
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(eval $(call DRIVE_RUN,$(k),$(c)))))
 
-drive-sim-check: $(DRIVE_LOGS) flow/check/drive_sim.tcl
+drive-sim-check: $(DRIVE_LOGS) flow/check/drive_sim.tcl flow/check/drive.tcl
 	tclsh flow/check/drive_sim.tcl $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),\
 	    $(k) $(COMMITTED_LIB)/imsac__$(k).lib imsac__$(c) $(DRIVE_SIM)/$(k)/$(c)/bench.log))

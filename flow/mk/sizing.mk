@@ -17,7 +17,7 @@ comma := ,
 
 define SIZING_NETLIST
 $(SIZING)/$(1)/$(2)/imsac__$(1).spice: $(BUILD)/resim/extract/imsac__$(1).spice flow/study/sizing.tcl \
-        cells/$(1)/imsac__$(1).cdl cells/inv_1/imsac__inv_1.cdl tech/template.tcl
+        cells/$(1)/imsac__$(1).cdl tech/template.tcl
 	mkdir -p $(SIZING)/$(1)/$(2)
 	tclsh flow/study/sizing.tcl netlist $(1) $(2) $$< $$@ >$$@.changes
 endef

@@ -116,21 +116,10 @@ proc sizing::stage {cell device} {
     return held
 }
 
-# imsac__inv_1's nfet and pfet widths, from its CDL.
-proc sizing::inv_widths {} {
-    variable ::sizing_root
-    set path [file join $::sizing_root cells inv_1 imsac__inv_1.cdl]
-    if {![file exists $path]} { error "$path is missing" }
-    set widths [dict create]
-    foreach device [devices [fileutil::cat $path]] {
-        set kind [expr {[string match *nfet* [dict get $device model]] ? "nfet" : "pfet"}]
-        if {[dict exists $widths $kind] || ![dict exists $device params w]} {
-            error "$path: not one $kind with a width"
-        }
-        dict set widths $kind [dict get $device params w]
-    }
-    if {[dict size $widths] != 2} { error "$path: not one nfet and one pfet" }
-    return $widths
+# The output stage's nfet and pfet widths: the template's wide columns,
+# imsac__inv_1's widths, at which the layouts draw every _1 output stage.
+proc sizing::output_widths {} {
+    return [dict create nfet [template::get wide_nfet_width] pfet [template::get wide_pfet_width]]
 }
 
 # The width a device of STAGE takes at POINT, or "" (held).
@@ -221,7 +210,7 @@ proc sizing::netlist {cell point in out} {
     }
     set text [fileutil::cat $in]
     if {[catch {
-        set inv [inv_widths]
+        set inv [output_widths]
         set matched [match $cell [devices $text] [devices [fileutil::cat $cdl_path]]]
     } message]} {
         fail "$cell $point: $message"

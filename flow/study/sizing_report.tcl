@@ -45,7 +45,7 @@ proc sizing::report {args} {
     set dcell_limit [template::get sizing_dcell_ratio]
     set energy_limit [template::get sizing_energy_ratio]
     if {[catch {compare_table::read_table $compare_md} reference]} { fail "report: $reference" }
-    if {[catch {inv_widths} inv]} { fail "report: $inv" }
+    set inv [output_widths]
     # Today's strips: one nfet and one pfet width each (flow/magic/strip.tcl).
     set strip_text [fileutil::cat [file join $::sizing_root flow magic strip.tcl]]
     foreach kind {nfet pfet} {
