@@ -217,9 +217,9 @@ module imsac__inv_1 (
     specify
         // (input => output) = (cell_rise, cell_fall) of the corner
 `ifdef IMSAC_CORNER_ss_100C_1v60
-        (A -=> Y) = (0.0876109, 0.0752729);
+        (A -=> Y) = (0.0876548, 0.0753072);
 `else  // tt_025C_1v80
-        (A -=> Y) = (0.0733127, 0.0520039);
+        (A -=> Y) = (0.0733475, 0.0520306);
 `endif
     endspecify
 endmodule

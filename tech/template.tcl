@@ -212,6 +212,13 @@ template::set_values licon_gate_spacing   0.05       ;# licon.11, standard-cell 
 template::set_values diff_licon_enclosure 0.04       ;# licon.5a
 template::set_values diff_spacing         0.27       ;# difftap.3
 
+# NPC, which Magic generates round each poly contact (licon grown by the
+# enclosure, gaps under the spacing bridged within a cell): a cell keeps it
+# half the spacing from each edge of its boundary, so that two cells that
+# abut in any orientation hold their NPC apart by the spacing.
+template::set_values npc_licon_enclosure  0.1        ;# licon.15, the grow Magic writes NPC by
+template::set_values npc_spacing          0.27       ;# npc.2
+
 # Corners: name, model section of the kit's combined library, temperature
 # (C), supply (V). The RC corner each one is timed with in the block.
 template::set_values \

@@ -87,7 +87,7 @@ case block.drc_magic.sliver -expect fail -match {FAIL drc-magic imsac_block: 1 M
     $PYTHON_EXE tests/cases/block/add_sliver.py build/block/imsac_block.gds \
         build/tests/block_sliver/imsac_block.gds imsac_block
     GDS=$PWD/build/tests/block_sliver/imsac_block.gds TOP=imsac_block OUT=build/tests/block_sliver \
-        flow/run_magic flow/block/magic_drc.tcl build/tests/block_sliver/magic.log
+        flow/run_magic flow/magic/gds_drc.tcl build/tests/block_sliver/magic.log
     tclsh flow/check/magic_drc.tcl build/tests/block_sliver/imsac_block.magic_drc.txt
 }
 case block.drc_klayout.sliver -expect fail -match {FAIL drc-klayout imsac_block: [0-9]+ KLayout DRC items .*m1\.1} {
@@ -103,7 +103,7 @@ case block.drc_klayout.sliver -expect fail -match {FAIL drc-klayout imsac_block:
 }
 case block.drc_magic.gds_missing -expect fail -match {FAIL drc-magic .*report missing} {
     GDS=$PWD/build/tests/no_such_block.gds TOP=imsac_block OUT=build/tests/block_nogds \
-        flow/run_magic flow/block/magic_drc.tcl build/tests/block_nogds/magic.log
+        flow/run_magic flow/magic/gds_drc.tcl build/tests/block_nogds/magic.log
     tclsh flow/check/magic_drc.tcl build/tests/block_nogds/imsac_block.magic_drc.txt
 }
 case block.drc_klayout.gds_missing -expect fail -match {FAIL drc-klayout imsac_block: } {

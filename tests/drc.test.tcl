@@ -78,3 +78,30 @@ foreach bytes {1600 2000 2550} {
 case input.drc.gds_whole -copy \
     {make gds && head -c $(stat -c %s build/gds/imsac__inv_1.gds) build/gds/imsac__inv_1.gds > cut &&
      mv cut build/gds/imsac__inv_1.gds && make drc-magic}
+
+# imsac::poly_contact refuses a contact whose NPC (licon grown by
+# npc_licon_enclosure) would stand closer than half of npc.2 to an edge of
+# the cell: one grid step past the limit on each edge fails, at it passes.
+foreach {edge x y past_x past_y} {left 0.32 1.545 0.315 1.545  right 1.12 1.545 1.125 1.545
+                                  bottom 0.72 0.32 0.72 0.315  top 0.72 3.01 0.72 3.015} {
+    case limit.drc.npc_margin.${edge}_past -expect fail \
+        -match "poly_contact: the contact at \\($past_x, $past_y\\) is 0.315 um from the cell's $edge edge, less than 0.32 um" \
+        "X=$past_x Y=$past_y flow/run_magic $drc/npc_margin.tcl build/tests/npc_margin_${edge}_past.log"
+    case limit.drc.npc_margin.${edge}_at \
+        "X=$x Y=$y flow/run_magic $drc/npc_margin.tcl build/tests/npc_margin_${edge}_at.log"
+}
+
+# The case c-npc-mirror (tests/fixtures/c-npc-mirror): a row tap | inv_1 FN |
+# inv_1 N | tap, written as the block's merge writes GDS; the kit's deck
+# must find 0 items on it (both gates judge it among the rows, as
+# case__c_npc_mirror).
+case fixture.c_npc_mirror.klayout {
+    make build/rows/case__c_npc_mirror.lyrdb &&
+    tclsh flow/check/klayout_drc.tcl case__c_npc_mirror build/rows/case__c_npc_mirror.lyrdb \
+        build/rows/case__c_npc_mirror.klayout.log
+}
+# inv_1's NPC one grid step closer to its left edge than half of npc.2: the
+# kit's deck finds npc.2 where two inv_1 abut left edge to left edge.
+case fault.drc.klayout.npc_left_past_half -copy -patch drc/npc_left_past_half.patch -expect fail \
+    -match {FAIL drc-klayout case__c_npc_mirror: 1 KLayout DRC items \(npc\.2\)} \
+    {make drc-klayout}

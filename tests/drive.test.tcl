@@ -197,5 +197,5 @@ case drive.sim.real_doubled -copy -patch drive/inv_fall_doubled.patch -expect fa
     -match {FAIL drive-sim tt_025C_1v80 imsac__inv_1 Y A negative_unate fall: Liberty R 6.54\d\d kOhm, simulated 3.27\d\d kOhm, difference -49.\d\d % > 10.0 %\n.*FAIL drive-sim: 1 of \d+ arcs differ} \
     {make drive-sim-check}
 case drive.sim.real_swapped -copy -patch drive/inv_edges_swapped.patch -expect fail \
-    -match {FAIL drive-sim ss_100C_1v60 imsac__inv_1 Y A negative_unate rise: Liberty R 4.9800 kOhm, simulated 7.3\d+ kOhm, difference \+46.\d\d % > 10.0 %\nFAIL drive-sim ss_100C_1v60 imsac__inv_1 Y A negative_unate fall: Liberty R 7.3197 kOhm, simulated 4.98\d\d kOhm, difference -31.\d\d % > 10.0 %\n.*FAIL drive-sim: 2 of \d+ arcs differ} \
+    -match {FAIL drive-sim ss_100C_1v60 imsac__inv_1 Y A negative_unate rise: Liberty R 4.9801 kOhm, simulated 7.3\d+ kOhm, difference \+46.\d\d % > 10.0 %\nFAIL drive-sim ss_100C_1v60 imsac__inv_1 Y A negative_unate fall: Liberty R 7.3197 kOhm, simulated 4.98\d\d kOhm, difference -31.\d\d % > 10.0 %\n.*FAIL drive-sim: 2 of \d+ arcs differ} \
     {make drive-sim-check}

@@ -4,11 +4,11 @@ case lef.regen {make regen-lef}
 case lef.pins {make lef-pins}
 
 # The committed LEF damaged in a copy: each must be caught by its gate.
-# The damaged line is imsac__inv_1's pin A shape; its line number is read
-# from the committed LEF, where the patch finds it.
-set inv_a_line [lindex [split [exec grep -n -F {RECT 0.155 1.220 0.325 1.750 ;} lib/imsac.lef] :] 0]
+# The damaged line is the lowest rect of imsac__inv_1's pin A; its line
+# number is read from the committed LEF, where the patch finds it.
+set inv_a_line [lindex [split [exec grep -n -F {RECT 0.155 1.220 0.325 1.380 ;} lib/imsac.lef] :] 0]
 case lef.pins.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
-    -match {FAIL lef-pins imsac__inv_1/A: RECT 0.635 1.220 0.805 1.750 on li1 lies off} \
+    -match {FAIL lef-pins imsac__inv_1/A: RECT 0.635 1.220 0.805 1.380 on li1 lies off} \
     {make lef-pins}
 case lef.regen.pin_moved -copy -patch lef/pin_a_moved.patch -expect fail \
     -match "FAIL regen-lef lib/imsac.lef: differs from build/lef/imsac.lef at line $inv_a_line" \

@@ -18,9 +18,12 @@ proc layout_inv_1 {folder} {
     imsac::paint_rect li 0.415 0.0 0.585 0.72
     imsac::paint_rect li 0.415 2.43 0.585 3.33
 
-    # A: poly contact on the left track, joined to the gate column.
-    imsac::poly_contact 0.24 1.545
-    imsac::paint_rect poly 0.24 1.46 0.72 1.63
+    # A: poly contact as near the left track as its NPC may stand to the
+    # cell's edge (imsac::poly_contact), joined to the gate column at the
+    # pad's height (a narrower join would leave a notch under poly.2 between
+    # pad and column); the pin's li1 reaches the track.
+    imsac::poly_contact 0.32 1.545
+    imsac::paint_rect poly 0.32 1.38 0.72 1.71
     imsac::paint_rect li 0.155 1.22 0.325 1.75
     imsac::pin A li 0.155 1.22 0.325 1.75 input signal
 

@@ -50,6 +50,9 @@ pdngen
 # Placement; the library's tap cell fills the gaps (no fill cell yet).
 global_placement -density [template::get block_place_density]
 detailed_placement
+# Cells mirrored where that shortens wires, as the flow's detailed placement
+# step does: the block then holds every abutment a placer makes.
+optimize_mirroring
 check_placement -verbose
 filler_placement imsac__tap
 check_placement -verbose

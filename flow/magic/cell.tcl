@@ -65,7 +65,20 @@ proc imsac::mcon {x y} {
 }
 
 # Contact from poly to li1 (licon on poly) centred on (x, y), with its poly pad.
+# The NPC that Magic writes round it must keep half of npc.2 from every edge
+# of the cell's boundary: no neighbour's NPC, in any orientation, can then
+# stand closer than the rule, and Magic, which bridges NPC only within a
+# cell, never sees the gap between two cells.
 proc imsac::poly_contact {x y} {
+    variable width
+    set reach [expr {[template::get licon_width] / 2.0 + [template::get npc_licon_enclosure] + [template::get npc_spacing] / 2.0}]
+    set margins [list left $x right [expr {$width - $x}] bottom $y top [expr {[template::get row_height] - $y}]]
+    foreach {edge margin} $margins {
+        if {$margin < $reach - 1e-9} {
+            error [format "poly_contact: the contact at (%g, %g) is %g um from the cell's %s edge, less than\
+                %g um (its NPC would stand closer than half of npc.2 to the edge)" $x $y $margin $edge $reach]
+        }
+    }
     paint_rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     paint_rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     paint_rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]

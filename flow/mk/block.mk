@@ -47,8 +47,8 @@ block-cells: $(BLOCK)/imsac_block.def
 	tclsh flow/block/cells_check.tcl $< "$(LIBRARY)"
 
 # ---- DRC of the merged GDS ---------------------------------------------------
-$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/block/magic_drc.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl
-	GDS=$< TOP=imsac_block OUT=$(BLOCK)/drc $(MAGIC) flow/block/magic_drc.tcl $(BLOCK)/drc/magic.log
+$(BLOCK)/drc/imsac_block.magic_drc.txt: $(BLOCK)/imsac_block.gds flow/magic/gds_drc.tcl flow/magic/drc_report.tcl flow/magic/read_gds.tcl
+	GDS=$< TOP=imsac_block OUT=$(BLOCK)/drc $(MAGIC) flow/magic/gds_drc.tcl $(BLOCK)/drc/magic.log
 
 block-drc-magic: $(BLOCK)/drc/imsac_block.magic_drc.txt
 	tclsh flow/check/magic_drc.tcl $<
