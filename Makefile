@@ -64,8 +64,8 @@ test:
 # then finds its inputs made and judges them. (sim is a phony step that
 # simulates each time it is asked.)
 .PHONY: signoff-inputs
-signoff-inputs: gds pex rows \
-        $(foreach r,$(ROWS) $(CASE_ROWS),$(BUILD)/rows/$(r).lyrdb) $(foreach r,$(CASE_ROWS),$(BUILD)/rows/$(r).magic_drc.txt) \
+signoff-inputs: gds pex \
+        $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb $(BUILD)/rows/$(r).magic_drc.txt) \
         $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/signed) \
         $(CHAR_LIBS) $(STUDY_LIBS) $(SENS_REPORTS) $(foreach v,$(VARIANTS),$(SENS)/check/$(v).log) \
         $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) $(DRIVE_LOGS) \

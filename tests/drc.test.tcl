@@ -68,11 +68,11 @@ case input.drc.klayout.other_top -expect fail -match {report is not for top cell
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/klayout_other_top.lyrdb.xml $drc/klayout_all_sections.txt"
 case input.drc.klayout.missing -expect fail -match {report or log missing} \
     "tclsh flow/check/klayout_drc.tcl imsac__inv_1__array $drc/no_such.lyrdb.xml $drc/klayout_all_sections.txt"
-# A cell GDS cut short (Magic itself reads it with only "Unexpected EOF"):
-# read_gds refuses it. The whole file, cut at its own size, passes.
+# A cell GDS cut short: the row writer refuses it (KLayout's reader stops
+# at the cut). The whole file, cut at its own size, passes.
 foreach bytes {1600 2000 2550} {
     case input.drc.gds_cut_$bytes -copy -expect fail \
-        -match "run_magic: flow/magic/rows.tcl stopped before its end.*read_gds: \\S+/imsac__inv_1.gds is cut short" \
+        -match "row_gds.py: cannot read \\S+/imsac__inv_1.gds: Unexpected end-of-file" \
         "make gds && head -c $bytes build/gds/imsac__inv_1.gds > cut && mv cut build/gds/imsac__inv_1.gds && make drc-magic"
 }
 case input.drc.gds_whole -copy \
@@ -100,8 +100,47 @@ case fixture.c_npc_mirror.klayout {
     tclsh flow/check/klayout_drc.tcl case__c_npc_mirror build/rows/case__c_npc_mirror.lyrdb \
         build/rows/case__c_npc_mirror.klayout.log
 }
-# inv_1's NPC one grid step closer to its left edge than half of npc.2: the
-# kit's deck finds npc.2 where two inv_1 abut left edge to left edge.
+# Shapes within half their spacing of an edge, each planted in inv_1 alone
+# (every other row passes): NPC, which Magic writes, by a side edge; poly
+# by the top edge (the row above shares VPWR) and the bottom edge (the row
+# below shares VGND). One grid step past half the rule fails, at it passes.
+# NPC one step closer to the left edge: the array's left-to-left abutment
+# and c-npc-mirror's (FN beside N) find npc.2; to the right edge: the
+# array's right-to-right abutment alone.
 case fault.drc.klayout.npc_left_past_half -copy -patch drc/npc_left_past_half.patch -expect fail \
-    -match {FAIL drc-klayout case__c_npc_mirror: 1 KLayout DRC items \(npc\.2\)} \
+    -match {ok   drc-klayout imsac__inv_1__between_taps: 0 KLayout.*FAIL drc-klayout imsac__inv_1__array: \d+ KLayout DRC items \(npc\.2\)\n.*FAIL drc-klayout case__c_npc_mirror: 1 KLayout DRC items \(npc\.2\)\nFAIL drc-klayout: 2 of \d+ missed} \
     {make drc-klayout}
+case fault.drc.klayout.npc_right_past_half -copy -patch drc/npc_right_past_half.patch -expect fail \
+    -match {FAIL drc-klayout imsac__inv_1__array: \d+ KLayout DRC items \(npc\.2\)\n.*FAIL drc-klayout: 1 of \d+ missed} \
+    {make drc-klayout}
+case limit.drc.npc_right_at_half -copy -patch drc/npc_right_at_half.patch {make drc}
+# Magic's DRC holds no NPC rule (Magic generates NPC itself and bridges it
+# within a cell): both NPC faults pass it, a listed miss of that gate.
+foreach side {left right} {
+    case fault.drc.magic.npc_${side}_past_half -copy -patch drc/npc_${side}_past_half.patch -expect fail \
+        -miss "Magic's DRC has no NPC rule; the kit's KLayout deck alone judges NPC" \
+        -match {FAIL drc-magic imsac__inv_1__array} {make drc-magic}
+}
+foreach edge {top bottom} {
+    foreach gate {magic klayout} {
+        case fault.drc.$gate.poly_${edge}_past_half -copy -patch drc/poly_${edge}_past_half.patch -expect fail \
+            -match "FAIL drc-$gate imsac__inv_1__array: \\d+ \\S+ DRC \[^\n\]*poly\\.2.*FAIL drc-$gate: 1 of \\d+ missed" \
+            "make drc-$gate"
+    }
+    case limit.drc.poly_${edge}_at_half -copy -patch drc/poly_${edge}_at_half.patch {make drc}
+}
+
+# The row writer refuses a placement it cannot read or place; its read-back
+# of the written row (every placement, no shape in the row cell) runs on
+# every row the gates judge.
+foreach {file match} {
+    placement_garbled.txt      {row_gds.py: \S+:3: not 'CELL N\|S\|FN\|FS X \[Y\]': imsac__inv_1 NE 1}
+    placement_unknown_cell.txt {row_gds.py: \S+:3: no GDS given holds the cell imsac__nand2_1}
+    placement_overlap.txt      {row_gds.py: \S+:3: imsac__tap at 2 0 overlaps a cell placed before it}
+    placement_empty.txt        {row_gds.py: \S+ places no cell}
+} {
+    case input.drc.row_gds.[file rootname $file] -expect fail -match $match \
+        "make build/gds/imsac__inv_1.gds build/gds/imsac__tap.gds && mkdir -p build/tests &&
+         \$PYTHON_EXE flow/drc/row_gds.py row $drc/$file build/tests/[file rootname $file].gds 0.48 3.33 \
+             build/gds/imsac__inv_1.gds build/gds/imsac__tap.gds"
+}

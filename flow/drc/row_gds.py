@@ -80,4 +80,13 @@ save.format = "GDS2"
 save.gds2_write_timestamps = False
 save.select_cell(top.cell_index())
 layout.write(out, save)
-print(f"row_gds.py: wrote {out} ({len(placements)} cells placed in {top_name})")
+
+# Read back: the row cell holds the placements and not one shape.
+written = db.Layout()
+written.read(out)
+row = written.cell(top_name)
+shapes = sum(row.shapes(index).size() for index in written.layer_indexes()) if row else 0
+if row is None or row.child_instances() != len(placements) or shapes != 0:
+    refuse(f"{out} read back: {top_name} holds {row.child_instances() if row else 0} cells and {shapes} shapes,"
+           f" not {len(placements)} cells and none")
+print(f"row_gds.py: wrote {out} ({len(placements)} cells placed in {top_name}, no shape of its own)")

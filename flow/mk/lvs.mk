@@ -32,8 +32,9 @@ $(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl fl
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract.log
 	cp $(BUILD)/lvs/$*/extract/imsac__$*.spice $@
 
-$(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/%.done flow/magic/extract.tcl flow/magic/read_gds.tcl
-	GDS=$(abspath $(BUILD)/rows/imsac__$*__between_taps.gds) TOP=imsac__$*__between_taps \
+$(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/imsac__%__between_taps.gds flow/magic/extract.tcl \
+        flow/magic/read_gds.tcl
+	GDS=$(abspath $<) TOP=imsac__$*__between_taps \
 	    OUT=$(BUILD)/lvs/$*/extract_row MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract_row.log
 	cp $(BUILD)/lvs/$*/extract_row/imsac__$*__between_taps.spice $@

@@ -540,9 +540,8 @@ and then on damaged copies, each of which must be caught by its gate.
 | target | what it checks |
 | --- | --- |
 | `make template-check` | each cell's GDS keeps the template: boundary and areaid.standardc exactly sites x site width by row height; met1 and li1 rails across the full width at their widths, centred on y = 0 and the row height; nwell and the nsdm/psdm bands (the logic cells' or the tap's) exactly at the template's edges; each signal pin's li1 pin shape covers a li1 track crossing (one on its edge counts) |
-| `make drc-magic` | Magic DRC, style drc(full) as read back from Magic (`drc list style`), on a flat copy of each cell between two taps and of an abutment array (the cell beside itself, mirrored in X, and a second row flipped in Y sharing VGND): zero error tiles (`drc list count total`, the count judged) and zero boxes listed by `drc listall why`; an empty count, or one count zero while the other is not, fails |
+| `make drc-magic` | Magic DRC, style drc(full) as read back from Magic (`drc list style`), on a flat copy of each row: zero error tiles (`drc list count total`, the count judged) and zero boxes listed by `drc listall why`; an empty count, or one count zero while the other is not, fails. The rows (`flow/drc/placements.tcl`) are each cell between two taps, and an array of every abutment a placer can make: a row of three pairs between taps, N FN, FN N and N N (right edge against right edge, left against left, right against left), with a row flipped in Y above it sharing VPWR and one below sharing VGND, each S FS, FS S and FS FS (the same abutments, and each cell over one in the other mirror and in the same); a tap beside each cell keeps its diffusion within the latch-up distance, as in a placed block. Also each row a fixture places (`tests/fixtures/<case>/placement.txt`, the row cell `case__<case>`; now c-npc-mirror: tap, inv_1 FN, inv_1 N, tap). Every row's GDS is written by `flow/drc/row_gds.py` as the block's merge writes GDS (KLayout; each cell's own GDS instantiated, no shape added in the row cell, which it reads back), not by Magic, which adds shapes between the cells of a hierarchy it writes (NPC bridged across an abutment) that no placed block holds. Magic's DRC has no NPC rule (Magic generates NPC and bridges it within a cell): an NPC fault between cells is judged by the kit's deck alone, and the planted NPC cases are listed misses of this gate |
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
-| (both DRC gates) | also judge each row that a fixture places (`tests/fixtures/<case>/placement.txt`, the row cell `case__<case>`; now c-npc-mirror: tap, inv_1 FN, inv_1 N, tap), its GDS written by `flow/drc/row_gds.py` as the block's merge writes GDS: each cell's own GDS instantiated, no shape added in the row cell |
 | `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell (a variant against its base's subcircuit, the two equated in the cell's own copy of the set-up, and the pair required in each report) alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it. `make build/lvs/<cell>/signed` is one cell's verdict, the same judgement of its three reports, written only when all three hold; each cell's characterization waits on it, so that a cell that fails LVS reaches no Liberty figure |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |

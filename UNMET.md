@@ -33,6 +33,7 @@ run. No release is cut while it holds a row.
 - Comparison: the D_cell benches hold high inputs on a source of their own, so that the energy is VPWR's alone (fa_tg_1's A and CIN drive transmission-gate diffusion); no planted case runs the comparison with held inputs on VPWR: not built yet (such a copy would rerun every comparison bench, since the bench is their common input).
 
 ## Parts of the built gates that are not yet complete
+- Magic DRC gate (`make drc-magic`): Magic's DRC holds no NPC rule (Magic generates NPC round poly contacts and bridges it within a cell), so an NPC fault between abutting cells is judged by the kit's KLayout deck alone. The planted NPC cases fault.drc.magic.npc_left_past_half and fault.drc.magic.npc_right_past_half are listed misses of the Magic gate; `make drc-klayout` catches both.
 - Comparison with the kit: the energy figure is all the energy drawn from VPWR per output transition, the loads' charge and leakage included; internal energy alone is not tabulated. The table and its check run on the same extraction (char/resim_extract.tcl) and read the corner from its name the same way (char/corner_name.tcl); no second extractor is run.
 - Characterization of imsac__fa_tg_1: its inputs A and CIN drive transmission-gate diffusion as well as an inverter's gate, so the delays from them depend on the driving cell's strength; the characterizer and every bench drive them from ideal voltage ramps, and NLDM tables cannot carry that dependence (the Liberty input capacitance holds the charge drawn, not the driver's share of the path). A path from a weak driver is slower than its table.
 - Characterization: conditional (`when`) timing groups and sequential arcs are not characterized; a non-unate output is written as the kit's fa_1 writes SUM (one timing group per sense, each the worst over its side states), so a path's delay in one side state is bounded by, not equal to, its group's table.
