@@ -111,3 +111,82 @@ case sensitivity.margin.inside -copy -patch sensitivity/margin_inside.patch [sen
 case sensitivity.margin.past -copy -patch sensitivity/margin_past.patch -expect fail \
     -match {FAIL sensitivity: cutting \{.+\} moved the arc A \S+->Y \S+ by -?6\.759\d*e-12 s, half the arc margin or more} \
     [sens_margin past]
+
+# ---- the single-net screen (issue 23) --------------------------------------------
+# The case c-screen-order (tests/fixtures/c-screen-order): nine inverters,
+# ten nets with coupling of unequal sizes, more than the screen keeps. Its
+# S(n) as the case gives them (tests/cases/sensitivity/screen_order_reference.txt).
+set screen_count [exec tclsh tech/template.tcl sensitivity_screen_nets]
+set screen_values {VGND 25.338 n7 7.575 n4 6.104 n2 3.431 n8 3.399 n6 1.840 n3 1.609 n1 0.964 n5 0.445 Y 0.086}
+set screen_kept {VGND n7 n4 n2 n8 n6 n3}
+set screen_least {Y n5 n1 n3 n6 n8 n2}
+proc screen_order {values order} {
+    return [expr {$order eq "forward" ? $values : [lreverse [lmap {n s} $values {list $n $s}]]}]
+}
+# weights::screen on those S(n), largest first and least first: the seven
+# of largest S(n) either way; the planted screen that keeps the least fails
+# both. Only positive S(n) are kept: 0.0001 ps is, 0 and below are not.
+foreach order {forward reverse} {
+    set values [concat {*}[screen_order $screen_values $order]]
+    case sensitivity.screen.$order \
+        "tclsh tests/cases/sensitivity/screen.tcl $screen_count '$screen_kept' $values"
+    case fault.sensitivity.screen_least.$order -copy -patch sensitivity/screen_least.patch -expect fail \
+        -match "FAIL screen: \\{$screen_least\\} screened" \
+        "tclsh tests/cases/sensitivity/screen.tcl $screen_count '$screen_kept' $values"
+}
+case sensitivity.screen.positive_only \
+    "tclsh tests/cases/sensitivity/screen.tcl $screen_count a a 0.0001 b 0 c -0.5"
+
+# The screen check (flow/sensitivity/check.tcl screen, which make
+# sensitivity-check runs on every variant) on scores files made by hand
+# from those S(n), the net lines in either order: the right subset holds;
+# the least kept fails; a net left out 0.0001 ps above the least kept fails
+# and one equal to it holds; six nets, a net of S 0 kept, and a net that
+# has no S(n) fail.
+proc screen_check {name order screened values} {
+    set out $::sens_scratch/screen/$name.txt
+    return "tclsh tests/cases/sensitivity/screen_scores.tcl $out $order '$screened' $values &&
+        tclsh flow/sensitivity/check.tcl screen $out"
+}
+set near [string map {n1 0.964} $screen_values]
+foreach order {forward reverse} {
+    case sensitivity.screen_check.largest.$order [screen_check largest_$order $order $screen_kept $screen_values]
+    case sensitivity.screen_check.least.$order -expect fail \
+        -match {FAIL sensitivity-check imsac__chk9 screen: the net VGND \(S 25.3380 ps\) is left out, above the screened net Y \(S 0.0860 ps\)} \
+        [screen_check least_$order $order $screen_least $screen_values]
+    case sensitivity.screen_check.past.$order -expect fail \
+        -match {FAIL sensitivity-check imsac__chk9 screen: the net n1 \(S 1.6091 ps\) is left out, above the screened net n3 \(S 1.6090 ps\)} \
+        [screen_check past_$order $order $screen_kept [string map {"n3 1.609" "n3 1.6090" "n1 0.964" "n1 1.6091"} $screen_values]]
+    case sensitivity.screen_check.equal.$order \
+        [screen_check equal_$order $order $screen_kept [string map {"n1 0.964" "n1 1.609"} $screen_values]]
+}
+case sensitivity.screen_check.six -expect fail \
+    -match {FAIL sensitivity-check imsac__chk9 screen: 6 distinct nets screened \(\{VGND n7 n4 n2 n8 n6\}\), not 7} \
+    [screen_check six forward [lrange $screen_kept 0 5] $screen_values]
+case sensitivity.screen_check.zero_kept -expect fail \
+    -match {FAIL sensitivity-check imsac__chk9 screen: the screened net Y has S\(n\) 0.0000 ps, not positive} \
+    [screen_check zero_kept forward [lreplace $screen_kept end end Y] [string map {"Y 0.086" "Y 0"} $screen_values]]
+case sensitivity.screen_check.unknown_net -expect fail \
+    -match {FAIL sensitivity-check imsac__chk9 screen: the screened net n9 has no S\(n\)} \
+    [screen_check unknown_net forward [lreplace $screen_kept end end n9] $screen_values]
+# The real sessions' scores with the screened line rewritten to the nets of
+# least S(n), as the planted screen would write it: the check fails.
+case sensitivity.screen_check.real_least -expect fail \
+    -match {FAIL sensitivity-check imsac__fa_mirror_1_v1 screen: the net \S+ \(S [0-9.]+ ps\) is left out, above the screened net} \
+    "make build/sensitivity/fa_mirror_1_v1/scores.txt && mkdir -p $sens_scratch/screen &&
+     tclsh tests/cases/sensitivity/screen_least.tcl build/sensitivity/fa_mirror_1_v1/scores.txt $sens_scratch/screen/real_least.txt &&
+     tclsh flow/sensitivity/check.tcl screen $sens_scratch/screen/real_least.txt"
+
+# The flow on the case c-screen-order: its session, the screen check, and
+# D_base, every S(n) and the subset against the case's figures (D_base
+# within study_check_abs_time, S(n) within sensitivity_check_abs_ps); with
+# the planted screen the check fails.
+proc screen_fixture {dir} {
+    return "tclsh flow/sensitivity/session.tcl -definition tests/fixtures/c-screen-order/definition.tcl chk9 tests/fixtures/c-screen-order/netlist.spice $dir &&
+        tclsh flow/sensitivity/check.tcl screen $dir/scores.txt &&
+        tclsh tests/cases/sensitivity/screen_reference.tcl $dir/scores.txt tests/cases/sensitivity/screen_order_reference.txt"
+}
+case fixture.c_screen_order [screen_fixture $sens_scratch/screen_order]
+case fault.sensitivity.screen_least.fixture -copy -patch sensitivity/screen_least.patch -expect fail \
+    -match {FAIL sensitivity-check imsac__chk9 screen: the net VGND \(S 25.33\d\d ps\) is left out, above the screened net Y \(S 0.08\d\d ps\)} \
+    [screen_fixture $sens_scratch/screen_order_least]

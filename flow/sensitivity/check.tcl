@@ -13,10 +13,13 @@
 #   its sign;
 # - the W score, recomputed from the re-simulation's extraction with the
 #   anchor's W table, lies within sensitivity_check_rel_score of the
-#   study's, and among the variants of one base the two orders agree.
+#   study's, and among the variants of one base the two orders agree;
+# - the single-net screen holds on the session's own S(n) (check::screen:
+#   no net left out above one kept); its S(n) are not re-simulated here.
 #
 # usage: tclsh flow/sensitivity/check.tcl cut SCORES NETLIST OUT
 #        tclsh flow/sensitivity/check.tcl judge DIR VARIANT BASE_LOG CUT_LOG NETLIST ?VARIANT ...?
+#        tclsh flow/sensitivity/check.tcl screen SCORES ?SCORES ...?
 #   DIR  the sessions' folder (make sensitivity): <variant>/scores.txt,
 #        <variant>/netlist.spice
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -132,6 +135,55 @@ proc check::arc_name {arc} {
     return "$related->$pin [expr {$in eq $out ? "positive_unate" : "negative_unate"}] cell_$out"
 }
 
+# The single-net screen of a session's scores (weights::read_scores), judged
+# apart from weights::screen: the screened nets are sensitivity_screen_nets
+# distinct nets (every net of positive S, if fewer have one), each of
+# positive S, and no net left out has an S above the least S kept.
+proc check::screen {scores where} {
+    set count [template::get sensitivity_screen_nets]
+    set nets [dict get $scores nets]
+    set kept [dict get $scores screened]
+    set positive 0
+    dict for {n s} $nets {
+        if {$s > 0} { incr positive }
+    }
+    set held 1
+    foreach n $kept {
+        if {![dict exists $nets $n]} {
+            fail "$where screen: the screened net $n has no S(n)"
+            return 0
+        }
+        if {[dict get $nets $n] <= 0} {
+            fail [format "%s screen: the screened net %s has S(n) %.4f ps, not positive" $where $n [dict get $nets $n]]
+            set held 0
+        }
+    }
+    set wanted [expr {min($count, $positive)}]
+    if {[llength [lsort -unique $kept]] != $wanted} {
+        fail "$where screen: [llength [lsort -unique $kept]] distinct nets screened ({$kept}), not $wanted (the least of $count and the $positive nets of positive S)"
+        set held 0
+    }
+    set least ""
+    foreach n $kept {
+        if {$least eq "" || [dict get $nets $n] < [dict get $nets $least]} { set least $n }
+    }
+    set greatest ""
+    dict for {n s} $nets {
+        if {$n ni $kept && ($greatest eq "" || $s > [dict get $nets $greatest])} { set greatest $n }
+    }
+    if {$least ne "" && $greatest ne "" && [dict get $nets $greatest] > [dict get $nets $least]} {
+        fail [format "%s screen: the net %s (S %.4f ps) is left out, above the screened net %s (S %.4f ps)" \
+            $where $greatest [dict get $nets $greatest] $least [dict get $nets $least]]
+        set held 0
+    }
+    if {$held} {
+        puts [format "sensitivity-check %s screen: %d nets, least kept %s" $where [llength $kept] \
+            [expr {$least eq "" ? "none" : [format "%s (S %.4f ps)" $least [dict get $nets $least]]}]][expr {
+            $greatest eq "" ? "" : [format ", greatest left out %s (S %.4f ps)" $greatest [dict get $nets $greatest]]}]
+    }
+    return $held
+}
+
 proc check::judge {dir rows} {
     set corner [template::get sensitivity_corner]
     set time_limit [expr {[template::get study_check_abs_time] * 1e3}]
@@ -156,6 +208,7 @@ proc check::judge {dir rows} {
             fail "$where: [file join $dir $variant scores.txt] holds the scores of [dict get $scores cell]"
             continue
         }
+        screen $scores $where
         if {[catch {bench $base_log $corner} base]} { fail "$where: $base"; continue }
         if {[catch {bench $cut_log $corner} cut]} { fail "$where: $cut"; continue }
         if {[catch {weights::couplings $netlist $cell} couplings]} { fail "$where: $couplings"; continue }
@@ -242,8 +295,23 @@ proc check::main {argv} {
             if {$failed} { exit 1 }
             puts "PASS sensitivity-check: [expr {([llength $argv] - 2) / 4}] variants"
         }
+        screen {
+            if {[llength $argv] < 2} {
+                puts stderr "usage: tclsh flow/sensitivity/check.tcl screen SCORES ?SCORES ...?"
+                exit 2
+            }
+            foreach path [lrange $argv 1 end] {
+                if {[catch {weights::read_scores $path} scores]} {
+                    fail "$path: $scores"
+                } else {
+                    screen $scores [dict get $scores cell]
+                }
+            }
+            if {$failed} { exit 1 }
+            puts "PASS sensitivity-check screen: [expr {[llength $argv] - 1}] sessions"
+        }
         default {
-            puts stderr "usage: tclsh flow/sensitivity/check.tcl cut|judge ..."
+            puts stderr "usage: tclsh flow/sensitivity/check.tcl cut|judge|screen ..."
             exit 2
         }
     }

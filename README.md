@@ -528,7 +528,19 @@ the specification asks (Requirements, item 5):
   `study_check_abs_time` (0.5 ps) of the bench's D_cell, the same worst arc,
   the top pair's S within `sensitivity_check_abs_ps` (0.02 ps) of the
   bench's with its sign, and the W scores from that extraction within
-  `sensitivity_check_rel_score` (1 %) and in the same order.
+  `sensitivity_check_rel_score` (1 %) and in the same order. It also
+  judges each session's single-net screen on the session's own S(n), in
+  code of its own (not `weights::screen`): `sensitivity_screen_nets`
+  distinct nets (every net of positive S, if fewer), each of positive S,
+  and no net left out above the least S kept. The screen's S(n) of the
+  real cells are not re-simulated; those of the case c-screen-order
+  (`tests/fixtures/c-screen-order`: nine inverters, ten nets with coupling
+  of unequal sizes, more than the screen keeps) are compared with the
+  case's own ngspice figures (`tests/cases/sensitivity/screen_order_reference.txt`:
+  D_base within 0.5 ps, each S(n) within 0.02 ps, the same seven nets),
+  and `weights::screen` is tested on those S(n) given largest first and
+  least first (tests/sensitivity.test.tcl, with a planted screen that keeps
+  the least).
 
 ## Sign-off gates
 
@@ -558,7 +570,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make regen-blackbox` | the committed blackbox Verilog equals the regenerated one |
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
-| `make sensitivity-check` | each variant's D_base, worst arc and top pair's S from the sensitivity flow against the adder's D_cell bench on the re-simulation's own extraction (its run by `make compare`, and a run with the top pair cut by 10 %): D_base within 0.5 ps, S within 0.02 ps and of the same sign; the W scores recomputed from that extraction within 1 % and in the same order (see Sensitivity flow) |
+| `make sensitivity-check` | each variant's D_base, worst arc and top pair's S from the sensitivity flow against the adder's D_cell bench on the re-simulation's own extraction (its run by `make compare`, and a run with the top pair cut by 10 %): D_base within 0.5 ps, S within 0.02 ps and of the same sign; the W scores recomputed from that extraction within 1 % and in the same order; each session's screen: the screened nets the `sensitivity_screen_nets` of largest positive S(n), no net left out above one kept (see Sensitivity flow) |
 | `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and two 4-bit ripple-carry chains side by side on the same operands, one of `imsac__fa_mirror_1` and one of `imsac__fa_tg_1`, whose carries in both come from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
 
 ## Figures

@@ -54,7 +54,7 @@ run. No release is cut while it holds a row.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
 
 ## The sensitivity flow: what it does not do yet (the specification, Requirements, item 5)
-- Only each variant's top pair's S, its D_base and worst arc, and the W scores are compared with an independent simulation or extraction (`make sensitivity-check`); the other S values of the W tables, the single-net screen's S(n), the Spearman correlations and the top-10 captures are not. The rank study's arithmetic is tested on hand-made rankings (tests/sensitivity_rank.test.tcl).
+- Only each variant's top pair's S, its D_base and worst arc, and the W scores are compared with an independent simulation or extraction (`make sensitivity-check`); the other S values of the W tables, the single-net screen's S(n), the Spearman correlations and the top-10 captures are not. The screen itself (which nets are kept) is judged on the sessions' own S(n) by `make sensitivity-check`; only for the case c-screen-order (a hand-written chain of nine inverters) are the S(n) compared with ngspice figures of the case's own. The rank study's arithmetic is tested on hand-made rankings (tests/sensitivity_rank.test.tcl).
 - The flow runs at one corner (tt_025C_1v80), one input transition (0.1225 ns) and one load (0.0171 pF), the study's pick point; ss and the smaller study load are not run.
 - The anchor layout, whose W table scores the variants, is each adder's `_v1`, the first layout drawn for least area; the paper's anchor is a wirelength-driven layout, and no wirelength-driven layout is drawn here.
 - The runs after the first hold only the arcs within 10 % of D_base (the other arcs are left out by a stated margin, and a run in which an arc moves by half of it fails); D_cell of a perturbed run is the worst of those arcs, not re-measured over every arc.
