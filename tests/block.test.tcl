@@ -310,3 +310,71 @@ case block.constraints.rcx_log_garbled -expect fail \
     -match {FAIL block-constraints .*does not name exactly one rules file} \
     "$compare $sdc $used build/block/timing/rc_nom.spef tests/cases/block/drt_clean.router.txt \\
      build/block/timing/rc_max.spef build/block/timing/rcx_max.log"
+
+# ---- corner-Liberty pairs (issue 24) ------------------------------------------
+# The timing step damaged in a copy (flow/mk/block.mk, which the timing
+# read-back depends on): one corner alone given the other's Liberty file,
+# each way, and the two swapped, where OpenSTA holds both libraries under
+# their own names and only the conditions of the delay calculation differ.
+case block.constraints.liberty_ss_reads_tt -copy -patch block/liberty_tt_every_corner.patch -expect fail \
+    -match {ok   block-constraints liberty tt_025C_1v80 dcalc imsac__inv_1: .*FAIL block-constraints liberty ss_100C_1v60: OpenSTA holds 0 libraries named imsac__ss_100C_1v60, not one.*FAIL block-constraints liberty ss_100C_1v60 dcalc imsac__inv_1: the delay calculation took voltage 1.8000, the corner's name gives 1.6; temperature 25.0000, the corner's name gives 100} \
+    {make block-constraints}
+case block.constraints.liberty_tt_reads_ss -copy -patch block/liberty_ss_every_corner.patch -expect fail \
+    -match {FAIL block-constraints liberty tt_025C_1v80: OpenSTA holds 0 libraries named imsac__tt_025C_1v80, not one.*FAIL block-constraints liberty tt_025C_1v80 dcalc imsac__inv_1: the delay calculation took voltage 1.6000, the corner's name gives 1.8; temperature 100.0000, the corner's name gives 25.*ok   block-constraints liberty ss_100C_1v60 dcalc imsac__inv_1: } \
+    {make block-constraints}
+case block.constraints.liberty_swapped -copy -patch block/liberty_swapped.patch -expect fail \
+    -match {ok   block-constraints liberty tt_025C_1v80: library imsac__tt_025C_1v80 .*FAIL block-constraints liberty tt_025C_1v80 dcalc imsac__fa_tg_1: the delay calculation took voltage 1.6000.*ok   block-constraints liberty ss_100C_1v60: library imsac__ss_100C_1v60 .*FAIL block-constraints liberty ss_100C_1v60 dcalc imsac__fa_tg_1: the delay calculation took voltage 1.8000} \
+    {make block-constraints}
+
+# The read-back planted, one value past its limit (the conditions are one
+# within 0.00005): one cell's delay calculation at ss off by 0.0001 V, and
+# by 0.0001 C; a library's default operating voltage 0.0001 V off; the
+# nominal voltage and temperature of the file OpenSTA read, each a step
+# off; each alone while the rest hold.
+foreach {name line match} {
+    dcalc_voltage {pvt ss_100C_1v60 imsac__fa_tg_1 1.0000 1.6001 100.0000}
+        {FAIL block-constraints liberty ss_100C_1v60 dcalc imsac__fa_tg_1: the delay calculation took voltage 1.6001, the corner's name gives 1.6: }
+    dcalc_temperature {pvt ss_100C_1v60 imsac__fa_tg_1 1.0000 1.6000 99.9999}
+        {FAIL block-constraints liberty ss_100C_1v60 dcalc imsac__fa_tg_1: the delay calculation took temperature 99.9999, the corner's name gives 100: }
+} {
+    case block.constraints.liberty.$name -expect fail -match "$match.*FAIL block-constraints: 1 of \\d+ missed" \
+        "$plant set_line $used build/tests/used_$name.txt '^pvt ss_100C_1v60 imsac__fa_tg_1 ' '$line' &&
+         $compare $sdc build/tests/used_$name.txt $extractions"
+}
+case block.constraints.liberty.default_voltage -expect fail \
+    -match {FAIL block-constraints liberty tt_025C_1v80: library imsac__tt_025C_1v80's default operating conditions: voltage 1.8001, the corner's name gives 1.8.*FAIL block-constraints: 1 of \d+ missed} \
+    "$plant set_line $used build/tests/used_default_voltage.txt '^library imsac__tt_025C_1v80 ' \
+         'library imsac__tt_025C_1v80 build/lib/imsac__tt_025C_1v80.lib 1.0 1.8001 25.0' &&
+     $compare $sdc build/tests/used_default_voltage.txt $extractions"
+foreach {name from to match} {
+    nom_voltage {nom_voltage : 1.6;} {nom_voltage : 1.6001;} {nom_voltage 1.6001, the corner's name gives 1.6}
+    nom_temperature {nom_temperature : 100;} {nom_temperature : 99.9999;} {nom_temperature 99.9999, the corner's name gives 100}
+} {
+    set lib build/tests/liberty_$name/imsac__ss_100C_1v60.lib
+    case block.constraints.liberty.$name -expect fail \
+        -match "FAIL block-constraints liberty ss_100C_1v60: $lib: $match.*FAIL block-constraints: 1 of \\d+ missed" \
+        "mkdir -p [file dirname $lib] && sed 's/^    $from\$/    $to/' build/lib/imsac__ss_100C_1v60.lib > $lib &&
+         ! cmp -s $lib build/lib/imsac__ss_100C_1v60.lib &&
+         $plant set_line $used build/tests/used_$name.txt '^library imsac__ss_100C_1v60 ' \
+             'library imsac__ss_100C_1v60 $lib 1.0 1.600000023841858 100.0' &&
+         $compare $sdc build/tests/used_$name.txt $extractions"
+}
+# Removed or garbled read-back: a corner's library line, every delay
+# calculation of a corner, a library of no corner, a line cut short.
+case block.constraints.liberty.library_missing -expect fail \
+    -match {FAIL block-constraints liberty ss_100C_1v60: OpenSTA holds 0 libraries named imsac__ss_100C_1v60, not one} \
+    "$plant drop_line $used build/tests/used_no_library.txt '^library imsac__ss_100C_1v60 ' &&
+     $compare $sdc build/tests/used_no_library.txt $extractions"
+case block.constraints.liberty.dcalc_missing -expect fail \
+    -match {FAIL block-constraints liberty tt_025C_1v80 dcalc: no delay calculation read back at this corner} \
+    "mkdir -p build/tests && grep -v '^pvt tt_025C_1v80 ' $used > build/tests/used_no_dcalc.txt &&
+     $compare $sdc build/tests/used_no_dcalc.txt $extractions"
+case block.constraints.liberty.other_library -expect fail \
+    -match {FAIL block-constraints liberty imsac__ff_100C_1v95: OpenSTA holds a library that is no corner's} \
+    "$plant add_line $used build/tests/used_other_library.txt 'library imsac__ff_100C_1v95 build/lib/imsac__ff_100C_1v95.lib 1.0 1.95 100.0' &&
+     $compare $sdc build/tests/used_other_library.txt $extractions"
+case block.constraints.liberty.library_garbled -expect fail \
+    -match {FAIL block-constraints \S+: unparsed line: library imsac__tt_025C_1v80 build/lib/imsac__tt_025C_1v80.lib 1.0} \
+    "$plant set_line $used build/tests/used_library_garbled.txt '^library imsac__tt_025C_1v80 ' \
+         'library imsac__tt_025C_1v80 build/lib/imsac__tt_025C_1v80.lib 1.0' &&
+     $compare $sdc build/tests/used_library_garbled.txt $extractions"

@@ -8,11 +8,22 @@
 #   - the corner-RC pairs: each corner's wire capacitance of every net, as
 #     OpenSTA reports it, must equal that of exactly one SPEF, and the
 #     extraction that wrote that SPEF must have read the RC rules file the
-#     template gives the corner.
+#     template gives the corner;
+#   - the corner-Liberty pairs, against the corner's name as the kit names
+#     corners (char/corner_name.tcl: tt_025C_1v80 is 25 C, 1.80 V), not the
+#     template's entries: OpenSTA holds one library named imsac__<corner>
+#     and none that is no corner's; its default operating conditions, and
+#     nom_voltage and nom_temperature of the file OpenSTA read it from, are
+#     the name's (process and nom_process 1, as the kit writes for every
+#     corner); and the conditions of every delay calculation read back at
+#     the corner (report_dcalc, one instance of each cell) are the name's,
+#     which they are only when the corner reads its own library.
 # usage: tclsh compare.tcl USED_SDC USED_TXT SPEF RCX_LOG ?SPEF RCX_LOG ...?
 source [file join [file dirname [info script]] .. check verdict.tcl]
 source [file join [file dirname [info script]] .. .. tech template.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. .. char corner_name.tcl]
+source [file join [file dirname [info script]] .. liberty.tcl]
 
 set used_sdc [lindex $argv 0]
 set used_txt [lindex $argv 1]
@@ -117,11 +128,17 @@ foreach {key template_key} {
 # ---- units and corner-RC pairs ------------------------------------------
 set caps [dict create]
 set units [dict create]
+set libraries {}
+set pvts [dict create]
 foreach line [split [string trim [verdict::slurp $used_txt]] \n] {
     if {[regexp {^units (\S+) (\S+)$} $line -> quantity unit]} {
         dict set units $quantity $unit
     } elseif {[regexp "^wire_cap (\\S+) (\\S+) $number $number\$" $line -> corner net low high]} {
         dict set caps $corner $net [list $low $high]
+    } elseif {[regexp "^library (\\S+) (\\S+) (none|$number $number $number)\$" $line -> name file pvt]} {
+        lappend libraries [list $name $file $pvt]
+    } elseif {[regexp "^pvt (\\S+) (\\S+) $number $number $number\$" $line -> corner cell p v t]} {
+        dict set pvts $corner $cell [list $p $v $t]
     } elseif {![regexp {^(slack|limits) } $line]} {
         verdict::miss $used_txt "unparsed line: $line"
     }
@@ -209,6 +226,75 @@ foreach corner [template::get corners] {
 foreach corner [dict keys $caps] {
     if {$corner ni [template::get corners]} {
         verdict::miss "rc $corner" "OpenSTA has a corner the template does not have"
+    }
+}
+
+# ---- corner-Liberty pairs -----------------------------------------------------
+# OpenSTA holds a voltage as a float and prints a condition to 4 decimals:
+# two conditions are one when they differ by less than half that decimal.
+proc same_condition {a b} {
+    return [expr {abs($a - $b) < 5e-5}]
+}
+# The conditions held against the name's, as one reason, or "".
+proc conditions_differ {held wanted} {
+    set reasons {}
+    foreach what {process voltage temperature} value $held expected $wanted {
+        if {![same_condition $value $expected]} {
+            lappend reasons "$what $value, the corner's name gives $expected"
+        }
+    }
+    return [join $reasons {; }]
+}
+set kit_process 1
+set library_names [lmap library $libraries {lindex $library 0}]
+foreach corner [template::get corners] {
+    set item "liberty $corner"
+    if {[catch {corner_name::parse $corner} conditions]} {
+        verdict::miss $item $conditions
+        continue
+    }
+    set wanted [list $kit_process [dict get $conditions supply] [dict get $conditions temperature]]
+    set own [lsearch -all -inline -index 0 -exact $libraries imsac__$corner]
+    if {[llength $own] != 1} {
+        verdict::miss $item "OpenSTA holds [llength $own] libraries named imsac__$corner, not one\
+            (it holds [join $library_names {, }])"
+    } else {
+        lassign [lindex $own 0] name file pvt
+        if {$pvt eq "none"} {
+            verdict::miss $item "library $name has no default operating conditions in OpenSTA"
+        } elseif {[set why [conditions_differ $pvt $wanted]] ne ""} {
+            verdict::miss $item "library $name's default operating conditions: $why"
+        } elseif {[catch {liberty::read $file} library]} {
+            verdict::miss $item "cannot read $file, which OpenSTA read $name from: $library"
+        } elseif {[set why [conditions_differ [lmap key {nom_process nom_voltage nom_temperature} {
+                liberty::attribute $library $key}] $wanted]] ne ""} {
+            verdict::miss $item "$file: nom_$why"
+        } else {
+            verdict::hold $item "library $name from $file, its default operating conditions and nominal\
+                values the name's ([join $wanted { }])"
+        }
+    }
+    if {![dict exists $pvts $corner]} {
+        verdict::miss "$item dcalc" "no delay calculation read back at this corner"
+        continue
+    }
+    dict for {cell pvt} [dict get $pvts $corner] {
+        set why [conditions_differ $pvt $wanted]
+        if {$why ne ""} {
+            verdict::miss "$item dcalc $cell" "the delay calculation took $why: the corner reads another library"
+        } else {
+            verdict::hold "$item dcalc $cell" "process, voltage and temperature the name's ([join $pvt { }])"
+        }
+    }
+}
+foreach name $library_names {
+    if {$name ni [lmap corner [template::get corners] {string cat imsac__ $corner}]} {
+        verdict::miss "liberty $name" "OpenSTA holds a library that is no corner's"
+    }
+}
+foreach corner [dict keys $pvts] {
+    if {$corner ni [template::get corners]} {
+        verdict::miss "liberty $corner" "OpenSTA has a corner the template does not have"
     }
 }
 verdict::finish

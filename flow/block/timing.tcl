@@ -7,7 +7,13 @@
 #                   "wire_cap CORNER NET LOW_PF HIGH_PF", and per corner
 #                   "slack CORNER max|min NS" (worst setup and hold slack)
 #                   and "limits CORNER met N violated N" (worst pin of the
-#                   transition and capacitance limit checks).
+#                   transition and capacitance limit checks); each library
+#                   OpenSTA holds, "library NAME FILE P V T" (its default
+#                   operating conditions: process, voltage, temperature, or
+#                   "none"), and per corner and cell "pvt CORNER CELL P V T",
+#                   the conditions the delay calculation took at that corner
+#                   (report_dcalc on one arc of one instance of the cell),
+#                   which are those of the library the corner reads.
 # env: TECH_LEF, LIB_LEF, DEF, SDC, OUT, and per corner C:
 #      LIB_<C> (Liberty file), SPEF_<C> (parasitics).
 source [file join [file dirname [info script]] .. .. tech template.tcl]
@@ -36,6 +42,36 @@ foreach quantity {time capacitance} {
     }
     puts $used "units $quantity $unit"
 }
+# The libraries OpenSTA holds, and the conditions each corner's delay
+# calculation took, one arc of one instance of each cell with an arc.
+set libraries [sta::liberty_library_iterator]
+while {[$libraries has_next]} {
+    set library [$libraries next]
+    set conditions [$library default_operating_conditions]
+    set pvt [expr {$conditions eq "NULL" ? "none" :
+        [list [$conditions process] [$conditions voltage] [$conditions temperature]]}]
+    puts $used [list library [$library name] [sta::liberty_library_property $library filename] {*}$pvt]
+}
+$libraries finish
+set probes {}
+foreach inst [get_cells *] {
+    set master [get_property $inst ref_name]
+    set in [lindex [get_pins -of_objects $inst -filter "direction == input"] 0]
+    set out [lindex [get_pins -of_objects $inst -filter "direction == output"] 0]
+    if {[dict exists $probes $master] || $in eq "" || $out eq ""} continue
+    dict set probes $master [list [get_full_name $in] [get_full_name $out]]
+}
+foreach corner $corners {
+    dict for {master pins} $probes {
+        lassign $pins from to
+        with_output_to_variable text [list report_dcalc -scene $corner -from $from -to $to -digits 4]
+        if {![regexp -line {^P = (\S+) V = (\S+) T = (\S+)$} $text -> p v t]} {
+            error "timing.tcl: report_dcalc at $corner from $from to $to gave no P V T line"
+        }
+        puts $used [list pvt $corner $master $p $v $t]
+    }
+}
+
 # Signal nets only: the supplies carry no extracted parasitics.
 set nets {}
 foreach net [get_nets *] {

@@ -19,7 +19,7 @@ foreach line [split [string trim [verdict::slurp $path]] \n] {
         dict set slack $corner $kind $value
     } elseif {[regexp {^limits (\S+) met (\d+) violated (\d+)$} $line -> corner met violated]} {
         dict set limits $corner [list $met $violated]
-    } elseif {![regexp {^(units|wire_cap) } $line]} {
+    } elseif {![regexp {^(units|wire_cap|library|pvt) } $line]} {
         verdict::miss $path "unparsed line: $line"
     }
 }

@@ -82,7 +82,8 @@ $(BLOCK)/timing/rc_%.spef: $(BLOCK)/imsac_block.def flow/block/rcx.tcl tech/temp
 	TECH_LEF=$(BLOCK_TLEF) LIB_LEF=$(BLOCK_CELL_LEF) DEF=$< RULES=$(call rules_of,$*) \
 	    SPEF=$@ $(OPENROAD) flow/block/rcx.tcl >$(BLOCK)/timing/rcx_$*.log 2>&1
 
-$(BLOCK)/timing/used.txt: $(BLOCK)/imsac_block.def $(BLOCK)/imsac_block.sdc flow/block/timing.tcl \
+# The recipe names each corner's Liberty file: a change to it re-times.
+$(BLOCK)/timing/used.txt: $(BLOCK)/imsac_block.def $(BLOCK)/imsac_block.sdc flow/block/timing.tcl flow/mk/block.mk \
         $(foreach r,$(BLOCK_RCS),$(BLOCK)/timing/rc_$(r).spef) \
         $(foreach c,$(CORNERS),$(LIB_DIR)/imsac__$(c).lib)
 	TECH_LEF=$(BLOCK_TLEF) LIB_LEF=$(BLOCK_CELL_LEF) DEF=$< SDC=$(BLOCK)/imsac_block.sdc \

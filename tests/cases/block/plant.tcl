@@ -10,6 +10,8 @@
 #                        derate_late max_transition max_capacitance
 #   clock_name NAME      used.sdc with the clock named NAME
 #   drop_line REGEXP     the file without its first line matching REGEXP
+#   set_line REGEXP TEXT the file with its first line matching REGEXP
+#                        replaced by TEXT
 #   add_line TEXT        the file with one more line
 #   caps CORNER FROM     used.txt with CORNER's wire capacitances replaced by
 #                        those of corner FROM
@@ -69,6 +71,18 @@ switch $kind {
             lappend out $line
         }
         if {!$dropped} { error "plant.tcl: no line matches [lindex $args 0] in $src" }
+    }
+    set_line {
+        lassign $args pattern text
+        set replaced 0
+        foreach line $lines {
+            if {!$replaced && [regexp $pattern $line]} {
+                set line $text
+                set replaced 1
+            }
+            lappend out $line
+        }
+        if {!$replaced} { error "plant.tcl: no line matches $pattern in $src" }
     }
     add_line {
         set out [concat $lines [list [lindex $args 0]]]

@@ -571,7 +571,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make views-openroad` | OpenROAD on `lib/imsac__nom.tlef` and `lib/imsac.lef` alone with a three-inverter netlist: floorplan on `imsac_site`, `make_tracks`, taps, placement, routing; no ERROR and no ODB-0176, ODB-0186 or ODB-0229 warning, every pin shape of the cell LEF held, the track grids read back equal to the template's, 0 routing violations |
 | `make views-yosys` | Yosys's `read_verilog -lib -specify` on `lib/imsac.v`, `read_verilog -lib` and `read_slang` on `lib/imsac__blackbox.v` (also with `USE_POWER_PINS`): every cell read back from Yosys's JSON netlist as a blackbox with its ports |
 | `make sensitivity-check` | each variant's D_base, worst arc and top pair's S from the sensitivity flow against the adder's D_cell bench on the re-simulation's own extraction (its run by `make compare`, and a run with the top pair cut by 10 %): D_base within 0.5 ps, S within 0.02 ps and of the same sign; the W scores recomputed from that extraction within 1 % and in the same order; each session's screen: the screened nets the `sensitivity_screen_nets` of largest positive S(n), no net left out above one kept (see Sensitivity flow) |
-| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and two 4-bit ripple-carry chains side by side on the same operands, one of `imsac__fa_mirror_1` and one of `imsac__fa_tg_1`, whose carries in both come from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template |
+| `make block` | an OpenROAD place and route of a structural netlist of every library cell (inverter chains, and two 4-bit ripple-carry chains side by side on the same operands, one of `imsac__fa_mirror_1` and one of `imsac__fa_tg_1`, whose carries in both come from an `imsac__ha_1`, fed and observed through `imsac__inv_1`; taps also as filler) on the two LEF views in `lib/`, the tracks read back against the template: 0 detailed-routing violations, Magic and KLayout DRC of the merged GDS, LVS of its Magic extraction (each library cell's ports set from its definition: Magic would read every label of a cell that KLayout's merge rewrote as a port, the adder's internal net names too) against the routed netlist with its cells from `lib/imsac.cdl` (judged as `make lvs` judges a cell), timing at both corners with their RC corners, and the constraints OpenSTA held compared with the template; the corner-Liberty pairs read back from OpenSTA against each corner's name as the kit names corners (`char/corner_name.tcl`, not the template): one library named imsac__<corner> and none of no corner, its default operating conditions and the nom_voltage and nom_temperature of the file OpenSTA read it from (nom_process and process 1, as the kit writes), and the process, voltage and temperature of one delay calculation of each cell at the corner (`report_dcalc`), which are those of the library the corner reads: a corner timed with another corner's file fails by its name (the timing step depends on `flow/mk/block.mk`, whose recipe names the files) |
 
 ## Figures
 

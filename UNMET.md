@@ -47,7 +47,7 @@ run. No release is cut while it holds a row.
 - Liberty header: `make kit-header` compares the library attributes with the kit's by name only; the kit's further voltage_map supplies and template groups are stated in the README, not checked.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
-- Routed block: which Liberty file each corner used is not read back; only the corner-RC pairs are. The transition and capacitance limits are judged on the worst pin only.
+- Routed block: the Liberty each corner used is read back from OpenSTA by its name, its default operating conditions, the nominal values of the file it was read from, and the conditions of one delay calculation of each cell at that corner (issue 24); OpenSTA gives no direct way to ask which library a corner reads, so a swap of two libraries is seen only through those conditions, and two corners of equal voltage and temperature would not tell their libraries apart. The transition and capacitance limits are judged on the worst pin only.
 - Routed block: the setup and hold slacks it reports are OpenSTA's, from the Liberty tables and OpenRCX parasitics; no independent ngspice run of a routed path is compared with them.
 - Drive check's independent simulation (`make drive-sim-check`): each arc runs in one state of the other inputs, not in every state that the Liberty table's worst is taken over.
 - Wide columns (0.64/0.96 um) carry contacts 0.30 um high on the strip's contact band, not over their whole width, so that their li1 keeps li.3 from the gap's stubs and the rails: the drive check measures their outputs at 1.00 to 1.06 times inv_1's resistance.
