@@ -32,9 +32,12 @@ $(BUILD)/lvs/%/layout.spice: $(BUILD)/gds/imsac__%.gds flow/magic/extract.tcl fl
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract.log
 	cp $(BUILD)/lvs/$*/extract/imsac__$*.spice $@
 
+# The row's GDS is KLayout's (flow/drc/row_gds.py), from which Magic would
+# read every label as a port: each cell's ports are set from its definition,
+# as for the block.
 $(BUILD)/lvs/%/between_taps.layout.spice: $(BUILD)/rows/imsac__%__between_taps.gds flow/magic/extract.tcl \
-        flow/magic/read_gds.tcl
-	GDS=$(abspath $<) TOP=imsac__$*__between_taps \
+        flow/magic/read_gds.tcl flow/cells.tcl cells/%/cell.tcl cells/tap/cell.tcl
+	GDS=$(abspath $<) TOP=imsac__$*__between_taps CELL_PORTS="$(sort $* tap)" \
 	    OUT=$(BUILD)/lvs/$*/extract_row MODE=lvs \
 	    $(MAGIC) flow/magic/extract.tcl $(BUILD)/lvs/$*/extract_row.log
 	cp $(BUILD)/lvs/$*/extract_row/imsac__$*__between_taps.spice $@
