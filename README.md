@@ -580,7 +580,11 @@ the commands named, or the commands in that clone or the tree after it.
 Rows marked issue 14 are from the tree at e36b93f, whose sources the
 fresh-clone run at 7b34b83 built and passed (958 cases; the commits between
 change tests and documents only); a row that names d2aa960 or 700d63c is
-from that run, before the redraw. The areas are the LEF SIZE.
+from that run, before the redraw. Rows marked issues 21-24 are from
+`make test` in the tree at c100aac (1011 passed, 0 failed, 3 listed
+misses), after imsac__inv_1's redraw (its A contact at x 0.32 um) and with
+the block placed by optimize_mirroring; the adders' sources did not change,
+and their figures came out as at issue 14. The areas are the LEF SIZE.
 
 | figure | value | command |
 | --- | --- | --- |
@@ -591,7 +595,7 @@ from that run, before the redraw. The areas are the LEF SIZE.
 | area, imsac__tap (1 site) | 1.5984 um2 | the LEF SIZE |
 | worst arc, tt_025C_1v80 | fa_tg_1 A->SUM negative_unate cell_rise 1.38206 ns at (1.5 ns, 0.1 pF) (issue 14) | `make worst-arc` |
 | worst arc, ss_100C_1v60 | fa_tg_1 A->COUT positive_unate cell_rise 1.84313 ns at (1.5 ns, 0.1 pF) (issue 14) | `make worst-arc` |
-| drive resistance of each output over imsac__inv_1's (slope of cell_rise and cell_fall over 0.04135 and 0.1 pF at 0.1225 ns, every arc, both corners) | fa_mirror_1 1.000 to 1.058, fa_tg_1 1.000 to 1.030, ha_1 1.000 to 1.009 (issue 14; before it 1.49 to 1.73); the independent bench within 10 % of each | `make drive-check`, `make drive-sim-check` |
+| drive resistance of each output over imsac__inv_1's (slope of cell_rise and cell_fall over 0.04135 and 0.1 pF at 0.1225 ns, every arc, both corners) | fa_mirror_1 0.9998 to 1.0580, fa_tg_1 0.9998 to 1.0298, ha_1 0.9995 to 1.0088 (issues 21-24; at issue 14 1.000 to 1.058, 1.000 to 1.030, 1.000 to 1.009; before it 1.49 to 1.73); the independent bench within 10 % of each | `make drive-check`, `make drive-sim-check` |
 | D_cell at tt_025C_1v80 and 17.1 fF over the sky130hs cell's (energy over its) | fa_mirror_1_v1 1.229 (0.948), fa_tg_1_v1 1.398 (1.105), ha_1_v1 1.161 (1.047) (issue 14; before it 1.473, 1.474, 1.461) | `make compare` (`reports/compare.md`) |
 | sizing of the inner stages (least D_cell x energy at tt and 17.1 fF; not in CI) | fa_mirror_1 carry 0.64/0.96, sum 0.42/0.63; fa_tg_1 all 0.42/0.63; ha_1 all 0.64/0.96 (`reports/sizing.md`, the extractions before the redraw with widths substituted) | `make sizing` |
 | study table (D_cell of each variant at 0.1225 ns, its top three sensitive pairs and W score, the pick) | `reports/study.md` (the tree at e36b93f, issue 14): W picks v1 of each adder | `make study`, `make study-check` |
@@ -599,6 +603,6 @@ from that run, before the redraw. The areas are the LEF SIZE.
 | sensitivity flow time per adder (one thread a session, the variants' sessions side by side) | fa_mirror_1 93.3 s (sessions of 91.7 and 93.3 s, 40 and 42 runs), fa_tg_1 54.2 s (54.2 and 53.7 s, 37 runs each), ha_1 21.2 s (20.4 and 21.2 s, 35 runs each); the coupling-sensitivity paper gives 65.9 s on 8 threads for its DFFHQNx1 (context) | the `sensitivity` rows of the cost table the run printed |
 | comparison with the kit (area, D_cell, energy, input cap against sky130_fd_sc_hd and sky130hs) | `reports/compare.md` (the tree at e36b93f, issue 14) | `make compare`, `make compare-check`, `make study-compare` |
 | characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
-| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1771 imsac__tap; 538.66 um2 of logic cells; 0 routing violations (issue 14) | `make block-cells`, `make block-drt` |
-| block slack, setup / hold | tt 1.4364 / 2.2415 ns; ss 0.7050 / 2.3467 ns (issue 14) | `make block-timing` |
+| block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1771 imsac__tap; 538.66 um2 of logic cells; 0 routing violations; placed with optimize_mirroring, the logic cells 22 N, 10 FN, 25 FS and 13 S, Magic and KLayout DRC of the merged GDS 0 (issues 21-24; the same cell counts at issue 14) | `make block-cells`, `make block-drt` |
+| block slack, setup / hold | tt 1.4381 / 2.2428 ns; ss 0.7061 / 2.3485 ns (issues 21-24; at issue 14 tt 1.4364 / 2.2415, ss 0.7050 / 2.3467) | `make block-timing` |
 | tests | at 7b34b83 (issue 14): 958 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 38 s wall, 5100 s CPU on 8 cores. At 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

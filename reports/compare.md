@@ -1,12 +1,13 @@
 # Comparison with the kit's cells
 
 Run: `make compare` (which wrote the tables below from
-`build/compare/table.md`) in the tree at commit e36b93f (issue 14: the
-cells redrawn with output stages at imsac__inv_1's widths and the sizing's
-picks), on the runs that `make signoff-inputs` made first; it printed
-"PASS compare: 15 cells tabulated, each against the sky130hs cell". The
-fresh-clone run that closed issue 14 ran the same cases (`report.compare`,
-`gate.compare.check`) on the same sources.
+`build/compare/table.md`) in the tree at commit c100aac (issue 21:
+imsac__inv_1's A contact moved to x 0.32 um; only the imsac__inv_1 row
+changed, by at most 0.0001 ns, 0.005 fJ and 0.001 fF), on the runs that
+`make signoff-inputs` made first; it printed "PASS compare: 15 cells
+tabulated, each against the sky130hs cell". The other rows are as at
+e36b93f (issue 14: the cells redrawn with output stages at imsac__inv_1's
+widths and the sizing's picks), whose sources they were made from again.
 
 Every cell, the kit's hd cells from the kit's GDS and the hs cells from the
 sky130hs platform's GDS, read where they lie, was extracted by the
@@ -31,7 +32,7 @@ Devices: hd's cells use pfet_01v8_hvt, hs's cells nfet_01v8_lvt; imsac may use o
 
 | cell | models | area um2 | D_cell tt_025C_1v80, 0.002924 pF (ns) | D_cell tt_025C_1v80, 0.0171 pF (ns) | D_cell ss_100C_1v60, 0.002924 pF (ns) | D_cell ss_100C_1v60, 0.0171 pF (ns) | energy tt_025C_1v80 (fJ) | energy ss_100C_1v60 (fJ) | input cap tt_025C_1v80 (fF) | input cap ss_100C_1v60 (fF) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| imsac__inv_1 | nfet_01v8, pfet_01v8 | 4.7952 (1.000) | 0.0733 (1.047) | 0.1594 (1.098) | 0.0876 (1.057) | 0.1940 (1.108) | 19.199 (0.975) | 15.332 (0.981) | 2.522 (0.866) | 2.480 (0.863) |
+| imsac__inv_1 | nfet_01v8, pfet_01v8 | 4.7952 (1.000) | 0.0734 (1.047) | 0.1594 (1.098) | 0.0877 (1.057) | 0.1941 (1.109) | 19.204 (0.976) | 15.336 (0.981) | 2.523 (0.866) | 2.481 (0.863) |
 | sky130_fd_sc_hd__inv_1 | nfet_01v8, pfet_01v8_hvt | 3.7536 (0.783) | 0.0940 (1.341) | 0.2001 (1.378) | 0.1143 (1.379) | 0.2602 (1.487) | 19.164 (0.974) | 15.340 (0.982) | 2.423 (0.832) | 2.372 (0.825) |
 | sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.7952 (1.000) | 0.0701 (1.000) | 0.1452 (1.000) | 0.0829 (1.000) | 0.1750 (1.000) | 19.685 (1.000) | 15.629 (1.000) | 2.913 (1.000) | 2.873 (1.000) |
 

@@ -133,6 +133,33 @@ re-simulation's extraction within 1 % and in the same order (they came out
 equal). The other pairs' S values are not compared with an independent
 simulation (UNMET.md).
 
+## The single-net screen (issue 23)
+
+Run: `.ci/run`'s case `gate.sensitivity.check` (`make sensitivity-check`)
+in the tree at commit c100aac, which since issue 23 also judges each
+session's screen on the session's own S(n), in code apart from
+`weights::screen`: seven nets kept, each of positive S, and no net left
+out above the least kept. These S(n) are the sessions' own, not
+re-simulated (UNMET.md):
+
+| variant | least S kept (ps) | greatest S left out (ps) |
+| --- | --- | --- |
+| imsac__fa_mirror_1_v1 | SUM 0.5384 | nc2 0.4814 |
+| imsac__fa_mirror_1_v2 | SUM 0.5397 | ns3 0.4604 |
+| imsac__fa_tg_1_v1 | cbar 1.3091 | VPWR 1.1968 |
+| imsac__fa_tg_1_v2 | cbar 1.3334 | VPWR 1.2117 |
+| imsac__ha_1_v1 | SUM 0.3568 | VPB 0.2604 |
+| imsac__ha_1_v2 | SUM 0.3220 | VPB 0.2634 |
+
+The case c-screen-order (`tests/fixtures/c-screen-order`: nine inverters,
+ten nets with a capacitor to VGND each, of unequal sizes) through the flow
+(case `fixture.c_screen_order`): D_base 641.71 ps against the case's
+641.69 ps, every S(n) within 0.006 ps of the case's ngspice figures
+(VGND 25.333 against 25.338 ps), and the same seven nets, VGND n7 n4 n2 n8
+n6 n3. With the planted screen that keeps the least
+(`tests/cases/sensitivity/screen_least.patch`) the flow screens Y n5 n1 n3
+n6 n8 n2 and the screen check fails on that case.
+
 ## The Miller acceptance case (tests/cases/sensitivity/)
 
 A hand-written buffer (A -> n1 -> Y, resistors between each drain and its
