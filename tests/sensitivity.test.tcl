@@ -5,6 +5,9 @@
 # in tests/cases/sensitivity/; outputs go under build/tests/sensitivity/.
 
 set sens_scratch build/tests/sensitivity
+# The sessions on hand-written netlists read nothing that the build makes
+# and run on one thread each: they run in copies (-copy), side by side with
+# the other copies, rather than one after another in the tree.
 
 # ---- the real flow -------------------------------------------------------------
 case report.sensitivity {make sensitivity}
@@ -26,7 +29,7 @@ proc sens_miller {dir} {
     append command " && tclsh tests/cases/sensitivity/ranking.tcl $dir/full/wtable.md $dir/halved/wtable.md n1-Y"
     return $command
 }
-case accept.sensitivity.miller [sens_miller $sens_scratch/miller]
+case accept.sensitivity.miller -copy [sens_miller $sens_scratch/miller]
 # Planted: pair scores with the wrong sign (the specification, Acceptance).
 case fault.sensitivity.w_sign -copy -patch sensitivity/w_sign.patch -expect fail \
     -match {FAIL ranking: the pair Y-n1 is not in the W table} \
@@ -77,8 +80,8 @@ proc sens_twoarcs {name order} {
     append command " && tclsh tests/cases/study/expect.tcl $dir/run.out 'D_base 0.420745 ns (A fall->Z fall)'"
     return $command
 }
-case sensitivity.dcell.y_first [sens_twoarcs y_first y_first]
-case sensitivity.dcell.z_first [sens_twoarcs z_first z_first]
+case sensitivity.dcell.y_first -copy [sens_twoarcs y_first y_first]
+case sensitivity.dcell.z_first -copy [sens_twoarcs z_first z_first]
 case fault.sensitivity.dcell_min.y_first -copy -patch sensitivity/dcell_min.patch -expect fail \
     -match {FAIL expect.tcl: the output lacks 'D_base 0.420745 ns \(A fall->Z fall\)'} \
     [sens_twoarcs min_y_first y_first]
@@ -186,7 +189,7 @@ proc screen_fixture {dir} {
         tclsh flow/sensitivity/check.tcl screen $dir/scores.txt &&
         tclsh tests/cases/sensitivity/screen_reference.tcl $dir/scores.txt tests/cases/sensitivity/screen_order_reference.txt"
 }
-case fixture.c_screen_order [screen_fixture $sens_scratch/screen_order]
+case fixture.c_screen_order -copy [screen_fixture $sens_scratch/screen_order]
 case fault.sensitivity.screen_least.fixture -copy -patch sensitivity/screen_least.patch -expect fail \
     -match {FAIL sensitivity-check imsac__chk9 screen: the net VGND \(S 25.33\d\d ps\) is left out, above the screened net Y \(S 0.08\d\d ps\)} \
     [screen_fixture $sens_scratch/screen_order_least]
