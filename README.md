@@ -299,10 +299,13 @@ extracted from the layout). Flow steps are small scripts under `flow/`,
 one make target a step, each writing under `build/`, which is never
 committed.
 
-Every layer a cell draws near its side edges keeps half its spacing rule
-from the edge, so that a neighbour in any orientation stands at least the
-rule away. NPC is not drawn but written by Magic round each poly contact
-(licon grown by 0.1 um, `npc_licon_enclosure`), and Magic bridges NPC gaps
+Every shape that is not meant to join its neighbour's (the wells, the
+implant bands and the rails are) keeps half its spacing rule from each edge
+of the cell, so that a neighbour in any orientation stands at least the
+rule away; the DRC gates' abutment array holds each cell against itself
+in every orientation, where a shape closer than that fails. NPC is not
+drawn but written by Magic round each poly contact (licon grown by
+0.1 um, `npc_licon_enclosure`), and Magic bridges NPC gaps
 only within one cell: `imsac::poly_contact` refuses a contact whose NPC
 would stand closer than half of npc.2 (0.135 um) to any edge of the cell.
 Since issue 21 imsac__inv_1's A contact stands at x = 0.32 um (its NPC
