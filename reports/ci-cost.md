@@ -21,6 +21,8 @@ shell's clock around `.ci/run` (apt included).
 | with the sensitivity flow, 8 cores | eea6ef7 | 896 passed, 0 failed, 1 listed miss | 19 min 4 s (1144 s) | 5635 | 999 | 141 |
 | issue 14 (the adders redrawn, the drive check), 8 cores | 7b34b83 | 958 passed, 0 failed, 1 listed miss | 17 min 38 s (1058 s) | 5100 | 922 | 133 |
 | issue 14, last run (documents only after 7b34b83), 8 cores | f8d529e | 958 passed, 0 failed, 1 listed miss | 19 min 20 s (1160 s) | 5733 | 1032 | 125 |
+| issues 21-24 (the DRC rows, the screen, each corner's Liberty), 8 cores, a slower machine | 7f30fd0 | 1011 passed, 0 failed, 3 listed misses | 27 min 25 s (1645 s) | 7738 | 1380 | 260 |
+| issues 21-24, 8 cores, a machine about 2.9 times slower | 6b6828c | 1011 passed, 0 failed, 3 listed misses | 51 min 53 s (3113 s) | 17015 | 2617 | 488 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
@@ -34,6 +36,21 @@ figures of the 8-core runs are higher; these runs did not measure why). d2aa960 
 f6f136e in the study's time step (1.82 ps at most, so that the study check
 resolves its 0.5 ps; study characterization 313 s CPU against 290 s) and
 in documents.
+
+The runs at 7f30fd0 and 6b6828c ran the same work at different machine
+speeds. One single-threaded command timed before each run, the screen's
+ngspice session on the case c-screen-order (`time tclsh
+flow/sensitivity/session.tcl -definition
+tests/fixtures/c-screen-order/definition.tcl chk9
+tests/fixtures/c-screen-order/netlist.spice /tmp/p`), took 18.6 s on the
+morning of 19 December, 25.7 s just before the run at 7f30fd0, and 49.3 s
+before and 54.5 s after the run at 6b6828c; `make signoff-inputs`, the
+same simulations each time, took 5058 CPU s in the first run and 12470 in
+the second. The run at 6b6828c is over the 20 minutes kept for growth
+(within the specification's hour); scaled by the probe (18.6 / 54.5) it
+would be about 18 min, a projection, not a measurement. Its other tree
+cases, 828 of them run one after another, took 930 s of its 2617 s tree
+phase; running them side by side is the next saving, not yet made.
 
 ## What changed the cost
 
