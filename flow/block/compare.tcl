@@ -184,7 +184,8 @@ foreach {spef log} $extractions {
     dict set spefs $spef [list [file tail [lindex $models 1]] $totals]
 }
 
-foreach corner [template::get corners] {
+set corners [template::get corners]
+foreach corner $corners {
     set rc [dict get [template::get corner_$corner] rc]
     set expected [template::get rc_rules_$rc]
     if {![dict exists $caps $corner]} {
@@ -224,7 +225,7 @@ foreach corner [template::get corners] {
     }
 }
 foreach corner [dict keys $caps] {
-    if {$corner ni [template::get corners]} {
+    if {$corner ni $corners} {
         verdict::miss "rc $corner" "OpenSTA has a corner the template does not have"
     }
 }
@@ -247,7 +248,7 @@ proc conditions_differ {held wanted} {
 }
 set kit_process 1
 set library_names [lmap library $libraries {lindex $library 0}]
-foreach corner [template::get corners] {
+foreach corner $corners {
     set item "liberty $corner"
     if {[catch {corner_name::parse $corner} conditions]} {
         verdict::miss $item $conditions
@@ -287,13 +288,14 @@ foreach corner [template::get corners] {
         }
     }
 }
+set corner_libraries [lmap corner $corners {string cat imsac__ $corner}]
 foreach name $library_names {
-    if {$name ni [lmap corner [template::get corners] {string cat imsac__ $corner}]} {
+    if {$name ni $corner_libraries} {
         verdict::miss "liberty $name" "OpenSTA holds a library that is no corner's"
     }
 }
 foreach corner [dict keys $pvts] {
-    if {$corner ni [template::get corners]} {
+    if {$corner ni $corners} {
         verdict::miss "liberty $corner" "OpenSTA has a corner the template does not have"
     }
 }
