@@ -18,7 +18,7 @@ case fault.drive.ha_cout_narrowed -copy -patch drive/ha_cout_narrowed.patch -exp
     -match {FAIL drive: 1 of 7 outputs miss \(imsac__ha_1 COUT\)} \
     {make char && make drive-check COMMITTED_LIB=build/lib}
 
-# ---- the drive check on hand-made Liberty files ------------------------------
+# ---- the drive check on Liberty files filled from tests/cases ---------------
 # drive.lib.in: inv_1 (the reference), x_1 (COUT from A; SUM from A and B),
 # y_2. inv_1's R: rise 2, fall 1 kOhm at tt; rise 3, fall 1.5 kOhm at ss,
 # so that a ratio taken to the other edge or corner is off by a factor.
@@ -134,7 +134,7 @@ case drive.check.worst_a_largest \
 case drive.check.worst_b_largest \
     "[drive_command worst_b_largest {X_SUM_A_R 0.9} {X_SUM_B_F 1.1}] | grep -Fx 'worst imsac__x_1 SUM: largest R/R_ref 1.1000 (fall ss_100C_1v60 B->SUM positive_unate), least 0.9000 (rise tt_025C_1v80 A->SUM positive_unate)'"
 
-# ---- the simulation on hand-made logs ----------------------------------------
+# ---- the simulation on logs filled from tests/cases -------------------------
 # sim.log.in (imsac__inv_1 at tt, R rise 2, fall 1 kOhm by default) against
 # drive.lib.in's tt marks; limit 10 % of the Liberty's R.
 proc sim_files {name log_marks} {

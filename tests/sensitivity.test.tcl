@@ -1,11 +1,12 @@
 # The sensitivity flow (flow/sensitivity/, make sensitivity): the real
 # sessions and their check, the Miller acceptance case with its ranking
 # test, D_cell on two unequal arcs in both orders, and the session's
-# inputs missing or garbled. The hand-written netlists and definitions are
-# in tests/cases/sensitivity/; outputs go under build/tests/sensitivity/.
+# inputs missing or garbled. The netlists and definitions these cases run
+# are committed in tests/cases/sensitivity/; outputs go under
+# build/tests/sensitivity/.
 
 set sens_scratch build/tests/sensitivity
-# The sessions on hand-written netlists read nothing that the build makes
+# The sessions on those committed netlists read nothing that the build makes
 # and run on one thread each: they run in copies (-copy), side by side with
 # the other copies, rather than one after another in the tree.
 
@@ -14,8 +15,8 @@ case report.sensitivity {make sensitivity}
 case gate.sensitivity.check {make sensitivity-check}
 
 # ---- the Miller acceptance case (the specification, Acceptance) ----------------
-# The hand-written buffer with its 2 fF Miller capacitor between Y and n1,
-# and the same with it halved: each through one session and its W table,
+# The buffer of tests/cases/sensitivity/miller.spice.in with its 2 fF
+# Miller capacitor between Y and n1, and the same with it halved: each through one session and its W table,
 # then the ranking test.
 proc sens_session {name netlist definition out} {
     return "tclsh flow/sensitivity/session.tcl -definition $definition $name $netlist $out && tclsh flow/sensitivity/wtable.tcl $out/scores.txt $out/wtable.md"
@@ -35,7 +36,8 @@ case fault.sensitivity.w_sign -copy -patch sensitivity/w_sign.patch -expect fail
     -match {FAIL ranking: the pair Y-n1 is not in the W table} \
     [sens_miller $sens_scratch/miller_sign]
 
-# The ranking test's limits, on hand-made W tables: the Miller pair first by
+# The ranking test's limits, on W tables filled from
+# tests/cases/sensitivity/wtable.md.in: the Miller pair first by
 # 0.0001 ps passes, second by 0.0001 ps or tied fails; W of the highest
 # bucket passes, one below fails; the halved S 0.0001 ps below passes,
 # equal or 0.0001 ps above fails.
@@ -141,8 +143,9 @@ case sensitivity.screen.positive_only \
     "tclsh tests/cases/sensitivity/screen.tcl $screen_count a a 0.0001 b 0 c -0.5"
 
 # The screen check (flow/sensitivity/check.tcl screen, which make
-# sensitivity-check runs on every variant) on scores files made by hand
-# from those S(n), the net lines in either order: the right subset holds;
+# sensitivity-check runs on every variant) on scores files that
+# tests/cases/sensitivity/screen_scores.tcl writes from those S(n), the
+# net lines in either order: the right subset holds;
 # the least kept fails; a net left out 0.0001 ps above the least kept fails
 # and one equal to it holds; six nets, a net of S 0 kept, and a net that
 # has no S(n) fail.

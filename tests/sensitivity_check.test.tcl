@@ -245,7 +245,8 @@ foreach {what cell message} {library_cell inv_1 {not a variant} no_cell nokit_ce
 # ---- cut: exactly the top pair's capacitors, scaled by 1 - eta (0.9) ---------
 # tests/cases/sensitivity/check/cut.spice holds three B-cbar capacitors
 # (both node orders, one with a comment), two cbar-sbar, and others of B,
-# cbar and sbar; the expected copies are hand-written files in tests/cases/sensitivity/check/
+# cbar and sbar; the expected copies are committed files in
+# tests/cases/sensitivity/check/
 proc sens_check_cut {name scores_values {netlist_edit {}}} {
     set dir $::sens_check_scratch/$name
     set command "rm -rf $dir && tclsh tests/cases/char/fill.tcl $::sens_check_cases/scores.txt.in $dir/scores.txt"

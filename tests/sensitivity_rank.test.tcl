@@ -1,5 +1,5 @@
 # The sensitivity flow's rank study (flow/sensitivity/report.tcl, with
-# flow/sensitivity/weights.tcl) on hand-made sessions of two variants of
+# flow/sensitivity/weights.tcl) on committed sessions of two variants of
 # imsac__ha_1 (tests/cases/sensitivity/rank/): scores files in the session's
 # format (ha_1_v1.txt; ha_1_v2*.txt, one for each case) and coupling
 # netlists (ha_1_v1.spice, ha_1_v2.spice). Each case copies them to

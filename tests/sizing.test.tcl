@@ -6,7 +6,7 @@
 set sizing_scratch build/tests/sizing
 
 # ---- the width substitution: exactly the intended devices -------------------
-# On tests/cases/sizing/ha_1.spice (a hand-written netlist in the form of
+# On tests/cases/sizing/ha_1.spice (a committed netlist in the form of
 # the extraction): at carry0.64_sum0.52 every device changes, each to its
 # stage's width; at carry0.42_sum0.42 only the four output devices
 # (to imsac__inv_1's 0.64 / 0.96 um). EXPECTED: NAME=W of each changed device.

@@ -6,7 +6,7 @@
 set study_scratch build/tests/study
 
 # Run the table on the synthetic Liberty filled with VALUES and the
-# hand-made sessions of tests/cases/study/scores.txt.in and netlist.spice.in
+# sessions filled from tests/cases/study/scores.txt.in and netlist.spice.in
 # (each variant's coupling between B and cbar: COUPLINGS, v1's and v2's;
 # equal by default, so that the W scores tie and D_cell decides); when
 # EXPECTED (a fixed string) is given, the printed table must hold it.

@@ -1,5 +1,5 @@
 # The Miller acceptance case (the specification, Acceptance): a buffer of
-# two inverters, hand-written in miller.spice. Read by
+# two inverters, the netlist miller.spice.in. Read by
 # flow/sensitivity/session.tcl -definition.
 set cell {
     name    imsac__miller

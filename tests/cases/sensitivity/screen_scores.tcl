@@ -1,6 +1,6 @@
-# A session's scores file made by hand, for the screen check
-# (flow/sensitivity/check.tcl screen): the cell imsac__chk9, D_base
-# 641.71 ps, one net line for each NET S given (S in ps), in the order given
+# Writes a session's scores file from the S(n) given on its command line,
+# for the screen check (flow/sensitivity/check.tcl screen): the cell
+# imsac__chk9, D_base 641.71 ps, one net line for each NET S given (S in ps), in the order given
 # or reversed, and the screened line SCREENED.
 # usage: tclsh screen_scores.tcl OUT forward|reverse SCREENED NET S ?NET S ...?
 lassign $argv out order screened

@@ -54,14 +54,14 @@ run. No release is cut while it holds a row.
 - Leakage of imsac__inv_1 with A high is about 45 times that of sky130_fd_sc_hd__inv_1 (0.478 nW against 0.0105 nW at tt): the template's pfet_01v8 against the kit's high-threshold pfet, read from the two Liberty files, not simulated side by side.
 
 ## The sensitivity flow: what it does not do yet (the specification, Requirements, item 5)
-- Only each variant's top pair's S, its D_base and worst arc, and the W scores are compared with an independent simulation or extraction (`make sensitivity-check`); the other S values of the W tables, the single-net screen's S(n), the Spearman correlations and the top-10 captures are not. The screen itself (which nets are kept) is judged on the sessions' own S(n) by `make sensitivity-check`; only for the case c-screen-order (a hand-written chain of nine inverters) are the S(n) compared with ngspice figures of the case's own. The rank study's arithmetic is tested on hand-made rankings (tests/sensitivity_rank.test.tcl).
+- Only each variant's top pair's S, its D_base and worst arc, and the W scores are compared with an independent simulation or extraction (`make sensitivity-check`); the other S values of the W tables, the single-net screen's S(n), the Spearman correlations and the top-10 captures are not. The screen itself (which nets are kept) is judged on the sessions' own S(n) by `make sensitivity-check`; only for the case c-screen-order (a committed netlist of nine inverters in a chain, tests/fixtures/c-screen-order) are the S(n) compared with ngspice figures of the case's own. The rank study's arithmetic is tested on rankings written into its test file (tests/sensitivity_rank.test.tcl).
 - The flow runs at one corner (tt_025C_1v80), one input transition (0.1225 ns) and one load (0.0171 pF), the study's pick point; ss and the smaller study load are not run.
 - The anchor layout, whose W table scores the variants, is each adder's `_v1`, the first layout drawn for least area; the paper's anchor is a wirelength-driven layout, and no wirelength-driven layout is drawn here.
 - The runs after the first hold only the arcs within 10 % of D_base (the other arcs are left out by a stated margin, and a run in which an arc moves by half of it fails); D_cell of a perturbed run is the worst of those arcs, not re-measured over every arc.
 
 ## CI time (the specification, Continuous integration)
 - `.ci/run` on a fresh clone at 6b6828c (issues 21-24: 1011 cases) took 51 min 53 s on 8 cores (17015 CPU s), over the 20 minutes kept for growth and within the specification's hour, on a machine that ran a fixed single-threaded probe 2.9 times slower than on the morning of the same day; at 7f30fd0 the same cases took 27 min 25 s (7738 CPU s; the probe 1.4 times slower). Not measured on a machine at the morning's speed; scaled by the probe, about 18 min (a projection). The 828 tree cases after the build, run one after another, took 930 s of that run; running them side by side is not yet built (`reports/ci-cost.md`).
-- Before issues 21-24 `.ci/run` on a fresh clone took 17 min 38 s on 8 cores at 7b34b83 (issue 14: 958 cases, 5100 CPU s), 15 min 47 s at 700d63c and 19 min 4 s at eea6ef7 (the same cases; why the second took longer was not measured), with the sensitivity flow (16 min 18 s at d2aa960 before it; 22 min 3 s on 4 cores at d2aa960), within the hour the specification allows and the 20 minutes kept for growth. The time for the whole library is a projection, not a measurement: about 26 min for the twelve cells with their variants (`reports/ci-cost.md`), with the sensitivity flow's measured cost; the seven cells not drawn cannot be timed yet.
+- The time for the whole library is a projection, not a measurement: about 26 min for the twelve cells with their variants (`reports/ci-cost.md`), with the sensitivity flow's measured cost; the seven cells not drawn cannot be timed yet. The earlier runs' times are in `reports/ci-cost.md`.
 
 ## Next release (the specification, Next release)
 - 4:2 compressor from the winning adder: not built.

@@ -162,7 +162,7 @@ n6 n8 n2 and the screen check fails on that case.
 
 ## The Miller acceptance case (tests/cases/sensitivity/)
 
-A hand-written buffer (A -> n1 -> Y, resistors between each drain and its
+The buffer of tests/cases/sensitivity/miller.spice.in (A -> n1 -> Y, resistors between each drain and its
 net) with a 2 fF capacitor between the output Y and the inner node n1 and
 couplings of 0.05 to 0.3 fF elsewhere: the flow ranks n1-Y first with
 S 5.0105 ps and W 4 (the next pair, A-n1, 0.5240 ps); with the capacitor
