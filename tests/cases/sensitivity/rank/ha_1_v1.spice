@@ -1,4 +1,4 @@
-* Hand-made for tests/sensitivity_rank.test.tcl: the coupling capacitors of
+* Written for tests/sensitivity_rank.test.tcl: the coupling capacitors of
 * imsac__ha_1_v1 that its W score reads (no devices; report.tcl reads only
 * the capacitors). C4 is to the substrate and C5 is 0: neither is a coupling.
 .subckt imsac__ha_1_v1 A B VGND VNB VPB VPWR COUT SUM

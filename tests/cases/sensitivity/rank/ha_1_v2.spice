@@ -1,4 +1,4 @@
-* Hand-made for tests/sensitivity_rank.test.tcl: the coupling capacitors of
+* Written for tests/sensitivity_rank.test.tcl: the coupling capacitors of
 * imsac__ha_1_v2 that its W score reads (no devices; report.tcl reads only
 * the capacitors). C0 and C1 both lie between nab and xn; C3 is to the
 * substrate.
