@@ -23,6 +23,7 @@ shell's clock around `.ci/run` (apt included).
 | issue 14, last run (documents only after 7b34b83), 8 cores | f8d529e | 958 passed, 0 failed, 1 listed miss | 19 min 20 s (1160 s) | 5733 | 1032 | 125 |
 | issues 21-24 (the DRC rows, the screen, each corner's Liberty), 8 cores, a slower machine | 7f30fd0 | 1011 passed, 0 failed, 3 listed misses | 27 min 25 s (1645 s) | 7738 | 1380 | 260 |
 | issues 21-24, 8 cores, a machine about 2.9 times slower | 6b6828c | 1011 passed, 0 failed, 3 listed misses | 51 min 53 s (3113 s) | 17015 | 2617 | 488 |
+| issues 21-24, last run (words and one check's loops after 6b6828c), 8 cores, a machine about 2.4 times slower | 45907c5 | 1011 passed, 0 failed, 3 listed misses | 54 min 51 s (3291 s) | 17810 | 2867 | 417 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
@@ -44,7 +45,8 @@ flow/sensitivity/session.tcl -definition
 tests/fixtures/c-screen-order/definition.tcl chk9
 tests/fixtures/c-screen-order/netlist.spice /tmp/p`), took 18.6 s on the
 morning of 19 December, 25.7 s just before the run at 7f30fd0, and 49.3 s
-before and 54.5 s after the run at 6b6828c; `make signoff-inputs`, the
+before and 54.5 s after the run at 6b6828c, and 44.6 s after the run at
+45907c5 (`make signoff-inputs` there 13760 CPU s); `make signoff-inputs`, the
 same simulations each time, took 5058 CPU s in the first run and 12470 in
 the second. The run at 6b6828c is over the 20 minutes kept for growth
 (within the specification's hour); scaled by the probe (18.6 / 54.5) it
