@@ -67,7 +67,7 @@ test:
 signoff-inputs: gds pex \
         $(foreach r,$(ROWS),$(BUILD)/rows/$(r).lyrdb $(BUILD)/rows/$(r).magic_drc.txt) \
         $(foreach c,$(LOGIC),$(BUILD)/lvs/$(c)/signed) \
-        $(CHAR_LIBS) $(STUDY_LIBS) $(SENS_REPORTS) $(foreach v,$(VARIANTS),$(SENS)/check/$(v).log) \
+        $(CHAR_LIBS) $(LIB_AREA_BOUNDARIES) $(STUDY_LIBS) $(SENS_REPORTS) $(foreach v,$(VARIANTS),$(SENS)/check/$(v).log) \
         $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log)) $(DRIVE_LOGS) \
         $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/$(k)/$(c).log $(BUILD)/compare/check/$(k)/$(c).log)) \
         $(foreach c,$(COMPARE_CELLS),$(BUILD)/compare/check/boundary/$(c).txt) \

@@ -65,6 +65,9 @@
 #   than a factor of 10).
 # - timing_sense: a timing group of the sense the bench's static instances
 #   show.
+# - function of each output: at every input state, the level the bench's
+#   static instances show (PIN_when_STATE), full swing as the functional
+#   simulation judges it (sim_high_fraction, sim_low_fraction).
 # Each entry prints one line; a miss prints "FAIL resim CORNER CELL ENTRY".
 # Exits 1 if any entry misses or anything cannot be read.
 
@@ -73,6 +76,8 @@ source [file join $root tech template.tcl]
 source [file join $root flow liberty.tcl]
 source [file join $root char corner_name.tcl]
 source [file join $root flow check ngspice_log.tcl]
+source [file join $root flow verilog function.tcl]
+source [file join $root flow sim vectors.tcl]
 
 namespace eval resim {
     variable failures 0
@@ -405,6 +410,51 @@ proc resim::check {corner liberty name bench log} {
     set table [liberty::attribute $cell cell_leakage_power]
     judge $corner $name "cell_leakage_power (mean of the states)" $table [expr {$sum / $count}] \
         [expr {$rel * abs($table)}] "$rel x |table|"
+    function_levels $corner $name $cell $inputs $values $supply
+}
+
+# Each output's Liberty function at every input state against the level the
+# bench's static instances show there (PIN_when_STATE): 1 at or above
+# sim_high_fraction of the supply, 0 at or below sim_low_fraction (the
+# functional simulation's full swing), a level between them matches neither.
+proc resim::function_levels {corner name cell inputs values supply} {
+    variable failures
+    set high [template::get sim_high_fraction]
+    set low [template::get sim_low_fraction]
+    foreach group [liberty::groups $cell pin] {
+        if {[liberty::attribute $group direction ""] ne "output"} {
+            continue
+        }
+        set pin [lindex [dict get $group args] 0]
+        set function [liberty::attribute $group function ""]
+        set misses {}
+        set states [vectors::all [llength $inputs]]
+        foreach bits $states {
+            set state [dict create {*}[concat {*}[lmap input $inputs bit [split $bits ""] {list $input $bit}]]]
+            set when [when $inputs $state]
+            set volts [measured $values [string tolower "${pin}_when_[string map {! not_ & _and_} $when]"]]
+            if {[catch {function::value $function $inputs $state} table]} {
+                lappend misses "the function does not read: $table"
+                break
+            }
+            if {$volts >= $high * $supply} {
+                set bench 1
+            } elseif {$volts <= $low * $supply} {
+                set bench 0
+            } else {
+                set bench "neither"
+            }
+            if {$table ne $bench} {
+                lappend misses "$table at $when, the bench [format %.6g $volts] V ($bench)"
+            }
+        }
+        if {[llength $misses] > 0} {
+            incr failures
+            puts "FAIL resim $corner $name function $pin: table \"$function\" gives [join $misses {; }]"
+        } else {
+            puts "  ok function $pin: table \"$function\" gives the bench's level at each of [llength $states] input states"
+        }
+    }
 }
 
 # The arcs a bench names, in lines "* arc K: RELATED -> PIN" and, for a cell

@@ -398,6 +398,9 @@ template::set_values \
 # edge, same corner) = N ^ drive_ratio_exponent (_1: 1, _2: 0.5), within
 # drive_rel_tolerance of that on either side.
 template::set_values \
+# A cell's area (Liberty area, the comparison table's area) against its
+# GDS boundary, width x height (um2): the rounding of a 4-decimal figure.
+template::set_values area_abs 0.0001
     drive_reference_cell  inv_1 \
     drive_ratio_exponent  -1 \
     drive_rel_tolerance   0.15

@@ -135,6 +135,19 @@ resim_case other_rel_below fail {RC=1.899e-15} {FAIL resim tt_025C_1v80 imsac__x
 resim_case other_rel_inside_above pass {RC=2.099e-15} {}
 resim_case other_rel_inside_below pass {RC=1.901e-15} {}
 resim_case sense_swapped fail {OLOW=0 OHIGH=1.8} {FAIL resim tt_025C_1v80 imsac__x timing_sense A->Y: table negative_unate, bench positive_unate}
+# Each output's function against the bench's static levels, full swing as
+# the functional simulation judges it (1 at or above 0.9 x 1.8 = 1.62 V, 0
+# at or below 0.18 V): a wrong function, and each level just past and just
+# inside.
+resim_case function_wrong fail {} \
+    {FAIL resim tt_025C_1v80 imsac__x function Y: table "\(A\)" gives 0 at !A, the bench 1.8 V \(1\); 1 at A, the bench 0 V \(0\)} \
+    {'FUNCTION=(A)'}
+resim_case function_high_below fail {OLOW=1.6199} \
+    {FAIL resim tt_025C_1v80 imsac__x function Y: table "\(!A\)" gives 1 at !A, the bench 1.6199 V \(neither\)}
+resim_case function_high_inside pass {OLOW=1.62} {}
+resim_case function_low_above fail {OHIGH=0.1801} \
+    {FAIL resim tt_025C_1v80 imsac__x function Y: table "\(!A\)" gives 0 at A, the bench 0.1801 V \(neither\)}
+resim_case function_low_inside pass {OHIGH=0.18} {}
 resim_case failed_measure fail {CR2=failed} {FAIL resim tt_025C_1v80 imsac__x: ngspice reported}
 # A bench run that stopped early still prints the measurements it took.
 case char.resim.aborted_run -expect fail \
@@ -270,6 +283,11 @@ xor_case sense_missing fail {} {FAIL resim tt_025C_1v80 imsac__x2 timing_sense A
 # with B high: no state inverts A).
 xor_case wrong_states fail {Y01=0} \
     {FAIL resim tt_025C_1v80 imsac__x2: the bench's arc 2 \(A->Y\) runs the side states \{B\}; its static instances show positive_unate in \{!B\} and negative_unate in \{\}}
+
+# A function wrong in one input state of four (OR for XOR: A&B).
+xor_case function_one_state fail {} \
+    {FAIL resim tt_025C_1v80 imsac__x2 function Y: table "\(A\|B\)" gives 1 at A&B, the bench 0 V \(0\)\n} \
+    {'FUNCTION=(A|B)'}
 
 # ---- the points an arc names ("; points N, M"; the XOR of above, whose
 # arc 2 runs point 1 only and has no values at point 2) --------------------

@@ -7,13 +7,13 @@
 #       ngspice at each corner; this script takes the largest delay at each
 #       load, the energy of all instances over their output transitions and
 #       the largest input charge over the supply;
-#   area  the cell's boundary in its GDS (flow/compare/boundary.py,
-#       KLayout), width x height;
+#   area  the cell's boundary in its GDS (flow/check/boundary.py,
+#       KLayout, areaid.standardc), width x height;
 #   models  the devices in the cell's extracted netlist;
 #   ratios  each ratio the table prints against its own figure over the
 #       sky130hs cell's.
 # Limits (template keys): delays max(resim_rel x check, resim_abs_time);
-# energy and input cap resim_rel x check; area 0.0001 um2 (the table's
+# energy and input cap resim_rel x check; area area_abs (the table's
 # rounding); ratios 0.002 (their rounding). Each miss prints
 # "FAIL compare-check CELL FIGURE: ...".
 #
@@ -215,7 +215,7 @@ proc compare_check::main {argv} {
                 if {[column $rows $cell models] ne $models} {
                     fail "$name models: table '[column $rows $cell models]', netlist $netlist '$models'"
                 }
-                set figures [dict create "area um2" [list [boundary [file join $build compare check boundary $cell.txt] $cell] 0.0001 um2]]
+                set figures [dict create "area um2" [list [boundary [file join $build compare check boundary $cell.txt] $cell] [template::get area_abs] um2]]
                 foreach corner $corners {
                     set bench [bench [file join $build compare check $corner $cell.log] $cell $corner]
                     foreach key {dcell1 dcell2} load $loads {

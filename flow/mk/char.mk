@@ -8,6 +8,8 @@
 #              conditions read from its name, against the committed Liberty
 #              (its header checked against that name too)
 # resim-extract  that extraction alone
+# lib-area     each cell's area in each committed Liberty file against its
+#              GDS boundary (the kit's prBoundary layer, read with KLayout)
 # lib-sta      OpenSTA reads both committed Liberty files
 # worst-arc    the worst arc delay of each committed Liberty file
 # COMMITTED_LIB names the folder of the Liberty files the gates judge.
@@ -66,7 +68,7 @@ $(1)/$(2)/$(3)/cell.data: $(call char_data_prereqs,$(1),$(2),$(3))
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(eval $(call CHAR_CELL,$(BUILD)/char,$(k),$(c)))))
 
-.PHONY: char library-lib regen-lib resim resim-extract lib-sta worst-arc
+.PHONY: char library-lib regen-lib resim resim-extract lib-area lib-sta worst-arc
 
 char: $(CHAR_LIBS)
 
@@ -114,6 +116,19 @@ $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(eval $(call RESIM_RUN,$(k)
 resim: $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),$(BUILD)/resim/$(k)/$(c).log))
 	tclsh char/resim.tcl $(foreach k,$(CORNERS),$(foreach c,$(LIBRARY_LOGIC),\
 	    $(k) $(COMMITTED_LIB)/imsac__$(k).lib imsac__$(c) cells/$(c)/resim.sp $(BUILD)/resim/$(k)/$(c).log))
+
+# The boundary of each library cell as KLayout reads it from the GDS, on
+# prBoundary (235/4, the kit's layer that Magic writes), not from the
+# template that the Liberty writer reads.
+LIB_AREA_BOUNDARIES := $(foreach c,$(LIBRARY),$(BUILD)/lib-area/imsac__$(c).txt)
+$(BUILD)/lib-area/imsac__%.txt: $(BUILD)/gds/imsac__%.gds flow/check/boundary.py
+	mkdir -p $(BUILD)/lib-area
+	$(PYTHON_EXE) flow/check/boundary.py lib-area 235/4 $< imsac__$* >$@.run 2>&1 || { cat $@.run; exit 1; }
+	mv $@.run $@
+
+lib-area: $(LIB_AREA_BOUNDARIES) flow/check/liberty_area.tcl
+	tclsh flow/check/liberty_area.tcl "$(foreach c,$(LIBRARY),imsac__$(c))" $(BUILD)/lib-area \
+	    $(foreach k,$(CORNERS),$(k)=$(COMMITTED_LIB)/imsac__$(k).lib)
 
 lib-sta:
 	mkdir -p $(BUILD)/lib-sta

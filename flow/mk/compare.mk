@@ -60,10 +60,11 @@ $(BUILD)/compare/check/$(1)/$(2).log: $(call compare_netlist,$(2)) flow/compare/
 endef
 $(foreach k,$(CORNERS),$(foreach c,$(COMPARE_CELLS),$(eval $(call COMPARE_CHECK_RUN,$(k),$(c)))))
 
+STDCELL_AREAID := $(shell tclsh tech/template.tcl stdcell_areaid)
 define COMPARE_BOUNDARY
-$(BUILD)/compare/check/boundary/$(1).txt: $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds) flow/compare/boundary.py
+$(BUILD)/compare/check/boundary/$(1).txt: $(if $(filter imsac__%,$(1)),$(BUILD)/gds/$(1).gds) flow/check/boundary.py
 	mkdir -p $(BUILD)/compare/check/boundary
-	$(PYTHON_EXE) flow/compare/boundary.py $(call compare_gds,$(1)) $(1) >$$@.run 2>&1 \
+	$(PYTHON_EXE) flow/check/boundary.py compare-check $(STDCELL_AREAID) $(call compare_gds,$(1)) $(1) >$$@.run 2>&1 \
 	    || { cat $$@.run; exit 1; }
 	mv $$@.run $$@
 endef

@@ -418,6 +418,24 @@ over its hd and hs counterparts', read from the comparison table.
 `make library` regenerates them all into `lib/`; the tests compare the
 committed files with ones regenerated under `build/`.
 
+What holds each Liberty entry to something other than its own regeneration
+(`make regen-lib` only compares the committed file with the writer's next
+output, so a writer's fault reaches both):
+- `area`: the GDS boundary (`make lib-area`);
+- delay and transition tables, timing senses, input capacitances, internal
+  power, leakage per state and `cell_leakage_power`, and each output's
+  `function` at every input state: the re-simulation benches (`make resim`);
+  the header's nominal and operating conditions and voltage_map: the
+  corner's name (`make resim`); the header's attribute names: the kit's
+  (`make kit-header`);
+- `max_capacitance`, `max_transition`, `default_max_transition`: the
+  template's sign-off limits, as OpenSTA applies them (tests/liberty_limits.test.tcl);
+- the drive resistance of each arc: `make drive-check`, `make drive-sim-check`;
+- `cell_footprint`, `pg_pin` (voltage_name, pg_type), `related_power_pin`,
+  `related_ground_pin`, `related_bias_pin`, `power_down_function` and each
+  pin's `direction`: held to nothing but regeneration (the direction is read
+  by the re-simulation to find the inputs, not judged); in UNMET.
+
 Read outside the project's scripts (the views tests do each):
 
     # OpenROAD: the two LEF files, nothing else
@@ -561,7 +579,8 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
 | `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else) |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
-| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, and the timing sense. A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. Each arc names the index points it runs (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5`); a point the bench does not give, a point that no arc runs, or an arc line that does not read is refused. Every bench runs every timing group of its cell's Liberty, each input pin's rise and fall capacitance, and the internal power of each related pin and output. Related pin A's groups, and fa_tg_1's CIN's (A and CIN drive transmission-gate diffusion there), run at five index points (the middle and the four corners); the other related pins' groups (B in ha_1, fa_mirror_1 and fa_tg_1; CIN in fa_mirror_1) run at the middle point |
+| `make lib-area` | each cell's `area` in both committed Liberty files against its boundary in its GDS, width x height of the kit's prBoundary layer (235/4) read with KLayout (`flow/check/boundary.py`), not the template's sites and row height that the Liberty writer reads; within 0.0001 um2 (template `area_abs`); every library cell once in each file, with one numeric area, and no other cell |
+| `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, the timing sense, and each output's `function` at every input state against the level the bench's static instances show there (1 at 0.9 of the supply or above, 0 at 0.1 or below, as `make sim` judges). A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. Each arc names the index points it runs (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5`); a point the bench does not give, a point that no arc runs, or an arc line that does not read is refused. Every bench runs every timing group of its cell's Liberty, each input pin's rise and fall capacitance, and the internal power of each related pin and output. Related pin A's groups, and fa_tg_1's CIN's (A and CIN drive transmission-gate diffusion there), run at five index points (the middle and the four corners); the other related pins' groups (B in ha_1, fa_mirror_1 and fa_tg_1; CIN in fa_mirror_1) run at the middle point |
 | `make drive-check`, `make drive-sim-check` | each output's drive resistance in both committed Liberty files (the slope of every arc's cell_rise and cell_fall over the two largest loads, 0.04135 and 0.1 pF, at the middle input transition, 0.1225 ns) within 15 % of imsac__inv_1's of the same edge and corner times N^-1 for drive suffix _N (template `drive_*`); the largest and least ratio of each output printed, each output that misses named. `drive-sim-check`: each arc's resistance from an ngspice bench written from the cell's logic (`flow/drive/bench.tcl`, no code shared with the characterizer) on the re-simulation's own extraction, one run per cell and corner, each arc in one state of the other inputs, within 10 % of the Liberty's (below half of the least rise/fall difference of any cell, so that a factor of 2 and a rise taken for a fall are caught) |
 | `make lib-sta` | OpenSTA reads both Liberty files without a warning |
 | `make kit-header` | each Liberty file's library attributes against the kit's tt Liberty: every one of the kit's is written or on the writer's list of attributes left out, and no listed one is written |
