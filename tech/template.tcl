@@ -361,6 +361,14 @@ template::set_values \
     sim_time_step        0.005 \
     sim_high_fraction    0.9 \
     sim_low_fraction     0.1
+# What the run was read back against its corner (flow/sim/probe.tcl): the
+# drain current of an nfet and a pfet sim_probe_width wide, within
+# sim_probe_rel of the corner's reference run; the kit's model sections
+# differ by 2.7 % or more in one of the two at 100 C, 1.60 V (ss and sf in
+# the pfet's), 27 times the limit.
+template::set_values \
+    sim_probe_width      1.0 \
+    sim_probe_rel        0.001
 
 # Routed block (flow/block): inverter chains and two ripple-carry adders of
 # block_adder_bits cells each (imsac__fa_mirror_1, imsac__fa_tg_1) fed by
@@ -390,6 +398,9 @@ template::set_values \
     resim_rel       0.05 \
     resim_abs_time  0.002 \
     netgen_wl_tolerance 0.01
+# A cell's area (Liberty area, the comparison table's area) against its
+# GDS boundary, width x height (um2): the rounding of a 4-decimal figure.
+template::set_values area_abs 0.0001
 
 # Drive of a cell (make drive-check; issue 14, item 3): the drive
 # resistance R of an arc's cell_rise or cell_fall is its slope over the two
@@ -398,9 +409,6 @@ template::set_values \
 # edge, same corner) = N ^ drive_ratio_exponent (_1: 1, _2: 0.5), within
 # drive_rel_tolerance of that on either side.
 template::set_values \
-# A cell's area (Liberty area, the comparison table's area) against its
-# GDS boundary, width x height (um2): the rounding of a 4-decimal figure.
-template::set_values area_abs 0.0001
     drive_reference_cell  inv_1 \
     drive_ratio_exponent  -1 \
     drive_rel_tolerance   0.15

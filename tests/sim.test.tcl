@@ -57,10 +57,24 @@ case fault.sim.model_buffer -copy -patch sim/model_buffer.patch -expect fail \
     -match {FAIL sim imsac__inv_1 tt_025C_1v80: vector 0 Y = \S+ V, expected low.*vector 1 Y = \S+ V, expected high} \
     {make sim}
 
-# The checker on planted ngspice outputs (inv_1 expected 1 at vector 0, 0 at 1).
-proc sim_check {expected tt_log ss_log} {
+# Runs not at their corner, each in a copy where one word of the deck
+# writer changed for every corner (the case c-sim-corner's two inputs,
+# tests/fixtures/c-sim-corner, and the supply): tt still passes, ss fails
+# by what ngspice read back.
+foreach {patch message} {
+    ss_at_tt_models {the run was not at the corner's model section ss: nfet current \S+ A, the reference's 0.000281876 A; pfet current \S+ A, the reference's 0.000125889 A}
+    ss_at_25C       {the run was at 25 C, not the corner's 100 C}
+    supply_1v80     {the run's supply was 1.8 V, not the corner's 1.6 V}
+} {
+    case fault.sim.$patch -copy -patch sim/$patch.patch -expect fail \
+        -match "PASS sim $tt: ngspice ran at 25 C and 1.8 V.*FAIL sim $ss: $message" {make sim}
+}
+
+# The checker on planted ngspice outputs (inv_1 expected 1 at vector 0, 0 at
+# 1), against planted reference runs (tests/cases/sim/reference).
+proc sim_check {expected tt_log ss_log {references reference}} {
     global s tt ss
-    return "tclsh flow/sim/check.tcl $s/$expected $tt=$s/$tt_log $ss=$s/$ss_log"
+    return "tclsh flow/sim/check.tcl $s/$expected $s/$references $tt=$s/$tt_log $ss=$s/$ss_log"
 }
 case input.sim.clean [sim_check expected_inv_1.txt clean_tt.txt clean_ss.txt]
 # Just past and just inside each limit, at each corner; the other corner clean.
@@ -114,7 +128,7 @@ foreach {name log message} {
     error_line    tt_error_line.txt    {ngspice: Error: measure}
     level_extra   tt_level_extra.txt   {a level for imsac__inv_1 1 Z, which nothing expects}
     level_twice   tt_level_twice.txt   {two levels for imsac__inv_1 1 Y}
-    wrong_supply  tt_wrong_supply.txt  {is not the run at tt_025C_1v80, supply 1.80}
+    wrong_supply  tt_wrong_supply.txt  {the run's supply was 1.6 V, not the corner's 1.8 V}
     corners_swapped clean_ss.txt       {is not the run at tt_025C_1v80}
     log_missing   no_such.txt          {no ngspice output tests/cases/sim/no_such.txt}
 } {
@@ -124,7 +138,83 @@ foreach {name log message} {
 case input.sim.level_missing -expect fail -match {FAIL sim imsac__inv_1 tt_025C_1v80: no level for vector 1 Y} \
     [sim_check expected_inv_1.txt tt_level_missing.txt clean_ss.txt]
 case input.sim.corner_not_given -expect fail -match {FAIL sim ss_100C_1v60: no ngspice output given} \
-    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt $tt=$s/clean_tt.txt"
+    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt $s/reference $tt=$s/clean_tt.txt"
+
+# What a run read back of itself, against its corner: each log written
+# from a clean one with one imsac_run line changed (WORDS: the quantity and
+# its value, or "none" to drop the line, "twice" to write it twice).
+proc sim_run_case {name corner words expect match} {
+    global s tt ss
+    set clean [expr {$corner eq $tt ? "clean_tt.txt" : "clean_ss.txt"}]
+    set log build/tests/sim.run.$name.txt
+    lassign $words quantity value
+    switch -- $value {
+        none    { set edit "/^imsac_run $quantity /d" }
+        twice   { set edit "/^imsac_run $quantity /p" }
+        default { set edit "s/^imsac_run $quantity .*/imsac_run $quantity $value/" }
+    }
+    set logs [expr {$corner eq $tt ? "$tt=$log $ss=$s/clean_ss.txt" : "$tt=$s/clean_tt.txt $ss=$log"}]
+    set command "mkdir -p build/tests && sed '$edit' $s/$clean > $log && tclsh flow/sim/check.tcl $s/expected_inv_1.txt $s/reference $logs"
+    if {$expect eq "pass"} {
+        case input.sim.run.$name $command
+    } else {
+        case input.sim.run.$name -expect fail -match $match $command
+    }
+}
+# The probe currents: just past and just inside sim_probe_rel (0.001) of the
+# reference's on each side, one current at one corner while the other
+# current and the other corner pass.
+foreach {corner section quantity reference} [list \
+        $tt tt nfet_current 0.000476884 $tt tt pfet_current 0.000182959 \
+        $ss ss nfet_current 0.000281876 $ss ss pfet_current 0.000125889] {
+    set other [expr {$corner eq $tt ? $ss : $tt}]
+    set label [string map {_ " "} $quantity]
+    foreach {side past inside} {above 1.0011 1.0009 below 0.9989 0.9991} {
+        set value [format %.6g [expr {$reference * $past}]]
+        set miss "FAIL sim $corner: the run was not at the corner's model section $section: $label $value A, the reference's $reference A \\(limit 0.001"
+        # The corners' lines in the template's order, tt first.
+        set match [expr {$corner eq $tt ? "$miss.*PASS sim $other: ngspice ran" : "PASS sim $other: ngspice ran.*$miss"}]
+        sim_run_case $corner.$quantity.$side $corner [list $quantity $value] fail $match
+        sim_run_case $corner.$quantity.${side}_inside $corner [list $quantity [format %.6g [expr {$reference * $inside}]]] pass {}
+    }
+}
+# The ss run at the tt section's currents at 100 C and 1.60 V (the first
+# input of the case c-sim-corner, as the check reads it), and at 25 C (its
+# second).
+case input.sim.run.ss_at_tt_models -expect fail \
+    -match {FAIL sim ss_100C_1v60: the run was not at the corner's model section ss: nfet current 0.000333402 A, the reference's 0.000281876 A; pfet current 0.00014834 A} \
+    "mkdir -p build/tests && sed 's/^imsac_run nfet_current .*/imsac_run nfet_current 0.000333402/; s/^imsac_run pfet_current .*/imsac_run pfet_current 0.00014834/' $s/clean_ss.txt > build/tests/sim.run.ss_tt.txt &&
+     tclsh flow/sim/check.tcl $s/expected_inv_1.txt $s/reference $tt=$s/clean_tt.txt $ss=build/tests/sim.run.ss_tt.txt"
+# Temperature and supply must equal the name's: one step of ngspice's
+# printed digits off on each side.
+foreach {name corner words message} [list \
+    ss_at_25C          $ss {temperature 25}      {the run was at 25 C, not the corner's 100 C} \
+    ss_temp_above      $ss {temperature 100.001} {the run was at 100.001 C, not the corner's 100 C} \
+    ss_temp_below      $ss {temperature 99.9999} {the run was at 99.9999 C, not the corner's 100 C} \
+    tt_supply_above    $tt {supply 1.80001}      {the run's supply was 1.80001 V, not the corner's 1.8 V} \
+    tt_supply_below    $tt {supply 1.79999}      {the run's supply was 1.79999 V, not the corner's 1.8 V} \
+    tt_nfet_missing    $tt {nfet_current none}   {ngspice read back no nfet_current} \
+    tt_nfet_twice      $tt {nfet_current twice}  {nfet_current read back twice} \
+    tt_nfet_garbled    $tt {nfet_current 4.7e-4A} {run line not read: 'imsac_run nfet_current 4.7e-4A'} \
+] {
+    sim_run_case $name $corner $words fail "FAIL sim $corner: .*$message"
+}
+# The reference runs: missing, another corner's, cut short.
+case input.sim.reference_missing -expect fail -match {FAIL sim tt_025C_1v80: no ngspice output build/tests/sim.no_reference/tt_025C_1v80.txt} \
+    "tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.no_reference $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
+case input.sim.reference_other_corner -expect fail -match {FAIL sim tt_025C_1v80: \S+sim.swapped_reference/tt_025C_1v80.txt is not the run at tt_025C_1v80: 'imsac_reference ss_100C_1v60 ss 100 1.6'} \
+    "mkdir -p build/tests/sim.swapped_reference && cp $s/reference/ss_100C_1v60.txt build/tests/sim.swapped_reference/tt_025C_1v80.txt &&
+     cp $s/reference/ss_100C_1v60.txt build/tests/sim.swapped_reference/ &&
+     tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.swapped_reference $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
+case input.sim.reference_cut -expect fail -match {FAIL sim ss_100C_1v60: \S+sim.cut_reference/ss_100C_1v60.txt: ngspice did not reach the end of its deck} \
+    "mkdir -p build/tests/sim.cut_reference && cp $s/reference/tt_025C_1v80.txt build/tests/sim.cut_reference/ &&
+     grep -v '^imsac: done' $s/reference/ss_100C_1v60.txt > build/tests/sim.cut_reference/ss_100C_1v60.txt &&
+     tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.cut_reference $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
+# The reference writer takes its corner from the name alone.
+case input.sim.reference_name_unread -expect fail -match {FAIL sim nokit reference: corner name 'nokit' does not parse} \
+    "tclsh flow/sim/reference.tcl nokit build/tests/sim.reference_nokit.log"
+case input.sim.reference_section_unknown -expect fail -match {FAIL sim nokit_100C_1v60 reference: corner nokit_100C_1v60: model section 'nokit' is not in the kit's combined library} \
+    "tclsh flow/sim/reference.tcl nokit_100C_1v60 build/tests/sim.reference_nokit.log"
 case input.sim.expected_garbled -expect fail -match {FAIL sim: tests/cases/sim/expected_garbled.txt: line not read} \
     [sim_check expected_garbled.txt clean_tt.txt clean_ss.txt]
 case input.sim.expected_missing -expect fail -match {FAIL sim: no expected outputs} \

@@ -1,18 +1,31 @@
 # Judge the functional simulation of the extracted cells.
-# usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ...
+# usage: tclsh flow/sim/check.tcl EXPECTED REFERENCES CORNER=LOG ...
 # EXPECTED: lines "CELL VECTOR OUTPUT 0|1" from flow/sim/expect.tcl (the
 # Verilog model run in Icarus). One LOG, ngspice's output (flow/sim/run.tcl),
-# for every corner of the template.
+# for every corner of the template; REFERENCES/CORNER.txt, the corner's
+# reference run (flow/sim/reference.tcl).
 #
-# At each corner, every expected line needs one level "imsac_level CELL
-# VECTOR OUTPUT VOLTS" in the log: a 1 passes at sim_high_fraction x supply
-# or above, a 0 at sim_low_fraction x supply or below. The log must name its
-# corner and that corner's supply, and end with "imsac: done"; an unread
-# level line, a level for nothing expected, or an ngspice error line fails.
-# One verdict line a cell and corner, then one for the gate; the exit status
-# is non-zero on any miss.
+# First, that each log is a run at its corner. The log names its corner
+# once ("imsac_corner CORNER") and holds what ngspice read back of the run
+# ("imsac_run QUANTITY VALUE", flow/sim/probe.tcl): its temperature and
+# supply must equal those of the corner's name as the kit names corners
+# (char/corner_name.tcl: tt_025C_1v80 is the tt section, 25 C, 1.80 V), and
+# the probe nfet's and pfet's currents must be within sim_probe_rel of the
+# reference run's, which ngspice made at the name's model section,
+# temperature and supply; a current off by more says that the run was not
+# at the corner's model section. A log that was not run at its corner
+# fails every cell there.
+#
+# Then, at each corner, every expected line needs one level "imsac_level
+# CELL VECTOR OUTPUT VOLTS" in the log: a 1 passes at sim_high_fraction x
+# supply or above, a 0 at sim_low_fraction x supply or below. Each log ends
+# with "imsac: done"; an unread level or run line, a level for nothing
+# expected, or an ngspice error line fails. One verdict line a cell and
+# corner, then one for the gate; the exit status is non-zero on any miss.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
+source [file join $here .. .. char corner_name.tcl]
+source [file join $here probe.tcl]
 
 proc read_lines {path} {
     set f [open $path]
@@ -43,23 +56,28 @@ proc read_expected {path} {
     return $expected
 }
 
-# dict {cell vector output} -> volts, from one corner's ngspice log.
-proc read_levels {path corner supply} {
+# One ngspice output at CORNER: a simulation's log (HEADER imsac_corner) or
+# a reference run's (imsac_reference), named by one line "HEADER CORNER
+# ..." and ending with "imsac: done". Returns dict levels ({cell vector
+# output} -> volts) and run (quantity -> value).
+proc read_output {path corner header} {
     if {![file exists $path]} {
         error "no ngspice output $path"
     }
     set levels [dict create]
+    set run [dict create]
     set named 0
     set done 0
     foreach line [read_lines $path] {
         if {[regexp {^Error} $line]} {
             error "ngspice: $line"
-        } elseif {[string match "imsac_corner *" $line]} {
-            if {![regexp {^imsac_corner (\S+) supply (\S+)$} $line -> name volts]
-                    || $name ne $corner || ![string is double -strict $volts] || $volts != $supply} {
-                error "$path is not the run at $corner, supply $supply: '$line'"
+        } elseif {[string match "$header*" $line]} {
+            if {![regexp "^$header (\\S+)( \[^ \]+)*\$" $line -> name] || $name ne $corner} {
+                error "$path is not the run at $corner: '$line'"
             }
             incr named
+        } elseif {[string match "imsac_run *" $line]} {
+            read_quantity $path $line run
         } elseif {[string match "imsac_level*" $line]} {
             if {![regexp {^imsac_level (\S+) (\S+) (\S+) (\S+)$} $line -> cell vector output volts]
                     || ![string is double -strict $volts]} {
@@ -80,7 +98,55 @@ proc read_levels {path corner supply} {
     if {!$done} {
         error "$path: ngspice did not reach the end of its deck"
     }
-    return $levels
+    foreach quantity [probe::quantities] {
+        if {![dict exists $run $quantity]} {
+            error "$path: ngspice read back no $quantity"
+        }
+    }
+    return [dict create levels $levels run $run]
+}
+
+# A line "imsac_run QUANTITY VALUE" into the dict in runVar.
+proc read_quantity {path line runVar} {
+    upvar $runVar run
+    if {![regexp {^imsac_run (\S+) (\S+)$} $line -> quantity value]
+            || $quantity ni [probe::quantities] || ![string is double -strict $value]} {
+        error "$path: run line not read: '$line'"
+    }
+    if {[dict exists $run $quantity]} {
+        error "$path: $quantity read back twice"
+    }
+    dict set run $quantity $value
+}
+
+# What says that a run was not at its corner: a list of messages.
+proc off_corner {corner run reference} {
+    set conditions [corner_name::parse $corner]
+    set misses {}
+    # Equal: ngspice prints 6 significant digits, the name's values have at most 3.
+    if {[dict get $run temperature] != [dict get $conditions temperature]} {
+        lappend misses "the run was at [dict get $run temperature] C, not the corner's [dict get $conditions temperature] C"
+    }
+    if {[dict get $run supply] != [dict get $conditions supply]} {
+        lappend misses "the run's supply was [dict get $run supply] V, not the corner's [dict get $conditions supply] V"
+    }
+    set rel [template::get sim_probe_rel]
+    set currents {}
+    foreach quantity {nfet_current pfet_current} {
+        set held [dict get $run $quantity]
+        set wanted [dict get $reference $quantity]
+        if {abs($held - $wanted) > $rel * abs($wanted)} {
+            lappend currents [format "%s %.6g A, the reference's %.6g A" [string map {_ " "} $quantity] $held $wanted]
+        }
+    }
+    set reference_run "limit $rel of the reference's, run at [dict get $conditions process], [dict get $conditions temperature] C, [dict get $conditions supply] V"
+    if {[llength $currents] > 0 && [llength $misses] > 0} {
+        lappend misses "the probe currents are not the reference's: [join $currents {; }] ($reference_run)"
+    } elseif {[llength $currents] > 0} {
+        # At the corner's temperature and supply, only the models are left.
+        lappend misses "the run was not at the corner's model section [dict get $conditions process]: [join $currents {; }] ($reference_run)"
+    }
+    return $misses
 }
 
 proc volts {value} {
@@ -90,7 +156,7 @@ proc volts {value} {
     return [format "%.4f V" $value]
 }
 
-proc judge {expected_path logs} {
+proc judge {expected_path references logs} {
     set high_fraction [template::get sim_high_fraction]
     set low_fraction [template::get sim_low_fraction]
     if {[catch {read_expected $expected_path} expected]} {
@@ -104,15 +170,26 @@ proc judge {expected_path logs} {
         set supply [dict get [template::get corner_$corner] supply]
         set high_limit [expr {$high_fraction * $supply}]
         set low_limit [expr {$low_fraction * $supply}]
+        # message: why the log is not a run at this corner, or empty.
         if {![dict exists $logs $corner]} {
-            set levels "no ngspice output given for this corner"
+            set message "no ngspice output given for this corner"
+        } else {
+            catch {
+                set result [read_output [dict get $logs $corner] $corner imsac_corner]
+                set reference [dict get [read_output [file join $references $corner.txt] $corner imsac_reference] run]
+                join [off_corner $corner [dict get $result run] $reference] "; "
+            } message
         }
-        if {![dict exists $logs $corner] || [catch {read_levels [dict get $logs $corner] $corner $supply} levels]} {
-            puts "FAIL sim $corner: $levels"
+        if {$message ne ""} {
+            puts "FAIL sim $corner: $message"
             incr checks [llength $cells]
             incr failures [llength $cells]
             continue
         }
+        dict with result run {
+            puts "PASS sim $corner: ngspice ran at $temperature C and $supply V, the probe nfet at $nfet_current A and pfet at $pfet_current A (the reference run's within [template::get sim_probe_rel])"
+        }
+        set levels [dict get $result levels]
         foreach key [dict keys $levels] {
             if {![dict exists $expected $key]} {
                 puts "FAIL sim $corner: a level for [join $key { }], which nothing expects"
@@ -172,9 +249,9 @@ proc judge {expected_path logs} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set logs [dict create]
-    foreach argument [lrange $argv 1 end] {
+    foreach argument [lrange $argv 2 end] {
         if {![regexp {^([^=]+)=(.+)$} $argument -> corner path]} {
-            puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ..."
+            puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED REFERENCES CORNER=LOG ..."
             exit 2
         }
         if {$corner ni [template::get corners]} {
@@ -183,9 +260,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         dict set logs $corner $path
     }
-    if {[llength $argv] < 1} {
-        puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED CORNER=LOG ..."
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh flow/sim/check.tcl EXPECTED REFERENCES CORNER=LOG ..."
         exit 2
     }
-    exit [expr {[judge [lindex $argv 0] $logs] ? 0 : 1}]
+    exit [expr {[judge [lindex $argv 0] [lindex $argv 1] $logs] ? 0 : 1}]
 }

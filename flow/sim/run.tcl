@@ -9,11 +9,14 @@
 # applied at k * sim_vector_period, every input ramping in
 # sim_input_transition; each output carries sim_output_load and is read
 # sim_settle_time after its vector starts. VPWR and VPB are at the corner's
-# supply, VGND and VNB at 0.
+# supply, VGND and VNB at 0. The deck also holds the read-back elements of
+# flow/sim/probe.tcl (ngspice's temperature, the supply, a probe nfet's and
+# pfet's current), which the check holds to the corner's reference run.
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. cells.tcl]
 source [file join $here vectors.tcl]
+source [file join $here probe.tcl]
 
 # Port names of the .subckt line of NAME in a netlist.
 proc subckt_ports {path name} {
@@ -42,7 +45,7 @@ proc deck {corner pex_dir} {
     set lines [list "* imsac functional simulation at $corner, written by flow/sim/run.tcl"]
     lappend lines ".lib $::env(PDK_ROOT)/$::env(PDK)/libs.tech/combined/sky130.lib.spice [dict get $settings section]"
     lappend lines ".temp [dict get $settings temperature]"
-    lappend lines "Vsupply_vpwr vpwr 0 $supply" "Vsupply_vgnd vgnd 0 0"
+    lappend lines "Vsupply_vpwr vpwr 0 $supply" "Vsupply_vgnd vgnd 0 0" {*}[probe::elements]
     set measures {}
     set stop 0
     foreach name [cells::logic] {
@@ -94,9 +97,9 @@ proc deck {corner pex_dir} {
             }
         }
     }
-    lappend lines ".control" "set num_threads=1" "echo \"imsac_corner $corner supply $supply\""
+    lappend lines ".control" "set num_threads=1" "echo \"imsac_corner $corner\""
     lappend lines "tran [template::get sim_time_step]n [format %gn $stop]"
-    lappend lines {*}$measures "echo \"imsac: done\"" ".endc" ".end"
+    lappend lines {*}$measures {*}[probe::measures ${settle}n] "echo \"imsac: done\"" ".endc" ".end"
     return [join $lines "\n"]
 }
 

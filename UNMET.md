@@ -46,6 +46,7 @@ run. No release is cut while it holds a row.
 - Re-simulation: its extraction is its own script, but the same Magic and the kit's same extraction rules as the characterizer's; an error in those reaches both. No second extractor is run.
 - Liberty header: `make kit-header` compares the library attributes with the kit's by name only; the kit's further voltage_map supplies and template groups are stated in the README, not checked.
 - Functional simulation: only a cut output is planted; an inverted output is not. The Verilog models are not power-aware.
+- Functional simulation's corner: what is read back is ngspice's temperature, the VPWR node and the currents of one probe nfet_01v8 and one pfet_01v8 in the deck; they show the section those two models came from. They are the only models the cells' extracted netlists name today; a cell of another model would have its model section unread.
 - Liberty entries held to nothing but their regeneration (`make regen-lib`): `cell_footprint`, the `pg_pin` groups (voltage_name, pg_type), `related_power_pin`, `related_ground_pin`, `related_bias_pin`, `power_down_function` and each pin's `direction` (which the re-simulation reads to find the inputs, but does not judge). No gate compares them with the LEF, the CDL or the cell definitions.
 - The tap's functional check reads its extracted connectivity, not an ngspice run: it has no devices to simulate.
 - Routed block: the Liberty each corner used is read back from OpenSTA by its name, its default operating conditions, the nominal values of the file it was read from, and the conditions of one delay calculation of each cell at that corner (issue 24); OpenSTA gives no direct way to ask which library a corner reads, so a swap of two libraries is seen only through those conditions, and two corners of equal voltage and temperature would not tell their libraries apart. The transition and capacitance limits are judged on the worst pin only.
