@@ -84,10 +84,11 @@ case input.lib_area.gds_cut -expect fail -match {FAIL lib-area boundary imsac__i
      \$PYTHON_EXE flow/check/boundary.py lib-area 235/4 $area_scratch/inv_1_cut.gds imsac__inv_1"
 
 # The Liberty writer damaged in a copy: lib/ written again from the same
-# characterization data (make library-lib merges only), then judged.
+# characterization data (make library-lib merges only), then judged (two
+# makes: lib-area does not wait for library-lib's copy into lib/).
 case fault.lib_area.row_height_272 -copy -patch lib_area/row_height_272.patch -expect fail \
     -match "FAIL lib-area $area_tt imsac__fa_mirror_1: Liberty 20.8896 um2.*FAIL lib-area $area_ss imsac__tap: Liberty 1.3056 um2.*FAIL lib-area: 10 misses over 10" \
-    {make library-lib lib-area}
+    {make library-lib && make lib-area}
 case fault.lib_area.area_doubled -copy -patch lib_area/area_doubled.patch -expect fail \
     -match "FAIL lib-area $area_tt imsac__fa_mirror_1: Liberty 51.1488 um2.*FAIL lib-area: 10 misses over 10" \
-    {make library-lib lib-area}
+    {make library-lib && make lib-area}

@@ -265,6 +265,8 @@ The table below states it; a test compares each row with the file.
 | `sim_time_step` | `0.005` |
 | `sim_high_fraction` | `0.9` |
 | `sim_low_fraction` | `0.1` |
+| `sim_probe_width` | `1.0` |
+| `sim_probe_rel` | `0.001` |
 | `block_chains` | `4` |
 | `block_chain_length` | `10` |
 | `block_adder_bits` | `4` |
@@ -282,6 +284,7 @@ The table below states it; a test compares each row with the file.
 | `resim_rel` | `0.05` |
 | `resim_abs_time` | `0.002` |
 | `netgen_wl_tolerance` | `0.01` |
+| `area_abs` | `0.0001` |
 | `drive_reference_cell` | `inv_1` |
 | `drive_ratio_exponent` | `-1` |
 | `drive_rel_tolerance` | `0.15` |
