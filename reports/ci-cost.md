@@ -24,6 +24,7 @@ shell's clock around `.ci/run` (apt included).
 | issues 21-24 (the DRC rows, the screen, each corner's Liberty), 8 cores, a slower machine | 7f30fd0 | 1011 passed, 0 failed, 3 listed misses | 27 min 25 s (1645 s) | 7738 | 1380 | 260 |
 | issues 21-24, 8 cores, a machine about 2.9 times slower | 6b6828c | 1011 passed, 0 failed, 3 listed misses | 51 min 53 s (3113 s) | 17015 | 2617 | 488 |
 | issues 21-24, last run (words and one check's loops after 6b6828c), 8 cores, a machine about 2.4 times slower | 45907c5 | 1011 passed, 0 failed, 3 listed misses | 54 min 51 s (3291 s) | 17810 | 2867 | 417 |
+| issues 27 and 28 (the Liberty area gate, the sim gate's read-back), 8 cores, a machine about 2.4 times slower | 008c4fc | 1074 passed, 0 failed, 3 listed misses | 49 min 36 s (2976 s) | 15930 | 2476 | 493 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
@@ -53,6 +54,22 @@ the second. The run at 6b6828c is over the 20 minutes kept for growth
 would be about 18 min, a projection, not a measurement. Its other tree
 cases, 828 of them run one after another, took 930 s of its 2617 s tree
 phase; running them side by side is the next saving, not yet made.
+
+The run at 008c4fc (issues 27 and 28) ran with the probe at 44.0 s before
+and 45.6 s after it. Its `make signoff-inputs` took 1516 s wall and 11277
+CPU s, `make gds pex` 4 s; the other 886 tree cases 956 s, one after another. The cases these
+issues added cost: `make lib-area` 72 s in the tree (32 shell lines; each
+run of flow/check/liberty_area.tcl reads both Liberty files with the
+project's Tcl reader, about 5 s), the two reference runs of the functional
+simulation 19 s, and the three copies that run `make sim` off their corner
+(fault.sim.ss_at_tt_models, ss_at_25C, supply_1v80) 91 to 97 s wall each,
+side by side with the other copies (about 40 s for the three together on
+an otherwise idle machine). Scaled by the probe (18.6 / 44.8), the run
+would be about 21 min, a projection, not a measurement. The fresh-clone run
+before it, at 6f47c95 (the same cases less two fixes), took 44 min 35 s
+and failed 3 cases (the README's template table, and the two copies that
+damage the Liberty writer, which ran `make library-lib lib-area` as one
+make, so lib-area read lib/ before the copy into it).
 
 ## What changed the cost
 
