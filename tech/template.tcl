@@ -363,9 +363,10 @@ template::set_values \
     sim_low_fraction     0.1
 # What the run was read back against its corner (flow/sim/probe.tcl): the
 # drain current of an nfet and a pfet sim_probe_width wide, within
-# sim_probe_rel of the corner's reference run; the kit's model sections
-# differ by 2.7 % or more in one of the two at 100 C, 1.60 V (ss and sf in
-# the pfet's), 27 times the limit.
+# sim_probe_rel of the corner's reference run; any two of the kit's model
+# sections tt, ss, ff, sf and fs differ by 11 % or more in at least one of
+# the two currents at 25 C, 1.80 V and at 100 C, 1.60 V (tt and fs the
+# closest), 110 times the limit.
 template::set_values \
     sim_probe_width      1.0 \
     sim_probe_rel        0.001

@@ -210,6 +210,16 @@ case input.sim.reference_cut -expect fail -match {FAIL sim ss_100C_1v60: \S+sim.
     "mkdir -p build/tests/sim.cut_reference && cp $s/reference/tt_025C_1v80.txt build/tests/sim.cut_reference/ &&
      grep -v '^imsac: done' $s/reference/ss_100C_1v60.txt > build/tests/sim.cut_reference/ss_100C_1v60.txt &&
      tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.cut_reference $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
+case input.sim.reference_at_25C -expect fail \
+    -match {FAIL sim ss_100C_1v60: the reference run was at 25 C, not the corner's 100 C} \
+    "mkdir -p build/tests/sim.reference_25C && cp $s/reference/tt_025C_1v80.txt build/tests/sim.reference_25C/ &&
+     sed 's/^imsac_run temperature .*/imsac_run temperature 25/' $s/reference/ss_100C_1v60.txt > build/tests/sim.reference_25C/ss_100C_1v60.txt &&
+     tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.reference_25C $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
+case input.sim.reference_supply_off -expect fail \
+    -match {FAIL sim tt_025C_1v80: the reference run's supply was 1.6 V, not the corner's 1.8 V} \
+    "mkdir -p build/tests/sim.reference_supply && cp $s/reference/ss_100C_1v60.txt build/tests/sim.reference_supply/ &&
+     sed 's/^imsac_run supply .*/imsac_run supply 1.6/' $s/reference/tt_025C_1v80.txt > build/tests/sim.reference_supply/tt_025C_1v80.txt &&
+     tclsh flow/sim/check.tcl $s/expected_inv_1.txt build/tests/sim.reference_supply $tt=$s/clean_tt.txt $ss=$s/clean_ss.txt"
 # The reference writer takes its corner from the name alone.
 case input.sim.reference_name_unread -expect fail -match {FAIL sim nokit reference: corner name 'nokit' does not parse} \
     "tclsh flow/sim/reference.tcl nokit build/tests/sim.reference_nokit.log"

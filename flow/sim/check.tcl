@@ -12,8 +12,9 @@
 # (char/corner_name.tcl: tt_025C_1v80 is the tt section, 25 C, 1.80 V), and
 # the probe nfet's and pfet's currents must be within sim_probe_rel of the
 # reference run's, which ngspice made at the name's model section,
-# temperature and supply; a current off by more says that the run was not
-# at the corner's model section. A log that was not run at its corner
+# temperature and supply (its own temperature and supply read back and held
+# to the name too); a current off by more says that the run was not at the
+# corner's model section. A log that was not run at its corner
 # fails every cell there.
 #
 # Then, at each corner, every expected line needs one level "imsac_level
@@ -123,12 +124,15 @@ proc read_quantity {path line runVar} {
 proc off_corner {corner run reference} {
     set conditions [corner_name::parse $corner]
     set misses {}
-    # Equal: ngspice prints 6 significant digits, the name's values have at most 3.
-    if {[dict get $run temperature] != [dict get $conditions temperature]} {
-        lappend misses "the run was at [dict get $run temperature] C, not the corner's [dict get $conditions temperature] C"
-    }
-    if {[dict get $run supply] != [dict get $conditions supply]} {
-        lappend misses "the run's supply was [dict get $run supply] V, not the corner's [dict get $conditions supply] V"
+    # Equal: ngspice prints 6 significant digits, the name's values have at
+    # most 3. The reference run is held to the name as well.
+    foreach {which values} [list "the run" $run "the reference run" $reference] {
+        if {[dict get $values temperature] != [dict get $conditions temperature]} {
+            lappend misses "$which was at [dict get $values temperature] C, not the corner's [dict get $conditions temperature] C"
+        }
+        if {[dict get $values supply] != [dict get $conditions supply]} {
+            lappend misses "$which's supply was [dict get $values supply] V, not the corner's [dict get $conditions supply] V"
+        }
     }
     set rel [template::get sim_probe_rel]
     set currents {}

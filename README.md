@@ -580,7 +580,7 @@ and then on damaged copies, each of which must be caught by its gate.
 | `make drc-klayout` | the kit's KLayout deck with its front-end, back-end and off-grid groups on, zero items on the same GDS |
 | `make lvs`, `make lvs-tolerance` | Magic extraction against the CDL with the kit's netgen set-up: each logic cell (a variant against its base's subcircuit, the two equated in the cell's own copy of the set-up, and the pair required in each report) alone, instantiated by position in a wrapper (netgen matches pins by name), and between taps (where the tap's ties are compared); a report holds only if every circuit netgen compared, the inner cell too, says "Netlists match uniquely." (not "... with property errors." or "... with port errors."), every cell pin list is equivalent, every "Final result" says the circuits match uniquely, no cell is listed under "The following cells had property errors:", there is no "Property errors were found." and no "Mismatch", and every line after the final result is understood. `make lvs-tolerance` reads back from netgen, after the kit's set-up, the W and L tolerance of each of the template's transistor models and compares it with `netgen_wl_tolerance`; netgen fails a value v against a when 2\|v-a\|/(v+a) exceeds it. `make build/lvs/<cell>/signed` is one cell's verdict, the same judgement of its three reports, written only when all three hold; each cell's characterization waits on it, so that a cell that fails LVS reaches no Liberty figure |
 | `make devices` | every extracted transistor is one of the template's models at L 0.15 um and at least its minimum width |
-| `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else). Each run must have been at its corner, read back from ngspice, not taken from the deck writer: the temperature it ran at (`temper`) and its VPWR equal to the corner's name as the kit names corners (`char/corner_name.tcl`: ss_100C_1v60 is the ss section, 100 C, 1.60 V), and the drain currents of a probe nfet_01v8 and pfet_01v8 in the deck (1 um wide, fully on) within 0.1 % of those of a reference run that ngspice makes of the same probes at the name's section, temperature and supply (`flow/sim/reference.tcl`); the kit's sections differ by 2.7 % or more in one of the two currents. A run that was not at its corner fails every cell there, naming the temperature, the supply, or, these being right, the model section |
+| `make sim` | ngspice on each extracted netlist at tt and ss: every input vector gives the output of `lib/imsac.v` run in Icarus (a variant: its base's module), at full swing (high at least 0.9 of the supply, low at most 0.1); the tap, which has no devices, is checked on its extracted connectivity instead (VPB joined to VPWR, VNB to VGND, nothing else). Each run must have been at its corner, read back from ngspice, not taken from the deck writer: the temperature it ran at (`temper`) and its VPWR equal to the corner's name as the kit names corners (`char/corner_name.tcl`: ss_100C_1v60 is the ss section, 100 C, 1.60 V), and the drain currents of a probe nfet_01v8 and pfet_01v8 in the deck (1 um wide, fully on) within 0.1 % of those of a reference run that ngspice makes of the same probes at the name's section, temperature and supply (`flow/sim/reference.tcl`); any two of the kit's sections tt, ss, ff, sf and fs differ by 11 % or more in at least one of the two currents at either corner's temperature and supply (tt and fs the closest). A run that was not at its corner fails every cell there, naming the temperature, the supply, or, these being right, the model section |
 | `make regen-lib` | each committed Liberty figure within 1% (times: or 0.5 ps) of the regenerated one, at both corners |
 | `make lib-area` | each cell's `area` in both committed Liberty files against its boundary in its GDS, width x height of the kit's prBoundary layer (235/4) read with KLayout (`flow/check/boundary.py`), not the template's sites and row height that the Liberty writer reads; within 0.0001 um2 (template `area_abs`); every library cell once in each file, with one numeric area, and no other cell |
 | `make resim` | a hand-written SPICE bench per cell (`cells/<name>/resim.sp`), sharing no code or input with the characterizer but the GDS, against the committed Liberty at both corners: its own Magic extraction (coupling kept; the style and the capacitors read back from the files Magic wrote, a netlist without capacitors refused); the kit's model section, temperature and supply taken from the corner's name as the kit names corners (tt_025C_1v80: tt, 25 C, 1.80 V), not from the template, and the temperature and supply ngspice ran at read back; the Liberty header (nom_process and process 1, as the kit writes for every corner; nom_temperature, nom_voltage, operating_conditions, default_operating_conditions, voltage_map) equal to the name's; delays and transitions within 5% or 2 ps (whichever is larger), capacitance, internal power and leakage within 5%, the timing sense, and each output's `function` at every input state against the level the bench's static instances show there (1 at 0.9 of the supply or above, 0 at 0.1 or below, as `make sim` judges). A bench names its arcs and each arc's side states (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN`); it runs every side state of the arc's sense and takes the largest value, as the Liberty does, and the side states must be exactly those in which the output follows the pin with that sense in the bench's own static instances. Each arc names the index points it runs (`* arc 1: A -> SUM, side states !B&!CIN, B&CIN; points 1, 2, 3, 4, 5`); a point the bench does not give, a point that no arc runs, or an arc line that does not read is refused. Every bench runs every timing group of its cell's Liberty, each input pin's rise and fall capacitance, and the internal power of each related pin and output. Related pin A's groups, and fa_tg_1's CIN's (A and CIN drive transmission-gate diffusion there), run at five index points (the middle and the four corners); the other related pins' groups (B in ha_1, fa_mirror_1 and fa_tg_1; CIN in fa_mirror_1) run at the middle point |
