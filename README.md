@@ -630,4 +630,4 @@ and their figures came out as at issue 14. The areas are the LEF SIZE.
 | characterization, 7x7 index | one make target a corner, cell and related pin (one ngspice run, one thread), side by side; CPU s per cell at tt / ss: imsac__fa_mirror_1 178 / 179, imsac__fa_tg_1 153 / 150, imsac__ha_1 38 / 38, imsac__inv_1 10 / 11 (each with its leakage run); before issue 13 the library took 1626 s CPU, 757 s after | the `char` rows of the cost table the run printed (`reports/ci-cost.md`) |
 | block | 70 x 70 um die: 4 imsac__fa_mirror_1 and 4 imsac__fa_tg_1 (two 4-bit ripple-carry chains whose carry in comes from 1 imsac__ha_1), 61 imsac__inv_1 and 1771 imsac__tap; 538.66 um2 of logic cells; 0 routing violations; placed with optimize_mirroring, the logic cells 22 N, 10 FN, 25 FS and 13 S, Magic and KLayout DRC of the merged GDS 0 (issues 21-24; the same cell counts at issue 14) | `make block-cells`, `make block-drt` |
 | block slack, setup / hold | tt 1.4381 / 2.2428 ns; ss 0.7061 / 2.3485 ns (issues 21-24; at issue 14 tt 1.4364 / 2.2415, ss 0.7050 / 2.3467) | `make block-timing` |
-| tests | at 008c4fc (issues 27 and 28): 1074 passed, 0 failed, 3 listed misses (the same three as below); 49 min 36 s wall, 15930 s CPU on 8 cores, on a machine that ran the fixed single-threaded probe in 44.0 s before the run and 45.6 s after (2.4 times the 18.6 s of 19 December's morning); over the 20 minutes kept for growth, within the specification's hour (`reports/ci-cost.md`). At 45907c5 (issues 21-24): 1011 passed, 0 failed, 3 listed misses (tlef.hs.li1.resistance, fault.drc.magic.npc_left_past_half, fault.drc.magic.npc_right_past_half); 54 min 51 s wall, 17810 s CPU on 8 cores, on a machine that ran a fixed single-threaded probe 2.4 times slower than that morning (at 6b6828c, 2.9 times slower: 51 min 53 s, 17015 s CPU) (at 7f30fd0, probe 1.4 times slower: 27 min 25 s, 7738 s CPU); over the 20 minutes kept for growth, within the specification's hour (`reports/ci-cost.md`). At 7b34b83 (issue 14): 958 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 38 s wall, 5100 s CPU on 8 cores. At 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |
+| tests | at 02d27b2 (issues 27 and 28): 1076 passed, 0 failed, 3 listed misses (the same three as below); 54 min 18 s wall, 16945 s CPU on 8 cores, on a machine that ran the fixed single-threaded probe in 45.6 s before the run and 36.1 s after (2.0 to 2.5 times the 18.6 s of 19 December's morning); at 008c4fc (two cases fewer) 49 min 36 s, 15930 s CPU (the probe 44.0 s before, 45.6 s after); over the 20 minutes kept for growth, within the specification's hour (`reports/ci-cost.md`). At 45907c5 (issues 21-24): 1011 passed, 0 failed, 3 listed misses (tlef.hs.li1.resistance, fault.drc.magic.npc_left_past_half, fault.drc.magic.npc_right_past_half); 54 min 51 s wall, 17810 s CPU on 8 cores, on a machine that ran a fixed single-threaded probe 2.4 times slower than that morning (at 6b6828c, 2.9 times slower: 51 min 53 s, 17015 s CPU) (at 7f30fd0, probe 1.4 times slower: 27 min 25 s, 7738 s CPU); over the 20 minutes kept for growth, within the specification's hour (`reports/ci-cost.md`). At 7b34b83 (issue 14): 958 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 17 min 38 s wall, 5100 s CPU on 8 cores. At 700d63c: 896 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 15 min 47 s wall, 4451 s CPU on 8 cores; at eea6ef7 the same cases in 19 min 4 s, 5635 s CPU (not measured why slower); the projection for twelve cells with the sensitivity flow, measured now, about 26 min (`reports/ci-cost.md`). At d2aa960: 770 passed, 0 failed, 1 listed miss (tlef.hs.li1.resistance); 16 min 18 s wall, 5066 s CPU on 8 cores (at f6f136e 19 min 4 s); 22 min 3 s under `taskset -c 0-3` (4 cores); the cost table in `reports/ci-cost.md`. Before issue 13 (5704955, a loaded machine) 65 min 43 s, 11449 s CPU | `.ci/run`, `taskset -c 0-3 .ci/run` |

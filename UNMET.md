@@ -62,7 +62,7 @@ run. No release is cut while it holds a row.
 - The runs after the first hold only the arcs within 10 % of D_base (the other arcs are left out by a stated margin, and a run in which an arc moves by half of it fails); D_cell of a perturbed run is the worst of those arcs, not re-measured over every arc.
 
 ## CI time (the specification, Continuous integration)
-- `.ci/run` on a fresh clone at 008c4fc (issues 27 and 28: 1074 cases) took 49 min 36 s on 8 cores (15930 CPU s), with the fixed single-threaded probe 2.4 times slower than on the morning of 19 December (scaled by it, about 21 min, a projection). At 45907c5 (issues 21-24: 1011 cases) it took 54 min 51 s on 8 cores (17810 CPU s), and at 6b6828c 51 min 53 s (17015 CPU s): over the 20 minutes kept for growth and within the specification's hour, on a machine that ran a fixed single-threaded probe 2.4 and 2.9 times slower than on the morning of the same day; at 7f30fd0 the same cases took 27 min 25 s (7738 CPU s; the probe 1.4 times slower). Not measured on a machine at the morning's speed; scaled by the probe, about 18 min (a projection). The 828 tree cases after the build, run one after another, took 930 s of that run; running them side by side is not yet built (`reports/ci-cost.md`).
+- `.ci/run` on a fresh clone at 02d27b2 (issues 27 and 28: 1076 cases) took 54 min 18 s on 8 cores (16945 CPU s), and at 008c4fc 49 min 36 s (15930 CPU s), with the fixed single-threaded probe 2.0 to 2.5 times slower than on the morning of 19 December (scaled by it, 21 min at 008c4fc and 22 to 28 min at 02d27b2, a projection). At 45907c5 (issues 21-24: 1011 cases) it took 54 min 51 s on 8 cores (17810 CPU s), and at 6b6828c 51 min 53 s (17015 CPU s): over the 20 minutes kept for growth and within the specification's hour, on a machine that ran a fixed single-threaded probe 2.4 and 2.9 times slower than on the morning of the same day; at 7f30fd0 the same cases took 27 min 25 s (7738 CPU s; the probe 1.4 times slower). Not measured on a machine at the morning's speed; scaled by the probe, about 18 min (a projection). The 828 tree cases after the build, run one after another, took 930 s of that run; running them side by side is not yet built (`reports/ci-cost.md`).
 - The time for the whole library is a projection, not a measurement: about 26 min for the twelve cells with their variants (`reports/ci-cost.md`), with the sensitivity flow's measured cost; the seven cells not drawn cannot be timed yet. The earlier runs' times are in `reports/ci-cost.md`.
 
 ## Next release (the specification, Next release)

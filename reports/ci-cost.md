@@ -25,6 +25,7 @@ shell's clock around `.ci/run` (apt included).
 | issues 21-24, 8 cores, a machine about 2.9 times slower | 6b6828c | 1011 passed, 0 failed, 3 listed misses | 51 min 53 s (3113 s) | 17015 | 2617 | 488 |
 | issues 21-24, last run (words and one check's loops after 6b6828c), 8 cores, a machine about 2.4 times slower | 45907c5 | 1011 passed, 0 failed, 3 listed misses | 54 min 51 s (3291 s) | 17810 | 2867 | 417 |
 | issues 27 and 28 (the Liberty area gate, the sim gate's read-back), 8 cores, a machine about 2.4 times slower | 008c4fc | 1074 passed, 0 failed, 3 listed misses | 49 min 36 s (2976 s) | 15930 | 2476 | 493 |
+| issues 27 and 28, last run (the reference run held to the name too after 008c4fc), 8 cores, a machine 2.0 to 2.5 times slower | 02d27b2 | 1076 passed, 0 failed, 3 listed misses | 54 min 18 s (3258 s) | 16945 | 2734 | 518 |
 | after, 4 cores (`taskset -c 0-3`) | d2aa960 | 770 passed, 0 failed, 1 listed miss | 22 min 3 s (1323 s) | 4146 | 1145 | 175 |
 
 The before run shared the machine with other flow runs (niced, load 10 to
@@ -70,6 +71,11 @@ before it, at 6f47c95 (the same cases less two fixes), took 44 min 35 s
 and failed 3 cases (the README's template table, and the two copies that
 damage the Liberty writer, which ran `make library-lib lib-area` as one
 make, so lib-area read lib/ before the copy into it).
+The last run, at 02d27b2 (two more cases: the reference run's own
+temperature and supply), took 54 min 18 s; its `make signoff-inputs` 1672 s
+wall and 12231 CPU s, against 1516 and 11277 at 008c4fc for the same
+simulations: the machine was slower again (the probe 45.6 s before the run,
+36.1 s after).
 
 ## What changed the cost
 
