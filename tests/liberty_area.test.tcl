@@ -69,7 +69,7 @@ case input.lib_area.liberty_garbled -expect fail -match "FAIL lib-area $area_tt:
      tclsh flow/check/liberty_area.tcl \"$area_cells\" build/lib-area $area_tt=$area_scratch/cut.lib $area_ss=lib/imsac__$area_ss.lib"
 case input.lib_area.corner_not_given -expect fail -match "FAIL lib-area $area_ss: no Liberty file given" \
     "tclsh flow/check/liberty_area.tcl \"$area_cells\" build/lib-area $area_tt=lib/imsac__$area_tt.lib"
-case input.lib_area.boundary_missing -expect fail -match "FAIL lib-area imsac__inv_1: no boundary $area_scratch/no_boundaries/imsac__inv_1.txt" \
+case input.lib_area.boundary_missing -expect fail -match "FAIL lib-area imsac__inv_1: boundary $area_scratch/no_boundaries/imsac__inv_1.txt is missing" \
     "tclsh flow/check/liberty_area.tcl \"$area_cells\" $area_scratch/no_boundaries $area_tt=lib/imsac__$area_tt.lib $area_ss=lib/imsac__$area_ss.lib"
 case input.lib_area.boundary_garbled -expect fail -match "FAIL lib-area imsac__inv_1: .* holds not one line 'boundary imsac__inv_1 WIDTH HEIGHT'.*FAIL lib-area: 1 misses" \
     "mkdir -p $area_scratch/garbled && cp build/lib-area/*.txt $area_scratch/garbled/ && echo 'boundary imsac__inv_1 1.44' > $area_scratch/garbled/imsac__inv_1.txt &&

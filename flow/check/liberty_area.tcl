@@ -14,20 +14,7 @@
 set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. liberty.tcl]
-package require fileutil
-
-# Width x height from a boundary file.
-proc boundary_area {path cell} {
-    if {![file exists $path]} {
-        error "no boundary $path"
-    }
-    set text [fileutil::cat $path]
-    if {![regexp "^boundary [string map {. \\.} $cell] (\\S+) (\\S+)\\s*\$" $text -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "$path holds not one line 'boundary $cell WIDTH HEIGHT': '[string trim $text]'"
-    }
-    return [list $width $height]
-}
+source [file join $here boundary.tcl]
 
 # dict cell -> the values of its `area` attributes, from one Liberty file.
 proc liberty_areas {path} {
@@ -57,7 +44,7 @@ proc judge {cells boundary_dir libraries} {
     set failures 0
     set boundaries [dict create]
     foreach cell $cells {
-        if {[catch {boundary_area [file join $boundary_dir $cell.txt] $cell} size]} {
+        if {[catch {boundary::size [file join $boundary_dir $cell.txt] $cell} size]} {
             puts "FAIL lib-area $cell: $size"
             incr failures
             continue

@@ -24,6 +24,7 @@
 set here [file dirname [info script]]
 source [file join $here check_bench.tcl]
 source [file join $here .. check ngspice_log.tcl]
+source [file join $here .. check boundary.tcl]
 
 namespace eval compare_check {
     variable failed 0
@@ -165,17 +166,6 @@ proc compare_check::bench {log cell corner} {
         cin [expr {[tcl::mathfunc::max {*}$capacitances] * 1e15}]]
 }
 
-proc compare_check::boundary {path cell} {
-    if {![file exists $path]} {
-        error "boundary $path is missing"
-    }
-    if {![regexp -line "^boundary [string map {. \\.} $cell] (\\S+) (\\S+)\\s*\$" [fileutil::cat $path] -> width height]
-            || ![string is double -strict $width] || ![string is double -strict $height]} {
-        error "$path holds no line 'boundary $cell WIDTH HEIGHT'"
-    }
-    return [expr {$width * $height}]
-}
-
 proc compare_check::main {argv} {
     variable failed
     variable checked
@@ -215,7 +205,7 @@ proc compare_check::main {argv} {
                 if {[column $rows $cell models] ne $models} {
                     fail "$name models: table '[column $rows $cell models]', netlist $netlist '$models'"
                 }
-                set figures [dict create "area um2" [list [boundary [file join $build compare check boundary $cell.txt] $cell] [template::get area_abs] um2]]
+                set figures [dict create "area um2" [list [tcl::mathop::* {*}[boundary::size [file join $build compare check boundary $cell.txt] $cell]] [template::get area_abs] um2]]
                 foreach corner $corners {
                     set bench [bench [file join $build compare check $corner $cell.log] $cell $corner]
                     foreach key {dcell1 dcell2} load $loads {
